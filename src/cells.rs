@@ -1,1 +1,158 @@
+use anyhow::{Context, Result, bail};
+use serde::Deserialize;
+use std::path::Path;
 
+use crate::kit::{Library, corner};
+
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct CellList {
+    pub libraries: Vec<String>,
+    pub corners: Vec<String>,
+    pub cells: Vec<String>,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Unit {
+    pub library: Library,
+    pub corner: String,
+    pub cell: String,
+}
+
+impl CellList {
+    pub fn read(path: &Path) -> Result<CellList> {
+        let text = std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
+        let list: CellList = toml::from_str(&text).with_context(|| format!("parsing {}", path.display()))?;
+        list.check().with_context(|| format!("in {}", path.display()))?;
+        Ok(list)
+    }
+
+    fn check(&self) -> Result<()> {
+        if self.cells.is_empty() || self.libraries.is_empty() || self.corners.is_empty() {
+            bail!("a cell list needs libraries, corners and cells");
+        }
+        for library in &self.libraries {
+            Library::parse(library)?;
+        }
+        for name in &self.corners {
+            corner(name)?;
+        }
+        for cell in &self.cells {
+            if drive_of(cell).is_none() {
+                bail!("cell {cell} has no drive suffix such as _1");
+            }
+        }
+        Ok(())
+    }
+
+    pub fn units(&self) -> Vec<Unit> {
+        let mut units = Vec::new();
+        for library in &self.libraries {
+            for corner in &self.corners {
+                for cell in &self.cells {
+                    units.push(Unit {
+                        library: Library::parse(library).expect("checked on reading"),
+                        corner: corner.clone(),
+                        cell: cell.clone(),
+                    });
+                }
+            }
+        }
+        units
+    }
+}
+
+/// Base name and drive strength of a cell such as a21oi_2.
+pub fn drive_of(cell: &str) -> Option<(&str, u32)> {
+    let (base, drive) = cell.rsplit_once('_')?;
+    let drive = drive.parse().ok()?;
+    Some((base, drive))
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Resolved {
+    pub kit_name: String,
+    pub substitution: Option<String>,
+}
+
+/// The kit's name for a cell, or the nearest drive of the same base cell when the library lacks
+/// that drive. Ties go to the stronger drive.
+pub fn resolve(library: Library, cell: &str, available: &[&str]) -> Result<Resolved> {
+    let wanted = library.kit_name(cell);
+    if available.contains(&wanted.as_str()) {
+        return Ok(Resolved { kit_name: wanted, substitution: None });
+    }
+    let Some((base, drive)) = drive_of(cell) else {
+        bail!("cell {cell} has no drive suffix");
+    };
+    let stem = format!("{}{}_", library.prefix(), base);
+    let mut best: Option<(u32, u32, &str)> = None;
+    for name in available {
+        let Some(rest) = name.strip_prefix(&stem) else { continue };
+        let Ok(other) = rest.parse::<u32>() else { continue };
+        let distance = other.abs_diff(drive);
+        let better = match best {
+            None => true,
+            Some((best_distance, best_drive, _)) => {
+                distance < best_distance || (distance == best_distance && other > best_drive)
+            }
+        };
+        if better {
+            best = Some((distance, other, name));
+        }
+    }
+    match best {
+        Some((_, _, name)) => Ok(Resolved {
+            kit_name: name.to_string(),
+            substitution: Some(format!(
+                "{} has no {wanted}; {name} stands in as the nearest drive",
+                library.name()
+            )),
+        }),
+        None => bail!("{} has no {wanted} and no other drive of {base}", library.name()),
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn nearest_drive_stands_in() {
+        let names = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_4", "sky130_fd_sc_hd__inv_8"];
+        let exact = resolve(Library::Hd, "inv_4", &names).unwrap();
+        assert_eq!(exact.kit_name, "sky130_fd_sc_hd__inv_4");
+        assert!(exact.substitution.is_none());
+        let near = resolve(Library::Hd, "inv_2", &names).unwrap();
+        assert_eq!(near.kit_name, "sky130_fd_sc_hd__inv_1");
+        assert!(near.substitution.unwrap().contains("nearest drive"));
+        let tie = resolve(Library::Hd, "inv_6", &names).unwrap();
+        assert_eq!(tie.kit_name, "sky130_fd_sc_hd__inv_8");
+        let names_reversed = ["sky130_fd_sc_hd__inv_8", "sky130_fd_sc_hd__inv_4"];
+        assert_eq!(resolve(Library::Hd, "inv_6", &names_reversed).unwrap().kit_name, "sky130_fd_sc_hd__inv_8");
+        assert!(resolve(Library::Hd, "nand2_1", &names).is_err());
+    }
+
+    #[test]
+    fn cell_list_with_an_unknown_kit_fails() {
+        let dir = std::env::temp_dir().join(format!("fogline-cells-{}", std::process::id()));
+        std::fs::create_dir_all(&dir).unwrap();
+        let path = dir.join("list.toml");
+        std::fs::write(&path, "libraries = [\"nokit\"]\ncorners = [\"tt_025C_1v80\"]\ncells = [\"inv_1\"]\n").unwrap();
+        let error = format!("{:#}", CellList::read(&path).unwrap_err());
+        assert!(error.contains("nokit"), "{error}");
+        std::fs::write(&path, "libraries = [\"hd\"]\ncorners = [\"tt_025C_1v80\"]\ncells = [\"inv\"]\n").unwrap();
+        assert!(CellList::read(&path).is_err());
+        std::fs::write(&path, "libraries = [\"hd\"]\ncorners = [\"tt_025C_1v80\"]\ncells = [\"inv_1\"]\nextra = 1\n").unwrap();
+        assert!(CellList::read(&path).is_err());
+        std::fs::remove_dir_all(&dir).unwrap();
+    }
+
+    #[test]
+    fn first_set_lists_nine_cells_in_both_libraries() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let list = CellList::read(&root.join("cells/first_set.toml")).unwrap();
+        assert_eq!(list.cells.len(), 9);
+        assert_eq!(list.libraries, ["hd", "hdll"]);
+    }
+}

@@ -1,1 +1,676 @@
+use anyhow::{Result, anyhow, bail};
+use std::collections::{BTreeMap, BTreeSet, HashMap};
 
+use crate::netlist::{Kind, Subckt};
+
+const SUPPLIES: [&str; 2] = ["VPWR", "VPB"];
+const GROUNDS: [&str; 2] = ["VGND", "VNB"];
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Level {
+    Zero,
+    One,
+    X,
+    Z,
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord, Hash)]
+pub enum Sense {
+    Positive,
+    Negative,
+}
+
+impl Sense {
+    pub fn liberty(self) -> &'static str {
+        match self {
+            Sense::Positive => "positive_unate",
+            Sense::Negative => "negative_unate",
+        }
+    }
+}
+
+/// Side inputs of one sensitising state, in input order.
+pub type State = Vec<(String, bool)>;
+
+#[derive(Debug, Clone)]
+pub struct Arc {
+    pub related: String,
+    pub output: String,
+    pub sense: Sense,
+    pub states: Vec<State>,
+}
+
+#[derive(Debug, Clone)]
+pub struct CellLogic {
+    pub inputs: Vec<String>,
+    pub outputs: Vec<String>,
+    pub functions: BTreeMap<String, String>,
+    pub truth: BTreeMap<String, Vec<Level>>,
+    pub arcs: Vec<Arc>,
+}
+
+struct Switches<'a> {
+    cell: &'a Subckt,
+    by_node: HashMap<&'a str, Vec<usize>>,
+}
+
+impl<'a> Switches<'a> {
+    fn new(cell: &'a Subckt) -> Self {
+        let mut by_node: HashMap<&str, Vec<usize>> = HashMap::new();
+        for (index, device) in cell.devices.iter().enumerate() {
+            by_node.entry(device.drain.as_str()).or_default().push(index);
+            by_node.entry(device.source.as_str()).or_default().push(index);
+        }
+        Switches { cell, by_node }
+    }
+
+    /// Whether a rail is reached from `start` through devices that conduct surely (`strong`)
+    /// or possibly.
+    fn reaches(&self, start: &str, rail: &[&str], values: &HashMap<String, Level>, strong: bool) -> bool {
+        let mut seen = BTreeSet::from([start.to_string()]);
+        let mut stack = vec![start.to_string()];
+        while let Some(node) = stack.pop() {
+            let Some(devices) = self.by_node.get(node.as_str()) else { continue };
+            for &index in devices {
+                let device = &self.cell.devices[index];
+                let gate = values.get(&device.gate).copied().unwrap_or(Level::X);
+                let on = match (device.kind, gate) {
+                    (Kind::N, Level::One) | (Kind::P, Level::Zero) => true,
+                    (_, Level::X | Level::Z) => !strong,
+                    _ => false,
+                };
+                if !on {
+                    continue;
+                }
+                let other = if device.drain == node { &device.source } else { &device.drain };
+                if rail.contains(&other.as_str()) {
+                    return true;
+                }
+                if is_rail(other) {
+                    continue;
+                }
+                if seen.insert(other.clone()) {
+                    stack.push(other.clone());
+                }
+            }
+        }
+        false
+    }
+}
+
+fn is_rail(node: &str) -> bool {
+    SUPPLIES.contains(&node) || GROUNDS.contains(&node)
+}
+
+/// Inputs are signal ports seen only at gates, outputs are signal ports on a channel.
+pub fn ports(cell: &Subckt) -> (Vec<String>, Vec<String>) {
+    let mut inputs = Vec::new();
+    let mut outputs = Vec::new();
+    for port in &cell.ports {
+        if is_rail(port) {
+            continue;
+        }
+        let on_channel = cell.devices.iter().any(|d| &d.drain == port || &d.source == port);
+        if on_channel {
+            outputs.push(port.clone());
+        } else {
+            inputs.push(port.clone());
+        }
+    }
+    (inputs, outputs)
+}
+
+/// Channel-connected components, split at rails; a component is named by its sorted nodes.
+pub fn components(cell: &Subckt) -> Vec<BTreeSet<String>> {
+    let mut parent: HashMap<String, String> = HashMap::new();
+    fn root(parent: &mut HashMap<String, String>, node: &str) -> String {
+        let mut current = node.to_string();
+        while let Some(next) = parent.get(&current) {
+            if *next == current {
+                break;
+            }
+            current = next.clone();
+        }
+        current
+    }
+    for device in &cell.devices {
+        for node in [&device.drain, &device.source] {
+            if !is_rail(node) {
+                parent.entry(node.clone()).or_insert_with(|| node.clone());
+            }
+        }
+        if !is_rail(&device.drain) && !is_rail(&device.source) {
+            let a = root(&mut parent, &device.drain);
+            let b = root(&mut parent, &device.source);
+            if a != b {
+                parent.insert(a, b);
+            }
+        }
+    }
+    let mut groups: BTreeMap<String, BTreeSet<String>> = BTreeMap::new();
+    let nodes: Vec<String> = parent.keys().cloned().collect();
+    for node in nodes {
+        let r = root(&mut parent, &node);
+        groups.entry(r).or_default().insert(node);
+    }
+    groups.into_values().collect()
+}
+
+/// A group of components that drive each other's gates in a loop holds state.
+pub fn has_feedback(cell: &Subckt) -> bool {
+    let parts = components(cell);
+    let index_of = |node: &str| parts.iter().position(|p| p.contains(node));
+    let mut edges: Vec<BTreeSet<usize>> = vec![BTreeSet::new(); parts.len()];
+    for device in &cell.devices {
+        let Some(to) = index_of(&device.drain).or_else(|| index_of(&device.source)) else { continue };
+        if let Some(from) = index_of(&device.gate) {
+            edges[from].insert(to);
+        }
+    }
+    // depth-first search for a back edge
+    fn visit(node: usize, edges: &[BTreeSet<usize>], marks: &mut [u8]) -> bool {
+        marks[node] = 1;
+        for &next in &edges[node] {
+            if marks[next] == 1 || (marks[next] == 0 && visit(next, edges, marks)) {
+                return true;
+            }
+        }
+        marks[node] = 2;
+        false
+    }
+    let mut marks = vec![0u8; parts.len()];
+    (0..parts.len()).any(|start| marks[start] == 0 && visit(start, &edges, &mut marks))
+}
+
+/// Switch-level value of every node for one input vector.
+pub fn evaluate(cell: &Subckt, inputs: &[(String, bool)]) -> HashMap<String, Level> {
+    let switches = Switches::new(cell);
+    let mut values: HashMap<String, Level> = HashMap::new();
+    for rail in SUPPLIES {
+        values.insert(rail.to_string(), Level::One);
+    }
+    for rail in GROUNDS {
+        values.insert(rail.to_string(), Level::Zero);
+    }
+    for (pin, value) in inputs {
+        values.insert(pin.clone(), if *value { Level::One } else { Level::Zero });
+    }
+    let mut nodes: BTreeSet<String> = BTreeSet::new();
+    for device in &cell.devices {
+        for node in [&device.drain, &device.source] {
+            if !is_rail(node) && !values.contains_key(node) {
+                nodes.insert(node.clone());
+            }
+        }
+    }
+    for node in &nodes {
+        values.insert(node.clone(), Level::X);
+    }
+
+    // Settles in at most one pass per stage; the bound stops an oscillating loop.
+    for _ in 0..=nodes.len() + 1 {
+        let mut changed = false;
+        for node in &nodes {
+            let sure_one = switches.reaches(node, &SUPPLIES, &values, true);
+            let sure_zero = switches.reaches(node, &GROUNDS, &values, true);
+            let may_one = switches.reaches(node, &SUPPLIES, &values, false);
+            let may_zero = switches.reaches(node, &GROUNDS, &values, false);
+            let level = if sure_one && !may_zero {
+                Level::One
+            } else if sure_zero && !may_one {
+                Level::Zero
+            } else if !may_one && !may_zero {
+                Level::Z
+            } else {
+                Level::X
+            };
+            if values[node] != level {
+                values.insert(node.clone(), level);
+                changed = true;
+            }
+        }
+        if !changed {
+            break;
+        }
+    }
+    values
+}
+
+pub fn vector(inputs: &[String], bits: usize) -> Vec<(String, bool)> {
+    inputs
+        .iter()
+        .enumerate()
+        .map(|(position, pin)| (pin.clone(), bits >> (inputs.len() - 1 - position) & 1 == 1))
+        .collect()
+}
+
+pub fn analyse(cell: &Subckt) -> Result<CellLogic> {
+    if let Some(other) = cell.others.first() {
+        bail!("{} holds {} besides transistors; only MOS cells are analysed", cell.name, other.name);
+    }
+    if has_feedback(cell) {
+        bail!("{} holds state; storage cells are not characterised by this release", cell.name);
+    }
+    let (inputs, outputs) = ports(cell);
+    if outputs.is_empty() {
+        bail!("{} has no output", cell.name);
+    }
+    if inputs.len() > 12 {
+        bail!("{} has {} inputs, too many for a truth table", cell.name, inputs.len());
+    }
+    let count = 1usize << inputs.len();
+    let mut truth: BTreeMap<String, Vec<Level>> = BTreeMap::new();
+    for bits in 0..count {
+        let values = evaluate(cell, &vector(&inputs, bits));
+        for output in &outputs {
+            truth.entry(output.clone()).or_default().push(values[output]);
+        }
+    }
+
+    let mut functions = BTreeMap::new();
+    for output in &outputs {
+        let table = &truth[output];
+        if let Some(bad) = table.iter().position(|l| matches!(l, Level::X | Level::Z)) {
+            bail!(
+                "{}: output {output} is {:?} at input vector {:?}; three-state and contended outputs come later",
+                cell.name,
+                table[bad],
+                vector(&inputs, bad)
+            );
+        }
+        let ones: Vec<usize> = (0..count).filter(|&i| table[i] == Level::One).collect();
+        functions.insert(output.clone(), sum_of_products(&inputs, &ones));
+    }
+
+    let mut arcs: Vec<Arc> = Vec::new();
+    for output in &outputs {
+        let table = &truth[output];
+        for (position, pin) in inputs.iter().enumerate() {
+            let bit = 1 << (inputs.len() - 1 - position);
+            let mut by_sense: BTreeMap<Sense, Vec<State>> = BTreeMap::new();
+            for bits in 0..count {
+                if bits & bit != 0 {
+                    continue;
+                }
+                let low = table[bits];
+                let high = table[bits | bit];
+                if low == high {
+                    continue;
+                }
+                let sense = if high == Level::One { Sense::Positive } else { Sense::Negative };
+                let state: State = vector(&inputs, bits).into_iter().filter(|(name, _)| name != pin).collect();
+                by_sense.entry(sense).or_default().push(state);
+            }
+            for (sense, states) in by_sense {
+                arcs.push(Arc { related: pin.clone(), output: output.clone(), sense, states });
+            }
+        }
+    }
+    Ok(CellLogic { inputs, outputs, functions, truth, arcs })
+}
+
+/// Liberty `when` text of one state, such as "!A1&A2".
+pub fn when_of(state: &State) -> String {
+    state
+        .iter()
+        .map(|(pin, value)| if *value { pin.clone() } else { format!("!{pin}") })
+        .collect::<Vec<_>>()
+        .join("&")
+}
+
+/// Liberty `when` text of several states joined by OR.
+pub fn when_of_all(states: &[State]) -> String {
+    if states.len() == 1 {
+        return when_of(&states[0]);
+    }
+    states.iter().map(|s| format!("({})", when_of(s))).collect::<Vec<_>>().join(" | ")
+}
+
+/// A sum of prime implicants, chosen greedily, in Liberty syntax.
+pub fn sum_of_products(inputs: &[String], ones: &[usize]) -> String {
+    let width = inputs.len();
+    if ones.is_empty() {
+        return "0".to_string();
+    }
+    if ones.len() == 1 << width {
+        return "1".to_string();
+    }
+    // implicants as (value, mask of don't-care bits)
+    let mut current: BTreeSet<(usize, usize)> = ones.iter().map(|&m| (m, 0)).collect();
+    let mut primes: BTreeSet<(usize, usize)> = BTreeSet::new();
+    while !current.is_empty() {
+        let mut next = BTreeSet::new();
+        let mut merged = BTreeSet::new();
+        let terms: Vec<_> = current.iter().copied().collect();
+        for (i, &(a, mask_a)) in terms.iter().enumerate() {
+            for &(b, mask_b) in &terms[i + 1..] {
+                if mask_a != mask_b {
+                    continue;
+                }
+                let difference = a ^ b;
+                if difference.count_ones() == 1 {
+                    next.insert((a & !difference, mask_a | difference));
+                    merged.insert((a, mask_a));
+                    merged.insert((b, mask_b));
+                }
+            }
+        }
+        for term in terms {
+            if !merged.contains(&term) {
+                primes.insert(term);
+            }
+        }
+        current = next;
+    }
+
+    let covers = |(value, mask): (usize, usize), minterm: usize| minterm & !mask == value;
+    let mut left: BTreeSet<usize> = ones.iter().copied().collect();
+    let mut chosen = Vec::new();
+    while !left.is_empty() {
+        let best = primes
+            .iter()
+            .copied()
+            .max_by_key(|&p| (left.iter().filter(|&&m| covers(p, m)).count(), p.1.count_ones()))
+            .expect("every minterm has a prime");
+        left.retain(|&m| !covers(best, m));
+        chosen.push(best);
+    }
+    chosen.sort();
+
+    let term = |(value, mask): (usize, usize)| {
+        let literals: Vec<String> = (0..width)
+            .filter(|position| mask >> (width - 1 - position) & 1 == 0)
+            .map(|position| {
+                let name = &inputs[position];
+                if value >> (width - 1 - position) & 1 == 1 { name.clone() } else { format!("!{name}") }
+            })
+            .collect();
+        literals.join("&")
+    };
+    if chosen.len() == 1 {
+        return term(chosen[0]);
+    }
+    chosen.iter().map(|&p| format!("({})", term(p))).collect::<Vec<_>>().join(" | ")
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub enum Expr {
+    Constant(bool),
+    Pin(String),
+    Not(Box<Expr>),
+    And(Box<Expr>, Box<Expr>),
+    Or(Box<Expr>, Box<Expr>),
+    Xor(Box<Expr>, Box<Expr>),
+}
+
+impl Expr {
+    pub fn eval(&self, values: &HashMap<String, bool>) -> Result<bool> {
+        Ok(match self {
+            Expr::Constant(value) => *value,
+            Expr::Pin(name) => *values.get(name).ok_or_else(|| anyhow!("no value for pin {name}"))?,
+            Expr::Not(inner) => !inner.eval(values)?,
+            Expr::And(a, b) => a.eval(values)? && b.eval(values)?,
+            Expr::Or(a, b) => a.eval(values)? || b.eval(values)?,
+            Expr::Xor(a, b) => a.eval(values)? ^ b.eval(values)?,
+        })
+    }
+
+    pub fn pins(&self, into: &mut BTreeSet<String>) {
+        match self {
+            Expr::Constant(_) => {}
+            Expr::Pin(name) => {
+                into.insert(name.clone());
+            }
+            Expr::Not(inner) => inner.pins(into),
+            Expr::And(a, b) | Expr::Or(a, b) | Expr::Xor(a, b) => {
+                a.pins(into);
+                b.pins(into);
+            }
+        }
+    }
+}
+
+/// Liberty boolean expressions: ! and postfix ' for NOT, & * and juxtaposition for AND,
+/// ^ for XOR, | and + for OR.
+pub fn parse_expr(text: &str) -> Result<Expr> {
+    let tokens = tokenize(text)?;
+    let mut position = 0;
+    let expr = parse_or(&tokens, &mut position)?;
+    if position != tokens.len() {
+        bail!("unexpected {:?} in function {text:?}", tokens[position]);
+    }
+    Ok(expr)
+}
+
+#[derive(Debug, Clone, PartialEq)]
+enum Token {
+    Name(String),
+    Op(char),
+}
+
+fn tokenize(text: &str) -> Result<Vec<Token>> {
+    let mut tokens = Vec::new();
+    let chars: Vec<char> = text.chars().collect();
+    let mut i = 0;
+    while i < chars.len() {
+        let c = chars[i];
+        if c.is_whitespace() {
+            i += 1;
+        } else if "!&*|+^()'".contains(c) {
+            tokens.push(Token::Op(c));
+            i += 1;
+        } else if c.is_ascii_alphanumeric() || c == '_' || c == '[' || c == ']' {
+            let start = i;
+            while i < chars.len() && (chars[i].is_ascii_alphanumeric() || "_[]".contains(chars[i])) {
+                i += 1;
+            }
+            tokens.push(Token::Name(chars[start..i].iter().collect()));
+        } else {
+            bail!("unexpected character {c:?} in function {text:?}");
+        }
+    }
+    if tokens.is_empty() {
+        bail!("empty function");
+    }
+    Ok(tokens)
+}
+
+fn parse_or(tokens: &[Token], position: &mut usize) -> Result<Expr> {
+    let mut left = parse_xor(tokens, position)?;
+    while matches!(tokens.get(*position), Some(Token::Op('|' | '+'))) {
+        *position += 1;
+        let right = parse_xor(tokens, position)?;
+        left = Expr::Or(Box::new(left), Box::new(right));
+    }
+    Ok(left)
+}
+
+fn parse_xor(tokens: &[Token], position: &mut usize) -> Result<Expr> {
+    let mut left = parse_and(tokens, position)?;
+    while matches!(tokens.get(*position), Some(Token::Op('^'))) {
+        *position += 1;
+        let right = parse_and(tokens, position)?;
+        left = Expr::Xor(Box::new(left), Box::new(right));
+    }
+    Ok(left)
+}
+
+fn parse_and(tokens: &[Token], position: &mut usize) -> Result<Expr> {
+    let mut left = parse_unary(tokens, position)?;
+    loop {
+        match tokens.get(*position) {
+            Some(Token::Op('&' | '*')) => {
+                *position += 1;
+            }
+            Some(Token::Name(_)) | Some(Token::Op('!' | '(')) => {}
+            _ => break,
+        }
+        let right = parse_unary(tokens, position)?;
+        left = Expr::And(Box::new(left), Box::new(right));
+    }
+    Ok(left)
+}
+
+fn parse_unary(tokens: &[Token], position: &mut usize) -> Result<Expr> {
+    let mut expr = match tokens.get(*position) {
+        Some(Token::Op('!')) => {
+            *position += 1;
+            Expr::Not(Box::new(parse_unary(tokens, position)?))
+        }
+        Some(Token::Op('(')) => {
+            *position += 1;
+            let inner = parse_or(tokens, position)?;
+            if tokens.get(*position) != Some(&Token::Op(')')) {
+                bail!("missing ) in function");
+            }
+            *position += 1;
+            inner
+        }
+        Some(Token::Name(name)) => {
+            *position += 1;
+            match name.as_str() {
+                "0" => Expr::Constant(false),
+                "1" => Expr::Constant(true),
+                _ => Expr::Pin(name.clone()),
+            }
+        }
+        other => bail!("unexpected {other:?} in function"),
+    };
+    while tokens.get(*position) == Some(&Token::Op('\'')) {
+        *position += 1;
+        expr = Expr::Not(Box::new(expr));
+    }
+    Ok(expr)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::netlist::Device;
+
+    fn device(kind: Kind, drain: &str, gate: &str, source: &str) -> Device {
+        let (bulk, model) = match kind {
+            Kind::N => ("VNB", "sky130_fd_pr__nfet_01v8"),
+            Kind::P => ("VPB", "sky130_fd_pr__pfet_01v8_hvt"),
+        };
+        Device {
+            name: format!("{drain}{gate}{source}"),
+            kind,
+            drain: drain.into(),
+            gate: gate.into(),
+            source: source.into(),
+            bulk: bulk.into(),
+            model: model.into(),
+            w: 1.0,
+            l: 0.15,
+            m: 1.0,
+            extra: vec![],
+        }
+    }
+
+    fn nand2() -> Subckt {
+        Subckt {
+            name: "nand2".into(),
+            ports: ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"].map(String::from).to_vec(),
+            devices: vec![
+                device(Kind::P, "Y", "A", "VPWR"),
+                device(Kind::P, "Y", "B", "VPWR"),
+                device(Kind::N, "Y", "A", "mid"),
+                device(Kind::N, "mid", "B", "VGND"),
+            ],
+            file: "test".into(),
+            line: 1,
+            others: vec![],
+        }
+    }
+
+    #[test]
+    fn nand2_function_and_arcs() {
+        let logic = analyse(&nand2()).unwrap();
+        assert_eq!(logic.inputs, ["A", "B"]);
+        assert_eq!(logic.outputs, ["Y"]);
+        let expr = parse_expr(&logic.functions["Y"]).unwrap();
+        for bits in 0..4 {
+            let values: HashMap<String, bool> = vector(&logic.inputs, bits).into_iter().collect();
+            assert_eq!(expr.eval(&values).unwrap(), !(values["A"] && values["B"]));
+        }
+        assert_eq!(logic.arcs.len(), 2);
+        assert!(logic.arcs.iter().all(|a| a.sense == Sense::Negative && a.states.len() == 1));
+        assert_eq!(when_of(&logic.arcs[0].states[0]), "B");
+    }
+
+    #[test]
+    fn contention_and_float_are_refused() {
+        let mut cell = nand2();
+        cell.devices.retain(|d| d.kind == Kind::N);
+        assert!(analyse(&cell).is_err());
+    }
+
+    #[test]
+    fn a_loop_is_storage() {
+        let latch = Subckt {
+            name: "latch".into(),
+            ports: ["VGND", "VNB", "VPB", "VPWR", "Q"].map(String::from).to_vec(),
+            devices: vec![
+                device(Kind::P, "Q", "QN", "VPWR"),
+                device(Kind::N, "Q", "QN", "VGND"),
+                device(Kind::P, "QN", "Q", "VPWR"),
+                device(Kind::N, "QN", "Q", "VGND"),
+            ],
+            file: "test".into(),
+            line: 1,
+            others: vec![],
+        };
+        assert!(has_feedback(&latch));
+        assert!(!has_feedback(&nand2()));
+        assert!(analyse(&latch).is_err());
+    }
+
+    #[test]
+    fn expressions() {
+        let values: HashMap<String, bool> =
+            [("A".to_string(), true), ("B".to_string(), false), ("C".to_string(), true)].into();
+        for (text, expected) in [
+            ("A&B", false),
+            ("A B", false),
+            ("A|B", true),
+            ("A+B", true),
+            ("!A", false),
+            ("A'", false),
+            ("(A^C)", false),
+            ("A^B", true),
+            ("!(A&!B)|B", false),
+            ("(!A&!B) | (!C&!B)", false),
+            ("A*C+B", true),
+        ] {
+            assert_eq!(parse_expr(text).unwrap().eval(&values).unwrap(), expected, "{text}");
+        }
+        for bad in ["", "A&", "(A", "A)", "A#B"] {
+            assert!(parse_expr(bad).is_err(), "{bad}");
+        }
+        assert!(parse_expr("D").unwrap().eval(&values).is_err());
+    }
+
+    #[test]
+    fn products_cover_exactly_the_ones() {
+        let inputs: Vec<String> = ["A", "B", "C"].map(String::from).to_vec();
+        for table in 0u32..256 {
+            let ones: Vec<usize> = (0..8).filter(|m| table >> m & 1 == 1).collect();
+            let expr = parse_expr(&sum_of_products(&inputs, &ones)).unwrap();
+            for minterm in 0..8 {
+                let values: HashMap<String, bool> = vector(&inputs, minterm).into_iter().collect();
+                assert_eq!(expr.eval(&values).unwrap(), ones.contains(&minterm), "table {table}");
+            }
+        }
+    }
+
+    #[test]
+    fn when_strings() {
+        let states: Vec<State> = vec![
+            vec![("A1".into(), false), ("A2".into(), true)],
+            vec![("A1".into(), true), ("A2".into(), false)],
+        ];
+        assert_eq!(when_of_all(&states), "(!A1&A2) | (A1&!A2)");
+        assert_eq!(when_of_all(&states[..1]), "!A1&A2");
+    }
+}

@@ -1,0 +1,37 @@
+# Characterisation, merging and checks. Per-cell Liberty goes to lib/, merged libraries to build/lib/.
+FOGLINE := target/release/fogline
+LIB ?= hd
+CORNER ?= tt_025C_1v80
+CELL ?= a21oi_2
+LIST ?= cells/first_cells.toml
+SOURCES := Cargo.toml Cargo.lock $(wildcard src/*.rs src/*/*.rs decks/*.sp)
+
+.PHONY: lib all merge fresh test signoff
+
+$(FOGLINE): $(SOURCES)
+	cargo build --release --locked
+	touch $@
+
+lib: $(FOGLINE)
+	$(FOGLINE) lib --library $(LIB) --corner $(CORNER) --cell $(CELL)
+
+all: $(FOGLINE)
+	$(FOGLINE) all --list $(LIST)
+
+# every library and corner folder under lib/
+merge: $(FOGLINE)
+	@set -e; for folder in lib/*/*/; do \
+	  library=$$(basename $$(dirname $$folder)); corner=$$(basename $$folder); \
+	  $(FOGLINE) merge --library $$library --corner $$corner; \
+	done
+
+# the CI sample, characterised afresh for [[rebuilt]]
+fresh: $(FOGLINE)
+	$(FOGLINE) all --list cells/ci_sample.toml --out build/fresh/lib --build build
+
+test: $(FOGLINE)
+	cargo test --release --locked
+
+signoff: merge
+	signoff run signoff/hd.toml
+	signoff run signoff/hdll.toml
