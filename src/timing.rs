@@ -10,13 +10,17 @@ use crate::run::{Figures, Job, Runner};
 pub const TRANSITION_MIN: f64 = 5e-12;
 pub const TRANSITION_MAX: f64 = 1.5e-9;
 pub const LOAD_MIN: f64 = 0.5e-15;
-pub const GRID_POINTS: usize = 8;
+pub const GRID_POINTS: usize = 6;
+/// Most points per axis; a cell's file budget may allow fewer.
 pub const AXIS_LIMIT: usize = 10;
 pub const REFINE_ROUNDS: usize = 3;
 /// Half the bound of the arcs check: 2.5 % or 1 ps, whichever is larger.
 pub const REFINE_PCT: f64 = 2.5;
 pub const REFINE_ABS: f64 = 1e-12;
 /// States are written in one timing group when their delays and slews agree within this.
+/// The bound of the arcs check and of Fogline specification section 3.2.
+pub const ARCS_PCT: f64 = 5.0;
+pub const ARCS_ABS: f64 = 2e-12;
 pub const MERGE_PCT: f64 = 2.5;
 pub const MERGE_ABS: f64 = 1e-12;
 
@@ -40,6 +44,31 @@ pub fn interpolate(xs: &[f64], ys: &[f64], table: &[Vec<f64>], x: f64, y: f64) -
     let low = table[i][j] + (table[i][j + 1] - table[i][j]) * fy;
     let high = table[i + 1][j] + (table[i + 1][j + 1] - table[i + 1][j]) * fy;
     low + (high - low) * fx
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord)]
+enum Along {
+    Transition,
+    Load,
+    Both,
+}
+
+impl Along {
+    fn name(self) -> &'static str {
+        match self {
+            Along::Transition => "along transition",
+            Along::Load => "along load",
+            Along::Both => "at a cell centre",
+        }
+    }
+}
+
+/// Candidate axis points, each once with its largest excess over the bound, worst first.
+pub fn worst_first(mut candidates: Vec<(f64, f64)>) -> Vec<f64> {
+    candidates.sort_by(|a, b| a.0.total_cmp(&b.0).then(b.1.total_cmp(&a.1)));
+    candidates.dedup_by(|later, earlier| later.0 == earlier.0);
+    candidates.sort_by(|a, b| b.1.total_cmp(&a.1).then(a.0.total_cmp(&b.0)));
+    candidates.into_iter().map(|(value, _)| value).collect()
 }
 
 pub fn within(value: f64, reference: f64, pct: f64, absolute: f64) -> bool {
@@ -105,7 +134,8 @@ pub struct CellTiming {
     pub capacitance: BTreeMap<String, (f64, f64)>,
     pub leakage: Vec<(State, f64)>,
     pub refinement: Vec<String>,
-    pub worst_interpolation_pct: f64,
+    /// Largest midpoint interpolation error as a share of the arcs bound (5 % or 2 ps)
+    pub worst_share: f64,
 }
 
 /// Pointwise slowest state: at each grid point and output edge, the delay and slew of the state
@@ -176,6 +206,7 @@ pub struct Characteriser<'a> {
     pub header: &'a Header,
     pub logic: &'a CellLogic,
     pub runner: &'a Runner,
+    pub axis_limit: usize,
 }
 
 struct Sweep {
@@ -230,24 +261,27 @@ impl<'a> Characteriser<'a> {
                 (t.slew_upper_fall * vdd, t.slew_lower_fall * vdd)
             }
         };
+        // Each input edge starts from the DC state before it, as a static timing view assumes.
+        // A second edge in the same transient would inherit charge on the stack's inner nodes.
         let t0 = 20e-12;
         let mut lines = Vec::new();
         let mut expected = Vec::new();
         for (k, &(transition, load, settle, slew)) in points.iter().enumerate() {
             let ramp = self.header.ramp_time(transition);
-            let t1 = t0 + ramp + settle;
-            let stop = t1 + ramp + settle;
+            let stop = t0 + ramp + settle;
             // an output edge is no faster than a tenth of a slow input ramp
             let step = (slew.max(ramp / 10.0) / 25.0).clamp(0.5e-12, 50e-12);
-            lines.push(format!("alterparam tramp={ramp:e}"));
-            lines.push(format!("alterparam cl={load:e}"));
-            lines.push(format!("alterparam tsettle={settle:e}"));
-            lines.push("reset".into());
-            lines.push(format!("tran {step:e} {stop:e} 0 {step:e}"));
-            for (edge_index, (input_edge, output_edge)) in [("rise", first), ("fall", second)].into_iter().enumerate() {
+            lines.push(format!("alter cload c={load:e}"));
+            for (input_edge, output_edge) in [("rise", first), ("fall", second)] {
+                let (start, end) = if input_edge == "rise" { (0.0, vdd) } else { (vdd, 0.0) };
                 let input_mid = if input_edge == "rise" { t.input_rise } else { t.input_fall } * vdd;
                 let (from, to) = slew_levels(output_edge);
-                let tag = format!("{edge_index}_{k}");
+                let tag = format!("{input_edge}{k}");
+                lines.push(format!(
+                    "alter @vin[pwl] = [ 0 {start} {t0:e} {start} {:e} {end} {stop:e} {end} ]",
+                    t0 + ramp
+                ));
+                lines.push(format!("tran {step:e} {stop:e} 0 {step:e}"));
                 lines.push(format!(
                     "meas tran md{tag} trig v({}) val={input_mid} {input_edge}=1 targ v({}) val={} {output_edge}=1",
                     arc.related,
@@ -258,11 +292,10 @@ impl<'a> Characteriser<'a> {
                     "meas tran ms{tag} trig v({out}) val={from} {output_edge}=1 targ v({out}) val={to} {output_edge}=1",
                     out = arc.output
                 ));
-                let (start, end) = if edge_index == 0 { (0.0, t1) } else { (t1, stop) };
-                lines.push(format!("meas tran mq{tag} integ i(vvpwr) from={start:e} to={end:e}"));
-                lines.push(format!("meas tran mb{tag} integ i(vvpb) from={start:e} to={end:e}"));
-                lines.push(format!("meas tran mv{tag} find v({}) at={:e}", arc.output, end - 1e-12));
-                lines.push(format!("meas tran ml{tag} find i(vvpwr) at={:e}", end - 1e-12));
+                lines.push(format!("meas tran mq{tag} integ i(vvpwr) from=0 to={stop:e}"));
+                lines.push(format!("meas tran mb{tag} integ i(vvpb) from=0 to={stop:e}"));
+                lines.push(format!("meas tran mv{tag} find v({}) at={:e}", arc.output, stop - 1e-12));
+                lines.push(format!("meas tran ml{tag} find i(vvpwr) at={:e}", stop - 1e-12));
                 for (name, vector) in [("delay", "md"), ("slew", "ms"), ("charge", "mq"), ("bulk", "mb"), ("settled", "mv"), ("leak", "ml")] {
                     let figure = format!("{name}_{output_edge}_{k}");
                     lines.push(format!("echo \"{figure} = $&{vector}{tag}\""));
@@ -277,10 +310,10 @@ impl<'a> Characteriser<'a> {
         values.insert("sides", [self.sides(state), self.unused_outputs(&arc.output)].join("\n"));
         values.insert("sweep", lines.join("\n"));
         let deck = bench::render(bench::template("nldm")?, &values)?;
-        Ok(Sweep { deck, expected, count: points.len() })
+        Ok(Sweep { deck, expected, count: 2 * points.len() })
     }
 
-    fn read_points(&self, sense: Sense, figures: &Figures, points: &[(f64, f64, f64, f64)]) -> Result<Vec<Point>> {
+    fn read_points(&self, figures: &Figures, points: &[(f64, f64, f64, f64)]) -> Result<Vec<Point>> {
         let vdd = self.corner.vdd;
         let derate = self.header.slew_derate;
         let mut out = Vec::new();
@@ -305,14 +338,9 @@ impl<'a> Characteriser<'a> {
                 }
                 energy
             };
-            let window_first = 20e-12 + ramp + settle;
-            let window_second = ramp + settle;
-            // the input rises first, so a positive arc's output rises in the first window
-            let (rise_window, fall_window) = if sense == Sense::Positive {
-                (window_first, window_second)
-            } else {
-                (window_second, window_first)
-            };
+            // both transients run from zero to the same stop time
+            let window = 20e-12 + ramp + settle;
+            let (rise_window, fall_window) = (window, window);
             out.push(Point {
                 delay_rise: get("delay", "rise"),
                 delay_fall: get("delay", "fall"),
@@ -364,8 +392,7 @@ impl<'a> Characteriser<'a> {
         let figures = self.runner.run_all(&jobs)?;
         let mut out: Vec<Vec<Point>> = vec![Vec::new(); list.len()];
         for ((figures, (index, slice)), job) in figures.iter().zip(slices).zip(&jobs) {
-            let sense = self.logic.arcs[list[index].0].sense;
-            out[index].extend(self.read_points(sense, figures, slice).with_context(|| job.label.clone())?);
+            out[index].extend(self.read_points(figures, slice).with_context(|| job.label.clone())?);
         }
         Ok(out)
     }
@@ -421,7 +448,7 @@ impl<'a> Characteriser<'a> {
         let key = |t: f64, l: f64| (t.to_bits(), l.to_bits());
 
         let mut refinement = Vec::new();
-        let mut worst_interpolation_pct: f64 = 0.0;
+        let mut worst_share: f64 = 0.0;
         for round in 0..=REFINE_ROUNDS {
             // every grid point not yet simulated
             let mut points = Vec::new();
@@ -443,24 +470,32 @@ impl<'a> Characteriser<'a> {
 
             // midpoints along the diagonal and in the last row and column
             let (nt, nl) = (grid.transitions.len(), grid.loads.len());
-            let mut probes: Vec<(usize, usize, bool)> = Vec::new();
+            // midpoints of each axis along the diagonal and the last row and column, and the
+            // centre of every cell, where both axes are interpolated at once
+            let mut probes: Vec<(usize, usize, Along)> = Vec::new();
             for i in 0..nt - 1 {
-                probes.push((i, i.min(nl - 1), true));
-                probes.push((i, nl - 1, true));
+                probes.push((i, i.min(nl - 1), Along::Transition));
+                probes.push((i, nl - 1, Along::Transition));
+                for j in 0..nl - 1 {
+                    probes.push((i, j, Along::Both));
+                }
             }
             for j in 0..nl - 1 {
-                probes.push((j.min(nt - 1), j, false));
-                probes.push((nt - 1, j, false));
+                probes.push((j.min(nt - 1), j, Along::Load));
+                probes.push((nt - 1, j, Along::Load));
             }
             probes.sort();
             probes.dedup();
             let points: Vec<(f64, f64, f64, f64)> = probes
                 .iter()
-                .map(|&(i, j, along_transition)| {
-                    let (t, l) = if along_transition {
-                        ((grid.transitions[i] + grid.transitions[i + 1]) / 2.0, grid.loads[j])
-                    } else {
-                        (grid.transitions[i], (grid.loads[j] + grid.loads[j + 1]) / 2.0)
+                .map(|&(i, j, along)| {
+                    let t = match along {
+                        Along::Load => grid.transitions[i],
+                        _ => (grid.transitions[i] + grid.transitions[i + 1]) / 2.0,
+                    };
+                    let l = match along {
+                        Along::Transition => grid.loads[j],
+                        _ => (grid.loads[j] + grid.loads[j + 1]) / 2.0,
                     };
                     (t, l, settle_for(t, l), slew_at(l))
                 })
@@ -468,7 +503,7 @@ impl<'a> Characteriser<'a> {
             let results = self.run_points(&format!("midpoints{round}"), &points)?;
             let mut add_transitions = Vec::new();
             let mut add_loads = Vec::new();
-            worst_interpolation_pct = 0.0;
+            worst_share = 0.0;
             let mut worst_at = String::new();
             for (index, values) in results.iter().enumerate() {
                 let table = self.table_of(&tables[index], &grid);
@@ -481,11 +516,12 @@ impl<'a> Characteriser<'a> {
                     ];
                     for (value, reference) in interpolated.iter().zip(simulated.timing()) {
                         let pct = (value - reference).abs() / reference.abs() * 100.0;
-                        if (value - reference).abs() > REFINE_ABS && pct > worst_interpolation_pct {
-                            worst_interpolation_pct = pct;
+                        let share = (value - reference).abs() / (reference.abs() * ARCS_PCT / 100.0).max(ARCS_ABS);
+                        if share > worst_share {
+                            worst_share = share;
                             worst_at = format!(
                                 "{} at transition {:.4} ns, load {:.3} fF: {:.2} % ({:.2} against {:.2} ps)",
-                                if probe.2 { "along transition" } else { "along load" },
+                                probe.2.name(),
                                 point.0 * 1e9,
                                 point.1 * 1e15,
                                 pct,
@@ -494,34 +530,35 @@ impl<'a> Characteriser<'a> {
                             );
                         }
                         if !within(*value, reference, REFINE_PCT, REFINE_ABS) {
-                            if probe.2 {
-                                add_transitions.push(point.0);
-                            } else {
-                                add_loads.push(point.1);
+                            let allowed = (reference.abs() * REFINE_PCT / 100.0).max(REFINE_ABS);
+                            let excess = (value - reference).abs() / allowed;
+                            if probe.2 != Along::Load {
+                                add_transitions.push((point.0, excess));
+                            }
+                            if probe.2 != Along::Transition {
+                                add_loads.push((point.1, excess));
                             }
                         }
                     }
                 }
             }
             refinement.push(format!("round {round}: worst midpoint {worst_at}"));
-            add_transitions.sort_by(f64::total_cmp);
-            add_transitions.dedup();
-            add_loads.sort_by(f64::total_cmp);
-            add_loads.dedup();
+            let add_transitions = worst_first(add_transitions);
+            let add_loads = worst_first(add_loads);
             if add_transitions.is_empty() && add_loads.is_empty() {
                 break;
             }
             if round == REFINE_ROUNDS {
                 refinement.push(format!(
-                    "refinement stopped after {REFINE_ROUNDS} rounds with midpoints off by up to {worst_interpolation_pct:.2} %"
+                    "refinement stopped after {REFINE_ROUNDS} rounds, worst midpoint at {:.2} of the arcs bound", worst_share
                 ));
                 break;
             }
-            let room_t = AXIS_LIMIT.saturating_sub(grid.transitions.len());
-            let room_l = AXIS_LIMIT.saturating_sub(grid.loads.len());
+            let room_t = self.axis_limit.saturating_sub(grid.transitions.len());
+            let room_l = self.axis_limit.saturating_sub(grid.loads.len());
             if (room_t == 0 || add_transitions.is_empty()) && (room_l == 0 || add_loads.is_empty()) {
                 refinement.push(format!(
-                    "axis limit of {AXIS_LIMIT} points reached with midpoints off by up to {worst_interpolation_pct:.2} %"
+                    "axis limit of {} points reached, worst midpoint at {:.2} of the arcs bound", self.axis_limit, worst_share
                 ));
                 break;
             }
@@ -571,7 +608,7 @@ impl<'a> Characteriser<'a> {
             capacitance,
             leakage,
             refinement,
-            worst_interpolation_pct,
+            worst_share,
         })
     }
 
@@ -780,6 +817,14 @@ mod tests {
         let apart = vec![flat(100e-12, 100e-12), flat(103e-12, 100e-12)];
         assert_eq!(group_states(&apart, Edge::Rise).len(), 2);
         assert_eq!(group_states(&apart, Edge::Fall).len(), 1);
+    }
+
+    #[test]
+    fn refinement_takes_the_worst_interval_first() {
+        assert_eq!(worst_first(vec![(1.0, 1.5), (2.0, 3.0), (1.0, 4.0)]), vec![1.0, 2.0]);
+        assert_eq!(worst_first(vec![(2.0, 3.0), (1.0, 4.0), (1.0, 1.5)]), vec![1.0, 2.0]);
+        assert_eq!(worst_first(vec![(2.0, 3.0), (1.0, 2.0)]), vec![2.0, 1.0]);
+        assert!(worst_first(vec![]).is_empty());
     }
 
     #[test]

@@ -9,8 +9,6 @@ use crate::timing::{CellTiming, Edge, Point, project};
 use syntax::{Group, Item, Value, str, word};
 
 pub const FILE_LIMIT: usize = 50 * 1024;
-pub const DELAY_TEMPLATE: &str = "fogline_delay";
-pub const ENERGY_TEMPLATE: &str = "fogline_energy";
 
 /// Four significant digits, plain decimal.
 pub fn number(value: f64) -> String {
@@ -29,7 +27,7 @@ pub fn number(value: f64) -> String {
 }
 
 fn list(values: &[f64]) -> Value {
-    str(&values.iter().map(|v| number(*v)).collect::<Vec<_>>().join(", "))
+    str(&values.iter().map(|v| number(*v)).collect::<Vec<_>>().join(","))
 }
 
 /// Header items copied from the kit's own header for that corner.
@@ -82,27 +80,46 @@ pub fn library_group(name: &str, header: &Header) -> Result<Group> {
             _ => {}
         }
     }
-    let mut delay = Group::new("lu_table_template", &[DELAY_TEMPLATE]);
-    delay.push_simple("variable_1", word("input_net_transition"));
-    delay.push_simple("variable_2", word("total_output_net_capacitance"));
-    delay.push_complex("index_1", vec![str("1, 2")]);
-    delay.push_complex("index_2", vec![str("1, 2")]);
-    library.push_group(delay);
-    let mut energy = Group::new("power_lut_template", &[ENERGY_TEMPLATE]);
-    energy.push_simple("variable_1", word("input_transition_time"));
-    energy.push_simple("variable_2", word("total_output_net_capacitance"));
-    energy.push_complex("index_1", vec![str("1, 2")]);
-    energy.push_complex("index_2", vec![str("1, 2")]);
-    library.push_group(energy);
     Ok(library)
 }
 
-fn table(kind: &str, template: &str, transitions: &[f64], loads: &[f64], values: &[Vec<f64>]) -> Group {
+fn table(kind: &str, template: &str, values: &[Vec<f64>]) -> Group {
     let mut group = Group::new(kind, &[template]);
-    group.push_complex("index_1", vec![list(transitions)]);
-    group.push_complex("index_2", vec![list(loads)]);
     group.push_complex("values", values.iter().map(|row| list(row)).collect());
     group
+}
+
+/// Library-level templates of one cell, named after it so that merged cells keep their own grids.
+pub fn templates(kit_name: &str, transitions: &[f64], loads: &[f64]) -> [Group; 2] {
+    let mut delay = Group::new("lu_table_template", &[&format!("{kit_name}_delay")]);
+    delay.push_simple("variable_1", word("input_net_transition"));
+    delay.push_simple("variable_2", word("total_output_net_capacitance"));
+    delay.push_complex("index_1", vec![list(transitions)]);
+    delay.push_complex("index_2", vec![list(loads)]);
+    let mut energy = Group::new("power_lut_template", &[&format!("{kit_name}_energy")]);
+    energy.push_simple("variable_1", word("input_transition_time"));
+    energy.push_simple("variable_2", word("total_output_net_capacitance"));
+    energy.push_complex("index_1", vec![list(&pick(transitions, &every_other(transitions.len())))]);
+    energy.push_complex("index_2", vec![list(&pick(loads, &every_other(loads.len())))]);
+    [delay, energy]
+}
+
+/// Every other index, always with the last. Energy tables use this coarser grid because the
+/// energy bound is loose and the file budget is not.
+pub fn every_other(count: usize) -> Vec<usize> {
+    let mut chosen: Vec<usize> = (0..count).step_by(2).collect();
+    if count > 0 && chosen.last() != Some(&(count - 1)) {
+        chosen.push(count - 1);
+    }
+    chosen
+}
+
+fn pick(values: &[f64], indices: &[usize]) -> Vec<f64> {
+    indices.iter().map(|&i| values[i]).collect()
+}
+
+pub fn is_template(item: &Item) -> bool {
+    matches!(item, Item::Group(g) if g.kind == "lu_table_template" || g.kind == "power_lut_template")
 }
 
 pub struct Units {
@@ -122,7 +139,13 @@ impl Units {
     }
 }
 
-pub fn cell_group(kit_name: &str, area: f64, logic: &CellLogic, timing: &CellTiming, units: &Units) -> Group {
+/// The cell's templates and its cell group.
+pub fn cell_groups(kit_name: &str, area: f64, logic: &CellLogic, timing: &CellTiming, units: &Units) -> Vec<Group> {
+    let transitions: Vec<f64> = timing.grid.transitions.iter().map(|t| t / units.time).collect();
+    let loads: Vec<f64> = timing.grid.loads.iter().map(|c| c / units.capacitance).collect();
+    let [delay_template, energy_template] = templates(kit_name, &transitions, &loads);
+    let delay_name = delay_template.name().unwrap_or_default().to_string();
+    let energy_name = energy_template.name().unwrap_or_default().to_string();
     let mut cell = Group::new("cell", &[kit_name]);
     cell.push_simple("area", word(&number(area)));
     let mean = timing.leakage.iter().map(|(_, p)| p).sum::<f64>() / timing.leakage.len() as f64;
@@ -155,8 +178,6 @@ pub fn cell_group(kit_name: &str, area: f64, logic: &CellLogic, timing: &CellTim
         cell.push_group(pin);
     }
 
-    let transitions: Vec<f64> = timing.grid.transitions.iter().map(|t| t / units.time).collect();
-    let loads: Vec<f64> = timing.grid.loads.iter().map(|c| c / units.capacitance).collect();
     for output in &logic.outputs {
         let mut pin = Group::new("pin", &[output]);
         pin.push_simple("direction", word("output"));
@@ -170,30 +191,127 @@ pub fn cell_group(kit_name: &str, area: f64, logic: &CellLogic, timing: &CellTim
                 project(&group.table, field).into_iter().map(|row| row.into_iter().map(|v| v / scale).collect()).collect()
             };
             let when = when_of_all(&group.states);
-            let (edge, delay, slew, energy): (&str, fn(&Point) -> f64, fn(&Point) -> f64, fn(&Point) -> f64) =
-                match group.edge {
-                    Edge::Rise => ("rise", |p| p.delay_rise, |p| p.slew_rise, |p| p.energy_rise),
-                    Edge::Fall => ("fall", |p| p.delay_fall, |p| p.slew_fall, |p| p.energy_fall),
-                };
+            let (edge, delay, slew): (&str, fn(&Point) -> f64, fn(&Point) -> f64) = match group.edge {
+                Edge::Rise => ("rise", |p| p.delay_rise, |p| p.slew_rise),
+                Edge::Fall => ("fall", |p| p.delay_fall, |p| p.slew_fall),
+            };
             let mut arc = Group::new("timing", &[]);
             arc.push_simple("related_pin", str(&group.related));
             arc.push_simple("timing_sense", word(group.sense.liberty()));
             arc.push_simple("timing_type", word("combinational"));
             arc.push_simple("when", str(&when));
-            arc.push_simple("sdf_cond", str(&when));
-            arc.push_group(table(&format!("cell_{edge}"), DELAY_TEMPLATE, &transitions, &loads, &scaled(delay, units.time)));
-            arc.push_group(table(&format!("{edge}_transition"), DELAY_TEMPLATE, &transitions, &loads, &scaled(slew, units.time)));
+            arc.push_group(table(&format!("cell_{edge}"), &delay_name, &scaled(delay, units.time)));
+            arc.push_group(table(&format!("{edge}_transition"), &delay_name, &scaled(slew, units.time)));
             pin.push_group(arc);
 
-            let mut power = Group::new("internal_power", &[]);
-            power.push_simple("related_pin", str(&group.related));
-            power.push_simple("when", str(&when));
-            power.push_group(table(&format!("{edge}_power"), ENERGY_TEMPLATE, &transitions, &loads, &scaled(energy, units.energy())));
-            pin.push_group(power);
+
+        }
+        // Internal energy per related pin and output edge, the largest over the pin's states.
+        // Signoff judges energy per pin, and a table per state would not fit the file budget.
+        for related in &logic.inputs {
+            for (edge, field) in [("rise", (|p: &Point| p.energy_rise) as fn(&Point) -> f64), ("fall", |p: &Point| p.energy_fall)] {
+                let members: Vec<&crate::timing::TimingGroup> = timing
+                    .groups
+                    .iter()
+                    .filter(|g| &g.output == output && &g.related == related)
+                    .collect();
+                if members.is_empty() {
+                    continue;
+                }
+                let values: Vec<Vec<f64>> = every_other(transitions.len())
+                    .into_iter()
+                    .map(|i| {
+                        every_other(loads.len())
+                            .into_iter()
+                            .map(|j| members.iter().map(|g| field(&g.table[i][j])).fold(f64::MIN, f64::max) / units.energy())
+                            .collect()
+                    })
+                    .collect();
+                let mut power = Group::new("internal_power", &[]);
+                power.push_simple("related_pin", str(related));
+                power.push_group(table(&format!("{edge}_power"), &energy_name, &values));
+                pin.push_group(power);
+            }
         }
         cell.push_group(pin);
     }
-    cell
+    vec![delay_template, energy_template, cell]
+}
+
+/// Noise data that CELL.lib will carry, in bytes: an immunity table of the in-rail kinds per arc
+/// (12 widths by 3 loads), and per input pin the four curves' coefficients and the DC margins.
+/// Propagation tables go to CELL.noise.lib.
+pub fn noise_reserve(logic: &CellLogic) -> usize {
+    const IMMUNITY_VALUES_PER_ARC: usize = 2 * 12 * 3;
+    const PIN_NOISE_VALUES: usize = 4 * 3 + 4;
+    const BYTES_PER_VALUE: usize = 8;
+    const BYTES_PER_TABLE: usize = 200;
+    logic.arcs.len() * (IMMUNITY_VALUES_PER_ARC * BYTES_PER_VALUE + BYTES_PER_TABLE)
+        + logic.inputs.len() * (PIN_NOISE_VALUES * BYTES_PER_VALUE + 4 * BYTES_PER_TABLE)
+}
+
+/// Bytes of a cell's file before characterisation, written through this writer: every state
+/// its own timing group on each output edge, both axes at `axis` points, every value at the
+/// widest a delay takes (seven characters), and the noise reserve.
+pub fn worst_case_bytes(kit_name: &str, logic: &CellLogic, header: &Header, axis: usize) -> Result<usize> {
+    use crate::timing::{Grid, TimingGroup};
+    let point = Point {
+        delay_rise: 0.01234e-9,
+        delay_fall: 0.01234e-9,
+        slew_rise: 0.01234e-9,
+        slew_fall: 0.01234e-9,
+        energy_rise: 0.001234e-12,
+        energy_fall: 0.001234e-12,
+    };
+    let table = vec![vec![point; axis]; axis];
+    let mut groups = Vec::new();
+    for arc in &logic.arcs {
+        for state in &arc.states {
+            for edge in [Edge::Rise, Edge::Fall] {
+                groups.push(TimingGroup {
+                    related: arc.related.clone(),
+                    output: arc.output.clone(),
+                    sense: arc.sense,
+                    edge,
+                    states: vec![state.clone()],
+                    table: table.clone(),
+                });
+            }
+        }
+    }
+    let timing = CellTiming {
+        grid: Grid {
+            transitions: (0..axis).map(|i| 0.01234e-9 * (i + 1) as f64).collect(),
+            loads: (0..axis).map(|i| 0.01234e-12 * (i + 1) as f64).collect(),
+        },
+        max_capacitance: 0.1234e-12,
+        groups,
+        capacitance: logic.inputs.iter().map(|p| (p.clone(), (1.234e-15, 1.234e-15))).collect(),
+        leakage: (0..1usize << logic.inputs.len())
+            .map(|bits| (crate::logic::vector(&logic.inputs, bits), 0.01234e-9))
+            .collect(),
+        refinement: vec![],
+        worst_share: 0.0,
+    };
+    let mut library = library_group("fogline_size_estimate", header)?;
+    for group in cell_groups(kit_name, 12.34, logic, &timing, &Units::of(header)) {
+        library.push_group(group);
+    }
+    let comment = "Generated by fogline lib --library hdll --corner ss_n40C_1v44 --cell xxxxxxxx_1; every table is from fogline's own ngspice runs";
+    Ok(comment.len() + 6 + syntax::write(&library).len() + noise_reserve(logic))
+}
+
+/// The most points per axis, up to `most`, at which the cell's worst case stays under the limit.
+pub fn axis_budget(kit_name: &str, logic: &CellLogic, header: &Header, least: usize, most: usize) -> Result<usize> {
+    let mut chosen = None;
+    for axis in least..=most {
+        if worst_case_bytes(kit_name, logic, header, axis)? < FILE_LIMIT {
+            chosen = Some(axis);
+        }
+    }
+    chosen.ok_or_else(|| {
+        anyhow::anyhow!("{kit_name} does not fit {FILE_LIMIT} bytes even at {least} points per axis")
+    })
 }
 
 pub fn write_file(path: &Path, first_comment: &str, library: &Group) -> Result<usize> {
@@ -222,8 +340,8 @@ pub fn merge(name: &str, files: &[std::path::PathBuf]) -> Result<Group> {
             .items
             .into_iter()
             .filter(|item| !matches!(item, Item::Comment(_)))
-            .partition(|item| matches!(item, Item::Group(g) if g.kind == "cell"));
-        if cells.is_empty() {
+            .partition(|item| is_template(item) || matches!(item, Item::Group(g) if g.kind == "cell"));
+        if !cells.iter().any(|item| matches!(item, Item::Group(g) if g.kind == "cell")) {
             bail!("{} holds no cell", file.display());
         }
         match &mut merged {
@@ -240,8 +358,8 @@ pub fn merge(name: &str, files: &[std::path::PathBuf]) -> Result<Group> {
                 }
                 for cell in cells {
                     let Item::Group(ref g) = cell else { unreachable!() };
-                    if group.group("cell", g.name().unwrap_or_default()).is_some() {
-                        bail!("cell {} appears twice", g.name().unwrap_or_default());
+                    if group.group(&g.kind, g.name().unwrap_or_default()).is_some() {
+                        bail!("{} {} appears twice", g.kind, g.name().unwrap_or_default());
                     }
                     group.items.push(cell);
                 }
@@ -254,6 +372,14 @@ pub fn merge(name: &str, files: &[std::path::PathBuf]) -> Result<Group> {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn energy_grid_keeps_both_ends() {
+        assert_eq!(every_other(9), vec![0, 2, 4, 6, 8]);
+        assert_eq!(every_other(8), vec![0, 2, 4, 6, 7]);
+        assert_eq!(every_other(1), vec![0]);
+        assert!(every_other(0).is_empty());
+    }
 
     #[test]
     fn four_significant_digits() {

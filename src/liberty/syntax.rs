@@ -507,9 +507,9 @@ fn write_item(out: &mut String, item: &Item, depth: usize) {
         }
         Item::Complex { name, args } => {
             let _ = write!(out, "{indent}{name} (");
-            // one table row per line
+            // one table row per line, indented by two spaces only to keep large cells small
             if name == "values" && args.len() > 1 {
-                write_values(out, args, &format!(", \\\n{indent}  "));
+                write_values(out, args, ", \\\n  ");
             } else {
                 write_values(out, args, ", ");
             }
