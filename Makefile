@@ -4,6 +4,7 @@ LIB ?= hd
 CORNER ?= tt_025C_1v80
 CELL ?= a21oi_2
 LIST ?= cells/first_cells.toml
+REPORT ?= reports/characterisation.md
 SOURCES := Cargo.toml Cargo.lock $(wildcard src/*.rs src/*/*.rs decks/*.sp)
 
 .PHONY: lib all merge fresh test signoff
@@ -16,7 +17,8 @@ lib: $(FOGLINE)
 	$(FOGLINE) lib --library $(LIB) --corner $(CORNER) --cell $(CELL)
 
 all: $(FOGLINE)
-	$(FOGLINE) all --list $(LIST)
+	mkdir -p $(dir $(REPORT))
+	$(FOGLINE) all --list $(LIST) --report $(REPORT)
 
 # every library and corner folder under lib/
 merge: $(FOGLINE)

@@ -32,7 +32,8 @@ pub fn render(text: &str, values: &BTreeMap<&str, String>) -> Result<String> {
         let after = &rest[open + 1..];
         let Some(close) = after.find('}') else { bail!("unclosed brace in deck template") };
         let key = &after[..close];
-        let is_placeholder = !key.is_empty() && key.chars().all(|c| c.is_ascii_lowercase() || c == '_');
+        let is_placeholder = key.starts_with(|c: char| c.is_ascii_lowercase())
+            && key.chars().all(|c| c.is_ascii_lowercase() || c.is_ascii_digit() || c == '_');
         match values.get(key) {
             Some(value) if is_placeholder => {
                 out.push_str(value);

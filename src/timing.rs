@@ -11,9 +11,9 @@ pub const TRANSITION_MIN: f64 = 5e-12;
 pub const TRANSITION_MAX: f64 = 1.5e-9;
 pub const LOAD_MIN: f64 = 0.5e-15;
 pub const GRID_POINTS: usize = 6;
+pub const POINTS_PER_DECK: usize = 8;
 /// Most points per axis; a cell's file budget may allow fewer.
-pub const AXIS_LIMIT: usize = 10;
-pub const REFINE_ROUNDS: usize = 3;
+pub const AXIS_LIMIT: usize = 12;
 /// Half the bound of the arcs check: 2.5 % or 1 ps, whichever is larger.
 pub const REFINE_PCT: f64 = 2.5;
 pub const REFINE_ABS: f64 = 1e-12;
@@ -63,6 +63,65 @@ impl Along {
     }
 }
 
+/// The grid and groups with one more transition and load, each new row and column a copy of
+/// its neighbour, for sizing the file before the new points are simulated.
+pub fn extended(grid: &Grid, groups: &[TimingGroup], transition: Option<f64>, load: Option<f64>) -> (Grid, Vec<TimingGroup>) {
+    let mut grid = grid.clone();
+    let mut groups = groups.to_vec();
+    if let Some(t) = transition {
+        let at = grid.transitions.partition_point(|&x| x < t);
+        grid.transitions.insert(at, t);
+        for group in &mut groups {
+            let row = group.table[at.min(group.table.len() - 1)].clone();
+            group.table.insert(at, row);
+        }
+    }
+    if let Some(l) = load {
+        let at = grid.loads.partition_point(|&x| x < l);
+        grid.loads.insert(at, l);
+        for group in &mut groups {
+            for row in &mut group.table {
+                let value = row[at.min(row.len() - 1)];
+                row.insert(at, value);
+            }
+        }
+    }
+    (grid, groups)
+}
+
+/// Refinement probes of a grid: (transition, load, kind, transition midpoint, load midpoint).
+fn probe_points(grid: &Grid) -> Vec<(f64, f64, Along, f64, f64)> {
+    let (nt, nl) = (grid.transitions.len(), grid.loads.len());
+    let mid_t = |i: usize| (grid.transitions[i] + grid.transitions[i + 1]) / 2.0;
+    let mid_l = |j: usize| (grid.loads[j] + grid.loads[j + 1]) / 2.0;
+    let mut probes = Vec::new();
+    for i in 0..nt - 1 {
+        for j in [i.min(nl - 1), nl - 1] {
+            probes.push((mid_t(i), grid.loads[j], Along::Transition, mid_t(i), 0.0));
+        }
+        for j in 0..nl - 1 {
+            probes.push((mid_t(i), mid_l(j), Along::Both, mid_t(i), mid_l(j)));
+        }
+    }
+    for j in 0..nl - 1 {
+        for i in [j.min(nt - 1), nt - 1] {
+            probes.push((grid.transitions[i], mid_l(j), Along::Load, 0.0, mid_l(j)));
+        }
+    }
+    probes.sort_by(|a, b| a.0.total_cmp(&b.0).then(a.1.total_cmp(&b.1)));
+    probes.dedup_by(|a, b| a.0 == b.0 && a.1 == b.1);
+    probes
+}
+
+/// A timing group left out of the library because its table misses a direct run between grid
+/// points by more than the arcs bound.
+#[derive(Debug, Clone)]
+pub struct LeftOut {
+    pub group: TimingGroup,
+    pub share: f64,
+    pub what: String,
+}
+
 /// Candidate axis points, each once with its largest excess over the bound, worst first.
 pub fn worst_first(mut candidates: Vec<(f64, f64)>) -> Vec<f64> {
     candidates.sort_by(|a, b| a.0.total_cmp(&b.0).then(b.1.total_cmp(&a.1)));
@@ -99,6 +158,13 @@ pub enum Edge {
 }
 
 impl Edge {
+    pub fn name(self) -> &'static str {
+        match self {
+            Edge::Rise => "rise",
+            Edge::Fall => "fall",
+        }
+    }
+
     /// Delay and slew of this output edge.
     pub fn of(self, point: &Point) -> [f64; 2] {
         match self {
@@ -136,6 +202,9 @@ pub struct CellTiming {
     pub refinement: Vec<String>,
     /// Largest midpoint interpolation error as a share of the arcs bound (5 % or 2 ps)
     pub worst_share: f64,
+    pub left_out: Vec<LeftOut>,
+    /// How far the sensitising states of each arc and edge lie apart
+    pub spreads: Vec<String>,
 }
 
 /// Pointwise slowest state: at each grid point and output edge, the delay and slew of the state
@@ -167,6 +236,31 @@ pub fn slowest(tables: &[&Table]) -> Table {
         }
     }
     out
+}
+
+/// Largest difference of delay between any two states of an arc on one edge, at the grid point
+/// where it is largest, or None for a single state.
+pub fn state_spread(tables: &[Table], edge: Edge) -> Option<String> {
+    let mut worst: Option<(f64, f64, f64)> = None;
+    for a in 0..tables.len() {
+        for b in 0..tables.len() {
+            for (x, y) in tables[a].iter().flatten().zip(tables[b].iter().flatten()) {
+                let (slow, fast) = (edge.of(x)[0], edge.of(y)[0]);
+                if slow > fast && worst.is_none_or(|(d, _, _)| slow - fast > d) {
+                    worst = Some((slow - fast, slow, fast));
+                }
+            }
+        }
+    }
+    worst.map(|(difference, slow, fast)| {
+        format!(
+            "states apart by up to {:.2} ps ({:.1} % of the faster, {:.2} against {:.2} ps)",
+            difference * 1e12,
+            difference / fast.abs() * 100.0,
+            slow * 1e12,
+            fast * 1e12
+        )
+    })
 }
 
 /// Greedy grouping of states for one output edge: the slowest state left seeds a group, and
@@ -207,6 +301,10 @@ pub struct Characteriser<'a> {
     pub logic: &'a CellLogic,
     pub runner: &'a Runner,
     pub axis_limit: usize,
+    /// Bytes of the cell's file written with these groups on this grid
+    pub file_bytes: &'a dyn Fn(&Grid, &[TimingGroup]) -> usize,
+    /// Bytes the timing may take: the file limit less the noise reserve
+    pub byte_budget: usize,
 }
 
 struct Sweep {
@@ -363,12 +461,11 @@ impl<'a> Characteriser<'a> {
         list
     }
 
-    /// Runs every arc state over the points. A state's points are cut into slices when there
-    /// are fewer states than twice the workers, so every core has a deck to run.
-    fn run_points(&self, label: &str, points: &[(f64, f64, f64, f64)]) -> Result<Vec<Vec<Point>>> {
+    /// Runs every arc state over the points, in decks of a fixed number of points so that the
+    /// decks, and so the cache, do not depend on the number of workers.
+    pub fn run_points(&self, label: &str, points: &[(f64, f64, f64, f64)]) -> Result<Vec<Vec<Point>>> {
         let list = self.arc_states();
-        let wanted = (2 * self.runner.workers).div_ceil(list.len()).max(1);
-        let size = points.len().div_ceil(wanted).max(4);
+        let size = POINTS_PER_DECK;
         let mut jobs = Vec::new();
         let mut slices = Vec::new();
         for (index, &(a, s)) in list.iter().enumerate() {
@@ -449,7 +546,8 @@ impl<'a> Characteriser<'a> {
 
         let mut refinement = Vec::new();
         let mut worst_share: f64 = 0.0;
-        for round in 0..=REFINE_ROUNDS {
+        let mut probed: Vec<BTreeMap<(u64, u64), Point>> = vec![BTreeMap::new(); list.len()];
+        for round in 0..=self.axis_limit {
             // every grid point not yet simulated
             let mut points = Vec::new();
             for &t in &grid.transitions {
@@ -468,135 +566,172 @@ impl<'a> Characteriser<'a> {
                 }
             }
 
-            // midpoints along the diagonal and in the last row and column
-            let (nt, nl) = (grid.transitions.len(), grid.loads.len());
-            // midpoints of each axis along the diagonal and the last row and column, and the
-            // centre of every cell, where both axes are interpolated at once
-            let mut probes: Vec<(usize, usize, Along)> = Vec::new();
-            for i in 0..nt - 1 {
-                probes.push((i, i.min(nl - 1), Along::Transition));
-                probes.push((i, nl - 1, Along::Transition));
-                for j in 0..nl - 1 {
-                    probes.push((i, j, Along::Both));
-                }
-            }
-            for j in 0..nl - 1 {
-                probes.push((j.min(nt - 1), j, Along::Load));
-                probes.push((nt - 1, j, Along::Load));
-            }
-            probes.sort();
-            probes.dedup();
+            // Midpoints of each axis along the diagonal and the last row and column, and the
+            // centre of every cell, where both axes are interpolated at once. Probes of cells
+            // that an added point did not split are kept from earlier rounds.
+            let probes = probe_points(&grid);
             let points: Vec<(f64, f64, f64, f64)> = probes
                 .iter()
-                .map(|&(i, j, along)| {
-                    let t = match along {
-                        Along::Load => grid.transitions[i],
-                        _ => (grid.transitions[i] + grid.transitions[i + 1]) / 2.0,
-                    };
-                    let l = match along {
-                        Along::Transition => grid.loads[j],
-                        _ => (grid.loads[j] + grid.loads[j + 1]) / 2.0,
-                    };
-                    (t, l, settle_for(t, l), slew_at(l))
-                })
+                .filter(|probe| !probed[0].contains_key(&key(probe.0, probe.1)))
+                .map(|probe| (probe.0, probe.1, settle_for(probe.0, probe.1), slew_at(probe.1)))
                 .collect();
-            let results = self.run_points(&format!("midpoints{round}"), &points)?;
+            if !points.is_empty() {
+                let results = self.run_points(&format!("midpoints{round}"), &points)?;
+                for (index, values) in results.into_iter().enumerate() {
+                    for (p, value) in points.iter().zip(values) {
+                        probed[index].insert(key(p.0, p.1), value);
+                    }
+                }
+            }
+
             let mut add_transitions = Vec::new();
             let mut add_loads = Vec::new();
             worst_share = 0.0;
             let mut worst_at = String::new();
-            for (index, values) in results.iter().enumerate() {
+            for (index, &(a, s)) in list.iter().enumerate() {
                 let table = self.table_of(&tables[index], &grid);
-                for ((probe, point), simulated) in probes.iter().zip(&points).zip(values) {
-                    let interpolated = [
-                        interpolate(&grid.transitions, &grid.loads, &project(&table, |p| p.delay_rise), point.0, point.1),
-                        interpolate(&grid.transitions, &grid.loads, &project(&table, |p| p.delay_fall), point.0, point.1),
-                        interpolate(&grid.transitions, &grid.loads, &project(&table, |p| p.slew_rise), point.0, point.1),
-                        interpolate(&grid.transitions, &grid.loads, &project(&table, |p| p.slew_fall), point.0, point.1),
-                    ];
-                    for (value, reference) in interpolated.iter().zip(simulated.timing()) {
-                        let pct = (value - reference).abs() / reference.abs() * 100.0;
-                        let share = (value - reference).abs() / (reference.abs() * ARCS_PCT / 100.0).max(ARCS_ABS);
+                let columns: Vec<Vec<Vec<f64>>> = (0..4).map(|f| project(&table, |p| p.timing()[f])).collect();
+                for probe in &probes {
+                    let simulated = probed[index][&key(probe.0, probe.1)];
+                    for (figure, reference) in simulated.timing().into_iter().enumerate() {
+                        let value = interpolate(&grid.transitions, &grid.loads, &columns[figure], probe.0, probe.1);
+                        let error = (value - reference).abs();
+                        let share = error / (reference.abs() * ARCS_PCT / 100.0).max(ARCS_ABS);
+                        let what = format!(
+                            "{} {} {}, {} at transition {:.4} ns, load {:.3} fF: {:.2} against {:.2} ps",
+                            self.logic.arcs[a].related,
+                            crate::logic::when_of(&self.logic.arcs[a].states[s]),
+                            ["delay rise", "delay fall", "slew rise", "slew fall"][figure],
+                            probe.2.name(),
+                            probe.0 * 1e9,
+                            probe.1 * 1e15,
+                            value * 1e12,
+                            reference * 1e12
+                        );
                         if share > worst_share {
                             worst_share = share;
-                            worst_at = format!(
-                                "{} at transition {:.4} ns, load {:.3} fF: {:.2} % ({:.2} against {:.2} ps)",
-                                probe.2.name(),
-                                point.0 * 1e9,
-                                point.1 * 1e15,
-                                pct,
-                                value * 1e12,
-                                reference * 1e12
-                            );
+                            worst_at = what.clone();
                         }
-                        if !within(*value, reference, REFINE_PCT, REFINE_ABS) {
-                            let allowed = (reference.abs() * REFINE_PCT / 100.0).max(REFINE_ABS);
-                            let excess = (value - reference).abs() / allowed;
+                        if !within(value, reference, REFINE_PCT, REFINE_ABS) {
+                            let excess = error / (reference.abs() * REFINE_PCT / 100.0).max(REFINE_ABS);
                             if probe.2 != Along::Load {
-                                add_transitions.push((point.0, excess));
+                                add_transitions.push((probe.3, excess));
                             }
                             if probe.2 != Along::Transition {
-                                add_loads.push((point.1, excess));
+                                add_loads.push((probe.4, excess));
                             }
                         }
                     }
                 }
             }
-            refinement.push(format!("round {round}: worst midpoint {worst_at}"));
-            let add_transitions = worst_first(add_transitions);
-            let add_loads = worst_first(add_loads);
-            if add_transitions.is_empty() && add_loads.is_empty() {
+            refinement.push(format!("round {round}: worst midpoint at {worst_share:.2} of the arcs bound, {worst_at}"));
+
+            // One point per axis and round, where the excess is largest, while the file keeps
+            // within its budget. The whole file is scaled with the table size, which overstates
+            // the growth of its fixed part.
+            let room_t = grid.transitions.len() < self.axis_limit;
+            let room_l = grid.loads.len() < self.axis_limit;
+            let mut next_t = worst_first(add_transitions).into_iter().next().filter(|_| room_t);
+            let mut next_l = worst_first(add_loads).into_iter().next().filter(|_| room_l);
+            if next_t.is_some() || next_l.is_some() {
+                let groups = self.groups_at(&tables, &grid);
+                let projected = |t: Option<f64>, l: Option<f64>| {
+                    let (grid, groups) = extended(&grid, &groups, t, l);
+                    (self.file_bytes)(&grid, &groups)
+                };
+                if projected(next_t, next_l) >= self.byte_budget {
+                    // keep the transition point if it fits alone, else the load point
+                    if next_t.is_some() && next_l.is_some() && projected(next_t, None) < self.byte_budget {
+                        next_l = None;
+                    } else if next_t.is_some() && next_l.is_some() && projected(None, next_l) < self.byte_budget {
+                        next_t = None;
+                    } else {
+                        next_t = None;
+                        next_l = None;
+                    }
+                    refinement.push(format!(
+                        "round {round}: the file budget of {} bytes stops refinement at {}x{}",
+                        self.byte_budget,
+                        grid.transitions.len() + next_t.is_some() as usize,
+                        grid.loads.len() + next_l.is_some() as usize
+                    ));
+                }
+            }
+            if next_t.is_none() && next_l.is_none() {
                 break;
             }
-            if round == REFINE_ROUNDS {
-                refinement.push(format!(
-                    "refinement stopped after {REFINE_ROUNDS} rounds, worst midpoint at {:.2} of the arcs bound", worst_share
-                ));
-                break;
-            }
-            let room_t = self.axis_limit.saturating_sub(grid.transitions.len());
-            let room_l = self.axis_limit.saturating_sub(grid.loads.len());
-            if (room_t == 0 || add_transitions.is_empty()) && (room_l == 0 || add_loads.is_empty()) {
-                refinement.push(format!(
-                    "axis limit of {} points reached, worst midpoint at {:.2} of the arcs bound", self.axis_limit, worst_share
-                ));
-                break;
-            }
-            for t in add_transitions.into_iter().take(room_t) {
+            if let Some(t) = next_t {
                 refinement.push(format!("round {round}: transition {:.4} ns added", t * 1e9));
                 grid.transitions.push(t);
+                grid.transitions.sort_by(f64::total_cmp);
             }
-            for l in add_loads.into_iter().take(room_l) {
+            if let Some(l) = next_l {
                 refinement.push(format!("round {round}: load {:.4} fF added", l * 1e15));
                 grid.loads.push(l);
+                grid.loads.sort_by(f64::total_cmp);
             }
-            grid.transitions.sort_by(f64::total_cmp);
-            grid.loads.sort_by(f64::total_cmp);
         }
 
-        // group states and take the slowest per point
+        // group states and take the slowest per point, and check each group between grid points
+        let probes = probe_points(&grid);
         let mut groups = Vec::new();
+        let mut left_out = Vec::new();
+        let mut spreads = Vec::new();
         let mut cursor = 0;
         for arc in &self.logic.arcs {
             let state_tables: Vec<Table> = (0..arc.states.len())
                 .map(|s| self.table_of(&tables[cursor + s], &grid))
                 .collect();
-            cursor += arc.states.len();
             for edge in [Edge::Rise, Edge::Fall] {
+                if let Some(line) = state_spread(&state_tables, edge) {
+                    spreads.push(format!("{}-{} {}: {line}", arc.related, arc.output, edge.name()));
+                }
                 for members in group_states(&state_tables, edge) {
                     let chosen: Vec<&Table> = members.iter().map(|&m| &state_tables[m]).collect();
                     let mut states: Vec<State> = members.iter().map(|&m| arc.states[m].clone()).collect();
                     states.sort();
-                    groups.push(TimingGroup {
+                    let group = TimingGroup {
                         related: arc.related.clone(),
                         output: arc.output.clone(),
                         sense: arc.sense,
                         edge,
                         states,
                         table: slowest(&chosen),
-                    });
+                    };
+
+                    // the group's table against every member's direct runs between grid points
+                    let columns = [project(&group.table, |p| edge.of(p)[0]), project(&group.table, |p| edge.of(p)[1])];
+                    let mut worst: Option<(f64, String)> = None;
+                    for &member in &members {
+                        for probe in &probes {
+                            let simulated = edge.of(&probed[cursor + member][&key(probe.0, probe.1)]);
+                            for (figure, reference) in simulated.into_iter().enumerate() {
+                                let value = interpolate(&grid.transitions, &grid.loads, &columns[figure], probe.0, probe.1);
+                                let share = (value - reference).abs() / (reference.abs() * ARCS_PCT / 100.0).max(ARCS_ABS);
+                                if share > 1.0 && worst.as_ref().is_none_or(|(w, _)| share > *w) {
+                                    let what = format!(
+                                        "{} {} at transition {:.4} ns, load {:.3} fF in state {}: table {:.2} ps, ngspice {:.2} ps, {:.2} of the bound of 5 % or 2 ps",
+                                        ["delay", "slew"][figure],
+                                        probe.2.name(),
+                                        probe.0 * 1e9,
+                                        probe.1 * 1e15,
+                                        crate::logic::when_of(&arc.states[member]),
+                                        value * 1e12,
+                                        reference * 1e12,
+                                        share
+                                    );
+                                    worst = Some((share, what));
+                                }
+                            }
+                        }
+                    }
+                    match worst {
+                        Some((share, what)) => left_out.push(LeftOut { group, share, what }),
+                        None => groups.push(group),
+                    }
                 }
             }
+            cursor += arc.states.len();
         }
 
         let capacitance = self.capacitance()?;
@@ -609,7 +744,34 @@ impl<'a> Characteriser<'a> {
             leakage,
             refinement,
             worst_share,
+            left_out,
+            spreads,
         })
+    }
+
+    /// Timing groups of the current tables, before the check between grid points.
+    fn groups_at(&self, tables: &[BTreeMap<(u64, u64), Point>], grid: &Grid) -> Vec<TimingGroup> {
+        let mut groups = Vec::new();
+        let mut cursor = 0;
+        for arc in &self.logic.arcs {
+            let state_tables: Vec<Table> =
+                (0..arc.states.len()).map(|s| self.table_of(&tables[cursor + s], grid)).collect();
+            cursor += arc.states.len();
+            for edge in [Edge::Rise, Edge::Fall] {
+                for members in group_states(&state_tables, edge) {
+                    let chosen: Vec<&Table> = members.iter().map(|&m| &state_tables[m]).collect();
+                    groups.push(TimingGroup {
+                        related: arc.related.clone(),
+                        output: arc.output.clone(),
+                        sense: arc.sense,
+                        edge,
+                        states: members.iter().map(|&m| arc.states[m].clone()).collect(),
+                        table: slowest(&chosen),
+                    });
+                }
+            }
+        }
+        groups
     }
 
     fn table_of(&self, points: &BTreeMap<(u64, u64), Point>, grid: &Grid) -> Table {
@@ -621,7 +783,7 @@ impl<'a> Characteriser<'a> {
 
     /// Pin capacitance as charge over swing from the input source, the largest over the pin's
     /// sensitising states, with the output at the lightest grid load.
-    fn capacitance(&self) -> Result<BTreeMap<String, (f64, f64)>> {
+    pub fn capacitance(&self) -> Result<BTreeMap<String, (f64, f64)>> {
         let vdd = self.corner.vdd;
         let transition = 50e-12;
         let ramp = self.header.ramp_time(transition);
@@ -694,7 +856,7 @@ impl<'a> Characteriser<'a> {
     }
 
     /// Leakage power drawn from the supplies for every input vector.
-    fn leakage(&self) -> Result<Vec<(State, f64)>> {
+    pub fn leakage(&self) -> Result<Vec<(State, f64)>> {
         let vdd = self.corner.vdd;
         let inputs = &self.logic.inputs;
         let count = 1usize << inputs.len();
@@ -820,6 +982,42 @@ mod tests {
     }
 
     #[test]
+    fn spread_of_states_in_either_order() {
+        let fast = flat(100e-12, 300e-12);
+        let slow = flat(140e-12, 150e-12);
+        for tables in [vec![fast.clone(), slow.clone()], vec![slow.clone(), fast.clone()]] {
+            let rise = state_spread(&tables, Edge::Rise).unwrap();
+            assert!(rise.contains("40.00 ps (40.0 %"), "{rise}");
+            let fall = state_spread(&tables, Edge::Fall).unwrap();
+            assert!(fall.contains("150.00 ps (100.0 %"), "{fall}");
+        }
+        assert!(state_spread(&[fast], Edge::Rise).is_none());
+    }
+
+    #[test]
+    fn extension_copies_the_neighbour_in_both_axes() {
+        let grid = Grid { transitions: vec![1.0, 2.0], loads: vec![10.0, 20.0] };
+        let base = flat(1.0, 1.0)[0][0];
+        let table = vec![
+            vec![base, Point { delay_rise: 2.0, ..base }],
+            vec![Point { delay_rise: 3.0, ..base }, Point { delay_rise: 4.0, ..base }],
+        ];
+        let group = TimingGroup {
+            related: "A".into(),
+            output: "Y".into(),
+            sense: Sense::Negative,
+            edge: Edge::Rise,
+            states: vec![],
+            table,
+        };
+        let (wider, groups) = extended(&grid, &[group], Some(1.5), Some(30.0));
+        assert_eq!(wider.transitions, vec![1.0, 1.5, 2.0]);
+        assert_eq!(wider.loads, vec![10.0, 20.0, 30.0]);
+        let rise: Vec<Vec<f64>> = project(&groups[0].table, |p| p.delay_rise);
+        assert_eq!(rise, vec![vec![1.0, 2.0, 2.0], vec![3.0, 4.0, 4.0], vec![3.0, 4.0, 4.0]]);
+    }
+
+    #[test]
     fn refinement_takes_the_worst_interval_first() {
         assert_eq!(worst_first(vec![(1.0, 1.5), (2.0, 3.0), (1.0, 4.0)]), vec![1.0, 2.0]);
         assert_eq!(worst_first(vec![(2.0, 3.0), (1.0, 4.0), (1.0, 1.5)]), vec![1.0, 2.0]);
@@ -830,8 +1028,10 @@ mod tests {
     #[test]
     fn geometric_axis() {
         let axis = geometric(TRANSITION_MIN, TRANSITION_MAX, GRID_POINTS);
-        assert_eq!(axis.len(), 8);
-        assert!((axis[7] - TRANSITION_MAX).abs() < 1e-20);
-        assert!((axis[1] / axis[0] - axis[7] / axis[6]).abs() < 1e-9);
+        let last = GRID_POINTS - 1;
+        assert_eq!(axis.len(), GRID_POINTS);
+        assert_eq!(axis[0], TRANSITION_MIN);
+        assert!((axis[last] - TRANSITION_MAX).abs() < 1e-20);
+        assert!((axis[1] / axis[0] - axis[last] / axis[last - 1]).abs() < 1e-9);
     }
 }

@@ -669,7 +669,7 @@ mod tests {
         assert!(text.contains("\n      timing () {\n"));
         assert!(text.contains(concat!(
             "\n          values (\"0.0512000000, 0.1020000000, -0.6000000000\", \\\n",
-            "            \"0.0800000000, 0.1300000000, 6.4e-01\");\n",
+            "  \"0.0800000000, 0.1300000000, 6.4e-01\");\n",
         )));
         assert!(text.ends_with("    }\n  }\n}\n"));
     }

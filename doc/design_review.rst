@@ -1,0 +1,152 @@
+Design review
+=============
+
+This table tracks every finding of the design review of the Fogline architecture, the three
+faults found while planning, and the cases of the second review of the plan. For each it gives
+the failing case, the severity, the fix now in the design (or why there is none), and the test or
+run that covers it. A finding whose part is not built yet says so and names the row of
+signoff/pending that carries it.
+
+Findings of the design review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - CI passed 60 minutes on two cores once every planted fault was counted (69 to 84 minutes).
+     - high
+     - Own checks run before sign-off on a fixed list so that each fault's copy finds its direct
+       runs in build/cache; writer faults are rebuilt from cache by ``make lib`` and
+       ``fogline merge``.
+     - A measured ``taskset -c 0,1 bash .ci/run`` on a clean clone, recorded in
+       reports/ci_time.md with its commit. Only one fault exists so far; the record is renewed
+       with each fault and sample change.
+   * - R2
+     - o22ai_1, mux2i_1 and xnor2_1 passed 50 KB with merged groups of 864 values.
+     - high
+     - Four significant digits, no space between values, each cell's index in its own
+       ``lu_table_template`` instead of in every table, internal energy per related pin on every
+       other grid point, and a byte budget per cell: refinement stops where the next point would
+       take the file past 50 KB less the reserve for CELL.lib's noise data (an immunity table per
+       arc and the pin curves and margins; propagation tables go to CELL.noise.lib). The state
+       split of case S2 below made this budget binding: o22ai_1 has up to 24 timing groups.
+     - tests/size.rs computes every first-set cell's worst case at every corner from its counts
+       through the real writer (every state its own group on each edge, seven characters a
+       value) and fails when the initial grid does not fit; the writer refuses a file of 50 KB
+       or more (``liberty::tests::file_limit_just_past_its_value``).
+   * - R3
+     - The plan costed a glitch transient at 70 ms; measured 100 to 290 ms.
+     - medium
+     - Budgets use measured costs. ``fogline lib`` prints the transients, ngspice runs and
+       ngspice CPU time of every unit.
+     - reports/characterisation.md, from ``make all`` of cells/first_cells.toml. Noise
+       transients come with the noise part.
+   * - R4
+     - Propagation tables far off between widths near the failing height.
+     - high
+     - Heights 0.2 to 0.95 of the DC failing height, width refinement at half the bound.
+     - Not built yet: ``fogline:unbuilt:noise-propagation``.
+   * - R5
+     - Immunity widths without a failing point.
+     - high
+     - Narrowest failing width first, then the width grid; playback only where the curve lies
+       20 mV inside the range.
+     - Not built yet: ``fogline:unbuilt:noise-immunity``.
+   * - R6
+     - dfrtp_1's CLK and D get no sensitising states.
+     - high
+     - The stored state IQ is a side variable of a storage cell's states.
+     - Not built yet: storage cells are refused by ``logic::analyse`` with an error
+       (``logic::tests::a_loop_is_storage``); dfrtp_1 stands on signoff/pending.
+   * - R7
+     - einvp_8's enable pin judged on a floating output.
+     - high
+     - A keeper of two inv_1 holds the bus.
+     - Not built yet: three-state outputs are refused by ``logic::analyse``
+       (``logic::tests::contention_and_float_are_refused``); einvp_8 stands on signoff/pending.
+   * - R8
+     - The pin curve can lie above an arc curve.
+     - medium
+     - The pin curve is fitted to and lowered against the fitted arc curves on one dense grid.
+     - Not built yet: ``fogline:unbuilt:noise-immunity``.
+   * - R9
+     - The curve's asymptote was free and ran 28 % high past the grid.
+     - medium
+     - The height coefficient is bounded by the DC failing height.
+     - Not built yet: ``fogline:unbuilt:noise-immunity`` and ``fogline:unbuilt:noise-query``.
+   * - P1
+     - Every hdll dfrtp drive has four nfet_01v8 of 0.36 um.
+     - medium
+     - The CDL normaliser maps an nfet_01v8 narrower than 0.42 um to
+       sky130_fd_pr__special_nfet_01v8 and logs the substitution. On this machine's models a
+       0.36 um sky130_fd_pr__nfet_01v8 does simulate at tt, ss and ff, so the mapping is kept to
+       draw the device as the hd netlist does, not because the plain model fails.
+     - ``netlist::tests::hdll_dfrtp_1_substitutions`` and ``narrow_nfet_limit`` (0.36 and
+       0.419 um map, 0.42 and 0.421 um do not). The sign-off ``netlist`` key comes with dfrtp_1.
+   * - P2
+     - Yosys and ABC fail to map a design with only the first-set cells.
+     - medium
+     - inv_1, buf_1 and nand2_1 are characterised with the first set; they are in both
+       libraries at tt_025C_1v80 now.
+     - Mapping is not built yet: ``fogline:unbuilt:mapping``.
+   * - P3
+     - Triangular glitches converge slowly to the DC failing height.
+     - medium
+     - The glitch is a trapezoid with 20 ps edges.
+     - Not built yet: ``fogline:unbuilt:noise-checks``.
+
+Cases of the second review of the plan
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 50
+
+   * - ID
+     - Case
+     - Status
+     - What was done
+   * - S1
+     - Propagation tables stop below the heights at which narrow glitches pass with large bumps.
+     - not built yet
+     - The rule (height index to the top of the tested range, measured bumps for failing entries,
+       accuracy checked just below the immunity curve) stands in the reason of
+       ``fogline:unbuilt:noise-propagation``.
+   * - S2
+     - One worst-state table for states whose delays differ far more than 5 %.
+     - fixed
+     - The case held. On hd a21oi_2 at tt, B1 to Y rising differs by tens of picoseconds between
+       its three states, and o22ai_1's states differ by over 100 ps (the spreads are printed by
+       ``fogline lib`` and kept in reports/characterisation.md). Timing groups are now written per
+       output edge and per group of states whose delays and slews agree within 2.5 % or 1 ps at
+       every grid point; each carries the OR of its states as ``when`` and the slowest of them
+       pointwise. ``timing::tests::states_group_only_within_the_merge_bound`` checks the grouping
+       on unequal states in both orders, and signoff's arcs check judges each group against the
+       slowest state its ``when`` allows. The file budget was recomputed (R2).
+   * - S3
+     - Three noise loads cannot give bumps or immunity between them.
+     - not built yet
+     - The rules (load axis refined until interpolation meets section 5.1, the query
+       interpolating between load curves, unseen loads in the checks) stand in the reasons of
+       ``fogline:unbuilt:noise-immunity`` and ``fogline:unbuilt:noise-query``.
+   * - S4
+     - Most shipped noise data is never checked against ngspice.
+     - not built yet
+     - The rule (a release job running noise accuracy and playback for every cell, library and
+       corner, and CI requiring a passing record that matches the committed noise files) stands
+       in the reason of ``fogline:unbuilt:noise-checks``.
+
+Timing groups left out
+----------------------
+
+Every timing group is checked against direct runs at the centre of every grid cell and at axis
+midpoints. A group whose table misses one of them by more than 5 % or 2 ps is left out of the
+written library, listed with its measured error in lib/LIB/CORNER/CELL.left_out and carried as a
+``fogline:left-out`` row of signoff/pending until it passes.

@@ -1,0 +1,126 @@
+// Figures that signoff compares only roughly (capacitance, leakage, internal energy), each checked
+// at one point against a second simulation or a hand calculation, tightly enough to catch a
+// factor of two or a swapped edge. hd inv_1 at tt_025C_1v80.
+use std::path::PathBuf;
+use std::process::Command;
+
+use fogline::kit::{self, Header, Kit, Library};
+use fogline::logic;
+use fogline::netlist;
+use fogline::run::Runner;
+use fogline::timing::Characteriser;
+
+struct Setup {
+    cell: netlist::Subckt,
+    models: Vec<String>,
+    corner: kit::Corner,
+    header: Header,
+    logic: logic::CellLogic,
+    runner: Runner,
+    folder: PathBuf,
+}
+
+fn setup(name: &str) -> Setup {
+    let kit = Kit::from_env();
+    let corner = kit::corner("tt_025C_1v80").unwrap();
+    let header = Header::read(&kit.liberty(Library::Hd, &corner.name)).unwrap();
+    let models = kit.model_lines(&corner.section).unwrap();
+    let cells = netlist::parse_file(&kit.netlist(Library::Hd)).unwrap();
+    let cell = netlist::find(&cells, "sky130_fd_sc_hd__inv_1").unwrap().clone();
+    let logic = logic::analyse(&cell).unwrap();
+    let folder = std::env::temp_dir().join(format!("fogline-{name}-{}", std::process::id()));
+    let runner = Runner::new(&folder, 2, &kit::model_files(&models)).unwrap();
+    Setup { cell, models, corner, header, logic, runner, folder }
+}
+
+impl Setup {
+    fn characteriser(&self) -> Characteriser<'_> {
+        Characteriser {
+            cell: &self.cell,
+            netlist: netlist::to_spice(&self.cell),
+            models: self.models.clone(),
+            corner: &self.corner,
+            header: &self.header,
+            logic: &self.logic,
+            runner: &self.runner,
+            axis_limit: 6,
+            file_bytes: &|_, _| 0,
+            byte_budget: usize::MAX,
+        }
+    }
+
+    /// Runs a deck of its own around the cell and returns the value printed as `name = value`.
+    fn second_run(&self, body: &str, name: &str) -> f64 {
+        let deck = format!(
+            "* second method\n{}\n{}\n.temp {}\nVvpwr VPWR 0 {vdd}\nVvpb VPB 0 {vdd}\nVvgnd VGND 0 0\nVvnb VNB 0 0\nXcell A VGND VNB VPB VPWR Y sky130_fd_sc_hd__inv_1\n{body}\n.end\n",
+            self.models.join("\n"),
+            netlist::to_spice(&self.cell),
+            self.corner.temp,
+            vdd = self.corner.vdd,
+        );
+        std::fs::create_dir_all(&self.folder).unwrap();
+        std::fs::write(self.folder.join(".spiceinit"), "set num_threads=1\n").unwrap();
+        std::fs::write(self.folder.join("second.sp"), deck).unwrap();
+        let output = Command::new("ngspice").arg("-b").arg("second.sp").current_dir(&self.folder).output().unwrap();
+        let text = String::from_utf8_lossy(&output.stdout);
+        let figures = fogline::run::parse_figures(&text, &[name.to_string()]).unwrap();
+        figures[name]
+    }
+}
+
+#[test]
+fn capacitance_against_an_rc_charge() {
+    let setup = setup("capacitance");
+    let ours = setup.characteriser().capacitance().unwrap()["A"];
+    let ours = (ours.0 + ours.1) / 2.0;
+
+    // the pin charged through 10 kohm from a step: 63.2 % of the swing after one time constant
+    let resistance = 10e3;
+    let vdd = setup.corner.vdd;
+    let body = format!(
+        "Vstep S 0 pwl(0 0 10p 0 11p {vdd})\nRdrive S A {resistance}\nCload Y 0 0.5f\n.control\ntran 0.1p 1n\nmeas tran mtau trig v(S) val={half} rise=1 targ v(A) val={knee} rise=1\necho \"tau = $&mtau\"\n.endc",
+        half = vdd / 2.0,
+        knee = vdd * 0.632,
+    );
+    let tau = setup.second_run(&body, "tau") + 0.5e-12;
+    let second = tau / resistance;
+    std::fs::remove_dir_all(&setup.folder).ok();
+    let ratio = ours / second;
+    assert!((0.75..1.33).contains(&ratio), "charge over swing {ours:e} F, RC charge {second:e} F");
+}
+
+#[test]
+fn leakage_against_a_quiet_transient() {
+    let setup = setup("leakage");
+    let ours = setup.characteriser().leakage().unwrap();
+    let (vector, power) = ours.iter().find(|(vector, _)| vector[0].1).unwrap().clone();
+    assert_eq!(vector[0].0, "A");
+
+    // the same vector held for 20 ns, supply current averaged over its second half
+    let vdd = setup.corner.vdd;
+    let body = format!(
+        "Vin A 0 {vdd}\nCload Y 0 0.5f\n.control\ntran 10p 20n\nmeas tran current avg i(vvpwr) from=10n to=20n\nmeas tran bulk avg i(vvpb) from=10n to=20n\nlet power = -(current + bulk) * {vdd}\necho \"power = $&power\"\n.endc"
+    );
+    let second = setup.second_run(&body, "power");
+    std::fs::remove_dir_all(&setup.folder).ok();
+    let ratio = power / second;
+    assert!((0.95..1.05).contains(&ratio), "operating point {power:e} W, transient {second:e} W");
+}
+
+#[test]
+fn internal_energy_against_the_load_charge() {
+    // At 50 fF the supply delivers C V^2 on the rising output edge, which the internal energy
+    // leaves out, and the cell's own share is a small part of that.
+    let setup = setup("energy");
+    let load = 50e-15;
+    let points = setup.characteriser().run_points("energy", &[(50e-12, load, 5e-9, 200e-12)]).unwrap();
+    std::fs::remove_dir_all(&setup.folder).ok();
+    let point = points[0][0];
+    let switching = load * setup.corner.vdd * setup.corner.vdd;
+    // An input edge pushes charge through the gate overlap into the rail, so one edge's internal
+    // energy can be slightly negative; the pair is not.
+    for (edge, energy) in [("rise", point.energy_rise), ("fall", point.energy_fall)] {
+        assert!(energy.abs() < 0.25 * switching, "{edge}: {energy:e} J against C V^2 = {switching:e} J");
+    }
+    assert!(point.energy_rise + point.energy_fall > 0.0);
+}
