@@ -1,0 +1,7 @@
+# CI time on two cores
+
+| Commit | Command | Wall time | User CPU | System CPU | Stages |
+|---|---|---|---|---|---|
+| 5ba3cd6 | `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` in a fresh clone | 14 min 49 s | 26 min 47 s | 1 min 36 s | 9 passed, 0 failed |
+
+The run fetched and compiled every crate from an empty cargo home, ran the tests, characterised the CI sample (a21oi_2 in hd and hdll at tt_025C_1v80) with an empty cache, merged lib/, and ran `signoff run` on both configurations, whose faults check rebuilt the cells of both planted faults (249 s for the hd faults). That leaves about 45 minutes of the hour of Fogline specification section 8.5 for the noise part.
