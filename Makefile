@@ -7,7 +7,7 @@ LIST ?= cells/first_cells.toml
 REPORT ?= reports/characterisation.md
 SOURCES := Cargo.toml Cargo.lock $(wildcard src/*.rs src/*/*.rs decks/*.sp)
 
-.PHONY: lib all merge fresh test signoff
+.PHONY: lib all merge fresh test signoff report
 
 $(FOGLINE): $(SOURCES)
 	cargo build --release --locked
@@ -37,3 +37,7 @@ test: $(FOGLINE)
 signoff: merge
 	signoff run signoff/hd.toml
 	signoff run signoff/hdll.toml
+
+# error tables and histograms from the last sign-off runs
+report: $(FOGLINE)
+	$(FOGLINE) report --signoff build/signoff --out $(or $(REPORTS),reports)

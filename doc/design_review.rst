@@ -94,13 +94,46 @@ Findings of the design review
      - Yosys and ABC fail to map a design with only the first-set cells.
      - medium
      - inv_1, buf_1 and nand2_1 are characterised with the first set; they are in both
-       libraries at tt_025C_1v80 now.
+       libraries at all three corners now.
      - Mapping is not built yet: ``fogline:unbuilt:mapping``.
    * - P3
      - Triangular glitches converge slowly to the DC failing height.
      - medium
      - The glitch is a trapezoid with 20 ps edges.
      - Not built yet: ``fogline:unbuilt:noise-checks``.
+
+Found while building
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 50
+
+   * - ID
+     - Case
+     - Severity
+     - Fix and cover
+   * - B1
+     - The plan ran ngspice without the kit's ``ngbehavior=hsa``. At hdll ss_n40C_1v44 the
+       sign-off's runs, which set it, gave rising outputs 6 to 9 % slower than our tables at grid
+       points, 92 arcs items failed and the kit median rose to 28.5 %. A probe of hdll a21oi_2 A1
+       at 17.5 fF gave 524 ps without it and 569 ps with it.
+     - high
+     - Every run folder's .spiceinit sets ``ngbehavior=hsa``, and the text is part of the cache
+       key. Covered by signoff's arcs and reference checks at all three corners.
+   * - B2
+     - Both input edges in one transient let the first edge charge a stack's inner nodes; o22ai_1's
+       light-load slews came out up to 4.8 % below the sign-off's runs from DC.
+     - high
+     - Each input edge is its own transient from the DC state. Covered by signoff's arcs check at
+       grid points.
+   * - B3
+     - hdll xnor2_1 at ff_100C_1v95, B to Y falling with A high: the output slew jumps from about
+       29 to 53 ps between input transitions of 5.2 and 5.7 ps at light load. Refinement spent
+       every round on that interval.
+     - medium
+     - Not fixed: the group stands as a ``fogline:left-out`` row and the cause (a non-monotonic
+       output edge is the likely one) is not investigated yet.
 
 Cases of the second review of the plan
 --------------------------------------

@@ -6,3 +6,4 @@ pub mod logic;
 pub mod netlist;
 pub mod run;
 pub mod timing;
+pub mod report;

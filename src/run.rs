@@ -9,6 +9,10 @@ use std::sync::atomic::{AtomicUsize, Ordering};
 
 pub type Figures = BTreeMap<String, f64>;
 
+/// Every run folder's .spiceinit. The kit's spinit sets HSPICE compatibility, and so does the
+/// sign-off's: without it an hdll a21oi_2 delay at ss_n40C_1v44 came out 8.6 % faster.
+pub const SPICEINIT: &str = "set num_threads=1\nset ngbehavior=hsa\n";
+
 #[derive(Debug, Clone)]
 pub struct Job {
     pub label: String,
@@ -37,7 +41,7 @@ impl Runner {
     /// enter every cache key.
     pub fn new(build: &Path, workers: usize, models: &[(String, u64)]) -> Result<Runner> {
         let version = ngspice_version()?;
-        let mut key = version;
+        let mut key = format!("{version}\n{SPICEINIT}");
         for (file, size) in models {
             key.push_str(&format!("\n{file} {size}"));
         }
@@ -111,7 +115,7 @@ impl Runner {
         }
 
         std::fs::create_dir_all(folder)?;
-        std::fs::write(folder.join(".spiceinit"), "set num_threads=1\n")?;
+        std::fs::write(folder.join(".spiceinit"), SPICEINIT)?;
         let deck = folder.join("deck.sp");
         std::fs::write(&deck, &job.deck)?;
         let output = Command::new("ngspice")

@@ -597,20 +597,19 @@ impl<'a> Characteriser<'a> {
                         let value = interpolate(&grid.transitions, &grid.loads, &columns[figure], probe.0, probe.1);
                         let error = (value - reference).abs();
                         let share = error / (reference.abs() * ARCS_PCT / 100.0).max(ARCS_ABS);
-                        let what = format!(
-                            "{} {} {}, {} at transition {:.4} ns, load {:.3} fF: {:.2} against {:.2} ps",
-                            self.logic.arcs[a].related,
-                            crate::logic::when_of(&self.logic.arcs[a].states[s]),
-                            ["delay rise", "delay fall", "slew rise", "slew fall"][figure],
-                            probe.2.name(),
-                            probe.0 * 1e9,
-                            probe.1 * 1e15,
-                            value * 1e12,
-                            reference * 1e12
-                        );
                         if share > worst_share {
                             worst_share = share;
-                            worst_at = what.clone();
+                            worst_at = format!(
+                                "{} {} {}, {} at transition {:.4} ns, load {:.3} fF: {:.2} against {:.2} ps",
+                                self.logic.arcs[a].related,
+                                crate::logic::when_of(&self.logic.arcs[a].states[s]),
+                                ["delay rise", "delay fall", "slew rise", "slew fall"][figure],
+                                probe.2.name(),
+                                probe.0 * 1e9,
+                                probe.1 * 1e15,
+                                value * 1e12,
+                                reference * 1e12
+                            );
                         }
                         if !within(value, reference, REFINE_PCT, REFINE_ABS) {
                             let excess = error / (reference.abs() * REFINE_PCT / 100.0).max(REFINE_ABS);
@@ -627,8 +626,8 @@ impl<'a> Characteriser<'a> {
             refinement.push(format!("round {round}: worst midpoint at {worst_share:.2} of the arcs bound, {worst_at}"));
 
             // One point per axis and round, where the excess is largest, while the file keeps
-            // within its budget. The whole file is scaled with the table size, which overstates
-            // the growth of its fixed part.
+            // within its budget. The file is sized with the new row and column copied from
+            // their neighbours, as their values are not simulated yet.
             let room_t = grid.transitions.len() < self.axis_limit;
             let room_l = grid.loads.len() < self.axis_limit;
             let mut next_t = worst_first(add_transitions).into_iter().next().filter(|_| room_t);
@@ -657,7 +656,8 @@ impl<'a> Characteriser<'a> {
                     ));
                 }
             }
-            if next_t.is_none() && next_l.is_none() {
+            // the last round only checks, so every grid point is simulated
+            if (next_t.is_none() && next_l.is_none()) || round == self.axis_limit {
                 break;
             }
             if let Some(t) = next_t {

@@ -59,7 +59,7 @@ impl Setup {
             vdd = self.corner.vdd,
         );
         std::fs::create_dir_all(&self.folder).unwrap();
-        std::fs::write(self.folder.join(".spiceinit"), "set num_threads=1\n").unwrap();
+        std::fs::write(self.folder.join(".spiceinit"), fogline::run::SPICEINIT).unwrap();
         std::fs::write(self.folder.join("second.sp"), deck).unwrap();
         let output = Command::new("ngspice").arg("-b").arg("second.sp").current_dir(&self.folder).output().unwrap();
         let text = String::from_utf8_lossy(&output.stdout);

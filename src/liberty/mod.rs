@@ -206,9 +206,8 @@ pub fn cell_groups(kit_name: &str, area: f64, logic: &CellLogic, timing: &CellTi
             arc.push_group(table(&format!("cell_{edge}"), &delay_name, &scaled(delay, units.time)));
             arc.push_group(table(&format!("{edge}_transition"), &delay_name, &scaled(slew, units.time)));
             pin.push_group(arc);
-
-
         }
+
         // Internal energy per related pin and output edge, the largest over the pin's states.
         // Signoff judges energy per pin, and a table per state would not fit the file budget.
         for related in &logic.inputs {

@@ -6,7 +6,7 @@ Fogline characterises standard cells of sky130_fd_sc_hd and sky130_fd_sc_hdll fr
 
 The machine needs Rust (cargo), ngspice, OpenSTA (`sta`), Yosys, GNU make, and the process kits under `$PDK_ROOT` (default /opt/pdk): sky130A with sky130_fd_sc_hd, and sky130_fd_sc_hdll. Sign-off needs the machine's `signoff` command.
 
-Characterise the cells built so far (cells/first_cells.toml, both libraries at tt_025C_1v80) and merge them:
+Characterise the cells built so far (cells/first_cells.toml: the seven combinational cells of the first set and its support cells, both libraries, all three corners) and merge them:
 
     make all merge
 
@@ -14,7 +14,7 @@ Run the tests:
 
     make test
 
-`.ci/run` runs the tests, characterises the CI sample (cells/ci_sample.toml) afresh into build/fresh, merges lib/ into build/lib, and runs `signoff run` on signoff/hd.toml and signoff/hdll.toml. It prints signoff/pending last.
+`.ci/run` runs the tests, characterises the CI sample (cells/ci_sample.toml) afresh into build/fresh, merges lib/ into build/lib, runs `signoff run` on signoff/hd.toml and signoff/hdll.toml, and writes the error tables and histograms into build/reports. It prints signoff/pending last.
 
 ## Sign-off
 
@@ -29,6 +29,7 @@ The project's sign-off is the machine's `signoff` command, configured in signoff
 | `make merge` | build/lib/LIB/CORNER/fogline_LIB__CORNER.lib from lib/ |
 | `make fresh` | the CI sample into build/fresh/lib |
 | `make signoff` | merge, then both sign-off runs |
+| `make report` | reports/errors.md and reports/histograms/ from the last sign-off runs |
 
 `fogline logic --library hd --cell o22ai_1` prints a cell's discovered function and its arcs with their `when` states.
 
@@ -43,4 +44,4 @@ The project's sign-off is the machine's `signoff` command, configured in signoff
 | signoff/ | sign-off configurations, locked limits, pending list |
 | tests/ | integration tests, own inputs in tests/cases, planted faults in tests/faults |
 | doc/ | design review table and method notes |
-| reports/ | short run records |
+| reports/ | run records: characterisation, CI time, timing errors with histograms |

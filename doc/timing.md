@@ -14,6 +14,8 @@ decks/nldm.sp holds one state of one arc. Its `.control` block runs each grid po
 
 The time step follows the fastest output edge that the probe predicts at that load, or a tenth of the input ramp when that is longer, divided by 25 and kept between 0.5 and 50 ps. In a probe with this deck on hd a21oi_2 B1 at tt, a 10 ps step against 0.5 ps moved a 568 ps delay by under 0.01 %, and a 50 ps step on a 300 ps output edge moved its slew by under 0.5 %. A deck holds eight grid points, a fixed count, so the decks and the cache do not depend on the number of workers.
 
+Every run folder's .spiceinit sets one thread and `ngbehavior=hsa`, as the kit's spinit and the sign-off's own runs do. The plan had left HSPICE compatibility out because it moved an einvp_8 delay by only 0.4 %. On hdll at ss_n40C_1v44 it matters: signoff's arcs check found every hdll cell's rising outputs 6 to 9 % slower than our tables there, and the same a21oi_2 A1 delay at 17.5 fF came out 524 ps without it and 569 ps with it (0.6 % apart at tt_025C_1v80). The .spiceinit text is part of the cache key.
+
 ## Grid
 
 Both axes start with 6 geometric points: transitions from 5 ps to 1.5 ns, loads from 0.5 fF to the load at which the weakest output edge reaches a 1.5 ns transition. That load comes from a probe at 10 and 60 fF, whose two output transitions give a straight line per edge.
