@@ -129,11 +129,19 @@ Found while building
        grid points.
    * - B3
      - hdll xnor2_1 at ff_100C_1v95, B to Y falling with A high: the output slew jumps from about
-       29 to 53 ps between input transitions of 5.2 and 5.7 ps at light load. Refinement spent
-       every round on that interval.
+       29 to 52 ps between input transitions of 5 and 6.2 ps at light load
+       (lib/hdll/ff_100C_1v95/xnor2_1.left_out). Refinement spent its rounds on that interval.
      - medium
      - Not fixed: the group stands as a ``fogline:left-out`` row and the cause (a non-monotonic
        output edge is the likely one) is not investigated yet.
+
+   * - B4
+     - hdll at ss_n40C_1v44: the median error against the kit's tables is 26.6 %, over the 25 % of
+       Fogline specification section 3.1, while every arcs item agrees with ngspice (hd at ss:
+       24.6 %). Our netlists carry no parasitics, and our tables there are faster than the kit's.
+     - high
+     - Not fixed: the corner is left out of the hdll sign-off and stands on signoff/pending with its
+       measured median.
 
 Cases of the second review of the plan
 --------------------------------------
