@@ -163,9 +163,9 @@ Cases of the second review of the plan
    * - S2
      - One worst-state table for states whose delays differ far more than 5 %.
      - fixed
-     - The case held. On hd a21oi_2 at tt, B1 to Y rising differs by tens of picoseconds between
-       its three states, and o22ai_1's states differ by over 100 ps (the spreads are printed by
-       ``fogline lib`` and kept in reports/characterisation.md). Timing groups are now written per
+     - The case held. On hd a21oi_2 at tt, B1 to Y rising differs by up to 312 ps (39 %) between
+       its three states, and o22ai_1's A1 to Y falling by up to 102 ps (34 %) (the spreads are
+       printed by ``fogline lib`` and kept in reports/characterisation.md). Timing groups are now written per
        output edge and per group of states whose delays and slews agree within 2.5 % or 1 ps at
        every grid point; each carries the OR of its states as ``when`` and the slowest of them
        pointwise. ``timing::tests::states_group_only_within_the_merge_bound`` checks the grouping

@@ -4,7 +4,7 @@ Fogline measures every sensitising state of every arc on its own, refines a per-
 
 ## States and timing groups
 
-`logic` finds, for each input pin and output, the side-input vectors under which the output follows the pin. Each vector is a sensitising state, and each state is simulated separately. States differ a lot: on hd a21oi_2 at tt, B1 to Y rising is up to 39 % slower with A1&!A2 than with !A1&!A2, and o22ai_1's states differ by over 100 ps (reports/characterisation.md, "Spread of sensitising states"). A single worst-state table would make minimum paths far too slow, so states are grouped per output edge. The slowest state seeds a group, and every other state joins it when its delay and slew agree within 2.5 % or 1 ps at every grid point. A group is written as a timing group holding only that edge's tables (`cell_rise` and `rise_transition`, or the fall pair), with `when` the OR of its states and, at each grid point, the delay and slew of the state that is slowest there. The remaining half of the 5 % bound is left to interpolation.
+`logic` finds, for each input pin and output, the side-input vectors under which the output follows the pin. Each vector is a sensitising state, and each state is simulated separately. States differ a lot: on hd a21oi_2 at tt, B1 to Y rising differs by up to 312 ps (39 %) between its three states, and o22ai_1's states differ by over 100 ps (reports/characterisation.md, "Spread of sensitising states"). A single worst-state table would make minimum paths far too slow, so states are grouped per output edge. The slowest state seeds a group, and every other state joins it when its delay and slew agree within 2.5 % or 1 ps at every grid point. A group is written as a timing group holding only that edge's tables (`cell_rise` and `rise_transition`, or the fall pair), with `when` the OR of its states and, at each grid point, the delay and slew of the state that is slowest there. The remaining half of the 5 % bound is left to interpolation.
 
 Internal energy is written per related pin and output edge, the largest over the pin's states, on every other grid point. Leakage is measured for every input vector from an operating point. Pin capacitance is the charge drawn from an ideal ramp source over the swing, the largest over the pin's sensitising states, with the output at the lightest grid load.
 
