@@ -633,7 +633,7 @@ impl<'a> Characteriser<'a> {
             let mut next_t = worst_first(add_transitions).into_iter().next().filter(|_| room_t);
             let mut next_l = worst_first(add_loads).into_iter().next().filter(|_| room_l);
             if next_t.is_some() || next_l.is_some() {
-                let groups = self.groups_at(&tables, &grid);
+                let groups: Vec<TimingGroup> = self.groups_at(&tables, &grid).into_iter().map(|(g, _, _)| g).collect();
                 let projected = |t: Option<f64>, l: Option<f64>| {
                     let (grid, groups) = extended(&grid, &groups, t, l);
                     (self.file_bytes)(&grid, &groups)
@@ -674,64 +674,53 @@ impl<'a> Characteriser<'a> {
 
         // group states and take the slowest per point, and check each group between grid points
         let probes = probe_points(&grid);
-        let mut groups = Vec::new();
-        let mut left_out = Vec::new();
         let mut spreads = Vec::new();
         let mut cursor = 0;
         for arc in &self.logic.arcs {
-            let state_tables: Vec<Table> = (0..arc.states.len())
-                .map(|s| self.table_of(&tables[cursor + s], &grid))
-                .collect();
+            let state_tables: Vec<Table> =
+                (0..arc.states.len()).map(|s| self.table_of(&tables[cursor + s], &grid)).collect();
             for edge in [Edge::Rise, Edge::Fall] {
                 if let Some(line) = state_spread(&state_tables, edge) {
                     spreads.push(format!("{}-{} {}: {line}", arc.related, arc.output, edge.name()));
                 }
-                for members in group_states(&state_tables, edge) {
-                    let chosen: Vec<&Table> = members.iter().map(|&m| &state_tables[m]).collect();
-                    let mut states: Vec<State> = members.iter().map(|&m| arc.states[m].clone()).collect();
-                    states.sort();
-                    let group = TimingGroup {
-                        related: arc.related.clone(),
-                        output: arc.output.clone(),
-                        sense: arc.sense,
-                        edge,
-                        states,
-                        table: slowest(&chosen),
-                    };
-
-                    // the group's table against every member's direct runs between grid points
-                    let columns = [project(&group.table, |p| edge.of(p)[0]), project(&group.table, |p| edge.of(p)[1])];
-                    let mut worst: Option<(f64, String)> = None;
-                    for &member in &members {
-                        for probe in &probes {
-                            let simulated = edge.of(&probed[cursor + member][&key(probe.0, probe.1)]);
-                            for (figure, reference) in simulated.into_iter().enumerate() {
-                                let value = interpolate(&grid.transitions, &grid.loads, &columns[figure], probe.0, probe.1);
-                                let share = (value - reference).abs() / (reference.abs() * ARCS_PCT / 100.0).max(ARCS_ABS);
-                                if share > 1.0 && worst.as_ref().is_none_or(|(w, _)| share > *w) {
-                                    let what = format!(
-                                        "{} {} at transition {:.4} ns, load {:.3} fF in state {}: table {:.2} ps, ngspice {:.2} ps, {:.2} of the bound of 5 % or 2 ps",
-                                        ["delay", "slew"][figure],
-                                        probe.2.name(),
-                                        probe.0 * 1e9,
-                                        probe.1 * 1e15,
-                                        crate::logic::when_of(&arc.states[member]),
-                                        value * 1e12,
-                                        reference * 1e12,
-                                        share
-                                    );
-                                    worst = Some((share, what));
-                                }
-                            }
+            }
+            cursor += arc.states.len();
+        }
+        let arc_of = |first: usize| list[first].0;
+        let mut groups = Vec::new();
+        let mut left_out = Vec::new();
+        for (group, cursor, members) in self.groups_at(&tables, &grid) {
+            let edge = group.edge;
+            // the group's table against every member's direct runs between grid points
+            let columns = [project(&group.table, |p| edge.of(p)[0]), project(&group.table, |p| edge.of(p)[1])];
+            let mut worst: Option<(f64, String)> = None;
+            for &member in &members {
+                for probe in &probes {
+                    let simulated = edge.of(&probed[cursor + member][&key(probe.0, probe.1)]);
+                    for (figure, reference) in simulated.into_iter().enumerate() {
+                        let value = interpolate(&grid.transitions, &grid.loads, &columns[figure], probe.0, probe.1);
+                        let share = (value - reference).abs() / (reference.abs() * ARCS_PCT / 100.0).max(ARCS_ABS);
+                        if share > 1.0 && worst.as_ref().is_none_or(|(w, _)| share > *w) {
+                            let what = format!(
+                                "{} {} at transition {:.4} ns, load {:.3} fF in state {}: table {:.2} ps, ngspice {:.2} ps, {:.2} of the bound of 5 % or 2 ps",
+                                ["delay", "slew"][figure],
+                                probe.2.name(),
+                                probe.0 * 1e9,
+                                probe.1 * 1e15,
+                                crate::logic::when_of(&self.logic.arcs[arc_of(cursor)].states[member]),
+                                value * 1e12,
+                                reference * 1e12,
+                                share
+                            );
+                            worst = Some((share, what));
                         }
-                    }
-                    match worst {
-                        Some((share, what)) => left_out.push(LeftOut { group, share, what }),
-                        None => groups.push(group),
                     }
                 }
             }
-            cursor += arc.states.len();
+            match worst {
+                Some((share, what)) => left_out.push(LeftOut { group, share, what }),
+                None => groups.push(group),
+            }
         }
 
         let capacitance = self.capacitance()?;
@@ -749,27 +738,31 @@ impl<'a> Characteriser<'a> {
         })
     }
 
-    /// Timing groups of the current tables, before the check between grid points.
-    fn groups_at(&self, tables: &[BTreeMap<(u64, u64), Point>], grid: &Grid) -> Vec<TimingGroup> {
+    /// Timing groups of the current tables, before the check between grid points, each with the
+    /// index of its arc's first state and its members among that arc's states.
+    fn groups_at(&self, tables: &[BTreeMap<(u64, u64), Point>], grid: &Grid) -> Vec<(TimingGroup, usize, Vec<usize>)> {
         let mut groups = Vec::new();
         let mut cursor = 0;
         for arc in &self.logic.arcs {
             let state_tables: Vec<Table> =
                 (0..arc.states.len()).map(|s| self.table_of(&tables[cursor + s], grid)).collect();
-            cursor += arc.states.len();
             for edge in [Edge::Rise, Edge::Fall] {
                 for members in group_states(&state_tables, edge) {
                     let chosen: Vec<&Table> = members.iter().map(|&m| &state_tables[m]).collect();
-                    groups.push(TimingGroup {
+                    let mut states: Vec<State> = members.iter().map(|&m| arc.states[m].clone()).collect();
+                    states.sort();
+                    let group = TimingGroup {
                         related: arc.related.clone(),
                         output: arc.output.clone(),
                         sense: arc.sense,
                         edge,
-                        states: members.iter().map(|&m| arc.states[m].clone()).collect(),
+                        states,
                         table: slowest(&chosen),
-                    });
+                    };
+                    groups.push((group, cursor, members));
                 }
             }
+            cursor += arc.states.len();
         }
         groups
     }
