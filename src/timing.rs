@@ -1,5 +1,5 @@
 use anyhow::{Context, Result, bail};
-use std::collections::BTreeMap;
+use std::collections::{BTreeMap, BTreeSet};
 
 use crate::bench;
 use crate::kit::{Corner, Header};
@@ -11,16 +11,20 @@ pub const TRANSITION_MIN: f64 = 5e-12;
 pub const TRANSITION_MAX: f64 = 1.5e-9;
 pub const LOAD_MIN: f64 = 0.5e-15;
 pub const GRID_POINTS: usize = 6;
-pub const POINTS_PER_DECK: usize = 8;
-/// Most points per axis; a cell's file budget may allow fewer.
+/// Transients in one deck, a fixed count, so that the decks and the cache do not depend on the
+/// number of workers.
+pub const TRANSIENTS_PER_DECK: usize = 16;
+/// Most points per axis of a timing group; the cell's file budget may allow fewer.
 pub const AXIS_LIMIT: usize = 12;
+/// Refinement rounds at most. Every group gains at most one point per axis and round.
+pub const ROUND_LIMIT: usize = 2 * AXIS_LIMIT;
 /// Half the bound of the arcs check: 2.5 % or 1 ps, whichever is larger.
 pub const REFINE_PCT: f64 = 2.5;
 pub const REFINE_ABS: f64 = 1e-12;
-/// States are written in one timing group when their delays and slews agree within this.
 /// The bound of the arcs check and of Fogline specification section 3.2.
 pub const ARCS_PCT: f64 = 5.0;
 pub const ARCS_ABS: f64 = 2e-12;
+/// States are written in one timing group when their delays and slews agree within this.
 pub const MERGE_PCT: f64 = 2.5;
 pub const MERGE_ABS: f64 = 1e-12;
 
@@ -63,54 +67,63 @@ impl Along {
     }
 }
 
-/// The grid and groups with one more transition and load, each new row and column a copy of
-/// its neighbour, for sizing the file before the new points are simulated.
-pub fn extended(grid: &Grid, groups: &[TimingGroup], transition: Option<f64>, load: Option<f64>) -> (Grid, Vec<TimingGroup>) {
-    let mut grid = grid.clone();
-    let mut groups = groups.to_vec();
-    if let Some(t) = transition {
-        let at = grid.transitions.partition_point(|&x| x < t);
-        grid.transitions.insert(at, t);
-        for group in &mut groups {
-            let row = group.table[at.min(group.table.len() - 1)].clone();
-            group.table.insert(at, row);
-        }
-    }
-    if let Some(l) = load {
-        let at = grid.loads.partition_point(|&x| x < l);
-        grid.loads.insert(at, l);
-        for group in &mut groups {
-            for row in &mut group.table {
-                let value = row[at.min(row.len() - 1)];
-                row.insert(at, value);
-            }
-        }
-    }
-    (grid, groups)
+/// A refinement probe. Along transition it splits a transition interval, along load a load
+/// interval, and at a cell centre both.
+#[derive(Debug, Clone, Copy)]
+struct Midpoint {
+    transition: f64,
+    load: f64,
+    along: Along,
 }
 
-/// Refinement probes of a grid: (transition, load, kind, transition midpoint, load midpoint).
-fn probe_points(grid: &Grid) -> Vec<(f64, f64, Along, f64, f64)> {
+/// Midpoints of each axis along the diagonal and the last row and column, and the centre of
+/// every grid cell.
+fn probe_points(grid: &Grid) -> Vec<Midpoint> {
     let (nt, nl) = (grid.transitions.len(), grid.loads.len());
     let mid_t = |i: usize| (grid.transitions[i] + grid.transitions[i + 1]) / 2.0;
     let mid_l = |j: usize| (grid.loads[j] + grid.loads[j + 1]) / 2.0;
     let mut probes = Vec::new();
     for i in 0..nt - 1 {
         for j in [i.min(nl - 1), nl - 1] {
-            probes.push((mid_t(i), grid.loads[j], Along::Transition, mid_t(i), 0.0));
+            probes.push(Midpoint { transition: mid_t(i), load: grid.loads[j], along: Along::Transition });
         }
         for j in 0..nl - 1 {
-            probes.push((mid_t(i), mid_l(j), Along::Both, mid_t(i), mid_l(j)));
+            probes.push(Midpoint { transition: mid_t(i), load: mid_l(j), along: Along::Both });
         }
     }
     for j in 0..nl - 1 {
         for i in [j.min(nt - 1), nt - 1] {
-            probes.push((grid.transitions[i], mid_l(j), Along::Load, 0.0, mid_l(j)));
+            probes.push(Midpoint { transition: grid.transitions[i], load: mid_l(j), along: Along::Load });
         }
     }
-    probes.sort_by(|a, b| a.0.total_cmp(&b.0).then(a.1.total_cmp(&b.1)));
-    probes.dedup_by(|a, b| a.0 == b.0 && a.1 == b.1);
+    probes.sort_by(|a, b| a.transition.total_cmp(&b.transition).then(a.load.total_cmp(&b.load)));
+    probes.dedup_by(|a, b| a.transition == b.transition && a.load == b.load);
     probes
+}
+
+/// A group's table with one more transition and load, each new row and column a copy of its
+/// neighbour, for sizing the file before the new points are simulated.
+pub fn extended(group: &TimingGroup, transition: Option<f64>, load: Option<f64>) -> TimingGroup {
+    let mut group = group.clone();
+    if let Some(t) = transition {
+        let at = group.grid.transitions.partition_point(|&x| x < t);
+        group.grid.transitions.insert(at, t);
+        for table in [&mut group.delay, &mut group.slew] {
+            let row = table[at.min(table.len() - 1)].clone();
+            table.insert(at, row);
+        }
+    }
+    if let Some(l) = load {
+        let at = group.grid.loads.partition_point(|&x| x < l);
+        group.grid.loads.insert(at, l);
+        for table in [&mut group.delay, &mut group.slew] {
+            for row in table.iter_mut() {
+                let value = row[at.min(row.len() - 1)];
+                row.insert(at, value);
+            }
+        }
+    }
+    group
 }
 
 /// A timing group left out of the library because its table misses a direct run between grid
@@ -122,19 +135,36 @@ pub struct LeftOut {
     pub what: String,
 }
 
-/// Candidate axis points, each once with its largest excess over the bound, worst first.
-pub fn worst_first(mut candidates: Vec<(f64, f64)>) -> Vec<f64> {
-    candidates.sort_by(|a, b| a.0.total_cmp(&b.0).then(b.1.total_cmp(&a.1)));
-    candidates.dedup_by(|later, earlier| later.0 == earlier.0);
-    candidates.sort_by(|a, b| b.1.total_cmp(&a.1).then(a.0.total_cmp(&b.0)));
-    candidates.into_iter().map(|(value, _)| value).collect()
+/// A point that would split an interval of a group's axis. `misses` is set where the group's
+/// written table misses a member's direct run by more than the arcs bound, and `score` is then
+/// that share of the arcs bound; otherwise it is the member's own interpolation error as a share
+/// of the refinement bound.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Candidate {
+    pub value: f64,
+    pub misses: bool,
+    pub score: f64,
+}
+
+fn rank(a: &Candidate, b: &Candidate) -> std::cmp::Ordering {
+    a.misses.cmp(&b.misses).then(a.score.total_cmp(&b.score))
+}
+
+/// The candidate that matters most: a miss of the written table before a refinement excess,
+/// then the larger score, then the smaller point.
+pub fn worst_candidate(candidates: &[Candidate]) -> Option<Candidate> {
+    candidates.iter().copied().max_by(|a, b| rank(a, b).then(b.value.total_cmp(&a.value)))
 }
 
 pub fn within(value: f64, reference: f64, pct: f64, absolute: f64) -> bool {
     (value - reference).abs() <= (reference.abs() * pct / 100.0).max(absolute)
 }
 
-/// Measured figures of one arc state at one grid point. Rise and fall are output edges.
+fn share_of(value: f64, reference: f64, pct: f64, absolute: f64) -> f64 {
+    (value - reference).abs() / (reference.abs() * pct / 100.0).max(absolute)
+}
+
+/// Measured figures of one arc state at one grid point, both output edges.
 #[derive(Debug, Clone, Copy, Default, PartialEq)]
 pub struct Point {
     pub delay_rise: f64,
@@ -145,13 +175,17 @@ pub struct Point {
     pub energy_fall: f64,
 }
 
-impl Point {
-    pub fn timing(&self) -> [f64; 4] {
-        [self.delay_rise, self.delay_fall, self.slew_rise, self.slew_fall]
-    }
+/// One transient: one output edge of one arc state at one point.
+#[derive(Debug, Clone, Copy, Default, PartialEq)]
+pub struct Measure {
+    pub delay: f64,
+    pub slew: f64,
+    pub energy: f64,
+    /// The output crossed one of its thresholds more than once
+    pub repeated: bool,
 }
 
-#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord)]
+#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord, Hash)]
 pub enum Edge {
     Rise,
     Fall,
@@ -172,16 +206,37 @@ impl Edge {
             Edge::Fall => [point.delay_fall, point.slew_fall],
         }
     }
+
+    /// The input edge that makes this output edge through an arc of this sense.
+    pub fn input(self, sense: Sense) -> Edge {
+        match (self, sense) {
+            (edge, Sense::Positive) => edge,
+            (Edge::Rise, Sense::Negative) => Edge::Fall,
+            (Edge::Fall, Sense::Negative) => Edge::Rise,
+        }
+    }
 }
 
-#[derive(Debug, Clone)]
+#[derive(Debug, Clone, PartialEq)]
 pub struct Grid {
     pub transitions: Vec<f64>,
     pub loads: Vec<f64>,
 }
 
-pub type Table = Vec<Vec<Point>>;
+impl Grid {
+    pub fn points(&self) -> Vec<(f64, f64)> {
+        self.transitions.iter().flat_map(|&t| self.loads.iter().map(move |&l| (t, l))).collect()
+    }
 
+    pub fn shape(&self) -> String {
+        format!("{}x{}", self.transitions.len(), self.loads.len())
+    }
+}
+
+pub type Table = Vec<Vec<f64>>;
+
+/// One output edge of one arc for a group of states, on its own grid, with at each point the
+/// delay and slew of the state that is slowest there.
 #[derive(Debug, Clone)]
 pub struct TimingGroup {
     pub related: String,
@@ -189,63 +244,76 @@ pub struct TimingGroup {
     pub sense: Sense,
     pub edge: Edge,
     pub states: Vec<State>,
-    pub table: Table,
+    pub grid: Grid,
+    pub delay: Table,
+    pub slew: Table,
+}
+
+/// Internal energy of one arc and output edge, the largest over its states.
+#[derive(Debug, Clone)]
+pub struct EnergyTable {
+    pub related: String,
+    pub output: String,
+    pub edge: Edge,
+    pub values: Table,
 }
 
 #[derive(Debug, Clone)]
 pub struct CellTiming {
-    pub grid: Grid,
+    /// The initial grid, which every state has on both edges; energy tables use it
+    pub energy_grid: Grid,
     pub max_capacitance: f64,
     pub groups: Vec<TimingGroup>,
+    pub energy: Vec<EnergyTable>,
     pub capacitance: BTreeMap<String, (f64, f64)>,
     pub leakage: Vec<(State, f64)>,
     pub refinement: Vec<String>,
-    /// Largest midpoint interpolation error as a share of the arcs bound (5 % or 2 ps)
+    /// Largest error of a written or left-out group between grid points, as a share of the
+    /// arcs bound (5 % or 2 ps)
     pub worst_share: f64,
     pub left_out: Vec<LeftOut>,
     /// How far the sensitising states of each arc and edge lie apart
     pub spreads: Vec<String>,
+    /// Transients whose output crossed a threshold more than once, and where
+    pub repeated: usize,
+    pub repeated_at: Vec<String>,
+    /// Arcs and output edges left with no written timing group
+    pub missing: Vec<String>,
 }
 
-/// Pointwise slowest state: at each grid point and output edge, the delay and slew of the state
-/// whose delay is largest there.
-pub fn slowest(tables: &[&Table]) -> Table {
-    let rows = tables[0].len();
-    let columns = tables[0][0].len();
-    let mut out = vec![vec![Point::default(); columns]; rows];
+impl CellTiming {
+    /// The smallest and the largest grid of the written groups, by point count.
+    pub fn grid_range(&self) -> (String, String) {
+        let size = |g: &&TimingGroup| (g.grid.transitions.len() * g.grid.loads.len(), g.grid.transitions.len());
+        let least = self.groups.iter().min_by_key(size).map(|g| g.grid.shape()).unwrap_or_else(|| "-".into());
+        let most = self.groups.iter().max_by_key(size).map(|g| g.grid.shape()).unwrap_or_else(|| "-".into());
+        (least, most)
+    }
+}
+
+/// Pointwise slowest state: at each point, the delay and slew of the member whose delay is
+/// largest there.
+pub fn slowest(members: &[[Table; 2]]) -> [Table; 2] {
+    let rows = members[0][0].len();
+    let columns = members[0][0][0].len();
+    let mut delay = vec![vec![0.0; columns]; rows];
+    let mut slew = vec![vec![0.0; columns]; rows];
     for i in 0..rows {
         for j in 0..columns {
-            let rise = tables
-                .iter()
-                .map(|t| t[i][j])
-                .max_by(|a, b| a.delay_rise.total_cmp(&b.delay_rise))
-                .unwrap();
-            let fall = tables
-                .iter()
-                .map(|t| t[i][j])
-                .max_by(|a, b| a.delay_fall.total_cmp(&b.delay_fall))
-                .unwrap();
-            out[i][j] = Point {
-                delay_rise: rise.delay_rise,
-                slew_rise: rise.slew_rise,
-                energy_rise: tables.iter().map(|t| t[i][j].energy_rise).fold(f64::MIN, f64::max),
-                delay_fall: fall.delay_fall,
-                slew_fall: fall.slew_fall,
-                energy_fall: tables.iter().map(|t| t[i][j].energy_fall).fold(f64::MIN, f64::max),
-            };
+            let chosen = members.iter().max_by(|a, b| a[0][i][j].total_cmp(&b[0][i][j])).expect("a group has members");
+            delay[i][j] = chosen[0][i][j];
+            slew[i][j] = chosen[1][i][j];
         }
     }
-    out
+    [delay, slew]
 }
 
-/// Largest difference of delay between any two states of an arc on one edge, at the grid point
-/// where it is largest, or None for a single state.
-pub fn state_spread(tables: &[Table], edge: Edge) -> Option<String> {
+/// Largest difference of delay between any two states at one point, or None for a single state.
+pub fn state_spread(delays: &[Vec<f64>]) -> Option<String> {
     let mut worst: Option<(f64, f64, f64)> = None;
-    for a in 0..tables.len() {
-        for b in 0..tables.len() {
-            for (x, y) in tables[a].iter().flatten().zip(tables[b].iter().flatten()) {
-                let (slow, fast) = (edge.of(x)[0], edge.of(y)[0]);
+    for a in delays {
+        for b in delays {
+            for (&slow, &fast) in a.iter().zip(b) {
                 if slow > fast && worst.is_none_or(|(d, _, _)| slow - fast > d) {
                     worst = Some((slow - fast, slow, fast));
                 }
@@ -263,19 +331,21 @@ pub fn state_spread(tables: &[Table], edge: Edge) -> Option<String> {
     })
 }
 
-/// Greedy grouping of states for one output edge: the slowest state left seeds a group, and
-/// every state whose delays and slews of that edge agree with it within the merge bound joins.
-pub fn group_states(tables: &[Table], edge: Edge) -> Vec<Vec<usize>> {
-    let worst = |t: &Table| t.iter().flatten().map(|p| edge.of(p)[0]).fold(f64::MIN, f64::max);
-    let mut order: Vec<usize> = (0..tables.len()).collect();
-    order.sort_by(|&a, &b| worst(&tables[b]).total_cmp(&worst(&tables[a])).then(a.cmp(&b)));
+/// Greedy grouping of states for one output edge, from each state's delay and slew at the same
+/// points: the slowest state left seeds a group, and every state whose figures agree with it
+/// within the merge bound at every point joins.
+pub fn group_states(values: &[Vec<[f64; 2]>]) -> Vec<Vec<usize>> {
+    let worst = |v: &Vec<[f64; 2]>| v.iter().map(|p| p[0]).fold(f64::MIN, f64::max);
+    let mut order: Vec<usize> = (0..values.len()).collect();
+    order.sort_by(|&a, &b| worst(&values[b]).total_cmp(&worst(&values[a])).then(a.cmp(&b)));
     let mut groups: Vec<Vec<usize>> = Vec::new();
     let mut left = order;
     while let Some(seed) = left.first().copied() {
         let agree = |other: usize| {
-            tables[seed].iter().flatten().zip(tables[other].iter().flatten()).all(|(a, b)| {
-                edge.of(a).iter().zip(edge.of(b)).all(|(x, y)| within(y, *x, MERGE_PCT, MERGE_ABS))
-            })
+            values[seed]
+                .iter()
+                .zip(&values[other])
+                .all(|(a, b)| a.iter().zip(b).all(|(x, y)| within(*y, *x, MERGE_PCT, MERGE_ABS)))
         };
         let (joined, rest): (Vec<usize>, Vec<usize>) = left.iter().partition(|&&s| s == seed || agree(s));
         groups.push(joined);
@@ -284,12 +354,104 @@ pub fn group_states(tables: &[Table], edge: Edge) -> Vec<Vec<usize>> {
     groups
 }
 
+/// Thresholds of one transient: the input's delay threshold, and the output's first slew
+/// threshold, delay threshold and second slew threshold in the order the edge passes them.
+#[derive(Debug, Clone, Copy)]
+pub struct EdgeLevels {
+    pub input: f64,
+    pub start: f64,
+    pub middle: f64,
+    pub end: f64,
+}
+
+/// Measure lines for transient `k`. Each output threshold is taken at its last crossing in the
+/// edge's direction, so that a coupling dip ahead of the real edge is not timed; the first
+/// crossings are kept to tell whether the output crossed a threshold more than once.
+pub fn edge_measure_lines(
+    input: &str,
+    output: &str,
+    input_edge: Edge,
+    output_edge: Edge,
+    levels: &EdgeLevels,
+    k: usize,
+) -> (Vec<String>, Vec<String>) {
+    let (ie, oe) = (input_edge.name(), output_edge.name());
+    let mut lines = vec![format!("meas tran ti{k} when v({input})={} {ie}=1", levels.input)];
+    for (tag, level) in [("s", levels.start), ("m", levels.middle), ("e", levels.end)] {
+        lines.push(format!("meas tran f{tag}{k} when v({output})={level} {oe}=1"));
+        lines.push(format!("meas tran l{tag}{k} when v({output})={level} {oe}=LAST"));
+    }
+    lines.push(format!("let dl{k} = lm{k} - ti{k}"));
+    lines.push(format!("let sl{k} = le{k} - ls{k}"));
+    lines.push(format!("let ld{k} = lm{k} - ls{k}"));
+    lines.push(format!("let rp{k} = abs(ls{k} - fs{k}) + abs(lm{k} - fm{k}) + abs(le{k} - fe{k})"));
+    let mut expected = Vec::new();
+    for (name, vector) in [("delay", "dl"), ("slew", "sl"), ("lead", "ld"), ("repeat", "rp")] {
+        let figure = format!("{name}_{k}");
+        lines.push(format!("echo \"{figure} = $&{vector}{k}\""));
+        expected.push(figure);
+    }
+    (lines, expected)
+}
+
+/// Delay and 20-80 % time (not derated) of transient `k`, and whether a threshold was crossed
+/// more than once. The last crossings must come in the edge's order.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct EdgeTimes {
+    pub delay: f64,
+    pub slew: f64,
+    pub repeated: bool,
+}
+
+pub fn edge_times(figures: &Figures, k: usize) -> Result<EdgeTimes> {
+    let get = |name: &str| {
+        figures.get(&format!("{name}_{k}")).copied().ok_or_else(|| anyhow::anyhow!("figure {name}_{k} missing"))
+    };
+    let (delay, slew, lead, repeat) = (get("delay")?, get("slew")?, get("lead")?, get("repeat")?);
+    if slew <= 0.0 || lead < 0.0 || lead > slew {
+        bail!(
+            "the output's last threshold crossings of transient {k} are out of order (slew {slew:e} s, delay threshold {lead:e} s after the first)"
+        );
+    }
+    Ok(EdgeTimes { delay, slew, repeated: repeat > 0.0 })
+}
+
 /// Lines of measured output transition against load, as intercept and slope in table units.
 #[derive(Debug, Clone, Copy)]
 pub struct Probe {
     pub max_load: f64,
     pub slowest: (f64, f64),
     pub fastest: (f64, f64),
+}
+
+/// One transient to run: an output edge at a table transition and load, with the time the
+/// output takes to settle and the output slew that sets the time step.
+#[derive(Debug, Clone, Copy)]
+pub struct Item {
+    pub transition: f64,
+    pub load: f64,
+    pub edge: Edge,
+    pub settle: f64,
+    pub slew: f64,
+}
+
+type Key = (Edge, u64, u64);
+
+fn key(edge: Edge, transition: f64, load: f64) -> Key {
+    (edge, transition.to_bits(), load.to_bits())
+}
+
+/// Measures of one arc state, by output edge, transition and load.
+type Store = Vec<BTreeMap<Key, Measure>>;
+
+/// A timing group while it is refined: an arc, an output edge, the members among the arc's
+/// states and the group's own grid.
+#[derive(Debug, Clone)]
+struct Working {
+    arc: usize,
+    edge: Edge,
+    members: Vec<usize>,
+    grid: Grid,
 }
 
 pub struct Characteriser<'a> {
@@ -301,7 +463,7 @@ pub struct Characteriser<'a> {
     pub logic: &'a CellLogic,
     pub runner: &'a Runner,
     pub axis_limit: usize,
-    /// Bytes of the cell's file written with these groups on this grid
+    /// Bytes of the cell's file written with these timing groups, energy on the given grid
     pub file_bytes: &'a dyn Fn(&Grid, &[TimingGroup]) -> usize,
     /// Bytes the timing may take: the file limit less the noise reserve
     pub byte_budget: usize,
@@ -343,62 +505,62 @@ impl<'a> Characteriser<'a> {
             .join("\n")
     }
 
-    /// One nldm deck for an arc state over a list of points (table transition, load, settle time).
-    fn nldm_sweep(&self, arc: &Arc, state: &State, points: &[(f64, f64, f64, f64)]) -> Result<Sweep> {
+    fn levels(&self, input_edge: Edge, output_edge: Edge) -> EdgeLevels {
         let vdd = self.corner.vdd;
         let t = &self.header.thresholds;
-        let (first, second) = match arc.sense {
-            Sense::Positive => ("rise", "fall"),
-            Sense::Negative => ("fall", "rise"),
-        };
-        let out_mid = |edge: &str| if edge == "rise" { t.output_rise } else { t.output_fall } * vdd;
-        let slew_levels = |edge: &str| {
-            if edge == "rise" {
-                (t.slew_lower_rise * vdd, t.slew_upper_rise * vdd)
-            } else {
-                (t.slew_upper_fall * vdd, t.slew_lower_fall * vdd)
-            }
-        };
+        let input = match input_edge {
+            Edge::Rise => t.input_rise,
+            Edge::Fall => t.input_fall,
+        } * vdd;
+        match output_edge {
+            Edge::Rise => EdgeLevels {
+                input,
+                start: t.slew_lower_rise * vdd,
+                middle: t.output_rise * vdd,
+                end: t.slew_upper_rise * vdd,
+            },
+            Edge::Fall => EdgeLevels {
+                input,
+                start: t.slew_upper_fall * vdd,
+                middle: t.output_fall * vdd,
+                end: t.slew_lower_fall * vdd,
+            },
+        }
+    }
+
+    /// One nldm deck for an arc state over a list of transients.
+    fn nldm_sweep(&self, arc: &Arc, state: &State, items: &[Item]) -> Result<Sweep> {
+        let vdd = self.corner.vdd;
         // Each input edge starts from the DC state before it, as a static timing view assumes.
         // A second edge in the same transient would inherit charge on the stack's inner nodes.
         let t0 = 20e-12;
         let mut lines = Vec::new();
         let mut expected = Vec::new();
-        for (k, &(transition, load, settle, slew)) in points.iter().enumerate() {
-            let ramp = self.header.ramp_time(transition);
-            let stop = t0 + ramp + settle;
+        for (k, item) in items.iter().enumerate() {
+            let ramp = self.header.ramp_time(item.transition);
+            let stop = t0 + ramp + item.settle;
             // an output edge is no faster than a tenth of a slow input ramp
-            let step = (slew.max(ramp / 10.0) / 25.0).clamp(0.5e-12, 50e-12);
-            lines.push(format!("alter cload c={load:e}"));
-            for (input_edge, output_edge) in [("rise", first), ("fall", second)] {
-                let (start, end) = if input_edge == "rise" { (0.0, vdd) } else { (vdd, 0.0) };
-                let input_mid = if input_edge == "rise" { t.input_rise } else { t.input_fall } * vdd;
-                let (from, to) = slew_levels(output_edge);
-                let tag = format!("{input_edge}{k}");
-                lines.push(format!(
-                    "alter @vin[pwl] = [ 0 {start} {t0:e} {start} {:e} {end} {stop:e} {end} ]",
-                    t0 + ramp
-                ));
-                lines.push(format!("tran {step:e} {stop:e} 0 {step:e}"));
-                lines.push(format!(
-                    "meas tran md{tag} trig v({}) val={input_mid} {input_edge}=1 targ v({}) val={} {output_edge}=1",
-                    arc.related,
-                    arc.output,
-                    out_mid(output_edge)
-                ));
-                lines.push(format!(
-                    "meas tran ms{tag} trig v({out}) val={from} {output_edge}=1 targ v({out}) val={to} {output_edge}=1",
-                    out = arc.output
-                ));
-                lines.push(format!("meas tran mq{tag} integ i(vvpwr) from=0 to={stop:e}"));
-                lines.push(format!("meas tran mb{tag} integ i(vvpb) from=0 to={stop:e}"));
-                lines.push(format!("meas tran mv{tag} find v({}) at={:e}", arc.output, stop - 1e-12));
-                lines.push(format!("meas tran ml{tag} find i(vvpwr) at={:e}", stop - 1e-12));
-                for (name, vector) in [("delay", "md"), ("slew", "ms"), ("charge", "mq"), ("bulk", "mb"), ("settled", "mv"), ("leak", "ml")] {
-                    let figure = format!("{name}_{output_edge}_{k}");
-                    lines.push(format!("echo \"{figure} = $&{vector}{tag}\""));
-                    expected.push(figure);
-                }
+            let step = (item.slew.max(ramp / 10.0) / 25.0).clamp(0.5e-12, 50e-12);
+            let input_edge = item.edge.input(arc.sense);
+            let (start, end) = match input_edge {
+                Edge::Rise => (0.0, vdd),
+                Edge::Fall => (vdd, 0.0),
+            };
+            lines.push(format!("alter cload c={:e}", item.load));
+            lines.push(format!("alter @vin[pwl] = [ 0 {start} {t0:e} {start} {:e} {end} {stop:e} {end} ]", t0 + ramp));
+            lines.push(format!("tran {step:e} {stop:e} 0 {step:e}"));
+            let levels = self.levels(input_edge, item.edge);
+            let (measures, figures) = edge_measure_lines(&arc.related, &arc.output, input_edge, item.edge, &levels, k);
+            lines.extend(measures);
+            expected.extend(figures);
+            lines.push(format!("meas tran mq{k} integ i(vvpwr) from=0 to={stop:e}"));
+            lines.push(format!("meas tran mb{k} integ i(vvpb) from=0 to={stop:e}"));
+            lines.push(format!("meas tran mv{k} find v({}) at={:e}", arc.output, stop - 1e-12));
+            lines.push(format!("meas tran ml{k} find i(vvpwr) at={:e}", stop - 1e-12));
+            for (name, vector) in [("charge", "mq"), ("bulk", "mb"), ("settled", "mv"), ("leak", "ml")] {
+                let figure = format!("{name}_{k}");
+                lines.push(format!("echo \"{figure} = $&{vector}{k}\""));
+                expected.push(figure);
             }
         }
         let mut values = self.base_values();
@@ -408,44 +570,44 @@ impl<'a> Characteriser<'a> {
         values.insert("sides", [self.sides(state), self.unused_outputs(&arc.output)].join("\n"));
         values.insert("sweep", lines.join("\n"));
         let deck = bench::render(bench::template("nldm")?, &values)?;
-        Ok(Sweep { deck, expected, count: 2 * points.len() })
+        Ok(Sweep { deck, expected, count: items.len() })
     }
 
-    fn read_points(&self, figures: &Figures, points: &[(f64, f64, f64, f64)]) -> Result<Vec<Point>> {
+    fn read_items(&self, figures: &Figures, items: &[Item]) -> Result<Vec<Measure>> {
         let vdd = self.corner.vdd;
-        let derate = self.header.slew_derate;
         let mut out = Vec::new();
-        for (k, &(transition, load, settle, _)) in points.iter().enumerate() {
-            let get = |name: &str, edge: &str| figures[&format!("{name}_{edge}_{k}")];
-            for edge in ["rise", "fall"] {
-                let target = if edge == "rise" { vdd } else { 0.0 };
-                let settled = get("settled", edge);
-                if (settled - target).abs() > 0.02 * vdd {
-                    bail!(
-                        "output did not settle on its {edge} edge at transition {transition:e}, load {load:e}: {settled} V after {settle:e} s"
-                    );
-                }
-            }
-            let ramp = self.header.ramp_time(transition);
-            let energy = |edge: &str, window: f64| {
-                let charge = -(get("charge", edge) + get("bulk", edge));
-                let leak = -get("leak", edge) * window;
-                let mut energy = (charge - leak) * vdd;
-                if edge == "rise" {
-                    energy -= load * vdd * vdd;
-                }
-                energy
+        for (k, item) in items.iter().enumerate() {
+            let get = |name: &str| figures[&format!("{name}_{k}")];
+            let target = match item.edge {
+                Edge::Rise => vdd,
+                Edge::Fall => 0.0,
             };
-            // both transients run from zero to the same stop time
-            let window = 20e-12 + ramp + settle;
-            let (rise_window, fall_window) = (window, window);
-            out.push(Point {
-                delay_rise: get("delay", "rise"),
-                delay_fall: get("delay", "fall"),
-                slew_rise: get("slew", "rise") / derate,
-                slew_fall: get("slew", "fall") / derate,
-                energy_rise: energy("rise", rise_window),
-                energy_fall: energy("fall", fall_window),
+            let settled = get("settled");
+            if (settled - target).abs() > 0.02 * vdd {
+                bail!(
+                    "output did not settle on its {} edge at transition {:e}, load {:e}: {settled} V after {:e} s",
+                    item.edge.name(),
+                    item.transition,
+                    item.load,
+                    item.settle
+                );
+            }
+            let times = edge_times(figures, k).with_context(|| {
+                format!("{} edge at transition {:e}, load {:e}", item.edge.name(), item.transition, item.load)
+            })?;
+            let ramp = self.header.ramp_time(item.transition);
+            let window = 20e-12 + ramp + item.settle;
+            let charge = -(get("charge") + get("bulk"));
+            let leak = -get("leak") * window;
+            let mut energy = (charge - leak) * vdd;
+            if item.edge == Edge::Rise {
+                energy -= item.load * vdd * vdd;
+            }
+            out.push(Measure {
+                delay: times.delay,
+                slew: times.slew / self.header.slew_derate,
+                energy,
+                repeated: times.repeated,
             });
         }
         Ok(out)
@@ -461,16 +623,15 @@ impl<'a> Characteriser<'a> {
         list
     }
 
-    /// Runs every arc state over the points, in decks of a fixed number of points so that the
-    /// decks, and so the cache, do not depend on the number of workers.
-    pub fn run_points(&self, label: &str, points: &[(f64, f64, f64, f64)]) -> Result<Vec<Vec<Point>>> {
+    /// Runs the transients of each arc state, given by the state's index in `arc_states`.
+    fn run_items(&self, label: &str, wanted: &[(usize, Vec<Item>)]) -> Result<Vec<Vec<Measure>>> {
         let list = self.arc_states();
-        let size = POINTS_PER_DECK;
         let mut jobs = Vec::new();
         let mut slices = Vec::new();
-        for (index, &(a, s)) in list.iter().enumerate() {
+        for (position, (index, items)) in wanted.iter().enumerate() {
+            let (a, s) = list[*index];
             let arc = &self.logic.arcs[a];
-            for (part, slice) in points.chunks(size).enumerate() {
+            for (part, slice) in items.chunks(TRANSIENTS_PER_DECK).enumerate() {
                 let sweep = self.nldm_sweep(arc, &arc.states[s], slice)?;
                 jobs.push(Job {
                     label: format!(
@@ -483,15 +644,44 @@ impl<'a> Characteriser<'a> {
                     expected: sweep.expected,
                     transients: sweep.count,
                 });
-                slices.push((index, slice));
+                slices.push((position, slice));
             }
         }
         let figures = self.runner.run_all(&jobs)?;
-        let mut out: Vec<Vec<Point>> = vec![Vec::new(); list.len()];
-        for ((figures, (index, slice)), job) in figures.iter().zip(slices).zip(&jobs) {
-            out[index].extend(self.read_points(figures, slice).with_context(|| job.label.clone())?);
+        let mut out: Vec<Vec<Measure>> = vec![Vec::new(); wanted.len()];
+        for ((figures, (position, slice)), job) in figures.iter().zip(slices).zip(&jobs) {
+            out[position].extend(self.read_items(figures, slice).with_context(|| job.label.clone())?);
         }
         Ok(out)
+    }
+
+    /// Runs both output edges of every arc state at each point (table transition, load, settle
+    /// time, output slew for the time step).
+    pub fn run_points(&self, label: &str, points: &[(f64, f64, f64, f64)]) -> Result<Vec<Vec<Point>>> {
+        let items: Vec<Item> = points
+            .iter()
+            .flat_map(|&(transition, load, settle, slew)| {
+                [Edge::Rise, Edge::Fall].map(|edge| Item { transition, load, edge, settle, slew })
+            })
+            .collect();
+        let wanted: Vec<(usize, Vec<Item>)> = (0..self.arc_states().len()).map(|i| (i, items.clone())).collect();
+        let measured = self.run_items(label, &wanted)?;
+        Ok(measured
+            .into_iter()
+            .map(|state| {
+                state
+                    .chunks(2)
+                    .map(|pair| Point {
+                        delay_rise: pair[0].delay,
+                        slew_rise: pair[0].slew,
+                        energy_rise: pair[0].energy,
+                        delay_fall: pair[1].delay,
+                        slew_fall: pair[1].slew,
+                        energy_fall: pair[1].energy,
+                    })
+                    .collect()
+            })
+            .collect())
     }
 
     /// Output transition against load is near linear; two loads give the load at which the
@@ -528,7 +718,7 @@ impl<'a> Characteriser<'a> {
     pub fn characterise(&self) -> Result<CellTiming> {
         let probe = self.probe_max_load()?;
         let max_load = probe.max_load;
-        let mut grid = Grid {
+        let initial = Grid {
             transitions: geometric(TRANSITION_MIN, TRANSITION_MAX, GRID_POINTS),
             loads: geometric(LOAD_MIN, max_load, GRID_POINTS),
         };
@@ -536,178 +726,185 @@ impl<'a> Characteriser<'a> {
         // because the input ramp's corners are breakpoints that ngspice resolves anyway.
         let derate = self.header.slew_derate;
         let line = |(intercept, slope): (f64, f64), load: f64| (intercept + slope * load).max(2e-12) * derate;
-        let slew_at = |load: f64| line(probe.fastest, load);
-        let settle_for = |transition: f64, load: f64| {
-            1.5 * self.header.ramp_time(transition) + 5.0 * line(probe.slowest, load).max(20e-12) + 100e-12
+        let item = |edge: Edge, transition: f64, load: f64| Item {
+            transition,
+            load,
+            edge,
+            settle: 1.5 * self.header.ramp_time(transition) + 5.0 * line(probe.slowest, load).max(20e-12) + 100e-12,
+            slew: line(probe.fastest, load),
         };
         let list = self.arc_states();
-        let mut tables: Vec<BTreeMap<(u64, u64), Point>> = vec![BTreeMap::new(); list.len()];
-        let key = |t: f64, l: f64| (t.to_bits(), l.to_bits());
+        let mut offsets = Vec::new();
+        let mut cursor = 0;
+        for arc in &self.logic.arcs {
+            offsets.push(cursor);
+            cursor += arc.states.len();
+        }
+        let mut store: Store = vec![BTreeMap::new(); list.len()];
 
-        let mut refinement = Vec::new();
-        let mut worst_share: f64 = 0.0;
-        let mut probed: Vec<BTreeMap<(u64, u64), Point>> = vec![BTreeMap::new(); list.len()];
-        for round in 0..=self.axis_limit {
-            // every grid point not yet simulated
-            let mut points = Vec::new();
-            for &t in &grid.transitions {
-                for &l in &grid.loads {
-                    if !tables[0].contains_key(&key(t, l)) {
-                        points.push((t, l, settle_for(t, l), slew_at(l)));
-                    }
-                }
-            }
-            if !points.is_empty() {
-                let results = self.run_points(&format!("grid{round}"), &points)?;
-                for (index, values) in results.into_iter().enumerate() {
-                    for (p, value) in points.iter().zip(values) {
-                        tables[index].insert(key(p.0, p.1), value);
-                    }
-                }
-            }
-
-            // Midpoints of each axis along the diagonal and the last row and column, and the
-            // centre of every cell, where both axes are interpolated at once. Probes of cells
-            // that an added point did not split are kept from earlier rounds.
-            let probes = probe_points(&grid);
-            let points: Vec<(f64, f64, f64, f64)> = probes
-                .iter()
-                .filter(|probe| !probed[0].contains_key(&key(probe.0, probe.1)))
-                .map(|probe| (probe.0, probe.1, settle_for(probe.0, probe.1), slew_at(probe.1)))
-                .collect();
-            if !points.is_empty() {
-                let results = self.run_points(&format!("midpoints{round}"), &points)?;
-                for (index, values) in results.into_iter().enumerate() {
-                    for (p, value) in points.iter().zip(values) {
-                        probed[index].insert(key(p.0, p.1), value);
-                    }
-                }
-            }
-
-            let mut add_transitions = Vec::new();
-            let mut add_loads = Vec::new();
-            worst_share = 0.0;
-            let mut worst_at = String::new();
-            for (index, &(a, s)) in list.iter().enumerate() {
-                let table = self.table_of(&tables[index], &grid);
-                let columns: Vec<Vec<Vec<f64>>> = (0..4).map(|f| project(&table, |p| p.timing()[f])).collect();
-                for probe in &probes {
-                    let simulated = probed[index][&key(probe.0, probe.1)];
-                    for (figure, reference) in simulated.timing().into_iter().enumerate() {
-                        let value = interpolate(&grid.transitions, &grid.loads, &columns[figure], probe.0, probe.1);
-                        let error = (value - reference).abs();
-                        let share = error / (reference.abs() * ARCS_PCT / 100.0).max(ARCS_ABS);
-                        if share > worst_share {
-                            worst_share = share;
-                            worst_at = format!(
-                                "{} {} {}, {} at transition {:.4} ns, load {:.3} fF: {:.2} against {:.2} ps",
-                                self.logic.arcs[a].related,
-                                crate::logic::when_of(&self.logic.arcs[a].states[s]),
-                                ["delay rise", "delay fall", "slew rise", "slew fall"][figure],
-                                probe.2.name(),
-                                probe.0 * 1e9,
-                                probe.1 * 1e15,
-                                value * 1e12,
-                                reference * 1e12
-                            );
-                        }
-                        if !within(value, reference, REFINE_PCT, REFINE_ABS) {
-                            let excess = error / (reference.abs() * REFINE_PCT / 100.0).max(REFINE_ABS);
-                            if probe.2 != Along::Load {
-                                add_transitions.push((probe.3, excess));
-                            }
-                            if probe.2 != Along::Transition {
-                                add_loads.push((probe.4, excess));
-                            }
-                        }
-                    }
-                }
-            }
-            refinement.push(format!("round {round}: worst midpoint at {worst_share:.2} of the arcs bound, {worst_at}"));
-
-            // One point per axis and round, where the excess is largest, while the file keeps
-            // within its budget. The file is sized with the new row and column copied from
-            // their neighbours, as their values are not simulated yet.
-            let room_t = grid.transitions.len() < self.axis_limit;
-            let room_l = grid.loads.len() < self.axis_limit;
-            let mut next_t = worst_first(add_transitions).into_iter().next().filter(|_| room_t);
-            let mut next_l = worst_first(add_loads).into_iter().next().filter(|_| room_l);
-            if next_t.is_some() || next_l.is_some() {
-                let groups: Vec<TimingGroup> = self.groups_at(&tables, &grid).into_iter().map(|(g, _, _)| g).collect();
-                let projected = |t: Option<f64>, l: Option<f64>| {
-                    let (grid, groups) = extended(&grid, &groups, t, l);
-                    (self.file_bytes)(&grid, &groups)
-                };
-                if projected(next_t, next_l) >= self.byte_budget {
-                    // keep the transition point if it fits alone, else the load point
-                    if next_t.is_some() && next_l.is_some() && projected(next_t, None) < self.byte_budget {
-                        next_l = None;
-                    } else if next_t.is_some() && next_l.is_some() && projected(None, next_l) < self.byte_budget {
-                        next_t = None;
-                    } else {
-                        next_t = None;
-                        next_l = None;
-                    }
-                    refinement.push(format!(
-                        "round {round}: the file budget of {} bytes stops refinement at {}x{}",
-                        self.byte_budget,
-                        grid.transitions.len() + next_t.is_some() as usize,
-                        grid.loads.len() + next_l.is_some() as usize
-                    ));
-                }
-            }
-            // the last round only checks, so every grid point is simulated
-            if (next_t.is_none() && next_l.is_none()) || round == self.axis_limit {
-                break;
-            }
-            if let Some(t) = next_t {
-                refinement.push(format!("round {round}: transition {:.4} ns added", t * 1e9));
-                grid.transitions.push(t);
-                grid.transitions.sort_by(f64::total_cmp);
-            }
-            if let Some(l) = next_l {
-                refinement.push(format!("round {round}: load {:.4} fF added", l * 1e15));
-                grid.loads.push(l);
-                grid.loads.sort_by(f64::total_cmp);
+        // every arc and output edge starts as one group of all its states on the initial grid
+        let mut groups: Vec<Working> = Vec::new();
+        for (a, arc) in self.logic.arcs.iter().enumerate() {
+            for edge in [Edge::Rise, Edge::Fall] {
+                groups.push(Working { arc: a, edge, members: (0..arc.states.len()).collect(), grid: initial.clone() });
             }
         }
 
-        // group states and take the slowest per point, and check each group between grid points
-        let probes = probe_points(&grid);
+        let mut refinement = Vec::new();
+        for round in 0..=ROUND_LIMIT {
+            // grid points and probes of every group, for each of its states
+            let mut wanted: BTreeMap<usize, BTreeSet<(Edge, u64, u64)>> = BTreeMap::new();
+            for group in &groups {
+                let mut points = group.grid.points();
+                points.extend(probe_points(&group.grid).iter().map(|p| (p.transition, p.load)));
+                for &member in &group.members {
+                    let index = offsets[group.arc] + member;
+                    for &(t, l) in &points {
+                        if !store[index].contains_key(&key(group.edge, t, l)) {
+                            wanted.entry(index).or_default().insert(key(group.edge, t, l));
+                        }
+                    }
+                }
+            }
+            let wanted: Vec<(usize, Vec<Item>)> = wanted
+                .into_iter()
+                .map(|(index, keys)| {
+                    let items = keys
+                        .into_iter()
+                        .map(|(edge, t, l)| item(edge, f64::from_bits(t), f64::from_bits(l)))
+                        .collect();
+                    (index, items)
+                })
+                .collect();
+            let count: usize = wanted.iter().map(|(_, items)| items.len()).sum();
+            if count > 0 {
+                let measured = self.run_items(&format!("round{round}"), &wanted)?;
+                for ((index, items), values) in wanted.iter().zip(measured) {
+                    for (it, value) in items.iter().zip(values) {
+                        store[*index].insert(key(it.edge, it.transition, it.load), value);
+                    }
+                }
+            }
+
+            // states that no longer agree at the new points leave their group, keeping its grid
+            let before = groups.len();
+            groups = groups.into_iter().flat_map(|group| self.split(group, &store, &offsets)).collect();
+
+            // Each group's candidate points: where a state's own table misses its probe by more
+            // than the refinement bound, or the group's table misses it by more than the arcs bound.
+            let mut proposals: Vec<(Candidate, usize, bool)> = Vec::new();
+            let mut worst: (f64, String) = (0.0, String::new());
+            for (g, group) in groups.iter().enumerate() {
+                let written = self.timing_group(group, &store, &offsets);
+                let mut add_transitions = Vec::new();
+                let mut add_loads = Vec::new();
+                for &member in &group.members {
+                    let index = offsets[group.arc] + member;
+                    let own = member_tables(&store[index], group.edge, &group.grid);
+                    for probe in probe_points(&group.grid) {
+                        let simulated = store[index][&key(group.edge, probe.transition, probe.load)];
+                        let at = |table: &Table| interpolate(&group.grid.transitions, &group.grid.loads, table, probe.transition, probe.load);
+                        for figure in 0..2 {
+                            let reference = [simulated.delay, simulated.slew][figure];
+                            let value = at(&own[figure]);
+                            let share = share_of(value, reference, ARCS_PCT, ARCS_ABS);
+                            if share > worst.0 {
+                                worst = (share, self.describe(group, member, figure, &probe, value, reference));
+                            }
+                            let group_share = share_of(at([&written.delay, &written.slew][figure]), reference, ARCS_PCT, ARCS_ABS);
+                            let excess = share_of(value, reference, REFINE_PCT, REFINE_ABS);
+                            let candidate = if group_share > 1.0 {
+                                Candidate { value: 0.0, misses: true, score: group_share }
+                            } else if excess > 1.0 {
+                                Candidate { value: 0.0, misses: false, score: excess }
+                            } else {
+                                continue;
+                            };
+                            if probe.along != Along::Load {
+                                add_transitions.push(Candidate { value: probe.transition, ..candidate });
+                            }
+                            if probe.along != Along::Transition {
+                                add_loads.push(Candidate { value: probe.load, ..candidate });
+                            }
+                        }
+                    }
+                }
+                if let Some(candidate) = worst_candidate(&add_transitions) {
+                    proposals.push((candidate, g, true));
+                }
+                if let Some(candidate) = worst_candidate(&add_loads) {
+                    proposals.push((candidate, g, false));
+                }
+            }
+            refinement.push(format!(
+                "round {round}: {count} transients, {} groups ({} split), worst midpoint at {:.2} of the arcs bound, {}",
+                groups.len(),
+                groups.len() - before,
+                worst.0,
+                worst.1
+            ));
+            if round == ROUND_LIMIT {
+                break;
+            }
+
+            let written: Vec<TimingGroup> = groups.iter().map(|g| self.timing_group(g, &store, &offsets)).collect();
+            let Allotment { accepted, full, refused } =
+                allot(proposals, written, self.axis_limit, self.byte_budget, &|groups: &[TimingGroup]| (self.file_bytes)(&initial, groups));
+            if full > 0 || refused > 0 {
+                refinement.push(format!(
+                    "round {round}: {full} points refused at {} an axis, {refused} by the file budget of {} bytes",
+                    self.axis_limit, self.byte_budget
+                ));
+            }
+            if accepted.is_empty() {
+                break;
+            }
+            for &(g, along_transition, value) in &accepted {
+                let axis = if along_transition { &mut groups[g].grid.transitions } else { &mut groups[g].grid.loads };
+                axis.push(value);
+                axis.sort_by(f64::total_cmp);
+            }
+            refinement.push(format!("round {round}: {} points added", accepted.len()));
+        }
+
+        // spread of the states of each arc and edge on the initial grid
         let mut spreads = Vec::new();
-        let mut cursor = 0;
-        for arc in &self.logic.arcs {
-            let state_tables: Vec<Table> =
-                (0..arc.states.len()).map(|s| self.table_of(&tables[cursor + s], &grid)).collect();
+        for (a, arc) in self.logic.arcs.iter().enumerate() {
             for edge in [Edge::Rise, Edge::Fall] {
-                if let Some(line) = state_spread(&state_tables, edge) {
+                let delays: Vec<Vec<f64>> = (0..arc.states.len())
+                    .map(|s| initial.points().iter().map(|&(t, l)| store[offsets[a] + s][&key(edge, t, l)].delay).collect())
+                    .collect();
+                if let Some(line) = state_spread(&delays) {
                     spreads.push(format!("{}-{} {}: {line}", arc.related, arc.output, edge.name()));
                 }
             }
-            cursor += arc.states.len();
         }
-        let arc_of = |first: usize| list[first].0;
-        let mut groups = Vec::new();
+
+        // each group's table against every member's direct runs between grid points
+        let mut written = Vec::new();
         let mut left_out = Vec::new();
-        for (group, cursor, members) in self.groups_at(&tables, &grid) {
-            let edge = group.edge;
-            // the group's table against every member's direct runs between grid points
-            let columns = [project(&group.table, |p| edge.of(p)[0]), project(&group.table, |p| edge.of(p)[1])];
+        let mut worst_share: f64 = 0.0;
+        for group in &groups {
+            let table = self.timing_group(group, &store, &offsets);
             let mut worst: Option<(f64, String)> = None;
-            for &member in &members {
-                for probe in &probes {
-                    let simulated = edge.of(&probed[cursor + member][&key(probe.0, probe.1)]);
-                    for (figure, reference) in simulated.into_iter().enumerate() {
-                        let value = interpolate(&grid.transitions, &grid.loads, &columns[figure], probe.0, probe.1);
-                        let share = (value - reference).abs() / (reference.abs() * ARCS_PCT / 100.0).max(ARCS_ABS);
+            for &member in &group.members {
+                let index = offsets[group.arc] + member;
+                for probe in probe_points(&group.grid) {
+                    let simulated = store[index][&key(group.edge, probe.transition, probe.load)];
+                    for (figure, (values, reference)) in
+                        [(&table.delay, simulated.delay), (&table.slew, simulated.slew)].into_iter().enumerate()
+                    {
+                        let value = interpolate(&group.grid.transitions, &group.grid.loads, values, probe.transition, probe.load);
+                        let share = share_of(value, reference, ARCS_PCT, ARCS_ABS);
+                        worst_share = worst_share.max(share);
                         if share > 1.0 && worst.as_ref().is_none_or(|(w, _)| share > *w) {
                             let what = format!(
                                 "{} {} at transition {:.4} ns, load {:.3} fF in state {}: table {:.2} ps, ngspice {:.2} ps, {:.2} of the bound of 5 % or 2 ps",
                                 ["delay", "slew"][figure],
-                                probe.2.name(),
-                                probe.0 * 1e9,
-                                probe.1 * 1e15,
-                                crate::logic::when_of(&self.logic.arcs[arc_of(cursor)].states[member]),
+                                probe.along.name(),
+                                probe.transition * 1e9,
+                                probe.load * 1e15,
+                                crate::logic::when_of(&self.logic.arcs[group.arc].states[member]),
                                 value * 1e12,
                                 reference * 1e12,
                                 share
@@ -718,60 +915,138 @@ impl<'a> Characteriser<'a> {
                 }
             }
             match worst {
-                Some((share, what)) => left_out.push(LeftOut { group, share, what }),
-                None => groups.push(group),
+                Some((share, what)) => left_out.push(LeftOut { group: table, share, what }),
+                None => written.push(table),
             }
         }
+
+        // internal energy of each arc and output edge, the largest over its states
+        let mut energy = Vec::new();
+        for (a, arc) in self.logic.arcs.iter().enumerate() {
+            for edge in [Edge::Rise, Edge::Fall] {
+                let values = initial
+                    .transitions
+                    .iter()
+                    .map(|&t| {
+                        initial
+                            .loads
+                            .iter()
+                            .map(|&l| {
+                                (0..arc.states.len())
+                                    .map(|s| store[offsets[a] + s][&key(edge, t, l)].energy)
+                                    .fold(f64::MIN, f64::max)
+                            })
+                            .collect()
+                    })
+                    .collect();
+                energy.push(EnergyTable { related: arc.related.clone(), output: arc.output.clone(), edge, values });
+            }
+        }
+
+        let mut repeated = 0;
+        let mut repeated_at = BTreeSet::new();
+        for (index, measures) in store.iter().enumerate() {
+            let (a, s) = list[index];
+            for ((edge, _, _), measure) in measures {
+                if measure.repeated {
+                    repeated += 1;
+                    let arc = &self.logic.arcs[a];
+                    repeated_at.insert(format!("{}-{} {} {}", arc.related, arc.output, edge.name(), crate::logic::when_of(&arc.states[s])));
+                }
+            }
+        }
+
+        let missing = self
+            .logic
+            .arcs
+            .iter()
+            .flat_map(|arc| [Edge::Rise, Edge::Fall].map(move |edge| (arc, edge)))
+            .filter(|(arc, edge)| {
+                !written.iter().any(|g| g.related == arc.related && g.output == arc.output && g.edge == *edge)
+            })
+            .map(|(arc, edge)| format!("{}-{} {}", arc.related, arc.output, edge.name()))
+            .collect();
 
         let capacitance = self.capacitance()?;
         let leakage = self.leakage()?;
         Ok(CellTiming {
+            energy_grid: initial,
             max_capacitance: max_load,
-            grid,
-            groups,
+            groups: written,
+            energy,
             capacitance,
             leakage,
             refinement,
             worst_share,
             left_out,
             spreads,
+            repeated,
+            repeated_at: repeated_at.into_iter().collect(),
+            missing,
         })
     }
 
-    /// Timing groups of the current tables, before the check between grid points, each with the
-    /// index of its arc's first state and its members among that arc's states.
-    fn groups_at(&self, tables: &[BTreeMap<(u64, u64), Point>], grid: &Grid) -> Vec<(TimingGroup, usize, Vec<usize>)> {
-        let mut groups = Vec::new();
-        let mut cursor = 0;
-        for arc in &self.logic.arcs {
-            let state_tables: Vec<Table> =
-                (0..arc.states.len()).map(|s| self.table_of(&tables[cursor + s], grid)).collect();
-            for edge in [Edge::Rise, Edge::Fall] {
-                for members in group_states(&state_tables, edge) {
-                    let chosen: Vec<&Table> = members.iter().map(|&m| &state_tables[m]).collect();
-                    let mut states: Vec<State> = members.iter().map(|&m| arc.states[m].clone()).collect();
-                    states.sort();
-                    let group = TimingGroup {
-                        related: arc.related.clone(),
-                        output: arc.output.clone(),
-                        sense: arc.sense,
-                        edge,
-                        states,
-                        table: slowest(&chosen),
-                    };
-                    groups.push((group, cursor, members));
-                }
-            }
-            cursor += arc.states.len();
-        }
-        groups
+    fn describe(&self, group: &Working, member: usize, figure: usize, probe: &Midpoint, value: f64, reference: f64) -> String {
+        let arc = &self.logic.arcs[group.arc];
+        format!(
+            "{} {} {} {}, {} at transition {:.4} ns, load {:.3} fF: {:.2} against {:.2} ps",
+            arc.related,
+            crate::logic::when_of(&arc.states[member]),
+            ["delay", "slew"][figure],
+            group.edge.name(),
+            probe.along.name(),
+            probe.transition * 1e9,
+            probe.load * 1e15,
+            value * 1e12,
+            reference * 1e12
+        )
     }
 
-    fn table_of(&self, points: &BTreeMap<(u64, u64), Point>, grid: &Grid) -> Table {
-        grid.transitions
+    /// A group whose states disagree beyond the merge bound at a grid point or probe splits,
+    /// and every part keeps the group's grid.
+    fn split(&self, group: Working, store: &Store, offsets: &[usize]) -> Vec<Working> {
+        if group.members.len() < 2 {
+            return vec![group];
+        }
+        let mut points = group.grid.points();
+        points.extend(probe_points(&group.grid).iter().map(|p| (p.transition, p.load)));
+        let values: Vec<Vec<[f64; 2]>> = group
+            .members
             .iter()
-            .map(|t| grid.loads.iter().map(|l| points[&(t.to_bits(), l.to_bits())]).collect())
+            .map(|&m| {
+                points
+                    .iter()
+                    .map(|&(t, l)| {
+                        let measure = store[offsets[group.arc] + m][&key(group.edge, t, l)];
+                        [measure.delay, measure.slew]
+                    })
+                    .collect()
+            })
+            .collect();
+        group_states(&values)
+            .into_iter()
+            .map(|part| Working { members: part.iter().map(|&i| group.members[i]).collect(), ..group.clone() })
             .collect()
+    }
+
+    /// A group's written form: the slowest member at each point of its grid.
+    fn timing_group(&self, group: &Working, store: &Store, offsets: &[usize]) -> TimingGroup {
+        let arc = &self.logic.arcs[group.arc];
+        let members: Vec<[Table; 2]> =
+            group.members.iter().map(|&m| member_tables(&store[offsets[group.arc] + m], group.edge, &group.grid)).collect();
+        let [delay, slew] = slowest(&members);
+        let mut states: Vec<State> = group.members.iter().map(|&m| arc.states[m].clone()).collect();
+        states.sort();
+        TimingGroup {
+            related: arc.related.clone(),
+            output: arc.output.clone(),
+            sense: arc.sense,
+            edge: group.edge,
+            states,
+            grid: group.grid.clone(),
+            delay,
+            slew,
+        }
     }
 
     /// Pin capacitance as charge over swing from the input source, the largest over the pin's
@@ -886,8 +1161,60 @@ impl<'a> Characteriser<'a> {
     }
 }
 
-pub fn project(table: &Table, field: impl Fn(&Point) -> f64) -> Vec<Vec<f64>> {
-    table.iter().map(|row| row.iter().map(&field).collect()).collect()
+/// Points given to the groups in one refinement round, as (group, along transition, value),
+/// and the counts refused at the axis limit and by the file budget.
+#[derive(Debug, PartialEq)]
+pub struct Allotment {
+    pub accepted: Vec<(usize, bool, f64)>,
+    pub full: usize,
+    pub refused: usize,
+}
+
+/// Gives one round's proposals (candidate, group, along transition) their points, the worst
+/// first, while each axis stays within its limit and the file within its budget. While any
+/// written table misses a direct run, only those intervals are split, so that the budget goes
+/// first to what would otherwise be left out. The file is sized with each new row and column
+/// copied from its neighbour, as their values are not simulated yet.
+pub fn allot(
+    mut proposals: Vec<(Candidate, usize, bool)>,
+    mut written: Vec<TimingGroup>,
+    axis_limit: usize,
+    byte_budget: usize,
+    file_bytes: &dyn Fn(&[TimingGroup]) -> usize,
+) -> Allotment {
+    if proposals.iter().any(|p| p.0.misses) {
+        proposals.retain(|p| p.0.misses);
+    }
+    proposals.sort_by(|a, b| rank(&b.0, &a.0).then(a.1.cmp(&b.1)).then(b.2.cmp(&a.2)));
+    let mut allotment = Allotment { accepted: Vec::new(), full: 0, refused: 0 };
+    for (candidate, g, along_transition) in proposals {
+        let axis = if along_transition { &written[g].grid.transitions } else { &written[g].grid.loads };
+        if axis.len() >= axis_limit {
+            allotment.full += 1;
+            continue;
+        }
+        let wider = if along_transition {
+            extended(&written[g], Some(candidate.value), None)
+        } else {
+            extended(&written[g], None, Some(candidate.value))
+        };
+        let previous = std::mem::replace(&mut written[g], wider);
+        if file_bytes(&written) < byte_budget {
+            allotment.accepted.push((g, along_transition, candidate.value));
+        } else {
+            written[g] = previous;
+            allotment.refused += 1;
+        }
+    }
+    allotment
+}
+
+/// One state's delay and slew tables of an output edge on a grid.
+fn member_tables(measures: &BTreeMap<Key, Measure>, edge: Edge, grid: &Grid) -> [Table; 2] {
+    let at = |t: f64, l: f64| measures[&key(edge, t, l)];
+    let delay = grid.transitions.iter().map(|&t| grid.loads.iter().map(|&l| at(t, l).delay).collect()).collect();
+    let slew = grid.transitions.iter().map(|&t| grid.loads.iter().map(|&l| at(t, l).slew).collect()).collect();
+    [delay, slew]
 }
 
 #[cfg(test)]
@@ -936,86 +1263,189 @@ mod tests {
         // small values fall back to 1 ps
         assert!(within(10.9e-12, 10e-12, REFINE_PCT, REFINE_ABS));
         assert!(!within(11.1e-12, 10e-12, REFINE_PCT, REFINE_ABS));
-    }
-
-    fn flat(delay_rise: f64, delay_fall: f64) -> Table {
-        vec![vec![Point {
-            delay_rise,
-            delay_fall,
-            slew_rise: delay_rise,
-            slew_fall: delay_fall,
-            energy_rise: 1.0,
-            energy_fall: 1.0,
-        }]]
+        assert!((share_of(105.0, 100.0, ARCS_PCT, ARCS_ABS) - 1.0).abs() < 1e-12);
+        assert!((share_of(13e-12, 10e-12, ARCS_PCT, ARCS_ABS) - 1.5).abs() < 1e-9);
     }
 
     #[test]
     fn slowest_state_wins_in_either_order() {
-        let fast = flat(100e-12, 300e-12);
-        let slow = flat(200e-12, 150e-12);
-        for order in [vec![&fast, &slow], vec![&slow, &fast]] {
-            let merged = slowest(&order);
-            assert_eq!(merged[0][0].delay_rise, 200e-12);
-            assert_eq!(merged[0][0].slew_rise, 200e-12);
-            assert_eq!(merged[0][0].delay_fall, 300e-12);
-            assert_eq!(merged[0][0].slew_fall, 300e-12);
+        // the first state is slower at the first point, the second at the second
+        let first = [vec![vec![200e-12, 100e-12]], vec![vec![20e-12, 10e-12]]];
+        let second = [vec![vec![150e-12, 300e-12]], vec![vec![15e-12, 30e-12]]];
+        for order in [vec![first.clone(), second.clone()], vec![second.clone(), first.clone()]] {
+            let [delay, slew] = slowest(&order);
+            assert_eq!(delay, vec![vec![200e-12, 300e-12]]);
+            // the slew is the slowest state's, not the largest slew
+            assert_eq!(slew, vec![vec![20e-12, 30e-12]]);
         }
+    }
+
+    fn values(delay: f64, slew: f64) -> Vec<[f64; 2]> {
+        vec![[delay, slew], [delay * 2.0, slew * 2.0]]
     }
 
     #[test]
     fn states_group_only_within_the_merge_bound() {
-        let tables = vec![flat(100e-12, 100e-12), flat(102.4e-12, 100e-12), flat(110e-12, 100e-12)];
-        assert_eq!(group_states(&tables, Edge::Rise), vec![vec![2], vec![1, 0]]);
-        assert_eq!(group_states(&tables, Edge::Fall), vec![vec![0, 1, 2]]);
-        let reversed = vec![tables[2].clone(), tables[1].clone(), tables[0].clone()];
-        assert_eq!(group_states(&reversed, Edge::Rise), vec![vec![0], vec![1, 2]]);
-        let apart = vec![flat(100e-12, 100e-12), flat(103e-12, 100e-12)];
-        assert_eq!(group_states(&apart, Edge::Rise).len(), 2);
-        assert_eq!(group_states(&apart, Edge::Fall).len(), 1);
+        let states = vec![values(100e-12, 50e-12), values(102.4e-12, 50e-12), values(110e-12, 50e-12)];
+        assert_eq!(group_states(&states), vec![vec![2], vec![1, 0]]);
+        let reversed = vec![states[2].clone(), states[1].clone(), states[0].clone()];
+        assert_eq!(group_states(&reversed), vec![vec![0], vec![1, 2]]);
+        // just past the bound on the slew alone
+        let apart = vec![values(100e-12, 100e-12), values(100e-12, 102.6e-12)];
+        assert_eq!(group_states(&apart).len(), 2);
+        let close = vec![values(100e-12, 100e-12), values(100e-12, 102.4e-12)];
+        assert_eq!(group_states(&close).len(), 1);
+        // a disagreement at one point alone splits the group
+        let mut late = values(100e-12, 50e-12);
+        late[1][0] *= 1.03;
+        assert_eq!(group_states(&[values(100e-12, 50e-12), late]).len(), 2);
     }
 
     #[test]
     fn spread_of_states_in_either_order() {
-        let fast = flat(100e-12, 300e-12);
-        let slow = flat(140e-12, 150e-12);
-        for tables in [vec![fast.clone(), slow.clone()], vec![slow.clone(), fast.clone()]] {
-            let rise = state_spread(&tables, Edge::Rise).unwrap();
-            assert!(rise.contains("40.00 ps (40.0 %"), "{rise}");
-            let fall = state_spread(&tables, Edge::Fall).unwrap();
-            assert!(fall.contains("150.00 ps (100.0 %"), "{fall}");
+        let fast = vec![100e-12, 300e-12];
+        let slow = vec![140e-12, 150e-12];
+        for delays in [vec![fast.clone(), slow.clone()], vec![slow.clone(), fast.clone()]] {
+            let line = state_spread(&delays).unwrap();
+            assert!(line.contains("150.00 ps (100.0 %"), "{line}");
         }
-        assert!(state_spread(&[fast], Edge::Rise).is_none());
+        assert!(state_spread(&[fast]).is_none());
     }
 
     #[test]
     fn extension_copies_the_neighbour_in_both_axes() {
-        let grid = Grid { transitions: vec![1.0, 2.0], loads: vec![10.0, 20.0] };
-        let base = flat(1.0, 1.0)[0][0];
-        let table = vec![
-            vec![base, Point { delay_rise: 2.0, ..base }],
-            vec![Point { delay_rise: 3.0, ..base }, Point { delay_rise: 4.0, ..base }],
-        ];
         let group = TimingGroup {
             related: "A".into(),
             output: "Y".into(),
             sense: Sense::Negative,
             edge: Edge::Rise,
             states: vec![],
-            table,
+            grid: Grid { transitions: vec![1.0, 2.0], loads: vec![10.0, 20.0] },
+            delay: vec![vec![1.0, 2.0], vec![3.0, 4.0]],
+            slew: vec![vec![5.0, 6.0], vec![7.0, 8.0]],
         };
-        let (wider, groups) = extended(&grid, &[group], Some(1.5), Some(30.0));
-        assert_eq!(wider.transitions, vec![1.0, 1.5, 2.0]);
-        assert_eq!(wider.loads, vec![10.0, 20.0, 30.0]);
-        let rise: Vec<Vec<f64>> = project(&groups[0].table, |p| p.delay_rise);
-        assert_eq!(rise, vec![vec![1.0, 2.0, 2.0], vec![3.0, 4.0, 4.0], vec![3.0, 4.0, 4.0]]);
+        let wider = extended(&group, Some(1.5), Some(30.0));
+        assert_eq!(wider.grid.transitions, vec![1.0, 1.5, 2.0]);
+        assert_eq!(wider.grid.loads, vec![10.0, 20.0, 30.0]);
+        assert_eq!(wider.delay, vec![vec![1.0, 2.0, 2.0], vec![3.0, 4.0, 4.0], vec![3.0, 4.0, 4.0]]);
+        assert_eq!(wider.slew, vec![vec![5.0, 6.0, 6.0], vec![7.0, 8.0, 8.0], vec![7.0, 8.0, 8.0]]);
+        // the group keeps its own grid; no other group's changes
+        assert_eq!(group.grid.transitions, vec![1.0, 2.0]);
+    }
+
+    fn candidate(value: f64, misses: bool, score: f64) -> Candidate {
+        Candidate { value, misses, score }
     }
 
     #[test]
     fn refinement_takes_the_worst_interval_first() {
-        assert_eq!(worst_first(vec![(1.0, 1.5), (2.0, 3.0), (1.0, 4.0)]), vec![1.0, 2.0]);
-        assert_eq!(worst_first(vec![(2.0, 3.0), (1.0, 4.0), (1.0, 1.5)]), vec![1.0, 2.0]);
-        assert_eq!(worst_first(vec![(2.0, 3.0), (1.0, 2.0)]), vec![2.0, 1.0]);
-        assert!(worst_first(vec![]).is_empty());
+        let (a, b, c) = (candidate(1.0, false, 1.5), candidate(2.0, false, 3.0), candidate(1.0, false, 4.0));
+        assert_eq!(worst_candidate(&[a, b, c]), Some(c));
+        assert_eq!(worst_candidate(&[c, b, a]), Some(c));
+        // a miss of the written table goes first, whatever the excess
+        let miss = candidate(3.0, true, 1.01);
+        assert_eq!(worst_candidate(&[c, miss]), Some(miss));
+        assert_eq!(worst_candidate(&[miss, c]), Some(miss));
+        let bigger = candidate(0.5, true, 1.4);
+        assert_eq!(worst_candidate(&[miss, bigger]), Some(bigger));
+        assert_eq!(worst_candidate(&[bigger, miss]), Some(bigger));
+        // a tie goes to the smaller point in either order
+        let (low, high) = (candidate(1.0, false, 3.0), candidate(2.0, false, 3.0));
+        assert_eq!(worst_candidate(&[high, low]), Some(low));
+        assert_eq!(worst_candidate(&[low, high]), Some(low));
+        assert!(worst_candidate(&[]).is_none());
+    }
+
+    fn group(transitions: usize, loads: usize) -> TimingGroup {
+        TimingGroup {
+            related: "A".into(),
+            output: "Y".into(),
+            sense: Sense::Negative,
+            edge: Edge::Rise,
+            states: vec![],
+            grid: Grid {
+                transitions: (1..=transitions).map(|i| i as f64).collect(),
+                loads: (1..=loads).map(|i| 10.0 * i as f64).collect(),
+            },
+            delay: vec![vec![1.0; loads]; transitions],
+            slew: vec![vec![1.0; loads]; transitions],
+        }
+    }
+
+    /// Bytes as seven a value, both tables of every group.
+    fn table_bytes(groups: &[TimingGroup]) -> usize {
+        groups.iter().map(|g| 2 * 7 * g.grid.transitions.len() * g.grid.loads.len()).sum()
+    }
+
+    #[test]
+    fn misses_take_the_budget_first() {
+        let groups = vec![group(3, 3), group(3, 3)];
+        let start = table_bytes(&groups);
+        // the excess of group 0 is larger, but group 1 misses the arcs bound
+        let proposals = vec![
+            (candidate(1.5, false, 9.0), 0, true),
+            (candidate(2.5, true, 1.1), 1, true),
+            (candidate(15.0, true, 1.2), 1, false),
+        ];
+        // room for one new row or column of three values: the larger miss wins, in either order
+        let budget = start + 2 * 7 * 3 + 1;
+        for order in [proposals.clone(), proposals.iter().rev().cloned().collect()] {
+            let allotment = allot(order, groups.clone(), 12, budget, &table_bytes);
+            assert_eq!(allotment, Allotment { accepted: vec![(1, false, 15.0)], full: 0, refused: 1 });
+        }
+        // no miss: refinement excess decides, and the budget just past the file refuses
+        let plain = vec![(candidate(1.5, false, 2.0), 0, true), (candidate(2.5, false, 3.0), 1, true)];
+        let allotment = allot(plain.clone(), groups.clone(), 12, budget, &table_bytes);
+        assert_eq!(allotment.accepted, vec![(1, true, 2.5)]);
+        let allotment = allot(plain.clone(), groups.clone(), 12, start + 2 * 7 * 3, &table_bytes);
+        assert!(allotment.accepted.is_empty());
+        assert_eq!(allotment.refused, 2);
+        // a full axis takes no point
+        let allotment = allot(plain, vec![group(3, 3), group(12, 3)], 12, usize::MAX, &table_bytes);
+        assert_eq!(allotment, Allotment { accepted: vec![(0, true, 1.5)], full: 1, refused: 0 });
+    }
+
+    #[test]
+    fn probes_split_every_interval() {
+        let grid = Grid { transitions: vec![1.0, 2.0, 4.0], loads: vec![10.0, 20.0] };
+        let probes = probe_points(&grid);
+        let centres: Vec<(f64, f64)> =
+            probes.iter().filter(|p| p.along == Along::Both).map(|p| (p.transition, p.load)).collect();
+        assert_eq!(centres, vec![(1.5, 15.0), (3.0, 15.0)]);
+        assert!(probes.iter().any(|p| p.along == Along::Transition && p.transition == 3.0 && p.load == 20.0));
+        assert!(probes.iter().any(|p| p.along == Along::Load && p.transition == 4.0 && p.load == 15.0));
+    }
+
+    fn figures(delay: f64, slew: f64, lead: f64, repeat: f64) -> Figures {
+        BTreeMap::from([
+            ("delay_3".to_string(), delay),
+            ("slew_3".to_string(), slew),
+            ("lead_3".to_string(), lead),
+            ("repeat_3".to_string(), repeat),
+        ])
+    }
+
+    #[test]
+    fn edge_times_in_order_or_refused() {
+        let times = edge_times(&figures(40e-12, 30e-12, 15e-12, 0.0), 3).unwrap();
+        assert_eq!(times, EdgeTimes { delay: 40e-12, slew: 30e-12, repeated: false });
+        assert!(edge_times(&figures(40e-12, 30e-12, 15e-12, 1e-12), 3).unwrap().repeated);
+        // the delay threshold after the last slew threshold, or a negative slew
+        assert!(edge_times(&figures(40e-12, 30e-12, 31e-12, 0.0), 3).is_err());
+        assert!(edge_times(&figures(40e-12, -30e-12, 0.0, 0.0), 3).is_err());
+        assert!(edge_times(&figures(40e-12, 30e-12, -1e-12, 0.0), 3).is_err());
+        let mut missing = figures(40e-12, 30e-12, 15e-12, 0.0);
+        missing.remove("repeat_3");
+        assert!(edge_times(&missing, 3).is_err());
+        assert!(edge_times(&figures(40e-12, 30e-12, 15e-12, 0.0), 2).is_err());
+    }
+
+    #[test]
+    fn input_edge_follows_the_sense() {
+        assert_eq!(Edge::Rise.input(Sense::Positive), Edge::Rise);
+        assert_eq!(Edge::Fall.input(Sense::Positive), Edge::Fall);
+        assert_eq!(Edge::Rise.input(Sense::Negative), Edge::Fall);
+        assert_eq!(Edge::Fall.input(Sense::Negative), Edge::Rise);
     }
 
     #[test]

@@ -5,7 +5,7 @@ use std::path::Path;
 
 use crate::kit::Header;
 use crate::logic::{CellLogic, when_of, when_of_all};
-use crate::timing::{CellTiming, Edge, Point, project};
+use crate::timing::{CellTiming, Edge};
 use syntax::{Group, Item, Value, str, word};
 
 pub const FILE_LIMIT: usize = 50 * 1024;
@@ -89,33 +89,14 @@ fn table(kind: &str, template: &str, values: &[Vec<f64>]) -> Group {
     group
 }
 
-/// Library-level templates of one cell, named after it so that merged cells keep their own grids.
-pub fn templates(kit_name: &str, transitions: &[f64], loads: &[f64]) -> [Group; 2] {
-    let mut delay = Group::new("lu_table_template", &[&format!("{kit_name}_delay")]);
-    delay.push_simple("variable_1", word("input_net_transition"));
-    delay.push_simple("variable_2", word("total_output_net_capacitance"));
-    delay.push_complex("index_1", vec![list(transitions)]);
-    delay.push_complex("index_2", vec![list(loads)]);
-    let mut energy = Group::new("power_lut_template", &[&format!("{kit_name}_energy")]);
-    energy.push_simple("variable_1", word("input_transition_time"));
-    energy.push_simple("variable_2", word("total_output_net_capacitance"));
-    energy.push_complex("index_1", vec![list(&pick(transitions, &every_other(transitions.len())))]);
-    energy.push_complex("index_2", vec![list(&pick(loads, &every_other(loads.len())))]);
-    [delay, energy]
-}
-
-/// Every other index, always with the last. Energy tables use this coarser grid because the
-/// energy bound is loose and the file budget is not.
-pub fn every_other(count: usize) -> Vec<usize> {
-    let mut chosen: Vec<usize> = (0..count).step_by(2).collect();
-    if count > 0 && chosen.last() != Some(&(count - 1)) {
-        chosen.push(count - 1);
-    }
-    chosen
-}
-
-fn pick(values: &[f64], indices: &[usize]) -> Vec<f64> {
-    indices.iter().map(|&i| values[i]).collect()
+/// Library-level templates are named after the cell, so that merged cells keep their own grids.
+pub fn template(kind: &str, name: &str, variables: [&str; 2], transitions: &[f64], loads: &[f64]) -> Group {
+    let mut group = Group::new(kind, &[name]);
+    group.push_simple("variable_1", word(variables[0]));
+    group.push_simple("variable_2", word(variables[1]));
+    group.push_complex("index_1", vec![list(transitions)]);
+    group.push_complex("index_2", vec![list(loads)]);
+    group
 }
 
 pub fn is_template(item: &Item) -> bool {
@@ -139,13 +120,38 @@ impl Units {
     }
 }
 
-/// The cell's templates and its cell group.
+/// The cell's templates and its cell group. Every distinct grid of the timing groups gets a
+/// delay template of its own, and internal energy is written on the initial grid.
 pub fn cell_groups(kit_name: &str, area: f64, logic: &CellLogic, timing: &CellTiming, units: &Units) -> Vec<Group> {
-    let transitions: Vec<f64> = timing.grid.transitions.iter().map(|t| t / units.time).collect();
-    let loads: Vec<f64> = timing.grid.loads.iter().map(|c| c / units.capacitance).collect();
-    let [delay_template, energy_template] = templates(kit_name, &transitions, &loads);
-    let delay_name = delay_template.name().unwrap_or_default().to_string();
-    let energy_name = energy_template.name().unwrap_or_default().to_string();
+    let in_time = |values: &[f64]| values.iter().map(|v| v / units.time).collect::<Vec<f64>>();
+    let in_capacitance = |values: &[f64]| values.iter().map(|v| v / units.capacitance).collect::<Vec<f64>>();
+    let scaled = |table: &[Vec<f64>], scale: f64| -> Vec<Vec<f64>> {
+        table.iter().map(|row| row.iter().map(|v| v / scale).collect()).collect()
+    };
+    let mut templates: Vec<Group> = Vec::new();
+    let mut grids: Vec<(&crate::timing::Grid, String)> = Vec::new();
+    for group in &timing.groups {
+        if !grids.iter().any(|(grid, _)| *grid == &group.grid) {
+            let name = format!("{kit_name}_delay_{}", grids.len() + 1);
+            templates.push(template(
+                "lu_table_template",
+                &name,
+                ["input_net_transition", "total_output_net_capacitance"],
+                &in_time(&group.grid.transitions),
+                &in_capacitance(&group.grid.loads),
+            ));
+            grids.push((&group.grid, name));
+        }
+    }
+    let energy_name = format!("{kit_name}_energy");
+    templates.push(template(
+        "power_lut_template",
+        &energy_name,
+        ["input_transition_time", "total_output_net_capacitance"],
+        &in_time(&timing.energy_grid.transitions),
+        &in_capacitance(&timing.energy_grid.loads),
+    ));
+
     let mut cell = Group::new("cell", &[kit_name]);
     cell.push_simple("area", word(&number(area)));
     let mean = timing.leakage.iter().map(|(_, p)| p).sum::<f64>() / timing.leakage.len() as f64;
@@ -187,14 +193,9 @@ pub fn cell_groups(kit_name: &str, area: f64, logic: &CellLogic, timing: &CellTi
         pin.push_simple("related_ground_pin", str("VGND"));
         pin.push_simple("related_power_pin", str("VPWR"));
         for group in timing.groups.iter().filter(|g| &g.output == output) {
-            let scaled = |field: fn(&Point) -> f64, scale: f64| -> Vec<Vec<f64>> {
-                project(&group.table, field).into_iter().map(|row| row.into_iter().map(|v| v / scale).collect()).collect()
-            };
+            let template_name = &grids.iter().find(|(grid, _)| *grid == &group.grid).expect("every grid has a template").1;
             let when = when_of_all(&group.states);
-            let (edge, delay, slew): (&str, fn(&Point) -> f64, fn(&Point) -> f64) = match group.edge {
-                Edge::Rise => ("rise", |p| p.delay_rise, |p| p.slew_rise),
-                Edge::Fall => ("fall", |p| p.delay_fall, |p| p.slew_fall),
-            };
+            let edge = group.edge.name();
             let mut arc = Group::new("timing", &[]);
             arc.push_simple("related_pin", str(&group.related));
             arc.push_simple("timing_sense", word(group.sense.liberty()));
@@ -203,41 +204,30 @@ pub fn cell_groups(kit_name: &str, area: f64, logic: &CellLogic, timing: &CellTi
             if !when.is_empty() {
                 arc.push_simple("when", str(&when));
             }
-            arc.push_group(table(&format!("cell_{edge}"), &delay_name, &scaled(delay, units.time)));
-            arc.push_group(table(&format!("{edge}_transition"), &delay_name, &scaled(slew, units.time)));
+            arc.push_group(table(&format!("cell_{edge}"), template_name, &scaled(&group.delay, units.time)));
+            arc.push_group(table(&format!("{edge}_transition"), template_name, &scaled(&group.slew, units.time)));
             pin.push_group(arc);
         }
 
         // Internal energy per related pin and output edge, the largest over the pin's states.
         // Signoff judges energy per pin, and a table per state would not fit the file budget.
         for related in &logic.inputs {
-            for (edge, field) in [("rise", (|p: &Point| p.energy_rise) as fn(&Point) -> f64), ("fall", |p: &Point| p.energy_fall)] {
-                let members: Vec<&crate::timing::TimingGroup> = timing
-                    .groups
-                    .iter()
-                    .filter(|g| &g.output == output && &g.related == related)
-                    .collect();
-                if members.is_empty() {
+            for edge in [Edge::Rise, Edge::Fall] {
+                let Some(energy) =
+                    timing.energy.iter().find(|e| &e.output == output && &e.related == related && e.edge == edge)
+                else {
                     continue;
-                }
-                let values: Vec<Vec<f64>> = every_other(transitions.len())
-                    .into_iter()
-                    .map(|i| {
-                        every_other(loads.len())
-                            .into_iter()
-                            .map(|j| members.iter().map(|g| field(&g.table[i][j])).fold(f64::MIN, f64::max) / units.energy())
-                            .collect()
-                    })
-                    .collect();
+                };
                 let mut power = Group::new("internal_power", &[]);
                 power.push_simple("related_pin", str(related));
-                power.push_group(table(&format!("{edge}_power"), &energy_name, &values));
+                power.push_group(table(&format!("{}_power", edge.name()), &energy_name, &scaled(&energy.values, units.energy())));
                 pin.push_group(power);
             }
         }
         cell.push_group(pin);
     }
-    vec![delay_template, energy_template, cell]
+    templates.push(cell);
+    templates
 }
 
 /// Noise data that CELL.lib will carry, in bytes: an immunity table of the in-rail kinds per arc
@@ -253,39 +243,38 @@ pub fn noise_reserve(logic: &CellLogic) -> usize {
 }
 
 /// Bytes of a cell's file before characterisation, written through this writer: every state
-/// its own timing group on each output edge, both axes at `axis` points, every value at the
-/// widest a delay takes (seven characters), and the noise reserve.
+/// its own timing group on each output edge, each on a grid of its own with `axis` points an
+/// axis, every value at the widest a delay takes (seven characters), and the noise reserve.
 pub fn worst_case_bytes(kit_name: &str, logic: &CellLogic, header: &Header, axis: usize) -> Result<usize> {
-    use crate::timing::{Grid, TimingGroup};
-    let point = Point {
-        delay_rise: 0.01234e-9,
-        delay_fall: 0.01234e-9,
-        slew_rise: 0.01234e-9,
-        slew_fall: 0.01234e-9,
-        energy_rise: 0.001234e-12,
-        energy_fall: 0.001234e-12,
-    };
-    let table = vec![vec![point; axis]; axis];
+    use crate::timing::{GRID_POINTS, Grid, TimingGroup};
+    let table = vec![vec![0.01234e-9; axis]; axis];
     let mut groups = Vec::new();
     for arc in &logic.arcs {
         for state in &arc.states {
             for edge in [Edge::Rise, Edge::Fall] {
+                // grids apart in the last bits, so that no two groups share a template
+                let offset = 1.0 + 1e-9 * groups.len() as f64;
                 groups.push(TimingGroup {
                     related: arc.related.clone(),
                     output: arc.output.clone(),
                     sense: arc.sense,
                     edge,
                     states: vec![state.clone()],
-                    table: table.clone(),
+                    grid: Grid {
+                        transitions: (0..axis).map(|i| 0.01234e-9 * (i + 1) as f64 * offset).collect(),
+                        loads: (0..axis).map(|i| 0.01234e-12 * (i + 1) as f64).collect(),
+                    },
+                    delay: table.clone(),
+                    slew: table.clone(),
                 });
             }
         }
     }
-    let grid = Grid {
-        transitions: (0..axis).map(|i| 0.01234e-9 * (i + 1) as f64).collect(),
-        loads: (0..axis).map(|i| 0.01234e-12 * (i + 1) as f64).collect(),
+    let energy_grid = Grid {
+        transitions: (0..GRID_POINTS).map(|i| 0.01234e-9 * (i + 1) as f64).collect(),
+        loads: (0..GRID_POINTS).map(|i| 0.01234e-12 * (i + 1) as f64).collect(),
     };
-    let bytes = timing_bytes("fogline_size_estimate", header, kit_name, 12.34, logic, &grid, &groups);
+    let bytes = timing_bytes("fogline_size_estimate", header, kit_name, 12.34, logic, &energy_grid, &groups);
     if bytes == usize::MAX {
         anyhow::bail!("the kit header cannot make a library group");
     }
@@ -296,21 +285,35 @@ pub fn worst_case_bytes(kit_name: &str, logic: &CellLogic, header: &Header, axis
     Ok(comment.len() + 6 + bytes + noise_reserve(logic))
 }
 
-/// Bytes of a cell's file with these timing groups on this grid, leakage and capacitance
-/// written as placeholders of the widest form.
+/// Bytes of a cell's file with these timing groups, energy on the given grid, and leakage,
+/// capacitance and energy written as placeholders of the widest form.
 pub fn timing_bytes(
     library_name: &str,
     header: &Header,
     kit_name: &str,
     area: f64,
     logic: &CellLogic,
-    grid: &crate::timing::Grid,
+    energy_grid: &crate::timing::Grid,
     groups: &[crate::timing::TimingGroup],
 ) -> usize {
+    let placeholder = vec![vec![0.001234e-12; energy_grid.loads.len()]; energy_grid.transitions.len()];
+    let energy = logic
+        .arcs
+        .iter()
+        .flat_map(|arc| {
+            [Edge::Rise, Edge::Fall].map(|edge| crate::timing::EnergyTable {
+                related: arc.related.clone(),
+                output: arc.output.clone(),
+                edge,
+                values: placeholder.clone(),
+            })
+        })
+        .collect();
     let timing = CellTiming {
-        grid: grid.clone(),
+        energy_grid: energy_grid.clone(),
         max_capacitance: 0.1234e-12,
         groups: groups.to_vec(),
+        energy,
         capacitance: logic.inputs.iter().map(|p| (p.clone(), (1.234e-15, 1.234e-15))).collect(),
         leakage: (0..1usize << logic.inputs.len())
             .map(|bits| (crate::logic::vector(&logic.inputs, bits), 0.01234e-9))
@@ -319,6 +322,9 @@ pub fn timing_bytes(
         worst_share: 0.0,
         left_out: vec![],
         spreads: vec![],
+        repeated: 0,
+        repeated_at: vec![],
+        missing: vec![],
     };
     let Ok(mut library) = library_group(library_name, header) else { return usize::MAX };
     for group in cell_groups(kit_name, area, logic, &timing, &Units::of(header)) {
@@ -433,14 +439,6 @@ mod tests {
         assert!(merge("merged", &[dir.join("garbled.lib")]).is_err());
         assert!(merge("merged", &[]).is_err());
         std::fs::remove_dir_all(&dir).ok();
-    }
-
-    #[test]
-    fn energy_grid_keeps_both_ends() {
-        assert_eq!(every_other(9), vec![0, 2, 4, 6, 8]);
-        assert_eq!(every_other(8), vec![0, 2, 4, 6, 7]);
-        assert_eq!(every_other(1), vec![0]);
-        assert!(every_other(0).is_empty());
     }
 
     #[test]
