@@ -31,16 +31,19 @@ Findings of the design review
    * - R2
      - o22ai_1, mux2i_1 and xnor2_1 passed 50 KB with merged groups of 864 values.
      - high
-     - Four significant digits, no space between values, each cell's index in its own
-       ``lu_table_template`` instead of in every table, internal energy per related pin on every
-       other grid point, and a byte budget per cell: refinement stops where the next point would
-       take the file past 50 KB less the reserve for CELL.lib's noise data (an immunity table per
-       arc and the pin curves and margins; propagation tables go to CELL.noise.lib). The state
-       split of case S2 below made this budget binding: o22ai_1 has up to 24 timing groups.
+     - Four significant digits, no space between values, each timing group's grid in a
+       ``lu_table_template`` of its own (shared where two groups have the same grid) instead of
+       in every table, internal energy per related pin on the initial 6 by 6 grid, and a byte
+       budget per cell: a refinement point is refused where it would take the file past 50 KB
+       less the reserve for CELL.lib's noise data (an immunity table per arc and the pin curves
+       and margins; propagation tables go to CELL.noise.lib). The state split of case S2 below
+       made this budget binding: o22ai_1 has up to 24 timing groups, and B5 below shares the
+       budget among them.
      - tests/size.rs computes every first-set cell's worst case at every corner from its counts
-       through the real writer (every state its own group on each edge, seven characters a
-       value) and fails when the initial grid does not fit; the writer refuses a file of 50 KB
-       or more (``liberty::tests::file_limit_just_past_its_value``).
+       through the real writer (every state its own group on each edge, each with a grid and
+       template of its own, seven characters a value) and fails when the initial grid does not
+       fit; the writer refuses a file of 50 KB or more
+       (``liberty::tests::file_limit_just_past_its_value``).
    * - R3
      - The plan costed a glitch transient at 70 ms; measured 100 to 290 ms.
      - medium
@@ -128,20 +131,53 @@ Found while building
      - Each input edge is its own transient from the DC state. Covered by signoff's arcs check at
        grid points.
    * - B3
-     - hdll xnor2_1 at ff_100C_1v95, B to Y falling with A high: the output slew jumps from about
-       29 to 52 ps between input transitions of 5 and 6.2 ps at light load
-       (lib/hdll/ff_100C_1v95/xnor2_1.left_out). Refinement spent its rounds on that interval.
-     - medium
-     - Not fixed: the group stands as a ``fogline:left-out`` row and the cause (a non-monotonic
-       output edge is the likely one) is not investigated yet.
+     - hdll xnor2_1 at ff_100C_1v95, A high and B falling on a 5 ps ramp at 0.55 fF: B's edge
+       couples Y down through the gate of the pull-up on B to 1.54 V, below the 80 % point of
+       1.56 V, for about a picosecond. Y recovers to 1.90 V and falls for real about 35 ps later.
+       The slew, measured from the first 80 % crossing, read 75.5 ps instead of 28.7 ps at 5 ps,
+       and the clean 28.7 ps from 6.16 ps on (a separate deck around the kit netlist with the ff
+       models, ``ngbehavior=hsa``, a 0.5 ps step and the library's ramp; a step of 0.1 to 1 ps
+       does not move the split). The cliff moves with load (at 0.5 fF even 6.2 ps read 73.8 ps;
+       from 0.92 fF on, 5 ps is clean), the table interpolated across it (51.5 ps at 6.16 ps
+       against 28.7 ps), refinement spent its rounds there, and that group and four others were
+       left out. hd xnor2_1 has the same dip, but it crosses 80 % only below 3.5 ps.
+     - high
+     - Every delay and transition is taken at the last crossing of each output threshold in the
+       edge's direction, the crossing order is checked, and transients that crossed a threshold
+       more than once are counted and named per unit in the characterisation record. Covered by
+       tests/measure.rs (ngspice on drawn waveforms: a dip across the upper threshold of a
+       falling edge, a bump across the lower threshold of a rising edge, a dip across the delay
+       threshold, and dips that stop just short, each timed on the real edge) and
+       ``timing::tests::edge_times_in_order_or_refused``. In the ``make all`` of
+       reports/characterisation.md hdll xnor2_1 at ff_100C_1v95 keeps all 8 groups, with
+       28.2 ps at 5 ps and 0.5 fF for B to Y falling with A high.
 
    * - B4
      - hdll at ss_n40C_1v44: the median error against the kit's tables is 26.6 %, over the 25 % of
        Fogline specification section 3.1, while every arcs item agrees with ngspice (hd at ss:
        24.6 %). Our netlists carry no parasitics, and our tables there are faster than the kit's.
      - high
-     - Not fixed: the corner is left out of the hdll sign-off and stands on signoff/pending with its
-       measured median.
+     - The corner was left out of the hdll sign-off while it missed. With a grid per timing group
+       (B5) and edges timed at their last transit (B3), the ``make all`` of
+       reports/characterisation.md gave 23.8 % (signoff's reference check on that corner's
+       merged library alone, from a configuration kept under build/), and every one of its 284
+       arcs items passed, so the corner is in lib/ and the hdll sign-off again. The margin is
+       small and the cause of the bias (plain netlists, our tables faster than the kit's) is
+       unchanged; hd at ss measures 24.4 % in the same runs.
+   * - B5
+     - One refinement grid for all of a cell's timing groups. o22ai_1 (21 to 24 groups) stopped
+       at 9 by 9 on its file budget while some groups still missed between points: at hd
+       ff_100C_1v95 ten groups up to 1.29 of the bound, which left A2 and B2 to Y falling with
+       no timing group at all, and at hd tt_025C_1v80 one group at 1.02.
+     - high
+     - Each timing group has its own grid and template, refined on its own states' probes, and
+       the cell's budget is shared among the groups: the proposals of all groups are taken worst
+       first, and while any group's written table misses a direct run by more than the arcs
+       bound, only such groups get points. A first build that took proposals by refinement
+       excess alone spent the budget of hd ff o22ai_1 in two rounds and still left 10 groups
+       out. Covered by ``timing::tests::misses_take_the_budget_first`` (misses before a larger
+       excess in either order, the budget just past the file, a full axis) and by the left-out
+       rows of the ``make all`` in reports/characterisation.md.
 
 Cases of the second review of the plan
 --------------------------------------

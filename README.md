@@ -6,7 +6,7 @@ Fogline characterises standard cells of sky130_fd_sc_hd and sky130_fd_sc_hdll fr
 
 The machine needs Rust (cargo), ngspice, OpenSTA (`sta`), Yosys, GNU make, and the process kits under `$PDK_ROOT` (default /opt/pdk): sky130A with sky130_fd_sc_hd, and sky130_fd_sc_hdll. Sign-off needs the machine's `signoff` command.
 
-Characterise the cells built so far (cells/first_cells.toml: the seven combinational cells of the first set and its support cells, both libraries, all three corners) and merge them. hdll at ss_n40C_1v44 is characterised too but left out of lib/ and of sign-off, because its median error against the kit's tables misses the bound (signoff/pending).
+Characterise the cells built so far (cells/first_cells.toml: the seven combinational cells of the first set and its support cells, both libraries, all three corners) and merge them.
 
     make all merge
 

@@ -1,31 +1,39 @@
 # Timing method
 
-Fogline measures every sensitising state of every arc on its own, refines a per-cell grid until linear interpolation between grid points agrees with direct runs, and then writes one timing group per output edge and group of states that agree. This note describes how, with the figures that the runs in reports/characterisation.md produced.
+Fogline measures every sensitising state of every arc on its own and writes one timing group per output edge and group of states that agree. Each timing group has a grid of its own, refined until linear interpolation between its grid points agrees with direct runs, so a smooth group keeps a small table and the file budget goes to the groups that need points. This note describes how, with the figures that the runs in reports/characterisation.md produced.
 
 ## States and timing groups
 
-`logic` finds, for each input pin and output, the side-input vectors under which the output follows the pin. Each vector is a sensitising state, and each state is simulated separately. States differ a lot: on hd a21oi_2 at tt, B1 to Y rising differs by up to 312 ps (39 %) between its three states, and o22ai_1's states differ by over 100 ps (reports/characterisation.md, "Spread of sensitising states"). A single worst-state table would make minimum paths far too slow, so states are grouped per output edge. The slowest state seeds a group, and every other state joins it when its delay and slew agree within 2.5 % or 1 ps at every grid point. A group is written as a timing group holding only that edge's tables (`cell_rise` and `rise_transition`, or the fall pair), with `when` the OR of its states and, at each grid point, the delay and slew of the state that is slowest there. The remaining half of the 5 % bound is left to interpolation.
+`logic` finds, for each input pin and output, the side-input vectors under which the output follows the pin. Each vector is a sensitising state, and each state is simulated separately. States differ a lot: on hd a21oi_2 at tt, B1 to Y rising differs by up to 312 ps (39 %) between its three states, and o22ai_1's states differ by over 100 ps (reports/characterisation.md, "Spread of sensitising states"). A single worst-state table would make minimum paths far too slow, so states are grouped per output edge. The slowest state seeds a group, and every other state joins it when its delay and slew agree within 2.5 % or 1 ps at every grid point and every refinement probe of the group. A group is written as a timing group holding only that edge's tables (`cell_rise` and `rise_transition`, or the fall pair), with `when` the OR of its states and, at each grid point, the delay and slew of the state that is slowest there. The remaining half of the 5 % bound is left to interpolation.
 
-Internal energy is written per related pin and output edge, the largest over the pin's states, on every other grid point. Leakage is measured for every input vector from an operating point. Pin capacitance is the charge drawn from an ideal ramp source over the swing, the largest over the pin's sensitising states, with the output at the lightest grid load.
+Grouping starts with all states of an arc and edge in one group on the initial grid. After every refinement round the states of each group are compared again at the new points, and a state that no longer agrees leaves with its own group, which keeps the grid it had.
+
+Internal energy is written per related pin and output edge, the largest over the pin's states, on the initial 6 by 6 grid, which every state has on both edges. Leakage is measured for every input vector from an operating point. Pin capacitance is the charge drawn from an ideal ramp source over the swing, the largest over the pin's sensitising states, with the output at the lightest grid load.
 
 ## Benches
 
-decks/nldm.sp holds one state of one arc. Its `.control` block runs each grid point as two transients, one per input edge, each started from the DC state before the edge. Running both edges in one transient let the first edge leave charge on the inner nodes of a stack. With such tables, signoff's arcs check found o22ai_1's light-load slews up to 4.8 % below its own runs at grid points; run from DC, the grid points agree within about 0.1 %. The input is a straight ramp whose 0 to 100 % time is the table transition times the library's slew derate divided by the 20 to 80 % span. Delay is taken between the 50 % points and transition between 20 and 80 % divided by the derate, all from the kit's header. Each transient must end with the output within 2 % of its rail or the unit fails.
+decks/nldm.sp holds one state of one arc. Its `.control` block runs one transient per output edge and grid point, 16 transients a deck, each started from the DC state before the input edge. Running both input edges in one transient let the first edge leave charge on the inner nodes of a stack. With such tables, signoff's arcs check found o22ai_1's light-load slews up to 4.8 % below its own runs at grid points; run from DC, the grid points agree within about 0.1 %. A point is simulated only for the output edges whose groups hold it. The input is a straight ramp whose 0 to 100 % time is the table transition times the library's slew derate divided by the 20 to 80 % span. Each transient must end with the output within 2 % of its rail or the unit fails.
 
-The time step follows the fastest output edge that the probe predicts at that load, or a tenth of the input ramp when that is longer, divided by 25 and kept between 0.5 and 50 ps. In a probe with this deck on hd a21oi_2 B1 at tt, a 10 ps step against 0.5 ps moved a 568 ps delay by under 0.01 %, and a 50 ps step on a 300 ps output edge moved its slew by under 0.5 %. A deck holds eight grid points, a fixed count, so the decks and the cache do not depend on the number of workers.
+Delay and transition are measured on the output's last transit. Each output threshold (the delay threshold and both slew thresholds) is taken at its last crossing in the edge's direction (`fall=LAST` or `rise=LAST`), the input's delay threshold at its one crossing, and the unit fails when the last crossings are not in the order of the edge. Delay is the time between the 50 % points and transition the 20 to 80 % time divided by the derate, all from the kit's header. The first crossings are measured as well, and a transient whose output crossed a threshold more than once is counted and named per unit in the characterisation record.
+
+The reason is a coupling dip ahead of the real edge. On hdll xnor2_1 at ff_100C_1v95 with A high and B falling on a 5 ps ramp at 0.55 fF, B's edge couples Y down through the gate of the pull-up on B to 1.54 V, below the 80 % point of 1.56 V, for about a picosecond. Y recovers to 1.90 V and falls for real about 35 ps later. Timed from the first 80 % crossing, the slew read 75.5 ps instead of 28.7 ps at 5 ps, and the clean 28.7 ps from 6.16 ps on (a separate deck around the kit netlist with the ff models, a 0.5 ps step and the library's ramp). Timed at the last crossing, the table written by the `make all` of reports/characterisation.md holds 28.2 ps at 5 ps and 0.5 fF, and that record counts two such transients for the unit, both on B to Y falling with A high. tests/measure.rs runs the measurement in ngspice on drawn waveforms with a dip across the upper threshold of a falling edge, a bump across the lower threshold of a rising edge, a dip across the delay threshold, and dips that stop just short of the threshold.
+
+The time step follows the fastest output edge that the probe predicts at that load, or a tenth of the input ramp when that is longer, divided by 25 and kept between 0.5 and 50 ps. In a probe with this deck on hd a21oi_2 B1 at tt, a 10 ps step against 0.5 ps moved a 568 ps delay by under 0.01 %, and a 50 ps step on a 300 ps output edge moved its slew by under 0.5 %. A deck holds a fixed number of transients, so the decks and the cache do not depend on the number of workers.
 
 Every run folder's .spiceinit sets one thread and `ngbehavior=hsa`, as the kit's spinit and the sign-off's own runs do. The plan had left HSPICE compatibility out because it moved an einvp_8 delay by only 0.4 %. On hdll at ss_n40C_1v44 it matters: signoff's arcs check found every hdll cell's rising outputs 6 to 9 % slower than our tables there, and the same a21oi_2 A1 delay at 17.5 fF came out 524 ps without it and 569 ps with it (0.6 % apart at tt_025C_1v80). The .spiceinit text is part of the cache key.
 
 ## Grid
 
-Both axes start with 6 geometric points: transitions from 5 ps to 1.5 ns, loads from 0.5 fF to the load at which the weakest output edge reaches a 1.5 ns transition. That load comes from a probe at 10 and 60 fF, whose two output transitions give a straight line per edge.
+Every group starts on the same 6 by 6 geometric grid: transitions from 5 ps to 1.5 ns, loads from 0.5 fF to the load at which the weakest output edge reaches a 1.5 ns transition. That load comes from a probe at 10 and 60 fF, whose two output transitions give a straight line per edge.
 
-Each refinement round simulates the centre of every grid cell and the midpoints of each axis along the diagonal and the last row and column, for every state. Where bilinear interpolation misses a probe by more than 2.5 % or 1 ps, the probe's interval is a candidate, and each round adds the one transition and the one load with the largest excess. Probes of cells that no new point split are kept from the round before. Refinement stops when no probe misses, at 12 points per axis, or when the next points would take the cell's file past its budget.
+Each refinement round simulates, for every state of every group, the centre of every cell of the group's grid and the midpoints of each axis along the diagonal and the last row and column. A probe is a candidate when the state's own table misses it by more than 2.5 % or 1 ps, or when the group's written table (the slowest state at each point) misses it by more than the arcs bound of 5 % or 2 ps. Each group proposes the transition and the load of its worst candidate, and a miss of the written table ranks before any excess over the half bound. While any group's written table misses, a round adds points only to such groups. The proposals are then taken worst first, each only while the cell's file stays within its budget and the axis below 12 points. Refinement stops when no group proposes a point, or when the budget or the axis limit refuses every proposal.
+
+The order matters for o22ai_1, whose 22 to 24 groups fill the budget. At hd ff_100C_1v95 a development build of this method that took proposals by refinement excess alone (`fogline lib` on that unit) spent the budget in its first two rounds on groups that already met the arcs bound, stopped at 7 by 7 and 8 by 8, and left 10 of its 24 groups out, among them every group of A2 and of B2 to Y falling. Taking misses first, the `make all` of reports/characterisation.md kept all 24 groups at 0.99 of the bound, with grids from 6 by 6 to 12 by 12 and a 43,968-byte file.
 
 ## File budget
 
-A cell's Liberty file must stay under 50 KB. The budget for timing is that limit less a reserve for the noise data that CELL.lib will carry: an immunity table of the two in-rail kinds (12 widths by 3 loads) per arc, and per input pin the four curves' coefficients and the DC margins. Before characterisation the worst case (every state its own group on each edge, every value seven characters) must fit at the initial 6 by 6 grid, which tests/size.rs checks for every first-set cell at every corner. During refinement the file is written in memory with the new row and column copied from their neighbours, and a point that would pass the budget is not added. o22ai_1, with 21 and 22 timing groups, stops at 9 by 9 in both libraries.
+A cell's Liberty file must stay under 50 KB. The budget for timing is that limit less a reserve for the noise data that CELL.lib will carry: an immunity table of the two in-rail kinds (12 widths by 3 loads) per arc, and per input pin the four curves' coefficients and the DC margins. Every distinct grid is written as a `lu_table_template` of its own, named after the cell and numbered (sky130_fd_sc_hd__o22ai_1_delay_3), and energy uses one `power_lut_template` on the initial grid. Before characterisation the worst case (every state its own group on each edge, each with a grid and template of its own, every value seven characters) must fit at the initial 6 by 6 grid, which tests/size.rs checks for every first-set cell at every corner. During refinement the file is written in memory with each proposed row or column copied from its neighbour, and a proposal that would take it past the budget is refused.
 
 ## Check between grid points
 
-After the last round every timing group is compared with the direct runs of all its states at all probes. A group that misses one by more than 5 % or 2 ps is left out of the written library, listed in lib/LIB/CORNER/CELL.left_out with its measured error, and carried on signoff/pending as a `fogline:left-out` row. CI fails when the rows and the files disagree.
+After the last round every timing group is compared with the direct runs of all its states at all probes of its grid. A group that misses one by more than 5 % or 2 ps is left out of the written library, listed in lib/LIB/CORNER/CELL.left_out with its measured error, and carried on signoff/pending as a `fogline:left-out` row. CI fails when the rows and the files disagree. The record names, per unit, the arcs and output edges left with no timing group at all.
