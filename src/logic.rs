@@ -32,11 +32,33 @@ impl Sense {
 /// Side inputs of one sensitising state, in input order.
 pub type State = Vec<(String, bool)>;
 
+/// What an arc times. A three-state output's enable and disable arcs each move the output one
+/// way, so they are separate arcs per output edge.
+#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord, Hash)]
+pub enum ArcKind {
+    Combinational,
+    /// The output leaves high impedance and goes high (`rises`) or low
+    Enable { rises: bool },
+    /// The output leaves its driven level, high (`from_high`) or low, for high impedance
+    Disable { from_high: bool },
+}
+
+impl ArcKind {
+    pub fn liberty(self) -> &'static str {
+        match self {
+            ArcKind::Combinational => "combinational",
+            ArcKind::Enable { .. } => "three_state_enable",
+            ArcKind::Disable { .. } => "three_state_disable",
+        }
+    }
+}
+
 #[derive(Debug, Clone)]
 pub struct Arc {
     pub related: String,
     pub output: String,
     pub sense: Sense,
+    pub kind: ArcKind,
     pub states: Vec<State>,
 }
 
@@ -45,6 +67,8 @@ pub struct CellLogic {
     pub inputs: Vec<String>,
     pub outputs: Vec<String>,
     pub functions: BTreeMap<String, String>,
+    /// Condition under which a three-state output floats, for the outputs that do
+    pub three_state: BTreeMap<String, String>,
     pub truth: BTreeMap<String, Vec<Level>>,
     pub arcs: Vec<Arc>,
 }
@@ -267,19 +291,32 @@ pub fn analyse(cell: &Subckt) -> Result<CellLogic> {
         }
     }
 
+    // A three-state output floats where no path conducts to either rail, and its function is
+    // free there. A node that may be driven both ways is contention.
     let mut functions = BTreeMap::new();
+    let mut three_state = BTreeMap::new();
     for output in &outputs {
         let table = &truth[output];
-        if let Some(bad) = table.iter().position(|l| matches!(l, Level::X | Level::Z)) {
+        if let Some(bad) = table.iter().position(|l| *l == Level::X) {
             bail!(
-                "{}: output {output} is {:?} at input vector {:?}; three-state and contended outputs come later",
+                "{}: output {output} is X at input vector {:?}; contended outputs are not characterised",
                 cell.name,
-                table[bad],
                 vector(&inputs, bad)
             );
         }
         let ones: Vec<usize> = (0..count).filter(|&i| table[i] == Level::One).collect();
-        functions.insert(output.clone(), sum_of_products(&inputs, &ones));
+        let floating: Vec<usize> = (0..count).filter(|&i| table[i] == Level::Z).collect();
+        if ones.is_empty() || ones.len() + floating.len() == count {
+            bail!(
+                "{}: output {output} is never driven {}; an output that one rail alone drives is not characterised",
+                cell.name,
+                if ones.is_empty() { "high" } else { "low" }
+            );
+        }
+        functions.insert(output.clone(), sum_of_products_free(&inputs, &ones, &floating));
+        if !floating.is_empty() {
+            three_state.insert(output.clone(), sum_of_products(&inputs, &floating));
+        }
     }
 
     let mut arcs: Vec<Arc> = Vec::new();
@@ -287,7 +324,7 @@ pub fn analyse(cell: &Subckt) -> Result<CellLogic> {
         let table = &truth[output];
         for (position, pin) in inputs.iter().enumerate() {
             let bit = 1 << (inputs.len() - 1 - position);
-            let mut by_sense: BTreeMap<Sense, Vec<State>> = BTreeMap::new();
+            let mut by_kind: BTreeMap<(ArcKind, Sense), Vec<State>> = BTreeMap::new();
             for bits in 0..count {
                 if bits & bit != 0 {
                     continue;
@@ -297,16 +334,30 @@ pub fn analyse(cell: &Subckt) -> Result<CellLogic> {
                 if low == high {
                     continue;
                 }
-                let sense = if high == Level::One { Sense::Positive } else { Sense::Negative };
                 let state: State = vector(&inputs, bits).into_iter().filter(|(name, _)| name != pin).collect();
-                by_sense.entry(sense).or_default().push(state);
+                let driven = |level: Level| level == Level::One;
+                let keys = match (low, high) {
+                    (Level::Z, level) => vec![
+                        (ArcKind::Enable { rises: driven(level) }, Sense::Positive),
+                        (ArcKind::Disable { from_high: driven(level) }, Sense::Negative),
+                    ],
+                    (level, Level::Z) => vec![
+                        (ArcKind::Enable { rises: driven(level) }, Sense::Negative),
+                        (ArcKind::Disable { from_high: driven(level) }, Sense::Positive),
+                    ],
+                    (_, Level::One) => vec![(ArcKind::Combinational, Sense::Positive)],
+                    _ => vec![(ArcKind::Combinational, Sense::Negative)],
+                };
+                for key in keys {
+                    by_kind.entry(key).or_default().push(state.clone());
+                }
             }
-            for (sense, states) in by_sense {
-                arcs.push(Arc { related: pin.clone(), output: output.clone(), sense, states });
+            for ((kind, sense), states) in by_kind {
+                arcs.push(Arc { related: pin.clone(), output: output.clone(), sense, kind, states });
             }
         }
     }
-    Ok(CellLogic { inputs, outputs, functions, truth, arcs })
+    Ok(CellLogic { inputs, outputs, functions, three_state, truth, arcs })
 }
 
 /// Liberty `when` text of one state, such as "!A1&A2".
@@ -328,15 +379,20 @@ pub fn when_of_all(states: &[State]) -> String {
 
 /// A sum of prime implicants, chosen greedily, in Liberty syntax.
 pub fn sum_of_products(inputs: &[String], ones: &[usize]) -> String {
+    sum_of_products_free(inputs, ones, &[])
+}
+
+/// The same, where the minterms in `free` may be taken either way.
+pub fn sum_of_products_free(inputs: &[String], ones: &[usize], free: &[usize]) -> String {
     let width = inputs.len();
     if ones.is_empty() {
         return "0".to_string();
     }
-    if ones.len() == 1 << width {
+    if ones.len() + free.len() == 1 << width {
         return "1".to_string();
     }
     // implicants as (value, mask of don't-care bits)
-    let mut current: BTreeSet<(usize, usize)> = ones.iter().map(|&m| (m, 0)).collect();
+    let mut current: BTreeSet<(usize, usize)> = ones.iter().chain(free).map(|&m| (m, 0)).collect();
     let mut primes: BTreeSet<(usize, usize)> = BTreeSet::new();
     while !current.is_empty() {
         let mut next = BTreeSet::new();
@@ -600,10 +656,85 @@ mod tests {
     }
 
     #[test]
-    fn contention_and_float_are_refused() {
+    fn contention_and_one_sided_outputs_are_refused() {
         let mut cell = nand2();
         cell.devices.retain(|d| d.kind == Kind::N);
-        assert!(analyse(&cell).is_err());
+        assert!(format!("{:#}", analyse(&cell).unwrap_err()).contains("never driven high"));
+        let mut cell = nand2();
+        cell.devices.retain(|d| d.kind == Kind::P);
+        assert!(format!("{:#}", analyse(&cell).unwrap_err()).contains("never driven low"));
+        // A low turns the pull-up on and B high the pull-down, so A=0 B=1 fights
+        let fight = Subckt {
+            devices: vec![device(Kind::P, "Y", "A", "VPWR"), device(Kind::N, "Y", "B", "VGND")],
+            ..nand2()
+        };
+        assert!(format!("{:#}", analyse(&fight).unwrap_err()).contains("is X"));
+    }
+
+    /// An inverter whose stacks TE and its complement switch off.
+    fn einv() -> Subckt {
+        Subckt {
+            name: "einv".into(),
+            ports: ["A", "TE", "VGND", "VNB", "VPB", "VPWR", "Z"].map(String::from).to_vec(),
+            devices: vec![
+                device(Kind::P, "TEB", "TE", "VPWR"),
+                device(Kind::N, "TEB", "TE", "VGND"),
+                device(Kind::P, "up", "TEB", "VPWR"),
+                device(Kind::P, "Z", "A", "up"),
+                device(Kind::N, "Z", "A", "down"),
+                device(Kind::N, "down", "TE", "VGND"),
+            ],
+            file: "test".into(),
+            line: 1,
+            others: vec![],
+        }
+    }
+
+    #[test]
+    fn three_state_inverter() {
+        let logic = analyse(&einv()).unwrap();
+        assert_eq!(logic.functions["Z"], "!A");
+        assert_eq!(logic.three_state["Z"], "!TE");
+        let found: Vec<(String, ArcKind, Sense, String)> = logic
+            .arcs
+            .iter()
+            .map(|a| (a.related.clone(), a.kind, a.sense, when_of_all(&a.states)))
+            .collect();
+        let expected = [
+            ("A", ArcKind::Combinational, Sense::Negative, "TE"),
+            ("TE", ArcKind::Enable { rises: false }, Sense::Positive, "A"),
+            ("TE", ArcKind::Enable { rises: true }, Sense::Positive, "!A"),
+            ("TE", ArcKind::Disable { from_high: false }, Sense::Negative, "A"),
+            ("TE", ArcKind::Disable { from_high: true }, Sense::Negative, "!A"),
+        ];
+        assert_eq!(found.len(), expected.len());
+        for (ours, (related, kind, sense, when)) in found.iter().zip(expected) {
+            assert_eq!(ours, &(related.to_string(), kind, sense, when.to_string()));
+        }
+        // enabled on a low TE instead: the senses turn over
+        let mut low = einv();
+        for device in &mut low.devices[2..] {
+            device.gate = match device.gate.as_str() {
+                "TEB" => "TE".into(),
+                "TE" => "TEB".into(),
+                other => other.into(),
+            };
+        }
+        let logic = analyse(&low).unwrap();
+        assert_eq!(logic.three_state["Z"], "TE");
+        let enable = logic.arcs.iter().find(|a| matches!(a.kind, ArcKind::Enable { rises: true })).unwrap();
+        assert_eq!(enable.sense, Sense::Negative);
+        let disable = logic.arcs.iter().find(|a| matches!(a.kind, ArcKind::Disable { from_high: true })).unwrap();
+        assert_eq!(disable.sense, Sense::Positive);
+    }
+
+    #[test]
+    fn free_minterms_shorten_the_function() {
+        let inputs: Vec<String> = ["A", "TE"].map(String::from).to_vec();
+        // ones at A=0 TE=1 (bits 01), free where TE=0 (00, 10)
+        assert_eq!(sum_of_products(&inputs, &[1]), "!A&TE");
+        assert_eq!(sum_of_products_free(&inputs, &[1], &[0, 2]), "!A");
+        assert_eq!(sum_of_products_free(&inputs, &[1, 3], &[0, 2]), "1");
     }
 
     #[test]

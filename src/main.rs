@@ -378,10 +378,20 @@ fn print_logic(library: &str, cell: &str) -> Result<()> {
     let logic = logic::analyse(&loaded.subckt)?;
     for (output, function) in &logic.functions {
         println!("{output} = {function}");
+        if let Some(condition) = logic.three_state.get(output) {
+            println!("{output} three_state {condition}");
+        }
     }
     for arc in &logic.arcs {
+        let kind = match arc.kind {
+            logic::ArcKind::Combinational => String::new(),
+            logic::ArcKind::Enable { rises } => format!(" {} {}", arc.kind.liberty(), if rises { "rise" } else { "fall" }),
+            logic::ArcKind::Disable { from_high } => {
+                format!(" {} {}", arc.kind.liberty(), if from_high { "from high" } else { "from low" })
+            }
+        };
         println!(
-            "{} -> {} {}: {}",
+            "{} -> {} {}{kind}: {}",
             arc.related,
             arc.output,
             arc.sense.liberty(),

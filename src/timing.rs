@@ -3,7 +3,7 @@ use std::collections::{BTreeMap, BTreeSet};
 
 use crate::bench;
 use crate::kit::{Corner, Header};
-use crate::logic::{Arc, CellLogic, Sense, State};
+use crate::logic::{Arc, ArcKind, CellLogic, Sense, State};
 use crate::netlist::Subckt;
 use crate::run::{Figures, Job, Runner};
 
@@ -217,6 +217,31 @@ impl Edge {
     }
 }
 
+/// Output edges an arc of this kind times. A disable arc times the level the output leaves:
+/// falling from high, rising from low, as Liberty's three_state_disable tables do.
+pub fn output_edges(kind: ArcKind) -> Vec<Edge> {
+    match kind {
+        ArcKind::Combinational => vec![Edge::Rise, Edge::Fall],
+        ArcKind::Enable { rises } => vec![if rises { Edge::Rise } else { Edge::Fall }],
+        ArcKind::Disable { from_high } => vec![if from_high { Edge::Fall } else { Edge::Rise }],
+    }
+}
+
+/// The related pin's edge that makes this output edge. Enable and disable arcs move the pin
+/// the same way for either output edge.
+pub fn input_edge(arc: &Arc, output: Edge) -> Edge {
+    match (arc.kind, arc.sense) {
+        (ArcKind::Combinational, sense) => output.input(sense),
+        (_, Sense::Positive) => Edge::Rise,
+        (_, Sense::Negative) => Edge::Fall,
+    }
+}
+
+/// A disable arc is timed until its output has moved this share of VDD from its driven level,
+/// pulled by a resistor of this value to the other rail.
+pub const DISABLE_SHARE: f64 = 0.1;
+pub const DISABLE_PULL_OHMS: f64 = 10e3;
+
 #[derive(Debug, Clone, PartialEq)]
 pub struct Grid {
     pub transitions: Vec<f64>,
@@ -242,6 +267,7 @@ pub struct TimingGroup {
     pub related: String,
     pub output: String,
     pub sense: Sense,
+    pub kind: ArcKind,
     pub edge: Edge,
     pub states: Vec<State>,
     pub grid: Grid,
@@ -416,6 +442,35 @@ pub fn edge_times(figures: &Figures, k: usize) -> Result<EdgeTimes> {
     Ok(EdgeTimes { delay, slew, repeated: repeat > 0.0 })
 }
 
+/// Measure lines for a disable transient `k`: from the related pin's delay threshold until the
+/// output has moved `share` of VDD from the level it had before the edge, at its last crossing.
+/// The level is read at `before`, ahead of the input edge.
+pub fn disable_measure_lines(
+    input: &str,
+    output: &str,
+    input_edge: Edge,
+    output_edge: Edge,
+    input_level: f64,
+    moved: f64,
+    before: f64,
+    k: usize,
+) -> (Vec<String>, Vec<String>) {
+    let sign = match output_edge {
+        Edge::Rise => "+",
+        Edge::Fall => "-",
+    };
+    let lines = vec![
+        format!("meas tran ti{k} when v({input})={input_level} {}=1", input_edge.name()),
+        format!("meas tran zb{k} find v({output}) at={before:e}"),
+        format!("let th{k} = zb{k} {sign} {moved}"),
+        format!("meas tran tz{k} when v({output})=$&th{k} {}=LAST", output_edge.name()),
+        format!("let dl{k} = tz{k} - ti{k}"),
+        format!("echo \"delay_{k} = $&dl{k}\""),
+        format!("echo \"driven_{k} = $&zb{k}\""),
+    ];
+    (lines, vec![format!("delay_{k}"), format!("driven_{k}")])
+}
+
 /// Lines of measured output transition against load, as intercept and slope in table units.
 #[derive(Debug, Clone, Copy)]
 pub struct Probe {
@@ -528,6 +583,30 @@ impl<'a> Characteriser<'a> {
         }
     }
 
+    /// Elements that hold a three-state output for its bench. An enable arc starts with the
+    /// output held at the rail it leaves, by a switch released before the input edge. A disable
+    /// arc gives the output a resistor to the other rail, which moves it once the driver is off.
+    fn holds(&self, arc: &Arc, items: &[Item]) -> Result<String> {
+        let vdd = self.corner.vdd;
+        let edge = items[0].edge;
+        if items.iter().any(|item| item.edge != edge) && arc.kind != ArcKind::Combinational {
+            bail!("a three-state deck holds one output edge");
+        }
+        // the rail an output edge starts from, and the one it heads for
+        let (from, to) = match edge {
+            Edge::Rise => (0.0, vdd),
+            Edge::Fall => (vdd, 0.0),
+        };
+        Ok(match arc.kind {
+            ArcKind::Combinational => String::new(),
+            ArcKind::Enable { .. } => format!(
+                "Shold {} held release 0 hold_switch\nVheld held 0 {from}\nVrelease release 0 pwl(0 1 10p 1 11p 0)\n.model hold_switch sw vt=0.5 vh=0.2 ron=1 roff=1e12",
+                arc.output
+            ),
+            ArcKind::Disable { .. } => format!("Rpull {} pulled {DISABLE_PULL_OHMS:e}\nVpulled pulled 0 {to}", arc.output),
+        })
+    }
+
     /// One nldm deck for an arc state over a list of transients.
     fn nldm_sweep(&self, arc: &Arc, state: &State, items: &[Item]) -> Result<Sweep> {
         let vdd = self.corner.vdd;
@@ -541,7 +620,7 @@ impl<'a> Characteriser<'a> {
             let stop = t0 + ramp + item.settle;
             // an output edge is no faster than a tenth of a slow input ramp
             let step = (item.slew.max(ramp / 10.0) / 25.0).clamp(0.5e-12, 50e-12);
-            let input_edge = item.edge.input(arc.sense);
+            let input_edge = input_edge(arc, item.edge);
             let (start, end) = match input_edge {
                 Edge::Rise => (0.0, vdd),
                 Edge::Fall => (vdd, 0.0),
@@ -550,7 +629,19 @@ impl<'a> Characteriser<'a> {
             lines.push(format!("alter @vin[pwl] = [ 0 {start} {t0:e} {start} {:e} {end} {stop:e} {end} ]", t0 + ramp));
             lines.push(format!("tran {step:e} {stop:e} 0 {step:e}"));
             let levels = self.levels(input_edge, item.edge);
-            let (measures, figures) = edge_measure_lines(&arc.related, &arc.output, input_edge, item.edge, &levels, k);
+            let (measures, figures) = match arc.kind {
+                ArcKind::Disable { .. } => disable_measure_lines(
+                    &arc.related,
+                    &arc.output,
+                    input_edge,
+                    item.edge,
+                    levels.input,
+                    DISABLE_SHARE * vdd,
+                    t0 / 2.0,
+                    k,
+                ),
+                _ => edge_measure_lines(&arc.related, &arc.output, input_edge, item.edge, &levels, k),
+            };
             lines.extend(measures);
             expected.extend(figures);
             lines.push(format!("meas tran mq{k} integ i(vvpwr) from=0 to={stop:e}"));
@@ -567,13 +658,18 @@ impl<'a> Characteriser<'a> {
         values.insert("arc", format!("{} {} {}", arc.related, arc.output, crate::logic::when_of(state)));
         values.insert("pin", arc.related.clone());
         values.insert("output", arc.output.clone());
-        values.insert("sides", [self.sides(state), self.unused_outputs(&arc.output)].join("\n"));
+        let mut sides = vec![self.sides(state), self.unused_outputs(&arc.output)];
+        let holds = self.holds(arc, items)?;
+        if !holds.is_empty() {
+            sides.push(holds);
+        }
+        values.insert("sides", sides.join("\n"));
         values.insert("sweep", lines.join("\n"));
         let deck = bench::render(bench::template("nldm")?, &values)?;
         Ok(Sweep { deck, expected, count: items.len() })
     }
 
-    fn read_items(&self, figures: &Figures, items: &[Item]) -> Result<Vec<Measure>> {
+    fn read_items(&self, kind: ArcKind, figures: &Figures, items: &[Item]) -> Result<Vec<Measure>> {
         let vdd = self.corner.vdd;
         let mut out = Vec::new();
         for (k, item) in items.iter().enumerate() {
@@ -583,6 +679,25 @@ impl<'a> Characteriser<'a> {
                 Edge::Fall => 0.0,
             };
             let settled = get("settled");
+            // a disable edge must have moved well past its threshold; any other edge must settle
+            if let ArcKind::Disable { .. } = kind {
+                let driven = get("driven");
+                let rail = vdd - target;
+                if (driven - rail).abs() > 2.0 * DISABLE_SHARE * vdd {
+                    bail!("the driven level {driven} V before a disable edge is too far from its rail {rail} V");
+                }
+                let moved = (settled - driven) * if item.edge == Edge::Rise { 1.0 } else { -1.0 };
+                if moved < 2.0 * DISABLE_SHARE * vdd {
+                    bail!(
+                        "the output moved {moved} V after a disable edge at transition {:e}, load {:e}, under twice its threshold",
+                        item.transition,
+                        item.load
+                    );
+                }
+                // a disable edge has no transition of its own, and its energy is not written
+                out.push(Measure { delay: get("delay"), slew: 0.0, energy: 0.0, repeated: false });
+                continue;
+            }
             if (settled - target).abs() > 0.02 * vdd {
                 bail!(
                     "output did not settle on its {} edge at transition {:e}, load {:e}: {settled} V after {:e} s",
@@ -650,13 +765,14 @@ impl<'a> Characteriser<'a> {
         let figures = self.runner.run_all(&jobs)?;
         let mut out: Vec<Vec<Measure>> = vec![Vec::new(); wanted.len()];
         for ((figures, (position, slice)), job) in figures.iter().zip(slices).zip(&jobs) {
-            out[position].extend(self.read_items(figures, slice).with_context(|| job.label.clone())?);
+            let kind = self.logic.arcs[list[wanted[position].0].0].kind;
+            out[position].extend(self.read_items(kind, figures, slice).with_context(|| job.label.clone())?);
         }
         Ok(out)
     }
 
-    /// Runs both output edges of every arc state at each point (table transition, load, settle
-    /// time, output slew for the time step).
+    /// Runs both output edges of every state of the combinational arcs at each point (table
+    /// transition, load, settle time, output slew for the time step).
     pub fn run_points(&self, label: &str, points: &[(f64, f64, f64, f64)]) -> Result<Vec<Vec<Point>>> {
         let items: Vec<Item> = points
             .iter()
@@ -664,7 +780,13 @@ impl<'a> Characteriser<'a> {
                 [Edge::Rise, Edge::Fall].map(|edge| Item { transition, load, edge, settle, slew })
             })
             .collect();
-        let wanted: Vec<(usize, Vec<Item>)> = (0..self.arc_states().len()).map(|i| (i, items.clone())).collect();
+        let wanted: Vec<(usize, Vec<Item>)> = self
+            .arc_states()
+            .iter()
+            .enumerate()
+            .filter(|(_, (a, _))| self.logic.arcs[*a].kind == ArcKind::Combinational)
+            .map(|(i, _)| (i, items.clone()))
+            .collect();
         let measured = self.run_items(label, &wanted)?;
         Ok(measured
             .into_iter()
@@ -726,11 +848,19 @@ impl<'a> Characteriser<'a> {
         // because the input ramp's corners are breakpoints that ngspice resolves anyway.
         let derate = self.header.slew_derate;
         let line = |(intercept, slope): (f64, f64), load: f64| (intercept + slope * load).max(2e-12) * derate;
-        let item = |edge: Edge, transition: f64, load: f64| Item {
+        // A disable edge ends on the pull resistor, which charges the load and the output's own
+        // capacitance; one time constant with 50 fF for the output moves it well past its threshold.
+        let item = |kind: ArcKind, edge: Edge, transition: f64, load: f64| Item {
             transition,
             load,
             edge,
-            settle: 1.5 * self.header.ramp_time(transition) + 5.0 * line(probe.slowest, load).max(20e-12) + 100e-12,
+            settle: 1.5 * self.header.ramp_time(transition)
+                + 5.0 * line(probe.slowest, load).max(20e-12)
+                + 100e-12
+                + match kind {
+                    ArcKind::Disable { .. } => DISABLE_PULL_OHMS * (load + 50e-15),
+                    _ => 0.0,
+                },
             slew: line(probe.fastest, load),
         };
         let list = self.arc_states();
@@ -745,7 +875,7 @@ impl<'a> Characteriser<'a> {
         // every arc and output edge starts as one group of all its states on the initial grid
         let mut groups: Vec<Working> = Vec::new();
         for (a, arc) in self.logic.arcs.iter().enumerate() {
-            for edge in [Edge::Rise, Edge::Fall] {
+            for edge in output_edges(arc.kind) {
                 groups.push(Working { arc: a, edge, members: (0..arc.states.len()).collect(), grid: initial.clone() });
             }
         }
@@ -771,7 +901,7 @@ impl<'a> Characteriser<'a> {
                 .map(|(index, keys)| {
                     let items = keys
                         .into_iter()
-                        .map(|(edge, t, l)| item(edge, f64::from_bits(t), f64::from_bits(l)))
+                        .map(|(edge, t, l)| item(self.logic.arcs[list[index].0].kind, edge, f64::from_bits(t), f64::from_bits(l)))
                         .collect();
                     (index, items)
                 })
@@ -870,7 +1000,7 @@ impl<'a> Characteriser<'a> {
         // spread of the states of each arc and edge on the initial grid
         let mut spreads = Vec::new();
         for (a, arc) in self.logic.arcs.iter().enumerate() {
-            for edge in [Edge::Rise, Edge::Fall] {
+            for edge in output_edges(arc.kind) {
                 let delays: Vec<Vec<f64>> = (0..arc.states.len())
                     .map(|s| initial.points().iter().map(|&(t, l)| store[offsets[a] + s][&key(edge, t, l)].delay).collect())
                     .collect();
@@ -923,7 +1053,10 @@ impl<'a> Characteriser<'a> {
         // internal energy of each arc and output edge, the largest over its states
         let mut energy = Vec::new();
         for (a, arc) in self.logic.arcs.iter().enumerate() {
-            for edge in [Edge::Rise, Edge::Fall] {
+            if let ArcKind::Disable { .. } = arc.kind {
+                continue;
+            }
+            for edge in output_edges(arc.kind) {
                 let values = initial
                     .transitions
                     .iter()
@@ -960,11 +1093,13 @@ impl<'a> Characteriser<'a> {
             .logic
             .arcs
             .iter()
-            .flat_map(|arc| [Edge::Rise, Edge::Fall].map(move |edge| (arc, edge)))
+            .flat_map(|arc| output_edges(arc.kind).into_iter().map(move |edge| (arc, edge)))
             .filter(|(arc, edge)| {
-                !written.iter().any(|g| g.related == arc.related && g.output == arc.output && g.edge == *edge)
+                !written
+                    .iter()
+                    .any(|g| g.related == arc.related && g.output == arc.output && g.kind == arc.kind && g.edge == *edge)
             })
-            .map(|(arc, edge)| format!("{}-{} {}", arc.related, arc.output, edge.name()))
+            .map(|(arc, edge)| format!("{}-{} {} {}", arc.related, arc.output, arc.kind.liberty(), edge.name()))
             .collect();
 
         let capacitance = self.capacitance()?;
@@ -1041,6 +1176,7 @@ impl<'a> Characteriser<'a> {
             related: arc.related.clone(),
             output: arc.output.clone(),
             sense: arc.sense,
+            kind: arc.kind,
             edge: group.edge,
             states,
             grid: group.grid.clone(),
@@ -1050,7 +1186,9 @@ impl<'a> Characteriser<'a> {
     }
 
     /// Pin capacitance as charge over swing from the input source, the largest over the pin's
-    /// sensitising states, with the output at the lightest grid load.
+    /// sensitising states, with the output at the lightest grid load. A three-state output is
+    /// measured the same way with its driver off, the largest over the vectors that float it
+    /// (Fogline specification, section 6.4).
     pub fn capacitance(&self) -> Result<BTreeMap<String, (f64, f64)>> {
         let vdd = self.corner.vdd;
         let transition = 50e-12;
@@ -1061,21 +1199,31 @@ impl<'a> Characteriser<'a> {
         let stop = t1 + ramp + settle;
         let mut jobs = Vec::new();
         let mut counts = Vec::new();
+        let mut pins: Vec<(String, Vec<State>)> = Vec::new();
         for pin in &self.logic.inputs {
-            let states: Vec<(&Arc, &State)> = self
-                .logic
-                .arcs
-                .iter()
-                .filter(|a| &a.related == pin)
-                .flat_map(|a| a.states.iter().map(move |s| (a, s)))
-                .collect();
+            let mut states: Vec<State> = Vec::new();
+            for state in self.logic.arcs.iter().filter(|a| &a.related == pin).flat_map(|a| a.states.iter()) {
+                if !states.contains(state) {
+                    states.push(state.clone());
+                }
+            }
             if states.is_empty() {
                 bail!("input {pin} has no sensitising state");
             }
+            pins.push((pin.clone(), states));
+        }
+        for output in self.logic.three_state.keys() {
+            let floating: Vec<State> = (0..1usize << self.logic.inputs.len())
+                .filter(|&bits| self.logic.truth[output][bits] == crate::logic::Level::Z)
+                .map(|bits| crate::logic::vector(&self.logic.inputs, bits))
+                .collect();
+            pins.push((output.clone(), floating));
+        }
+        for (pin, states) in &pins {
             let mut lines = Vec::new();
             let mut expected = Vec::new();
             let mut sources = Vec::new();
-            for (k, (_, state)) in states.iter().enumerate() {
+            for (k, state) in states.iter().enumerate() {
                 lines.push(format!("alterparam tramp={ramp:e}"));
                 lines.push(format!("alterparam tsettle={settle:e}"));
                 lines.push("reset".into());
@@ -1095,7 +1243,13 @@ impl<'a> Characteriser<'a> {
                 expected.push(format!("charge_rise_{k}"));
                 expected.push(format!("charge_fall_{k}"));
             }
-            let loads: Vec<String> = self.logic.outputs.iter().map(|o| format!("Cload_{o} {o} 0 {LOAD_MIN:e}")).collect();
+            let loads: Vec<String> = self
+                .logic
+                .outputs
+                .iter()
+                .filter(|o| *o != pin)
+                .map(|o| format!("Cload_{o} {o} 0 {LOAD_MIN:e}"))
+                .collect();
             let mut values = self.base_values();
             values.insert("pin", pin.clone());
             values.insert("sides", sources.join("\n"));
@@ -1107,7 +1261,7 @@ impl<'a> Characteriser<'a> {
         }
         let figures = self.runner.run_all(&jobs)?;
         let mut out = BTreeMap::new();
-        for ((pin, figures), count) in self.logic.inputs.iter().zip(&figures).zip(counts) {
+        for (((pin, _), figures), count) in pins.iter().zip(&figures).zip(counts) {
             let mut rise: f64 = 0.0;
             let mut fall: f64 = 0.0;
             for k in 0..count {

@@ -1,5 +1,6 @@
-// The discovered function against the kit's function string on every input vector. The kit's
-// Liberty is read here only, as reference.
+// The discovered function against the kit's function string on every input vector, and a
+// three-state output's condition against the kit's three_state. The kit's Liberty is read here
+// only, as reference.
 use std::collections::HashMap;
 
 use fogline::kit::{Kit, Library};
@@ -7,7 +8,7 @@ use fogline::liberty::syntax;
 use fogline::logic::{self, parse_expr};
 use fogline::netlist;
 
-const CELLS: [&str; 7] = ["a21oi_2", "o22ai_1", "mux2i_1", "xnor2_1", "inv_1", "buf_1", "nand2_1"];
+const CELLS: [&str; 8] = ["a21oi_2", "o22ai_1", "mux2i_1", "xnor2_1", "einvp_8", "inv_1", "buf_1", "nand2_1"];
 
 fn check_library(library: Library) {
     let kit = Kit::from_env();
@@ -28,9 +29,25 @@ fn check_library(library: Library) {
             let pin = kit_cell.group("pin", output).unwrap_or_else(|| panic!("{name} has no pin {output}"));
             let kit_function = parse_expr(pin.simple("function").unwrap().text()).unwrap();
             let ours = parse_expr(&found.functions[output]).unwrap();
+            let kit_off = pin.simple("three_state").map(|v| parse_expr(v.text()).unwrap());
+            let our_off = found.three_state.get(output).map(|text| parse_expr(text).unwrap());
+            if kit_off.is_some() != our_off.is_some() {
+                misses.push(format!("{name} {output}: three_state in the kit {}, ours {}", kit_off.is_some(), our_off.is_some()));
+                continue;
+            }
             for bits in 0..1usize << found.inputs.len() {
                 let values: HashMap<String, bool> = logic::vector(&found.inputs, bits).into_iter().collect();
-                if kit_function.eval(&values).unwrap() != ours.eval(&values).unwrap() {
+                let off = match (&kit_off, &our_off) {
+                    (Some(kit), Some(ours)) => {
+                        let off = kit.eval(&values).unwrap();
+                        if off != ours.eval(&values).unwrap() {
+                            misses.push(format!("{name} {output} three_state at {values:?}"));
+                        }
+                        off
+                    }
+                    _ => false,
+                };
+                if !off && kit_function.eval(&values).unwrap() != ours.eval(&values).unwrap() {
                     misses.push(format!("{name} {output} at {values:?}"));
                 }
             }

@@ -5,16 +5,14 @@ use std::collections::BTreeMap;
 
 use fogline::kit::{Header, Kit, Library};
 use fogline::liberty::{self, FILE_LIMIT};
-use fogline::logic::{self, Arc, CellLogic, Sense, State};
+use fogline::logic::{self, Arc, ArcKind, CellLogic, Sense, State};
 use fogline::netlist;
 use fogline::timing::{AXIS_LIMIT, GRID_POINTS};
 
-/// Arcs of the cells whose logic is not analysed yet, from their Liberty view: einvp_8's data
-/// arc and its enable and disable arcs, and dfrtp_1's clock, clear and constraint tables, each
-/// counted as timing groups of one state on both edges.
+/// Arcs of the cell whose logic is not analysed yet, from its Liberty view: dfrtp_1's clock,
+/// clear and constraint tables, each counted as timing groups of one state on both edges.
 fn stand_in(cell: &str) -> CellLogic {
     let (inputs, arcs, output): (Vec<&str>, Vec<(&str, usize)>, &str) = match cell {
-        "einvp_8" => (vec!["A", "TE"], vec![("A", 1), ("TE", 2), ("TE", 2)], "Z"),
         "dfrtp_1" => (
             vec!["CLK", "D", "RESET_B"],
             vec![("CLK", 2), ("RESET_B", 1), ("D", 2), ("RESET_B", 2), ("CLK", 1)],
@@ -28,6 +26,7 @@ fn stand_in(cell: &str) -> CellLogic {
             related: related.to_string(),
             output: output.to_string(),
             sense: Sense::Negative,
+            kind: ArcKind::Combinational,
             states: (0..states).map(|s| vec![("X".to_string(), s % 2 == 1)] as State).collect(),
         })
         .collect();
@@ -35,6 +34,7 @@ fn stand_in(cell: &str) -> CellLogic {
         inputs: inputs.iter().map(|s| s.to_string()).collect(),
         outputs: vec![output.to_string()],
         functions: BTreeMap::from([(output.to_string(), "!A".to_string())]),
+        three_state: BTreeMap::new(),
         truth: BTreeMap::new(),
         arcs,
     }
@@ -51,7 +51,7 @@ fn every_first_set_cell_fits_under_50_kb() {
             let header = Header::read(&kit.liberty(library, corner)).unwrap();
             for cell in ["a21oi_2", "o22ai_1", "mux2i_1", "xnor2_1", "einvp_8", "dfrtp_1", "inv_1", "buf_1", "nand2_1"] {
                 let logic = match cell {
-                    "einvp_8" | "dfrtp_1" => stand_in(cell),
+                    "dfrtp_1" => stand_in(cell),
                     _ => {
                         let mut subckt = netlist::find(&cells, &library.kit_name(cell)).unwrap().clone();
                         if library == Library::Hdll {

@@ -188,24 +188,55 @@ pub fn cell_groups(kit_name: &str, area: f64, logic: &CellLogic, timing: &CellTi
         let mut pin = Group::new("pin", &[output]);
         pin.push_simple("direction", word("output"));
         pin.push_simple("function", str(&logic.functions[output]));
+        // a three-state output's capacitance is measured with its driver off
+        let floating = logic.three_state.get(output);
+        if let Some(condition) = floating {
+            pin.push_simple("three_state", str(condition));
+            if let Some((rise, fall)) = timing.capacitance.get(output) {
+                pin.push_simple("capacitance", word(&number((rise + fall) / 2.0 / units.capacitance)));
+                pin.push_simple("rise_capacitance", word(&number(rise / units.capacitance)));
+                pin.push_simple("fall_capacitance", word(&number(fall / units.capacitance)));
+            }
+        }
+        // The enable is implied on a three-state output's data arcs, so their `when` leaves
+        // out the pins of the three_state condition.
+        let enables: std::collections::BTreeSet<String> = floating
+            .and_then(|condition| crate::logic::parse_expr(condition).ok())
+            .map(|expr| {
+                let mut pins = std::collections::BTreeSet::new();
+                expr.pins(&mut pins);
+                pins
+            })
+            .unwrap_or_default();
         pin.push_simple("max_capacitance", word(&number(timing.max_capacitance / units.capacitance)));
         pin.push_simple("max_transition", word(&number(crate::timing::TRANSITION_MAX / units.time)));
         pin.push_simple("related_ground_pin", str("VGND"));
         pin.push_simple("related_power_pin", str("VPWR"));
         for group in timing.groups.iter().filter(|g| &g.output == output) {
             let template_name = &grids.iter().find(|(grid, _)| *grid == &group.grid).expect("every grid has a template").1;
-            let when = when_of_all(&group.states);
+            let mut states: Vec<crate::logic::State> = group.states.clone();
+            if group.kind == crate::logic::ArcKind::Combinational {
+                for state in &mut states {
+                    state.retain(|(pin, _)| !enables.contains(pin));
+                }
+                states.sort();
+                states.dedup();
+            }
+            let when = when_of_all(&states);
             let edge = group.edge.name();
             let mut arc = Group::new("timing", &[]);
             arc.push_simple("related_pin", str(&group.related));
             arc.push_simple("timing_sense", word(group.sense.liberty()));
-            arc.push_simple("timing_type", word("combinational"));
+            arc.push_simple("timing_type", word(group.kind.liberty()));
             // a single-input cell's arcs have no side inputs, so no condition
             if !when.is_empty() {
                 arc.push_simple("when", str(&when));
             }
             arc.push_group(table(&format!("cell_{edge}"), template_name, &scaled(&group.delay, units.time)));
-            arc.push_group(table(&format!("{edge}_transition"), template_name, &scaled(&group.slew, units.time)));
+            // a disable arc ends in high impedance, which has no transition
+            if !matches!(group.kind, crate::logic::ArcKind::Disable { .. }) {
+                arc.push_group(table(&format!("{edge}_transition"), template_name, &scaled(&group.slew, units.time)));
+            }
             pin.push_group(arc);
         }
 
@@ -251,13 +282,14 @@ pub fn worst_case_bytes(kit_name: &str, logic: &CellLogic, header: &Header, axis
     let mut groups = Vec::new();
     for arc in &logic.arcs {
         for state in &arc.states {
-            for edge in [Edge::Rise, Edge::Fall] {
+            for edge in crate::timing::output_edges(arc.kind) {
                 // grids apart in the last bits, so that no two groups share a template
                 let offset = 1.0 + 1e-9 * groups.len() as f64;
                 groups.push(TimingGroup {
                     related: arc.related.clone(),
                     output: arc.output.clone(),
                     sense: arc.sense,
+                    kind: arc.kind,
                     edge,
                     states: vec![state.clone()],
                     grid: Grid {
