@@ -6,4 +6,5 @@ pub mod logic;
 pub mod netlist;
 pub mod run;
 pub mod timing;
+pub mod tristate;
 pub mod report;

@@ -240,7 +240,7 @@ pub fn input_edge(arc: &Arc, output: Edge) -> Edge {
 /// A disable arc is timed until its output has moved this share of VDD from its driven level,
 /// pulled by a resistor of this value to the other rail.
 pub const DISABLE_SHARE: f64 = 0.1;
-pub const DISABLE_PULL_OHMS: f64 = 10e3;
+pub const DISABLE_PULL_OHMS: f64 = 20e3;
 
 #[derive(Debug, Clone, PartialEq)]
 pub struct Grid {
@@ -1472,6 +1472,7 @@ mod tests {
             related: "A".into(),
             output: "Y".into(),
             sense: Sense::Negative,
+            kind: ArcKind::Combinational,
             edge: Edge::Rise,
             states: vec![],
             grid: Grid { transitions: vec![1.0, 2.0], loads: vec![10.0, 20.0] },
@@ -1515,6 +1516,7 @@ mod tests {
             related: "A".into(),
             output: "Y".into(),
             sense: Sense::Negative,
+            kind: ArcKind::Combinational,
             edge: Edge::Rise,
             states: vec![],
             grid: Grid {
