@@ -7,7 +7,7 @@ LIST ?= cells/first_cells.toml
 REPORT ?= reports/characterisation.md
 SOURCES := Cargo.toml Cargo.lock $(wildcard src/*.rs src/*/*.rs decks/*.sp)
 
-.PHONY: lib all merge fresh test signoff report
+.PHONY: lib all merge fresh test signoff report check-tristate
 
 $(FOGLINE): $(SOURCES)
 	cargo build --release --locked
@@ -30,6 +30,10 @@ merge: $(FOGLINE)
 # the CI sample, characterised afresh for [[rebuilt]]
 fresh: $(FOGLINE)
 	$(FOGLINE) all --list cells/ci_sample.toml --out build/fresh/lib --build build
+
+# disable delays and the disabled capacitance of a written three-state cell, against ngspice
+check-tristate: $(FOGLINE)
+	$(FOGLINE) check-tristate --library $(LIB) --corner $(CORNER) --cell $(or $(TRISTATE),einvp_8)
 
 test: $(FOGLINE)
 	cargo test --release --locked

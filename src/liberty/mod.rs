@@ -233,8 +233,11 @@ pub fn cell_groups(kit_name: &str, area: f64, logic: &CellLogic, timing: &CellTi
                 arc.push_simple("when", str(&when));
             }
             arc.push_group(table(&format!("cell_{edge}"), template_name, &scaled(&group.delay, units.time)));
-            // a disable arc ends in high impedance, which has no transition
-            if !matches!(group.kind, crate::logic::ArcKind::Disable { .. }) {
+            // A disable arc ends in high impedance, which has no edge. OpenSTA wants a transition
+            // in every timing group, so it is written as a scalar zero, as the kit writes it.
+            if let crate::logic::ArcKind::Disable { .. } = group.kind {
+                arc.push_group(table(&format!("{edge}_transition"), "scalar", &[vec![0.0]]));
+            } else {
                 arc.push_group(table(&format!("{edge}_transition"), template_name, &scaled(&group.slew, units.time)));
             }
             pin.push_group(arc);
