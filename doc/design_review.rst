@@ -72,8 +72,8 @@ Findings of the design review
      - einvp_8's enable pin judged on a floating output.
      - high
      - A keeper of two inv_1 holds the bus.
-     - Not built yet: three-state outputs are refused by ``logic::analyse``
-       (``logic::tests::contention_and_float_are_refused``); einvp_8 stands on signoff/pending.
+     - Not built yet: the keeper belongs to the noise benches (``fogline:unbuilt:noise-immunity``).
+       einvp_8's logic and timing are built (B6).
    * - R8
      - The pin curve can lie above an arc curve.
      - medium
@@ -178,6 +178,47 @@ Found while building
        out. Covered by ``timing::tests::misses_take_the_budget_first`` (misses before a larger
        excess in either order, the budget just past the file, a full axis) and by the left-out
        rows of the ``make all`` in reports/characterisation.md.
+   * - B6
+     - The disable bench's pull resistor. With 1 kohm the first einvp_8 run held Z's low level at
+       0.63 V at hd tt_025C_1v80, and with 10 kohm the high level sat 0.95 V of 1.44 V at hd
+       ss_n40C_1v44 (operating points: 33.7 % of VDD below the rail at ss, 10.7 % at tt).
+       einvp_8's pull-up, two hvt PMOS in series, is weak near its rail.
+     - medium
+     - 20 kohm (11.5 % at ss, 5.4 % at tt), stated in doc/timing.md and in each three-state
+       file's first comment. The bench refuses a driven level more than 20 % of VDD from its rail
+       and an output that has not moved twice its 10 % by the end. Covered by the three-state
+       check in CI, which re-runs every disable table of hd einvp_8 at tt from a deck of its own.
+   * - B7
+     - hd einvp_8, TE to Z three_state_enable with A high (Z falling). At a slow TE the output
+       falls before TE reaches its threshold, so the delay runs from about -300 ps at 0.5 fF to
+       +546 ps at 516 fF (ff_100C_1v95, 1.5 ns), crossing zero where the 2 ps floor of the bound
+       binds. A 12-point axis cannot follow it: refinement spends the load axis around the zero
+       crossing and leaves 190.6 to 842.2 fF unsplit. Run with a limit of 20, the group settled at
+       17 by 17 (tt) and 20 by 20 (ff).
+     - medium
+     - Not fixed: the group is left out at hd tt_025C_1v80 and ff_100C_1v95 and stands on
+       signoff/pending with its measured error. hdll einvp_8 keeps it at every corner.
+   * - B8
+     - hd einvp_8 at ss_n40C_1v44, TE to Z three_state_enable with A low (Z rising), 5 ps and
+       1.6 fF, a grid point: the sign-off's arcs check measured 150.6 ps against our 158.1 ps
+       (+5.0 %). The start charge of the node between the pull-up's two PMOS decides it: 102 ps
+       from VDD, 170 ps from 0 V, 158.0 ps from our DC start with Z held at 0 V (0.67 V there).
+     - medium
+     - Not fixed: our start, the DC state with the output held at the other rail, stays. The
+       group is left out on the sign-off's word through cells/signoff_misses.toml
+       (``timing::tests::signoff_misses_leave_their_group_out``: a listed group moves, another
+       unit's row is ignored, a stale row fails) and stands on signoff/pending.
+   * - B9
+     - hdll einvp_8 at tt_025C_1v80, TE to Z three_state_enable with A high (Z falling), 989.7 ps
+       and 0.5 fF, a grid point: the sign-off's arcs check measured 12 ps delay and 99.74 ps slew
+       against our 16.63 ps and 93.34 ps. A deck of its own with Z started by a released pull,
+       as the sign-off starts it, gave 16.57 ps at a 0.2 ps step (our hold switch: 16.56 ps) and
+       12.4 ps with options like those of the sign-off's decks (gear, reltol 1e-3, a 10.6 ps
+       step and 106 ps at most), so the gap follows the integration of the slow edge.
+     - medium
+     - Not fixed, as the sign-off is not ours to change: the group is left out through
+       cells/signoff_misses.toml with these figures and stands on signoff/pending. Our own check
+       between grid points passed it.
 
 Cases of the second review of the plan
 --------------------------------------

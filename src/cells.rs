@@ -62,6 +62,44 @@ impl CellList {
     }
 }
 
+/// A timing group that the sign-off's arcs check found off its table, by its row key on
+/// signoff/pending, with the sign-off's figures.
+#[derive(Debug, Clone, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct SignoffMiss {
+    pub key: String,
+    pub reason: String,
+}
+
+/// Groups left out of the written libraries on the sign-off's word, until they pass.
+#[derive(Debug, Clone, Default, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct SignoffMisses {
+    #[serde(default)]
+    pub group: Vec<SignoffMiss>,
+}
+
+impl SignoffMisses {
+    /// A missing file lists nothing; a garbled one, or a row that is not a left-out key, fails.
+    pub fn read(path: &Path) -> Result<SignoffMisses> {
+        let text = match std::fs::read_to_string(path) {
+            Ok(text) => text,
+            Err(error) if error.kind() == std::io::ErrorKind::NotFound => return Ok(SignoffMisses::default()),
+            Err(error) => return Err(error).with_context(|| format!("reading {}", path.display())),
+        };
+        let misses: SignoffMisses = toml::from_str(&text).with_context(|| format!("parsing {}", path.display()))?;
+        for miss in &misses.group {
+            if !miss.key.starts_with("fogline:left-out:") || miss.key.contains(char::is_whitespace) {
+                bail!("{}: {:?} is not a fogline:left-out key", path.display(), miss.key);
+            }
+            if miss.reason.trim().is_empty() {
+                bail!("{}: {} gives no reason", path.display(), miss.key);
+            }
+        }
+        Ok(misses)
+    }
+}
+
 /// Base name and drive strength of a cell such as a21oi_2.
 pub fn drive_of(cell: &str) -> Option<(&str, u32)> {
     let (base, drive) = cell.rsplit_once('_')?;
@@ -116,6 +154,27 @@ pub fn resolve(library: Library, cell: &str, available: &[&str]) -> Result<Resol
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn signoff_misses_are_read_or_refused() {
+        let dir = std::env::temp_dir().join(format!("fogline-misses-{}", std::process::id()));
+        std::fs::create_dir_all(&dir).unwrap();
+        assert_eq!(SignoffMisses::read(&dir.join("none.toml")).unwrap(), SignoffMisses::default());
+        let good = "[[group]]\nkey = \"fogline:left-out:hd/tt_025C_1v80/nokit_1/A-Y/rise/B\"\nreason = \"off by 6 %\"\n";
+        std::fs::write(dir.join("good.toml"), good).unwrap();
+        assert_eq!(SignoffMisses::read(&dir.join("good.toml")).unwrap().group.len(), 1);
+        for bad in [
+            "[[group]]\nkey = \"hd/tt/nokit_1\"\nreason = \"x\"\n",
+            "[[group]]\nkey = \"fogline:left-out:hd/tt_025C_1v80/nokit_1/A-Y/rise/B\"\nreason = \" \"\n",
+            "[[group]]\nkey = \"fogline:left-out:a b\"\nreason = \"x\"\n",
+            "[[group]]\nkey = \"fogline:left-out:x\"\n",
+            "[[group]\n",
+        ] {
+            std::fs::write(dir.join("bad.toml"), bad).unwrap();
+            assert!(SignoffMisses::read(&dir.join("bad.toml")).is_err(), "{bad}");
+        }
+        std::fs::remove_dir_all(&dir).ok();
+    }
 
     #[test]
     fn nearest_drive_stands_in() {

@@ -33,6 +33,9 @@ enum Command {
         build: PathBuf,
         #[arg(long)]
         workers: Option<usize>,
+        /// Timing groups left out on the sign-off's word
+        #[arg(long, default_value = "cells/signoff_misses.toml")]
+        misses: PathBuf,
     },
     /// Characterise every unit of a cell list
     All {
@@ -47,6 +50,9 @@ enum Command {
         /// Markdown record of every unit: groups, grid, size, transients and CPU time
         #[arg(long)]
         report: Option<PathBuf>,
+        /// Timing groups left out on the sign-off's word
+        #[arg(long, default_value = "cells/signoff_misses.toml")]
+        misses: PathBuf,
     },
     /// Merge the per-cell files of one library and corner into one library
     Merge {
@@ -94,15 +100,19 @@ enum Command {
 fn main() {
     let cli = Cli::parse();
     let outcome = match cli.command {
-        Command::Lib { library, corner, cell, out, build, workers } => {
+        Command::Lib { library, corner, cell, out, build, workers, misses } => {
             let unit = cells::Unit { library: match Library::parse(&library) {
                 Ok(l) => l,
                 Err(e) => fail(e),
             }, corner, cell };
             let command = format!("fogline lib --library {library} --corner {} --cell {}", unit.corner, unit.cell);
-            characterise(&unit, &out, &build, workers, &command).map(|_| ())
+            cells::SignoffMisses::read(&misses)
+                .and_then(|misses| characterise(&unit, &out, &build, workers, &command, &misses))
+                .map(|_| ())
         }
-        Command::All { list, out, build, workers, report } => all(&list, &out, &build, workers, report.as_deref()),
+        Command::All { list, out, build, workers, report, misses } => {
+            cells::SignoffMisses::read(&misses).and_then(|misses| all(&list, &out, &build, workers, report.as_deref(), &misses))
+        }
         Command::Merge { library, corner, from, out } => merge(&library, &corner, &from, &out),
         Command::Logic { library, cell } => print_logic(&library, &cell),
         Command::CheckTristate { library, corner, cell, from, build, workers } => {
@@ -163,7 +173,14 @@ struct Summary {
     spreads: Vec<String>,
 }
 
-fn characterise(unit: &cells::Unit, out: &Path, build: &Path, workers: Option<usize>, command: &str) -> Result<Summary> {
+fn characterise(
+    unit: &cells::Unit,
+    out: &Path,
+    build: &Path,
+    workers: Option<usize>,
+    command: &str,
+    misses: &cells::SignoffMisses,
+) -> Result<Summary> {
     let kit = Kit::from_env();
     let corner = kit::corner(&unit.corner)?;
     let header = Header::read(&kit.liberty(unit.library, &unit.corner))?;
@@ -211,9 +228,11 @@ fn characterise(unit: &cells::Unit, out: &Path, build: &Path, workers: Option<us
         file_bytes: &file_bytes,
         byte_budget: liberty::FILE_LIMIT - liberty::noise_reserve(&logic),
     };
-    let timing = characteriser
+    let mut timing = characteriser
         .characterise()
         .with_context(|| format!("characterising {} {} {}", unit.library.name(), unit.corner, unit.cell))?;
+    let unit_name = format!("{}/{}/{}", unit.library.name(), unit.corner, unit.cell);
+    fogline::timing::leave_out_signoff_misses(&unit_name, &logic, &mut timing, &misses.group)?;
     let cpu = run::children_cpu_seconds()? - cpu_before;
 
     let mut library = liberty::library_group(&library_name, &header)?;
@@ -261,24 +280,7 @@ fn characterise(unit: &cells::Unit, out: &Path, build: &Path, workers: Option<us
         .left_out
         .iter()
         .map(|left| {
-            let edge = match left.group.edge {
-                fogline::timing::Edge::Rise => "rise",
-                fogline::timing::Edge::Fall => "fall",
-            };
-            // three-state arcs name their timing type, as an enable and a disable share pins
-            let kind = match left.group.kind {
-                logic::ArcKind::Combinational => String::new(),
-                other => format!("{}/", other.liberty()),
-            };
-            let key = format!(
-                "fogline:left-out:{}/{}/{}/{}-{}/{kind}{edge}/{}",
-                unit.library.name(),
-                unit.corner,
-                unit.cell,
-                left.group.related,
-                left.group.output,
-                logic::when_of_all(&left.group.states).replace(' ', "")
-            );
+            let key = fogline::timing::left_out_key(&unit_name, &left.group);
             format!("{key} {}", left.what)
         })
         .collect();
@@ -327,7 +329,14 @@ fn commit() -> String {
         .unwrap_or_else(|| "unknown".to_string())
 }
 
-fn all(list_path: &Path, out: &Path, build: &Path, workers: Option<usize>, report: Option<&Path>) -> Result<()> {
+fn all(
+    list_path: &Path,
+    out: &Path,
+    build: &Path,
+    workers: Option<usize>,
+    report: Option<&Path>,
+    misses: &cells::SignoffMisses,
+) -> Result<()> {
     let list = CellList::read(list_path)?;
     // the commit the run starts from, as later edits to the tree do not change this binary
     let commit = commit();
@@ -336,7 +345,7 @@ fn all(list_path: &Path, out: &Path, build: &Path, workers: Option<usize>, repor
     let mut spreads = Vec::new();
     for unit in list.units() {
         let command = format!("fogline lib --library {} --corner {} --cell {}", unit.library.name(), unit.corner, unit.cell);
-        match characterise(&unit, out, build, workers, &command) {
+        match characterise(&unit, out, build, workers, &command, misses) {
             Ok(summary) => {
                 rows.push(summary.row);
                 for line in summary.spreads {

@@ -135,6 +135,60 @@ pub struct LeftOut {
     pub what: String,
 }
 
+/// The signoff/pending key of a timing group of a unit, such as
+/// fogline:left-out:hd/tt_025C_1v80/a21oi_2/B1-Y/rise/(A1&!A2) | (!A1&A2). Three-state arcs name
+/// their timing type, as an enable and a disable share pins.
+pub fn left_out_key(unit: &str, group: &TimingGroup) -> String {
+    let kind = match group.kind {
+        ArcKind::Combinational => String::new(),
+        other => format!("{}/", other.liberty()),
+    };
+    format!(
+        "fogline:left-out:{unit}/{}-{}/{kind}{}/{}",
+        group.related,
+        group.output,
+        group.edge.name(),
+        crate::logic::when_of_all(&group.states).replace(' ', "")
+    )
+}
+
+/// Arcs and output edges with no timing group among these.
+pub fn missing_arcs(logic: &CellLogic, groups: &[TimingGroup]) -> Vec<String> {
+    logic
+        .arcs
+        .iter()
+        .flat_map(|arc| output_edges(arc.kind).into_iter().map(move |edge| (arc, edge)))
+        .filter(|(arc, edge)| {
+            !groups
+                .iter()
+                .any(|g| g.related == arc.related && g.output == arc.output && g.kind == arc.kind && g.edge == *edge)
+        })
+        .map(|(arc, edge)| format!("{}-{} {} {}", arc.related, arc.output, arc.kind.liberty(), edge.name()))
+        .collect()
+}
+
+/// Moves the groups that the sign-off found off their tables from the written groups to the
+/// left-out ones, with the sign-off's reason. A listed key of this unit that names no group
+/// fails, so that a stale row cannot stand.
+pub fn leave_out_signoff_misses(
+    unit: &str,
+    logic: &CellLogic,
+    timing: &mut CellTiming,
+    misses: &[crate::cells::SignoffMiss],
+) -> Result<()> {
+    let prefix = format!("fogline:left-out:{unit}/");
+    for miss in misses.iter().filter(|m| m.key.starts_with(&prefix)) {
+        if let Some(at) = timing.groups.iter().position(|g| left_out_key(unit, g) == miss.key) {
+            let group = timing.groups.remove(at);
+            timing.left_out.push(LeftOut { group, share: 0.0, what: miss.reason.clone() });
+        } else if !timing.left_out.iter().any(|l| left_out_key(unit, &l.group) == miss.key) {
+            bail!("{} names no timing group of {unit}", miss.key);
+        }
+    }
+    timing.missing = missing_arcs(logic, &timing.groups);
+    Ok(())
+}
+
 /// A point that would split an interval of a group's axis. `misses` is set where the group's
 /// written table misses a member's direct run by more than the arcs bound, and `score` is then
 /// that share of the arcs bound; otherwise it is the member's own interpolation error as a share
@@ -1089,18 +1143,7 @@ impl<'a> Characteriser<'a> {
             }
         }
 
-        let missing = self
-            .logic
-            .arcs
-            .iter()
-            .flat_map(|arc| output_edges(arc.kind).into_iter().map(move |edge| (arc, edge)))
-            .filter(|(arc, edge)| {
-                !written
-                    .iter()
-                    .any(|g| g.related == arc.related && g.output == arc.output && g.kind == arc.kind && g.edge == *edge)
-            })
-            .map(|(arc, edge)| format!("{}-{} {} {}", arc.related, arc.output, arc.kind.liberty(), edge.name()))
-            .collect();
+        let missing = missing_arcs(self.logic, &written);
 
         let capacitance = self.capacitance()?;
         let leakage = self.leakage()?;
@@ -1559,6 +1602,61 @@ mod tests {
         // a full axis takes no point
         let allotment = allot(plain, vec![group(3, 3), group(12, 3)], 12, usize::MAX, &table_bytes);
         assert_eq!(allotment, Allotment { accepted: vec![(0, true, 1.5)], full: 1, refused: 0 });
+    }
+
+    #[test]
+    fn signoff_misses_leave_their_group_out() {
+        let logic = CellLogic {
+            inputs: vec!["A".into(), "TE".into()],
+            outputs: vec!["Z".into()],
+            functions: BTreeMap::new(),
+            three_state: BTreeMap::new(),
+            truth: BTreeMap::new(),
+            arcs: vec![Arc {
+                related: "TE".into(),
+                output: "Z".into(),
+                sense: Sense::Positive,
+                kind: ArcKind::Enable { rises: true },
+                states: vec![vec![("A".into(), false)]],
+            }],
+        };
+        let mut enable = group(3, 3);
+        enable.related = "TE".into();
+        enable.output = "Z".into();
+        enable.kind = ArcKind::Enable { rises: true };
+        enable.states = vec![vec![("A".into(), false)]];
+        let timing = CellTiming {
+            energy_grid: enable.grid.clone(),
+            max_capacitance: 1e-13,
+            groups: vec![enable.clone()],
+            energy: vec![],
+            capacitance: BTreeMap::new(),
+            leakage: vec![],
+            refinement: vec![],
+            worst_share: 0.0,
+            left_out: vec![],
+            spreads: vec![],
+            repeated: 0,
+            repeated_at: vec![],
+            missing: vec![],
+        };
+        let unit = "hd/ss_n40C_1v44/nokit_8";
+        let key = left_out_key(unit, &enable);
+        assert_eq!(key, "fogline:left-out:hd/ss_n40C_1v44/nokit_8/TE-Z/three_state_enable/rise/!A");
+        let miss = |key: &str| crate::cells::SignoffMiss { key: key.into(), reason: "off by 5.0 %".into() };
+
+        let mut moved = timing.clone();
+        leave_out_signoff_misses(unit, &logic, &mut moved, &[miss(&key)]).unwrap();
+        assert!(moved.groups.is_empty());
+        assert_eq!(moved.left_out[0].what, "off by 5.0 %");
+        assert_eq!(moved.missing, vec!["TE-Z three_state_enable rise"]);
+        // another unit's row leaves this one alone
+        let mut kept = timing.clone();
+        leave_out_signoff_misses(unit, &logic, &mut kept, &[miss(&key.replace("ss_n40C_1v44", "tt_025C_1v80"))]).unwrap();
+        assert_eq!(kept.groups.len(), 1);
+        // a row of this unit that names no group fails
+        let mut stale = timing.clone();
+        assert!(leave_out_signoff_misses(unit, &logic, &mut stale, &[miss(&key.replace("!A", "A"))]).is_err());
     }
 
     #[test]

@@ -22,6 +22,18 @@ The time step follows the fastest output edge that the probe predicts at that lo
 
 Every run folder's .spiceinit sets one thread and `ngbehavior=hsa`, as the kit's spinit and the sign-off's own runs do. The plan had left HSPICE compatibility out because it moved an einvp_8 delay by only 0.4 %. On hdll at ss_n40C_1v44 it matters: signoff's arcs check found every hdll cell's rising outputs 6 to 9 % slower than our tables there, and the same a21oi_2 A1 delay at 17.5 fF came out 524 ps without it and 569 ps with it (0.6 % apart at tt_025C_1v80). The .spiceinit text is part of the cache key.
 
+## Three-state outputs
+
+`logic` finds a three-state output where no path conducts to either rail, and writes `three_state` from those input vectors (`!TE` for einvp_8). The output's function is free where it floats, so einvp_8's Z is written `!A`, as the kit writes it. A data arc on such an output (A to Z) leaves the enable pins out of its `when`, because the enable is implied. Each edge of the enable pin is an arc of its own per output edge: three_state_enable for Z rising (A low) and falling (A high), and three_state_disable for Z leaving its high level (`cell_fall`) and its low level (`cell_rise`), as Liberty names disable tables. These groups take the same grids and refinement as every other group.
+
+An enable transient starts with Z held at the rail it leaves by a switch (1 ohm on, 1 Tohm off) that opens at 10 ps, before TE moves, so the driver pulls Z across the whole swing. The sign-off's arcs check starts an enabled output at the other rail too, but the inner nodes of the disabled driver need not start where ours do. On hd einvp_8 at ss_n40C_1v44 with A low, the node between the pull-up's two PMOS sits at 0.67 V in our DC start, and its start charge alone moves the enable delay at 5 ps and 1.6 fF from 102 ps (node at VDD) to 170 ps (node at 0 V), 158.0 ps from the DC state. The sign-off measured 150.6 ps against our 158.1 ps, 5.0 % apart at a grid point, and that group is left out (below); a deck of its own with the sign-off's way of starting Z (a released pull) and options like those of its decks gave 158.1 ps, so that gap is not explained yet. On hdll einvp_8 at tt_025C_1v80 (A high, 989.7 ps, 0.5 fF) the sign-off measured 12 ps against our 16.63 ps. There the same released-pull start gave 16.57 ps at a 0.2 ps step and 12.4 ps with the sign-off decks' options (gear, reltol 1e-3, up to 106 ps a step), so that gap follows the integration of the slow edge; the group is left out all the same.
+
+A disable has no output edge of its own, so the bench gives it one. Z keeps its load and gets a 20 kohm resistor to the other rail, and the delay runs from TE's 50 % point until Z has moved 10 % of VDD from the level it had before the edge, at its last crossing. The transient is lengthened by the resistor times the load and 50 fF for Z's own capacitance. The bench refuses a driven level more than 20 % of VDD from its rail and an output that has not moved twice its threshold by the end. The written transition of a disable group is a scalar zero, as the kit writes it, because OpenSTA warns on a timing group without one. The Liberty file's first comment states the resistor and the 10 %.
+
+The resistor is a compromise between the driven level and the delay it adds. einvp_8's pull-up is two hvt PMOS in series, and it is weak near its rail. Operating points of hd einvp_8 with TE high and the resistor to ground left its high level 33.7 % of VDD below VDD with 10 kohm at ss_n40C_1v44 and 10.7 % at tt_025C_1v80, and 11.5 % and 5.4 % with 20 kohm. A first bench with 1 kohm held the low level at 0.63 V at tt. With 20 kohm every corner stays within twice the 10 %, and the delay includes about a tenth of the resistor's time constant with the load and Z's own capacitance (about 13 fF), some 30 ps at 1 fF and 0.9 ns at 400 fF.
+
+Z's capacitance is measured with TE low, as charge over swing from a ramp on Z, the largest over A low and high. The three-state check (below) compares it with a small-signal measurement.
+
 ## Grid
 
 Every group starts on the same 6 by 6 geometric grid: transitions from 5 ps to 1.5 ns, loads from 0.5 fF to the load at which the weakest output edge reaches a 1.5 ns transition. That load comes from a probe at 10 and 60 fF, whose two output transitions give a straight line per edge.
@@ -37,3 +49,9 @@ A cell's Liberty file must stay under 50 KB. The budget for timing is that limit
 ## Check between grid points
 
 After the last round every timing group is compared with the direct runs of all its states at all probes of its grid. A group that misses one by more than 5 % or 2 ps is left out of the written library, listed in lib/LIB/CORNER/CELL.left_out with its measured error, and carried on signoff/pending as a `fogline:left-out` row. CI fails when the rows and the files disagree. The record names, per unit, the arcs and output edges left with no timing group at all.
+
+A group that passes this check but that the sign-off's arcs check finds off its table is left out the same way, on the sign-off's word. cells/signoff_misses.toml lists it by its `fogline:left-out` key with the sign-off's figures, `fogline lib` moves it to CELL.left_out with that reason, and a listed key that names no group of its unit fails the unit, so a stale entry cannot stand. The characterisation record is written before this step and counts such a group as written.
+
+## Three-state check
+
+signoff does not simulate disable delays, so `fogline check-tristate` does, on the written CELL.lib read through Fogline's Liberty reader. For every three_state_disable table it runs a deck of its own at the middle grid point and at the centre of the grid cell beside it, with the same resistor and 10 % rule, and compares within 5 % or 2 ps. Z's written capacitance is compared with the average of small-signal capacitances at 11 DC biases from ground to VDD, taken from a 1 MHz AC source on Z with TE low, the largest over A, within a factor of 1.1. CI runs it on hd einvp_8 at tt_025C_1v80 before sign-off, and it fails on any miss, a missing table or template, or an unreadable file. Run by hand on every library and corner of the characterisation in reports/characterisation.md, all 24 disable delays passed, the farthest 1.1 % (311.6 against 315.1 ps, hdll tt_025C_1v80 between grid points), and the six capacitances agreed within 1.6 % (hd tt_025C_1v80: 12.40 fF written, 12.21 fF small-signal).
