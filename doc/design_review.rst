@@ -66,8 +66,10 @@ Findings of the design review
      - dfrtp_1's CLK and D get no sensitising states.
      - high
      - The stored state IQ is a side variable of a storage cell's states.
-     - Not built yet: storage cells are refused by ``logic::analyse`` with an error
-       (``logic::tests::a_loop_is_storage``); dfrtp_1 stands on signoff/pending.
+     - Partly built: ``logic::analyse`` finds dfrtp_1's ff group from the netlist in both
+       libraries (tests/function.rs compares it with the kit's on every input vector and stored
+       state). The states with IQ, the sequential arcs and their benches are not built yet, so
+       ``fogline lib`` refuses dfrtp_1 and it stands on signoff/pending.
    * - R7
      - einvp_8's enable pin judged on a floating output.
      - high
@@ -219,6 +221,22 @@ Found while building
      - Not fixed, as the sign-off is not ours to change: the group is left out through
        cells/signoff_misses.toml with these figures and stands on signoff/pending. Our own check
        between grid points passed it.
+   * - B10
+     - Storage at switch level. Evaluating every node from the same old levels let a clock and
+       its complement differ for one step, a skew the cell does not have, and dfrtp_1's master
+       latch fell into a two-step cycle that left every node X. Evaluating nodes in input order
+       had the same race in another form (hd dfrtp_1's slave clock node sorts before the
+       master's).
+     - high
+     - Nodes are settled in the order of their channel-connected components, each after the
+       components that drive its gates, with a loop's components together, as the architecture
+       orders them; a node with no path to a rail keeps its charge, and a node that still
+       changes in the second half of the pass bound becomes X. The clock is the input whose edge
+       stores a data input and which then holds it while the data moves at either clock level;
+       a clear or preset forces the output whatever the clock, data and state. Covered by
+       ``logic::tests::edge_triggered_storage_is_found`` (two latches, rising and falling),
+       ``a_transparent_latch_is_refused``, ``an_oscillating_ring_settles_to_x`` and
+       ``components_come_after_their_drivers``, and by tests/function.rs on dfrtp_1.
 
 Cases of the second review of the plan
 --------------------------------------

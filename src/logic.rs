@@ -69,6 +69,8 @@ pub struct CellLogic {
     pub functions: BTreeMap<String, String>,
     /// Condition under which a three-state output floats, for the outputs that do
     pub three_state: BTreeMap<String, String>,
+    /// The storage element of a cell that holds state, whose outputs are functions of IQ
+    pub ff: Option<FlipFlop>,
     pub truth: BTreeMap<String, Vec<Level>>,
     pub arcs: Vec<Arc>,
 }
@@ -260,6 +262,294 @@ pub fn evaluate(cell: &Subckt, inputs: &[(String, bool)]) -> HashMap<String, Lev
     values
 }
 
+/// Nodes in the order of their channel-connected components, each after the components that
+/// drive its gates; the components of a loop come together.
+pub fn node_order(cell: &Subckt) -> Vec<String> {
+    let parts = components(cell);
+    let index_of = |node: &str| parts.iter().position(|p| p.contains(node));
+    let mut edges: Vec<BTreeSet<usize>> = vec![BTreeSet::new(); parts.len()];
+    for device in &cell.devices {
+        let Some(to) = index_of(&device.drain).or_else(|| index_of(&device.source)) else { continue };
+        if let Some(from) = index_of(&device.gate) {
+            if from != to {
+                edges[from].insert(to);
+            }
+        }
+    }
+    // Tarjan's strongly connected components come out sinks first
+    struct Search<'a> {
+        edges: &'a [BTreeSet<usize>],
+        index: Vec<Option<usize>>,
+        low: Vec<usize>,
+        on_stack: Vec<bool>,
+        stack: Vec<usize>,
+        next: usize,
+        groups: Vec<Vec<usize>>,
+    }
+    fn visit(v: usize, s: &mut Search) {
+        s.index[v] = Some(s.next);
+        s.low[v] = s.next;
+        s.next += 1;
+        s.stack.push(v);
+        s.on_stack[v] = true;
+        for &w in s.edges[v].clone().iter() {
+            match s.index[w] {
+                None => {
+                    visit(w, s);
+                    s.low[v] = s.low[v].min(s.low[w]);
+                }
+                Some(iw) if s.on_stack[w] => s.low[v] = s.low[v].min(iw),
+                _ => {}
+            }
+        }
+        if Some(s.low[v]) == s.index[v] {
+            let mut group = Vec::new();
+            while let Some(w) = s.stack.pop() {
+                s.on_stack[w] = false;
+                group.push(w);
+                if w == v {
+                    break;
+                }
+            }
+            group.sort();
+            s.groups.push(group);
+        }
+    }
+    let count = parts.len();
+    let mut search = Search {
+        edges: &edges,
+        index: vec![None; count],
+        low: vec![0; count],
+        on_stack: vec![false; count],
+        stack: Vec::new(),
+        next: 0,
+        groups: Vec::new(),
+    };
+    for v in 0..count {
+        if search.index[v].is_none() {
+            visit(v, &mut search);
+        }
+    }
+    search.groups.iter().rev().flat_map(|group| group.iter().flat_map(|&c| parts[c].iter().cloned())).collect()
+}
+
+/// Switch-level levels after the inputs change, from the levels before. Nodes are evaluated in
+/// the order of `node_order`, so that a clock buffer has switched before the latches it drives
+/// are evaluated, and a node with no conducting path to a rail keeps its charge. Nodes that
+/// still change after the pass bound oscillate and are X.
+pub fn settle(cell: &Subckt, inputs: &[(String, bool)], before: &HashMap<String, Level>) -> HashMap<String, Level> {
+    let switches = Switches::new(cell);
+    let mut values = before.clone();
+    for rail in SUPPLIES {
+        values.insert(rail.to_string(), Level::One);
+    }
+    for rail in GROUNDS {
+        values.insert(rail.to_string(), Level::Zero);
+    }
+    for (pin, value) in inputs {
+        values.insert(pin.clone(), if *value { Level::One } else { Level::Zero });
+    }
+    let nodes: Vec<String> = node_order(cell).into_iter().filter(|node| !inputs.iter().any(|(pin, _)| pin == node)).collect();
+    for node in &nodes {
+        values.entry(node.clone()).or_insert(Level::X);
+    }
+    let level_of = |node: &str, values: &HashMap<String, Level>| {
+        let sure_one = switches.reaches(node, &SUPPLIES, values, true);
+        let sure_zero = switches.reaches(node, &GROUNDS, values, true);
+        let may_one = switches.reaches(node, &SUPPLIES, values, false);
+        let may_zero = switches.reaches(node, &GROUNDS, values, false);
+        if sure_one && !may_zero {
+            Level::One
+        } else if sure_zero && !may_one {
+            Level::Zero
+        } else if !may_one && !may_zero {
+            match values[node] {
+                Level::One | Level::Zero => values[node],
+                _ => Level::Z,
+            }
+        } else {
+            Level::X
+        }
+    };
+    // A node that still changes in the second half of the passes oscillates: it becomes X, and
+    // the X then spreads until nothing changes.
+    let bound = 2 * nodes.len() + 4;
+    let mut restless: BTreeSet<String> = BTreeSet::new();
+    for pass in 0..bound {
+        let mut changed = false;
+        for node in &nodes {
+            let level = level_of(node, &values);
+            if values[node] != level {
+                values.insert(node.clone(), level);
+                changed = true;
+                if pass >= bound / 2 {
+                    restless.insert(node.clone());
+                }
+            }
+        }
+        if !changed {
+            return values;
+        }
+    }
+    for node in &restless {
+        values.insert(node.clone(), Level::X);
+    }
+    for _ in 0..bound {
+        let mut changed = false;
+        for node in &nodes {
+            let level = if restless.contains(node) { Level::X } else { level_of(node, &values) };
+            if values[node] != level {
+                values.insert(node.clone(), level);
+                changed = true;
+            }
+        }
+        if !changed {
+            break;
+        }
+    }
+    values
+}
+
+/// An edge-triggered storage element found at switch level, in Liberty's terms.
+#[derive(Debug, Clone, PartialEq)]
+pub struct FlipFlop {
+    pub clocked_on: String,
+    pub next_state: String,
+    pub clear: Option<String>,
+    pub preset: Option<String>,
+}
+
+/// Input levels as a vector, all pins of `inputs` in order.
+fn assign(inputs: &[String], fixed: &[(&str, bool)], rest: usize) -> Vec<(String, bool)> {
+    let free: Vec<&String> = inputs.iter().filter(|pin| !fixed.iter().any(|(name, _)| name == pin)).collect();
+    inputs
+        .iter()
+        .map(|pin| match fixed.iter().find(|(name, _)| name == pin) {
+            Some((_, value)) => (pin.clone(), *value),
+            None => {
+                let position = free.iter().position(|p| *p == pin).expect("a free pin");
+                (pin.clone(), rest >> (free.len() - 1 - position) & 1 == 1)
+            }
+        })
+        .collect()
+}
+
+/// Storage found from a cell's behaviour: the clock is the input whose edge copies a data input
+/// to the output and which holds it while the data moves at either clock level; a clear or a
+/// preset forces the output whatever the clock and the stored state. Returns the element and the
+/// output's function of the stored state ("IQ" or "IQN").
+pub fn storage(cell: &Subckt, inputs: &[String], output: &str) -> Result<(FlipFlop, String)> {
+    let level = |values: &HashMap<String, Level>| values.get(output).copied().unwrap_or(Level::X);
+    let bit = |value: bool| if value { Level::One } else { Level::Zero };
+    let empty = HashMap::new();
+    let mut found: Vec<(String, bool, String, bool, Vec<usize>)> = Vec::new();
+    for clock in inputs {
+        for data in inputs.iter().filter(|d| *d != clock) {
+            for rising in [true, false] {
+                let others = inputs.len() - 2;
+                for inverted in [false, true] {
+                    // the side assignments under which this edge stores the data
+                    let enabled: Vec<usize> = (0..1usize << others)
+                        .filter(|&rest| {
+                            [false, true].iter().all(|&stored| {
+                                [false, true].iter().all(|&value| {
+                                    let at = |c: bool, d: bool| assign(inputs, &[(clock, c), (data, d)], rest);
+                                    // write the stored state with an edge, then the value with another
+                                    let mut values = settle(cell, &at(!rising, stored), &empty);
+                                    values = settle(cell, &at(rising, stored), &values);
+                                    values = settle(cell, &at(!rising, value), &values);
+                                    let held_low = level(&values) == bit(stored ^ inverted);
+                                    values = settle(cell, &at(rising, value), &values);
+                                    let taken = level(&values) == bit(value ^ inverted);
+                                    values = settle(cell, &at(rising, !value), &values);
+                                    let held_high = level(&values) == bit(value ^ inverted);
+                                    held_low && taken && held_high
+                                })
+                            })
+                        })
+                        .collect();
+                    if !enabled.is_empty() {
+                        found.push((clock.clone(), rising, data.clone(), inverted, enabled));
+                    }
+                }
+            }
+        }
+    }
+    let Some((clock, rising, data, inverted, enabled)) = found.first().cloned() else {
+        bail!("{}: its loop holds state, but no input edge stores another input at {output}; only edge-triggered storage is characterised", cell.name);
+    };
+    if found.iter().any(|f| f.0 != clock || f.2 != data || f.1 != rising) {
+        let names: Vec<String> =
+            found.iter().map(|f| format!("{} {} storing {}", f.0, if f.1 { "rising" } else { "falling" }, f.2)).collect();
+        bail!("{}: more than one way stores state at {output} ({}); a second clock or data input is not characterised", cell.name, names.join(", "));
+    }
+
+    // A side input whose one level forces the output whatever the clock, the data and the state
+    // is a clear or a preset; the other side levels must all store.
+    let sides: Vec<&String> = inputs.iter().filter(|pin| **pin != clock && **pin != data).collect();
+    let mut clear = None;
+    let mut preset = None;
+    for pin in &sides {
+        for active in [false, true] {
+            let mut forced: Option<bool> = None;
+            let mut always = true;
+            for stored in [false, true] {
+                for rest in 0..1usize << (inputs.len() - 1) {
+                    // write the state with the pin inactive, then assert it
+                    let write = |c: bool| assign(inputs, &[(&clock, c), (&data, stored), (pin.as_str(), !active)], 0);
+                    let mut values = settle(cell, &write(!rising), &empty);
+                    values = settle(cell, &write(rising), &values);
+                    // a level that keeps the state from being written is no inactive level
+                    if level(&values) != bit(stored ^ inverted) {
+                        always = false;
+                        continue;
+                    }
+                    values = settle(cell, &assign(inputs, &[(pin.as_str(), active)], rest), &values);
+                    match (level(&values), forced) {
+                        (Level::One, None) => forced = Some(true),
+                        (Level::Zero, None) => forced = Some(false),
+                        (Level::One, Some(true)) | (Level::Zero, Some(false)) => {}
+                        _ => always = false,
+                    }
+                }
+            }
+            if always {
+                let condition = if active { pin.to_string() } else { format!("!{pin}") };
+                match forced {
+                    Some(value) if value != inverted => preset = Some(condition),
+                    Some(_) => clear = Some(condition),
+                    None => {}
+                }
+            }
+        }
+    }
+    let asserted = |condition: &Option<String>, vector: &[(String, bool)]| match condition {
+        Some(text) => {
+            let (name, active) = match text.strip_prefix('!') {
+                Some(name) => (name, false),
+                None => (text.as_str(), true),
+            };
+            vector.iter().any(|(pin, value)| pin == name && *value == active)
+        }
+        None => false,
+    };
+    // every side assignment that neither clears nor presets must store
+    let others: Vec<String> = inputs.iter().filter(|pin| **pin != clock && **pin != data).cloned().collect();
+    for rest in 0..1usize << others.len() {
+        let vector = vector(&others, rest);
+        if !asserted(&clear, &vector) && !asserted(&preset, &vector) && !enabled.contains(&rest) {
+            bail!("{}: {clock} stores {data} only under some side levels ({:?} does not store); gated clocks are not characterised", cell.name, vector);
+        }
+    }
+    let flop = FlipFlop {
+        clocked_on: if rising { clock.clone() } else { format!("!{clock}") },
+        next_state: data.clone(),
+        clear,
+        preset,
+    };
+    Ok((flop, if inverted { "IQN".into() } else { "IQ".into() }))
+}
+
 pub fn vector(inputs: &[String], bits: usize) -> Vec<(String, bool)> {
     inputs
         .iter()
@@ -272,12 +562,30 @@ pub fn analyse(cell: &Subckt) -> Result<CellLogic> {
     if let Some(other) = cell.others.first() {
         bail!("{} holds {} besides transistors; only MOS cells are analysed", cell.name, other.name);
     }
-    if has_feedback(cell) {
-        bail!("{} holds state; storage cells are not characterised by this release", cell.name);
-    }
     let (inputs, outputs) = ports(cell);
     if outputs.is_empty() {
         bail!("{} has no output", cell.name);
+    }
+    if has_feedback(cell) {
+        let mut ff: Option<FlipFlop> = None;
+        let mut functions = BTreeMap::new();
+        for output in &outputs {
+            let (found, function) = storage(cell, &inputs, output)?;
+            if ff.as_ref().is_some_and(|known| *known != found) {
+                bail!("{}: its outputs store state in different ways", cell.name);
+            }
+            ff = Some(found);
+            functions.insert(output.clone(), function);
+        }
+        return Ok(CellLogic {
+            inputs,
+            outputs,
+            functions,
+            three_state: BTreeMap::new(),
+            ff,
+            truth: BTreeMap::new(),
+            arcs: Vec::new(),
+        });
     }
     if inputs.len() > 12 {
         bail!("{} has {} inputs, too many for a truth table", cell.name, inputs.len());
@@ -357,7 +665,7 @@ pub fn analyse(cell: &Subckt) -> Result<CellLogic> {
             }
         }
     }
-    Ok(CellLogic { inputs, outputs, functions, three_state, truth, arcs })
+    Ok(CellLogic { inputs, outputs, functions, three_state, ff: None, truth, arcs })
 }
 
 /// Liberty `when` text of one state, such as "!A1&A2".
@@ -755,6 +1063,109 @@ mod tests {
         assert!(has_feedback(&latch));
         assert!(!has_feedback(&nand2()));
         assert!(analyse(&latch).is_err());
+    }
+
+    /// A latch from `d` to `q`, transparent while `enable` is high, with a clocked keeper.
+    fn latch(prefix: &str, d: &str, q: &str, enable: &str, enable_b: &str) -> Vec<crate::netlist::Device> {
+        let node = |name: &str| format!("{prefix}{name}");
+        let (n, nb, px, nx) = (node("n"), node("nb"), node("px"), node("nx"));
+        vec![
+            device(Kind::N, &n, enable, d),
+            device(Kind::P, &n, enable_b, d),
+            device(Kind::P, &nb, &n, "VPWR"),
+            device(Kind::N, &nb, &n, "VGND"),
+            device(Kind::P, &px, &nb, "VPWR"),
+            device(Kind::P, &n, enable, &px),
+            device(Kind::N, &n, enable_b, &nx),
+            device(Kind::N, &nx, &nb, "VGND"),
+            device(Kind::P, q, &nb, "VPWR"),
+            device(Kind::N, q, &nb, "VGND"),
+        ]
+    }
+
+    fn clocked(devices: Vec<crate::netlist::Device>) -> Subckt {
+        // inputs reach gates only, as in the kit's cells: D is buffered to DI
+        let mut all = vec![
+            device(Kind::P, "CLKB", "CLK", "VPWR"),
+            device(Kind::N, "CLKB", "CLK", "VGND"),
+            device(Kind::P, "CLKI", "CLKB", "VPWR"),
+            device(Kind::N, "CLKI", "CLKB", "VGND"),
+            device(Kind::P, "DB", "D", "VPWR"),
+            device(Kind::N, "DB", "D", "VGND"),
+            device(Kind::P, "DI", "DB", "VPWR"),
+            device(Kind::N, "DI", "DB", "VGND"),
+        ];
+        all.extend(devices);
+        for (index, device) in all.iter_mut().enumerate() {
+            device.name = format!("X{index}");
+        }
+        Subckt {
+            name: "clocked".into(),
+            ports: ["CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q"].map(String::from).to_vec(),
+            devices: all,
+            file: "test".into(),
+            line: 1,
+            others: vec![],
+        }
+    }
+
+    #[test]
+    fn edge_triggered_storage_is_found() {
+        let mut devices = latch("m", "DI", "M", "CLKB", "CLKI");
+        devices.extend(latch("s", "M", "Q", "CLKI", "CLKB"));
+        let flop = analyse(&clocked(devices)).unwrap();
+        let ff = flop.ff.unwrap();
+        assert_eq!((ff.clocked_on.as_str(), ff.next_state.as_str()), ("CLK", "D"));
+        assert_eq!((ff.clear.clone(), ff.preset.clone()), (None, None));
+        assert_eq!(flop.functions["Q"], "IQ");
+        // the slave transparent low instead: stored on the falling edge
+        let mut devices = latch("m", "DI", "M", "CLKI", "CLKB");
+        devices.extend(latch("s", "M", "Q", "CLKB", "CLKI"));
+        assert_eq!(analyse(&clocked(devices)).unwrap().ff.unwrap().clocked_on, "!CLK");
+    }
+
+    #[test]
+    fn a_transparent_latch_is_refused() {
+        let error = analyse(&clocked(latch("l", "DI", "Q", "CLKI", "CLKB"))).unwrap_err();
+        assert!(format!("{error:#}").contains("no input edge stores"), "{error:#}");
+    }
+
+    #[test]
+    fn an_oscillating_ring_settles_to_x() {
+        let ring = Subckt {
+            name: "ring".into(),
+            ports: ["EN", "VGND", "VNB", "VPB", "VPWR", "Y"].map(String::from).to_vec(),
+            devices: vec![
+                // a NAND of EN and Y, then two inverters back to Y
+                device(Kind::P, "a", "EN", "VPWR"),
+                device(Kind::P, "a", "Y", "VPWR"),
+                device(Kind::N, "a", "EN", "mid"),
+                device(Kind::N, "mid", "Y", "VGND"),
+                device(Kind::P, "b", "a", "VPWR"),
+                device(Kind::N, "b", "a", "VGND"),
+                device(Kind::P, "Y", "b", "VPWR"),
+                device(Kind::N, "Y", "b", "VGND"),
+            ],
+            file: "test".into(),
+            line: 1,
+            others: vec![],
+        };
+        let still = settle(&ring, &[("EN".into(), false)], &HashMap::new());
+        assert_eq!((still["a"], still["b"], still["Y"]), (Level::One, Level::Zero, Level::One));
+        let running = settle(&ring, &[("EN".into(), true)], &still);
+        assert_eq!(running["Y"], Level::X);
+        assert!(analyse(&ring).is_err());
+    }
+
+    #[test]
+    fn components_come_after_their_drivers() {
+        let mut devices = latch("m", "DI", "M", "CLKB", "CLKI");
+        devices.extend(latch("s", "M", "Q", "CLKI", "CLKB"));
+        let order = node_order(&clocked(devices));
+        let at = |node: &str| order.iter().position(|n| n == node).unwrap();
+        assert!(at("CLKB") < at("CLKI"));
+        assert!(at("CLKI") < at("mn") && at("CLKI") < at("sn"));
+        assert!(at("mn") < at("sn") && at("sn") < at("Q"));
     }
 
     #[test]

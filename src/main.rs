@@ -193,6 +193,9 @@ fn characterise(
         eprintln!("substitution: {note}");
     }
     let logic = logic::analyse(&loaded.subckt)?;
+    if logic.ff.is_some() {
+        bail!("{} stores state; its logic is found, but sequential arcs and constraint benches are not built yet", loaded.subckt.name);
+    }
     let runner = Runner::new(build, workers_or_cores(workers), &kit::model_files(&models))?;
     let cpu_before = run::children_cpu_seconds()?;
     let units = Units::of(&header);
@@ -467,6 +470,15 @@ fn print_logic(library: &str, cell: &str) -> Result<()> {
     let kit = Kit::from_env();
     let loaded = load_cell(&kit, Library::parse(library)?, cell)?;
     let logic = logic::analyse(&loaded.subckt)?;
+    if let Some(ff) = &logic.ff {
+        println!(
+            "ff (IQ, IQN): clocked_on {}, next_state {}, clear {}, preset {}",
+            ff.clocked_on,
+            ff.next_state,
+            ff.clear.as_deref().unwrap_or("none"),
+            ff.preset.as_deref().unwrap_or("none")
+        );
+    }
     for (output, function) in &logic.functions {
         println!("{output} = {function}");
         if let Some(condition) = logic.three_state.get(output) {

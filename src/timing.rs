@@ -1611,6 +1611,7 @@ mod tests {
             outputs: vec!["Z".into()],
             functions: BTreeMap::new(),
             three_state: BTreeMap::new(),
+            ff: None,
             truth: BTreeMap::new(),
             arcs: vec![Arc {
                 related: "TE".into(),

@@ -56,6 +56,69 @@ fn check_library(library: Library) {
     assert!(misses.is_empty(), "functions differ: {misses:#?}");
 }
 
+/// The ff group found at switch level against the kit's, every attribute as a function of the
+/// inputs and the stored state on every vector, and the output's function of the state.
+fn check_storage(library: Library) {
+    let kit = Kit::from_env();
+    let cells = netlist::parse_file(&kit.netlist(library)).unwrap();
+    let path = kit.liberty(library, "tt_025C_1v80");
+    let text = syntax::read_file(&path).unwrap();
+    let reference = syntax::parse(&text, &path.display().to_string()).unwrap();
+    let name = library.kit_name("dfrtp_1");
+    let mut subckt = netlist::find(&cells, &name).unwrap().clone();
+    if library == Library::Hdll {
+        netlist::normalise_cdl(&mut subckt);
+    }
+    let found = logic::analyse(&subckt).unwrap_or_else(|e| panic!("{name}: {e:#}"));
+    let ff = found.ff.as_ref().unwrap_or_else(|| panic!("{name}: no ff group found"));
+    let kit_cell = reference.group("cell", &name).unwrap();
+    let kit_ff = kit_cell.groups("ff").next().unwrap_or_else(|| panic!("kit Liberty lacks the ff group of {name}"));
+    let attribute = |key: &str| kit_ff.simple(key).map(|v| parse_expr(v.text()).unwrap());
+    let ours = |text: &Option<String>| text.as_ref().map(|t| parse_expr(t).unwrap());
+    let pairs = [
+        ("clocked_on", attribute("clocked_on"), Some(parse_expr(&ff.clocked_on).unwrap())),
+        ("next_state", attribute("next_state"), Some(parse_expr(&ff.next_state).unwrap())),
+        ("clear", attribute("clear"), ours(&ff.clear)),
+        ("preset", attribute("preset"), ours(&ff.preset)),
+    ];
+    let mut misses = Vec::new();
+    for bits in 0..1usize << (found.inputs.len() + 1) {
+        let mut values: HashMap<String, bool> = logic::vector(&found.inputs, bits >> 1).into_iter().collect();
+        values.insert("IQ".into(), bits & 1 == 1);
+        values.insert("IQ_N".into(), bits & 1 == 0);
+        values.insert("IQN".into(), bits & 1 == 0);
+        for (key, kit, mine) in &pairs {
+            match (kit, mine) {
+                (Some(kit), Some(mine)) if kit.eval(&values).unwrap() != mine.eval(&values).unwrap() => {
+                    misses.push(format!("{name} {key} at {values:?}"))
+                }
+                (Some(_), None) | (None, Some(_)) => misses.push(format!("{name} {key} present on one side only")),
+                _ => {}
+            }
+        }
+        for output in &found.outputs {
+            let pin = kit_cell.group("pin", output).unwrap();
+            let kit_function = parse_expr(pin.simple("function").unwrap().text()).unwrap();
+            let function = parse_expr(&found.functions[output]).unwrap();
+            if kit_function.eval(&values).unwrap() != function.eval(&values).unwrap() {
+                misses.push(format!("{name} {output} at {values:?}"));
+            }
+        }
+    }
+    misses.dedup();
+    assert!(misses.is_empty(), "storage differs: {misses:#?}");
+}
+
+#[test]
+fn hd_storage_equals_the_kit() {
+    check_storage(Library::Hd);
+}
+
+#[test]
+fn hdll_storage_equals_the_kit() {
+    check_storage(Library::Hdll);
+}
+
 #[test]
 fn hd_functions_equal_the_kit() {
     check_library(Library::Hd);

@@ -35,6 +35,7 @@ fn stand_in(cell: &str) -> CellLogic {
         outputs: vec![output.to_string()],
         functions: BTreeMap::from([(output.to_string(), "!A".to_string())]),
         three_state: BTreeMap::new(),
+        ff: None,
         truth: BTreeMap::new(),
         arcs,
     }
