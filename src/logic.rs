@@ -124,6 +124,29 @@ impl<'a> Switches<'a> {
     }
 }
 
+impl Switches<'_> {
+    /// A node's level from its conducting paths to the rails. A node with no path is Z, or
+    /// keeps its charge where `hold` is set and it had a level.
+    fn level(&self, node: &str, values: &HashMap<String, Level>, hold: bool) -> Level {
+        let sure_one = self.reaches(node, &SUPPLIES, values, true);
+        let sure_zero = self.reaches(node, &GROUNDS, values, true);
+        let may_one = self.reaches(node, &SUPPLIES, values, false);
+        let may_zero = self.reaches(node, &GROUNDS, values, false);
+        if sure_one && !may_zero {
+            Level::One
+        } else if sure_zero && !may_one {
+            Level::Zero
+        } else if !may_one && !may_zero {
+            match values[node] {
+                Level::One | Level::Zero if hold => values[node],
+                _ => Level::Z,
+            }
+        } else {
+            Level::X
+        }
+    }
+}
+
 fn is_rail(node: &str) -> bool {
     SUPPLIES.contains(&node) || GROUNDS.contains(&node)
 }
@@ -237,19 +260,7 @@ pub fn evaluate(cell: &Subckt, inputs: &[(String, bool)]) -> HashMap<String, Lev
     for _ in 0..=nodes.len() + 1 {
         let mut changed = false;
         for node in &nodes {
-            let sure_one = switches.reaches(node, &SUPPLIES, &values, true);
-            let sure_zero = switches.reaches(node, &GROUNDS, &values, true);
-            let may_one = switches.reaches(node, &SUPPLIES, &values, false);
-            let may_zero = switches.reaches(node, &GROUNDS, &values, false);
-            let level = if sure_one && !may_zero {
-                Level::One
-            } else if sure_zero && !may_one {
-                Level::Zero
-            } else if !may_one && !may_zero {
-                Level::Z
-            } else {
-                Level::X
-            };
+            let level = switches.level(node, &values, false);
             if values[node] != level {
                 values.insert(node.clone(), level);
                 changed = true;
@@ -353,24 +364,7 @@ pub fn settle(cell: &Subckt, inputs: &[(String, bool)], before: &HashMap<String,
     for node in &nodes {
         values.entry(node.clone()).or_insert(Level::X);
     }
-    let level_of = |node: &str, values: &HashMap<String, Level>| {
-        let sure_one = switches.reaches(node, &SUPPLIES, values, true);
-        let sure_zero = switches.reaches(node, &GROUNDS, values, true);
-        let may_one = switches.reaches(node, &SUPPLIES, values, false);
-        let may_zero = switches.reaches(node, &GROUNDS, values, false);
-        if sure_one && !may_zero {
-            Level::One
-        } else if sure_zero && !may_one {
-            Level::Zero
-        } else if !may_one && !may_zero {
-            match values[node] {
-                Level::One | Level::Zero => values[node],
-                _ => Level::Z,
-            }
-        } else {
-            Level::X
-        }
-    };
+    let level_of = |node: &str, values: &HashMap<String, Level>| switches.level(node, values, true);
     // A node that still changes in the second half of the passes oscillates: it becomes X, and
     // the X then spreads until nothing changes.
     let bound = 2 * nodes.len() + 4;
@@ -932,20 +926,24 @@ mod tests {
         }
     }
 
-    fn nand2() -> Subckt {
+    fn subckt(name: &str, ports: &[&str], devices: Vec<Device>) -> Subckt {
         Subckt {
-            name: "nand2".into(),
-            ports: ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"].map(String::from).to_vec(),
-            devices: vec![
-                device(Kind::P, "Y", "A", "VPWR"),
-                device(Kind::P, "Y", "B", "VPWR"),
-                device(Kind::N, "Y", "A", "mid"),
-                device(Kind::N, "mid", "B", "VGND"),
-            ],
+            name: name.into(),
+            ports: ports.iter().map(|p| p.to_string()).collect(),
+            devices,
             file: "test".into(),
             line: 1,
             others: vec![],
         }
+    }
+
+    fn nand2() -> Subckt {
+        subckt("nand2", &["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"], vec![
+                device(Kind::P, "Y", "A", "VPWR"),
+                device(Kind::P, "Y", "B", "VPWR"),
+                device(Kind::N, "Y", "A", "mid"),
+                device(Kind::N, "mid", "B", "VGND"),
+            ])
     }
 
     #[test]
@@ -981,21 +979,14 @@ mod tests {
 
     /// An inverter whose stacks TE and its complement switch off.
     fn einv() -> Subckt {
-        Subckt {
-            name: "einv".into(),
-            ports: ["A", "TE", "VGND", "VNB", "VPB", "VPWR", "Z"].map(String::from).to_vec(),
-            devices: vec![
+        subckt("einv", &["A", "TE", "VGND", "VNB", "VPB", "VPWR", "Z"], vec![
                 device(Kind::P, "TEB", "TE", "VPWR"),
                 device(Kind::N, "TEB", "TE", "VGND"),
                 device(Kind::P, "up", "TEB", "VPWR"),
                 device(Kind::P, "Z", "A", "up"),
                 device(Kind::N, "Z", "A", "down"),
                 device(Kind::N, "down", "TE", "VGND"),
-            ],
-            file: "test".into(),
-            line: 1,
-            others: vec![],
-        }
+            ])
     }
 
     #[test]
@@ -1047,19 +1038,12 @@ mod tests {
 
     #[test]
     fn a_loop_is_storage() {
-        let latch = Subckt {
-            name: "latch".into(),
-            ports: ["VGND", "VNB", "VPB", "VPWR", "Q"].map(String::from).to_vec(),
-            devices: vec![
+        let latch = subckt("latch", &["VGND", "VNB", "VPB", "VPWR", "Q"], vec![
                 device(Kind::P, "Q", "QN", "VPWR"),
                 device(Kind::N, "Q", "QN", "VGND"),
                 device(Kind::P, "QN", "Q", "VPWR"),
                 device(Kind::N, "QN", "Q", "VGND"),
-            ],
-            file: "test".into(),
-            line: 1,
-            others: vec![],
-        };
+            ]);
         assert!(has_feedback(&latch));
         assert!(!has_feedback(&nand2()));
         assert!(analyse(&latch).is_err());
@@ -1099,14 +1083,7 @@ mod tests {
         for (index, device) in all.iter_mut().enumerate() {
             device.name = format!("X{index}");
         }
-        Subckt {
-            name: "clocked".into(),
-            ports: ["CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q"].map(String::from).to_vec(),
-            devices: all,
-            file: "test".into(),
-            line: 1,
-            others: vec![],
-        }
+        subckt("clocked", &["CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q"], all)
     }
 
     #[test]
@@ -1132,10 +1109,7 @@ mod tests {
 
     #[test]
     fn an_oscillating_ring_settles_to_x() {
-        let ring = Subckt {
-            name: "ring".into(),
-            ports: ["EN", "VGND", "VNB", "VPB", "VPWR", "Y"].map(String::from).to_vec(),
-            devices: vec![
+        let ring = subckt("ring", &["EN", "VGND", "VNB", "VPB", "VPWR", "Y"], vec![
                 // a NAND of EN and Y, then two inverters back to Y
                 device(Kind::P, "a", "EN", "VPWR"),
                 device(Kind::P, "a", "Y", "VPWR"),
@@ -1145,11 +1119,7 @@ mod tests {
                 device(Kind::N, "b", "a", "VGND"),
                 device(Kind::P, "Y", "b", "VPWR"),
                 device(Kind::N, "Y", "b", "VGND"),
-            ],
-            file: "test".into(),
-            line: 1,
-            others: vec![],
-        };
+            ]);
         let still = settle(&ring, &[("EN".into(), false)], &HashMap::new());
         assert_eq!((still["a"], still["b"], still["Y"]), (Level::One, Level::Zero, Level::One));
         let running = settle(&ring, &[("EN".into(), true)], &still);
