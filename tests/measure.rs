@@ -3,7 +3,7 @@
 // directions, and a dip that stops just short of the threshold reads the same.
 use std::process::Command;
 
-use fogline::timing::{Edge, EdgeLevels, edge_measure_lines, edge_times};
+use fogline::timing::{Edge, EdgeLevels, disable_measure_lines, edge_measure_lines, edge_times};
 
 const VDD: f64 = 1.8;
 
@@ -97,4 +97,45 @@ fn dips_are_not_timed_as_the_edge() {
         assert!((times.slew * 1e12 - case.slew).abs() < 0.01, "{}: slew {:e} against {} ps", case.name, times.slew, case.slew);
         assert_eq!(times.repeated, case.repeated, "{}", case.name);
     }
+}
+
+/// A disable edge drawn as the bench sees it: the enable falls over 10 ps from 90 ps, and the
+/// output, driven 0.1 V short of its rail, holds until 150 ps and then moves towards the other
+/// rail in a straight line over 400 ps. The delay runs to the point 10 % of VDD from the
+/// driven level, in both directions; an output that never moves that far fails.
+#[test]
+fn disable_delay_runs_to_the_share_from_the_driven_level() {
+    let cases = [(Edge::Fall, VDD - 0.1, 0.0), (Edge::Rise, 0.1, VDD), (Edge::Fall, VDD - 0.1, VDD - 0.15)];
+    let mut deck = String::from("* fogline disable measure test\n");
+    let mut control = vec![".control".to_string(), "tran 0.1p 700p".to_string()];
+    let mut names = Vec::new();
+    for (k, (edge, driven, end)) in cases.iter().enumerate() {
+        deck.push_str(&format!(
+            "Ven{k} en{k} 0 pwl(0 {VDD} 90p {VDD} 100p 0)\nVz{k} z{k} 0 pwl(0 {driven} 150p {driven} 550p {end})\nRen{k} en{k} 0 1k\nRz{k} z{k} 0 1k\n"
+        ));
+        let (lines, figures) = disable_measure_lines(&format!("en{k}"), &format!("z{k}"), Edge::Fall, *edge, 0.9, 0.1 * VDD, 50e-12, k);
+        control.extend(lines);
+        names.extend(figures);
+    }
+    control.push(".endc".to_string());
+    deck.push_str(&control.join("\n"));
+    deck.push_str("\n.end\n");
+    let folder = std::env::temp_dir().join(format!("fogline-disable-{}", std::process::id()));
+    std::fs::create_dir_all(&folder).unwrap();
+    std::fs::write(folder.join("disable.sp"), &deck).unwrap();
+    let output = Command::new("ngspice").arg("-b").arg("disable.sp").current_dir(&folder).output().unwrap();
+    let text = String::from_utf8_lossy(&output.stdout);
+    std::fs::remove_dir_all(&folder).ok();
+
+    // 0.18 V of a move of VDD - 0.1 = 1.7 V over 400 ps, from 150 ps, against the enable at 95 ps
+    let expected = 150.0 + 400.0 * 0.18 / 1.7 - 95.0;
+    let taken = fogline::run::parse_figures(&text, &names[..4].to_vec()).unwrap();
+    for k in 0..2 {
+        let delay = taken[&format!("delay_{k}")] * 1e12;
+        assert!((delay - expected).abs() < 0.05, "case {k}: {delay} ps against {expected} ps");
+        assert!((taken[&format!("driven_{k}")] - cases[k].1).abs() < 1e-6);
+    }
+    // the third output stops 0.05 V from its driven level: its measure fails and prints so
+    assert!(fogline::run::parse_figures(&text, &names[4..].to_vec()).is_err());
+    assert!(text.contains("tz2") || String::from_utf8_lossy(&output.stderr).contains("tz2"));
 }
