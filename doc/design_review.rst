@@ -67,9 +67,13 @@ Findings of the design review
      - high
      - The stored state IQ is a side variable of a storage cell's states.
      - Partly built: ``logic::analyse`` finds dfrtp_1's ff group from the netlist in both
-       libraries (tests/function.rs compares it with the kit's on every input vector and stored
-       state). The states with IQ, the sequential arcs and their benches are not built yet, so
-       ``fogline lib`` refuses dfrtp_1 and it stands on signoff/pending.
+       libraries, and from it the sequential timing groups with their states over IQ
+       (rising_edge, clear, setup and hold, recovery and removal, min_pulse_width).
+       tests/function.rs compares the ff group with the kit's on every input vector and stored
+       state, and the groups with the kit's by pin, related pin, timing type and table edge;
+       ``logic::tests::sequential_arcs_follow_the_ff_group`` covers a preset, an inverted
+       output and a falling clock. The benches are not built yet, so ``fogline lib`` refuses
+       dfrtp_1 and it stands on signoff/pending.
    * - R7
      - einvp_8's enable pin judged on a floating output.
      - high

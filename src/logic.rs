@@ -71,6 +71,8 @@ pub struct CellLogic {
     pub three_state: BTreeMap<String, String>,
     /// The storage element of a cell that holds state, whose outputs are functions of IQ
     pub ff: Option<FlipFlop>,
+    /// A storage cell's clock, clear and preset arcs and its timing checks
+    pub sequential: Vec<SequentialArc>,
     pub truth: BTreeMap<String, Vec<Level>>,
     pub arcs: Vec<Arc>,
 }
@@ -413,6 +415,148 @@ pub struct FlipFlop {
     pub preset: Option<String>,
 }
 
+/// What a sequential timing group times or checks, by Liberty's timing_type.
+#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord)]
+pub enum Check {
+    /// Clock to output
+    Edge,
+    Clear,
+    Preset,
+    Setup,
+    Hold,
+    Recovery,
+    Removal,
+    MinPulseWidth,
+}
+
+/// A sequential timing group of a storage cell, found from its ff group. `pin` holds the group
+/// and `related` is its related pin. Each case is an edge (of the output for Edge, Clear and
+/// Preset, of the constrained pin for the checks, and for MinPulseWidth the leading edge of the
+/// pulse) with the levels of the other inputs and the stored state IQ before it.
+#[derive(Debug, Clone, PartialEq)]
+pub struct SequentialArc {
+    pub check: Check,
+    pub pin: String,
+    pub related: String,
+    pub clock_rises: bool,
+    pub cases: Vec<(bool, State)>,
+}
+
+impl SequentialArc {
+    pub fn timing_type(&self) -> String {
+        let edge = if self.clock_rises { "rising" } else { "falling" };
+        match self.check {
+            Check::Edge => format!("{edge}_edge"),
+            Check::Clear => "clear".into(),
+            Check::Preset => "preset".into(),
+            Check::Setup => format!("setup_{edge}"),
+            Check::Hold => format!("hold_{edge}"),
+            Check::Recovery => format!("recovery_{edge}"),
+            Check::Removal => format!("removal_{edge}"),
+            Check::MinPulseWidth => "min_pulse_width".into(),
+        }
+    }
+}
+
+/// A pin and the level that asserts it, from a literal such as "!RESET_B".
+fn literal(text: &str) -> (String, bool) {
+    match text.strip_prefix('!') {
+        Some(name) => (name.to_string(), false),
+        None => (text.to_string(), true),
+    }
+}
+
+/// The sequential timing groups of a storage cell's output whose function is IQ or IQN.
+/// Cases are given for IQ; an output of IQN moves the other way.
+pub fn sequential_arcs(ff: &FlipFlop, inputs: &[String], output: &str, function: &str) -> Result<Vec<SequentialArc>> {
+    let (clock, clock_rises) = literal(&ff.clocked_on);
+    let (data, data_true) = literal(&ff.next_state);
+    let clear = ff.clear.as_deref().map(literal);
+    let preset = ff.preset.as_deref().map(literal);
+    let inverted = match function {
+        "IQ" => false,
+        "IQN" => true,
+        other => bail!("output {output} is {other}, not the stored state"),
+    };
+    for pin in inputs {
+        let known = *pin == clock || *pin == data || clear.as_ref().is_some_and(|c| c.0 == *pin) || preset.as_ref().is_some_and(|p| p.0 == *pin);
+        if !known {
+            bail!("input {pin} is neither clock, data, clear nor preset; its sequential arcs are not found");
+        }
+    }
+    // asynchronous inputs: pin, asserted level, the state it forces
+    let asynchronous: Vec<(String, bool, bool)> = clear
+        .iter()
+        .map(|(pin, active)| (pin.clone(), *active, false))
+        .chain(preset.iter().map(|(pin, active)| (pin.clone(), *active, true)))
+        .collect();
+    // the given levels, every asynchronous input not given at its inactive level, inputs first
+    let state = |levels: &[(&str, bool)]| -> State {
+        let mut state: State = asynchronous
+            .iter()
+            .filter(|(pin, _, _)| !levels.iter().any(|(name, _)| name == pin))
+            .map(|(pin, active, _)| (pin.clone(), !*active))
+            .collect();
+        state.extend(levels.iter().map(|(pin, value)| (pin.to_string(), *value)));
+        state.sort_by_key(|(pin, _)| inputs.iter().position(|p| p == pin).unwrap_or(inputs.len()));
+        state
+    };
+    let without = |mut state: State, pin: &str| {
+        state.retain(|(name, _)| name != pin);
+        state
+    };
+    let arc = |check: Check, pin: &str, related: &str, cases: Vec<(bool, State)>| SequentialArc {
+        check,
+        pin: pin.to_string(),
+        related: related.to_string(),
+        clock_rises,
+        cases,
+    };
+    // the data level that stores a state
+    let storing = |stored: bool| stored == data_true;
+
+    // clock to output: each stored state over the other
+    let mut arcs = vec![arc(
+        Check::Edge,
+        output,
+        &clock,
+        [true, false].into_iter().map(|stored| (stored != inverted, state(&[(&data, storing(stored)), ("IQ", !stored)]))).collect(),
+    )];
+    // an asynchronous input forcing the other state, at either clock and data level
+    for (pin, _, forced) in &asynchronous {
+        let check = if *forced { Check::Preset } else { Check::Clear };
+        let cases = [(false, false), (false, true), (true, false), (true, true)]
+            .into_iter()
+            .map(|(c, d)| (*forced != inverted, without(state(&[(&clock, c), (&data, d), ("IQ", !*forced)]), pin)))
+            .collect();
+        arcs.push(arc(check, output, pin, cases));
+    }
+    // the data pin's edges, each storing the state other than the one held
+    let data_cases: Vec<(bool, State)> = [true, false]
+        .into_iter()
+        .map(|rises| {
+            let stored = rises == data_true;
+            (rises, state(&[("IQ", !stored)]))
+        })
+        .collect();
+    arcs.push(arc(Check::Setup, &data, &clock, data_cases.clone()));
+    arcs.push(arc(Check::Hold, &data, &clock, data_cases));
+    // the release of an asynchronous input before a clock edge that stores the other state
+    for (pin, active, forced) in &asynchronous {
+        let cases = vec![(!*active, without(state(&[(&data, storing(!*forced)), ("IQ", *forced)]), pin))];
+        arcs.push(arc(Check::Recovery, pin, &clock, cases.clone()));
+        arcs.push(arc(Check::Removal, pin, &clock, cases));
+    }
+    // pulses: the clock high and low while the data differs from the state, and each
+    // asynchronous input asserted over the state it changes
+    let pulse = state(&[(&data, storing(true)), ("IQ", false)]);
+    arcs.push(arc(Check::MinPulseWidth, &clock, &clock, vec![(true, pulse.clone()), (false, pulse)]));
+    for (pin, active, forced) in &asynchronous {
+        arcs.push(arc(Check::MinPulseWidth, pin, pin, vec![(*active, without(state(&[("IQ", !*forced)]), pin))]));
+    }
+    Ok(arcs)
+}
+
 /// Input levels as a vector, all pins of `inputs` in order.
 fn assign(inputs: &[String], fixed: &[(&str, bool)], rest: usize) -> Vec<(String, bool)> {
     let free: Vec<&String> = inputs.iter().filter(|pin| !fixed.iter().any(|(name, _)| name == pin)).collect();
@@ -563,10 +707,17 @@ pub fn analyse(cell: &Subckt) -> Result<CellLogic> {
     if has_feedback(cell) {
         let mut ff: Option<FlipFlop> = None;
         let mut functions = BTreeMap::new();
+        let mut sequential = Vec::new();
         for output in &outputs {
             let (found, function) = storage(cell, &inputs, output)?;
             if ff.as_ref().is_some_and(|known| *known != found) {
                 bail!("{}: its outputs store state in different ways", cell.name);
+            }
+            // the checks belong to the inputs and are found once
+            for arc in sequential_arcs(&found, &inputs, output, &function)? {
+                if arc.pin == *output || !sequential.iter().any(|b: &SequentialArc| b.pin == arc.pin && b.check == arc.check) {
+                    sequential.push(arc);
+                }
             }
             ff = Some(found);
             functions.insert(output.clone(), function);
@@ -577,6 +728,7 @@ pub fn analyse(cell: &Subckt) -> Result<CellLogic> {
             functions,
             three_state: BTreeMap::new(),
             ff,
+            sequential,
             truth: BTreeMap::new(),
             arcs: Vec::new(),
         });
@@ -659,7 +811,7 @@ pub fn analyse(cell: &Subckt) -> Result<CellLogic> {
             }
         }
     }
-    Ok(CellLogic { inputs, outputs, functions, three_state, ff: None, truth, arcs })
+    Ok(CellLogic { inputs, outputs, functions, three_state, ff: None, sequential: Vec::new(), truth, arcs })
 }
 
 /// Liberty `when` text of one state, such as "!A1&A2".
@@ -1099,6 +1251,40 @@ mod tests {
         let mut devices = latch("m", "DI", "M", "CLKI", "CLKB");
         devices.extend(latch("s", "M", "Q", "CLKB", "CLKI"));
         assert_eq!(analyse(&clocked(devices)).unwrap().ff.unwrap().clocked_on, "!CLK");
+    }
+
+    #[test]
+    fn sequential_arcs_follow_the_ff_group() {
+        let inputs: Vec<String> = ["CK", "D", "SET_B"].map(String::from).to_vec();
+        let ff = FlipFlop { clocked_on: "!CK".into(), next_state: "D".into(), clear: None, preset: Some("!SET_B".into()) };
+        let arcs = sequential_arcs(&ff, &inputs, "QN", "IQN").unwrap();
+        let found: Vec<(String, String, String)> =
+            arcs.iter().map(|a| (a.pin.clone(), a.related.clone(), a.timing_type())).collect();
+        let expected = [
+            ("QN", "CK", "falling_edge"),
+            ("QN", "SET_B", "preset"),
+            ("D", "CK", "setup_falling"),
+            ("D", "CK", "hold_falling"),
+            ("SET_B", "CK", "recovery_falling"),
+            ("SET_B", "CK", "removal_falling"),
+            ("CK", "CK", "min_pulse_width"),
+            ("SET_B", "SET_B", "min_pulse_width"),
+        ];
+        assert_eq!(found, expected.map(|(a, b, c)| (a.to_string(), b.to_string(), c.to_string())));
+        // an inverted output falls when a 1 is stored, and a preset drives it low
+        assert_eq!(when_of(&arcs[0].cases[0].1), "D&SET_B&!IQ");
+        assert!(!arcs[0].cases[0].0);
+        assert!(arcs[1].cases.iter().all(|(rises, state)| !rises && state.contains(&("IQ".to_string(), false))));
+        // releasing the preset before an edge that stores 0
+        assert_eq!(arcs[4].cases, vec![(true, vec![("D".to_string(), false), ("IQ".to_string(), true)])]);
+        assert_eq!(arcs[7].cases, vec![(false, vec![("IQ".to_string(), false)])]);
+        // a stored inverse of the data turns the data levels over
+        let inverse = FlipFlop { next_state: "!D".into(), ..ff.clone() };
+        let arcs = sequential_arcs(&inverse, &inputs, "QN", "IQN").unwrap();
+        assert_eq!(when_of(&arcs[0].cases[0].1), "!D&SET_B&!IQ");
+        assert!(sequential_arcs(&ff, &inputs, "QN", "A&B").is_err());
+        let extra: Vec<String> = ["CK", "D", "SET_B", "EN"].map(String::from).to_vec();
+        assert!(sequential_arcs(&ff, &extra, "QN", "IQN").is_err());
     }
 
     #[test]

@@ -479,6 +479,14 @@ fn print_logic(library: &str, cell: &str) -> Result<()> {
             ff.preset.as_deref().unwrap_or("none")
         );
     }
+    for arc in &logic.sequential {
+        let cases: Vec<String> = arc
+            .cases
+            .iter()
+            .map(|(rises, state)| format!("{} when {}", if *rises { "rise" } else { "fall" }, logic::when_of(state)))
+            .collect();
+        println!("{} {} from {}: {}", arc.pin, arc.timing_type(), arc.related, cases.join(", "));
+    }
     for (output, function) in &logic.functions {
         println!("{output} = {function}");
         if let Some(condition) = logic.three_state.get(output) {

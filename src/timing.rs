@@ -1612,6 +1612,7 @@ mod tests {
             functions: BTreeMap::new(),
             three_state: BTreeMap::new(),
             ff: None,
+            sequential: vec![],
             truth: BTreeMap::new(),
             arcs: vec![Arc {
                 related: "TE".into(),

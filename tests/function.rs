@@ -105,6 +105,38 @@ fn check_storage(library: Library) {
             }
         }
     }
+    // the sequential timing groups, by pin, related pin, timing_type and the tables their edges
+    // fill, against the kit's
+    let table = |check: logic::Check, rises: bool| match (check, rises) {
+        (logic::Check::Edge | logic::Check::Clear | logic::Check::Preset, true) => "cell_rise",
+        (logic::Check::Edge | logic::Check::Clear | logic::Check::Preset, false) => "cell_fall",
+        (_, true) => "rise_constraint",
+        (_, false) => "fall_constraint",
+    };
+    let mut ours: Vec<String> = found
+        .sequential
+        .iter()
+        .flat_map(|arc| {
+            arc.cases.iter().map(|(rises, _)| format!("{} {} {} {}", arc.pin, arc.related, arc.timing_type(), table(arc.check, *rises)))
+        })
+        .collect();
+    let mut theirs = Vec::new();
+    for pin in kit_cell.groups("pin") {
+        for timing in pin.groups("timing") {
+            let kind = timing.simple("timing_type").map(|v| v.text().to_string()).unwrap_or_default();
+            let related = timing.simple("related_pin").unwrap().text().to_string();
+            for table in ["cell_rise", "cell_fall", "rise_constraint", "fall_constraint"] {
+                if timing.groups(table).next().is_some() {
+                    theirs.push(format!("{} {related} {kind} {table}", pin.name().unwrap()));
+                }
+            }
+        }
+    }
+    ours.sort();
+    ours.dedup();
+    theirs.sort();
+    theirs.dedup();
+    assert_eq!(ours, theirs, "{name}: sequential groups differ from the kit's");
     misses.dedup();
     assert!(misses.is_empty(), "storage differs: {misses:#?}");
 }

@@ -36,6 +36,7 @@ fn stand_in(cell: &str) -> CellLogic {
         functions: BTreeMap::from([(output.to_string(), "!A".to_string())]),
         three_state: BTreeMap::new(),
         ff: None,
+        sequential: vec![],
         truth: BTreeMap::new(),
         arcs,
     }

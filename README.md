@@ -32,7 +32,7 @@ The project's sign-off is the machine's `signoff` command, configured in signoff
 | `make report` | reports/errors.md and reports/histograms/ from the last sign-off runs |
 | `make check-tristate LIB=hd CORNER=tt_025C_1v80` | every three_state_disable table of lib/LIB/CORNER/einvp_8.lib run again in ngspice at a grid point and between points, and Z's capacitance against a small-signal second method |
 
-`fogline logic --library hd --cell o22ai_1` prints a cell's discovered function and its arcs with their `when` states; for a storage cell such as dfrtp_1 it prints the ff group found from the netlist.
+`fogline logic --library hd --cell o22ai_1` prints a cell's discovered function and its arcs with their `when` states; for a storage cell such as dfrtp_1 it prints the ff group found from the netlist and the sequential timing groups with their states over the stored state IQ.
 
 ## Layout
 
