@@ -54,4 +54,4 @@ A group that passes this check but that the sign-off's arcs check finds off its 
 
 ## Three-state check
 
-signoff does not simulate disable delays, so `fogline check-tristate` does, on the written CELL.lib read through Fogline's Liberty reader. For every three_state_disable table it runs a deck of its own at the middle grid point and at the centre of the grid cell beside it, with the same resistor and 10 % rule, and compares within 5 % or 2 ps. Z's written capacitance is compared with the average of small-signal capacitances at 11 DC biases from ground to VDD, taken from a 1 MHz AC source on Z with TE low, the largest over A, within a factor of 1.1. CI runs it on hd einvp_8 at tt_025C_1v80 before sign-off, and it fails on any miss, a missing table or template, or an unreadable file. Run by hand on every library and corner of the characterisation in reports/characterisation.md, all 24 disable delays passed, the farthest 1.1 % (311.6 against 315.1 ps, hdll tt_025C_1v80 between grid points), and the six capacitances agreed within 1.6 % (hd tt_025C_1v80: 12.40 fF written, 12.21 fF small-signal).
+signoff does not simulate disable delays, so `fogline check-tristate` does, on the written CELL.lib read through Fogline's Liberty reader. For every three_state_disable table it runs a deck of its own at the middle grid point and at the centre of the grid cell beside it, with the same resistor and 10 % rule, and compares within 5 % or 2 ps. Z's written capacitance is compared with the average of small-signal capacitances at 11 DC biases from ground to VDD, taken from a 1 MHz AC source on Z with TE low, the largest over A, within a factor of 1.1. CI runs it on hd einvp_8 at tt_025C_1v80 before sign-off, and it fails on any miss, a missing table or template, or an unreadable file. Run with `fogline check-tristate` on every library and corner of the characterisation in reports/characterisation.md, all 24 disable delays passed, the farthest 1.1 % (311.6 against 315.1 ps, hdll tt_025C_1v80 between grid points), and the six capacitances agreed within 1.6 % (hd tt_025C_1v80: 12.40 fF written, 12.21 fF small-signal).
