@@ -173,6 +173,32 @@ struct Summary {
     spreads: Vec<String>,
 }
 
+/// What every bench of one cell at one corner needs from the kit.
+struct Prepared {
+    kit: Kit,
+    corner: kit::Corner,
+    header: Header,
+    models: Vec<String>,
+    loaded: Loaded,
+    logic: logic::CellLogic,
+}
+
+fn prepare(library: Library, corner: &str, cell: &str) -> Result<Prepared> {
+    let kit = Kit::from_env();
+    let corner = kit::corner(corner)?;
+    let header = Header::read(&kit.liberty(library, &corner.name))?;
+    if !header.ramp_waveform {
+        bail!("the kit's driver waveform at {} is not a straight ramp, which every bench assumes", corner.name);
+    }
+    let models = kit.model_lines(&corner.section)?;
+    let loaded = load_cell(&kit, library, cell)?;
+    for note in &loaded.substitutions {
+        eprintln!("substitution: {note}");
+    }
+    let logic = logic::analyse(&loaded.subckt)?;
+    Ok(Prepared { kit, corner, header, models, loaded, logic })
+}
+
 fn characterise(
     unit: &cells::Unit,
     out: &Path,
@@ -181,18 +207,7 @@ fn characterise(
     command: &str,
     misses: &cells::SignoffMisses,
 ) -> Result<Summary> {
-    let kit = Kit::from_env();
-    let corner = kit::corner(&unit.corner)?;
-    let header = Header::read(&kit.liberty(unit.library, &unit.corner))?;
-    if !header.ramp_waveform {
-        bail!("the kit's driver waveform at {} is not a straight ramp, which every bench assumes", unit.corner);
-    }
-    let models = kit.model_lines(&corner.section)?;
-    let loaded = load_cell(&kit, unit.library, &unit.cell)?;
-    for note in &loaded.substitutions {
-        eprintln!("substitution: {note}");
-    }
-    let logic = logic::analyse(&loaded.subckt)?;
+    let Prepared { kit, corner, header, models, loaded, logic } = prepare(unit.library, &unit.corner, &unit.cell)?;
     if logic.ff.is_some() {
         bail!("{} stores state; its logic is found, but sequential arcs and constraint benches are not built yet", loaded.subckt.name);
     }
@@ -418,12 +433,7 @@ fn merge(library: &str, corner: &str, from: &Path, out: &Path) -> Result<()> {
 
 fn check_tristate(library: &str, corner: &str, cell: &str, from: &Path, build: &Path, workers: Option<usize>) -> Result<()> {
     let library = Library::parse(library)?;
-    let kit = Kit::from_env();
-    let corner = kit::corner(corner)?;
-    let header = Header::read(&kit.liberty(library, &corner.name))?;
-    let models = kit.model_lines(&corner.section)?;
-    let loaded = load_cell(&kit, library, cell)?;
-    let logic = logic::analyse(&loaded.subckt)?;
+    let Prepared { kit: _, corner, header, models, loaded, logic } = prepare(library, corner, cell)?;
     let path = from.join(library.name()).join(&corner.name).join(format!("{cell}.lib"));
     let text = liberty::syntax::read_file(&path)?;
     let written = liberty::syntax::parse(&text, &path.display().to_string())?;
