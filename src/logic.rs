@@ -18,6 +18,8 @@ pub enum Level {
 pub enum Sense {
     Positive,
     Negative,
+    /// A clock edge moves the output either way
+    NonUnate,
 }
 
 impl Sense {
@@ -25,6 +27,7 @@ impl Sense {
         match self {
             Sense::Positive => "positive_unate",
             Sense::Negative => "negative_unate",
+            Sense::NonUnate => "non_unate",
         }
     }
 }
@@ -41,6 +44,11 @@ pub enum ArcKind {
     Enable { rises: bool },
     /// The output leaves its driven level, high (`from_high`) or low, for high impedance
     Disable { from_high: bool },
+    /// A storage cell's clock edge, rising or falling, copies the data to the output
+    Clock { rising: bool },
+    /// An asynchronous input forces the stored state, and the output rises or falls
+    Clear { rises: bool },
+    Preset { rises: bool },
 }
 
 impl ArcKind {
@@ -49,7 +57,15 @@ impl ArcKind {
             ArcKind::Combinational => "combinational",
             ArcKind::Enable { .. } => "three_state_enable",
             ArcKind::Disable { .. } => "three_state_disable",
+            ArcKind::Clock { rising: true } => "rising_edge",
+            ArcKind::Clock { rising: false } => "falling_edge",
+            ArcKind::Clear { .. } => "clear",
+            ArcKind::Preset { .. } => "preset",
         }
+    }
+
+    pub fn is_storage(self) -> bool {
+        matches!(self, ArcKind::Clock { .. } | ArcKind::Clear { .. } | ArcKind::Preset { .. })
     }
 }
 
@@ -459,7 +475,7 @@ impl SequentialArc {
 }
 
 /// A pin and the level that asserts it, from a literal such as "!RESET_B".
-fn literal(text: &str) -> (String, bool) {
+pub fn literal(text: &str) -> (String, bool) {
     match text.strip_prefix('!') {
         Some(name) => (name.to_string(), false),
         None => (text.to_string(), true),
@@ -539,8 +555,16 @@ pub fn sequential_arcs(ff: &FlipFlop, inputs: &[String], output: &str, function:
             (rises, state(&[("IQ", !stored)]))
         })
         .collect();
-    arcs.push(arc(Check::Setup, &data, &clock, data_cases.clone()));
-    arcs.push(arc(Check::Hold, &data, &clock, data_cases));
+    arcs.push(arc(Check::Setup, &data, &clock, data_cases));
+    // a hold check's clock edge stores the level the data leaves, so the state before is the other
+    let hold_cases: Vec<(bool, State)> = [true, false]
+        .into_iter()
+        .map(|rises| {
+            let stored = rises == data_true;
+            (rises, state(&[("IQ", stored)]))
+        })
+        .collect();
+    arcs.push(arc(Check::Hold, &data, &clock, hold_cases));
     // the release of an asynchronous input before a clock edge that stores the other state
     for (pin, active, forced) in &asynchronous {
         let cases = vec![(!*active, without(state(&[(&data, storing(!*forced)), ("IQ", *forced)]), pin))];
@@ -555,6 +579,57 @@ pub fn sequential_arcs(ff: &FlipFlop, inputs: &[String], output: &str, function:
         arcs.push(arc(Check::MinPulseWidth, pin, pin, vec![(*active, without(state(&[("IQ", !*forced)]), pin))]));
     }
     Ok(arcs)
+}
+
+/// The delay arcs of a storage cell. A clock arc's states hold the asynchronous inputs only,
+/// because the data and the stored state follow from the output edge. A clear or preset arc's
+/// states hold the clock and the data, and the stored state is the one it changes.
+pub fn storage_arcs(ff: &FlipFlop, sequential: &[SequentialArc]) -> Vec<Arc> {
+    let (data, _) = literal(&ff.next_state);
+    let mut arcs = Vec::new();
+    for arc in sequential {
+        let strip = |state: &State, pins: &[&str]| -> State {
+            state.iter().filter(|(pin, _)| !pins.contains(&pin.as_str())).cloned().collect()
+        };
+        match arc.check {
+            Check::Edge => {
+                let mut states: Vec<State> = Vec::new();
+                for (_, state) in &arc.cases {
+                    let sides = strip(state, &[data.as_str(), "IQ"]);
+                    if !states.contains(&sides) {
+                        states.push(sides);
+                    }
+                }
+                arcs.push(Arc {
+                    related: arc.related.clone(),
+                    output: arc.pin.clone(),
+                    sense: Sense::NonUnate,
+                    kind: ArcKind::Clock { rising: arc.clock_rises },
+                    states,
+                });
+            }
+            Check::Clear | Check::Preset => {
+                let rises = arc.cases[0].0;
+                let literal_of = if arc.check == Check::Clear { &ff.clear } else { &ff.preset };
+                let (_, active) = literal(literal_of.as_deref().unwrap_or_default());
+                let kind = if arc.check == Check::Clear { ArcKind::Clear { rises } } else { ArcKind::Preset { rises } };
+                arcs.push(Arc {
+                    related: arc.related.clone(),
+                    output: arc.pin.clone(),
+                    sense: if active == rises { Sense::Positive } else { Sense::Negative },
+                    kind,
+                    states: arc.cases.iter().map(|(_, state)| strip(state, &["IQ"])).collect(),
+                });
+            }
+            _ => {}
+        }
+    }
+    arcs
+}
+
+/// Input levels in input order, the given pins at their levels and the rest low.
+pub fn assign_levels(inputs: &[String], fixed: &[(&str, bool)]) -> Vec<(String, bool)> {
+    assign(inputs, fixed, 0)
 }
 
 /// Input levels as a vector, all pins of `inputs` in order.
@@ -722,6 +797,8 @@ pub fn analyse(cell: &Subckt) -> Result<CellLogic> {
             ff = Some(found);
             functions.insert(output.clone(), function);
         }
+        let flop = ff.as_ref().expect("a storage cell has outputs");
+        let arcs = storage_arcs(flop, &sequential);
         return Ok(CellLogic {
             inputs,
             outputs,
@@ -730,7 +807,7 @@ pub fn analyse(cell: &Subckt) -> Result<CellLogic> {
             ff,
             sequential,
             truth: BTreeMap::new(),
-            arcs: Vec::new(),
+            arcs,
         });
     }
     if inputs.len() > 12 {

@@ -208,9 +208,6 @@ fn characterise(
     misses: &cells::SignoffMisses,
 ) -> Result<Summary> {
     let Prepared { kit, corner, header, models, loaded, logic } = prepare(unit.library, &unit.corner, &unit.cell)?;
-    if logic.ff.is_some() {
-        bail!("{} stores state; its logic is found, but sequential arcs and constraint benches are not built yet", loaded.subckt.name);
-    }
     let runner = Runner::new(build, workers_or_cores(workers), &kit::model_files(&models))?;
     let cpu_before = run::children_cpu_seconds()?;
     let units = Units::of(&header);
@@ -510,6 +507,7 @@ fn print_logic(library: &str, cell: &str) -> Result<()> {
             logic::ArcKind::Disable { from_high } => {
                 format!(" {} {}", arc.kind.liberty(), if from_high { "from high" } else { "from low" })
             }
+            other => format!(" {}", other.liberty()),
         };
         println!(
             "{} -> {} {}{kind}: {}",

@@ -1,5 +1,5 @@
 use anyhow::{Context, Result, bail};
-use std::collections::{BTreeMap, BTreeSet};
+use std::collections::{HashMap, BTreeMap, BTreeSet};
 
 use crate::bench;
 use crate::kit::{Corner, Header};
@@ -267,6 +267,8 @@ impl Edge {
             (edge, Sense::Positive) => edge,
             (Edge::Rise, Sense::Negative) => Edge::Fall,
             (Edge::Fall, Sense::Negative) => Edge::Rise,
+            // a clock arc's edge comes from its kind, in input_edge
+            (edge, Sense::NonUnate) => edge,
         }
     }
 }
@@ -278,6 +280,8 @@ pub fn output_edges(kind: ArcKind) -> Vec<Edge> {
         ArcKind::Combinational => vec![Edge::Rise, Edge::Fall],
         ArcKind::Enable { rises } => vec![if rises { Edge::Rise } else { Edge::Fall }],
         ArcKind::Disable { from_high } => vec![if from_high { Edge::Fall } else { Edge::Rise }],
+        ArcKind::Clock { .. } => vec![Edge::Rise, Edge::Fall],
+        ArcKind::Clear { rises } | ArcKind::Preset { rises } => vec![if rises { Edge::Rise } else { Edge::Fall }],
     }
 }
 
@@ -285,9 +289,59 @@ pub fn output_edges(kind: ArcKind) -> Vec<Edge> {
 /// the same way for either output edge.
 pub fn input_edge(arc: &Arc, output: Edge) -> Edge {
     match (arc.kind, arc.sense) {
-        (ArcKind::Combinational, sense) => output.input(sense),
-        (_, Sense::Positive) => Edge::Rise,
+        (ArcKind::Combinational | ArcKind::Clear { .. } | ArcKind::Preset { .. }, sense) => output.input(sense),
+        (ArcKind::Clock { rising }, _) => {
+            if rising {
+                Edge::Rise
+            } else {
+                Edge::Fall
+            }
+        }
+        (_, Sense::Positive | Sense::NonUnate) => Edge::Rise,
         (_, Sense::Negative) => Edge::Fall,
+    }
+}
+
+/// Ramp of the edges that store a state ahead of a storage arc's timed edge, and the time left
+/// after each for the cell to settle.
+pub const PREAMBLE_RAMP: f64 = 20e-12;
+pub const PREAMBLE_GAP: f64 = 1e-9;
+
+/// A piecewise-linear source: a level, and ramps to new levels at given times.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Wave {
+    points: Vec<(f64, f64)>,
+}
+
+impl Wave {
+    pub fn new(level: f64) -> Wave {
+        Wave { points: vec![(0.0, level)] }
+    }
+
+    /// A ramp starting at `at`; a move to the level it holds adds nothing.
+    pub fn to(mut self, at: f64, ramp: f64, level: f64) -> Wave {
+        let (last_time, last_level) = *self.points.last().expect("a wave starts with a level");
+        if level != last_level {
+            assert!(at > last_time, "wave points out of order");
+            self.points.push((at, last_level));
+            self.points.push((at + ramp, level));
+        }
+        self
+    }
+
+    pub fn end(mut self, at: f64) -> Wave {
+        let (last_time, last_level) = *self.points.last().expect("a wave starts with a level");
+        assert!(at > last_time, "wave ends before its last point");
+        self.points.push((at, last_level));
+        self
+    }
+
+    pub fn points(&self) -> &[(f64, f64)] {
+        &self.points
+    }
+
+    pub fn text(&self) -> String {
+        self.points.iter().map(|(time, level)| format!("{time:e} {level}")).collect::<Vec<_>>().join(" ")
     }
 }
 
@@ -643,7 +697,8 @@ impl<'a> Characteriser<'a> {
     fn holds(&self, arc: &Arc, items: &[Item]) -> Result<String> {
         let vdd = self.corner.vdd;
         let edge = items[0].edge;
-        if items.iter().any(|item| item.edge != edge) && arc.kind != ArcKind::Combinational {
+        let three_state = matches!(arc.kind, ArcKind::Enable { .. } | ArcKind::Disable { .. });
+        if items.iter().any(|item| item.edge != edge) && three_state {
             bail!("a three-state deck holds one output edge");
         }
         // the rail an output edge starts from, and the one it heads for
@@ -652,7 +707,7 @@ impl<'a> Characteriser<'a> {
             Edge::Fall => (vdd, 0.0),
         };
         Ok(match arc.kind {
-            ArcKind::Combinational => String::new(),
+            ArcKind::Combinational | ArcKind::Clock { .. } | ArcKind::Clear { .. } | ArcKind::Preset { .. } => String::new(),
             ArcKind::Enable { .. } => format!(
                 "Shold {} held release 0 hold_switch\nVheld held 0 {from}\nVrelease release 0 pwl(0 1 10p 1 11p 0)\n.model hold_switch sw vt=0.5 vh=0.2 ron=1 roff=1e12",
                 arc.output
@@ -661,17 +716,82 @@ impl<'a> Characteriser<'a> {
         })
     }
 
+    /// Every input's waveform for one transient of a storage arc, with the start of the timed
+    /// edge and the end of the transient. A clock edge first stores the state that the timed edge
+    /// changes, with the data at the level that stores it; the data then moves to its level for
+    /// the timed edge, and the clock goes back (or, for a clear or preset, to the state's level).
+    fn storage_waves(&self, arc: &Arc, state: &State, item: &Item) -> Result<(Vec<(String, Wave)>, f64, f64)> {
+        let vdd = self.corner.vdd;
+        let Some(ff) = &self.logic.ff else { bail!("arc {} -> {} is sequential, but the cell stores nothing", arc.related, arc.output) };
+        let (clock, rising) = crate::logic::literal(&ff.clocked_on);
+        let (data, data_true) = crate::logic::literal(&ff.next_state);
+        let inverted = match self.logic.functions.get(&arc.output).map(String::as_str) {
+            Some("IQ") => false,
+            Some("IQN") => true,
+            _ => bail!("output {} is not the stored state", arc.output),
+        };
+        let after = match arc.kind {
+            ArcKind::Clock { .. } => (item.edge == Edge::Rise) != inverted,
+            ArcKind::Clear { .. } => false,
+            ArcKind::Preset { .. } => true,
+            _ => bail!("arc {} -> {} is not sequential", arc.related, arc.output),
+        };
+        let storing = |stored: bool| stored == data_true;
+        let level = |value: bool| if value { vdd } else { 0.0 };
+        let given = |pin: &str| state.iter().find(|(name, _)| name == pin).map(|(_, value)| *value);
+
+        let ramp = self.header.ramp_time(item.transition);
+        let preamble = 20e-12;
+        let stored_at = preamble;
+        let data_at = stored_at + PREAMBLE_RAMP + PREAMBLE_GAP;
+        let clock_back_at = stored_at + PREAMBLE_RAMP + item.settle.max(2.0 * PREAMBLE_GAP);
+        let edge_at = clock_back_at + PREAMBLE_RAMP + PREAMBLE_GAP;
+        let stop = edge_at + ramp + item.settle;
+
+        let mut waves = Vec::new();
+        for pin in &self.logic.inputs {
+            let wave = if *pin == arc.related {
+                let to = input_edge(arc, item.edge) == Edge::Rise;
+                if *pin == clock {
+                    // the storing edge, back, then the timed edge
+                    Wave::new(level(!rising))
+                        .to(stored_at, PREAMBLE_RAMP, level(rising))
+                        .to(clock_back_at, PREAMBLE_RAMP, level(!rising))
+                        .to(edge_at, ramp, level(to))
+                } else {
+                    Wave::new(level(!to)).to(edge_at, ramp, level(to))
+                }
+            } else if *pin == clock {
+                let end = given(pin).unwrap_or(!rising);
+                Wave::new(level(!rising)).to(stored_at, PREAMBLE_RAMP, level(rising)).to(clock_back_at, PREAMBLE_RAMP, level(end))
+            } else if *pin == data {
+                let end = match arc.kind {
+                    ArcKind::Clock { .. } => storing(after),
+                    _ => given(pin).ok_or_else(|| anyhow::anyhow!("state {} gives no data level", crate::logic::when_of(state)))?,
+                };
+                Wave::new(level(storing(!after))).to(data_at, PREAMBLE_RAMP, level(end))
+            } else {
+                let value = given(pin).ok_or_else(|| anyhow::anyhow!("state {} gives no level for {pin}", crate::logic::when_of(state)))?;
+                Wave::new(level(value))
+            };
+            waves.push((pin.clone(), wave.end(stop)));
+        }
+        Ok((waves, edge_at, stop))
+    }
+
     /// One nldm deck for an arc state over a list of transients.
     fn nldm_sweep(&self, arc: &Arc, state: &State, items: &[Item]) -> Result<Sweep> {
         let vdd = self.corner.vdd;
         // Each input edge starts from the DC state before it, as a static timing view assumes.
         // A second edge in the same transient would inherit charge on the stack's inner nodes.
         let t0 = 20e-12;
+        let storage = arc.kind.is_storage();
         let mut lines = Vec::new();
         let mut expected = Vec::new();
         for (k, item) in items.iter().enumerate() {
             let ramp = self.header.ramp_time(item.transition);
-            let stop = t0 + ramp + item.settle;
+            let mut stop = t0 + ramp + item.settle;
+            let mut start_at = 0.0;
             // an output edge is no faster than a tenth of a slow input ramp
             let step = (item.slew.max(ramp / 10.0) / 25.0).clamp(0.5e-12, 50e-12);
             let input_edge = input_edge(arc, item.edge);
@@ -680,7 +800,17 @@ impl<'a> Characteriser<'a> {
                 Edge::Fall => (vdd, 0.0),
             };
             lines.push(format!("alter cload c={:e}", item.load));
-            lines.push(format!("alter @vin[pwl] = [ 0 {start} {t0:e} {start} {:e} {end} {stop:e} {end} ]", t0 + ramp));
+            if storage {
+                let (waves, edge_at, end_at) = self.storage_waves(arc, state, item)?;
+                for (pin, wave) in waves {
+                    let source = if pin == arc.related { "vin".to_string() } else { format!("vside_{}", pin.to_ascii_lowercase()) };
+                    lines.push(format!("alter @{source}[pwl] = [ {} ]", wave.text()));
+                }
+                start_at = edge_at;
+                stop = end_at;
+            } else {
+                lines.push(format!("alter @vin[pwl] = [ 0 {start} {t0:e} {start} {:e} {end} {stop:e} {end} ]", t0 + ramp));
+            }
             lines.push(format!("tran {step:e} {stop:e} 0 {step:e}"));
             let levels = self.levels(input_edge, item.edge);
             let (measures, figures) = match arc.kind {
@@ -694,12 +824,20 @@ impl<'a> Characteriser<'a> {
                     t0 / 2.0,
                     k,
                 ),
+                _ if storage => {
+                    let (mut measures, figures) = edge_measure_lines(&arc.related, &arc.output, input_edge, item.edge, &levels, k);
+                    // the storing edge comes first in the same transient
+                    for line in measures.iter_mut().filter(|line| line.starts_with("meas")) {
+                        line.push_str(&format!(" td={start_at:e}"));
+                    }
+                    (measures, figures)
+                }
                 _ => edge_measure_lines(&arc.related, &arc.output, input_edge, item.edge, &levels, k),
             };
             lines.extend(measures);
             expected.extend(figures);
-            lines.push(format!("meas tran mq{k} integ i(vvpwr) from=0 to={stop:e}"));
-            lines.push(format!("meas tran mb{k} integ i(vvpb) from=0 to={stop:e}"));
+            lines.push(format!("meas tran mq{k} integ i(vvpwr) from={start_at:e} to={stop:e}"));
+            lines.push(format!("meas tran mb{k} integ i(vvpb) from={start_at:e} to={stop:e}"));
             lines.push(format!("meas tran mv{k} find v({}) at={:e}", arc.output, stop - 1e-12));
             lines.push(format!("meas tran ml{k} find i(vvpwr) at={:e}", stop - 1e-12));
             for (name, vector) in [("charge", "mq"), ("bulk", "mb"), ("settled", "mv"), ("leak", "ml")] {
@@ -712,7 +850,18 @@ impl<'a> Characteriser<'a> {
         values.insert("arc", format!("{} {} {}", arc.related, arc.output, crate::logic::when_of(state)));
         values.insert("pin", arc.related.clone());
         values.insert("output", arc.output.clone());
-        let mut sides = vec![self.sides(state), self.unused_outputs(&arc.output)];
+        let side_sources = if storage {
+            self.logic
+                .inputs
+                .iter()
+                .filter(|pin| **pin != arc.related)
+                .map(|pin| format!("Vside_{pin} {pin} 0 pwl(0 0 1 0)"))
+                .collect::<Vec<_>>()
+                .join("\n")
+        } else {
+            self.sides(state)
+        };
+        let mut sides = vec![side_sources, self.unused_outputs(&arc.output)];
         let holds = self.holds(arc, items)?;
         if !holds.is_empty() {
             sides.push(holds);
@@ -765,7 +914,7 @@ impl<'a> Characteriser<'a> {
                 format!("{} edge at transition {:e}, load {:e}", item.edge.name(), item.transition, item.load)
             })?;
             let ramp = self.header.ramp_time(item.transition);
-            let window = 20e-12 + ramp + item.settle;
+            let window = if kind.is_storage() { ramp + item.settle } else { 20e-12 + ramp + item.settle };
             let charge = -(get("charge") + get("bulk"));
             let leak = -get("leak") * window;
             let mut energy = (charge - leak) * vdd;
@@ -838,7 +987,7 @@ impl<'a> Characteriser<'a> {
             .arc_states()
             .iter()
             .enumerate()
-            .filter(|(_, (a, _))| self.logic.arcs[*a].kind == ArcKind::Combinational)
+            .filter(|(_, (a, _))| matches!(self.logic.arcs[*a].kind, ArcKind::Combinational | ArcKind::Clock { .. }))
             .map(|(i, _)| (i, items.clone()))
             .collect();
         let measured = self.run_items(label, &wanted)?;
@@ -1243,7 +1392,10 @@ impl<'a> Characteriser<'a> {
         let mut jobs = Vec::new();
         let mut counts = Vec::new();
         let mut pins: Vec<(String, Vec<State>)> = Vec::new();
-        for pin in &self.logic.inputs {
+        if self.logic.ff.is_some() {
+            pins = self.storage_capacitance_states()?;
+        }
+        for pin in self.logic.inputs.iter().filter(|_| self.logic.ff.is_none()) {
             let mut states: Vec<State> = Vec::new();
             for state in self.logic.arcs.iter().filter(|a| &a.related == pin).flat_map(|a| a.states.iter()) {
                 if !states.contains(state) {
@@ -1320,8 +1472,143 @@ impl<'a> Characteriser<'a> {
         Ok(out)
     }
 
+    /// A storage cell's input pins are measured with the clear held asserted, so that no edge
+    /// of the pin changes the stored state, and the clear itself starts asserted and is released
+    /// with the clock still. Each pin takes every level of the other inputs.
+    fn storage_capacitance_states(&self) -> Result<Vec<(String, Vec<State>)>> {
+        let ff = self.logic.ff.as_ref().expect("a storage cell");
+        let Some(clear) = &ff.clear else { bail!("a storage cell without a clear is not measured for capacitance yet") };
+        let (clear_pin, active) = crate::logic::literal(clear);
+        if active {
+            bail!("a clear asserted high ({clear}) is not measured for capacitance yet");
+        }
+        let mut pins = Vec::new();
+        for pin in &self.logic.inputs {
+            let others: Vec<String> = self.logic.inputs.iter().filter(|other| *other != pin).cloned().collect();
+            let states: Vec<State> = (0..1usize << others.len())
+                .map(|bits| crate::logic::vector(&others, bits))
+                .filter(|state| *pin == clear_pin || state.iter().any(|(name, value)| *name == clear_pin && !*value))
+                .collect();
+            pins.push((pin.clone(), states));
+        }
+        Ok(pins)
+    }
+
+    /// Leakage of a storage cell for every input vector and stored state that the vector
+    /// allows, from the operating point. A latch's DC solution is bistable, so every inner node
+    /// gets a `.nodeset` guess from the switch-level state after a clock edge has stored the
+    /// state and the inputs have moved to the vector; the output's level must then show that
+    /// state. A transient settles too slowly for this: a node that only leaks still drew 0.4 nA
+    /// after 30 ns on hd dfrtp_1 with its clear asserted, against 11 pA at the operating point.
+    fn storage_leakage(&self) -> Result<Vec<(State, f64)>> {
+        use crate::logic::{Level, assign_levels, settle};
+        let vdd = self.corner.vdd;
+        let ff = self.logic.ff.as_ref().expect("a storage cell");
+        let (clock, rising) = crate::logic::literal(&ff.clocked_on);
+        let (data, data_true) = crate::logic::literal(&ff.next_state);
+        let Some((output, inverted)) = self.logic.functions.iter().find_map(|(pin, function)| match function.as_str() {
+            "IQ" => Some((pin.clone(), false)),
+            "IQN" => Some((pin.clone(), true)),
+            _ => None,
+        }) else {
+            bail!("no output shows the stored state");
+        };
+        let inputs = &self.logic.inputs;
+        let asynchronous: Vec<(String, bool)> =
+            [&ff.clear, &ff.preset].iter().filter_map(|literal| literal.as_ref().map(|text| crate::logic::literal(text))).collect();
+        let mut jobs = Vec::new();
+        let mut vectors = Vec::new();
+        for bits in 0..1usize << inputs.len() {
+            let vector = crate::logic::vector(inputs, bits);
+            for stored in [false, true] {
+                let forced = |literal: &Option<String>| {
+                    literal.as_ref().is_some_and(|text| {
+                        let (pin, active) = crate::logic::literal(text);
+                        vector.iter().any(|(name, value)| *name == pin && *value == active)
+                    })
+                };
+                // a vector that clears or presets holds one state only
+                if (forced(&ff.clear) && stored) || (forced(&ff.preset) && !stored) {
+                    continue;
+                }
+
+                // store the state with a clock edge, then move the data, then the rest
+                let mut fixed: Vec<(&str, bool)> = asynchronous.iter().map(|(pin, active)| (pin.as_str(), !active)).collect();
+                fixed.push((data.as_str(), stored == data_true));
+                fixed.push((clock.as_str(), !rising));
+                let mut levels = settle(self.cell, &assign_levels(inputs, &fixed), &HashMap::new());
+                fixed.retain(|(pin, _)| *pin != clock);
+                fixed.push((clock.as_str(), rising));
+                levels = settle(self.cell, &assign_levels(inputs, &fixed), &levels);
+                let data_level = vector.iter().find(|(pin, _)| *pin == data).map(|(_, value)| *value).unwrap_or(false);
+                fixed.retain(|(pin, _)| *pin != data);
+                fixed.push((data.as_str(), data_level));
+                levels = settle(self.cell, &assign_levels(inputs, &fixed), &levels);
+                levels = settle(self.cell, &vector, &levels);
+                let shown = stored != inverted;
+                if levels.get(&output) != Some(&if shown { Level::One } else { Level::Zero }) {
+                    bail!("switch-level state of {} does not show the stored state at {output}", crate::logic::when_of(&vector));
+                }
+
+                let mut sources: Vec<String> =
+                    vector.iter().map(|(pin, value)| format!("Vin_{pin} {pin} 0 {}", if *value { vdd } else { 0.0 })).collect();
+                let mut guesses: Vec<String> = levels
+                    .iter()
+                    .filter(|(node, _)| !self.cell.ports.contains(node))
+                    .filter_map(|(node, level)| match level {
+                        Level::One => Some(format!("v(xcell.{node})={vdd}")),
+                        Level::Zero => Some(format!("v(xcell.{node})=0")),
+                        _ => None,
+                    })
+                    .collect();
+                guesses.sort();
+                guesses.push(format!("v({output})={}", if shown { vdd } else { 0.0 }));
+                sources.push(format!(".nodeset {}", guesses.join(" ")));
+                let lines = [
+                    "op".to_string(),
+                    format!("let power = -(vvpwr#branch + vvpb#branch) * {vdd}"),
+                    "echo \"leakage = $&power\"".to_string(),
+                    format!("let shown = v({output})"),
+                    "echo \"shown = $&shown\"".to_string(),
+                ];
+                let loads: Vec<String> = self.logic.outputs.iter().map(|o| format!("Cload_{o} {o} 0 {LOAD_MIN:e}")).collect();
+                let mut values = self.base_values();
+                values.insert("sources", sources.join("\n"));
+                values.insert("loads", loads.join("\n"));
+                values.insert("sweep", lines.join("\n"));
+                let deck = bench::render(bench::template("leakage")?, &values)?;
+                let mut state = vector.clone();
+                state.push((output.clone(), shown));
+                jobs.push(Job {
+                    label: format!("{} leakage {}", self.cell.name, crate::logic::when_of(&state)),
+                    deck,
+                    expected: vec!["leakage".into(), "shown".into()],
+                    transients: 0,
+                });
+                vectors.push(state);
+            }
+        }
+        let figures = self.runner.run_all(&jobs)?;
+        let mut out = Vec::new();
+        for (state, figures) in vectors.into_iter().zip(figures) {
+            let (power, shown) = (figures["leakage"], figures["shown"]);
+            let expected = if state.last().expect("the output's level").1 { vdd } else { 0.0 };
+            if (shown - expected).abs() > 0.1 * vdd {
+                bail!("the operating point of {} has {output} at {shown} V, not the stored state", crate::logic::when_of(&state));
+            }
+            if power <= 0.0 {
+                bail!("leakage of {} is {power} W, not positive", crate::logic::when_of(&state));
+            }
+            out.push((state, power));
+        }
+        Ok(out)
+    }
+
     /// Leakage power drawn from the supplies for every input vector.
     pub fn leakage(&self) -> Result<Vec<(State, f64)>> {
+        if self.logic.ff.is_some() {
+            return self.storage_leakage();
+        }
         let vdd = self.corner.vdd;
         let inputs = &self.logic.inputs;
         let count = 1usize << inputs.len();
