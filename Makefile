@@ -7,7 +7,7 @@ LIST ?= cells/first_cells.toml
 REPORT ?= reports/characterisation.md
 SOURCES := Cargo.toml Cargo.lock $(wildcard src/*.rs src/*/*.rs decks/*.sp)
 
-.PHONY: lib all merge fresh test signoff report check-tristate
+.PHONY: lib all merge fresh test signoff report check-tristate map
 
 $(FOGLINE): $(SOURCES)
 	cargo build --release --locked
@@ -34,6 +34,14 @@ fresh: $(FOGLINE)
 # disable delays and the disabled capacitance of a written three-state cell, against ngspice
 check-tristate: $(FOGLINE)
 	$(FOGLINE) check-tristate --library $(LIB) --corner $(CORNER) --cell $(or $(TRISTATE),einvp_8)
+
+# the counter design mapped onto every merged library, stopping at the first that fails
+map: $(FOGLINE)
+	@for library in build/lib/*/*/*.lib; do \
+	  if [ ! -f "$$library" ]; then echo "no merged library under build/lib, run make merge first"; exit 1; fi; \
+	  $(FOGLINE) check-map --liberty $$library --design tests/cases/designs/counter.v \
+	    || { echo "mapping check failed on $$library"; exit 1; }; \
+	done
 
 test: $(FOGLINE)
 	cargo test --release --locked

@@ -3,6 +3,7 @@ pub mod cells;
 pub mod kit;
 pub mod liberty;
 pub mod logic;
+pub mod mapping;
 pub mod netlist;
 pub mod run;
 pub mod timing;

@@ -88,6 +88,15 @@ enum Command {
         #[arg(long)]
         workers: Option<usize>,
     },
+    /// Map a design onto a library with Yosys and fail on any warning or cell not of the library
+    CheckMap {
+        #[arg(long)]
+        liberty: PathBuf,
+        #[arg(long)]
+        design: PathBuf,
+        #[arg(long)]
+        top: Option<String>,
+    },
     /// Print a cell's discovered function and arcs
     Logic {
         #[arg(long)]
@@ -115,6 +124,7 @@ fn main() {
         }
         Command::Merge { library, corner, from, out } => merge(&library, &corner, &from, &out),
         Command::Logic { library, cell } => print_logic(&library, &cell),
+        Command::CheckMap { liberty, design, top } => fogline::mapping::check_map(&liberty, &design, top.as_deref()),
         Command::CheckTristate { library, corner, cell, from, build, workers } => {
             check_tristate(&library, &corner, &cell, &from, &build, workers)
         }
