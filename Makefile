@@ -7,7 +7,7 @@ LIST ?= cells/first_cells.toml
 REPORT ?= reports/characterisation.md
 SOURCES := Cargo.toml Cargo.lock $(wildcard src/*.rs src/*/*.rs decks/*.sp)
 
-.PHONY: lib all merge fresh test signoff report check-tristate map
+.PHONY: lib all merge fresh test signoff report check-tristate check-constraint map
 
 $(FOGLINE): $(SOURCES)
 	cargo build --release --locked
@@ -42,6 +42,10 @@ map: $(FOGLINE)
 	  $(FOGLINE) check-map --liberty $$library --design tests/cases/designs/counter.v \
 	    || { echo "mapping check failed on $$library"; exit 1; }; \
 	done
+
+# one setup and one hold value of a written storage cell, against a direct sweep of the data offset
+check-constraint: $(FOGLINE)
+	$(FOGLINE) check-constraint --library $(LIB) --corner $(CORNER) --cell $(or $(STORAGE),dfrtp_1)
 
 test: $(FOGLINE)
 	cargo test --release --locked

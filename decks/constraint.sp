@@ -76,6 +76,7 @@ while point lt length(relatedramps)
     let pwave[npin + 5] = {pin_to}
     alter @vpin[pwl] = pwave
     tran {time_step} $&tstop 0 {time_step}
+    let tmark = tcross
 {judge}
     if step eq 0
       let highgood = good

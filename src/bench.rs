@@ -1,8 +1,10 @@
 use anyhow::{Result, bail};
 use std::collections::BTreeMap;
 
-const TEMPLATES: [(&str, &str); 3] = [
+const TEMPLATES: [(&str, &str); 5] = [
     ("nldm", include_str!("../decks/nldm.sp")),
+    ("constraint", include_str!("../decks/constraint.sp")),
+    ("pulse", include_str!("../decks/pulse.sp")),
     ("capacitance", include_str!("../decks/capacitance.sp")),
     ("leakage", include_str!("../decks/leakage.sp")),
 ];
@@ -76,7 +78,7 @@ mod tests {
 
     #[test]
     fn every_template_exists() {
-        for name in ["nldm", "capacitance", "leakage"] {
+        for name in ["nldm", "capacitance", "leakage", "constraint", "pulse"] {
             assert!(template(name).unwrap().starts_with("* fogline"));
         }
         assert!(template("nokit").is_err());

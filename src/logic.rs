@@ -575,8 +575,13 @@ pub fn sequential_arcs(ff: &FlipFlop, inputs: &[String], output: &str, function:
     // asynchronous input asserted over the state it changes
     let pulse = state(&[(&data, storing(true)), ("IQ", false)]);
     arcs.push(arc(Check::MinPulseWidth, &clock, &clock, vec![(true, pulse.clone()), (false, pulse)]));
+    // an asynchronous pulse at every clock and data level, as a clear or preset arc's states
     for (pin, active, forced) in &asynchronous {
-        arcs.push(arc(Check::MinPulseWidth, pin, pin, vec![(*active, without(state(&[("IQ", !*forced)]), pin))]));
+        let cases = [(false, false), (false, true), (true, false), (true, true)]
+            .into_iter()
+            .map(|(c, d)| (*active, without(state(&[(&clock, c), (&data, d), ("IQ", !*forced)]), pin)))
+            .collect();
+        arcs.push(arc(Check::MinPulseWidth, pin, pin, cases));
     }
     Ok(arcs)
 }
@@ -1354,7 +1359,8 @@ mod tests {
         assert!(arcs[1].cases.iter().all(|(rises, state)| !rises && state.contains(&("IQ".to_string(), false))));
         // releasing the preset before an edge that stores 0
         assert_eq!(arcs[4].cases, vec![(true, vec![("D".to_string(), false), ("IQ".to_string(), true)])]);
-        assert_eq!(arcs[7].cases, vec![(false, vec![("IQ".to_string(), false)])]);
+        assert_eq!(arcs[7].cases.len(), 4);
+        assert!(arcs[7].cases.iter().all(|(rises, state)| !rises && state.contains(&("IQ".to_string(), false))));
         // a stored inverse of the data turns the data levels over
         let inverse = FlipFlop { next_state: "!D".into(), ..ff.clone() };
         let arcs = sequential_arcs(&inverse, &inputs, "QN", "IQN").unwrap();

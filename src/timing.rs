@@ -413,6 +413,11 @@ pub struct CellTiming {
     pub repeated_at: Vec<String>,
     /// Arcs and output edges left with no written timing group
     pub missing: Vec<String>,
+    /// A storage cell's setup, hold, recovery, removal and pulse widths
+    pub constraints: Vec<crate::constraint::Constraint>,
+    /// A storage cell's clock energy with the output still, rise and fall by transition of the
+    /// energy grid
+    pub clock_energy: Vec<(f64, f64)>,
 }
 
 impl CellTiming {
@@ -585,6 +590,8 @@ pub struct Probe {
     pub max_load: f64,
     pub slowest: (f64, f64),
     pub fastest: (f64, f64),
+    /// The largest delay of the probe's transients
+    pub delay: f64,
 }
 
 /// One transient to run: an output edge at a table transition and load, with the time the
@@ -639,7 +646,7 @@ struct Sweep {
 }
 
 impl<'a> Characteriser<'a> {
-    fn base_values(&self) -> BTreeMap<&'static str, String> {
+    pub(crate) fn base_values(&self) -> BTreeMap<&'static str, String> {
         BTreeMap::from([
             ("models", self.models.join("\n")),
             ("netlist", self.netlist.clone()),
@@ -1033,7 +1040,8 @@ impl<'a> Characteriser<'a> {
         let load_of = |&(intercept, slope): &(f64, f64)| (TRANSITION_MAX - intercept) / slope;
         let slowest = *lines.iter().min_by(|a, b| load_of(a).total_cmp(&load_of(b))).expect("a cell has arcs");
         let fastest = *lines.iter().max_by(|a, b| load_of(a).total_cmp(&load_of(b))).expect("a cell has arcs");
-        let probe = Probe { max_load: load_of(&slowest), slowest, fastest };
+        let delay = results.iter().flatten().map(|p| p.delay_rise.max(p.delay_fall)).fold(0.0, f64::max);
+        let probe = Probe { max_load: load_of(&slowest), slowest, fastest, delay };
         if probe.max_load <= LOAD_MIN * 4.0 {
             bail!("the probe's largest load {:e} F is too small for a grid", probe.max_load);
         }
@@ -1062,6 +1070,8 @@ impl<'a> Characteriser<'a> {
                 + 100e-12
                 + match kind {
                     ArcKind::Disable { .. } => DISABLE_PULL_OHMS * (load + 50e-15),
+                    // a storage cell's delay is several of its output slews
+                    kind if kind.is_storage() => 2.0 * probe.delay,
                     _ => 0.0,
                 },
             slew: line(probe.fastest, load),
@@ -1294,6 +1304,23 @@ impl<'a> Characteriser<'a> {
 
         let missing = missing_arcs(self.logic, &written);
 
+        // a storage cell's checks, bracketed by its fastest clock-to-output delay
+        let constraints = if self.logic.ff.is_some() {
+            let clock_to_q = written
+                .iter()
+                .chain(left_out.iter().map(|l| &l.group))
+                .filter(|g| matches!(g.kind, ArcKind::Clock { .. }))
+                .map(|g| g.delay[0][0])
+                .fold(0.0, f64::max);
+            if clock_to_q <= 0.0 {
+                bail!("no clock-to-output delay to size the constraint benches");
+            }
+            self.constraints(clock_to_q)?
+        } else {
+            Vec::new()
+        };
+
+        let clock_energy = if self.logic.ff.is_some() { self.clock_energy(&initial.transitions)? } else { Vec::new() };
         let capacitance = self.capacitance()?;
         let leakage = self.leakage()?;
         Ok(CellTiming {
@@ -1310,6 +1337,8 @@ impl<'a> Characteriser<'a> {
             repeated,
             repeated_at: repeated_at.into_iter().collect(),
             missing,
+            constraints,
+            clock_energy,
         })
     }
 
@@ -1468,6 +1497,103 @@ impl<'a> Characteriser<'a> {
                 bail!("pin {pin} shows no input charge");
             }
             out.insert(pin.clone(), (rise, fall));
+        }
+        Ok(out)
+    }
+
+    /// Internal energy of a storage cell's clock edges while the output holds: a clock edge
+    /// stores the data's level, and the timed rise and fall follow with the data unchanged. Each
+    /// edge's supply charge less leakage over its window, the largest over both stored states.
+    fn clock_energy(&self, transitions: &[f64]) -> Result<Vec<(f64, f64)>> {
+        let vdd = self.corner.vdd;
+        let ff = self.logic.ff.as_ref().expect("a storage cell");
+        let (clock, rising) = crate::logic::literal(&ff.clocked_on);
+        let level = |value: bool| if value { vdd } else { 0.0 };
+        let settle = 2e-9;
+        let store_at = 20e-12;
+        let edge_at = store_at + PREAMBLE_RAMP + 2.0 * PREAMBLE_GAP;
+        let output = self
+            .logic
+            .functions
+            .iter()
+            .find(|(_, function)| *function == "IQ")
+            .map(|(pin, _)| pin.clone())
+            .ok_or_else(|| anyhow::anyhow!("no output shows the stored state as it is"))?;
+        let mut jobs = Vec::new();
+        for stored in [false, true] {
+            let mut lines = vec![format!("alter cload c={LOAD_MIN:e}")];
+            let mut expected = Vec::new();
+            for (k, &transition) in transitions.iter().enumerate() {
+                let ramp = self.header.ramp_time(transition);
+                let back_at = edge_at + ramp + settle;
+                let stop = back_at + ramp + settle;
+                // the storing edge, back, then the timed pair
+                let wave = Wave::new(level(!rising))
+                    .to(store_at, PREAMBLE_RAMP, level(rising))
+                    .to(store_at + PREAMBLE_RAMP + PREAMBLE_GAP, PREAMBLE_RAMP, level(!rising))
+                    .to(edge_at, ramp, level(rising))
+                    .to(back_at, ramp, level(!rising))
+                    .end(stop);
+                lines.push(format!("alter @vin[pwl] = [ {} ]", wave.text()));
+                let step = (ramp / 25.0).clamp(0.5e-12, 20e-12);
+                lines.push(format!("tran {step:e} {stop:e} 0 {step:e}"));
+                for (name, from, to) in [("active", edge_at, back_at), ("idle", back_at, stop)] {
+                    lines.push(format!("meas tran q{name}{k} integ i(vvpwr) from={from:e} to={to:e}"));
+                    lines.push(format!("meas tran b{name}{k} integ i(vvpb) from={from:e} to={to:e}"));
+                    lines.push(format!("meas tran l{name}{k} find i(vvpwr) at={:e}", to - 1e-12));
+                    lines.push(format!("let e{name}{k} = -(q{name}{k} + b{name}{k} - l{name}{k} * {:e}) * {vdd}", to - from));
+                    lines.push(format!("echo \"{name}_{k} = $&e{name}{k}\""));
+                    expected.push(format!("{name}_{k}"));
+                }
+                lines.push(format!("meas tran held{k} find v({output}) at={:e}", stop - 1e-12));
+                lines.push(format!("echo \"held_{k} = $&held{k}\""));
+                expected.push(format!("held_{k}"));
+            }
+            let sides: Vec<String> = self
+                .logic
+                .inputs
+                .iter()
+                .filter(|pin| **pin != clock)
+                .map(|pin| {
+                    let (data, data_true) = crate::logic::literal(&ff.next_state);
+                    let value = if *pin == data {
+                        stored == data_true
+                    } else {
+                        [&ff.clear, &ff.preset]
+                            .iter()
+                            .filter_map(|literal| literal.as_ref().map(|text| crate::logic::literal(text)))
+                            .find(|(name, _)| name == pin)
+                            .map(|(_, active)| !active)
+                            .unwrap_or(false)
+                    };
+                    format!("Vside_{pin} {pin} 0 {}", level(value))
+                })
+                .collect();
+            let mut values = self.base_values();
+            values.insert("arc", format!("{clock} clock energy holding {}", u8::from(stored)));
+            values.insert("pin", clock.clone());
+            values.insert("output", output.clone());
+            values.insert("sides", sides.join("\n"));
+            values.insert("sweep", lines.join("\n"));
+            let deck = bench::render(bench::template("nldm")?, &values)?;
+            jobs.push(Job { label: format!("{} clock energy {}", self.cell.name, u8::from(stored)), deck, expected, transients: transitions.len() });
+        }
+        let figures = self.runner.run_all(&jobs)?;
+        let mut out = Vec::new();
+        for k in 0..transitions.len() {
+            let mut rise: f64 = f64::MIN;
+            let mut fall: f64 = f64::MIN;
+            for (stored, figures) in [false, true].iter().zip(&figures) {
+                let held = figures[&format!("held_{k}")];
+                if (held - level(*stored)).abs() > 0.1 * vdd {
+                    bail!("the output moved to {held} V while the clock toggled over a stored {}", u8::from(*stored));
+                }
+                let (active, idle) = (figures[&format!("active_{k}")], figures[&format!("idle_{k}")]);
+                let (up, down) = if rising { (active, idle) } else { (idle, active) };
+                rise = rise.max(up);
+                fall = fall.max(down);
+            }
+            out.push((rise, fall));
         }
         Ok(out)
     }
@@ -1928,6 +2054,8 @@ mod tests {
             repeated: 0,
             repeated_at: vec![],
             missing: vec![],
+            constraints: vec![],
+            clock_energy: vec![],
         };
         let unit = "hd/ss_n40C_1v44/nokit_8";
         let key = left_out_key(unit, &enable);

@@ -1,46 +1,11 @@
 // Liberty size of every first-set cell, computed from its counts before characterisation
 // through the real writer (design review R2). Each cell must fit at the initial grid, and the
 // characteriser refines only up to the axis count that still fits.
-use std::collections::BTreeMap;
-
 use fogline::kit::{Header, Kit, Library};
 use fogline::liberty::{self, FILE_LIMIT};
-use fogline::logic::{self, Arc, ArcKind, CellLogic, Sense, State};
+use fogline::logic;
 use fogline::netlist;
 use fogline::timing::{AXIS_LIMIT, GRID_POINTS};
-
-/// Arcs of the cell whose logic is not analysed yet, from its Liberty view: dfrtp_1's clock,
-/// clear and constraint tables, each counted as timing groups of one state on both edges.
-fn stand_in(cell: &str) -> CellLogic {
-    let (inputs, arcs, output): (Vec<&str>, Vec<(&str, usize)>, &str) = match cell {
-        "dfrtp_1" => (
-            vec!["CLK", "D", "RESET_B"],
-            vec![("CLK", 2), ("RESET_B", 1), ("D", 2), ("RESET_B", 2), ("CLK", 1)],
-            "Q",
-        ),
-        other => panic!("no stand-in for {other}"),
-    };
-    let arcs = arcs
-        .into_iter()
-        .map(|(related, states)| Arc {
-            related: related.to_string(),
-            output: output.to_string(),
-            sense: Sense::Negative,
-            kind: ArcKind::Combinational,
-            states: (0..states).map(|s| vec![("X".to_string(), s % 2 == 1)] as State).collect(),
-        })
-        .collect();
-    CellLogic {
-        inputs: inputs.iter().map(|s| s.to_string()).collect(),
-        outputs: vec![output.to_string()],
-        functions: BTreeMap::from([(output.to_string(), "!A".to_string())]),
-        three_state: BTreeMap::new(),
-        ff: None,
-        sequential: vec![],
-        truth: BTreeMap::new(),
-        arcs,
-    }
-}
 
 #[test]
 fn every_first_set_cell_fits_under_50_kb() {
@@ -52,16 +17,11 @@ fn every_first_set_cell_fits_under_50_kb() {
         for corner in ["tt_025C_1v80", "ss_n40C_1v44", "ff_100C_1v95"] {
             let header = Header::read(&kit.liberty(library, corner)).unwrap();
             for cell in ["a21oi_2", "o22ai_1", "mux2i_1", "xnor2_1", "einvp_8", "dfrtp_1", "inv_1", "buf_1", "nand2_1"] {
-                let logic = match cell {
-                    "dfrtp_1" => stand_in(cell),
-                    _ => {
-                        let mut subckt = netlist::find(&cells, &library.kit_name(cell)).unwrap().clone();
-                        if library == Library::Hdll {
-                            netlist::normalise_cdl(&mut subckt);
-                        }
-                        logic::analyse(&subckt).unwrap()
-                    }
-                };
+                let mut subckt = netlist::find(&cells, &library.kit_name(cell)).unwrap().clone();
+                if library == Library::Hdll {
+                    netlist::normalise_cdl(&mut subckt);
+                }
+                let logic = logic::analyse(&subckt).unwrap();
                 let name = library.kit_name(cell);
                 let initial = liberty::worst_case_bytes(&name, &logic, &header, GRID_POINTS).unwrap();
                 match liberty::axis_budget(&name, &logic, &header, GRID_POINTS, AXIS_LIMIT) {

@@ -152,6 +152,33 @@ pub fn cell_groups(kit_name: &str, area: f64, logic: &CellLogic, timing: &CellTi
         &in_capacitance(&timing.energy_grid.loads),
     ));
 
+    // constraint tables: over both transitions, and a pulse width over its own pin's
+    let constraint_name = format!("{kit_name}_constraint");
+    let pulse_name = format!("{kit_name}_pulse");
+    if let Some(first) = timing.constraints.iter().find(|c| !c.pin_transitions.is_empty()) {
+        templates.push(template(
+            "lu_table_template",
+            &constraint_name,
+            ["related_pin_transition", "constrained_pin_transition"],
+            &in_time(&first.related_transitions),
+            &in_time(&first.pin_transitions),
+        ));
+    }
+    if let Some(first) = timing.constraints.iter().find(|c| c.pin_transitions.is_empty()) {
+        let mut group = Group::new("lu_table_template", &[&pulse_name]);
+        group.push_simple("variable_1", word("related_pin_transition"));
+        group.push_complex("index_1", vec![list(&in_time(&first.related_transitions))]);
+        templates.push(group);
+    }
+
+    let clock_energy_name = format!("{kit_name}_clock_energy");
+    if !timing.clock_energy.is_empty() {
+        let mut group = Group::new("power_lut_template", &[&clock_energy_name]);
+        group.push_simple("variable_1", word("input_transition_time"));
+        group.push_complex("index_1", vec![list(&in_time(&timing.energy_grid.transitions))]);
+        templates.push(group);
+    }
+
     let mut cell = Group::new("cell", &[kit_name]);
     cell.push_simple("area", word(&number(area)));
     let mean = timing.leakage.iter().map(|(_, p)| p).sum::<f64>() / timing.leakage.len() as f64;
@@ -172,15 +199,69 @@ pub fn cell_groups(kit_name: &str, area: f64, logic: &CellLogic, timing: &CellTi
         cell.push_group(pg);
     }
 
+    if let Some(ff) = &logic.ff {
+        let mut group = Group::new("ff", &["IQ", "IQN"]);
+        group.push_simple("clocked_on", str(&ff.clocked_on));
+        group.push_simple("next_state", str(&ff.next_state));
+        if let Some(clear) = &ff.clear {
+            group.push_simple("clear", str(clear));
+        }
+        if let Some(preset) = &ff.preset {
+            group.push_simple("preset", str(preset));
+        }
+        cell.push_group(group);
+    }
+    let clock = logic.ff.as_ref().map(|ff| crate::logic::literal(&ff.clocked_on).0);
+
     for input in &logic.inputs {
         let (rise, fall) = timing.capacitance[input];
         let mut pin = Group::new("pin", &[input]);
         pin.push_simple("direction", word("input"));
+        if clock.as_ref() == Some(input) {
+            pin.push_simple("clock", word("true"));
+        }
+        let clock_power = (clock.as_ref() == Some(input) && !timing.clock_energy.is_empty()).then(|| {
+            let mut power = Group::new("internal_power", &[]);
+            for (edge, values) in [
+                ("rise", timing.clock_energy.iter().map(|e| e.0).collect::<Vec<f64>>()),
+                ("fall", timing.clock_energy.iter().map(|e| e.1).collect::<Vec<f64>>()),
+            ] {
+                power.push_group(table(&format!("{edge}_power"), &clock_energy_name, &scaled(&[values], units.energy())));
+            }
+            power
+        });
         pin.push_simple("capacitance", word(&number((rise + fall) / 2.0 / units.capacitance)));
         pin.push_simple("rise_capacitance", word(&number(rise / units.capacitance)));
         pin.push_simple("fall_capacitance", word(&number(fall / units.capacitance)));
         pin.push_simple("related_ground_pin", str("VGND"));
         pin.push_simple("related_power_pin", str("VPWR"));
+        if let Some(power) = clock_power {
+            pin.push_group(power);
+        }
+
+        // one timing group per check and related pin, its edges as rise and fall constraints
+        let mut checks: Vec<(&str, String)> = Vec::new();
+        for constraint in timing.constraints.iter().filter(|c| &c.pin == input) {
+            let key = (constraint.related.as_str(), constraint.timing_type());
+            if !checks.contains(&key) {
+                checks.push(key);
+            }
+        }
+        for (related, kind) in checks {
+            let mut arc = Group::new("timing", &[]);
+            arc.push_simple("related_pin", str(related));
+            arc.push_simple("timing_type", word(&kind));
+            for constraint in timing.constraints.iter().filter(|c| &c.pin == input && c.related == related && c.timing_type() == kind) {
+                let edge = if constraint.rises { "rise" } else { "fall" };
+                if constraint.pin_transitions.is_empty() {
+                    let row: Vec<f64> = constraint.values.iter().map(|row| row[0]).collect();
+                    arc.push_group(table(&format!("{edge}_constraint"), &pulse_name, &scaled(&[row], units.time)));
+                } else {
+                    arc.push_group(table(&format!("{edge}_constraint"), &constraint_name, &scaled(&constraint.values, units.time)));
+                }
+            }
+            pin.push_group(arc);
+        }
         cell.push_group(pin);
     }
 
@@ -222,7 +303,9 @@ pub fn cell_groups(kit_name: &str, area: f64, logic: &CellLogic, timing: &CellTi
                 states.sort();
                 states.dedup();
             }
-            let when = when_of_all(&states);
+            // a storage arc with one state needs no condition, as the kit writes its clock arc
+            let arc_states = logic.arcs.iter().find(|a| a.related == group.related && a.output == group.output && a.kind == group.kind).map_or(0, |a| a.states.len());
+            let when = if group.kind.is_storage() && arc_states < 2 { String::new() } else { when_of_all(&states) };
             let edge = group.edge.name();
             let mut arc = Group::new("timing", &[]);
             arc.push_simple("related_pin", str(&group.related));
@@ -350,8 +433,9 @@ pub fn timing_bytes(
         groups: groups.to_vec(),
         energy,
         capacitance: logic.inputs.iter().map(|p| (p.clone(), (1.234e-15, 1.234e-15))).collect(),
-        leakage: (0..1usize << logic.inputs.len())
-            .map(|bits| (crate::logic::vector(&logic.inputs, bits), 0.01234e-9))
+        // a storage cell has a leakage state for each stored level too
+        leakage: (0..1usize << (logic.inputs.len() + usize::from(logic.ff.is_some())))
+            .map(|bits| (crate::logic::vector(&logic.inputs, bits >> usize::from(logic.ff.is_some())), 0.01234e-9))
             .collect(),
         refinement: vec![],
         worst_share: 0.0,
@@ -360,6 +444,8 @@ pub fn timing_bytes(
         repeated: 0,
         repeated_at: vec![],
         missing: vec![],
+        constraints: crate::constraint::placeholders(logic),
+        clock_energy: if logic.ff.is_some() { vec![(0.001234e-12, 0.001234e-12); energy_grid.transitions.len()] } else { vec![] },
     };
     let Ok(mut library) = library_group(library_name, header) else { return usize::MAX };
     for group in cell_groups(kit_name, area, logic, &timing, &Units::of(header)) {

@@ -6,7 +6,7 @@ Fogline characterises standard cells of sky130_fd_sc_hd and sky130_fd_sc_hdll fr
 
 The machine needs Rust (cargo), ngspice, OpenSTA (`sta`), Yosys, GNU make, and the process kits under `$PDK_ROOT` (default /opt/pdk): sky130A with sky130_fd_sc_hd, and sky130_fd_sc_hdll. Sign-off needs the machine's `signoff` command.
 
-Characterise the cells built so far (cells/first_cells.toml: the combinational and three-state cells of the first set and its support cells, both libraries, all three corners) and merge them.
+Characterise the cells built so far (cells/first_cells.toml: the combinational, three-state and storage cells of the first set and its support cells, both libraries, all three corners) and merge them.
 
     make all merge
 
@@ -26,7 +26,7 @@ The project's sign-off is the machine's `signoff` command, configured in signoff
 
     fogline check-map --liberty build/lib/hd/tt_025C_1v80/fogline_hd__tt_025C_1v80.lib --design tests/cases/designs/counter.v
 
-It runs tcl/map.tcl in Yosys (synth, dfflibmap and abc with the library, then stat) and keeps the log as build/map/LIBRARY/TOP.log. The check fails when Yosys exits with an error, when any log line contains "warning:" or "error" in any case, when a cell that is not in the library is left (such as `$_DFF_PN0_` or any other internal `$` cell), when the register bits before mapping differ in number from the library's flip-flops and latches after, or when the stat sections cannot be found or read. On success it prints the mapped cells by type. Until dfrtp_1 is characterised, the libraries have no flip-flop, so the counter's registers cannot be mapped and `make map` fails.
+It runs tcl/map.tcl in Yosys (synth, dfflibmap and abc with the library, then stat) and keeps the log as build/map/LIBRARY/TOP.log. The check fails when Yosys exits with an error, when any log line contains "warning:" or "error" in any case, when a cell that is not in the library is left (such as `$_DFF_PN0_` or any other internal `$` cell), when the register bits before mapping differ in number from the library's flip-flops and latches after, or when the stat sections cannot be found or read. On success it prints the mapped cells by type. The counter's registers map to dfrtp_1.
 
 The flow leaves ABC's scorr out of its script, because the flip-flops stay outside ABC and scorr would only print a warning that the network is combinational. Warnings are never filtered. The kit's own Liberty fails the check on ABC's warning about its multi-output cells (fa, ha), although its cells map the counter completely.
 
@@ -42,6 +42,8 @@ The flow leaves ABC's scorr out of its script, because the flip-flops stay outsi
 | `make report` | reports/errors.md and reports/histograms/ from the last sign-off runs |
 | `make map` | the mapping check of tests/cases/designs/counter.v on every merged library |
 | `make check-tristate LIB=hd CORNER=tt_025C_1v80` | every three_state_disable table of lib/LIB/CORNER/einvp_8.lib run again in ngspice at a grid point and between points, and Z's capacitance against a small-signal second method |
+
+`fogline netlist --library hdll --cell dfrtp_1 --out signoff/netlists/sky130_fd_sc_hdll__dfrtp_1.sp` writes the subcircuit that the benches simulate, after the CDL normaliser. The hdll sign-off simulates that file for dfrtp_1 through the `netlist` key of its `[[cell]]`, and tests/netlists.rs fails when the committed file differs from what the command writes.
 
 `fogline logic --library hd --cell o22ai_1` prints a cell's discovered function and its arcs with their `when` states; for a storage cell such as dfrtp_1 it prints the ff group found from the netlist and the sequential timing groups with their states over the stored state IQ.
 

@@ -8,7 +8,7 @@ Fogline measures every sensitising state of every arc on its own and writes one 
 
 Grouping starts with all states of an arc and edge in one group on the initial grid. After every refinement round the states of each group are compared again at the new points, and a state that no longer agrees leaves with its own group, which keeps the grid it had.
 
-Internal energy is written per related pin and output edge, the largest over the pin's states, on the initial 6 by 6 grid, which every state has on both edges. Leakage is measured for every input vector from an operating point. Pin capacitance is the charge drawn from an ideal ramp source over the swing, the largest over the pin's sensitising states, with the output at the lightest grid load.
+Internal energy is written per related pin and output edge, the largest over the pin's states, on the initial 6 by 6 grid, which every state has on both edges. Leakage is measured for every input vector from an operating point (for a storage cell, see the section on storage cells). Pin capacitance is the charge drawn from an ideal ramp source over the swing, the largest over the pin's sensitising states, with the output at the lightest grid load.
 
 ## Benches
 
@@ -33,6 +33,29 @@ A disable has no output edge of its own, so the bench gives it one. Z keeps its 
 The resistor is a compromise between the driven level and the delay it adds. einvp_8's pull-up is two hvt PMOS in series, and it is weak near its rail. Operating points of hd einvp_8 with TE high and the resistor to ground left its high level 33.7 % of VDD below VDD with 10 kohm at ss_n40C_1v44 and 10.7 % at tt_025C_1v80, and 11.5 % and 5.4 % with 20 kohm. A first bench with 1 kohm held the low level at 0.63 V at tt. With 20 kohm every corner stays within twice the 10 %, and the delay includes about a tenth of the resistor's time constant with the load and Z's own capacitance (about 13 fF), some 30 ps at 1 fF and 0.9 ns at 400 fF.
 
 Z's capacitance is measured with TE low, as charge over swing from a ramp on Z, the largest over A low and high. The three-state check (below) compares it with a small-signal measurement.
+
+## Storage cells
+
+`logic` writes a storage cell's ff group from the netlist (dfrtp_1: clocked_on CLK, next_state D, clear `!RESET_B`) and its delay arcs: CLK to Q rising_edge for both Q edges, whose one state is RESET_B high, and RESET_B to Q clear for Q falling, over the four levels of CLK and D. These go through decks/nldm.sp, grids and refinement like every other arc. The stored state is set inside each transient, never by `.ic`. A clock edge with a 20 ps ramp first stores the state that the timed edge changes, with D at the level that stores it. D then moves to its level for the timed edge 1 ns later, the clock goes back (for a clear, to the state's clock level) once Q has settled, and the timed edge follows 1 ns after that. Every measure line takes `td=` at the timed edge, and energy is integrated from it. A storage arc's transient also waits twice the largest delay of the probe for Q, because a clock-to-Q delay is several output slews: with the combinational settling time, hd dfrtp_1 at ss_n40C_1v44 ended its first transient 0.3 ns after the clock edge with Q still low.
+
+Leakage is written for every input vector and stored state that the vector allows (12 for dfrtp_1, with Q in the `when` standing for the stored state). Each comes from an operating point. A latch has two DC solutions, so every inner node gets a `.nodeset` guess from the switch-level state after a clock edge has stored the level and the inputs have moved to the vector, and the unit fails unless Q shows that state. A transient does not serve here: on hd dfrtp_1 at tt with RESET_B asserted, a node that only leaks still drew 1.6 nA averaged from 8 to 10 ns and 0.43 nA from 25 to 30 ns, against 11 pA at the operating point.
+
+Input capacitance is measured with RESET_B asserted, so that no edge of the pin changes the stored state, over both levels of the other inputs. RESET_B itself starts asserted and is released and asserted again with the clock still. CLK's `internal_power` holds the energy of a clock rise and fall with Q not moving: a clock edge stores D's level and the timed pair follows with D unchanged, the largest over both stored levels, on the energy grid's transitions.
+
+## Constraints
+
+decks/constraint.sp bisects setup, hold, recovery and removal, and decks/pulse.sp the pulse widths, each inside one ngspice session per check and edge. The `.control` block loops over the grid points, and at each point runs the widest offset first, which must pass and gives the reference delay, then the narrowest, which must fail, then 16 halvings. The cell passes when Q reaches its delay threshold no later than 1.1 times the reference delay after the timing edge's threshold crossing and ends within 10 % of its rail. Removal passes instead when Q never crosses its delay threshold, because the clock edge must not store. The written value is the narrowest passing offset. A pulse that passes at one full ramp, the narrowest pulse that reaches the rail, is written as that ramp, as the kit writes its slow points.
+
+| Check | Timed edges | Stored before | Passes when |
+|---|---|---|---|
+| setup_rising | D, then CLK | the other level | Q takes D's new level |
+| hold_rising | CLK, then D | D's new level | Q takes D's level before its edge |
+| recovery_rising | RESET_B released, then CLK | 0, held by RESET_B | Q takes D (1) |
+| removal_rising | CLK, then RESET_B released | 0, held by RESET_B | Q stays low |
+| min_pulse_width, CLK high and low | both clock edges | 0, with D at 1 | Q rises |
+| min_pulse_width, RESET_B low | both RESET_B edges | 1 | Q falls |
+
+Offsets run between the two edges' input thresholds. The bracket at each point is the sum of both full ramps and a margin of four times the cell's fastest clock-to-Q delay (at least 1 ns) either way, so 16 halvings resolve well under a picosecond. The grid is 3 by 3 over the related pin's transition and the constrained pin's, at 5 ps, 86.6 ps and 1.5 ns. These are the delay tables' range in geometric steps, like the kit's three points from 10 ps to 1.5 ns, because a constraint moves smoothly with both ramps and signoff judges it at grid points. Q carries the lightest grid load.
 
 ## Grid
 
