@@ -66,14 +66,17 @@ Findings of the design review
      - dfrtp_1's CLK and D get no sensitising states.
      - high
      - The stored state IQ is a side variable of a storage cell's states.
-     - Partly built: ``logic::analyse`` finds dfrtp_1's ff group from the netlist in both
-       libraries, and from it the sequential timing groups with their states over IQ
-       (rising_edge, clear, setup and hold, recovery and removal, min_pulse_width).
-       tests/function.rs compares the ff group with the kit's on every input vector and stored
-       state, and the groups with the kit's by pin, related pin, timing type and table edge;
+     - Built: ``logic::analyse`` finds dfrtp_1's ff group from the netlist in both libraries,
+       and from it the sequential timing groups with their states over IQ (rising_edge, clear,
+       setup and hold, recovery and removal, min_pulse_width). tests/function.rs compares the
+       ff group with the kit's on every input vector and stored state, and the groups with the
+       kit's by pin, related pin, timing type and table edge;
        ``logic::tests::sequential_arcs_follow_the_ff_group`` covers a preset, an inverted
-       output and a falling clock. The benches are not built yet, so ``fogline lib`` refuses
-       dfrtp_1 and it stands on signoff/pending.
+       output and a falling clock. The clock and clear benches store IQ with a clock edge inside
+       each transient, the constraint and pulse benches bisect in decks/constraint.sp and
+       decks/pulse.sp, and leakage is written per input vector and stored state.
+       ``fogline check-constraint`` compares one setup and one hold value with a direct sweep
+       of the data offset in CI.
    * - R7
      - einvp_8's enable pin judged on a floating output.
      - high
@@ -98,13 +101,16 @@ Findings of the design review
        0.36 um sky130_fd_pr__nfet_01v8 does simulate at tt, ss and ff, so the mapping is kept to
        draw the device as the hd netlist does, not because the plain model fails.
      - ``netlist::tests::hdll_dfrtp_1_substitutions`` and ``narrow_nfet_limit`` (0.36 and
-       0.419 um map, 0.42 and 0.421 um do not). The sign-off ``netlist`` key comes with dfrtp_1.
+       0.419 um map, 0.42 and 0.421 um do not). signoff/hdll.toml gives the sign-off the same
+       subcircuit for dfrtp_1 through the ``netlist`` key of its ``[[cell]]``, written by
+       ``fogline netlist``; tests/netlists.rs fails when the committed file is stale.
    * - P2
      - Yosys and ABC fail to map a design with only the first-set cells.
      - medium
      - inv_1, buf_1 and nand2_1 are characterised with the first set; they are in both
        libraries at all three corners now.
-     - Mapping is not built yet: ``fogline:unbuilt:mapping``.
+     - ``make map`` (``fogline check-map``, in CI) maps tests/cases/designs/counter.v onto every
+       merged library and fails on a warning, an error or a cell not of the library.
    * - P3
      - Triangular glitches converge slowly to the DC failing height.
      - medium
@@ -241,6 +247,26 @@ Found while building
        ``logic::tests::edge_triggered_storage_is_found`` (two latches, rising and falling),
        ``a_transparent_latch_is_refused``, ``an_oscillating_ring_settles_to_x`` and
        ``components_come_after_their_drivers``, and by tests/function.rs on dfrtp_1.
+   * - B11
+     - A storage cell's leakage from a transient. With the state stored by a clock edge and the
+       supply current averaged from 8 to 10 ns, hd dfrtp_1 at tt drew 1.6 nA with RESET_B
+       asserted and still 0.43 nA from 25 to 30 ns, against 11 pA at the operating point: a node
+       that only leaks settles over microseconds.
+     - high
+     - Leakage comes from an operating point per vector and stored state, with a ``.nodeset``
+       guess for every inner node from the switch-level state, and the unit fails unless Q
+       shows the stored state.
+     - The leakage of all 12 states of hd and hdll dfrtp_1 at every corner, judged by the
+       sign-off's arcs check within a factor of 1.35.
+   * - B12
+     - RESET_B's pulse width taken at one clock and data level. The first bench held CLK low;
+       the sign-off found the cell still failing at 120.6 ps against a written 114.9 ps (hd
+       dfrtp_1 at tt, 5 ps) with CLK and D high.
+     - medium
+     - An asynchronous input's pulse is bisected at every clock and data level, as its clear
+       arc's states, and the table keeps the largest at each point.
+     - ``constraint::tests::cases_of_one_edge_keep_the_largest`` (unequal cases in both
+       orders); the sign-off's arcs check at every corner.
 
 Cases of the second review of the plan
 --------------------------------------

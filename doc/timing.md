@@ -55,6 +55,8 @@ decks/constraint.sp bisects setup, hold, recovery and removal, and decks/pulse.s
 | min_pulse_width, CLK high and low | both clock edges | 0, with D at 1 | Q rises |
 | min_pulse_width, RESET_B low | both RESET_B edges | 1 | Q falls |
 
+signoff checks that the cell works at each written constraint and is disturbed 30 % short of it, but does not find the values itself. `fogline check-constraint` therefore compares one setup and one hold value, at the middle grid point, with a direct sweep of the data offset: 25 transients from 60 ps below to 60 ps above the written value, each timing Q from the clock, and the offset where the push-out crosses 10 % found by linear interpolation, within 10 % or 5 ps. A sweep that never crosses, or crosses more than once, fails. On hd dfrtp_1 at tt_025C_1v80 it gave 47.19 ps against the written setup of 47.23 ps (D rising, both transitions 86.6 ps) and -32.90 ps against the written hold of -33.15 ps; CI runs it there before sign-off.
+
 Offsets run between the two edges' input thresholds. The bracket at each point is the sum of both full ramps and a margin of four times the cell's fastest clock-to-Q delay (at least 1 ns) either way, so 16 halvings resolve well under a picosecond. The grid is 3 by 3 over the related pin's transition and the constrained pin's, at 5 ps, 86.6 ps and 1.5 ns. These are the delay tables' range in geometric steps, like the kit's three points from 10 ps to 1.5 ns, because a constraint moves smoothly with both ramps and signoff judges it at grid points. Q carries the lightest grid load.
 
 ## Grid
