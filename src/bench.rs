@@ -1,10 +1,11 @@
 use anyhow::{Result, bail};
 use std::collections::BTreeMap;
 
-const TEMPLATES: [(&str, &str); 5] = [
+const TEMPLATES: [(&str, &str); 6] = [
     ("nldm", include_str!("../decks/nldm.sp")),
     ("constraint", include_str!("../decks/constraint.sp")),
     ("pulse", include_str!("../decks/pulse.sp")),
+    ("transfer", include_str!("../decks/transfer.sp")),
     ("capacitance", include_str!("../decks/capacitance.sp")),
     ("leakage", include_str!("../decks/leakage.sp")),
 ];
@@ -78,7 +79,7 @@ mod tests {
 
     #[test]
     fn every_template_exists() {
-        for name in ["nldm", "capacitance", "leakage", "constraint", "pulse"] {
+        for name in ["nldm", "capacitance", "leakage", "constraint", "pulse", "transfer"] {
             assert!(template(name).unwrap().starts_with("* fogline"));
         }
         assert!(template("nokit").is_err());

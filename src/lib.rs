@@ -7,6 +7,7 @@ pub mod liberty;
 pub mod logic;
 pub mod mapping;
 pub mod netlist;
+pub mod noise;
 pub mod run;
 pub mod timing;
 pub mod tristate;

@@ -210,6 +210,7 @@ fn load_cell(kit: &Kit, library: Library, cell: &str) -> Result<Loaded> {
 struct Summary {
     row: String,
     spreads: Vec<String>,
+    margins: Vec<String>,
 }
 
 /// What every bench of one cell at one corner needs from the kit.
@@ -287,6 +288,39 @@ fn characterise(
         .with_context(|| format!("characterising {} {} {}", unit.library.name(), unit.corner, unit.cell))?;
     let unit_name = format!("{}/{}/{}", unit.library.name(), unit.corner, unit.cell);
     fogline::timing::leave_out_signoff_misses(&unit_name, &logic, &mut timing, &misses.group)?;
+
+    // DC margins against inv_1 of the same library and corner as the receiver
+    let inverter = load_cell(&kit, unit.library, "inv_1")?;
+    let receiver = fogline::noise::receiver(&inverter.subckt, &characteriser.models, &corner, &runner)
+        .with_context(|| format!("receiver thresholds of {} {}", unit.library.name(), unit.corner))?;
+    let transfers = characteriser
+        .transfers(receiver)
+        .with_context(|| format!("transfer curves of {} {} {}", unit.library.name(), unit.corner, unit.cell))?;
+    timing.margins = fogline::noise::least_margins(&transfers);
+    let mut margins = vec![format!(
+        "receiver {} | VIL max {:.4} V, VIH min {:.4} V",
+        inverter.subckt.name, receiver.vil_max, receiver.vih_min
+    )];
+    for margin in &timing.margins {
+        margins.push(format!(
+            "{} | VIL {:.4} V when {}, VIH {:.4} V when {}",
+            margin.pin,
+            margin.vil,
+            show_state(&margin.vil_state),
+            margin.vih,
+            show_state(&margin.vih_state)
+        ));
+    }
+    for transfer in &transfers {
+        margins.push(format!(
+            "{}-{} when {} | DC failing height {:.4} V rise, {:.4} V fall",
+            transfer.pin,
+            transfer.output,
+            show_state(&transfer.state),
+            transfer.rise_height,
+            transfer.fall_height
+        ));
+    }
     let cpu = run::children_cpu_seconds()? - cpu_before;
 
     let mut library = liberty::library_group(&library_name, &header)?;
@@ -323,6 +357,9 @@ fn characterise(
         eprintln!("  {line}");
     }
     eprintln!("  worst error between grid points {:.2} of the arcs bound (5 % or 2 ps)", timing.worst_share);
+    for line in &margins {
+        eprintln!("  {}", line.replace(" | ", ": "));
+    }
     let size = liberty::write_file(&path, &comment, &library)?;
     eprintln!("  wrote {} ({size} bytes)", path.display());
     if !timing.missing.is_empty() {
@@ -370,7 +407,13 @@ fn characterise(
             if timing.missing.is_empty() { "none".to_string() } else { timing.missing.join(", ") }
         ),
         spreads: timing.spreads.clone(),
+        margins,
     })
+}
+
+/// A state for the record, or "no side input" for a single-input cell.
+fn show_state(state: &logic::State) -> String {
+    if state.is_empty() { "no side input".to_string() } else { logic::when_of(state) }
 }
 
 fn commit() -> String {
@@ -397,6 +440,7 @@ fn all(
     let mut failures = Vec::new();
     let mut rows = Vec::new();
     let mut spreads = Vec::new();
+    let mut margins = Vec::new();
     for unit in list.units() {
         let command = format!("fogline lib --library {} --corner {} --cell {}", unit.library.name(), unit.corner, unit.cell);
         match characterise(&unit, out, build, workers, &command, misses) {
@@ -404,6 +448,9 @@ fn all(
                 rows.push(summary.row);
                 for line in summary.spreads {
                     spreads.push(format!("| {} | {} | {} | {} |", unit.library.name(), unit.corner, unit.cell, line.replacen(": ", " | ", 1)));
+                }
+                for line in summary.margins {
+                    margins.push(format!("| {} | {} | {} | {line} |", unit.library.name(), unit.corner, unit.cell));
                 }
             }
             Err(error) => {
@@ -426,6 +473,11 @@ fn all(
         }
         text.push_str("\n## Spread of sensitising states\n\nThe largest difference of delay between two states of one arc and output edge, at any grid point.\n\n| Library | Corner | Cell | Arc and edge | Spread |\n|---|---|---|---|---|\n");
         for line in &spreads {
+            text.push_str(line);
+            text.push('\n');
+        }
+        text.push_str("\n## DC margins and failing heights\n\nThe receiver is inv_1 of the same library and corner, its thresholds the unity-gain points of its transfer curve. A pin's VIL is the lowest and its VIH the highest unity-gain input over its states. A DC failing height is measured from the rail the input rests on (ground for the rise kind, VDD for the fall kind) to the input level at which the output crosses the receiver's threshold.\n\n| Library | Corner | Cell | Pin or arc | Figures |\n|---|---|---|---|---|\n");
+        for line in &margins {
             text.push_str(line);
             text.push('\n');
         }

@@ -418,6 +418,8 @@ pub struct CellTiming {
     /// A storage cell's clock energy with the output still, rise and fall by transition of the
     /// energy grid
     pub clock_energy: Vec<(f64, f64)>,
+    /// Each input pin's DC margin, the least over its states
+    pub margins: Vec<crate::noise::PinMargin>,
 }
 
 impl CellTiming {
@@ -1339,6 +1341,7 @@ impl<'a> Characteriser<'a> {
             missing,
             constraints,
             clock_energy,
+            margins: Vec::new(),
         })
     }
 
@@ -2056,6 +2059,7 @@ mod tests {
             missing: vec![],
             constraints: vec![],
             clock_energy: vec![],
+            margins: vec![],
         };
         let unit = "hd/ss_n40C_1v44/nokit_8";
         let key = left_out_key(unit, &enable);

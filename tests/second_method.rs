@@ -1,4 +1,5 @@
-// Figures that signoff compares only roughly (capacitance, leakage, internal energy), each checked
+// Figures that signoff compares only roughly (capacitance, leakage, internal energy) or not at all
+// (the receiver's thresholds, DC margins and failing heights), each checked
 // at one point against a second simulation or a hand calculation, tightly enough to catch a
 // factor of two or a swapped edge. hd inv_1 at tt_025C_1v80.
 use std::path::PathBuf;
@@ -51,6 +52,11 @@ impl Setup {
 
     /// Runs a deck of its own around the cell and returns the value printed as `name = value`.
     fn second_run(&self, body: &str, name: &str) -> f64 {
+        self.second_runs(body, &[name.to_string()])[name]
+    }
+
+    /// Runs a deck of its own around the cell and returns the values printed as `name = value`.
+    fn second_runs(&self, body: &str, names: &[String]) -> fogline::run::Figures {
         let deck = format!(
             "* second method\n{}\n{}\n.temp {}\nVvpwr VPWR 0 {vdd}\nVvpb VPB 0 {vdd}\nVvgnd VGND 0 0\nVvnb VNB 0 0\nXcell A VGND VNB VPB VPWR Y sky130_fd_sc_hd__inv_1\n{body}\n.end\n",
             self.models.join("\n"),
@@ -63,8 +69,7 @@ impl Setup {
         std::fs::write(self.folder.join("second.sp"), deck).unwrap();
         let output = Command::new("ngspice").arg("-b").arg("second.sp").current_dir(&self.folder).output().unwrap();
         let text = String::from_utf8_lossy(&output.stdout);
-        let figures = fogline::run::parse_figures(&text, &[name.to_string()]).unwrap();
-        figures[name]
+        fogline::run::parse_figures(&text, names).unwrap()
     }
 }
 
@@ -123,4 +128,55 @@ fn internal_energy_against_the_load_charge() {
         assert!(energy.abs() < 0.25 * switching, "{edge}: {energy:e} J against C V^2 = {switching:e} J");
     }
     assert!(point.energy_rise + point.energy_fall > 0.0);
+}
+
+#[test]
+fn margins_against_a_slow_ramp() {
+    let setup = setup("margin");
+    let receiver = fogline::noise::receiver(&setup.cell, &setup.models, &setup.corner, &setup.runner).unwrap();
+    let transfers = setup.characteriser().transfers(receiver).unwrap();
+
+    // A ramped over 2 us, so that Y follows it as in DC, and Y read every 5 mV of A
+    let vdd = setup.corner.vdd;
+    let step = 5e-3;
+    let count = (vdd / step).round() as usize;
+    let ramp = 2e-6;
+    let mut body = format!("Vin A 0 pwl(0 0 {ramp:e} {vdd})\nCload Y 0 0.5f\n.control\ntran 1n {ramp:e}\n");
+    let mut names = Vec::new();
+    for i in 0..=count {
+        body.push_str(&format!("meas tran y{i} find v(Y) at={:e}\necho \"y_{i} = $&y{i}\"\n", ramp * i as f64 / count as f64));
+        names.push(format!("y_{i}"));
+    }
+    body.push_str(".endc");
+    let figures = setup.second_runs(&body, &names);
+    std::fs::remove_dir_all(&setup.folder).ok();
+    let input = |i: usize| vdd * i as f64 / count as f64;
+    let output: Vec<f64> = (0..=count).map(|i| figures[&format!("y_{i}")]).collect();
+
+    // unity gain from finite differences, between the midpoints of neighbouring steps
+    let gain: Vec<(f64, f64)> =
+        (0..count).map(|i| ((input(i) + input(i + 1)) / 2.0, ((output[i + 1] - output[i]) / (input(i + 1) - input(i))).abs())).collect();
+    let cross = |pairs: &[(f64, f64)], level: f64, upward: bool| -> f64 {
+        let found = pairs.windows(2).find(|w| if upward { w[0].1 < level && w[1].1 >= level } else { w[0].1 >= level && w[1].1 < level });
+        let w = found.expect("a crossing");
+        w[0].0 + (level - w[0].1) / (w[1].1 - w[0].1) * (w[1].0 - w[0].0)
+    };
+    let vil = cross(&gain, 1.0, true);
+    let reversed: Vec<(f64, f64)> = gain.iter().rev().cloned().collect();
+    let vih = cross(&reversed, 1.0, true);
+    // the rise kind fails where Y falls through the receiver's VIH min
+    let samples: Vec<(f64, f64)> = (0..=count).map(|i| (input(i), output[i])).collect();
+    let height = cross(&samples, receiver.vih_min, false);
+
+    let transfer = &transfers[0];
+    for (what, ours, second) in [
+        ("VIL max", receiver.vil_max, vil),
+        ("VIH min", receiver.vih_min, vih),
+        ("inv_1 A VIL", transfer.vil, vil),
+        ("inv_1 A VIH", transfer.vih, vih),
+        ("rise failing height", transfer.rise_height, height),
+    ] {
+        eprintln!("{what}: DC sweep {ours:.4} V, slow ramp {second:.4} V");
+        assert!((ours - second).abs() < 0.01, "{what}: DC sweep {ours:.4} V, slow ramp {second:.4} V");
+    }
 }

@@ -99,19 +99,22 @@ pub fn template(kind: &str, name: &str, variables: [&str; 2], transitions: &[f64
     group
 }
 
+/// Library-level groups that belong to one cell: its table templates and its pins' DC margins.
 pub fn is_template(item: &Item) -> bool {
-    matches!(item, Item::Group(g) if g.kind == "lu_table_template" || g.kind == "power_lut_template")
+    matches!(item, Item::Group(g) if g.kind == "lu_table_template" || g.kind == "power_lut_template" || g.kind == "input_voltage")
 }
 
 pub struct Units {
     pub time: f64,
     pub capacitance: f64,
     pub leakage: f64,
+    /// the corner's supply, in the library's volts
+    pub vdd: f64,
 }
 
 impl Units {
     pub fn of(header: &Header) -> Units {
-        Units { time: header.time_unit, capacitance: header.capacitance_unit, leakage: header.leakage_unit }
+        Units { time: header.time_unit, capacitance: header.capacitance_unit, leakage: header.leakage_unit, vdd: header.nom_voltage }
     }
 
     /// Internal energy in Liberty's unit of capacitance times voltage squared (1 V here).
@@ -179,6 +182,16 @@ pub fn cell_groups(kit_name: &str, area: f64, logic: &CellLogic, timing: &CellTi
         templates.push(group);
     }
 
+    // each pin's DC margin, over the rails of the corner
+    for margin in &timing.margins {
+        let mut group = Group::new("input_voltage", &[&format!("{kit_name}_{}", margin.pin)]);
+        group.push_simple("vil", word(&number(margin.vil)));
+        group.push_simple("vih", word(&number(margin.vih)));
+        group.push_simple("vimin", word(&number(0.0)));
+        group.push_simple("vimax", word(&number(units.vdd)));
+        templates.push(group);
+    }
+
     let mut cell = Group::new("cell", &[kit_name]);
     cell.push_simple("area", word(&number(area)));
     let mean = timing.leakage.iter().map(|(_, p)| p).sum::<f64>() / timing.leakage.len() as f64;
@@ -219,6 +232,9 @@ pub fn cell_groups(kit_name: &str, area: f64, logic: &CellLogic, timing: &CellTi
         pin.push_simple("direction", word("input"));
         if clock.as_ref() == Some(input) {
             pin.push_simple("clock", word("true"));
+        }
+        if timing.margins.iter().any(|m| &m.pin == input) {
+            pin.push_simple("input_voltage", str(&format!("{kit_name}_{input}")));
         }
         let clock_power = (clock.as_ref() == Some(input) && !timing.clock_energy.is_empty()).then(|| {
             let mut power = Group::new("internal_power", &[]);
@@ -446,6 +462,8 @@ pub fn timing_bytes(
         missing: vec![],
         constraints: crate::constraint::placeholders(logic),
         clock_energy: if logic.ff.is_some() { vec![(0.001234e-12, 0.001234e-12); energy_grid.transitions.len()] } else { vec![] },
+        // the DC margins come out of the noise reserve
+        margins: vec![],
     };
     let Ok(mut library) = library_group(library_name, header) else { return usize::MAX };
     for group in cell_groups(kit_name, area, logic, &timing, &Units::of(header)) {
