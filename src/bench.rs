@@ -1,11 +1,12 @@
 use anyhow::{Result, bail};
 use std::collections::BTreeMap;
 
-const TEMPLATES: [(&str, &str); 6] = [
+const TEMPLATES: [(&str, &str); 7] = [
     ("nldm", include_str!("../decks/nldm.sp")),
     ("constraint", include_str!("../decks/constraint.sp")),
     ("pulse", include_str!("../decks/pulse.sp")),
     ("transfer", include_str!("../decks/transfer.sp")),
+    ("immunity", include_str!("../decks/immunity.sp")),
     ("capacitance", include_str!("../decks/capacitance.sp")),
     ("leakage", include_str!("../decks/leakage.sp")),
 ];
@@ -79,7 +80,7 @@ mod tests {
 
     #[test]
     fn every_template_exists() {
-        for name in ["nldm", "capacitance", "leakage", "constraint", "pulse", "transfer"] {
+        for name in ["nldm", "capacitance", "leakage", "constraint", "pulse", "transfer", "immunity"] {
             assert!(template(name).unwrap().starts_with("* fogline"));
         }
         assert!(template("nokit").is_err());

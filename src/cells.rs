@@ -10,6 +10,9 @@ pub struct CellList {
     pub libraries: Vec<String>,
     pub corners: Vec<String>,
     pub cells: Vec<String>,
+    /// Corners whose units measure immunity curves too
+    #[serde(default)]
+    pub immunity_corners: Vec<String>,
 }
 
 #[derive(Debug, Clone, PartialEq)]
@@ -17,6 +20,7 @@ pub struct Unit {
     pub library: Library,
     pub corner: String,
     pub cell: String,
+    pub immunity: bool,
 }
 
 impl CellList {
@@ -37,6 +41,11 @@ impl CellList {
         for name in &self.corners {
             corner(name)?;
         }
+        for name in &self.immunity_corners {
+            if !self.corners.contains(name) {
+                bail!("immunity corner {name} is not among the list's corners");
+            }
+        }
         for cell in &self.cells {
             if drive_of(cell).is_none() {
                 bail!("cell {cell} has no drive suffix such as _1");
@@ -54,6 +63,7 @@ impl CellList {
                         library: Library::parse(library).expect("checked on reading"),
                         corner: corner.clone(),
                         cell: cell.clone(),
+                        immunity: self.immunity_corners.contains(corner),
                     });
                 }
             }
@@ -204,6 +214,12 @@ mod tests {
         assert!(CellList::read(&path).is_err());
         std::fs::write(&path, "libraries = [\"hd\"]\ncorners = [\"tt_025C_1v80\"]\ncells = [\"inv_1\"]\nextra = 1\n").unwrap();
         assert!(CellList::read(&path).is_err());
+        // an immunity corner must be one of the list's corners
+        std::fs::write(&path, "libraries = [\"hd\"]\ncorners = [\"tt_025C_1v80\"]\nimmunity_corners = [\"ff_100C_1v95\"]\ncells = [\"inv_1\"]\n").unwrap();
+        assert!(CellList::read(&path).is_err());
+        std::fs::write(&path, "libraries = [\"hd\"]\ncorners = [\"tt_025C_1v80\", \"ff_100C_1v95\"]\nimmunity_corners = [\"tt_025C_1v80\"]\ncells = [\"inv_1\"]\n").unwrap();
+        let units = CellList::read(&path).unwrap().units();
+        assert_eq!(units.iter().map(|u| u.immunity).collect::<Vec<_>>(), vec![true, false]);
         std::fs::remove_dir_all(&dir).unwrap();
     }
 

@@ -2,6 +2,7 @@ pub mod bench;
 pub mod cells;
 pub mod constraint;
 pub mod constraint_check;
+pub mod immunity;
 pub mod kit;
 pub mod liberty;
 pub mod logic;

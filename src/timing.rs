@@ -420,6 +420,8 @@ pub struct CellTiming {
     pub clock_energy: Vec<(f64, f64)>,
     /// Each input pin's DC margin, the least over its states
     pub margins: Vec<crate::noise::PinMargin>,
+    /// Each input pin's immunity curve per kind, under all its arc curves
+    pub pin_curves: BTreeMap<(String, crate::immunity::Kind), crate::immunity::Fit>,
 }
 
 impl CellTiming {
@@ -1342,6 +1344,7 @@ impl<'a> Characteriser<'a> {
             constraints,
             clock_energy,
             margins: Vec::new(),
+            pin_curves: BTreeMap::new(),
         })
     }
 
@@ -2060,6 +2063,7 @@ mod tests {
             constraints: vec![],
             clock_energy: vec![],
             margins: vec![],
+            pin_curves: BTreeMap::new(),
         };
         let unit = "hd/ss_n40C_1v44/nokit_8";
         let key = left_out_key(unit, &enable);

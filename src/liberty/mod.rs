@@ -236,6 +236,18 @@ pub fn cell_groups(kit_name: &str, area: f64, logic: &CellLogic, timing: &CellTi
         if timing.margins.iter().any(|m| &m.pin == input) {
             pin.push_simple("input_voltage", str(&format!("{kit_name}_{input}")));
         }
+        // the pin curves, in volts and the library's time unit
+        for ((curve_pin, kind), fit) in &timing.pin_curves {
+            if curve_pin != input {
+                continue;
+            }
+            let mut group = Group::new(&format!("hyperbolic_noise_{}", kind.suffix()), &[]);
+            let in_time = 1e-9 / units.time;
+            group.push_simple("height_coefficient", word(&number(fit.height)));
+            group.push_simple("area_coefficient", word(&number(fit.area * in_time)));
+            group.push_simple("width_coefficient", word(&number(fit.width * in_time)));
+            pin.push_group(group);
+        }
         let clock_power = (clock.as_ref() == Some(input) && !timing.clock_energy.is_empty()).then(|| {
             let mut power = Group::new("internal_power", &[]);
             for (edge, values) in [
@@ -363,6 +375,80 @@ pub fn cell_groups(kit_name: &str, area: f64, logic: &CellLogic, timing: &CellTi
     templates
 }
 
+/// CELL.noise.lib: every arc curve of one cell, per single `when` state and kind, in a timing
+/// group of its own under the output pin. The measured failing heights are a noise_immunity
+/// table over their widths at their load; the coefficients, the DC failing height, the
+/// narrowest failing width and the fit's largest residual are defined attributes. A kind that
+/// never fails within its range has no table, only the width up to which it was tried.
+pub fn noise_file(name: &str, header: &Header, kit_name: &str, curves: &[crate::immunity::Curve]) -> Result<Group> {
+    let units = Units::of(header);
+    let mut library = library_group(name, header)?;
+    for kind in ["low", "high"] {
+        for field in ["height_coefficient", "area_coefficient", "width_coefficient", "dc_height", "narrowest_width", "residual", "immune_to_width"] {
+            library.push_complex("define", vec![word(&format!("fogline_{kind}_{field}")), word("timing"), word("float")]);
+        }
+    }
+    let template_name = format!("{kit_name}_noise");
+    let mut template = Group::new("lu_table_template", &[&template_name]);
+    template.push_simple("variable_1", word("input_noise_width"));
+    template.push_simple("variable_2", word("total_output_net_capacitance"));
+    library.push_group(template);
+
+    let mut cell = Group::new("cell", &[kit_name]);
+    let mut outputs: Vec<&str> = curves.iter().map(|c| c.output.as_str()).collect();
+    outputs.dedup();
+    for output in outputs {
+        let mut pin = Group::new("pin", &[output]);
+        pin.push_simple("direction", word("output"));
+        let mut cases: Vec<(&str, &crate::logic::State, f64)> = Vec::new();
+        for curve in curves.iter().filter(|c| c.output == output) {
+            if !cases.iter().any(|(p, s, l)| *p == curve.pin && *s == &curve.state && *l == curve.load) {
+                cases.push((&curve.pin, &curve.state, curve.load));
+            }
+        }
+        for (related, state, load) in cases {
+            let mut arc = Group::new("timing", &[]);
+            arc.push_simple("related_pin", str(related));
+            let when = when_of(state);
+            if !when.is_empty() {
+                arc.push_simple("when", str(&when));
+            }
+            for curve in curves.iter().filter(|c| c.output == output && c.pin == related && &c.state == state && c.load == load) {
+                let suffix = curve.kind.suffix();
+                let in_time = |seconds: f64| seconds / units.time;
+                match &curve.fit {
+                    None => {
+                        arc.push_simple(&format!("fogline_{suffix}_immune_to_width"), word(&number(in_time(crate::immunity::WIDEST))));
+                    }
+                    Some(fit) => {
+                        let mut table = Group::new(&format!("noise_immunity_{suffix}"), &[&template_name]);
+                        let widths: Vec<f64> = curve.points.iter().map(|p| in_time(p.0)).collect();
+                        table.push_complex("index_1", vec![list(&widths)]);
+                        table.push_complex("index_2", vec![list(&[load / units.capacitance])]);
+                        table.push_complex("values", curve.points.iter().map(|p| list(&[p.1])).collect());
+                        arc.push_group(table);
+                        let scale = 1e-9 / units.time;
+                        for (field, value) in [
+                            ("height_coefficient", fit.height),
+                            ("area_coefficient", fit.area * scale),
+                            ("width_coefficient", fit.width * scale),
+                            ("dc_height", curve.dc_height),
+                            ("narrowest_width", in_time(curve.narrowest)),
+                            ("residual", fit.residual),
+                        ] {
+                            arc.push_simple(&format!("fogline_{suffix}_{field}"), word(&number(value)));
+                        }
+                    }
+                }
+            }
+            pin.push_group(arc);
+        }
+        cell.push_group(pin);
+    }
+    library.push_group(cell);
+    Ok(library)
+}
+
 /// Noise data that CELL.lib will carry, in bytes: an immunity table of the in-rail kinds per arc
 /// (12 widths by 3 loads), and per input pin the four curves' coefficients and the DC margins.
 /// Propagation tables go to CELL.noise.lib.
@@ -462,8 +548,9 @@ pub fn timing_bytes(
         missing: vec![],
         constraints: crate::constraint::placeholders(logic),
         clock_energy: if logic.ff.is_some() { vec![(0.001234e-12, 0.001234e-12); energy_grid.transitions.len()] } else { vec![] },
-        // the DC margins come out of the noise reserve
+        // the DC margins and pin curves come out of the noise reserve
         margins: vec![],
+        pin_curves: Default::default(),
     };
     let Ok(mut library) = library_group(library_name, header) else { return usize::MAX };
     for group in cell_groups(kit_name, area, logic, &timing, &Units::of(header)) {

@@ -1,0 +1,467 @@
+//! Immunity curves: the failing glitch height against width for each pin, state and kind,
+//! searched in one ngspice session per case, and fitted to
+//! height = height_coefficient + area_coefficient / (width - width_coefficient).
+use anyhow::{Context, Result, anyhow, bail};
+use levenberg_marquardt::{LeastSquaresProblem, LevenbergMarquardt};
+use nalgebra::{Dyn, OMatrix, OVector, Owned, U3, Vector3};
+use std::collections::BTreeMap;
+
+use crate::bench;
+use crate::logic::{Sense, State, when_of};
+use crate::noise::{Receiver, Transfer};
+use crate::run::{Figures, Job};
+use crate::timing::{Characteriser, LOAD_MIN};
+
+/// Glitch edges, from the rail to full height (Fogline specification, section 4.2)
+pub const EDGE: f64 = 20e-12;
+/// The widest glitch tried when searching for the narrowest failing width
+pub const WIDEST: f64 = 20e-9;
+/// Halvings of the width bracket's logarithm
+pub const WIDTH_STEPS: usize = 12;
+/// Doublings of the width from the narrowest towards the DC failing height
+pub const DOUBLINGS: usize = 12;
+/// Widths of each curve
+pub const POINTS: usize = 8;
+/// The grid's first width, as a share of the narrowest failing width
+pub const FIRST_SHARE: f64 = 1.05;
+/// The far end of the grid: a failing height within this of the DC failing height
+pub const CLOSE: f64 = 0.015;
+/// Height bisection ends when the bracket is this narrow
+pub const RESOLUTION: f64 = 1e-3;
+/// The height bracket starts this far below the DC failing height
+pub const BELOW_DC: f64 = 0.05;
+/// Glitch start and the time after it for the output to settle
+pub const START: f64 = 50e-12;
+pub const SETTLE: f64 = 1e-9;
+/// Largest time step of an immunity transient
+pub const TIME_STEP: f64 = 5e-12;
+
+/// A glitch kind of the rails: rise (input low, glitch towards VDD, Liberty suffix low) or fall
+/// (input high, towards ground, suffix high).
+#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord)]
+pub enum Kind {
+    Rise,
+    Fall,
+}
+
+impl Kind {
+    pub fn name(self) -> &'static str {
+        match self {
+            Kind::Rise => "rise",
+            Kind::Fall => "fall",
+        }
+    }
+
+    /// Liberty's suffix: the level the input holds
+    pub fn suffix(self) -> &'static str {
+        match self {
+            Kind::Rise => "low",
+            Kind::Fall => "high",
+        }
+    }
+}
+
+/// Three coefficients of a fitted curve, widths in ns and heights in V, with the largest
+/// residual over the measured points.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Fit {
+    pub height: f64,
+    pub area: f64,
+    pub width: f64,
+    pub residual: f64,
+}
+
+impl Fit {
+    /// The failing height at a width in ns; at or below the width coefficient the arc is immune.
+    pub fn at(&self, width: f64) -> Option<f64> {
+        (width > self.width).then(|| self.height + self.area / (width - self.width))
+    }
+}
+
+/// One arc curve: a pin in one state towards one output, one kind, one load.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Curve {
+    pub pin: String,
+    pub output: String,
+    pub state: State,
+    pub kind: Kind,
+    pub load: f64,
+    pub dc_height: f64,
+    /// no failure within the range: full height up to the widest glitch passes
+    pub immune: bool,
+    /// seconds
+    pub narrowest: f64,
+    /// (width s, failing height V)
+    pub points: Vec<(f64, f64)>,
+    pub fit: Option<Fit>,
+}
+
+struct Problem {
+    widths: Vec<f64>,
+    heights: Vec<f64>,
+    dc: f64,
+    narrowest: f64,
+    parameters: Vector3<f64>,
+}
+
+impl Problem {
+    // bounds by squares: the height coefficient at most the DC failing height, the width
+    // coefficient below the narrowest failing width, the area non-negative
+    fn coefficients(&self, p: &Vector3<f64>) -> (f64, f64, f64) {
+        (self.dc - p[0] * p[0], p[1] * p[1], self.narrowest - p[2] * p[2])
+    }
+}
+
+impl LeastSquaresProblem<f64, Dyn, U3> for Problem {
+    type ResidualStorage = Owned<f64, Dyn>;
+    type JacobianStorage = Owned<f64, Dyn, U3>;
+    type ParameterStorage = Owned<f64, U3>;
+
+    fn set_params(&mut self, p: &Vector3<f64>) {
+        self.parameters = *p;
+    }
+
+    fn params(&self) -> Vector3<f64> {
+        self.parameters
+    }
+
+    fn residuals(&self) -> Option<OVector<f64, Dyn>> {
+        let (height, area, width) = self.coefficients(&self.parameters);
+        Some(OVector::<f64, Dyn>::from_iterator(
+            self.widths.len(),
+            self.widths.iter().zip(&self.heights).map(|(w, y)| height + area / (w - width) - y),
+        ))
+    }
+
+    fn jacobian(&self) -> Option<OMatrix<f64, Dyn, U3>> {
+        let (_, area, width) = self.coefficients(&self.parameters);
+        let p = self.parameters;
+        let mut jacobian = OMatrix::<f64, Dyn, U3>::zeros(self.widths.len());
+        for (i, w) in self.widths.iter().enumerate() {
+            let gap = w - width;
+            jacobian[(i, 0)] = -2.0 * p[0];
+            jacobian[(i, 1)] = 2.0 * p[1] / gap;
+            jacobian[(i, 2)] = -area / (gap * gap) * 2.0 * p[2];
+        }
+        Some(jacobian)
+    }
+}
+
+/// Fits the curve through points (width ns, height V) under its bounds.
+pub fn fit(points: &[(f64, f64)], dc: f64, narrowest: f64) -> Result<Fit> {
+    if points.len() < 3 {
+        bail!("{} points cannot fix three coefficients", points.len());
+    }
+    if points.iter().any(|(w, h)| !w.is_finite() || !h.is_finite() || *w <= narrowest) {
+        bail!("a point lies at or below the narrowest failing width {narrowest} ns, or is not a number");
+    }
+    let problem = Problem {
+        widths: points.iter().map(|p| p.0).collect(),
+        heights: points.iter().map(|p| p.1).collect(),
+        dc,
+        narrowest,
+        parameters: Vector3::new(0.01, 0.1, (narrowest / 2.0).sqrt()),
+    };
+    let (fitted, report) = LevenbergMarquardt::new().with_patience(2000).minimize(problem);
+    if !report.termination.was_successful() {
+        bail!("the fit did not converge: {:?}", report.termination);
+    }
+    let (height, area, width) = fitted.coefficients(&fitted.parameters);
+    let residual = points.iter().map(|(w, h)| (height + area / (w - width) - h).abs()).fold(0.0, f64::max);
+    Ok(Fit { height, area, width, residual })
+}
+
+/// The pin curve of one kind: fitted to the pointwise least of the arc curves on a dense width
+/// grid, then lowered by its largest excess over them there, so that it lies on or below every
+/// arc curve where that grid looks. Widths in ns.
+pub fn pin_curve(curves: &[&Fit], narrowest: f64, widest: f64, dense: usize) -> Result<Fit> {
+    if curves.is_empty() {
+        bail!("no arc curve to take the least of");
+    }
+    let first = narrowest * FIRST_SHARE;
+    let ratio = (widest / first).powf(1.0 / (dense - 1) as f64);
+    let widths: Vec<f64> = (0..dense).map(|i| first * ratio.powi(i as i32)).collect();
+    let least: Vec<(f64, f64)> = widths
+        .iter()
+        .map(|&w| {
+            let lowest = curves.iter().filter_map(|c| c.at(w)).fold(f64::INFINITY, f64::min);
+            (w, lowest)
+        })
+        .filter(|(_, h)| h.is_finite())
+        .collect();
+    let dc = curves.iter().map(|c| c.height).fold(f64::INFINITY, f64::min);
+    let mut pin = fit(&least, dc, narrowest)?;
+    let excess = least.iter().map(|&(w, h)| pin.at(w).map_or(0.0, |value| value - h)).fold(0.0, f64::max);
+    pin.height -= excess;
+    pin.residual = excess;
+    Ok(pin)
+}
+
+/// The glitch run of the immunity deck: a trapezoid of height `h` and width `w` at half height,
+/// then whether the output crossed the receiver's threshold.
+fn run_lines(rest: f64, rises: bool, output: &str, below: bool, threshold: f64) -> String {
+    let level = if rises { format!("{rest} + h") } else { format!("{rest} - h") };
+    let (extreme, compare) = if below { ("min", "lt") } else { ("max", "gt") };
+    [
+        format!("let topend = {START:e} + w"),
+        format!("if w lt {:e}", EDGE + 1e-13),
+        format!("  let topend = {:e}", START + EDGE + 1e-13),
+        "end".to_string(),
+        format!("let tstop = topend + {EDGE:e} + {SETTLE:e}"),
+        "let glitch = vector(12)".to_string(),
+        format!("let glitch[1] = {rest}"),
+        format!("let glitch[2] = {START:e}"),
+        format!("let glitch[3] = {rest}"),
+        format!("let glitch[4] = {:e}", START + EDGE),
+        format!("let glitch[5] = {level}"),
+        "let glitch[6] = topend".to_string(),
+        format!("let glitch[7] = {level}"),
+        format!("let glitch[8] = topend + {EDGE:e}"),
+        format!("let glitch[9] = {rest}"),
+        "let glitch[10] = tstop".to_string(),
+        format!("let glitch[11] = {rest}"),
+        "alter @vin[pwl] = glitch".to_string(),
+        format!("tran 1e-12 $&tstop 0 {TIME_STEP:e}"),
+        format!("meas tran extreme {extreme} v({output}) from={START:e} to=$&tstop"),
+        format!("let fails = extreme {compare} {threshold}"),
+        "let runs = runs + 1".to_string(),
+        // each transient's plot is dropped once read, so a long search holds no waveforms
+        "destroy all".to_string(),
+    ]
+    .join("\n")
+}
+
+/// The figures of one load of an immunity deck, checked: every bisection must have seen a pass
+/// and a failure, and heights must not rise with width.
+pub fn read_load(figures: &Figures, load: usize, floor: f64, top: f64) -> Result<(bool, f64, Vec<(f64, f64)>)> {
+    let get = |name: String| figures.get(&name).copied().ok_or_else(|| anyhow!("figure {name} missing"));
+    let immune = get(format!("immune {load}"))?;
+    let reached = get(format!("reached {load}"))?;
+    let narrowest = get(format!("narrowest {load}"))?;
+    if immune == 1.0 {
+        return Ok((true, narrowest, Vec::new()));
+    }
+    if immune != 0.0 || reached != 0.0 && reached != 1.0 {
+        bail!("load {load}: garbled flags (immune {immune}, reached {reached})");
+    }
+    if reached == 0.0 {
+        let far = get(format!("far {load}"))?;
+        bail!("load {load}: the failing height is still more than {} mV above DC at {:.3} ns", CLOSE * 1e3, far * 1e9);
+    }
+    let mut points = Vec::new();
+    for index in 0..POINTS {
+        let width = get(format!("width {load} {index}"))?;
+        let height = get(format!("height {load} {index}"))?;
+        let passed = get(format!("passed {load} {index}"))?;
+        if passed <= floor || height >= top + RESOLUTION / 2.0 && index == 0 {
+            bail!("load {load}, width {:.4} ns: the height bisection saw no pass below {height} V or no failure", width * 1e9);
+        }
+        if height - passed > RESOLUTION * 1.0001 {
+            bail!("load {load}, width {:.4} ns: bracket {passed} to {height} V wider than {RESOLUTION} V", width * 1e9);
+        }
+        if width <= narrowest {
+            bail!("load {load}: width {width} at or below the narrowest failing width {narrowest}");
+        }
+        points.push((width, height));
+    }
+    if points.windows(2).any(|pair| pair[1].0 <= pair[0].0) {
+        bail!("load {load}: widths out of order");
+    }
+    Ok((false, narrowest, points))
+}
+
+impl Characteriser<'_> {
+    /// Arc curves of every transfer's pin and state, both kinds, at the lightest load.
+    pub fn immunity(&self, receiver: Receiver, transfers: &[Transfer]) -> Result<Vec<Curve>> {
+        let vdd = self.corner.vdd;
+        let loads = [LOAD_MIN];
+        let mut jobs = Vec::new();
+        let mut cases = Vec::new();
+        for transfer in transfers {
+            for kind in [Kind::Rise, Kind::Fall] {
+                let (rest, rises) = match kind {
+                    Kind::Rise => (0.0, true),
+                    Kind::Fall => (vdd, false),
+                };
+                // the output's steady level with the pin at rest, and the threshold it must not cross
+                let output_high = match (kind, transfer.sense) {
+                    (Kind::Rise, Sense::Negative) | (Kind::Fall, Sense::Positive) => true,
+                    (Kind::Rise, Sense::Positive) | (Kind::Fall, Sense::Negative) => false,
+                    (_, Sense::NonUnate) => bail!("a non-unate arc has no immunity curve"),
+                };
+                let threshold = if output_high { receiver.vih_min } else { receiver.vil_max };
+                let dc_height = match kind {
+                    Kind::Rise => transfer.rise_height,
+                    Kind::Fall => transfer.fall_height,
+                };
+                let floor = (dc_height - BELOW_DC).max(0.0);
+                let run = run_lines(rest, rises, &transfer.output, output_high, threshold);
+                let sides: Vec<String> = self
+                    .logic
+                    .inputs
+                    .iter()
+                    .filter(|p| **p != transfer.pin)
+                    .map(|p| {
+                        let value = transfer.state.iter().find(|(name, _)| name == p).map(|(_, v)| *v).unwrap_or(false);
+                        format!("Vside_{p} {p} 0 {}", if value { vdd } else { 0.0 })
+                    })
+                    .collect();
+                let idle: Vec<String> =
+                    self.logic.outputs.iter().filter(|o| **o != transfer.output).map(|o| format!("Cidle_{o} {o} 0 1f")).collect();
+                let mut values = self.base_values();
+                values.insert("case", format!("{} {} when {} {}", transfer.pin, transfer.output, when_of(&transfer.state), kind.name()));
+                values.insert("pin", transfer.pin.clone());
+                values.insert("rest", format!("{rest}"));
+                values.insert("sides", sides.join("\n"));
+                values.insert("output", transfer.output.clone());
+                values.insert("loads", idle.join("\n"));
+                values.insert("load_values", loads.iter().map(|l| format!("{l:e}")).collect::<Vec<_>>().join(" "));
+                values.insert("top", format!("{vdd}"));
+                values.insert("edge", format!("{EDGE:e}"));
+                values.insert("widest", format!("{WIDEST:e}"));
+                values.insert("width_steps", WIDTH_STEPS.to_string());
+                values.insert("doublings", DOUBLINGS.to_string());
+                values.insert("floor", format!("{floor}"));
+                values.insert("resolution", format!("{RESOLUTION:e}"));
+                values.insert("dc_height", format!("{dc_height}"));
+                values.insert("close", format!("{CLOSE}"));
+                values.insert("first_share", format!("{FIRST_SHARE}"));
+                values.insert("points", POINTS.to_string());
+                values.insert("run", run);
+                let deck = bench::render(bench::template("immunity")?, &values)?;
+                let mut expected = vec!["runs".to_string()];
+                for load in 0..loads.len() {
+                    for name in ["immune", "reached", "narrowest", "far"] {
+                        expected.push(format!("{name} {load}"));
+                    }
+                    for index in 0..POINTS {
+                        for name in ["width", "height", "passed"] {
+                            expected.push(format!("{name} {load} {index}"));
+                        }
+                    }
+                }
+                jobs.push(Job { label: format!("{} immunity {}", self.cell.name, values["case"]), deck, expected, transients: 0 });
+                cases.push((transfer, kind, dc_height, floor));
+            }
+        }
+        let figures = self.runner.run_all(&jobs)?;
+        let mut curves = Vec::new();
+        for ((transfer, kind, dc_height, floor), (figures, job)) in cases.into_iter().zip(figures.iter().zip(&jobs)) {
+            for (index, &load) in loads.iter().enumerate() {
+                let (immune, narrowest, points) = read_load(figures, index, floor, vdd).with_context(|| job.label.clone())?;
+                let fit = if immune {
+                    None
+                } else {
+                    let in_ns: Vec<(f64, f64)> = points.iter().map(|(w, h)| (w * 1e9, *h)).collect();
+                    Some(fit(&in_ns, dc_height, narrowest * 1e9).with_context(|| job.label.clone())?)
+                };
+                curves.push(Curve {
+                    pin: transfer.pin.clone(),
+                    output: transfer.output.clone(),
+                    state: transfer.state.clone(),
+                    kind,
+                    load,
+                    dc_height,
+                    immune,
+                    narrowest,
+                    points,
+                    fit,
+                });
+            }
+        }
+        Ok(curves)
+    }
+}
+
+/// Pin curves per pin and kind from the fitted arc curves at the lightest load.
+pub fn pin_curves(curves: &[Curve]) -> Result<BTreeMap<(String, Kind), Fit>> {
+    let mut groups: BTreeMap<(String, Kind), Vec<&Curve>> = BTreeMap::new();
+    for curve in curves.iter().filter(|c| c.fit.is_some()) {
+        groups.entry((curve.pin.clone(), curve.kind)).or_default().push(curve);
+    }
+    let mut out = BTreeMap::new();
+    for ((pin, kind), members) in groups {
+        let fits: Vec<&Fit> = members.iter().filter_map(|c| c.fit.as_ref()).collect();
+        let narrowest = members.iter().map(|c| c.narrowest * 1e9).fold(f64::INFINITY, f64::min);
+        let widest = members.iter().flat_map(|c| c.points.iter().map(|p| p.0 * 1e9)).fold(0.0, f64::max);
+        let curve = pin_curve(&fits, narrowest, widest, 40).with_context(|| format!("pin curve of {pin}, {} kind", kind.name()))?;
+        out.insert((pin, kind), curve);
+    }
+    Ok(out)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn measured() -> Vec<(f64, f64)> {
+        // a21oi_2 A1 (A2 high, B1 low), rise kind, hd tt at 0.5 fF, from a prototype of the deck
+        vec![(0.04, 1.38252), (0.08, 1.06172), (0.16, 0.910547), (0.32, 0.838477), (0.64, 0.805078), (1.28, 0.793652), (2.56, 0.791016)]
+    }
+
+    #[test]
+    fn the_fit_keeps_its_bounds_and_follows_the_points() {
+        let fit = fit(&measured(), 0.7929, 0.03).unwrap();
+        assert!(fit.height <= 0.7929 && fit.width < 0.03 && fit.area >= 0.0);
+        assert!(fit.residual < 0.01, "{fit:?}");
+        // at or below the width coefficient the arc is immune
+        assert!(fit.at(fit.width).is_none());
+        // a DC bound below the points holds the asymptote down
+        let low = super::fit(&measured(), 0.70, 0.03).unwrap();
+        assert!(low.height <= 0.70);
+    }
+
+    #[test]
+    fn too_few_or_bad_points_are_refused() {
+        assert!(fit(&measured()[..2], 0.7929, 0.03).is_err());
+        assert!(fit(&[(0.02, 1.0), (0.08, 0.9), (0.16, 0.85)], 0.7929, 0.03).is_err());
+        assert!(fit(&[(0.04, f64::NAN), (0.08, 0.9), (0.16, 0.85)], 0.7929, 0.03).is_err());
+    }
+
+    #[test]
+    fn the_pin_curve_lies_under_every_arc_curve_in_either_order() {
+        let a = Fit { height: 0.80, area: 0.020, width: 0.005, residual: 0.0 };
+        let b = Fit { height: 0.75, area: 0.030, width: 0.010, residual: 0.0 };
+        for order in [vec![&a, &b], vec![&b, &a]] {
+            let pin = pin_curve(&order, 0.03, 3.0, 40).unwrap();
+            for i in 0..200 {
+                let w = 0.0315 * (3.0f64 / 0.0315).powf(i as f64 / 199.0);
+                let least = a.at(w).unwrap().min(b.at(w).unwrap());
+                assert!(pin.at(w).unwrap() <= least + 1e-4, "at {w} ns: pin {:?}, least {least}", pin.at(w));
+            }
+        }
+        assert!(pin_curve(&[], 0.03, 3.0, 40).is_err());
+    }
+
+    fn load_figures(heights: &[f64], passed_offset: f64) -> Figures {
+        let mut figures: Figures = [("immune 0", 0.0), ("reached 0", 1.0), ("narrowest 0", 3e-11), ("far 0", 2.56e-9)]
+            .into_iter()
+            .map(|(n, v)| (n.to_string(), v))
+            .collect();
+        for (i, h) in heights.iter().enumerate() {
+            figures.insert(format!("width 0 {i}"), 3.15e-11 * 2f64.powi(i as i32));
+            figures.insert(format!("height 0 {i}"), *h);
+            figures.insert(format!("passed 0 {i}"), h - passed_offset);
+        }
+        figures
+    }
+
+    #[test]
+    fn loads_are_read_or_refused() {
+        let heights = [1.5, 1.2, 1.0, 0.9, 0.85, 0.82, 0.80, 0.795];
+        let (immune, narrowest, points) = read_load(&load_figures(&heights, 0.0009), 0, 0.74, 1.8).unwrap();
+        assert!(!immune && narrowest == 3e-11 && points.len() == POINTS);
+        // a bracket just wider than the resolution, a bisection that never passed, a missing figure
+        assert!(read_load(&load_figures(&heights, 0.0011), 0, 0.74, 1.8).is_err());
+        let mut never = load_figures(&heights, 0.0009);
+        never.insert("passed 0 7".into(), 0.74);
+        assert!(read_load(&never, 0, 0.74, 1.8).is_err());
+        let mut missing = load_figures(&heights, 0.0009);
+        missing.remove("height 0 3");
+        assert!(read_load(&missing, 0, 0.74, 1.8).is_err());
+        // the far end not reached is undecided, and fails
+        let mut far = load_figures(&heights, 0.0009);
+        far.insert("reached 0".into(), 0.0);
+        assert!(read_load(&far, 0, 0.74, 1.8).is_err());
+    }
+}
