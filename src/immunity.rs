@@ -94,6 +94,8 @@ pub struct Curve {
     /// (width s, failing height V)
     pub points: Vec<(f64, f64)>,
     pub fit: Option<Fit>,
+    /// transients of the search, over all loads of its deck
+    pub transients: usize,
 }
 
 struct Problem {
@@ -347,6 +349,7 @@ impl Characteriser<'_> {
         let figures = self.runner.run_all(&jobs)?;
         let mut curves = Vec::new();
         for ((transfer, kind, dc_height, floor), (figures, job)) in cases.into_iter().zip(figures.iter().zip(&jobs)) {
+            let runs = figures.get("runs").copied().ok_or_else(|| anyhow!("{}: no count of transients", job.label))?;
             for (index, &load) in loads.iter().enumerate() {
                 let (immune, narrowest, points) = read_load(figures, index, floor, vdd).with_context(|| job.label.clone())?;
                 let fit = if immune {
@@ -366,6 +369,7 @@ impl Characteriser<'_> {
                     narrowest,
                     points,
                     fit,
+                    transients: runs as usize,
                 });
             }
         }

@@ -341,14 +341,19 @@ fn characterise(
         let what = format!("{}-{} when {} {} at {:.2} fF", curve.pin, curve.output, show_state(&curve.state), curve.kind.name(), curve.load * 1e15);
         match &curve.fit {
             Some(fit) => margins.push(format!(
-                "{what} | narrowest failing width {:.1} ps; height {:.4} V + {:.5} V ns / (width - {:.4} ns), largest residual {:.1} mV",
+                "{what} | narrowest failing width {:.1} ps; height {:.4} V + {:.5} V ns / (width - {:.4} ns), largest residual {:.1} mV; {} transients",
                 curve.narrowest * 1e12,
                 fit.height,
                 fit.area,
                 fit.width,
-                fit.residual * 1e3
+                fit.residual * 1e3,
+                curve.transients
             )),
-            None => margins.push(format!("{what} | immune: full height passes up to {:.0} ns", fogline::immunity::WIDEST * 1e9)),
+            None => margins.push(format!(
+                "{what} | immune: full height passes up to {:.0} ns; {} transients",
+                fogline::immunity::WIDEST * 1e9,
+                curve.transients
+            )),
         }
     }
     for ((pin, kind), fit) in &timing.pin_curves {
