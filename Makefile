@@ -7,7 +7,7 @@ LIST ?= cells/first_cells.toml
 REPORT ?= reports/characterisation.md
 SOURCES := Cargo.toml Cargo.lock $(wildcard src/*.rs src/*/*.rs decks/*.sp)
 
-.PHONY: lib all merge fresh test signoff report check-tristate check-constraint map
+.PHONY: lib all merge fresh test signoff report check-tristate check-constraint check-noise map
 
 $(FOGLINE): $(SOURCES)
 	cargo build --release --locked
@@ -42,6 +42,13 @@ map: $(FOGLINE)
 	  $(FOGLINE) check-map --liberty $$library --design tests/cases/designs/counter.v \
 	    || { echo "mapping check failed on $$library"; exit 1; }; \
 	done
+
+# arc curves against direct bisections at unseen widths, and pin curves against every state of
+# the function, on CI's fixed list
+check-noise: $(FOGLINE)
+	$(FOGLINE) check-noise --library hd --corner tt_025C_1v80 --cell a21oi_2
+	$(FOGLINE) check-noise --library hdll --corner tt_025C_1v80 --cell a21oi_2
+	$(FOGLINE) check-noise --library hd --corner tt_025C_1v80 --cell mux2i_1 --pins S
 
 # one setup and one hold value of a written storage cell, against a direct sweep of the data offset
 check-constraint: $(FOGLINE)

@@ -309,6 +309,67 @@ Cases of the second review of the plan
        corner, and CI requiring a passing record that matches the committed noise files) stands
        in the reason of ``fogline:unbuilt:noise-checks``.
 
+Findings of the review of the changed plan
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 50
+
+   * - ID
+     - Case
+     - Severity
+     - Fix and coverage
+   * - C1
+     - Flipped outputs in the propagation table: on a21oi_2 A1 (rise kind, tt) a bump of 1.84 V
+       at 93 ps next to 0.57 V at 43 ps interpolates to about 1.1 V just below the curve, where
+       a passing glitch moves Y by at most 0.92 V.
+     - high
+     - Not built yet: an entry above the curve holds the bump at the last passing step and is
+       flagged, and the query answers that such a glitch fails. The rule stands in the reason of
+       ``fogline:unbuilt:noise-propagation``.
+   * - C2
+     - Every search step reloading the circuit: ``alterparam`` needs ``reset``, 21 ms a step on
+       inv_1 at tt (5.27 s against 3.16 s for 100 steps).
+     - medium
+     - Built: decks/immunity.sp changes the glitch with ``alter`` on the source and the load with
+       ``alter`` on the capacitor, and runs the whole search of one pin, state and kind in one
+       session. The record lists the transients of every search per unit.
+   * - C3
+     - The CI noise rows undercounted: the CI sample alone would take about 24 minutes on two
+       cores at three loads with propagation.
+     - high
+     - Partly built: the CI sample (a21oi_2 in both libraries at tt) searches every arc curve at
+       the lightest load, and reports/ci_time.md holds the two-core time of each landing. The
+       fixed list of arcs from the measured cost comes with the load axis and propagation.
+   * - C4
+     - Load refinement looser than playback: a 30 mV miss at a load midpoint passes half of
+       5 % at a 1.44 V failing height, while a glitch 20 mV above the curve would pass.
+     - medium
+     - Not built yet: the split rule (the smaller of half the bound of section 5.1 and 20 mV
+       less the curve's largest fit residual) stands in the reason of
+       ``fogline:unbuilt:noise-immunity``. Each curve's largest residual is written to
+       CELL.noise.lib already.
+   * - C5
+     - Noise faults that never reach the checked files: ``fogline merge`` rewrote only the merged
+       library, so a fault planted in the writer left the files the check reads unchanged.
+     - high
+     - Not built yet: ``fogline merge`` writing every CELL.lib and CELL.noise.lib back through
+       the writer, the check reading those, and the three noise faults stand in the reasons of
+       ``fogline:unbuilt:noise-checks`` and the fault rows.
+   * - C6
+     - Beyond-rail kinds have no DC failing height, so their propagation heights were undefined.
+     - low
+     - Not built yet (``fogline:unbuilt:noise-beyond-rails``): they run at 0.1, 0.25, 0.5 and 1 of
+       VDD/2.
+   * - C7
+     - dfrtp_1's DC failing height, read at its first stage, can lie well below the level at which
+       the latch flips, and as the fit's upper bound would hold the CLK curve under its points.
+     - medium
+     - Not built yet: a storage cell's bound is the failing height of the longest glitch of the
+       width grid, bisected on the stored state (``fogline:unbuilt:noise-immunity``). dfrtp_1
+       gets no margin or curve until then.
+
 Timing groups left out
 ----------------------
 

@@ -173,9 +173,13 @@ pub fn fit(points: &[(f64, f64)], dc: f64, narrowest: f64) -> Result<Fit> {
     Ok(Fit { height, area, width, residual })
 }
 
+/// Lowering of a pin curve beyond its largest excess, for the four significant digits to which
+/// both it and the arc curves are written (0.05 % of each coefficient, about 1 mV at full height)
+pub const ROUNDING: f64 = 2e-3;
+
 /// The pin curve of one kind: fitted to the pointwise least of the arc curves on a dense width
-/// grid, then lowered by its largest excess over them there, so that it lies on or below every
-/// arc curve where that grid looks. Widths in ns.
+/// grid, then lowered by its largest excess over them there and by ROUNDING, so that it lies
+/// under every arc curve as written. Widths in ns.
 pub fn pin_curve(curves: &[&Fit], narrowest: f64, widest: f64, dense: usize) -> Result<Fit> {
     if curves.is_empty() {
         bail!("no arc curve to take the least of");
@@ -194,8 +198,8 @@ pub fn pin_curve(curves: &[&Fit], narrowest: f64, widest: f64, dense: usize) -> 
     let dc = curves.iter().map(|c| c.height).fold(f64::INFINITY, f64::min);
     let mut pin = fit(&least, dc, narrowest)?;
     let excess = least.iter().map(|&(w, h)| pin.at(w).map_or(0.0, |value| value - h)).fold(0.0, f64::max);
-    pin.height -= excess;
-    pin.residual = excess;
+    pin.height -= excess + ROUNDING;
+    pin.residual = excess + ROUNDING;
     Ok(pin)
 }
 
@@ -388,7 +392,7 @@ pub fn pin_curves(curves: &[Curve]) -> Result<BTreeMap<(String, Kind), Fit>> {
         let fits: Vec<&Fit> = members.iter().filter_map(|c| c.fit.as_ref()).collect();
         let narrowest = members.iter().map(|c| c.narrowest * 1e9).fold(f64::INFINITY, f64::min);
         let widest = members.iter().flat_map(|c| c.points.iter().map(|p| p.0 * 1e9)).fold(0.0, f64::max);
-        let curve = pin_curve(&fits, narrowest, widest, 40).with_context(|| format!("pin curve of {pin}, {} kind", kind.name()))?;
+        let curve = pin_curve(&fits, narrowest, widest, 200).with_context(|| format!("pin curve of {pin}, {} kind", kind.name()))?;
         out.insert((pin, kind), curve);
     }
     Ok(out)
@@ -467,5 +471,133 @@ mod tests {
         let mut far = load_figures(&heights, 0.0009);
         far.insert("reached 0".into(), 0.0);
         assert!(read_load(&far, 0, 0.74, 1.8).is_err());
+    }
+}
+
+/// One arc curve as read back from a CELL.noise.lib, widths in seconds.
+#[derive(Debug, Clone, PartialEq)]
+pub struct WrittenCurve {
+    pub pin: String,
+    pub output: String,
+    pub when: String,
+    pub kind: Kind,
+    pub load: f64,
+    pub points: Vec<(f64, f64)>,
+    pub fit: Fit,
+    pub dc_height: f64,
+    pub narrowest: f64,
+}
+
+/// The arc curves of one cell in a noise file, by the library's units. A table that does not
+/// match its indexes, or a curve missing a coefficient, fails.
+pub fn read_noise_file(library: &crate::liberty::syntax::Group, cell: &str) -> Result<Vec<WrittenCurve>> {
+    let time = crate::tristate::unit(library.simple("time_unit").ok_or_else(|| anyhow!("the noise file lacks time_unit"))?.text())?;
+    let capacitance = match library.complex("capacitive_load_unit") {
+        Some(values) if values.len() == 2 => values[0].as_f64()? * crate::tristate::unit(&format!("1{}", values[1].text()))?,
+        _ => bail!("the noise file lacks capacitive_load_unit"),
+    };
+    let group = library.group("cell", cell).ok_or_else(|| anyhow!("the noise file holds no cell {cell}"))?;
+    let mut out = Vec::new();
+    for pin in group.groups("pin") {
+        let output = pin.name().unwrap_or_default().to_string();
+        for timing in pin.groups("timing") {
+            let related = timing.simple("related_pin").ok_or_else(|| anyhow!("a timing group of {output} lacks related_pin"))?.text().to_string();
+            let when = timing.simple("when").map(|v| v.text().to_string()).unwrap_or_default();
+            for kind in [Kind::Rise, Kind::Fall] {
+                let suffix = kind.suffix();
+                let table_name = format!("noise_immunity_{suffix}");
+                let Some(table) = timing.groups(&table_name).next() else { continue };
+                let what = format!("{related} to {output} when {when:?}, {} kind", kind.name());
+                let axis = |name: &str| -> Result<Vec<f64>> {
+                    table.complex(name).and_then(|v| v.first()).ok_or_else(|| anyhow!("{what}: no {name}"))?.list()
+                };
+                let widths = axis("index_1")?;
+                let loads = axis("index_2")?;
+                let rows = table.complex("values").ok_or_else(|| anyhow!("{what}: no values"))?;
+                if loads.len() != 1 || rows.len() != widths.len() {
+                    bail!("{what}: {} rows for {} widths and {} loads", rows.len(), widths.len(), loads.len());
+                }
+                let mut points = Vec::new();
+                for (width, row) in widths.iter().zip(rows) {
+                    let row = row.list()?;
+                    if row.len() != 1 {
+                        bail!("{what}: a row of {} values for one load", row.len());
+                    }
+                    points.push((width * time, row[0]));
+                }
+                let number = |field: &str| -> Result<f64> {
+                    timing
+                        .simple(&format!("fogline_{suffix}_{field}"))
+                        .ok_or_else(|| anyhow!("{what}: no {field}"))?
+                        .as_f64()
+                };
+                let scale = time / 1e-9;
+                out.push(WrittenCurve {
+                    pin: related.clone(),
+                    output: output.clone(),
+                    when: when.clone(),
+                    kind,
+                    load: loads[0] * capacitance,
+                    points,
+                    fit: Fit {
+                        height: number("height_coefficient")?,
+                        area: number("area_coefficient")? * scale,
+                        width: number("width_coefficient")? * scale,
+                        residual: number("residual")?,
+                    },
+                    dc_height: number("dc_height")?,
+                    narrowest: number("narrowest_width")? * time,
+                });
+            }
+        }
+    }
+    Ok(out)
+}
+
+#[cfg(test)]
+mod file_tests {
+    use super::*;
+    use crate::kit::{Header, Kit, Library};
+
+    fn curve(kind: Kind, fit: Option<Fit>) -> Curve {
+        Curve {
+            pin: "A1".into(),
+            output: "Y".into(),
+            state: vec![("A2".into(), true), ("B1".into(), false)],
+            kind,
+            load: 0.5e-15,
+            dc_height: 0.7929,
+            immune: fit.is_none(),
+            narrowest: 25.2e-12,
+            points: vec![(26.5e-12, 1.7), (60e-12, 1.1), (150e-12, 0.9), (400e-12, 0.82)],
+            fit,
+            transients: 90,
+        }
+    }
+
+    #[test]
+    fn the_noise_file_reads_back() {
+        let header = Header::read(&Kit::from_env().liberty(Library::Hd, "tt_025C_1v80")).unwrap();
+        let fit = Fit { height: 0.7691, area: 0.0223, width: 0.003616, residual: 0.0028 };
+        let curves = vec![curve(Kind::Rise, Some(fit)), curve(Kind::Fall, None)];
+        let library = crate::liberty::noise_file("noise", &header, "sky130_fd_sc_hd__a21oi_2", &curves).unwrap();
+        let text = crate::liberty::syntax::write(&library);
+        let parsed = crate::liberty::syntax::parse(&text, "noise").unwrap();
+        let read = read_noise_file(&parsed, "sky130_fd_sc_hd__a21oi_2").unwrap();
+        // the immune kind has no curve
+        assert_eq!(read.len(), 1);
+        assert_eq!((read[0].pin.as_str(), read[0].when.as_str(), read[0].kind), ("A1", "A2&!B1", Kind::Rise));
+        assert!((read[0].load - 0.5e-15).abs() < 1e-20);
+        assert!((read[0].points[1].0 - 60e-12).abs() < 1e-15 && read[0].points[1].1 == 1.1);
+        assert!((read[0].fit.area - 0.0223).abs() < 1e-6 && (read[0].narrowest - 25.2e-12).abs() < 1e-15);
+
+        // a missing coefficient, a short table and a garbled file fail
+        let cut = text.replacen("fogline_low_width_coefficient : 0.003616 ;", "", 1);
+        assert!(read_noise_file(&crate::liberty::syntax::parse(&cut, "noise").unwrap(), "sky130_fd_sc_hd__a21oi_2").is_err());
+        let short = text.replacen("values (\"1.7\", \\\n  \"1.1\"", "values (\"1.1\"", 1);
+        assert_ne!(short, text);
+        assert!(read_noise_file(&crate::liberty::syntax::parse(&short, "noise").unwrap(), "sky130_fd_sc_hd__a21oi_2").is_err());
+        assert!(crate::liberty::syntax::parse(&text[..text.len() / 2], "noise").is_err());
+        assert!(read_noise_file(&parsed, "sky130_fd_sc_hd__nokit_1").is_err());
     }
 }

@@ -9,6 +9,8 @@ pub mod logic;
 pub mod mapping;
 pub mod netlist;
 pub mod noise;
+pub mod noise_check;
+pub mod query;
 pub mod run;
 pub mod timing;
 pub mod tristate;

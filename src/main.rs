@@ -107,6 +107,25 @@ enum Command {
         #[arg(long)]
         workers: Option<usize>,
     },
+    /// Compare a written cell's arc curves with direct bisections at unseen widths, and its pin
+    /// curves with every state of the function
+    CheckNoise {
+        #[arg(long)]
+        library: String,
+        #[arg(long)]
+        corner: String,
+        #[arg(long)]
+        cell: String,
+        /// the pins to judge, all when none is given
+        #[arg(long, value_delimiter = ',')]
+        pins: Vec<String>,
+        #[arg(long, default_value = "lib")]
+        from: PathBuf,
+        #[arg(long, default_value = "build")]
+        build: PathBuf,
+        #[arg(long)]
+        workers: Option<usize>,
+    },
     /// Map a design onto a library with Yosys and fail on any warning or cell not of the library
     CheckMap {
         #[arg(long)]
@@ -123,6 +142,11 @@ enum Command {
         #[arg(long)]
         cell: String,
     },
+    /// Static noise questions answered from the written files
+    Noise {
+        #[command(subcommand)]
+        command: NoiseCommand,
+    },
     /// Write the subcircuit that the benches simulate, after normalisation, for the sign-off
     Netlist {
         #[arg(long)]
@@ -131,6 +155,34 @@ enum Command {
         cell: String,
         #[arg(long)]
         out: PathBuf,
+    },
+}
+
+#[derive(Subcommand)]
+enum NoiseCommand {
+    /// The failing glitch height of a pin at a width and load: from the arc curve of the given
+    /// state where there is one, else the pin curve, else the DC margin
+    Query {
+        cell: String,
+        pin: String,
+        #[arg(long)]
+        library: String,
+        #[arg(long)]
+        corner: String,
+        /// rise (the pin rests low) or fall (it rests high)
+        #[arg(long)]
+        kind: String,
+        /// glitch width at half height, in ps
+        #[arg(long)]
+        width: f64,
+        /// output load in fF
+        #[arg(long, default_value_t = 0.5)]
+        load: f64,
+        /// the side inputs' state, as a `when` of CELL.noise.lib (such as "A2&!B1")
+        #[arg(long)]
+        when: Option<String>,
+        #[arg(long, default_value = "lib")]
+        from: PathBuf,
     },
 }
 
@@ -156,10 +208,16 @@ fn main() {
         }
         Command::Merge { library, corner, from, out } => merge(&library, &corner, &from, &out),
         Command::Logic { library, cell } => print_logic(&library, &cell),
+        Command::Noise { command: NoiseCommand::Query { cell, pin, library, corner, kind, width, load, when, from } } => {
+            noise_query(&cell, &pin, &library, &corner, &kind, width * 1e-12, load * 1e-15, when.as_deref(), &from)
+        }
         Command::Netlist { library, cell, out } => write_netlist(&library, &cell, &out),
         Command::CheckMap { liberty, design, top } => fogline::mapping::check_map(&liberty, &design, top.as_deref()),
         Command::CheckTristate { library, corner, cell, from, build, workers } => {
             check_tristate(&library, &corner, &cell, &from, &build, workers)
+        }
+        Command::CheckNoise { library, corner, cell, pins, from, build, workers } => {
+            check_noise(&library, &corner, &cell, &pins, &from, &build, workers)
         }
         Command::CheckConstraint { library, corner, cell, from, build, workers } => {
             check_constraint(&library, &corner, &cell, &from, &build, workers)
@@ -625,6 +683,49 @@ fn check_tristate(library: &str, corner: &str, cell: &str, from: &Path, build: &
     Ok(())
 }
 
+fn check_noise(library: &str, corner: &str, cell: &str, pins: &[String], from: &Path, build: &Path, workers: Option<usize>) -> Result<()> {
+    let library = Library::parse(library)?;
+    let Prepared { kit, corner, header: _, models, loaded, logic: _ } = prepare(library, corner, cell)?;
+    let folder = from.join(library.name()).join(&corner.name);
+    let path = folder.join(format!("{cell}.lib"));
+    let cell_lib = liberty::syntax::parse(&liberty::syntax::read_file(&path)?, &path.display().to_string())?;
+    let noise_path = folder.join(format!("{cell}.noise.lib"));
+    let noise = liberty::syntax::parse(&liberty::syntax::read_file(&noise_path)?, &noise_path.display().to_string())?;
+    let curves = fogline::immunity::read_noise_file(&noise, &loaded.subckt.name)?;
+    let runner = Runner::new(build, workers_or_cores(workers), &kit::model_files(&models))?;
+    let inverter = load_cell(&kit, library, "inv_1")?;
+    let receiver = fogline::noise::receiver(&inverter.subckt, &models, &corner, &runner)?;
+    let netlist = netlist::to_spice(&loaded.subckt);
+    let setup = fogline::noise_check::Setup {
+        cell: &loaded.subckt.name,
+        ports: &loaded.subckt.ports,
+        netlist: &netlist,
+        models: &models,
+        corner: &corner,
+        receiver,
+    };
+    let (verdicts, worst) = fogline::noise_check::check(&setup, &runner, &cell_lib, &curves, pins)?;
+    let mut failed = 0;
+    for verdict in &verdicts {
+        println!("{} {}: written {:.4}, direct {:.4}", if verdict.passed { "pass" } else { "FAIL" }, verdict.what, verdict.written, verdict.direct);
+        failed += usize::from(!verdict.passed);
+    }
+    println!(
+        "noise check of {} {} {cell}: {} passed, {failed} failed, worst curve error {:.2} of the bound of 5 % or 15 mV",
+        library.name(),
+        corner.name,
+        verdicts.len() - failed,
+        worst
+    );
+    if verdicts.is_empty() {
+        bail!("no noise figure was checked");
+    }
+    if failed > 0 {
+        bail!("{failed} of {} noise figures miss their bound", verdicts.len());
+    }
+    Ok(())
+}
+
 fn check_constraint(library: &str, corner: &str, cell: &str, from: &Path, build: &Path, workers: Option<usize>) -> Result<()> {
     let library = Library::parse(library)?;
     let Prepared { kit: _, corner, header, models, loaded, logic: _ } = prepare(library, corner, cell)?;
@@ -659,6 +760,48 @@ fn check_constraint(library: &str, corner: &str, cell: &str, from: &Path, build:
     }
     if failed > 0 {
         bail!("{failed} of {} constraint values miss their bound", verdicts.len());
+    }
+    Ok(())
+}
+
+#[allow(clippy::too_many_arguments)]
+fn noise_query(cell: &str, pin: &str, library: &str, corner: &str, kind: &str, width: f64, load: f64, when: Option<&str>, from: &Path) -> Result<()> {
+    let library = Library::parse(library)?;
+    let kind = match kind {
+        "rise" => fogline::immunity::Kind::Rise,
+        "fall" => fogline::immunity::Kind::Fall,
+        other => bail!("kind {other} is neither rise nor fall"),
+    };
+    let folder = from.join(library.name()).join(corner);
+    let path = folder.join(format!("{cell}.lib"));
+    let cell_lib = liberty::syntax::parse(&liberty::syntax::read_file(&path)?, &path.display().to_string())?;
+    let kit_name = library.kit_name(cell);
+    let noise_path = folder.join(format!("{cell}.noise.lib"));
+    let curves = if noise_path.exists() {
+        let noise = liberty::syntax::parse(&liberty::syntax::read_file(&noise_path)?, &noise_path.display().to_string())?;
+        fogline::immunity::read_noise_file(&noise, &kit_name)?
+    } else {
+        Vec::new()
+    };
+    let answer = fogline::query::answer(&cell_lib, &kit_name, &curves, pin, kind, when, load, width)?;
+    let source = match &answer.source {
+        fogline::query::Source::Arc { when } => format!("arc curve when {when}"),
+        fogline::query::Source::Pin => "pin curve".to_string(),
+        fogline::query::Source::Margin => "DC margin".to_string(),
+    };
+    match answer.height {
+        Some(height) => println!(
+            "{kit_name} {pin}, {} kind, {:.1} ps at {:.2} fF: fails from {height:.4} V ({source})",
+            kind.name(),
+            width * 1e12,
+            load * 1e15
+        ),
+        None => println!(
+            "{kit_name} {pin}, {} kind, {:.1} ps at {:.2} fF: no height within the rails fails ({source})",
+            kind.name(),
+            width * 1e12,
+            load * 1e15
+        ),
     }
     Ok(())
 }

@@ -187,7 +187,7 @@ pub fn read(library: &Group, cell_name: &str) -> Result<(Vec<FloatingPin>, Vec<D
     Ok((floating, tables))
 }
 
-fn unit(text: &str) -> Result<f64> {
+pub fn unit(text: &str) -> Result<f64> {
     let text = text.trim().to_ascii_lowercase();
     let split = text.find(|c: char| c.is_ascii_alphabetic()).ok_or_else(|| anyhow!("no unit in {text:?}"))?;
     let (scale, name) = text.split_at(split);

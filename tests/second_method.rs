@@ -180,3 +180,39 @@ fn margins_against_a_slow_ramp() {
         assert!((ours - second).abs() < 0.01, "{what}: DC sweep {ours:.4} V, slow ramp {second:.4} V");
     }
 }
+
+#[test]
+fn immunity_height_against_a_height_sweep() {
+    let setup = setup("immunity");
+    let characteriser = setup.characteriser();
+    let receiver = fogline::noise::receiver(&setup.cell, &setup.models, &setup.corner, &setup.runner).unwrap();
+    let transfers = characteriser.transfers(receiver).unwrap();
+    let curves = characteriser.immunity(receiver, &transfers).unwrap();
+    let curve = curves.iter().find(|c| c.kind == fogline::immunity::Kind::Rise).unwrap();
+    let (width, height) = curve.points[3];
+
+    // the same trapezoid at that width, heights from 8 mV under to 8 mV over in 2 mV steps,
+    // each judged by Y's lowest level against the receiver's VIH min
+    let edge = fogline::immunity::EDGE;
+    let start = 50e-12;
+    let stop = start + width + edge + 1e-9;
+    let heights: Vec<f64> = (0..9).map(|i| height - 8e-3 + 2e-3 * i as f64).collect();
+    let mut body = String::from("Vin A 0 pwl(0 0 1 0)\nCload Y 0 0.5f\n.control\n");
+    let mut names = Vec::new();
+    for (i, h) in heights.iter().enumerate() {
+        body.push_str(&format!(
+            "alter @vin[pwl] = [ 0 0 {start:e} 0 {:e} {h} {:e} {h} {:e} 0 {stop:e} 0 ]\ntran 1e-12 {stop:e} 0 5e-12\nmeas tran low{i} min v(Y) from={start:e} to={stop:e}\necho \"low_{i} = $&low{i}\"\n",
+            start + edge,
+            start + width,
+            start + width + edge
+        ));
+        names.push(format!("low_{i}"));
+    }
+    body.push_str(".endc");
+    let figures = setup.second_runs(&body, &names);
+    std::fs::remove_dir_all(&setup.folder).ok();
+    let first_failing = heights.iter().enumerate().find(|(i, _)| figures[&format!("low_{i}")] < receiver.vih_min).map(|(_, h)| *h);
+    let first_failing = first_failing.expect("a failing height within 8 mV of the curve's point");
+    eprintln!("width {:.1} ps: bisection {height:.4} V, sweep fails from {first_failing:.4} V", width * 1e12);
+    assert!(first_failing > height - 3e-3 && first_failing < height + 3e-3, "bisection {height} V, sweep {first_failing} V");
+}

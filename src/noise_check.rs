@@ -1,0 +1,331 @@
+//! The noise check. Each arc curve of a written CELL.noise.lib is compared with direct ngspice
+//! bisections at widths the fit never saw, and each pin curve of CELL.lib with every state in
+//! which its pin moves the output, enumerated from the written function string.
+use anyhow::{Result, anyhow, bail};
+use std::collections::{BTreeSet, HashMap};
+
+use crate::immunity::{EDGE, Fit, Kind, WrittenCurve};
+use crate::kit::Corner;
+use crate::liberty::syntax::Group;
+use crate::logic::parse_expr;
+use crate::noise::Receiver;
+use crate::run::{Job, Runner};
+use crate::tristate::Verdict;
+
+/// Section 5.1: a curve within 5 % or 15 mV of a direct run, whichever is larger
+pub const BOUND_PCT: f64 = 5.0;
+pub const BOUND_ABS: f64 = 0.015;
+/// Widths of the pin curve's comparison with its arc curves
+pub const DENSE: usize = 40;
+/// Halvings of the direct bisection over the rails
+pub const STEPS: usize = 12;
+const START: f64 = 50e-12;
+const SETTLE: f64 = 1e-9;
+
+pub fn bound(direct: f64) -> f64 {
+    (BOUND_PCT / 100.0 * direct.abs()).max(BOUND_ABS)
+}
+
+pub fn agrees(curve: f64, direct: f64) -> bool {
+    (curve - direct).abs() <= bound(direct)
+}
+
+/// Geometric midpoints of neighbouring measured widths
+pub fn unseen_widths(points: &[(f64, f64)]) -> Vec<f64> {
+    points.windows(2).map(|pair| (pair[0].0 * pair[1].0).sqrt()).collect()
+}
+
+/// The side states in which `pin` moves `output`'s function, from the written function string,
+/// as `when` text in the order of `inputs`, with whether the output rests high while the pin
+/// rests low.
+pub fn states_from_function(function: &str, inputs: &[String], pin: &str) -> Result<Vec<(String, bool)>> {
+    let expr = parse_expr(function)?;
+    let mut used = BTreeSet::new();
+    expr.pins(&mut used);
+    if let Some(unknown) = used.iter().find(|p| !inputs.contains(p)) {
+        bail!("the function {function:?} names {unknown}, which is not an input");
+    }
+    if !inputs.iter().any(|p| p == pin) {
+        bail!("{pin} is not an input");
+    }
+    let sides: Vec<&String> = inputs.iter().filter(|p| *p != pin).collect();
+    let mut states = Vec::new();
+    for bits in 0..1usize << sides.len() {
+        let mut values: HashMap<String, bool> = HashMap::new();
+        let mut literals = Vec::new();
+        for (position, side) in sides.iter().enumerate() {
+            let value = bits >> (sides.len() - 1 - position) & 1 == 1;
+            values.insert(side.to_string(), value);
+            literals.push(if value { side.to_string() } else { format!("!{side}") });
+        }
+        values.insert(pin.to_string(), false);
+        let low = expr.eval(&values)?;
+        values.insert(pin.to_string(), true);
+        let high = expr.eval(&values)?;
+        if low != high {
+            states.push((literals.join("&"), low));
+        }
+    }
+    Ok(states)
+}
+
+/// The largest amount by which the pin curve lies above an arc curve, on DENSE geometric widths
+/// from the arc curve's narrowest failing width to its widest point (ns).
+pub fn pin_excess(pin: &Fit, arc: &Fit, narrowest: f64, widest: f64) -> (f64, f64) {
+    let first = narrowest * crate::immunity::FIRST_SHARE;
+    let ratio = (widest / first).powf(1.0 / (DENSE - 1) as f64);
+    let mut worst = (f64::NEG_INFINITY, first);
+    for i in 0..DENSE {
+        let width = first * ratio.powi(i as i32);
+        if let (Some(p), Some(a)) = (pin.at(width), arc.at(width)) {
+            if p - a > worst.0 {
+                worst = (p - a, width);
+            }
+        }
+    }
+    worst
+}
+
+pub struct Setup<'a> {
+    pub cell: &'a str,
+    pub ports: &'a [String],
+    pub netlist: &'a str,
+    pub models: &'a [String],
+    pub corner: &'a Corner,
+    pub receiver: Receiver,
+}
+
+impl Setup<'_> {
+    fn head(&self, title: &str) -> String {
+        let vdd = self.corner.vdd;
+        format!(
+            "* fogline noise check {title}\n{}\n{}\n.temp {}\n.option seed=1\nVvpwr VPWR 0 {vdd}\nVvpb VPB 0 {vdd}\nVvgnd VGND 0 0\nVvnb VNB 0 0\nXcell {} {}\n",
+            self.models.join("\n"),
+            self.netlist,
+            self.corner.temp,
+            self.ports.join(" "),
+            self.cell
+        )
+    }
+
+    /// Glitch lines of one transient: a trapezoid of `height` and `width` on `pin` from its rest
+    /// level, and the output's extreme against the receiver's threshold.
+    fn glitch(&self, kind: Kind, output: &str, output_high: bool, width: f64, height: &str) -> String {
+        let vdd = self.corner.vdd;
+        let (rest, top) = match kind {
+            Kind::Rise => (0.0, format!("{height}")),
+            Kind::Fall => (vdd, format!("{vdd} - {height}")),
+        };
+        let top_end = START + width.max(EDGE + 1e-13);
+        let stop = top_end + EDGE + SETTLE;
+        let (extreme, compare, threshold) =
+            if output_high { ("min", "lt", self.receiver.vih_min) } else { ("max", "gt", self.receiver.vil_max) };
+        format!(
+            "let level = {top}\nlet glitch = vector(12)\nlet glitch[1] = {rest}\nlet glitch[2] = {START:e}\nlet glitch[3] = {rest}\nlet glitch[4] = {:e}\nlet glitch[5] = level\nlet glitch[6] = {top_end:e}\nlet glitch[7] = level\nlet glitch[8] = {:e}\nlet glitch[9] = {rest}\nlet glitch[10] = {stop:e}\nlet glitch[11] = {rest}\nalter @vglitch[pwl] = glitch\ntran 1e-12 {stop:e} 0 5e-12\nmeas tran extreme {extreme} v({output}) from={START:e} to={stop:e}\nlet fails = extreme {compare} {threshold}\ndestroy all\n",
+            START + EDGE,
+            top_end + EDGE
+        )
+    }
+
+    fn sources(&self, pin: &str, kind: Kind, when: &str) -> Result<String> {
+        let vdd = self.corner.vdd;
+        let rest = if kind == Kind::Rise { 0.0 } else { vdd };
+        let mut text = format!("Vglitch {pin} 0 pwl(0 {rest} 1 {rest})\n");
+        for literal in when.split('&').filter(|l| !l.is_empty()) {
+            let (name, level) = match literal.strip_prefix('!') {
+                Some(name) => (name, 0.0),
+                None => (literal, vdd),
+            };
+            if !self.ports.iter().any(|p| p == name) {
+                bail!("state {when:?} names {name}, which is not a port");
+            }
+            text.push_str(&format!("Vside_{name} {name} 0 {level}\n"));
+        }
+        Ok(text)
+    }
+
+    /// One deck bisecting the failing height at each width, over the rails, STEPS halvings.
+    pub fn bisection_job(&self, curve: &WrittenCurve, output_high: bool, widths: &[f64]) -> Result<Job> {
+        let vdd = self.corner.vdd;
+        let mut deck = self.head(&format!("{} {} {} {}", curve.pin, curve.output, curve.when, curve.kind.name()));
+        deck.push_str(&self.sources(&curve.pin, curve.kind, &curve.when)?);
+        deck.push_str(&format!("Cload {} 0 {:e}\n", curve.output, curve.load));
+        deck.push_str(".control\nlet level = 0\nlet glitch = vector(12)\nlet fails = 0\nlet pass = 0\nlet fail = 0\nlet h = 0\nlet step = 0\n");
+        let mut expected = Vec::new();
+        for (k, width) in widths.iter().enumerate() {
+            deck.push_str(&format!("let pass = 0\nlet fail = {vdd}\nlet step = 0\nwhile step lt {STEPS}\nlet h = (pass + fail) / 2\n"));
+            deck.push_str(&self.glitch(curve.kind, &curve.output, output_high, *width, "h"));
+            deck.push_str("if fails\nlet fail = h\nelse\nlet pass = h\nend\nlet step = step + 1\nend\n");
+            deck.push_str(&format!("echo \"height_{k} = $&fail\"\n"));
+            expected.push(format!("height_{k}"));
+        }
+        deck.push_str(".endc\n.end\n");
+        Ok(Job { label: format!("{} noise check {} when {} {}", self.cell, curve.pin, curve.when, curve.kind.name()), deck, expected, transients: widths.len() * STEPS })
+    }
+
+    /// One glitch of a fixed height and width in one state; prints whether it failed.
+    #[allow(clippy::too_many_arguments)]
+    pub fn single_job(&self, pin: &str, kind: Kind, output: &str, when: &str, output_high: bool, width: f64, height: f64, load: f64) -> Result<Job> {
+        let mut deck = self.head(&format!("{pin} {output} {when} {} single", kind.name()));
+        deck.push_str(&self.sources(pin, kind, when)?);
+        deck.push_str(&format!("Cload {output} 0 {load:e}\n"));
+        deck.push_str(".control\nlet level = 0\nlet glitch = vector(12)\nlet fails = 0\n");
+        deck.push_str(&self.glitch(kind, output, output_high, width, &format!("{height}")));
+        deck.push_str("echo \"fails = $&fails\"\n.endc\n.end\n");
+        Ok(Job { label: format!("{} noise check {pin} when {when} {} at the pin curve", self.cell, kind.name()), deck, expected: vec!["fails".into()], transients: 1 })
+    }
+}
+
+/// The output's function and the cell's inputs, in pin order, from a written CELL.lib.
+pub fn function_of(library: &Group, cell: &str, output: &str) -> Result<(String, Vec<String>)> {
+    let group = library.group("cell", cell).ok_or_else(|| anyhow!("the library holds no cell {cell}"))?;
+    let mut inputs = Vec::new();
+    let mut function = None;
+    for pin in group.groups("pin") {
+        let name = pin.name().unwrap_or_default().to_string();
+        match pin.simple("direction").map(|d| d.text()) {
+            Some("input") => inputs.push(name),
+            Some("output") if name == output => function = pin.simple("function").map(|f| f.text().to_string()),
+            _ => {}
+        }
+    }
+    let function = function.ok_or_else(|| anyhow!("{cell} has no function for {output}"))?;
+    Ok((function, inputs))
+}
+
+/// The pin curve of one pin and kind from a written CELL.lib, widths in ns.
+pub fn pin_fit(library: &Group, cell: &str, pin: &str, kind: Kind) -> Result<Option<Fit>> {
+    let group = library.group("cell", cell).ok_or_else(|| anyhow!("the library holds no cell {cell}"))?;
+    let pin_group = group.group("pin", pin).ok_or_else(|| anyhow!("{cell} has no pin {pin}"))?;
+    let time = crate::tristate::unit(library.simple("time_unit").ok_or_else(|| anyhow!("the library lacks time_unit"))?.text())?;
+    let scale = time / 1e-9;
+    let name = format!("hyperbolic_noise_{}", kind.suffix());
+    let Some(curve) = pin_group.groups(&name).next() else { return Ok(None) };
+    let number = |name: &str| -> Result<f64> { curve.simple(name).ok_or_else(|| anyhow!("{pin}'s pin curve lacks {name}"))?.as_f64() };
+    Ok(Some(Fit { height: number("height_coefficient")?, area: number("area_coefficient")? * scale, width: number("width_coefficient")? * scale, residual: 0.0 }))
+}
+
+/// Every judgement of one cell: its arc curves at unseen widths, and for each of the pins asked
+/// (all when empty) its pin curves against every state of the function. Also returns the worst
+/// arc curve error as a share of its bound.
+pub fn check(setup: &Setup, runner: &Runner, cell_lib: &Group, curves: &[WrittenCurve], pins: &[String]) -> Result<(Vec<Verdict>, f64)> {
+    let chosen: Vec<&WrittenCurve> = curves.iter().filter(|c| pins.is_empty() || pins.contains(&c.pin)).collect();
+    if chosen.is_empty() {
+        bail!("{} has no arc curve to check", setup.cell);
+    }
+    let mut verdicts = Vec::new();
+
+    // arc curves at the geometric midpoints of their measured widths
+    let mut jobs = Vec::new();
+    let mut plans = Vec::new();
+    for curve in &chosen {
+        let (function, inputs) = function_of(cell_lib, setup.cell, &curve.output)?;
+        let states = states_from_function(&function, &inputs, &curve.pin)?;
+        let Some((_, low_high)) = states.iter().find(|(when, _)| *when == curve.when) else {
+            bail!("{} when {} is no sensitising state of {function:?}", curve.pin, curve.when);
+        };
+        // the output rests high for the rise kind where it is high with the pin low
+        let output_high = if curve.kind == Kind::Rise { *low_high } else { !*low_high };
+        let widths = unseen_widths(&curve.points);
+        jobs.push(setup.bisection_job(curve, output_high, &widths)?);
+        plans.push((curve, widths));
+    }
+    let figures = runner.run_all(&jobs)?;
+    let mut worst: f64 = 0.0;
+    for ((curve, widths), figures) in plans.iter().zip(&figures) {
+        for (k, width) in widths.iter().enumerate() {
+            let direct = figures[&format!("height_{k}")];
+            let written = curve.fit.at(width / 1e-9).unwrap_or(f64::INFINITY);
+            worst = worst.max((written - direct).abs() / bound(direct));
+            verdicts.push(Verdict {
+                what: format!("{} to {} when {} {} at {:.1} ps, {:.2} fF", curve.pin, curve.output, curve.when, curve.kind.name(), width * 1e12, curve.load * 1e15),
+                written,
+                direct,
+                passed: agrees(written, direct),
+            });
+        }
+    }
+
+    // pin curves against every state of the function: never above an arc curve on the dense
+    // grid, and a glitch just under the pin curve where a state comes closest must pass
+    let mut seen: Vec<(String, Kind)> = Vec::new();
+    let mut singles = Vec::new();
+    let mut single_plans = Vec::new();
+    for curve in &chosen {
+        if seen.contains(&(curve.pin.clone(), curve.kind)) {
+            continue;
+        }
+        seen.push((curve.pin.clone(), curve.kind));
+        let Some(pin) = pin_fit(cell_lib, setup.cell, &curve.pin, curve.kind)? else {
+            bail!("{} has arc curves of the {} kind but no pin curve", curve.pin, curve.kind.name());
+        };
+        let (function, inputs) = function_of(cell_lib, setup.cell, &curve.output)?;
+        for (when, low_high) in states_from_function(&function, &inputs, &curve.pin)? {
+            let what = format!("{} pin curve {} against {} when {when}", curve.pin, curve.kind.suffix(), curve.output);
+            let Some(arc) = curves.iter().find(|c| c.pin == curve.pin && c.kind == curve.kind && c.when == when && c.output == curve.output) else {
+                verdicts.push(Verdict { what: format!("{what}: no arc curve for the state"), written: f64::NAN, direct: f64::NAN, passed: false });
+                continue;
+            };
+            let widest = arc.points.last().map_or(0.0, |p| p.0 / 1e-9);
+            let (excess, width) = pin_excess(&pin, &arc.fit, arc.narrowest / 1e-9, widest);
+            verdicts.push(Verdict { what: format!("{what}: largest excess over the arc curve, at {:.1} ps", width * 1e3), written: excess, direct: 0.0, passed: excess <= 1e-4 });
+            let output_high = if curve.kind == Kind::Rise { low_high } else { !low_high };
+            let height = pin.at(width).unwrap_or(f64::INFINITY);
+            let margin = bound(height);
+            if height - margin < setup.corner.vdd {
+                singles.push(setup.single_job(&curve.pin, curve.kind, &curve.output, &when, output_high, width * 1e-9, height - margin, arc.load)?);
+                single_plans.push((what, height - margin));
+            }
+        }
+    }
+    let figures = runner.run_all(&singles)?;
+    for ((what, height), figures) in single_plans.into_iter().zip(&figures) {
+        let fails = figures["fails"];
+        verdicts.push(Verdict { what: format!("{what}: a glitch of {height:.4} V, under the pin curve by the bound, passes"), written: height, direct: fails, passed: fails == 0.0 });
+    }
+    Ok((verdicts, worst))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn the_bound_just_past_its_limit() {
+        // 15 mV below 300 mV, 5 % above
+        assert!(agrees(0.2149, 0.2));
+        assert!(!agrees(0.2151, 0.2));
+        assert!(agrees(1.0499, 1.0) && agrees(0.9501, 1.0));
+        assert!(!agrees(1.0501, 1.0) && !agrees(0.9499, 1.0));
+    }
+
+    #[test]
+    fn states_come_from_the_function() {
+        let inputs: Vec<String> = ["A1", "A2", "B1"].map(String::from).to_vec();
+        let states = states_from_function("(!A1&!B1) | (!A2&!B1)", &inputs, "A1").unwrap();
+        // A1 moves Y only with A2 high and B1 low, where Y is high while A1 is low
+        assert_eq!(states, vec![("A2&!B1".to_string(), true)]);
+        let b1 = states_from_function("(!A1&!B1) | (!A2&!B1)", &inputs, "B1").unwrap();
+        assert_eq!(b1.len(), 3);
+        assert!(states_from_function("(!A1&!C1)", &inputs, "A1").is_err());
+        assert!(states_from_function("(!A1&", &inputs, "A1").is_err());
+        assert!(states_from_function("!A1", &inputs, "Z").is_err());
+    }
+
+    #[test]
+    fn excess_is_the_largest_in_either_order() {
+        let low = Fit { height: 0.75, area: 0.02, width: 0.005, residual: 0.0 };
+        let high = Fit { height: 0.80, area: 0.02, width: 0.005, residual: 0.0 };
+        let (above, _) = pin_excess(&high, &low, 0.02, 2.0);
+        assert!((above - 0.05).abs() < 1e-9);
+        let (below, _) = pin_excess(&low, &high, 0.02, 2.0);
+        assert!((below + 0.05).abs() < 1e-9);
+    }
+
+    #[test]
+    fn unseen_widths_lie_between() {
+        let widths = unseen_widths(&[(1e-11, 1.0), (4e-11, 0.9), (1.6e-10, 0.8)]);
+        assert_eq!(widths.len(), 2);
+        assert!((widths[0] - 2e-11).abs() < 1e-20 && (widths[1] - 8e-11).abs() < 1e-20);
+    }
+}

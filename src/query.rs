@@ -1,0 +1,187 @@
+//! A consumer's immunity question: the failing glitch height of a pin at a width and load,
+//! answered from the arc curve of the given state where there is one, else the pin curve, else
+//! the DC margin (Fogline specification, section 4.8).
+use anyhow::{Result, anyhow, bail};
+
+use crate::immunity::{Fit, Kind, WrittenCurve};
+use crate::liberty::syntax::Group;
+
+/// Where an answer came from
+#[derive(Debug, Clone, PartialEq)]
+pub enum Source {
+    Arc { when: String },
+    Pin,
+    Margin,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Answer {
+    /// failing height in volts from the rail the pin rests on; None where the glitch cannot fail
+    /// within the range (at or below the curve's width coefficient)
+    pub height: Option<f64>,
+    pub source: Source,
+}
+
+/// Linear interpolation between the curves of neighbouring loads. A load beyond the last curve
+/// takes the heaviest, and one below the first takes the lightest, so the answer never comes
+/// from a heavier load than asked alone.
+pub fn between_loads(curves: &[(f64, Fit)], load: f64, width: f64) -> Result<Option<f64>> {
+    if curves.is_empty() {
+        bail!("no curve to interpolate");
+    }
+    let mut sorted: Vec<&(f64, Fit)> = curves.iter().collect();
+    sorted.sort_by(|a, b| a.0.total_cmp(&b.0));
+    if load <= sorted[0].0 {
+        return Ok(sorted[0].1.at(width));
+    }
+    for pair in sorted.windows(2) {
+        let ((low, low_fit), (high, high_fit)) = (pair[0], pair[1]);
+        if load <= *high {
+            let share = (load - low) / (high - low);
+            return Ok(match (low_fit.at(width), high_fit.at(width)) {
+                (Some(a), Some(b)) => Some(a + share * (b - a)),
+                // an immune end holds the other: the lighter load fails sooner
+                (Some(a), None) => Some(a),
+                (None, _) => None,
+            });
+        }
+    }
+    Ok(sorted[sorted.len() - 1].1.at(width))
+}
+
+/// The answer for one pin and kind: the arc curves of the asked state, the pin's curve from
+/// CELL.lib, or its DC margin, in that order. Widths in seconds.
+#[allow(clippy::too_many_arguments)]
+pub fn answer(cell_lib: &Group, cell: &str, curves: &[WrittenCurve], pin: &str, kind: Kind, when: Option<&str>, load: f64, width: f64) -> Result<Answer> {
+    let answer = source_answer(cell_lib, cell, curves, pin, kind, when, load, width)?;
+    // a curve above the rails means no glitch within them fails
+    let vdd = cell_lib.simple("nom_voltage").ok_or_else(|| anyhow!("the library lacks nom_voltage"))?.as_f64()?;
+    Ok(Answer { height: answer.height.filter(|h| *h < vdd), ..answer })
+}
+
+#[allow(clippy::too_many_arguments)]
+fn source_answer(cell_lib: &Group, cell: &str, curves: &[WrittenCurve], pin: &str, kind: Kind, when: Option<&str>, load: f64, width: f64) -> Result<Answer> {
+    let width_ns = width / 1e-9;
+    if let Some(when) = when {
+        let matching: Vec<(f64, Fit)> =
+            curves.iter().filter(|c| c.pin == pin && c.kind == kind && c.when == when).map(|c| (c.load, c.fit)).collect();
+        if !matching.is_empty() {
+            return Ok(Answer { height: between_loads(&matching, load, width_ns)?, source: Source::Arc { when: when.to_string() } });
+        }
+    }
+    let cell_group = cell_lib.group("cell", cell).ok_or_else(|| anyhow!("the library holds no cell {cell}"))?;
+    let pin_group = cell_group.group("pin", pin).ok_or_else(|| anyhow!("{cell} has no pin {pin}"))?;
+    let time = crate::tristate::unit(cell_lib.simple("time_unit").ok_or_else(|| anyhow!("the library lacks time_unit"))?.text())?;
+    let scale = time / 1e-9;
+    if let Some(group) = pin_group.groups(&format!("hyperbolic_noise_{}", kind.suffix())).next() {
+        let number = |name: &str| -> Result<f64> {
+            group.simple(name).ok_or_else(|| anyhow!("the pin curve of {pin} lacks {name}"))?.as_f64()
+        };
+        let fit = Fit {
+            height: number("height_coefficient")?,
+            area: number("area_coefficient")? * scale,
+            width: number("width_coefficient")? * scale,
+            residual: 0.0,
+        };
+        return Ok(Answer { height: fit.at(width_ns), source: Source::Pin });
+    }
+    let name = pin_group.simple("input_voltage").ok_or_else(|| anyhow!("{pin} has no curve and no DC margin"))?;
+    let margin = cell_lib.group("input_voltage", name.text()).ok_or_else(|| anyhow!("no input_voltage group {}", name.text()))?;
+    let level = |field: &str| -> Result<f64> { margin.simple(field).ok_or_else(|| anyhow!("{} lacks {field}", name.text()))?.as_f64() };
+    let height = match kind {
+        Kind::Rise => level("vil")? - level("vimin")?,
+        Kind::Fall => level("vimax")? - level("vih")?,
+    };
+    Ok(Answer { height: Some(height), source: Source::Margin })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn fit(height: f64, area: f64, width: f64) -> Fit {
+        Fit { height, area, width, residual: 0.0 }
+    }
+
+    #[test]
+    fn loads_interpolate_off_the_grid_and_in_the_last_interval() {
+        // three loads whose curves all differ
+        let curves = vec![(1e-15, fit(0.80, 0.020, 0.005)), (4e-15, fit(0.82, 0.030, 0.008)), (10e-15, fit(0.85, 0.050, 0.012))];
+        let width = 0.1;
+        let at = |i: usize| curves[i].1.at(width).unwrap();
+        // between the first two loads, a quarter of the way, and in either order of the list
+        let mut reversed = curves.clone();
+        reversed.reverse();
+        for list in [&curves, &reversed] {
+            let value = between_loads(list, 1.75e-15, width).unwrap().unwrap();
+            assert!((value - (at(0) + 0.25 * (at(1) - at(0)))).abs() < 1e-12);
+        }
+        // in the last interval, and at another width
+        let value = between_loads(&curves, 7e-15, 0.3).unwrap().unwrap();
+        let (a, b) = (curves[1].1.at(0.3).unwrap(), curves[2].1.at(0.3).unwrap());
+        assert!((value - (a + 0.5 * (b - a))).abs() < 1e-12);
+        // beyond the ends: the lightest below, the heaviest above, never a heavier neighbour
+        assert_eq!(between_loads(&curves, 0.5e-15, width).unwrap(), Some(at(0)));
+        assert_eq!(between_loads(&curves, 20e-15, width).unwrap(), Some(at(2)));
+        // at or below a width coefficient the lighter load decides
+        assert_eq!(between_loads(&curves, 2e-15, 0.004).unwrap(), None);
+        assert!(between_loads(&[], 1e-15, width).is_err());
+    }
+
+    const LIBRARY: &str = r#"library (l) {
+  time_unit : "1ns" ;
+  nom_voltage : 1.8 ;
+  input_voltage (c_A) { vil : 0.7 ; vih : 0.9 ; vimin : 0 ; vimax : 1.8 ; }
+  input_voltage (c_B) { vil : 0.65 ; vih : 0.95 ; vimin : 0 ; vimax : 1.8 ; }
+  cell (c) {
+    pin (A) {
+      input_voltage : c_A ;
+      hyperbolic_noise_low () { height_coefficient : 0.75 ; area_coefficient : 0.02 ; width_coefficient : 0.005 ; }
+    }
+    pin (B) { input_voltage : c_B ; }
+  }
+}
+"#;
+
+    fn written(when: &str) -> WrittenCurve {
+        WrittenCurve {
+            pin: "A".into(),
+            output: "Y".into(),
+            when: when.into(),
+            kind: Kind::Rise,
+            load: 0.5e-15,
+            points: vec![],
+            fit: fit(0.78, 0.03, 0.006),
+            dc_height: 0.79,
+            narrowest: 20e-12,
+        }
+    }
+
+    #[test]
+    fn arc_then_pin_then_margin() {
+        let library = crate::liberty::syntax::parse(LIBRARY, "l").unwrap();
+        let curves = vec![written("B")];
+        let width = 0.1e-9;
+        let arc = answer(&library, "c", &curves, "A", Kind::Rise, Some("B"), 0.5e-15, width).unwrap();
+        assert_eq!(arc.source, Source::Arc { when: "B".into() });
+        assert!((arc.height.unwrap() - (0.78 + 0.03 / (0.1 - 0.006))).abs() < 1e-12);
+        // another state, or none, falls back to the pin curve
+        for when in [Some("!B"), None] {
+            let pin = answer(&library, "c", &curves, "A", Kind::Rise, when, 0.5e-15, width).unwrap();
+            assert_eq!(pin.source, Source::Pin);
+            assert!((pin.height.unwrap() - (0.75 + 0.02 / (0.1 - 0.005))).abs() < 1e-12);
+        }
+        // no curve of the kind: the DC margin, from the rail the pin rests on
+        let fall = answer(&library, "c", &curves, "A", Kind::Fall, None, 0.5e-15, width).unwrap();
+        assert_eq!(fall.source, Source::Margin);
+        assert!((fall.height.unwrap() - 0.9).abs() < 1e-12);
+        let margin = answer(&library, "c", &curves, "B", Kind::Rise, None, 0.5e-15, width).unwrap();
+        assert!((margin.height.unwrap() - 0.65).abs() < 1e-12);
+        // a curve above the rails: no height within them fails
+        let narrow = answer(&library, "c", &curves, "A", Kind::Rise, None, 0.5e-15, 0.015e-9).unwrap();
+        assert_eq!(narrow.height, None);
+        // an unknown pin or cell fails
+        assert!(answer(&library, "c", &curves, "Z", Kind::Rise, None, 0.5e-15, width).is_err());
+        assert!(answer(&library, "nokit", &curves, "A", Kind::Rise, None, 0.5e-15, width).is_err());
+    }
+}

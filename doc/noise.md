@@ -1,6 +1,6 @@
 # Static noise method
 
-A glitch fails when the cell's output crosses the receiving side's VIL max while it should be low, or its VIH min while it should be high (Fogline specification, section 4.3). The receiving side is inv_1 of the same library and corner. This note covers the part built so far: the receiver's thresholds, each input pin's DC margin, and each arc's DC failing height. Immunity curves, propagation and the noise file come later, and signoff/pending lists them.
+A glitch fails when the cell's output crosses the receiving side's VIL max while it should be low, or its VIH min while it should be high (Fogline specification, section 4.3). The receiving side is inv_1 of the same library and corner. This note covers the part built so far: the receiver's thresholds, each input pin's DC margin, each arc's DC failing height, and the immunity curves at the lightest load of the timing grid at tt_025C_1v80. The load axis, the timing groups' noise_immunity tables, propagation and the checks come later, and signoff/pending lists them.
 
 ## Receiver thresholds
 
@@ -19,3 +19,26 @@ The same sweep gives each arc state's DC failing height, the input level at whic
 ## Second method
 
 tests/second_method.rs ramps inv_1's input over 2 us in a transient, reads Y every 5 mV of the input, and finds the unity-gain points from finite differences and the failing height where Y falls through VIH min. At hd tt_025C_1v80 the DC sweep gave VIL max 0.6959 V, VIH min 0.8758 V and a rise failing height of 0.7929 V, and the slow ramp 0.6958 V, 0.8760 V and 0.7930 V (`cargo test --release --test second_method margins -- --nocapture`). The test fails beyond 10 mV, well inside the 180 mV between the two thresholds, so a swapped pair or a factor of two cannot pass.
+
+## Immunity curves
+
+decks/immunity.sp holds one pin in one state and one kind, and its `.control` block does the whole search in one ngspice session, changing the glitch source and the load with `alter` between transients. The glitch is a trapezoid with 20 ps edges from the rail the pin rests on, its width taken at half height, so the narrowest glitch (20 ps) is a triangle. A glitch fails when the output crosses the receiver's threshold (VIH min for an output that rests high, VIL max for one that rests low) between the glitch's start and 1 ns after its end.
+
+| Step | How |
+|---|---|
+| Narrowest failing width | full height (VDD) at 20 ps; if that passes, full height at 20 ns, and if that passes too the kind is immune within its range; otherwise 12 halvings of the width's logarithm between them |
+| Far end | the width doubles from the narrowest until the failing height is within 15 mV of the DC failing height, at most 12 times; a curve that never gets there fails the unit |
+| Width grid | 8 widths, geometric from 1.05 times the narrowest to the far end |
+| Height | bisected until the bracket is 1 mV wide, from 50 mV under the DC failing height up to the failing height of the narrower neighbour (full height for the first) |
+
+Each bisection must have seen a pass and a failure and end within 1 mV, or the unit fails. The curve height = height_coefficient + area_coefficient / (width - width_coefficient) is fitted to the 8 points with the levenberg-marquardt crate on nalgebra. The coefficients are bounded through squares: the height coefficient at most the DC failing height, the width coefficient below the narrowest failing width, the area coefficient non-negative. A width at or below the width coefficient is immune.
+
+A pin's curve (`hyperbolic_noise_low` for the rise kind, `hyperbolic_noise_high` for the fall kind, in CELL.lib) is fitted to the pointwise least of the pin's arc curves on 200 geometric widths from the narrowest failing width to the widest measured one, then lowered by its largest excess over them there and by 2 mV more, so it lies under every arc curve as written. The 2 mV covers the four significant digits to which both curves' coefficients are written: without it, the noise check found pin curves up to 0.2 mV above one of their arc curves (hd o22ai_1 A2 and B2, xnor2_1 A, hdll o22ai_1 B2 and mux2i_1 S, at tt). `immunity::tests::the_pin_curve_lies_under_every_arc_curve_in_either_order` checks this on two unequal curves given in both orders, at 200 widths.
+
+CELL.noise.lib holds every arc curve in a timing group of its own under the output pin, one per related pin and `when` state. The measured points are a `noise_immunity_low` or `_high` table over their widths at their load, and the coefficients, the DC failing height, the narrowest failing width and the fit's largest residual are defined attributes. A kind that never fails has no table, only the widest width it was tried at. OpenSTA and Yosys are given CELL.lib only.
+
+Immunity is measured at the corners listed as `immunity_corners` in the cell list (tt_025C_1v80), for cells whose pins all have a static state of their own; einvp_8 and dfrtp_1 wait for their held-bus and stored-state benches.
+
+## Query
+
+`fogline noise query CELL PIN --library LIB --corner CORNER --kind rise|fall --width PS [--load FF] [--when STATE]` answers a consumer's question from the written files (Fogline specification, section 4.8). With a `when` that names an arc curve in CELL.noise.lib it uses that state's curves, else the pin curve of CELL.lib, else the pin's DC margin (VIL from ground for the rise kind, VDD less VIH for the fall kind), and it says which it used. Between the curves of two loads it interpolates linearly. Below the lightest load it takes the lightest and above the heaviest the heaviest, so it never answers from the nearest heavier load. A height at or above VDD, or a width at or below the curve's width coefficient, is answered as no failing height within the rails. `query::tests` checks the precedence and the interpolation off the grid in both load and width, in the last load interval, on curves that all differ.
