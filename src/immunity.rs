@@ -94,8 +94,10 @@ pub struct Curve {
     /// (width s, failing height V)
     pub points: Vec<(f64, f64)>,
     pub fit: Option<Fit>,
-    /// transients of the search, over all loads of its deck
+    /// transients of the search, over all loads of its deck, and its ngspice wall time in
+    /// seconds (near zero when it came from the cache)
     pub transients: usize,
+    pub seconds: f64,
 }
 
 struct Problem {
@@ -350,9 +352,9 @@ impl Characteriser<'_> {
                 cases.push((transfer, kind, dc_height, floor));
             }
         }
-        let figures = self.runner.run_all(&jobs)?;
+        let figures = self.runner.run_all_timed(&jobs)?;
         let mut curves = Vec::new();
-        for ((transfer, kind, dc_height, floor), (figures, job)) in cases.into_iter().zip(figures.iter().zip(&jobs)) {
+        for ((transfer, kind, dc_height, floor), ((figures, seconds), job)) in cases.into_iter().zip(figures.iter().zip(&jobs)) {
             let runs = figures.get("runs").copied().ok_or_else(|| anyhow!("{}: no count of transients", job.label))?;
             for (index, &load) in loads.iter().enumerate() {
                 let (immune, narrowest, points) = read_load(figures, index, floor, vdd).with_context(|| job.label.clone())?;
@@ -374,6 +376,7 @@ impl Characteriser<'_> {
                     points,
                     fit,
                     transients: runs as usize,
+                    seconds: *seconds,
                 });
             }
         }
@@ -572,6 +575,7 @@ mod file_tests {
             points: vec![(26.5e-12, 1.7), (60e-12, 1.1), (150e-12, 0.9), (400e-12, 0.82)],
             fit,
             transients: 90,
+            seconds: 1.0,
         }
     }
 

@@ -59,10 +59,15 @@ impl Runner {
     /// Runs every job, one ngspice process per worker, and returns their figures in order.
     /// The first failing job fails the whole call once all workers have stopped.
     pub fn run_all(&self, jobs: &[Job]) -> Result<Vec<Figures>> {
+        Ok(self.run_all_timed(jobs)?.into_iter().map(|(figures, _)| figures).collect())
+    }
+
+    /// As run_all, with each job's wall time in seconds (near zero from the cache).
+    pub fn run_all_timed(&self, jobs: &[Job]) -> Result<Vec<(Figures, f64)>> {
         let cache = self.build.join("cache");
         std::fs::create_dir_all(&cache)?;
         let next = AtomicUsize::new(0);
-        let results: Mutex<Vec<Option<Result<Figures>>>> = Mutex::new((0..jobs.len()).map(|_| None).collect());
+        let results: Mutex<Vec<Option<(Result<Figures>, f64)>>> = Mutex::new((0..jobs.len()).map(|_| None).collect());
         let failed = std::sync::atomic::AtomicBool::new(false);
         let progress = Progress::new(jobs.len());
 
@@ -84,8 +89,9 @@ impl Runner {
                         if outcome.is_err() {
                             failed.store(true, Ordering::SeqCst);
                         }
-                        progress.step(&jobs[index].label, started.elapsed().as_secs_f64());
-                        results.lock().unwrap()[index] = Some(outcome);
+                        let seconds = started.elapsed().as_secs_f64();
+                        progress.step(&jobs[index].label, seconds);
+                        results.lock().unwrap()[index] = Some((outcome, seconds));
                     }
                 });
             }
@@ -95,8 +101,8 @@ impl Runner {
         let mut figures = Vec::with_capacity(jobs.len());
         for (index, result) in results.into_inner().unwrap().into_iter().enumerate() {
             match result {
-                Some(Ok(f)) => figures.push(f),
-                Some(Err(e)) => return Err(e.context(format!("run {}", jobs[index].label))),
+                Some((Ok(f), seconds)) => figures.push((f, seconds)),
+                Some((Err(e), _)) => return Err(e.context(format!("run {}", jobs[index].label))),
                 None => bail!("run {} did not start because an earlier run failed", jobs[index].label),
             }
         }
