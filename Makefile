@@ -44,8 +44,8 @@ map: $(FOGLINE)
 	done
 
 # arc curves against direct bisections at unseen widths, and pin curves against every state of
-# the function, on CI's fixed list
-check-noise: $(FOGLINE)
+# the function, on CI's fixed list, from the copies that merge writes back
+check-noise: merge
 	$(FOGLINE) check-noise --library hd --corner tt_025C_1v80 --cell a21oi_2
 	$(FOGLINE) check-noise --library hdll --corner tt_025C_1v80 --cell a21oi_2
 	$(FOGLINE) check-noise --library hd --corner tt_025C_1v80 --cell mux2i_1 --pins S

@@ -354,9 +354,12 @@ Findings of the review of the changed plan
      - Noise faults that never reach the checked files: ``fogline merge`` rewrote only the merged
        library, so a fault planted in the writer left the files the check reads unchanged.
      - high
-     - Not built yet: ``fogline merge`` writing every CELL.lib and CELL.noise.lib back through
-       the writer, the check reading those, and the three noise faults stand in the reasons of
-       ``fogline:unbuilt:noise-checks`` and the fault rows.
+     - Built: ``fogline merge`` writes every CELL.lib and CELL.noise.lib again into
+       build/lib/LIB/CORNER/cells/, the arc curves read and written anew and the pin curves fitted
+       again from them, and ``fogline check-noise`` reads those copies. The three noise faults
+       (tests/faults/noise_millivolts.patch, mux2i_swap.patch, dropped_state.patch) are
+       [[fault]] entries of signoff/hd.toml whose build is ``make merge`` and whose command is
+       ``make check-noise``; each was caught in a patched copy before it was entered.
    * - C6
      - Beyond-rail kinds have no DC failing height, so their propagation heights were undefined.
      - low

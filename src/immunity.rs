@@ -491,6 +491,37 @@ pub struct WrittenCurve {
     pub narrowest: f64,
 }
 
+impl WrittenCurve {
+    /// The curve as the writer takes it, its state from its `when`.
+    pub fn to_curve(&self) -> Result<Curve> {
+        let mut state = Vec::new();
+        for literal in self.when.split('&').filter(|l| !l.is_empty()) {
+            let (name, level) = match literal.strip_prefix('!') {
+                Some(name) => (name, false),
+                None => (literal, true),
+            };
+            if name.is_empty() || !name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') {
+                bail!("the state {:?} is not a conjunction of pins", self.when);
+            }
+            state.push((name.to_string(), level));
+        }
+        Ok(Curve {
+            pin: self.pin.clone(),
+            output: self.output.clone(),
+            state,
+            kind: self.kind,
+            load: self.load,
+            dc_height: self.dc_height,
+            immune: false,
+            narrowest: self.narrowest,
+            points: self.points.clone(),
+            fit: Some(self.fit),
+            transients: 0,
+            seconds: 0.0,
+        })
+    }
+}
+
 /// The arc curves of one cell in a noise file, by the library's units. A table that does not
 /// match its indexes, or a curve missing a coefficient, fails.
 pub fn read_noise_file(library: &crate::liberty::syntax::Group, cell: &str) -> Result<Vec<WrittenCurve>> {

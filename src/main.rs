@@ -119,7 +119,8 @@ enum Command {
         /// the pins to judge, all when none is given
         #[arg(long, value_delimiter = ',')]
         pins: Vec<String>,
-        #[arg(long, default_value = "lib")]
+        /// merged libraries, whose cells/ folders hold the per-cell files written back by merge
+        #[arg(long, default_value = "build/lib")]
         from: PathBuf,
         #[arg(long, default_value = "build")]
         build: PathBuf,
@@ -642,6 +643,43 @@ fn merge(library: &str, corner: &str, from: &Path, out: &Path) -> Result<()> {
     );
     std::fs::write(&path, text)?;
     eprintln!("{}: {} cells", path.display(), files.len());
+    write_back(library, corner, &files, &out.join(library.name()).join(corner).join("cells"))
+}
+
+/// Every per-cell file written again into `folder`, its noise parts through the writer: the arc
+/// curves of CELL.noise.lib read and written anew, and the pin curves of CELL.lib fitted again
+/// from them. The noise checks read these copies, so a fault in the writer reaches them.
+fn write_back(library: Library, corner: &str, files: &[PathBuf], folder: &Path) -> Result<()> {
+    let kit = Kit::from_env();
+    let header = Header::read(&kit.liberty(library, corner))?;
+    let units = Units::of(&header);
+    std::fs::create_dir_all(folder)?;
+    for file in files {
+        let mut cell_lib = liberty::syntax::parse(&liberty::syntax::read_file(file)?, &file.display().to_string())?;
+        let noise_path = file.with_extension("noise.lib");
+        let stem = file.file_stem().and_then(|s| s.to_str()).ok_or_else(|| anyhow::anyhow!("{} has no name", file.display()))?;
+        let kit_name = library.kit_name(stem);
+        if noise_path.exists() {
+            let noise = liberty::syntax::parse(&liberty::syntax::read_file(&noise_path)?, &noise_path.display().to_string())?;
+            let curves: Vec<fogline::immunity::Curve> =
+                fogline::immunity::read_noise_file(&noise, &kit_name)?.iter().map(|c| c.to_curve()).collect::<Result<_>>()?;
+            let name = noise.name().unwrap_or_default().to_string();
+            let rewritten = liberty::noise_file(&name, &header, &kit_name, &curves)?;
+            std::fs::write(folder.join(format!("{stem}.noise.lib")), liberty::syntax::write(&rewritten))?;
+            let pin_curves = fogline::immunity::pin_curves(&curves)?;
+            let cell = cell_lib.group_mut("cell", &kit_name).ok_or_else(|| anyhow::anyhow!("{} holds no cell {kit_name}", file.display()))?;
+            for pin in cell.groups_mut("pin") {
+                let pin_name = pin.name().unwrap_or_default().to_string();
+                pin.items.retain(|item| !matches!(item, liberty::syntax::Item::Group(g) if g.kind.starts_with("hyperbolic_noise_")));
+                for ((curve_pin, kind), fit) in &pin_curves {
+                    if *curve_pin == pin_name {
+                        pin.push_group(liberty::pin_curve_group(*kind, fit, &units));
+                    }
+                }
+            }
+        }
+        std::fs::write(folder.join(format!("{stem}.lib")), liberty::syntax::write(&cell_lib))?;
+    }
     Ok(())
 }
 
@@ -693,7 +731,7 @@ fn check_tristate(library: &str, corner: &str, cell: &str, from: &Path, build: &
 fn check_noise(library: &str, corner: &str, cell: &str, pins: &[String], from: &Path, build: &Path, workers: Option<usize>) -> Result<()> {
     let library = Library::parse(library)?;
     let Prepared { kit, corner, header: _, models, loaded, logic: _ } = prepare(library, corner, cell)?;
-    let folder = from.join(library.name()).join(&corner.name);
+    let folder = from.join(library.name()).join(&corner.name).join("cells");
     let path = folder.join(format!("{cell}.lib"));
     let cell_lib = liberty::syntax::parse(&liberty::syntax::read_file(&path)?, &path.display().to_string())?;
     let noise_path = folder.join(format!("{cell}.noise.lib"));

@@ -236,17 +236,10 @@ pub fn cell_groups(kit_name: &str, area: f64, logic: &CellLogic, timing: &CellTi
         if timing.margins.iter().any(|m| &m.pin == input) {
             pin.push_simple("input_voltage", str(&format!("{kit_name}_{input}")));
         }
-        // the pin curves, in volts and the library's time unit
         for ((curve_pin, kind), fit) in &timing.pin_curves {
-            if curve_pin != input {
-                continue;
+            if curve_pin == input {
+                pin.push_group(pin_curve_group(*kind, fit, units));
             }
-            let mut group = Group::new(&format!("hyperbolic_noise_{}", kind.suffix()), &[]);
-            let in_time = 1e-9 / units.time;
-            group.push_simple("height_coefficient", word(&number(fit.height)));
-            group.push_simple("area_coefficient", word(&number(fit.area * in_time)));
-            group.push_simple("width_coefficient", word(&number(fit.width * in_time)));
-            pin.push_group(group);
         }
         let clock_power = (clock.as_ref() == Some(input) && !timing.clock_energy.is_empty()).then(|| {
             let mut power = Group::new("internal_power", &[]);
@@ -375,6 +368,21 @@ pub fn cell_groups(kit_name: &str, area: f64, logic: &CellLogic, timing: &CellTi
     templates
 }
 
+/// A noise height or area, in volts (or volt times the time unit)
+pub fn volts(value: f64) -> Value {
+    word(&number(value))
+}
+
+/// A pin curve as Liberty's hyperbolic noise group, widths in the library's time unit.
+pub fn pin_curve_group(kind: crate::immunity::Kind, fit: &crate::immunity::Fit, units: &Units) -> Group {
+    let mut group = Group::new(&format!("hyperbolic_noise_{}", kind.suffix()), &[]);
+    let in_time = 1e-9 / units.time;
+    group.push_simple("height_coefficient", volts(fit.height));
+    group.push_simple("area_coefficient", volts(fit.area * in_time));
+    group.push_simple("width_coefficient", word(&number(fit.width * in_time)));
+    group
+}
+
 /// CELL.noise.lib: every arc curve of one cell, per single `when` state and kind, in a timing
 /// group of its own under the output pin. The measured failing heights are a noise_immunity
 /// table over their widths at their load; the coefficients, the DC failing height, the
@@ -425,18 +433,18 @@ pub fn noise_file(name: &str, header: &Header, kit_name: &str, curves: &[crate::
                         let widths: Vec<f64> = curve.points.iter().map(|p| in_time(p.0)).collect();
                         table.push_complex("index_1", vec![list(&widths)]);
                         table.push_complex("index_2", vec![list(&[load / units.capacitance])]);
-                        table.push_complex("values", curve.points.iter().map(|p| list(&[p.1])).collect());
+                        table.push_complex("values", curve.points.iter().map(|p| str(volts(p.1).text())).collect());
                         arc.push_group(table);
                         let scale = 1e-9 / units.time;
                         for (field, value) in [
-                            ("height_coefficient", fit.height),
-                            ("area_coefficient", fit.area * scale),
-                            ("width_coefficient", fit.width * scale),
-                            ("dc_height", curve.dc_height),
-                            ("narrowest_width", in_time(curve.narrowest)),
-                            ("residual", fit.residual),
+                            ("height_coefficient", volts(fit.height)),
+                            ("area_coefficient", volts(fit.area * scale)),
+                            ("width_coefficient", word(&number(fit.width * scale))),
+                            ("dc_height", volts(curve.dc_height)),
+                            ("narrowest_width", word(&number(in_time(curve.narrowest)))),
+                            ("residual", volts(fit.residual)),
                         ] {
-                            arc.push_simple(&format!("fogline_{suffix}_{field}"), word(&number(value)));
+                            arc.push_simple(&format!("fogline_{suffix}_{field}"), value);
                         }
                     }
                 }

@@ -112,6 +112,20 @@ impl Group {
         })
     }
 
+    pub fn group_mut(&mut self, kind: &str, name: &str) -> Option<&mut Group> {
+        self.items.iter_mut().find_map(|item| match item {
+            Item::Group(group) if group.kind == kind && group.name() == Some(name) => Some(group),
+            _ => None,
+        })
+    }
+
+    pub fn groups_mut<'a>(&'a mut self, kind: &'a str) -> impl Iterator<Item = &'a mut Group> + 'a {
+        self.items.iter_mut().filter_map(move |item| match item {
+            Item::Group(group) if group.kind == kind => Some(group),
+            _ => None,
+        })
+    }
+
     pub fn push_simple(&mut self, name: &str, value: Value) {
         self.items.push(Item::Simple {
             name: name.to_string(),

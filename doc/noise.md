@@ -42,3 +42,11 @@ Immunity is measured at the corners listed as `immunity_corners` in the cell lis
 ## Query
 
 `fogline noise query CELL PIN --library LIB --corner CORNER --kind rise|fall --width PS [--load FF] [--when STATE]` answers a consumer's question from the written files (Fogline specification, section 4.8). With a `when` that names an arc curve in CELL.noise.lib it uses that state's curves, else the pin curve of CELL.lib, else the pin's DC margin (VIL from ground for the rise kind, VDD less VIH for the fall kind), and it says which it used. Between the curves of two loads it interpolates linearly. Below the lightest load it takes the lightest and above the heaviest the heaviest, so it never answers from the nearest heavier load. A height at or above VDD, or a width at or below the curve's width coefficient, is answered as no failing height within the rails. `query::tests` checks the precedence and the interpolation off the grid in both load and width, in the last load interval, on curves that all differ.
+
+## Noise check
+
+`fogline check-noise` reads the copies that `fogline merge` writes back into build/lib/LIB/CORNER/cells/. Merge writes every CELL.noise.lib there again through the writer and fits the pin curves of CELL.lib again from its arc curves, so a fault in the writer reaches what the check reads. For every arc curve the check bisects the failing height directly at the geometric midpoints of the curve's measured widths, with a deck of its own (12 halvings over the rails), and compares the curve there within 5 % or 15 mV, whichever is larger (Fogline specification, section 5.1). For every pin curve it enumerates the states in which the pin moves the output from the output's function string in CELL.lib, independently of `logic`, and for each state requires an arc curve, the pin curve on or under it at 40 widths, and one direct glitch, at the width where the two come closest and the pin curve's height less the bound, that passes (section 6.2). CI runs it on a21oi_2 in both libraries and mux2i_1 S in hd, at tt_025C_1v80 (`make check-noise`).
+
+Run on all fourteen cells of both libraries at tt_025C_1v80 from the characterisation of reports/characterisation.md, every figure passed. The worst curve errors were 0.42 of the bound (hd a21oi_2 and o22ai_1), 0.47 (hdll o22ai_1), and 0.15 to 0.38 for the rest.
+
+The three noise faults of section 7 are patches under tests/faults/ and [[fault]] entries of signoff/hd.toml, whose build is `make merge` and whose command is `make check-noise`. In a patched copy, heights in millivolts failed 70 of 80 figures of hd a21oi_2, and dropping each pin's lowest state from its pin curve left hd a21oi_2 B1's pin curve 8.8 mV (low) and 191 mV (high) above the arc curve with A1 and A2 low. Swapping mux2i_1 S's kinds failed 30 of 35 figures: there the two kinds differ by far more than the bound, for example 1.369 V written against 1.089 V bisected at 91.7 ps with A0 high and A1 low, against a bound of 54 mV.
