@@ -37,6 +37,8 @@ A pin's curve (`hyperbolic_noise_low` for the rise kind, `hyperbolic_noise_high`
 
 CELL.noise.lib holds every arc curve in a timing group of its own under the output pin, one per related pin and `when` state. The measured points are a `noise_immunity_low` or `_high` table over their widths at their load, and the coefficients, the DC failing height, the narrowest failing width and the fit's largest residual are defined attributes. A kind that never fails has no table, only the widest width it was tried at. OpenSTA and Yosys are given CELL.lib only.
 
+In the characterisation of reports/characterisation.md (from an empty cache), the 124 searches of the seven cells in both libraries took 120 transients each on average and at most 136, and 3.5 s of ngspice each; a whole unit's noise runs took 2 to 88 s of CPU (hd o22ai_1 the most). Every arc failed somewhere in range, so no kind was immune. The largest fit residual over all curves was 20.4 mV (hd o22ai_1, B2 with A2 high and A1 and B1 low), and three curves, all of fall kinds, had more than 20 mV, and the noise check below compares the curves at widths they were not fitted to.
+
 Immunity is measured at the corners listed as `immunity_corners` in the cell list (tt_025C_1v80), for cells whose pins all have a static state of their own; einvp_8 and dfrtp_1 wait for their held-bus and stored-state benches.
 
 ## Query
