@@ -143,6 +143,42 @@ impl<'a> Switches<'a> {
 }
 
 impl Switches<'_> {
+    /// The devices of a path from `start` to a rail through devices that may conduct, for error
+    /// messages.
+    fn path(&self, start: &str, rail: &[&str], values: &HashMap<String, Level>) -> Option<Vec<String>> {
+        let mut parent: HashMap<String, (String, usize)> = HashMap::new();
+        let mut queue = std::collections::VecDeque::from([start.to_string()]);
+        let mut seen = BTreeSet::from([start.to_string()]);
+        while let Some(node) = queue.pop_front() {
+            let Some(devices) = self.by_node.get(node.as_str()) else { continue };
+            for &index in devices {
+                let device = &self.cell.devices[index];
+                let gate = values.get(&device.gate).copied().unwrap_or(Level::X);
+                let off = matches!((device.kind, gate), (Kind::N, Level::Zero) | (Kind::P, Level::One));
+                if off {
+                    continue;
+                }
+                let other = if device.drain == node { &device.source } else { &device.drain };
+                if rail.contains(&other.as_str()) {
+                    let mut names = vec![device.name.clone()];
+                    let mut at = node.clone();
+                    while let Some((previous, through)) = parent.get(&at) {
+                        names.push(self.cell.devices[*through].name.clone());
+                        at = previous.clone();
+                    }
+                    names.reverse();
+                    return Some(names);
+                }
+                if is_rail(other) || !seen.insert(other.clone()) {
+                    continue;
+                }
+                parent.insert(other.clone(), (node.clone(), index));
+                queue.push_back(other.clone());
+            }
+        }
+        None
+    }
+
     /// A node's level from its conducting paths to the rails. A node with no path is Z, or
     /// keeps its charge where `hold` is set and it had a level.
     fn level(&self, node: &str, values: &HashMap<String, Level>, hold: bool) -> Level {
@@ -221,6 +257,62 @@ pub fn components(cell: &Subckt) -> Vec<BTreeSet<String>> {
         groups.entry(r).or_default().insert(node);
     }
     groups.into_values().collect()
+}
+
+/// The nodes and devices of the first loop of components that drive each other's gates, for
+/// error messages.
+pub fn feedback_loop(cell: &Subckt) -> (Vec<String>, Vec<String>) {
+    let parts = components(cell);
+    let index_of = |node: &str| parts.iter().position(|p| p.contains(node));
+    let mut edges: Vec<BTreeSet<usize>> = vec![BTreeSet::new(); parts.len()];
+    for device in &cell.devices {
+        let Some(to) = index_of(&device.drain).or_else(|| index_of(&device.source)) else { continue };
+        if let Some(from) = index_of(&device.gate) {
+            edges[from].insert(to);
+        }
+    }
+    // depth-first search that keeps its path, so a back edge closes a loop on it
+    fn visit(node: usize, edges: &[BTreeSet<usize>], marks: &mut [u8], path: &mut Vec<usize>) -> Option<Vec<usize>> {
+        marks[node] = 1;
+        path.push(node);
+        for &next in &edges[node] {
+            if marks[next] == 1 {
+                let start = path.iter().position(|&p| p == next).expect("on the path");
+                return Some(path[start..].to_vec());
+            }
+            if marks[next] == 0 {
+                if let Some(found) = visit(next, edges, marks, path) {
+                    return Some(found);
+                }
+            }
+        }
+        path.pop();
+        marks[node] = 2;
+        None
+    }
+    let mut marks = vec![0u8; parts.len()];
+    for start in 0..parts.len() {
+        if marks[start] != 0 {
+            continue;
+        }
+        if let Some(found) = visit(start, &edges, &mut marks, &mut Vec::new()) {
+            let nodes: Vec<String> = found.iter().flat_map(|&i| parts[i].iter().filter(|n| !is_rail(n)).cloned()).collect();
+            let devices: Vec<String> = cell
+                .devices
+                .iter()
+                .filter(|d| found.iter().any(|&i| parts[i].contains(&d.drain) || parts[i].contains(&d.source)))
+                .map(|d| d.name.clone())
+                .collect();
+            return (nodes, devices);
+        }
+    }
+    (Vec::new(), Vec::new())
+}
+
+/// The loop as text for an error message.
+fn loop_text(cell: &Subckt) -> String {
+    let (nodes, devices) = feedback_loop(cell);
+    format!("a loop through nodes {} (devices {})", nodes.join(", "), devices.join(", "))
 }
 
 /// A group of components that drive each other's gates in a loop holds state.
@@ -694,12 +786,12 @@ pub fn storage(cell: &Subckt, inputs: &[String], output: &str) -> Result<(FlipFl
         }
     }
     let Some((clock, rising, data, inverted, enabled)) = found.first().cloned() else {
-        bail!("{}: its loop holds state, but no input edge stores another input at {output}; only edge-triggered storage is characterised", cell.name);
+        bail!("{}: {} holds state, but no input edge stores another input at {output}; only edge-triggered storage is characterised", cell.name, loop_text(cell));
     };
     if found.iter().any(|f| f.0 != clock || f.2 != data || f.1 != rising) {
         let names: Vec<String> =
             found.iter().map(|f| format!("{} {} storing {}", f.0, if f.1 { "rising" } else { "falling" }, f.2)).collect();
-        bail!("{}: more than one way stores state at {output} ({}); a second clock or data input is not characterised", cell.name, names.join(", "));
+        bail!("{}: {} stores state at {output} in more than one way ({}); a second clock or data input is not characterised", cell.name, loop_text(cell), names.join(", "));
     }
 
     // A side input whose one level forces the output whatever the clock, the data and the state
@@ -756,7 +848,7 @@ pub fn storage(cell: &Subckt, inputs: &[String], output: &str) -> Result<(FlipFl
     for rest in 0..1usize << others.len() {
         let vector = vector(&others, rest);
         if !asserted(&clear, &vector) && !asserted(&preset, &vector) && !enabled.contains(&rest) {
-            bail!("{}: {clock} stores {data} only under some side levels ({:?} does not store); gated clocks are not characterised", cell.name, vector);
+            bail!("{}: through {}, {clock} stores {data} only under some side levels ({:?} does not store); gated clocks are not characterised", cell.name, loop_text(cell), vector);
         }
     }
     let flop = FlipFlop {
@@ -791,7 +883,7 @@ pub fn analyse(cell: &Subckt) -> Result<CellLogic> {
         for output in &outputs {
             let (found, function) = storage(cell, &inputs, output)?;
             if ff.as_ref().is_some_and(|known| *known != found) {
-                bail!("{}: its outputs store state in different ways", cell.name);
+                bail!("{}: its outputs store state in different ways, with {}", cell.name, loop_text(cell));
             }
             // the checks belong to the inputs and are found once
             for arc in sequential_arcs(&found, &inputs, output, &function)? {
@@ -834,10 +926,17 @@ pub fn analyse(cell: &Subckt) -> Result<CellLogic> {
     for output in &outputs {
         let table = &truth[output];
         if let Some(bad) = table.iter().position(|l| *l == Level::X) {
+            let values = evaluate(cell, &vector(&inputs, bad));
+            let switches = Switches::new(cell);
+            let show = |path: Option<Vec<String>>| path.map_or("no device".to_string(), |devices| devices.join(", "));
             bail!(
-                "{}: output {output} is X at input vector {:?}; contended outputs are not characterised",
+                "{}: output {output} is X at input vector {:?}, through {} to {} and {} to {}; contended outputs are not characterised",
                 cell.name,
-                vector(&inputs, bad)
+                vector(&inputs, bad),
+                show(switches.path(output, &SUPPLIES, &values)),
+                SUPPLIES[0],
+                show(switches.path(output, &GROUNDS, &values)),
+                GROUNDS[0]
             );
         }
         let ones: Vec<usize> = (0..count).filter(|&i| table[i] == Level::One).collect();
@@ -1157,6 +1256,7 @@ mod tests {
             l: 0.15,
             m: 1.0,
             extra: vec![],
+            line: 0,
         }
     }
 
@@ -1208,7 +1308,9 @@ mod tests {
             devices: vec![device(Kind::P, "Y", "A", "VPWR"), device(Kind::N, "Y", "B", "VGND")],
             ..nand2()
         };
-        assert!(format!("{:#}", analyse(&fight).unwrap_err()).contains("is X"));
+        // the error names the devices that conduct each way
+        let error = format!("{:#}", analyse(&fight).unwrap_err());
+        assert!(error.contains("is X") && error.contains("through YAVPWR to VPWR and YBVGND to VGND"), "{error}");
     }
 
     /// An inverter whose stacks TE and its complement switch off.
@@ -1374,6 +1476,8 @@ mod tests {
     fn a_transparent_latch_is_refused() {
         let error = analyse(&clocked(latch("l", "DI", "Q", "CLKI", "CLKB"))).unwrap_err();
         assert!(format!("{error:#}").contains("no input edge stores"), "{error:#}");
+        // the error names the loop's nodes and devices before what is not supported
+        assert!(format!("{error:#}").contains("a loop through nodes") && format!("{error:#}").contains("(devices X"), "{error:#}");
     }
 
     #[test]

@@ -1,6 +1,6 @@
-use std::collections::HashSet;
+use std::collections::{BTreeMap, HashSet};
 use std::fmt::Write as _;
-use std::path::Path;
+use std::path::{Path, PathBuf};
 
 use anyhow::{Context, Result, anyhow, bail};
 use nom::IResult;
@@ -17,7 +17,7 @@ pub enum Kind {
     P,
 }
 
-#[derive(Debug, Clone, PartialEq)]
+#[derive(Debug, Clone)]
 pub struct Device {
     pub name: String,
     pub kind: Kind,
@@ -36,6 +36,16 @@ pub struct Device {
     pub m: f64,
     /// Remaining model parameters (sa, sb, sd, ...) in the order written.
     pub extra: Vec<(String, f64)>,
+    /// The line the device starts on, 0 where it was not read from a file
+    pub line: usize,
+}
+
+/// Devices are equal wherever they were read from.
+impl PartialEq for Device {
+    fn eq(&self, other: &Device) -> bool {
+        (&self.name, self.kind, &self.drain, &self.gate, &self.source, &self.bulk, &self.model, self.w, self.l, self.m, &self.extra)
+            == (&other.name, other.kind, &other.drain, &other.gate, &other.source, &other.bulk, &other.model, other.w, other.l, other.m, &other.extra)
+    }
 }
 
 /// A line that is not a MOS device: a kit resistor or diode, an LVS `short`,
@@ -406,6 +416,11 @@ impl<'a> Reader<'a> {
         if self.names.contains(&name.to_ascii_lowercase()) {
             bail!("subcircuit {} defined twice at {}", name, self.at(line));
         }
+        for (index, port) in words.iter().enumerate() {
+            if words[..index].iter().any(|other| other.eq_ignore_ascii_case(port)) {
+                bail!("port {port} of {name} is listed twice at {}", self.at(line));
+            }
+        }
 
         self.open = Some(Subckt {
             name,
@@ -526,7 +541,12 @@ impl<'a> Reader<'a> {
                     );
                 }
                 let device = self.mos(name, &nodes, model, short, params, line)?;
-                self.open_cell().devices.push(device);
+                let here = self.at(line);
+                let cell = self.open_cell();
+                if let Some(first) = cell.devices.iter().find(|d| d.name.eq_ignore_ascii_case(&device.name)) {
+                    bail!("device {} of {} is defined twice, at line {} and at {here}", device.name, cell.name, first.line);
+                }
+                cell.devices.push(device);
             }
             (Some('x'), None) => {
                 if !is_kit_resistor(model) && !is_kit_diode(model) {
@@ -676,6 +696,9 @@ impl<'a> Reader<'a> {
                         mult = number
                     }
                 }
+                "sa" | "sb" | "sd" if number <= 0.0 => {
+                    bail!("{}={} on {} must be positive at {}", key, number, name, here())
+                }
                 known if MOS_PARAMS.contains(&known) => extra.push((key, number)),
                 _ => bail!("unknown parameter {} on {} at {}", key, name, here()),
             }
@@ -694,6 +717,7 @@ impl<'a> Reader<'a> {
             l: l.ok_or_else(|| missing("l"))?,
             m: m * mult,
             extra,
+            line,
         })
     }
 
@@ -820,6 +844,146 @@ pub fn normalise_cdl(cell: &mut Subckt) -> Vec<Substitution> {
     substitutions
 }
 
+/// The library's rails by role, as the kit's pg_pins name them: supplies, and the wells that
+/// take the bulks of p and n devices. Every cell must have each as a port.
+pub const SUPPLY_RAILS: [&str; 2] = ["VPWR", "VGND"];
+pub const P_BULK: &str = "VPB";
+pub const N_BULK: &str = "VNB";
+
+/// A model's range of drawn width and length in um, over all its bins.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct SizeRange {
+    pub w: (f64, f64),
+    pub l: (f64, f64),
+}
+
+pub type SizeRanges = BTreeMap<String, SizeRange>;
+
+/// The width and length ranges of every MOS subcircuit in the model files that `model_lines`
+/// include, following their own includes: the least `wmin` and `lmin` and the largest `wmax`
+/// and `lmax` of the `.model` bins inside each `.subckt`.
+pub fn size_ranges(model_lines: &[String]) -> Result<SizeRanges> {
+    let mut ranges = SizeRanges::new();
+    let mut seen = HashSet::new();
+    for line in model_lines {
+        if let Some(path) = include_path(line, Path::new("/")) {
+            read_ranges(&path, &mut ranges, &mut seen, 0)?;
+        }
+    }
+    if ranges.is_empty() {
+        bail!("the model files give no size range for any device");
+    }
+    Ok(ranges)
+}
+
+fn include_path(line: &str, base: &Path) -> Option<PathBuf> {
+    let lower = line.trim_start().to_ascii_lowercase();
+    if !lower.starts_with(".include") {
+        return None;
+    }
+    let rest = line.trim_start()[".include".len()..].trim().trim_matches(|c| c == '"' || c == '\'');
+    Some(base.join(rest))
+}
+
+fn read_ranges(path: &Path, ranges: &mut SizeRanges, seen: &mut HashSet<PathBuf>, depth: usize) -> Result<()> {
+    if depth > 8 {
+        bail!("model includes nest deeper than 8 at {}", path.display());
+    }
+    if !seen.insert(path.to_path_buf()) {
+        return Ok(());
+    }
+    let text = std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
+    let base = path.parent().unwrap_or(Path::new("/")).to_path_buf();
+    let mut open: Option<String> = None;
+    for line in text.lines() {
+        let trimmed = line.trim_start();
+        let lower = trimmed.to_ascii_lowercase();
+        if let Some(included) = include_path(trimmed, &base) {
+            read_ranges(&included, ranges, seen, depth + 1)?;
+            continue;
+        }
+        if lower.starts_with(".subckt") {
+            open = lower.split_whitespace().nth(1).map(str::to_string);
+            continue;
+        }
+        if lower.starts_with(".ends") {
+            open = None;
+            continue;
+        }
+        let Some(cell) = &open else { continue };
+        if !lower.contains("min") && !lower.contains("max") {
+            continue;
+        }
+        let spaced = lower.replace('=', " = ");
+        let words: Vec<&str> = spaced.split_whitespace().collect();
+        for window in words.windows(3) {
+            let (key, equals, value) = (window[0], window[1], window[2]);
+            if equals != "=" || !matches!(key, "wmin" | "wmax" | "lmin" | "lmax") {
+                continue;
+            }
+            let Some(metres) = number(value) else { continue };
+            let um = metres * 1e6;
+            let range = ranges.entry(cell.clone()).or_insert(SizeRange { w: (f64::INFINITY, 0.0), l: (f64::INFINITY, 0.0) });
+            match key {
+                "wmin" => range.w.0 = range.w.0.min(um),
+                "wmax" => range.w.1 = range.w.1.max(um),
+                "lmin" => range.l.0 = range.l.0.min(um),
+                _ => range.l.1 = range.l.1.max(um),
+            }
+        }
+    }
+    Ok(())
+}
+
+/// A cell's rails, bulks and device sizes: each rail a port, every p device's bulk on VPB and
+/// every n device's on VNB, and each device's width per finger and length inside its model's
+/// bins. Errors name the cell, the device and the line.
+pub fn validate(cell: &Subckt, ranges: &SizeRanges) -> Result<()> {
+    let at = |line: usize| format!("{}:{}", cell.file, line);
+    for rail in SUPPLY_RAILS.iter().chain([&P_BULK, &N_BULK]) {
+        if !cell.ports.iter().any(|port| port == rail) {
+            bail!("{} has no port {rail}, a rail of the library, at {}", cell.name, at(cell.line));
+        }
+    }
+    for device in &cell.devices {
+        let here = at(device.line);
+        let well = match device.kind {
+            Kind::P => P_BULK,
+            Kind::N => N_BULK,
+        };
+        if device.bulk != well {
+            bail!("{} of {}: the bulk of a {} device is on {}, not on {well}, at {here}", device.name, cell.name, device.model, device.bulk);
+        }
+        let range = ranges
+            .get(&device.model.to_ascii_lowercase())
+            .ok_or_else(|| anyhow!("{} of {}: the model files give no size range for {} at {here}", device.name, cell.name, device.model))?;
+        let fingers = device.extra.iter().find(|(key, _)| key == "nf").map_or(1.0, |(_, nf)| *nf);
+        let width = device.w / fingers;
+        // the bins' edges sit half a nanometre outside the drawn sizes
+        let inside = |value: f64, (low, high): (f64, f64)| value >= low - 1e-3 && value <= high + 1e-3;
+        if !inside(width, range.w) {
+            bail!("{} of {}: w={} um per finger is outside {}'s {} to {} um at {here}", device.name, cell.name, width, device.model, range.w.0, range.w.1);
+        }
+        if !inside(device.l, range.l) {
+            bail!("{} of {}: l={} um is outside {}'s {} to {} um at {here}", device.name, cell.name, device.l, device.model, range.l.0, range.l.1);
+        }
+        // the model files bound neither, so these are limits no drawn cell comes near (the kits
+        // draw up to 24 devices in parallel and diffusion edges up to 0.28 um away)
+        if device.m.fract() != 0.0 || device.m > MOST_PARALLEL {
+            bail!("{} of {}: m={} is not a whole number of devices up to {MOST_PARALLEL} at {here}", device.name, cell.name, device.m);
+        }
+        if let Some((key, value)) = device.extra.iter().find(|(key, value)| matches!(key.as_str(), "sa" | "sb" | "sd") && *value > FARTHEST_EDGE) {
+            bail!("{} of {}: {key}={value} um is farther than a cell's {FARTHEST_EDGE} um at {here}", device.name, cell.name);
+        }
+    }
+    Ok(())
+}
+
+/// Most devices drawn in parallel as one, and the farthest a diffusion edge can lie (sa, sb,
+/// sd), in um
+pub const MOST_PARALLEL: f64 = 1000.0;
+pub const FARTHEST_EDGE: f64 = 100.0;
+
 pub fn to_spice(cell: &Subckt) -> String {
     let mut out = String::new();
     let _ = write!(out, ".subckt {}", cell.name);
@@ -876,6 +1040,73 @@ pub fn to_spice(cell: &Subckt) -> String {
 
 #[cfg(test)]
 mod tests {
+
+    fn ranges() -> SizeRanges {
+        let range = SizeRange { w: (0.36, 100.0), l: (0.15, 20.0) };
+        BTreeMap::from([("sky130_fd_pr__nfet_01v8".to_string(), range), ("sky130_fd_pr__pfet_01v8_hvt".to_string(), range)])
+    }
+
+    const INVERTER: &str = ".subckt inv A VGND VNB VPB VPWR Y\nX0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u\nX1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u\n.ends\n";
+
+    fn checked(text: &str) -> Result<()> {
+        let cell = parse(text, "inv.spice")?.remove(0);
+        validate(&cell, &ranges())
+    }
+
+    #[test]
+    fn rails_bulks_and_sizes_are_validated() {
+        checked(INVERTER).unwrap();
+        // a supply or bulk port renamed
+        for (from, to) in [("VPWR Y", "VPWR_R Y"), ("VNB VPB", "vnb VPB"), ("VGND VNB", "vgnd VNB")] {
+            let error = format!("{:#}", checked(&INVERTER.replacen(from, to, 1)).unwrap_err());
+            assert!(error.contains("a rail of the library") && error.contains("inv.spice:1"), "{error}");
+        }
+        // a source swapped with the bulk
+        let error = format!("{:#}", checked(&INVERTER.replacen("Y A VGND VNB", "Y A VNB VGND", 1)).unwrap_err());
+        assert!(error.contains("X0") && error.contains("bulk") && error.contains("inv.spice:2"), "{error}");
+        // sizes just outside and inside the bins, and a width of many digits
+        assert!(checked(&INVERTER.replacen("w=650000u", "w=358000u", 1)).is_err());
+        assert!(checked(&INVERTER.replacen("w=650000u", "w=360000u", 1)).is_ok());
+        assert!(checked(&INVERTER.replacen("l=150000u", "l=148000u", 1)).is_err());
+        let huge = format!("w={}u", "6".repeat(60));
+        let error = format!("{:#}", checked(&INVERTER.replacen("w=650000u", &huge, 1)).unwrap_err());
+        assert!(error.contains("outside") && error.contains("inv.spice:2"), "{error}");
+        // parallel devices and diffusion edges just past their limits
+        assert!(checked(&INVERTER.replacen("l=150000u\n", "l=150000u m=1000\n", 1)).is_ok());
+        assert!(checked(&INVERTER.replacen("l=150000u\n", "l=150000u m=1001\n", 1)).is_err());
+        assert!(checked(&INVERTER.replacen("l=150000u\n", "l=150000u m=2.5\n", 1)).is_err());
+        assert!(checked(&INVERTER.replacen("l=150000u\n", "l=150000u sa=100\n", 1)).is_ok());
+        assert!(checked(&INVERTER.replacen("l=150000u\n", "l=150000u sa=100.001\n", 1)).is_err());
+        // a model the files give no range for
+        let mut other = ranges();
+        other.remove("sky130_fd_pr__nfet_01v8");
+        let cell = parse(INVERTER, "inv.spice").unwrap().remove(0);
+        assert!(validate(&cell, &other).is_err());
+    }
+
+    #[test]
+    fn ports_and_devices_named_twice_fail() {
+        let ports = error(&INVERTER.replacen("VGND VNB VPB", "A VNB VPB", 1));
+        assert!(ports.contains("port A of inv is listed twice") && ports.contains("cell.sp:1"), "{ports}");
+        let devices = error(&INVERTER.replacen("X1 ", "X0 ", 1));
+        assert!(devices.contains("device X0 of inv is defined twice, at line 2 and at cell.sp:3"), "{devices}");
+        let negative = error(&INVERTER.replacen("l=150000u\n", "l=150000u sd=-0.65\n", 1));
+        assert!(negative.contains("sd=-0.65") && negative.contains("positive"), "{negative}");
+        assert!(parse(&INVERTER.replacen("l=150000u\n", "l=150000u sd=0\n", 1), "x").is_err());
+        assert!(parse(&INVERTER.replacen("l=150000u\n", "l=150000u sd=0.28\n", 1), "x").is_ok());
+    }
+
+    #[test]
+    fn kit_models_give_the_first_set_its_ranges() {
+        let kit = crate::kit::Kit::from_env();
+        let ranges = size_ranges(&kit.model_lines("tt").unwrap()).unwrap();
+        // the narrowest device of each model in the first set: 0.42 um, and 0.36 um where hd
+        // draws a special_nfet_01v8
+        for (model, narrowest) in [("sky130_fd_pr__nfet_01v8", 0.42), ("sky130_fd_pr__pfet_01v8_hvt", 0.42), ("sky130_fd_pr__special_nfet_01v8", 0.36)] {
+            let range = ranges.get(model).unwrap_or_else(|| panic!("no range for {model}"));
+            assert!(range.l.0 > 0.1 && range.l.0 <= 0.15 && range.w.0 <= narrowest && range.w.1 >= narrowest, "{model}: {range:?}");
+        }
+    }
     use super::*;
     use std::path::PathBuf;
     use std::sync::OnceLock;

@@ -160,3 +160,23 @@ fn hd_functions_equal_the_kit() {
 fn hdll_functions_equal_the_kit() {
     check_library(Library::Hdll);
 }
+
+#[test]
+fn rails_are_the_kits_pg_pins() {
+    // every first-set cell's pg_pin names in the kit's Liberty are the rails the netlist checks ask for
+    let mut ours: Vec<&str> = netlist::SUPPLY_RAILS.to_vec();
+    ours.extend([netlist::P_BULK, netlist::N_BULK]);
+    ours.sort();
+    for library in [Library::Hd, Library::Hdll] {
+        let kit = Kit::from_env();
+        let path = kit.liberty(library, "tt_025C_1v80");
+        let text = syntax::read_file(&path).unwrap();
+        let parsed = syntax::parse(&text, &path.display().to_string()).unwrap();
+        for cell in ["a21oi_2", "o22ai_1", "mux2i_1", "xnor2_1", "einvp_8", "dfrtp_1", "inv_1", "buf_1", "nand2_1"] {
+            let group = parsed.group("cell", &library.kit_name(cell)).unwrap();
+            let mut theirs: Vec<&str> = group.groups("pg_pin").map(|pin| pin.name().unwrap()).collect();
+            theirs.sort();
+            assert_eq!(theirs, ours, "{}", library.kit_name(cell));
+        }
+    }
+}

@@ -17,3 +17,12 @@ fn signoff_netlists_are_current() {
     let path = std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join(committed[2]);
     assert_eq!(std::fs::read_to_string(path).unwrap(), written, "{} is stale; write it again with fogline netlist", committed[2]);
 }
+
+#[test]
+fn every_command_prints_a_nearest_drive_substitution() {
+    // hd has no a21oi_3, so a21oi_4 stands in, and `logic` says so
+    let output = Command::new(env!("CARGO_BIN_EXE_fogline")).args(["logic", "--library", "hd", "--cell", "a21oi_3"]).output().unwrap();
+    assert!(output.status.success());
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    assert!(stderr.contains("substitution: hd has no sky130_fd_sc_hd__a21oi_3; sky130_fd_sc_hd__a21oi_4 stands in"), "{stderr}");
+}
