@@ -14,7 +14,7 @@ Run the tests:
 
     make test
 
-`.ci/run` runs the tests, characterises the CI sample (cells/ci_sample.toml) afresh into build/fresh, merges lib/ into build/lib, maps a small design onto every merged library with Yosys, runs the three-state check on hd einvp_8 and the constraint check on hd dfrtp_1 at tt_025C_1v80, runs `signoff run` on signoff/hd.toml and signoff/hdll.toml, and writes the error tables and histograms into build/reports. It prints signoff/pending last.
+`.ci/run` runs the tests, characterises the CI sample (cells/ci_sample.toml) afresh into build/fresh, merges lib/ into build/lib, maps a small design onto every merged library with Yosys, runs the three-state check on hd einvp_8, the constraint check on hd dfrtp_1 and the noise check on its fixed list at tt_025C_1v80, runs `signoff run` on signoff/hd.toml and signoff/hdll.toml, and writes the error tables and histograms into build/reports. It prints signoff/pending last.
 
 ## Sign-off
 
@@ -45,6 +45,7 @@ The flow leaves ABC's scorr out of its script, because the flip-flops stay outsi
 | `make signoff` | merge, then both sign-off runs |
 | `make report` | reports/errors.md and reports/histograms/ from the last sign-off runs |
 | `make map` | the mapping check of tests/cases/designs/counter.v on every merged library |
+| `make check-noise` | the noise check of doc/noise.md on a21oi_2 in both libraries and mux2i_1 S in hd at tt_025C_1v80, from the copies that merge writes back |
 | `make check-constraint LIB=hd CORNER=tt_025C_1v80` | one setup and one hold value of lib/LIB/CORNER/dfrtp_1.lib against a direct sweep of the data offset in ngspice |
 | `make check-tristate LIB=hd CORNER=tt_025C_1v80` | every three_state_disable table of lib/LIB/CORNER/einvp_8.lib run again in ngspice at a grid point and between points, and Z's capacitance against a small-signal second method |
 
