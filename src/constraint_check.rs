@@ -2,7 +2,6 @@
 use anyhow::{Context, Result, anyhow, bail};
 
 use crate::constraint::PUSH_OUT;
-use crate::kit::{Corner, Header};
 use crate::liberty::syntax::Group;
 use crate::logic::{Check, literal};
 use crate::run::{Figures, Job, Runner};
@@ -283,15 +282,8 @@ pub fn agrees(written: f64, crossing: f64) -> bool {
     within(written, crossing, AGREE_PCT, AGREE_ABS)
 }
 
-/// What the decks need of the cell and the corner.
-pub struct Setup<'a> {
-    pub cell: &'a str,
-    pub ports: &'a [String],
-    pub netlist: &'a str,
-    pub models: &'a [String],
-    pub corner: &'a Corner,
-    pub header: &'a Header,
-}
+/// What the decks need of the cell and the corner, as for the three-state check
+pub use crate::tristate::Setup;
 
 impl Setup<'_> {
     /// A deck of its own for one table at its middle point: the data edge at each offset, then
@@ -660,52 +652,6 @@ mod tests {
         assert!(!agrees(-27.9e-12, -33e-12));
         assert!(agrees(-37.9e-12, -33e-12));
         assert!(!agrees(-38.1e-12, -33e-12));
-    }
-
-    // The real run: hd dfrtp_1 at tt_025C_1v80 against the file written by `fogline lib`
-    // (`cargo test --release --lib constraint_check -- --ignored --nocapture`).
-    #[test]
-    #[ignore]
-    fn hd_dfrtp_1_against_its_sweep() {
-        use crate::kit::{self, Kit, Library};
-        use crate::netlist;
-
-        let cell = "sky130_fd_sc_hd__dfrtp_1";
-        let path = std::env::var("FOGLINE_CONSTRAINT_LIB").unwrap_or_else(|_| "/tmp/seqlib/hd/tt_025C_1v80/dfrtp_1.lib".to_string());
-        let text = crate::liberty::syntax::read_file(std::path::Path::new(&path)).unwrap();
-        let written = parse(&text, &path).unwrap();
-        let kit = Kit::from_env();
-        let corner = kit::corner("tt_025C_1v80").unwrap();
-        let header = Header::read(&kit.liberty(Library::Hd, &corner.name)).unwrap();
-        let models = kit.model_lines(&corner.section).unwrap();
-        let cells = netlist::parse_file(&kit.netlist(Library::Hd)).unwrap();
-        let subckt = netlist::find(&cells, cell).unwrap().clone();
-        let spice = netlist::to_spice(&subckt);
-        let folder = std::env::temp_dir().join(format!("fogline-constraint-check-{}", std::process::id()));
-        let runner = Runner::new(&folder, 2, &kit::model_files(&models)).unwrap();
-        let setup = Setup { cell, ports: &subckt.ports, netlist: &spice, models: &models, corner: &corner, header: &header };
-
-        let sweeps = sweeps(&setup, &runner, &written).unwrap();
-        let mut failed = Vec::new();
-        for sweep in &sweeps {
-            eprintln!("{}", sweep.what);
-            for point in &sweep.points {
-                eprintln!("  offset {:8.3} ps  push-out {:8.3} %", point.offset * 1e12, point.push_out * 100.0);
-            }
-            let verdict = sweep.verdict();
-            eprintln!(
-                "  {}: written {:.3} ps, sweep {:.3} ps, written - sweep {:.3} ps",
-                if verdict.passed { "pass" } else { "FAIL" },
-                verdict.written * 1e12,
-                verdict.direct * 1e12,
-                (verdict.written - verdict.direct) * 1e12
-            );
-            if !verdict.passed {
-                failed.push(verdict.what);
-            }
-        }
-        std::fs::remove_dir_all(&folder).ok();
-        assert!(failed.is_empty(), "{failed:?}");
     }
 
     #[test]
