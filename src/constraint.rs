@@ -33,6 +33,13 @@ pub struct Constraint {
 }
 
 impl Constraint {
+    /// The middle grid point: related and pin transition, and the value there
+    pub fn middle(&self) -> (f64, f64, f64) {
+        let (i, j) = ((self.related_transitions.len() - 1) / 2, (self.pin_transitions.len().max(1) - 1) / 2);
+        let pin = self.pin_transitions.get(j).copied().unwrap_or(f64::NAN);
+        (self.related_transitions[i], pin, self.values[i][j])
+    }
+
     pub fn timing_type(&self) -> String {
         SequentialArc { check: self.check, pin: self.pin.clone(), related: self.related.clone(), clock_rises: self.clock_rises, cases: vec![] }
             .timing_type()
@@ -233,16 +240,7 @@ impl Characteriser<'_> {
         let ff = self.logic.ff.as_ref().ok_or_else(|| anyhow!("{} stores nothing", self.cell.name))?;
         let (clock, rising) = literal(&ff.clocked_on);
         let (data, data_true) = literal(&ff.next_state);
-        let inverted = self
-            .logic
-            .functions
-            .values()
-            .find_map(|function| match function.as_str() {
-                "IQ" => Some(false),
-                "IQN" => Some(true),
-                _ => None,
-            })
-            .ok_or_else(|| anyhow!("no output shows the stored state"))?;
+        let (_, inverted) = self.logic.stored_output()?;
         let asynchronous: Vec<(String, bool, bool)> = ff
             .clear
             .iter()
@@ -393,13 +391,7 @@ impl Characteriser<'_> {
     fn constraint_job(&self, bench: &Bench, grid: &[f64], span: f64, settle: f64) -> Result<Job> {
         let vdd = self.corner.vdd;
         let thresholds = &self.header.thresholds;
-        let output = self
-            .logic
-            .functions
-            .iter()
-            .find(|(_, function)| *function == "IQ" || *function == "IQN")
-            .map(|(pin, _)| pin.clone())
-            .ok_or_else(|| anyhow!("no output shows the stored state"))?;
+        let (output, _) = self.logic.stored_output()?;
         // the time share of a ramp at which it crosses its input threshold
         let share = |rises: bool| if rises { thresholds.input_rise } else { 1.0 - thresholds.input_fall };
         let level = |rises: bool| if rises { vdd } else { 0.0 };

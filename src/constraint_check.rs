@@ -1,7 +1,7 @@
 //! Setup and hold values of a written cell against a direct sweep of the data edge.
 use anyhow::{Context, Result, anyhow, bail};
 
-use crate::constraint::PUSH_OUT;
+use crate::constraint::{Constraint, PUSH_OUT};
 use crate::liberty::syntax::Group;
 use crate::logic::{Check, literal};
 use crate::run::{Figures, Job, Runner};
@@ -30,33 +30,6 @@ const STORE_GAP: f64 = 1e-9;
 // time for the output to settle after the later of the timed edges
 const SETTLE: f64 = 2e-9;
 
-/// One setup or hold table of a written cell, in seconds.
-#[derive(Debug, Clone, PartialEq)]
-pub struct ConstraintTable {
-    pub check: Check,
-    pub pin: String,
-    pub related: String,
-    pub clock_rises: bool,
-    /// rise_constraint (the data pin rises) or fall_constraint
-    pub rises: bool,
-    pub related_transitions: Vec<f64>,
-    pub pin_transitions: Vec<f64>,
-    /// by related transition, then pin transition
-    pub values: Vec<Vec<f64>>,
-}
-
-impl ConstraintTable {
-    pub fn timing_type(&self) -> String {
-        let check = if self.check == Check::Setup { "setup" } else { "hold" };
-        format!("{check}_{}", if self.clock_rises { "rising" } else { "falling" })
-    }
-
-    /// The middle grid point: related and pin transition, and the written value there
-    pub fn middle(&self) -> (f64, f64, f64) {
-        let (i, j) = ((self.related_transitions.len() - 1) / 2, (self.pin_transitions.len() - 1) / 2);
-        (self.related_transitions[i], self.pin_transitions[j], self.values[i][j])
-    }
-}
 
 fn time_unit(library: &Group) -> Result<f64> {
     let text = library.simple("time_unit").ok_or_else(|| anyhow!("the library lacks time_unit"))?.text().trim().to_ascii_lowercase();
@@ -85,7 +58,7 @@ fn axis(template: &Group, name: &str, time: f64) -> Result<Vec<f64>> {
 
 /// Every setup and hold table of one cell of a written library. A cell without both a setup
 /// and a hold group fails, and so does a group without a table.
-pub fn read(library: &Group, cell: &str) -> Result<Vec<ConstraintTable>> {
+pub fn read(library: &Group, cell: &str) -> Result<Vec<Constraint>> {
     let time = time_unit(library)?;
     let group = library.group("cell", cell).ok_or_else(|| anyhow!("the library holds no cell {cell}"))?;
     let mut tables = Vec::new();
@@ -127,7 +100,7 @@ pub fn read(library: &Group, cell: &str) -> Result<Vec<ConstraintTable>> {
                 if values.len() != related_transitions.len() || values.iter().any(|row| row.len() != pin_transitions.len()) {
                     bail!("{place} does not match its template {template_name}");
                 }
-                tables.push(ConstraintTable {
+                tables.push(Constraint {
                     check,
                     pin: name.clone(),
                     related: related.clone(),
@@ -290,7 +263,7 @@ impl Setup<'_> {
     /// far from the clock for the reference, each a separate transient. The clock edge ahead of
     /// the timed one stores the state the timed edge must replace, and for a hold check the data
     /// then moves to the level the timed edge captures.
-    pub fn sweep_job(&self, roles: &Roles, table: &ConstraintTable, offsets: &[f64]) -> Result<Job> {
+    pub fn sweep_job(&self, roles: &Roles, table: &Constraint, offsets: &[f64]) -> Result<Job> {
         if table.related != roles.clock || table.clock_rises != roles.clock_rises {
             bail!("{} of {} to {} does not match the ff group's clock", table.timing_type(), table.pin, table.related);
         }
@@ -333,21 +306,13 @@ impl Setup<'_> {
             format!("0 {a} {at:e} {a} {:e} {b}", at + STORE_RAMP, a = level(table.rises), b = level(!table.rises))
         };
 
-        let mut deck = format!(
-            "* fogline constraint check {cell} {pin} {edge} {kind}\n{models}\n{netlist}\n.temp {temp}\n.option seed=1\nVvpwr VPWR 0 {vdd}\nVvpb VPB 0 {vdd}\nVvgnd VGND 0 0\nVvnb VNB 0 0\nVclock {clock_pin} 0 pwl({clock})\nVdata {pin} 0 pwl(0 0 1 0)\n",
-            cell = self.cell,
-            pin = table.pin,
-            edge = if table.rises { "rise" } else { "fall" },
-            kind = table.timing_type(),
-            models = self.models.join("\n"),
-            netlist = self.netlist,
-            temp = self.corner.temp,
-            clock_pin = roles.clock,
-        );
+        let title = format!("{} {} {} {}", self.cell, table.pin, if table.rises { "rise" } else { "fall" }, table.timing_type());
+        let mut deck = crate::tristate::check_head("constraint", &title, self.cell, self.ports, self.netlist, self.models, self.corner);
+        deck.push_str(&format!("Vclock {} 0 pwl({clock})\nVdata {} 0 pwl(0 0 1 0)\n", roles.clock, table.pin));
         for (pin, high) in &roles.sides {
             deck.push_str(&format!("Vside_{pin} {pin} 0 {}\n", level(*high)));
         }
-        deck.push_str(&format!("Xcell {} {}\nCload {} 0 {LOAD_MIN:e}\n.control\n", self.ports.join(" "), self.cell, roles.output));
+        deck.push_str(&format!("Cload {} 0 {LOAD_MIN:e}\n.control\n", roles.output));
         deck.push_str(&format!("save v({}) v({}) v({})\n", roles.clock, table.pin, roles.output));
 
         let clock_edge = if roles.clock_rises { "rise" } else { "fall" };

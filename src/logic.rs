@@ -93,6 +93,20 @@ pub struct CellLogic {
     pub arcs: Vec<Arc>,
 }
 
+impl CellLogic {
+    /// The first output that shows the stored state, and whether it shows it inverted (IQN).
+    pub fn stored_output(&self) -> Result<(String, bool)> {
+        self.functions
+            .iter()
+            .find_map(|(pin, function)| match function.as_str() {
+                "IQ" => Some((pin.clone(), false)),
+                "IQN" => Some((pin.clone(), true)),
+                _ => None,
+            })
+            .ok_or_else(|| anyhow!("no output shows the stored state"))
+    }
+}
+
 struct Switches<'a> {
     cell: &'a Subckt,
     by_node: HashMap<&'a str, Vec<usize>>,
@@ -259,9 +273,8 @@ pub fn components(cell: &Subckt) -> Vec<BTreeSet<String>> {
     groups.into_values().collect()
 }
 
-/// The nodes and devices of the first loop of components that drive each other's gates, for
-/// error messages.
-pub fn feedback_loop(cell: &Subckt) -> (Vec<String>, Vec<String>) {
+/// Channel-connected components, and for each the components whose gates it drives.
+fn component_graph(cell: &Subckt) -> (Vec<BTreeSet<String>>, Vec<BTreeSet<usize>>) {
     let parts = components(cell);
     let index_of = |node: &str| parts.iter().position(|p| p.contains(node));
     let mut edges: Vec<BTreeSet<usize>> = vec![BTreeSet::new(); parts.len()];
@@ -271,6 +284,13 @@ pub fn feedback_loop(cell: &Subckt) -> (Vec<String>, Vec<String>) {
             edges[from].insert(to);
         }
     }
+    (parts, edges)
+}
+
+/// The nodes and devices of the first loop of components that drive each other's gates, for
+/// error messages.
+pub fn feedback_loop(cell: &Subckt) -> (Vec<String>, Vec<String>) {
+    let (parts, edges) = component_graph(cell);
     // depth-first search that keeps its path, so a back edge closes a loop on it
     fn visit(node: usize, edges: &[BTreeSet<usize>], marks: &mut [u8], path: &mut Vec<usize>) -> Option<Vec<usize>> {
         marks[node] = 1;
@@ -317,15 +337,7 @@ fn loop_text(cell: &Subckt) -> String {
 
 /// A group of components that drive each other's gates in a loop holds state.
 pub fn has_feedback(cell: &Subckt) -> bool {
-    let parts = components(cell);
-    let index_of = |node: &str| parts.iter().position(|p| p.contains(node));
-    let mut edges: Vec<BTreeSet<usize>> = vec![BTreeSet::new(); parts.len()];
-    for device in &cell.devices {
-        let Some(to) = index_of(&device.drain).or_else(|| index_of(&device.source)) else { continue };
-        if let Some(from) = index_of(&device.gate) {
-            edges[from].insert(to);
-        }
-    }
+    let (parts, edges) = component_graph(cell);
     // depth-first search for a back edge
     fn visit(node: usize, edges: &[BTreeSet<usize>], marks: &mut [u8]) -> bool {
         marks[node] = 1;

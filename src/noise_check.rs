@@ -97,15 +97,7 @@ pub struct Setup<'a> {
 
 impl Setup<'_> {
     fn head(&self, title: &str) -> String {
-        let vdd = self.corner.vdd;
-        format!(
-            "* fogline noise check {title}\n{}\n{}\n.temp {}\n.option seed=1\nVvpwr VPWR 0 {vdd}\nVvpb VPB 0 {vdd}\nVvgnd VGND 0 0\nVvnb VNB 0 0\nXcell {} {}\n",
-            self.models.join("\n"),
-            self.netlist,
-            self.corner.temp,
-            self.ports.join(" "),
-            self.cell
-        )
+        crate::tristate::check_head("noise", title, self.cell, self.ports, self.netlist, self.models, self.corner)
     }
 
     /// Glitch lines of one transient: a trapezoid of `height` and `width` on `pin` from its rest

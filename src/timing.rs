@@ -1518,13 +1518,10 @@ impl<'a> Characteriser<'a> {
         let settle = 2e-9;
         let store_at = 20e-12;
         let edge_at = store_at + PREAMBLE_RAMP + 2.0 * PREAMBLE_GAP;
-        let output = self
-            .logic
-            .functions
-            .iter()
-            .find(|(_, function)| *function == "IQ")
-            .map(|(pin, _)| pin.clone())
-            .ok_or_else(|| anyhow::anyhow!("no output shows the stored state as it is"))?;
+        let (output, inverted) = self.logic.stored_output()?;
+        if inverted {
+            bail!("the clock energy bench reads an output that shows the stored state as it is, not {output}");
+        }
         let mut jobs = Vec::new();
         for stored in [false, true] {
             let mut lines = vec![format!("alter cload c={LOAD_MIN:e}")];
@@ -1638,13 +1635,7 @@ impl<'a> Characteriser<'a> {
         let ff = self.logic.ff.as_ref().expect("a storage cell");
         let (clock, rising) = crate::logic::literal(&ff.clocked_on);
         let (data, data_true) = crate::logic::literal(&ff.next_state);
-        let Some((output, inverted)) = self.logic.functions.iter().find_map(|(pin, function)| match function.as_str() {
-            "IQ" => Some((pin.clone(), false)),
-            "IQN" => Some((pin.clone(), true)),
-            _ => None,
-        }) else {
-            bail!("no output shows the stored state");
-        };
+        let (output, inverted) = self.logic.stored_output()?;
         let inputs = &self.logic.inputs;
         let asynchronous: Vec<(String, bool)> =
             [&ff.clear, &ff.preset].iter().filter_map(|literal| literal.as_ref().map(|text| crate::logic::literal(text))).collect();

@@ -214,17 +214,21 @@ pub struct Setup<'a> {
     pub header: &'a Header,
 }
 
+/// The opening of a check's own deck: title, models, the cell, temperature, rails and the
+/// cell's instance.
+pub fn check_head(check: &str, title: &str, cell: &str, ports: &[String], netlist: &str, models: &[String], corner: &Corner) -> String {
+    let vdd = corner.vdd;
+    format!(
+        "* fogline {check} check {title}\n{}\n{netlist}\n.temp {}\n.option seed=1\nVvpwr VPWR 0 {vdd}\nVvpb VPB 0 {vdd}\nVvgnd VGND 0 0\nVvnb VNB 0 0\nXcell {} {cell}\n",
+        models.join("\n"),
+        corner.temp,
+        ports.join(" "),
+    )
+}
+
 impl Setup<'_> {
     fn head(&self, title: &str) -> String {
-        let vdd = self.corner.vdd;
-        format!(
-            "* fogline three-state check {title}\n{}\n{}\n.temp {}\n.option seed=1\nVvpwr VPWR 0 {vdd}\nVvpb VPB 0 {vdd}\nVvgnd VGND 0 0\nVvnb VNB 0 0\nXcell {} {}\n",
-            self.models.join("\n"),
-            self.netlist,
-            self.corner.temp,
-            self.ports.join(" "),
-            self.cell
-        )
+        check_head("three-state", title, self.cell, self.ports, self.netlist, self.models, self.corner)
     }
 
     /// A transient of its own: the related pin ramps from its enabling level over the library's
