@@ -7,7 +7,7 @@ LIST ?= cells/first_cells.toml
 REPORT ?= reports/characterisation.md
 SOURCES := Cargo.toml Cargo.lock $(wildcard src/*.rs src/*/*.rs decks/*.sp)
 
-.PHONY: lib all merge fresh test signoff report check-tristate check-constraint check-noise map
+.PHONY: lib all merge fresh test signoff report check-tristate check-constraint check-noise check-noise-all map
 
 $(FOGLINE): $(SOURCES)
 	cargo build --release --locked
@@ -43,12 +43,21 @@ map: $(FOGLINE)
 	    || { echo "mapping check failed on $$library"; exit 1; }; \
 	done
 
-# arc curves against direct bisections at unseen widths, and pin curves against every state of
-# the function, on CI's fixed list, from the copies that merge writes back
+# arc curves against direct bisections at unseen widths and between loads, and pin curves
+# against every state of the function, from the copies that merge writes back. CI's fixed list:
+# hd a21oi_2 at every load, hdll a21oi_2 and hd mux2i_1 S at the lightest load (doc/noise.md).
 check-noise: merge
 	$(FOGLINE) check-noise --library hd --corner tt_025C_1v80 --cell a21oi_2
-	$(FOGLINE) check-noise --library hdll --corner tt_025C_1v80 --cell a21oi_2
-	$(FOGLINE) check-noise --library hd --corner tt_025C_1v80 --cell mux2i_1 --pins S
+	$(FOGLINE) check-noise --library hdll --corner tt_025C_1v80 --cell a21oi_2 --loads 1
+	$(FOGLINE) check-noise --library hd --corner tt_025C_1v80 --cell mux2i_1 --pins S --loads 1
+
+# every curve of every cell with a noise file, at every load: a release job, outside CI
+check-noise-all: merge
+	@set -e; for file in build/lib/*/*/cells/*.noise.lib; do \
+	  corner=$$(basename $$(dirname $$(dirname $$file))); library=$$(basename $$(dirname $$(dirname $$(dirname $$file)))); \
+	  cell=$$(basename $$file .noise.lib); \
+	  $(FOGLINE) check-noise --library $$library --corner $$corner --cell $$cell; \
+	done
 
 # one setup and one hold value of a written storage cell, against a direct sweep of the data offset
 check-constraint: $(FOGLINE)

@@ -25,6 +25,7 @@ let w = 0
 let fails = 0
 let topend = 0
 let tstop = 0
+let tmax = 0
 let glitch = vector(12)
 let immune = 0
 let narrowest = 0

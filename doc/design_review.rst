@@ -215,22 +215,28 @@ Found while building
        1.6 fF, a grid point: the sign-off's arcs check measured 150.6 ps against our 158.1 ps
        (+5.0 %). The start charge of the node between the pull-up's two PMOS decides it: 102 ps
        from VDD, 170 ps from 0 V, 158.0 ps from our DC start with Z held at 0 V (0.67 V there).
+       The sign-off's own deck for this point, run again on its own with a 0.2 ps step, gave
+       149.8 ps (149.9 ps as it stands), so the gap is not its integration: its Z floats from
+       the start and is pulled to 0 V for 1.5 ns before TE rises, which leaves that node at
+       0.95 V.
      - medium
-     - Not fixed: our start, the DC state with the output held at the other rail, stays. The
+     - Not fixed: our start, the DC state with the output held at the other rail (the driver
+       disabled long before), stays; the sign-off's start is one short history among many. The
        group is left out on the sign-off's word through cells/signoff_misses.toml
        (``timing::tests::signoff_misses_leave_their_group_out``: a listed group moves, another
        unit's row is ignored, a stale row fails) and stands on signoff/pending.
    * - B9
      - hdll einvp_8 at tt_025C_1v80, TE to Z three_state_enable with A high (Z falling), 989.7 ps
        and 0.5 fF, a grid point: the sign-off's arcs check measured 12 ps delay and 99.74 ps slew
-       against our 16.63 ps and 93.34 ps. A deck of its own with Z started by a released pull,
-       as the sign-off starts it, gave 16.57 ps at a 0.2 ps step (our hold switch: 16.56 ps) and
-       12.4 ps with options like those of the sign-off's decks (gear, reltol 1e-3, a 10.6 ps
-       step and 106 ps at most), so the gap follows the integration of the slow edge.
+       against our 16.63 ps and 93.34 ps. Entered first as an integration gap (a deck of our own
+       with gear, reltol 1e-3 and up to 106 ps a step gave 12.4 ps), which was wrong: the
+       sign-off's own deck for this point, run again on its own, gave 12.2 ps with a 0.2 ps step
+       and 12.1 to 12.2 ps with reltol 1e-4 or 1e-5 or trapezoidal integration. It raises A
+       2.6 ns before TE rises and pulls Z up for 1.5 ns, which leaves the node between Z's two
+       NMOS at 1.15 V; our DC start with Z held at 1.8 V leaves it at 1.38 V.
      - medium
-     - Not fixed, as the sign-off is not ours to change: the group is left out through
-       cells/signoff_misses.toml with these figures and stands on signoff/pending. Our own check
-       between grid points passed it.
+     - Not fixed, as for B8: the group is left out through cells/signoff_misses.toml with these
+       figures and stands on signoff/pending. Our own check between grid points passed it.
    * - B10
      - Storage at switch level. Evaluating every node from the same old levels let a clock and
        its complement differ for one step, a skew the cell does not have, and dfrtp_1's master
@@ -298,10 +304,12 @@ Cases of the second review of the plan
        slowest state its ``when`` allows. The file budget was recomputed (R2).
    * - S3
      - Three noise loads cannot give bumps or immunity between them.
-     - not built yet
-     - The rules (load axis refined until interpolation meets section 5.1, the query
-       interpolating between load curves, unseen loads in the checks) stand in the reasons of
-       ``fogline:unbuilt:noise-immunity`` and ``fogline:unbuilt:noise-query``.
+     - fixed for immunity
+     - Each pin and kind's load axis is refined from three loads of the timing grid up to 8
+       (C4), the query interpolates between the curves of neighbouring loads and never takes the
+       nearest heavier one (C10), and ``fogline check-noise`` compares the query's answer at the
+       geometric midpoint of each load interval with direct bisections. Propagation between
+       loads is not built (``fogline:unbuilt:noise-propagation``).
    * - S4
      - Most shipped noise data is never checked against ngspice.
      - not built yet
@@ -346,10 +354,14 @@ Findings of the review of the changed plan
      - Load refinement looser than playback: a 30 mV miss at a load midpoint passes half of
        5 % at a 1.44 V failing height, while a glitch 20 mV above the curve would pass.
      - medium
-     - Not built yet: the split rule (the smaller of half the bound of section 5.1 and 20 mV
-       less the curve's largest fit residual) stands in the reason of
-       ``fogline:unbuilt:noise-immunity``. Each curve's largest residual is written to
-       CELL.noise.lib already.
+     - Built: each pin and kind's load axis starts at three loads of the timing grid, searches
+       each interval's geometric midpoint directly and splits where the query's interpolation
+       misses it by more than the smaller of half the bound of section 5.1 and 20 mV less the
+       larger fit residual of the interval's ends, up to 8 loads
+       (``immunity::load_tests::a_midpoint_miss_just_past_its_limit``: both terms just past
+       their limits, two states in either order, a residual over 20 mV, a missing end). The
+       axes that stop at 8 loads with a midpoint still over its limit are listed per unit in
+       reports/characterisation.md (C9).
    * - C5
      - Noise faults that never reach the checked files: ``fogline merge`` rewrote only the merged
        library, so a fault planted in the writer left the files the check reads unchanged.
@@ -372,6 +384,41 @@ Findings of the review of the changed plan
      - Not built yet: a storage cell's bound is the failing height of the longest glitch of the
        width grid, bisected on the stored state (``fogline:unbuilt:noise-immunity``). dfrtp_1
        gets no margin or curve until then.
+   * - C8
+     - Immunity tables in every timing group do not fit o22ai_1. Counted whole ahead of the
+       NLDM tables, as planned, tables of 8 loads and up to 12 widths in each of its 22 groups
+       left hd o22ai_1 at tt_025C_1v80 unable to fit 50 KB even at 6 by 6 points, and the size
+       test found 52,487 bytes at 6 points with three loads.
+     - high
+     - Fixed: the budget counts the tables in a compact form (6 widths, and the first, middle and
+       last load that every load axis starts with), refinement shares out the rest, and the whole
+       tables replace the compact ones wherever the file still fits. o22ai_1 carries compact
+       tables in both libraries (the file says so in its first comment, and merge rebuilds the
+       same form); every load's arc curves stay in CELL.noise.lib. tests/size.rs counts compact
+       tables for every first-set cell at every corner, and
+       ``immunity::load_tests::compact_loads_are_the_ends_and_the_nearest_to_their_middle``
+       covers the choice of loads.
+   * - C9
+     - The fit's residual grows with the load (hd inv_1 A, rise kind: 3.6 mV at 0.5 fF, 11.2 mV
+       at 142 fF) and passes 20 mV at the heavier loads of several arcs, where the limit of C4
+       falls below zero and no split can meet it.
+     - medium
+     - Not fixed: those axes stop at 8 loads and are listed with their worst midpoint in the
+       record; the 20 mV playback of section 5.2, which the limit protects, is not built yet
+       (``fogline:unbuilt:noise-checks``).
+   * - C10
+     - Linear interpolation of heights at a fixed width between two loads misses near the
+       narrowest failing width, which moves with the load: taking each load's curve out in turn
+       and interpolating between its neighbours on the hd curves at tt missed the direct heights
+       by up to 7.0 times the bound of section 5.1 (mux2i_1 S), and a load at which the width
+       could not fail, taken as the top of the range, did no better.
+     - high
+     - Fixed in the query, the load refinement and the check: the curve at a load between two
+       others has each of its three coefficients and its narrowest failing width linear in load
+       (``query::tests::loads_interpolate_off_the_grid_and_in_the_last_interval``); in the same
+       trial that missed by at most 1.45 times the bound. The timing groups' tables keep
+       Liberty's form, heights over width and load, and a consumer interpolating them between
+       loads near the narrowest failing width meets the error above.
 
 Timing groups left out
 ----------------------

@@ -33,8 +33,9 @@ pub const BELOW_DC: f64 = 0.05;
 /// Glitch start and the time after it for the output to settle
 pub const START: f64 = 50e-12;
 pub const SETTLE: f64 = 1e-9;
-/// Largest time step of an immunity transient
+/// Largest time step of an immunity transient, and of a wide glitch that share of its width
 pub const TIME_STEP: f64 = 5e-12;
+pub const STEP_SHARE: f64 = 0.01;
 
 /// A glitch kind of the rails: rise (input low, glitch towards VDD, Liberty suffix low) or fall
 /// (input high, towards ground, suffix high).
@@ -229,7 +230,11 @@ fn run_lines(rest: f64, rises: bool, output: &str, below: bool, threshold: f64) 
         "let glitch[10] = tstop".to_string(),
         format!("let glitch[11] = {rest}"),
         "alter @vin[pwl] = glitch".to_string(),
-        format!("tran 1e-12 $&tstop 0 {TIME_STEP:e}"),
+        format!("let tmax = {TIME_STEP:e}"),
+        format!("if w * {STEP_SHARE} gt tmax"),
+        format!("  let tmax = w * {STEP_SHARE}"),
+        "end".to_string(),
+        "tran 1e-12 $&tstop 0 $&tmax".to_string(),
         format!("meas tran extreme {extreme} v({output}) from={START:e} to=$&tstop"),
         format!("let fails = extreme {compare} {threshold}"),
         "let runs = runs + 1".to_string(),
@@ -278,110 +283,396 @@ pub fn read_load(figures: &Figures, load: usize, floor: f64, top: f64) -> Result
     Ok((false, narrowest, points))
 }
 
+/// One immunity search: a pin in one state towards one output, one kind.
+struct Case<'t> {
+    transfer: &'t Transfer,
+    kind: Kind,
+    dc_height: f64,
+    floor: f64,
+}
+
+/// The load axis of one pin and kind, shared by all its states so that their tables share one
+/// index: the loads kept, and for each interval between them the midpoint run directly, with
+/// its interpolation miss.
+#[derive(Debug, Clone, Default)]
+pub struct LoadAxis {
+    pub loads: Vec<f64>,
+    /// (midpoint load, worst miss as a share of its limit, the miss in volts, where)
+    pub midpoints: Vec<(f64, f64, f64, String)>,
+}
+
+/// The arc curves at the loads kept, the load axes and the lines of the record.
+#[derive(Debug, Clone, Default)]
+pub struct Immunity {
+    pub curves: Vec<Curve>,
+    pub axes: BTreeMap<(String, Kind), LoadAxis>,
+    pub record: Vec<String>,
+    /// transients of every search, the midpoints' too
+    pub transients: usize,
+}
+
+/// The largest miss at a midpoint load, for every state of one pin and kind: each height
+/// measured directly at the midpoint against linear interpolation between the fitted curves of
+/// the interval's ends, as the query interpolates, over the limit of that point. The limit is
+/// the smaller of half the bound of section 5.1 and 20 mV less the larger fit residual of the
+/// two ends (design review C4). Returns (share of the limit, miss in volts, where).
+pub fn midpoint_miss<'c>(ends: [&[&'c Curve]; 2], middle: &[&Curve], vdd: f64) -> (f64, f64, String) {
+    let mut worst = (0.0, 0.0, String::new());
+    for curve in middle {
+        let find = |list: &[&'c Curve]| -> Option<&'c Curve> { list.iter().find(|c| c.state == curve.state && c.output == curve.output).copied() };
+        let (Some(low), Some(high)) = (find(ends[0]), find(ends[1])) else {
+            worst = (f64::INFINITY, f64::INFINITY, format!("{} when {}: an end of the interval has no curve", curve.pin, when_of(&curve.state)));
+            continue;
+        };
+        // an immune end counts as the top of the range at every width
+        let ends: Vec<crate::query::LoadCurve> = [low, high]
+            .iter()
+            .map(|c| crate::query::LoadCurve {
+                load: c.load,
+                fit: c.fit.unwrap_or(Fit { height: vdd, area: 0.0, width: 0.0, residual: 0.0 }),
+                narrowest: if c.fit.is_some() { c.narrowest * 1e9 } else { f64::INFINITY },
+            })
+            .collect();
+        let residual = [low, high].iter().filter_map(|c| c.fit.map(|f| f.residual)).fold(0.0, f64::max);
+        for &(width, direct) in &curve.points {
+            let value = crate::query::between_loads(&ends, curve.load, width * 1e9, vdd).ok().flatten().unwrap_or(vdd);
+            let half = crate::noise_check::bound(direct) / 2.0;
+            let limit = half.min(FIT_ROOM - residual);
+            let miss = (value - direct).abs();
+            let share = if limit <= 0.0 { f64::INFINITY } else { miss / limit };
+            if share > worst.0 || worst.2.is_empty() {
+                worst = (
+                    share,
+                    miss,
+                    format!(
+                        "{} when {} at {:.1} ps: interpolated {:.4} V, direct {:.4} V, limit {:.1} mV",
+                        curve.pin,
+                        when_of(&curve.state),
+                        width * 1e12,
+                        value,
+                        direct,
+                        limit * 1e3
+                    ),
+                );
+            }
+        }
+    }
+    worst
+}
+
+/// The playback margin of section 5.2 that interpolation between loads and the fit share
+pub const FIT_ROOM: f64 = 0.020;
+/// Loads of an axis at most
+pub const MAX_LOADS: usize = 8;
+
+/// The three starting loads of the timing grid: first, geometric middle and last.
+pub fn starting_loads(max_load: f64) -> [f64; 3] {
+    [LOAD_MIN, (LOAD_MIN * max_load).sqrt(), max_load]
+}
+
 impl Characteriser<'_> {
-    /// Arc curves of every transfer's pin and state, both kinds, at the lightest load.
-    pub fn immunity(&self, receiver: Receiver, transfers: &[Transfer]) -> Result<Vec<Curve>> {
+    /// The deck of one case over some loads, with the figures it must print.
+    fn immunity_job(&self, receiver: Receiver, case: &Case, loads: &[f64]) -> Result<Job> {
         let vdd = self.corner.vdd;
-        let loads = [LOAD_MIN];
-        let mut jobs = Vec::new();
+        let transfer = case.transfer;
+        let (rest, rises) = match case.kind {
+            Kind::Rise => (0.0, true),
+            Kind::Fall => (vdd, false),
+        };
+        // the output's steady level with the pin at rest, and the threshold it must not cross
+        let output_high = match (case.kind, transfer.sense) {
+            (Kind::Rise, Sense::Negative) | (Kind::Fall, Sense::Positive) => true,
+            (Kind::Rise, Sense::Positive) | (Kind::Fall, Sense::Negative) => false,
+            (_, Sense::NonUnate) => bail!("a non-unate arc has no immunity curve"),
+        };
+        let threshold = if output_high { receiver.vih_min } else { receiver.vil_max };
+        let run = run_lines(rest, rises, &transfer.output, output_high, threshold);
+        let sides: Vec<String> = self
+            .logic
+            .inputs
+            .iter()
+            .filter(|p| **p != transfer.pin)
+            .map(|p| {
+                let value = transfer.state.iter().find(|(name, _)| name == p).map(|(_, v)| *v).unwrap_or(false);
+                format!("Vside_{p} {p} 0 {}", if value { vdd } else { 0.0 })
+            })
+            .collect();
+        let idle: Vec<String> =
+            self.logic.outputs.iter().filter(|o| **o != transfer.output).map(|o| format!("Cidle_{o} {o} 0 1f")).collect();
+        let mut values = self.base_values();
+        values.insert("case", format!("{} {} when {} {}", transfer.pin, transfer.output, when_of(&transfer.state), case.kind.name()));
+        values.insert("pin", transfer.pin.clone());
+        values.insert("rest", format!("{rest}"));
+        values.insert("sides", sides.join("\n"));
+        values.insert("output", transfer.output.clone());
+        values.insert("loads", idle.join("\n"));
+        values.insert("load_values", loads.iter().map(|l| format!("{l:e}")).collect::<Vec<_>>().join(" "));
+        values.insert("top", format!("{vdd}"));
+        values.insert("edge", format!("{EDGE:e}"));
+        values.insert("widest", format!("{WIDEST:e}"));
+        values.insert("width_steps", WIDTH_STEPS.to_string());
+        values.insert("doublings", DOUBLINGS.to_string());
+        values.insert("floor", format!("{}", case.floor));
+        values.insert("resolution", format!("{RESOLUTION:e}"));
+        values.insert("dc_height", format!("{}", case.dc_height));
+        values.insert("close", format!("{CLOSE}"));
+        values.insert("first_share", format!("{FIRST_SHARE}"));
+        values.insert("points", POINTS.to_string());
+        values.insert("run", run);
+        let deck = bench::render(bench::template("immunity")?, &values)?;
+        let mut expected = vec!["runs".to_string()];
+        for load in 0..loads.len() {
+            for name in ["immune", "reached", "narrowest", "far"] {
+                expected.push(format!("{name} {load}"));
+            }
+            for index in 0..POINTS {
+                for name in ["width", "height", "passed"] {
+                    expected.push(format!("{name} {load} {index}"));
+                }
+            }
+        }
+        Ok(Job { label: format!("{} immunity {} over {} loads", self.cell.name, values["case"], loads.len()), deck, expected, transients: 0 })
+    }
+
+    /// Arc curves of every transfer's pin and state, both kinds. Each pin and kind starts at the
+    /// three loads of `starting_loads`, and each interval's geometric midpoint is searched too;
+    /// an interval whose midpoint misses interpolation between its ends (`midpoint_miss`) keeps
+    /// that midpoint as a load and has its halves' midpoints searched next, up to MAX_LOADS.
+    pub fn immunity(&self, receiver: Receiver, transfers: &[Transfer], max_load: f64) -> Result<Immunity> {
+        let vdd = self.corner.vdd;
         let mut cases = Vec::new();
         for transfer in transfers {
             for kind in [Kind::Rise, Kind::Fall] {
-                let (rest, rises) = match kind {
-                    Kind::Rise => (0.0, true),
-                    Kind::Fall => (vdd, false),
-                };
-                // the output's steady level with the pin at rest, and the threshold it must not cross
-                let output_high = match (kind, transfer.sense) {
-                    (Kind::Rise, Sense::Negative) | (Kind::Fall, Sense::Positive) => true,
-                    (Kind::Rise, Sense::Positive) | (Kind::Fall, Sense::Negative) => false,
-                    (_, Sense::NonUnate) => bail!("a non-unate arc has no immunity curve"),
-                };
-                let threshold = if output_high { receiver.vih_min } else { receiver.vil_max };
                 let dc_height = match kind {
                     Kind::Rise => transfer.rise_height,
                     Kind::Fall => transfer.fall_height,
                 };
-                let floor = (dc_height - BELOW_DC).max(0.0);
-                let run = run_lines(rest, rises, &transfer.output, output_high, threshold);
-                let sides: Vec<String> = self
-                    .logic
-                    .inputs
-                    .iter()
-                    .filter(|p| **p != transfer.pin)
-                    .map(|p| {
-                        let value = transfer.state.iter().find(|(name, _)| name == p).map(|(_, v)| *v).unwrap_or(false);
-                        format!("Vside_{p} {p} 0 {}", if value { vdd } else { 0.0 })
-                    })
-                    .collect();
-                let idle: Vec<String> =
-                    self.logic.outputs.iter().filter(|o| **o != transfer.output).map(|o| format!("Cidle_{o} {o} 0 1f")).collect();
-                let mut values = self.base_values();
-                values.insert("case", format!("{} {} when {} {}", transfer.pin, transfer.output, when_of(&transfer.state), kind.name()));
-                values.insert("pin", transfer.pin.clone());
-                values.insert("rest", format!("{rest}"));
-                values.insert("sides", sides.join("\n"));
-                values.insert("output", transfer.output.clone());
-                values.insert("loads", idle.join("\n"));
-                values.insert("load_values", loads.iter().map(|l| format!("{l:e}")).collect::<Vec<_>>().join(" "));
-                values.insert("top", format!("{vdd}"));
-                values.insert("edge", format!("{EDGE:e}"));
-                values.insert("widest", format!("{WIDEST:e}"));
-                values.insert("width_steps", WIDTH_STEPS.to_string());
-                values.insert("doublings", DOUBLINGS.to_string());
-                values.insert("floor", format!("{floor}"));
-                values.insert("resolution", format!("{RESOLUTION:e}"));
-                values.insert("dc_height", format!("{dc_height}"));
-                values.insert("close", format!("{CLOSE}"));
-                values.insert("first_share", format!("{FIRST_SHARE}"));
-                values.insert("points", POINTS.to_string());
-                values.insert("run", run);
-                let deck = bench::render(bench::template("immunity")?, &values)?;
-                let mut expected = vec!["runs".to_string()];
-                for load in 0..loads.len() {
-                    for name in ["immune", "reached", "narrowest", "far"] {
-                        expected.push(format!("{name} {load}"));
+                cases.push(Case { transfer, kind, dc_height, floor: (dc_height - BELOW_DC).max(0.0) });
+            }
+        }
+        let key = |case: &Case| (case.transfer.pin.clone(), case.kind);
+        let mut axes: BTreeMap<(String, Kind), LoadAxis> = BTreeMap::new();
+        let mut pending: BTreeMap<(String, Kind), Vec<f64>> = BTreeMap::new();
+        let start = starting_loads(max_load);
+        for case in &cases {
+            axes.entry(key(case)).or_insert_with(|| LoadAxis { loads: start.to_vec(), midpoints: Vec::new() });
+            pending.entry(key(case)).or_insert_with(|| start.iter().copied().chain(midpoints(&start)).collect());
+        }
+        // every curve searched, by case and load
+        let mut found: Vec<BTreeMap<u64, Curve>> = vec![BTreeMap::new(); cases.len()];
+        let mut record = Vec::new();
+        let mut total = 0;
+        for round in 0..MAX_LOADS {
+            let mut jobs = Vec::new();
+            let mut plans = Vec::new();
+            for (index, case) in cases.iter().enumerate() {
+                let loads: Vec<f64> =
+                    pending.get(&key(case)).into_iter().flatten().copied().filter(|l| !found[index].contains_key(&l.to_bits())).collect();
+                if !loads.is_empty() {
+                    jobs.push(self.immunity_job(receiver, case, &loads)?);
+                    plans.push((index, loads));
+                }
+            }
+            if jobs.is_empty() {
+                break;
+            }
+            let figures = self.runner.run_all_timed(&jobs)?;
+            let mut transients = 0;
+            for ((index, loads), ((figures, seconds), job)) in plans.into_iter().zip(figures.iter().zip(&jobs)) {
+                let case = &cases[index];
+                let runs = figures.get("runs").copied().ok_or_else(|| anyhow!("{}: no count of transients", job.label))?;
+                transients += runs as usize;
+                for (position, &load) in loads.iter().enumerate() {
+                    let (immune, narrowest, points) = read_load(figures, position, case.floor, vdd).with_context(|| job.label.clone())?;
+                    let fit = if immune {
+                        None
+                    } else {
+                        let in_ns: Vec<(f64, f64)> = points.iter().map(|(w, h)| (w * 1e9, *h)).collect();
+                        Some(fit(&in_ns, case.dc_height, narrowest * 1e9).with_context(|| job.label.clone())?)
+                    };
+                    found[index].insert(
+                        load.to_bits(),
+                        Curve {
+                            pin: case.transfer.pin.clone(),
+                            output: case.transfer.output.clone(),
+                            state: case.transfer.state.clone(),
+                            kind: case.kind,
+                            load,
+                            dc_height: case.dc_height,
+                            immune,
+                            narrowest,
+                            points,
+                            fit,
+                            // the deck's transients and time, shared out over its loads
+                            transients: runs as usize / loads.len(),
+                            seconds: seconds / loads.len() as f64,
+                        },
+                    );
+                }
+            }
+            record.push(format!("round {round}: {} searches, {transients} transients", jobs.len()));
+            total += transients;
+
+            // each axis's intervals against their midpoints; misses split, worst first
+            pending.clear();
+            for ((pin, kind), axis) in axes.iter_mut() {
+                let members: Vec<usize> = cases.iter().enumerate().filter(|(_, c)| &c.transfer.pin == pin && c.kind == *kind).map(|(i, _)| i).collect();
+                let at = |load: f64| -> Vec<&Curve> { members.iter().filter_map(|&i| found[i].get(&load.to_bits())).collect() };
+                let mut misses = Vec::new();
+                axis.midpoints.clear();
+                for pair in axis.loads.windows(2) {
+                    let middle = (pair[0] * pair[1]).sqrt();
+                    let middle_curves = at(middle);
+                    if middle_curves.len() != members.len() {
+                        bail!("{pin} {} kind: the midpoint load {:.3} fF was not searched for every state", kind.name(), middle * 1e15);
                     }
-                    for index in 0..POINTS {
-                        for name in ["width", "height", "passed"] {
-                            expected.push(format!("{name} {load} {index}"));
-                        }
+                    let (share, miss, place) = midpoint_miss([&at(pair[0]), &at(pair[1])], &middle_curves, vdd);
+                    axis.midpoints.push((middle, share, miss, place));
+                    if share > 1.0 {
+                        misses.push((share, middle));
                     }
                 }
-                jobs.push(Job { label: format!("{} immunity {}", self.cell.name, values["case"]), deck, expected, transients: 0 });
-                cases.push((transfer, kind, dc_height, floor));
+                misses.sort_by(|a, b| b.0.total_cmp(&a.0));
+                let room = MAX_LOADS.saturating_sub(axis.loads.len());
+                let mut added = Vec::new();
+                for &(_, middle) in misses.iter().take(room) {
+                    added.push(middle);
+                }
+                if added.is_empty() {
+                    continue;
+                }
+                axis.loads.extend(&added);
+                axis.loads.sort_by(f64::total_cmp);
+                pending.insert((pin.clone(), *kind), midpoints(&axis.loads));
             }
         }
-        let figures = self.runner.run_all_timed(&jobs)?;
+        // the midpoints of the final intervals were all searched in the last round that split
         let mut curves = Vec::new();
-        for ((transfer, kind, dc_height, floor), ((figures, seconds), job)) in cases.into_iter().zip(figures.iter().zip(&jobs)) {
-            let runs = figures.get("runs").copied().ok_or_else(|| anyhow!("{}: no count of transients", job.label))?;
-            for (index, &load) in loads.iter().enumerate() {
-                let (immune, narrowest, points) = read_load(figures, index, floor, vdd).with_context(|| job.label.clone())?;
-                let fit = if immune {
-                    None
-                } else {
-                    let in_ns: Vec<(f64, f64)> = points.iter().map(|(w, h)| (w * 1e9, *h)).collect();
-                    Some(fit(&in_ns, dc_height, narrowest * 1e9).with_context(|| job.label.clone())?)
-                };
-                curves.push(Curve {
-                    pin: transfer.pin.clone(),
-                    output: transfer.output.clone(),
-                    state: transfer.state.clone(),
-                    kind,
-                    load,
-                    dc_height,
-                    immune,
-                    narrowest,
-                    points,
-                    fit,
-                    transients: runs as usize,
-                    seconds: *seconds,
-                });
+        for (index, case) in cases.iter().enumerate() {
+            for &load in &axes[&key(case)].loads {
+                let curve = found[index].get(&load.to_bits()).ok_or_else(|| anyhow!("no curve at {load:e} F"))?;
+                curves.push(curve.clone());
             }
         }
-        Ok(curves)
+        for ((pin, kind), axis) in &axes {
+            let worst = axis.midpoints.iter().max_by(|a, b| a.1.total_cmp(&b.1));
+            record.push(format!(
+                "{pin} {} kind: loads {} fF; worst midpoint {}",
+                kind.name(),
+                axis.loads.iter().map(|l| format!("{:.3}", l * 1e15)).collect::<Vec<_>>().join(", "),
+                worst.map_or("none".to_string(), |w| format!("{:.2} of its limit at {:.3} fF, {}", w.1, w.0 * 1e15, w.3))
+            ));
+        }
+        Ok(Immunity { curves, axes, record, transients: total })
     }
+}
+
+/// Geometric midpoints of neighbouring loads
+pub fn midpoints(loads: &[f64]) -> Vec<f64> {
+    loads.windows(2).map(|pair| (pair[0] * pair[1]).sqrt()).collect()
+}
+
+/// Widths of a timing group's immunity table at most (architecture, section "Noise")
+pub const TABLE_WIDTHS: usize = 12;
+/// Widths of a compact table, for a cell whose whole tables do not fit its file
+pub const COMPACT_WIDTHS: usize = 6;
+
+/// A curve's failing height as a table entry: the top of the range (VDD) where the arc is
+/// immune, at or below its narrowest failing width, or where the curve lies above VDD.
+pub fn table_height(curve: &Curve, width: f64, vdd: f64) -> f64 {
+    match &curve.fit {
+        Some(fit) if width > curve.narrowest => fit.at(width * 1e9).map_or(vdd, |h| h.min(vdd)),
+        _ => vdd,
+    }
+}
+
+/// The shared index of one pin's tables of one kind: the loads of its curves, and widths from
+/// just above the narrowest failing width at any load to the widest measured point, POINTS of
+/// them geometric. A width interval gains its geometric midpoint, worst first, while a straight
+/// line between its ends misses a curve there by more than half the bound of section 5.1 (an
+/// interval with an end in a curve's immune part is left, as that step is the table's rule),
+/// up to TABLE_WIDTHS. A compact index has COMPACT_WIDTHS geometric widths over the same span
+/// and the three loads of `compact_loads`. Widths in seconds, loads in farads.
+pub fn table_index(curves: &[&Curve], vdd: f64, compact: bool) -> Result<(Vec<f64>, Vec<f64>)> {
+    let mut loads: Vec<f64> = curves.iter().map(|c| c.load).collect();
+    loads.sort_by(f64::total_cmp);
+    loads.dedup();
+    if compact && loads.len() > 3 {
+        loads = compact_loads(&loads);
+    }
+    let fitted: Vec<&&Curve> = curves.iter().filter(|c| c.fit.is_some()).collect();
+    if fitted.is_empty() {
+        bail!("no fitted curve to index");
+    }
+    let first = fitted.iter().map(|c| c.narrowest).fold(f64::INFINITY, f64::min) * FIRST_SHARE;
+    let last = fitted.iter().flat_map(|c| c.points.iter().map(|p| p.0)).fold(0.0, f64::max);
+    if !(last > first) {
+        bail!("the widest point {last:e} s does not lie past the narrowest failing width {first:e} s");
+    }
+    let count = if compact { COMPACT_WIDTHS } else { POINTS };
+    let ratio = (last / first).powf(1.0 / (count - 1) as f64);
+    let mut widths: Vec<f64> = (0..count).map(|i| first * ratio.powi(i as i32)).collect();
+    *widths.last_mut().expect("widths") = last;
+    while !compact && widths.len() < TABLE_WIDTHS {
+        let mut worst: Option<(f64, f64)> = None;
+        for pair in widths.windows(2) {
+            let middle = (pair[0] * pair[1]).sqrt();
+            let share = (middle - pair[0]) / (pair[1] - pair[0]);
+            for curve in &fitted {
+                if pair[0] <= curve.narrowest {
+                    continue;
+                }
+                let [low, high, direct] = [pair[0], pair[1], middle].map(|w| table_height(curve, w, vdd));
+                let miss = (low + share * (high - low) - direct).abs() / (crate::noise_check::bound(direct) / 2.0);
+                if miss > 1.0 && worst.is_none_or(|(w, _)| miss > w) {
+                    worst = Some((miss, middle));
+                }
+            }
+        }
+        let Some((_, middle)) = worst else { break };
+        widths.push(middle);
+        widths.sort_by(f64::total_cmp);
+    }
+    Ok((widths, loads))
+}
+
+/// The loads of a compact table: the first, the last, and the one nearest their geometric
+/// middle, which are the three loads every load axis starts with.
+pub fn compact_loads(loads: &[f64]) -> Vec<f64> {
+    let (first, last) = (loads[0], loads[loads.len() - 1]);
+    let middle = (first * last).sqrt();
+    let nearest = loads[1..loads.len() - 1]
+        .iter()
+        .copied()
+        .min_by(|a, b| (a.ln() - middle.ln()).abs().total_cmp(&(b.ln() - middle.ln()).abs()))
+        .unwrap_or(first);
+    let mut kept = vec![first, nearest, last];
+    kept.dedup();
+    kept
+}
+
+/// A timing group's table on a shared index: at each width (row) and load (column) the least
+/// failing height over the group's states. Every state needs a curve at every load.
+pub fn table_values(curves: &[&Curve], widths: &[f64], loads: &[f64], vdd: f64) -> Result<Vec<Vec<f64>>> {
+    let mut states: Vec<&State> = curves.iter().map(|c| &c.state).collect();
+    states.sort();
+    states.dedup();
+    if states.is_empty() {
+        bail!("no state to take the least of");
+    }
+    let mut rows = vec![vec![f64::INFINITY; loads.len()]; widths.len()];
+    for state in states {
+        for (column, &load) in loads.iter().enumerate() {
+            let curve = curves
+                .iter()
+                .find(|c| c.state == *state && c.load == load)
+                .ok_or_else(|| anyhow!("the state {} has no curve at {:.3} fF", when_of(state), load * 1e15))?;
+            for (row, &width) in widths.iter().enumerate() {
+                rows[row][column] = rows[row][column].min(table_height(curve, width, vdd));
+            }
+        }
+    }
+    Ok(rows)
 }
 
 /// Pin curves per pin and kind from the fitted arc curves at the lightest load.
@@ -392,6 +683,9 @@ pub fn pin_curves(curves: &[Curve]) -> Result<BTreeMap<(String, Kind), Fit>> {
     }
     let mut out = BTreeMap::new();
     for ((pin, kind), members) in groups {
+        // the lightest load, where glitches fail soonest
+        let lightest = members.iter().map(|c| c.load).fold(f64::INFINITY, f64::min);
+        let members: Vec<&Curve> = members.into_iter().filter(|c| c.load == lightest).collect();
         let fits: Vec<&Fit> = members.iter().filter_map(|c| c.fit.as_ref()).collect();
         let narrowest = members.iter().map(|c| c.narrowest * 1e9).fold(f64::INFINITY, f64::min);
         let widest = members.iter().flat_map(|c| c.points.iter().map(|p| p.0 * 1e9)).fold(0.0, f64::max);
@@ -634,5 +928,145 @@ mod file_tests {
         assert!(read_noise_file(&crate::liberty::syntax::parse(&short, "noise").unwrap(), "sky130_fd_sc_hd__a21oi_2").is_err());
         assert!(crate::liberty::syntax::parse(&text[..text.len() / 2], "noise").is_err());
         assert!(read_noise_file(&parsed, "sky130_fd_sc_hd__nokit_1").is_err());
+    }
+}
+
+#[cfg(test)]
+mod load_tests {
+    use super::*;
+
+    fn curve(state: bool, load: f64, fit: Fit, narrowest: f64, points: Vec<(f64, f64)>) -> Curve {
+        Curve {
+            pin: "A1".into(),
+            output: "Y".into(),
+            state: vec![("B1".into(), state)],
+            kind: Kind::Rise,
+            load,
+            dc_height: fit.height,
+            immune: false,
+            narrowest,
+            points,
+            fit: Some(fit),
+            transients: 0,
+            seconds: 0.0,
+        }
+    }
+
+    fn fit(height: f64, area: f64, residual: f64) -> Fit {
+        Fit { height, area, width: 0.0, residual }
+    }
+
+    #[test]
+    fn starting_loads_are_first_middle_and_last() {
+        let loads = starting_loads(200e-15);
+        assert_eq!(loads[0], LOAD_MIN);
+        assert!((loads[1] - 10e-15).abs() < 1e-20 && loads[2] == 200e-15);
+        let middles = midpoints(&loads);
+        assert!((middles[0] - (LOAD_MIN * 10e-15).sqrt()).abs() < 1e-22 && middles.len() == 2);
+    }
+
+    #[test]
+    fn a_midpoint_miss_just_past_its_limit() {
+        // ends 0.80 + 0.02/w and 0.90 + 0.02/w at 1 and 4 fF; at 2 fF the interpolation at
+        // 0.1 ns is 0.80 + (1/3) 0.10 + 0.2 = 1.0333 V. Residual 8 mV leaves a 12 mV limit,
+        // under half the 5 % bound (25.8 mV).
+        let low = curve(true, 1e-15, fit(0.80, 0.02, 0.008), 10e-12, vec![]);
+        let high = curve(true, 4e-15, fit(0.90, 0.02, 0.004), 10e-12, vec![]);
+        let interpolated = 0.80 + 0.10 / 3.0 + 0.2;
+        for (offset, past) in [(0.0119, false), (0.0121, true), (-0.0121, true)] {
+            let middle = curve(true, 2e-15, fit(1.0, 0.0, 0.0), 10e-12, vec![(0.1e-9, interpolated + offset)]);
+            let (share, miss, _) = midpoint_miss([&[&low], &[&high]], &[&middle], 1.8);
+            assert_eq!(share > 1.0, past, "offset {offset}: share {share}");
+            assert!((miss - offset.abs()).abs() < 1e-9);
+        }
+        // half the bound binds where the residuals are small: at 0.24 V, 15 mV is more than 5 %,
+        // so the limit is 7.5 mV
+        let small = [curve(true, 1e-15, fit(0.0, 0.02, 0.0), 10e-12, vec![]), curve(true, 4e-15, fit(0.10, 0.02, 0.0), 10e-12, vec![])];
+        let at = 0.10 / 3.0 + 0.2;
+        for (offset, past) in [(0.0074, false), (0.0076, true)] {
+            let middle = curve(true, 2e-15, fit(1.0, 0.0, 0.0), 10e-12, vec![(0.1e-9, at + offset)]);
+            let (share, ..) = midpoint_miss([&[&small[0]], &[&small[1]]], &[&middle], 1.8);
+            assert_eq!(share > 1.0, past, "offset {offset}: share {share}");
+        }
+        // the worst of two states in either order, a residual over 20 mV, and a missing end
+        let good = curve(false, 2e-15, fit(1.0, 0.0, 0.0), 10e-12, vec![(0.1e-9, interpolated)]);
+        let bad = curve(true, 2e-15, fit(1.0, 0.0, 0.0), 10e-12, vec![(0.1e-9, interpolated + 0.05)]);
+        let ends_low = [low.clone(), Curve { state: vec![("B1".into(), false)], ..low.clone() }];
+        let ends_high = [high.clone(), Curve { state: vec![("B1".into(), false)], ..high.clone() }];
+        let lows: Vec<&Curve> = ends_low.iter().collect();
+        let highs: Vec<&Curve> = ends_high.iter().collect();
+        let one = midpoint_miss([&lows, &highs], &[&good, &bad], 1.8);
+        let two = midpoint_miss([&lows, &highs], &[&bad, &good], 1.8);
+        assert!((one.1 - 0.05).abs() < 1e-9 && (two.1 - 0.05).abs() < 1e-9);
+        let rough = curve(true, 1e-15, fit(0.80, 0.02, 0.021), 10e-12, vec![]);
+        let middle = curve(true, 2e-15, fit(1.0, 0.0, 0.0), 10e-12, vec![(0.1e-9, interpolated)]);
+        assert!(midpoint_miss([&[&rough], &[&high]], &[&middle], 1.8).0.is_infinite());
+        assert!(midpoint_miss([&[], &[&high]], &[&middle], 1.8).0.is_infinite());
+    }
+
+    #[test]
+    fn table_entries_hold_the_top_where_immune() {
+        let c = curve(true, 1e-15, fit(0.8, 0.05, 0.0), 30e-12, vec![]);
+        assert_eq!(table_height(&c, 30e-12, 1.8), 1.8);
+        assert!((table_height(&c, 0.1e-9, 1.8) - 1.3).abs() < 1e-12);
+        // a curve above VDD is held at VDD
+        assert_eq!(table_height(&c, 31e-12, 1.8), 1.8);
+        let immune = Curve { fit: None, immune: true, ..c.clone() };
+        assert_eq!(table_height(&immune, 1e-9, 1.8), 1.8);
+    }
+
+    #[test]
+    fn table_values_take_the_least_in_either_order() {
+        let widths = [0.05e-9, 0.2e-9, 1e-9];
+        let loads = [1e-15, 4e-15];
+        let a = [curve(true, 1e-15, fit(0.80, 0.02, 0.0), 10e-12, vec![]), curve(true, 4e-15, fit(0.82, 0.05, 0.0), 20e-12, vec![])];
+        let b = [curve(false, 1e-15, fit(0.78, 0.03, 0.0), 10e-12, vec![]), curve(false, 4e-15, fit(0.85, 0.02, 0.0), 20e-12, vec![])];
+        let forward: Vec<&Curve> = a.iter().chain(b.iter()).collect();
+        let backward: Vec<&Curve> = b.iter().chain(a.iter()).collect();
+        let one = table_values(&forward, &widths, &loads, 1.8).unwrap();
+        let two = table_values(&backward, &widths, &loads, 1.8).unwrap();
+        assert_eq!(one, two);
+        // at 0.2 ns and 1 fF: a 0.90, b 0.93; at 1 ns and 4 fF: a 0.87, b 0.87
+        assert!((one[1][0] - 0.90).abs() < 1e-12);
+        assert!((one[0][1] - (0.82f64 + 0.05 / 0.05).min(0.85 + 0.02 / 0.05)).abs() < 1e-12);
+        assert_eq!(one.len(), 3);
+        assert_eq!(one[0].len(), 2);
+        // a state without a curve at one of the loads fails
+        let short: Vec<&Curve> = vec![&a[0], &a[1], &b[0]];
+        assert!(table_values(&short, &widths, &loads, 1.8).is_err());
+        assert!(table_values(&[], &widths, &loads, 1.8).is_err());
+    }
+
+    #[test]
+    fn the_table_index_spans_every_curve_and_refines_to_its_limit() {
+        let points = |first: f64, last: f64| vec![(first, 1.0), (last, 0.8)];
+        let curves = [
+            curve(true, 1e-15, fit(0.80, 0.02, 0.0), 20e-12, points(21e-12, 2e-9)),
+            curve(true, 8e-15, fit(0.80, 0.08, 0.0), 60e-12, points(63e-12, 9e-9)),
+        ];
+        let list: Vec<&Curve> = curves.iter().collect();
+        let (widths, loads) = table_index(&list, 1.8, false).unwrap();
+        assert_eq!(loads, vec![1e-15, 8e-15]);
+        assert!((widths[0] - 21e-12).abs() < 1e-18 && (widths[widths.len() - 1] - 9e-9).abs() < 1e-18);
+        assert!(widths.len() >= POINTS && widths.len() <= TABLE_WIDTHS);
+        assert!(widths.windows(2).all(|pair| pair[0] < pair[1]));
+        // steep curves refine up to the limit, no further
+        let steep = [curve(true, 1e-15, fit(0.30, 0.5, 0.0), 20e-12, points(21e-12, 50e-9))];
+        let list: Vec<&Curve> = steep.iter().collect();
+        assert_eq!(table_index(&list, 1e3, false).unwrap().0.len(), TABLE_WIDTHS);
+        let (compact, loads) = table_index(&list, 1e3, true).unwrap();
+        assert_eq!((compact.len(), loads.len()), (COMPACT_WIDTHS, 1));
+        let immune = [Curve { fit: None, immune: true, ..curves[0].clone() }];
+        assert!(table_index(&immune.iter().collect::<Vec<_>>(), 1.8, false).is_err());
+    }
+
+    #[test]
+    fn compact_loads_are_the_ends_and_the_nearest_to_their_middle() {
+        // 1 to 100 fF: the geometric middle is 10 fF, nearer 8 than 16 on a log scale
+        let loads = [1e-15, 2e-15, 4e-15, 8e-15, 16e-15, 32e-15, 100e-15];
+        assert_eq!(compact_loads(&loads), vec![1e-15, 8e-15, 100e-15]);
+        // read back to four digits, the middle still goes to the nearest load
+        assert_eq!(compact_loads(&[0.5e-15, 9.999e-15, 200.1e-15]), vec![0.5e-15, 9.999e-15, 200.1e-15]);
+        assert_eq!(compact_loads(&[1e-15, 5e-15]), vec![1e-15, 5e-15]);
     }
 }

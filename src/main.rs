@@ -119,6 +119,10 @@ enum Command {
         /// the pins to judge, all when none is given
         #[arg(long, value_delimiter = ',')]
         pins: Vec<String>,
+        /// judge only each state's lightest loads, this many, and the intervals between them;
+        /// every load when not given
+        #[arg(long)]
+        loads: Option<usize>,
         /// merged libraries, whose cells/ folders hold the per-cell files written back by merge
         #[arg(long, default_value = "build/lib")]
         from: PathBuf,
@@ -217,8 +221,8 @@ fn main() {
         Command::CheckTristate { library, corner, cell, from, build, workers } => {
             check_tristate(&library, &corner, &cell, &from, &build, workers)
         }
-        Command::CheckNoise { library, corner, cell, pins, from, build, workers } => {
-            check_noise(&library, &corner, &cell, &pins, &from, &build, workers)
+        Command::CheckNoise { library, corner, cell, pins, loads, from, build, workers } => {
+            check_noise(&library, &corner, &cell, &pins, loads, &from, &build, workers)
         }
         Command::CheckConstraint { library, corner, cell, from, build, workers } => {
             check_constraint(&library, &corner, &cell, &from, &build, workers)
@@ -345,11 +349,14 @@ fn characterise(
     }
     // the comment's own bytes with its /* */ and line end
     let comment_bytes = comment.len() + 6;
+    // the noise data the file will carry, known before the timing refinement shares out the rest
+    let noise = std::cell::RefCell::new(liberty::NoiseParts::default());
     let file_bytes = |grid: &fogline::timing::Grid, groups: &[fogline::timing::TimingGroup]| {
-        liberty::timing_bytes(&library_name, &header, &loaded.subckt.name, area, &logic, grid, groups) + comment_bytes
+        let parts = noise.borrow();
+        // with immunity tables, room in the comment to say they are compact
+        let note = if parts.curves.is_empty() { 0 } else { liberty::COMPACT_TABLES_NOTE.len() };
+        liberty::timing_bytes(&library_name, &header, &loaded.subckt.name, area, &logic, grid, groups, &parts) + comment_bytes + note
     };
-    // the initial grid must fit however the states group; refinement then keeps to the budget
-    liberty::axis_budget(&loaded.subckt.name, &logic, &header, GRID_POINTS, GRID_POINTS)?;
     let characteriser = Characteriser {
         cell: &loaded.subckt,
         netlist: netlist::to_spice(&loaded.subckt),
@@ -360,15 +367,11 @@ fn characterise(
         runner: &runner,
         axis_limit: fogline::timing::AXIS_LIMIT,
         file_bytes: &file_bytes,
-        byte_budget: liberty::FILE_LIMIT - liberty::noise_reserve(&logic),
+        byte_budget: liberty::FILE_LIMIT,
     };
-    let mut timing = characteriser
-        .characterise()
-        .with_context(|| format!("characterising {} {} {}", unit.library.name(), unit.corner, unit.cell))?;
-    let unit_name = format!("{}/{}/{}", unit.library.name(), unit.corner, unit.cell);
-    fogline::timing::leave_out_signoff_misses(&unit_name, &logic, &mut timing, &misses.group)?;
 
-    // DC margins against inv_1 of the same library and corner as the receiver
+    // Noise first: DC margins against inv_1 of the same library and corner as the receiver,
+    // and immunity at the list's immunity corners for cells whose pins all have a static state
     let noise_cpu_before = run::children_cpu_seconds()?;
     let inverter = load_cell(&kit, unit.library, "inv_1")?;
     let receiver = fogline::noise::receiver(&inverter.subckt, &characteriser.models, &corner, &runner)
@@ -376,18 +379,39 @@ fn characterise(
     let transfers = characteriser
         .transfers(receiver)
         .with_context(|| format!("transfer curves of {} {} {}", unit.library.name(), unit.corner, unit.cell))?;
-    timing.margins = fogline::noise::least_margins(&transfers);
-    // immunity at the list's immunity corners, for cells whose pins all have a static state
-    let curves = if unit.immunity && logic.ff.is_none() && logic.three_state.is_empty() {
+    let immunity = if unit.immunity && logic.ff.is_none() && logic.three_state.is_empty() {
+        let max_load = characteriser.probe_max_load()?.max_load;
         characteriser
-            .immunity(receiver, &transfers)
+            .immunity(receiver, &transfers, max_load)
             .with_context(|| format!("immunity curves of {} {} {}", unit.library.name(), unit.corner, unit.cell))?
     } else {
-        Vec::new()
+        fogline::immunity::Immunity::default()
     };
-    timing.pin_curves = fogline::immunity::pin_curves(&curves)?;
+    let curves = immunity.curves.clone();
+    // Refinement shares out the budget less the margins, the pin curves and the immunity tables
+    // in their compact form; the whole tables replace them afterwards where the file still fits
+    // (doc/noise.md).
+    *noise.borrow_mut() = liberty::NoiseParts {
+        margins: fogline::noise::least_margins(&transfers),
+        pin_curves: fogline::immunity::pin_curves(&curves)?,
+        curves: curves.clone(),
+    };
     let noise_cpu = run::children_cpu_seconds()? - noise_cpu_before;
-    let noise_transients: usize = curves.iter().map(|c| c.transients).sum();
+    let noise_transients = immunity.transients;
+
+    // the initial grid must fit however the states group; refinement then keeps to the budget
+    liberty::axis_budget(&loaded.subckt.name, &logic, &header, GRID_POINTS, GRID_POINTS, &noise.borrow())?;
+    let mut timing = characteriser
+        .characterise()
+        .with_context(|| format!("characterising {} {} {}", unit.library.name(), unit.corner, unit.cell))?;
+    let unit_name = format!("{}/{}/{}", unit.library.name(), unit.corner, unit.cell);
+    fogline::timing::leave_out_signoff_misses(&unit_name, &logic, &mut timing, &misses.group)?;
+    {
+        let parts = noise.borrow();
+        timing.margins = parts.margins.clone();
+        timing.pin_curves = parts.pin_curves.clone();
+        timing.curves = curves.clone();
+    }
     let mut margins = vec![format!(
         "receiver {} | VIL max {:.4} V, VIH min {:.4} V",
         inverter.subckt.name, receiver.vil_max, receiver.vih_min
@@ -412,26 +436,55 @@ fn characterise(
             transfer.fall_height
         ));
     }
+    for line in &immunity.record {
+        margins.push(format!("load axis | {line}"));
+    }
+    // every curve on stderr; in the record one line for each state and kind over its loads
+    let mut curve_lines = Vec::new();
     for curve in &curves {
         let what = format!("{}-{} when {} {} at {:.2} fF", curve.pin, curve.output, show_state(&curve.state), curve.kind.name(), curve.load * 1e15);
         match &curve.fit {
-            Some(fit) => margins.push(format!(
-                "{what} | narrowest failing width {:.1} ps; height {:.4} V + {:.5} V ns / (width - {:.4} ns), largest residual {:.1} mV; {} transients in {:.1} s",
+            Some(fit) => curve_lines.push(format!(
+                "{what}: narrowest failing width {:.1} ps; height {:.4} V + {:.5} V ns / (width - {:.4} ns), largest residual {:.1} mV",
                 curve.narrowest * 1e12,
                 fit.height,
                 fit.area,
                 fit.width,
-                fit.residual * 1e3,
-                curve.transients,
-                curve.seconds
+                fit.residual * 1e3
             )),
-            None => margins.push(format!(
-                "{what} | immune: full height passes up to {:.0} ns; {} transients in {:.1} s",
-                fogline::immunity::WIDEST * 1e9,
-                curve.transients,
-                curve.seconds
-            )),
+            None => curve_lines.push(format!("{what}: immune, full height passes up to {:.0} ns", fogline::immunity::WIDEST * 1e9)),
         }
+    }
+    let mut cases: Vec<(&str, &str, &logic::State, fogline::immunity::Kind)> = Vec::new();
+    for curve in &curves {
+        let case = (curve.pin.as_str(), curve.output.as_str(), &curve.state, curve.kind);
+        if !cases.contains(&case) {
+            cases.push(case);
+        }
+    }
+    for (pin, output, state, kind) in cases {
+        let members: Vec<&fogline::immunity::Curve> =
+            curves.iter().filter(|c| c.pin == pin && c.output == output && &c.state == state && c.kind == kind).collect();
+        let immune = members.iter().filter(|c| c.fit.is_none()).count();
+        let (residual, at) = members
+            .iter()
+            .filter_map(|c| c.fit.map(|f| (f.residual, c.load)))
+            .fold((0.0, 0.0), |worst, this| if this.0 > worst.0 { this } else { worst });
+        let narrowest: Vec<f64> = members.iter().map(|c| c.narrowest * 1e12).collect();
+        let transients: usize = members.iter().map(|c| c.transients).sum();
+        let seconds: f64 = members.iter().map(|c| c.seconds).sum();
+        margins.push(format!(
+            "{pin}-{output} when {} {} | {} loads, {immune} immune; narrowest failing width {:.1} to {:.1} ps; largest residual {:.1} mV at {:.2} fF; {transients} transients and {seconds:.1} s of ngspice at the loads kept, {:.0} and {:.2} s a load",
+            show_state(state),
+            kind.name(),
+            members.len(),
+            narrowest.iter().copied().fold(f64::INFINITY, f64::min),
+            narrowest.iter().copied().fold(0.0, f64::max),
+            residual * 1e3,
+            at * 1e15,
+            transients as f64 / members.len() as f64,
+            seconds / members.len() as f64
+        ));
     }
     for ((pin, kind), fit) in &timing.pin_curves {
         margins.push(format!(
@@ -445,9 +498,23 @@ fn characterise(
     }
     let cpu = run::children_cpu_seconds()? - cpu_before;
 
-    let mut library = liberty::library_group(&library_name, &header)?;
-    for group in liberty::cell_groups(&loaded.subckt.name, area, &logic, &timing, &units) {
-        library.push_group(group);
+    let whole = |timing: &fogline::timing::CellTiming| -> Result<liberty::syntax::Group> {
+        let mut library = liberty::library_group(&library_name, &header)?;
+        for group in liberty::cell_groups(&loaded.subckt.name, area, &logic, timing, &units)? {
+            library.push_group(group);
+        }
+        Ok(library)
+    };
+    let mut library = whole(&timing)?;
+    let with_tables = liberty::file_bytes(&comment, &library);
+    if !timing.curves.is_empty() && with_tables >= liberty::FILE_LIMIT {
+        timing.compact_tables = true;
+        comment.push_str(liberty::COMPACT_TABLES_NOTE);
+        library = whole(&timing)?;
+        margins.push(format!(
+            "immunity tables | compact: with every load and width the file would be {with_tables} bytes, at or over the limit of {}; every load's arc curves are in CELL.noise.lib",
+            liberty::FILE_LIMIT
+        ));
     }
     let path = out.join(unit.library.name()).join(&unit.corner).join(format!("{}.lib", unit.cell));
     use std::sync::atomic::Ordering::Relaxed;
@@ -481,6 +548,9 @@ fn characterise(
     eprintln!("  worst error between grid points {:.2} of the arcs bound (5 % or 2 ps)", timing.worst_share);
     for line in &margins {
         eprintln!("  {}", line.replace(" | ", ": "));
+    }
+    for line in &curve_lines {
+        eprintln!("  {line}");
     }
     let size = liberty::write_file(&path, &comment, &library)?;
     eprintln!("  wrote {} ({size} bytes)", path.display());
@@ -627,7 +697,7 @@ fn all(
             text.push_str(line);
             text.push('\n');
         }
-        text.push_str("\n## DC margins and failing heights\n\nThe receiver is inv_1 of the same library and corner, its thresholds the unity-gain points of its transfer curve. A pin's VIL is the lowest and its VIH the highest unity-gain input over its states. A DC failing height is measured from the rail the input rests on (ground for the rise kind, VDD for the fall kind) to the input level at which the output crosses the receiver's threshold.\n\n| Library | Corner | Cell | Pin or arc | Figures |\n|---|---|---|---|---|\n");
+        text.push_str("\n## DC margins and failing heights\n\nThe receiver is inv_1 of the same library and corner, its thresholds the unity-gain points of its transfer curve. A pin's VIL is the lowest and its VIH the highest unity-gain input over its states. A DC failing height is measured from the rail the input rests on (ground for the rise kind, VDD for the fall kind) to the input level at which the output crosses the receiver's threshold. At the immunity corners, the load axis lines give each round's searches and transients (the midpoints' included) and each pin and kind's loads with its worst midpoint as a share of its limit (design review C4), and one line for each arc state and kind sums its curves at the loads kept; a deck's transients and time are shared out evenly over its loads. The noise transients of the first table count every search.\n\n| Library | Corner | Cell | Pin or arc | Figures |\n|---|---|---|---|---|\n");
         for line in &margins {
             text.push_str(line);
             text.push('\n');
@@ -681,7 +751,9 @@ fn write_back(library: Library, corner: &str, files: &[PathBuf], folder: &Path) 
     let units = Units::of(&header);
     std::fs::create_dir_all(folder)?;
     for file in files {
-        let mut cell_lib = liberty::syntax::parse(&liberty::syntax::read_file(file)?, &file.display().to_string())?;
+        let text = liberty::syntax::read_file(file)?;
+        let compact = text.lines().next().is_some_and(|line| line.contains(liberty::COMPACT_TABLES_NOTE));
+        let mut cell_lib = liberty::syntax::parse(&text, &file.display().to_string())?;
         let noise_path = file.with_extension("noise.lib");
         let stem = file.file_stem().and_then(|s| s.to_str()).ok_or_else(|| anyhow::anyhow!("{} has no name", file.display()))?;
         let kit_name = library.kit_name(stem);
@@ -693,6 +765,11 @@ fn write_back(library: Library, corner: &str, files: &[PathBuf], folder: &Path) 
             let rewritten = liberty::noise_file(&name, &header, &kit_name, &curves)?;
             std::fs::write(folder.join(format!("{stem}.noise.lib")), liberty::syntax::write(&rewritten))?;
             let pin_curves = fogline::immunity::pin_curves(&curves)?;
+            // the immunity templates and tables are made anew from the curves read back
+            let prefix = format!("{kit_name}_immunity_");
+            // a cell written without them (its file would not fit) stays without them
+            let had_tables = cell_lib.items.iter().any(|item| matches!(item, liberty::syntax::Item::Group(g) if g.kind == "lu_table_template" && g.name().is_some_and(|n| n.starts_with(&prefix))));
+            cell_lib.items.retain(|item| !matches!(item, liberty::syntax::Item::Group(g) if g.kind == "lu_table_template" && g.name().is_some_and(|n| n.starts_with(&prefix))));
             let cell = cell_lib.group_mut("cell", &kit_name).ok_or_else(|| anyhow::anyhow!("{} holds no cell {kit_name}", file.display()))?;
             for pin in cell.groups_mut("pin") {
                 let pin_name = pin.name().unwrap_or_default().to_string();
@@ -702,6 +779,22 @@ fn write_back(library: Library, corner: &str, files: &[PathBuf], folder: &Path) 
                         pin.push_group(liberty::pin_curve_group(*kind, fit, &units));
                     }
                 }
+                for timing in pin.groups_mut("timing") {
+                    timing.items.retain(|item| !matches!(item, liberty::syntax::Item::Group(g) if g.kind.starts_with("noise_immunity_")));
+                }
+            }
+            let mut templates = Vec::new();
+            if had_tables {
+                liberty::immunity_tables(&mut templates, cell, &kit_name, &curves, &units, compact)?;
+            }
+            // templates ahead of the cell that uses them
+            let at = cell_lib
+                .items
+                .iter()
+                .position(|item| matches!(item, liberty::syntax::Item::Group(g) if g.kind == "cell"))
+                .ok_or_else(|| anyhow::anyhow!("{} holds no cell group", file.display()))?;
+            for (offset, template) in templates.into_iter().enumerate() {
+                cell_lib.items.insert(at + offset, liberty::syntax::Item::Group(template));
             }
         }
         std::fs::write(folder.join(format!("{stem}.lib")), liberty::syntax::write(&cell_lib))?;
@@ -754,7 +847,8 @@ fn check_tristate(library: &str, corner: &str, cell: &str, from: &Path, build: &
     Ok(())
 }
 
-fn check_noise(library: &str, corner: &str, cell: &str, pins: &[String], from: &Path, build: &Path, workers: Option<usize>) -> Result<()> {
+#[allow(clippy::too_many_arguments)]
+fn check_noise(library: &str, corner: &str, cell: &str, pins: &[String], loads: Option<usize>, from: &Path, build: &Path, workers: Option<usize>) -> Result<()> {
     let library = Library::parse(library)?;
     let Prepared { kit, corner, header: _, models, loaded, logic: _ } = prepare(library, corner, cell)?;
     let folder = from.join(library.name()).join(&corner.name).join("cells");
@@ -762,7 +856,7 @@ fn check_noise(library: &str, corner: &str, cell: &str, pins: &[String], from: &
     let cell_lib = liberty::syntax::parse(&liberty::syntax::read_file(&path)?, &path.display().to_string())?;
     let noise_path = folder.join(format!("{cell}.noise.lib"));
     let noise = liberty::syntax::parse(&liberty::syntax::read_file(&noise_path)?, &noise_path.display().to_string())?;
-    let curves = fogline::immunity::read_noise_file(&noise, &loaded.subckt.name)?;
+    let curves = fogline::noise_check::lightest(fogline::immunity::read_noise_file(&noise, &loaded.subckt.name)?, loads)?;
     let runner = Runner::new(build, workers_or_cores(workers), &kit::model_files(&models))?;
     let inverter = load_cell(&kit, library, "inv_1")?;
     let receiver = fogline::noise::receiver(&inverter.subckt, &models, &corner, &runner)?;

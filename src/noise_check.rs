@@ -35,6 +35,25 @@ pub fn unseen_widths(points: &[(f64, f64)]) -> Vec<f64> {
     points.windows(2).map(|pair| (pair[0].0 * pair[1].0).sqrt()).collect()
 }
 
+/// The curves of each pin, state and kind at its `count` lightest loads, or all of them.
+pub fn lightest(curves: Vec<WrittenCurve>, count: Option<usize>) -> Result<Vec<WrittenCurve>> {
+    let Some(count) = count else { return Ok(curves) };
+    if count == 0 {
+        bail!("no load to judge");
+    }
+    let mut kept = Vec::new();
+    for curve in &curves {
+        let lighter = curves
+            .iter()
+            .filter(|c| c.pin == curve.pin && c.output == curve.output && c.when == curve.when && c.kind == curve.kind && c.load < curve.load)
+            .count();
+        if lighter < count {
+            kept.push(curve.clone());
+        }
+    }
+    Ok(kept)
+}
+
 /// The side states in which `pin` moves `output`'s function, from the written function string,
 /// as `when` text in the order of `inputs`, with whether the output rests high while the pin
 /// rests low.
@@ -238,6 +257,62 @@ pub fn check(setup: &Setup, runner: &Runner, cell_lib: &Group, curves: &[Written
         }
     }
 
+    // between loads: at the geometric midpoint of each pair of neighbouring loads of a state,
+    // the query's linear interpolation between their curves against direct bisections at the
+    // heavier curve's unseen widths
+    let mut jobs = Vec::new();
+    let mut plans = Vec::new();
+    let mut states: Vec<(&str, &str, &str, Kind)> = Vec::new();
+    for curve in &chosen {
+        let key = (curve.pin.as_str(), curve.output.as_str(), curve.when.as_str(), curve.kind);
+        if !states.contains(&key) {
+            states.push(key);
+        }
+    }
+    for (pin, output, when, kind) in states {
+        let mut loads: Vec<&WrittenCurve> =
+            chosen.iter().copied().filter(|c| c.pin == pin && c.output == output && c.when == when && c.kind == kind).collect();
+        loads.sort_by(|a, b| a.load.total_cmp(&b.load));
+        let fits: Vec<crate::query::LoadCurve> =
+            loads.iter().map(|c| crate::query::LoadCurve { load: c.load, fit: c.fit, narrowest: c.narrowest / 1e-9 }).collect();
+        let (function, inputs) = function_of(cell_lib, setup.cell, output)?;
+        let low_high = states_from_function(&function, &inputs, pin)?
+            .into_iter()
+            .find(|(w, _)| w == when)
+            .map(|(_, low_high)| low_high)
+            .ok_or_else(|| anyhow!("{pin} when {when} is no sensitising state of {function:?}"))?;
+        let output_high = if kind == Kind::Rise { low_high } else { !low_high };
+        for pair in loads.windows(2) {
+            let middle = (pair[0].load * pair[1].load).sqrt();
+            let widths = unseen_widths(&pair[1].points);
+            let at_middle = WrittenCurve { load: middle, ..pair[1].clone() };
+            jobs.push(setup.bisection_job(&at_middle, output_high, &widths)?);
+            plans.push((at_middle, widths, fits.clone()));
+        }
+    }
+    let figures = runner.run_all(&jobs)?;
+    for ((curve, widths, fits), figures) in plans.iter().zip(&figures) {
+        for (k, width) in widths.iter().enumerate() {
+            let direct = figures[&format!("height_{k}")];
+            let written = crate::query::between_loads(fits, curve.load, width / 1e-9, setup.corner.vdd)?.unwrap_or(setup.corner.vdd);
+            worst = worst.max((written - direct).abs() / bound(direct));
+            verdicts.push(Verdict {
+                what: format!(
+                    "{} to {} when {} {} at {:.1} ps, {:.2} fF between loads",
+                    curve.pin,
+                    curve.output,
+                    curve.when,
+                    curve.kind.name(),
+                    width * 1e12,
+                    curve.load * 1e15
+                ),
+                written,
+                direct,
+                passed: agrees(written, direct),
+            });
+        }
+    }
+
     // pin curves against every state of the function: never above an arc curve on the dense
     // grid, and a glitch just under the pin curve where a state comes closest must pass
     let mut seen: Vec<(String, Kind)> = Vec::new();
@@ -254,7 +329,12 @@ pub fn check(setup: &Setup, runner: &Runner, cell_lib: &Group, curves: &[Written
         let (function, inputs) = function_of(cell_lib, setup.cell, &curve.output)?;
         for (when, low_high) in states_from_function(&function, &inputs, &curve.pin)? {
             let what = format!("{} pin curve {} against {} when {when}", curve.pin, curve.kind.suffix(), curve.output);
-            let Some(arc) = curves.iter().find(|c| c.pin == curve.pin && c.kind == curve.kind && c.when == when && c.output == curve.output) else {
+            // the pin curve is the least of the arc curves at the lightest load
+            let arc = curves
+                .iter()
+                .filter(|c| c.pin == curve.pin && c.kind == curve.kind && c.when == when && c.output == curve.output)
+                .min_by(|a, b| a.load.total_cmp(&b.load));
+            let Some(arc) = arc else {
                 verdicts.push(Verdict { what: format!("{what}: no arc curve for the state"), written: f64::NAN, direct: f64::NAN, passed: false });
                 continue;
             };
@@ -319,5 +399,28 @@ mod tests {
         let widths = unseen_widths(&[(1e-11, 1.0), (4e-11, 0.9), (1.6e-10, 0.8)]);
         assert_eq!(widths.len(), 2);
         assert!((widths[0] - 2e-11).abs() < 1e-20 && (widths[1] - 8e-11).abs() < 1e-20);
+    }
+
+    #[test]
+    fn the_lightest_loads_are_kept_in_any_order() {
+        let curve = |load: f64, kind: Kind| WrittenCurve {
+            pin: "A".into(),
+            output: "Y".into(),
+            when: String::new(),
+            kind,
+            load,
+            points: vec![],
+            fit: Fit { height: 0.8, area: 0.02, width: 0.0, residual: 0.0 },
+            dc_height: 0.8,
+            narrowest: 2e-11,
+        };
+        let curves = vec![curve(4e-15, Kind::Rise), curve(1e-15, Kind::Rise), curve(2e-15, Kind::Rise), curve(8e-15, Kind::Fall)];
+        let kept = lightest(curves.clone(), Some(2)).unwrap();
+        let loads: Vec<f64> = kept.iter().filter(|c| c.kind == Kind::Rise).map(|c| c.load).collect();
+        assert_eq!(loads, vec![1e-15, 2e-15]);
+        // the fall kind's single load is its lightest
+        assert_eq!(kept.iter().filter(|c| c.kind == Kind::Fall).count(), 1);
+        assert_eq!(lightest(curves.clone(), None).unwrap().len(), 4);
+        assert!(lightest(curves, Some(0)).is_err());
     }
 }

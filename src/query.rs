@@ -22,31 +22,67 @@ pub struct Answer {
     pub source: Source,
 }
 
-/// Linear interpolation between the curves of neighbouring loads. A load beyond the last curve
-/// takes the heaviest, and one below the first takes the lightest, so the answer never comes
-/// from a heavier load than asked alone.
-pub fn between_loads(curves: &[(f64, Fit)], load: f64, width: f64) -> Result<Option<f64>> {
+/// One load's curve as the query reads it: load in farads, the fit (widths in ns) and the
+/// narrowest failing width in ns.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct LoadCurve {
+    pub load: f64,
+    pub fit: Fit,
+    pub narrowest: f64,
+}
+
+impl LoadCurve {
+    /// The failing height at a width in ns, or `top` (the top of the tested range) where the
+    /// glitch cannot fail within it: at or below the narrowest failing width, at or below the
+    /// width coefficient, or where the curve lies above the top.
+    pub fn at(&self, width: f64, top: f64) -> f64 {
+        if width <= self.narrowest {
+            return top;
+        }
+        self.fit.at(width).map_or(top, |h| h.min(top))
+    }
+}
+
+impl LoadCurve {
+    /// The curve at a load between two others: its three coefficients and its narrowest
+    /// failing width each linear in load.
+    pub fn between(low: &LoadCurve, high: &LoadCurve, load: f64) -> LoadCurve {
+        let share = (load - low.load) / (high.load - low.load);
+        let mix = |a: f64, b: f64| a + share * (b - a);
+        LoadCurve {
+            load,
+            fit: Fit {
+                height: mix(low.fit.height, high.fit.height),
+                area: mix(low.fit.area, high.fit.area),
+                width: mix(low.fit.width, high.fit.width),
+                residual: low.fit.residual.max(high.fit.residual),
+            },
+            narrowest: mix(low.narrowest, high.narrowest),
+        }
+    }
+}
+
+/// The failing height at a load between the curves of neighbouring loads: the curve there has
+/// each coefficient and the narrowest failing width linear in load (`LoadCurve::between`), so
+/// the steep part near the narrowest failing width moves with the load instead of being
+/// averaged at a fixed width (design review C10). A load beyond the last curve takes the
+/// heaviest, and one below the first takes the lightest, so the answer never comes from a
+/// heavier load than asked alone. None where the answer is the top of the range: no glitch
+/// within it fails.
+pub fn between_loads(curves: &[LoadCurve], load: f64, width: f64, top: f64) -> Result<Option<f64>> {
     if curves.is_empty() {
         bail!("no curve to interpolate");
     }
-    let mut sorted: Vec<&(f64, Fit)> = curves.iter().collect();
-    sorted.sort_by(|a, b| a.0.total_cmp(&b.0));
-    if load <= sorted[0].0 {
-        return Ok(sorted[0].1.at(width));
-    }
-    for pair in sorted.windows(2) {
-        let ((low, low_fit), (high, high_fit)) = (pair[0], pair[1]);
-        if load <= *high {
-            let share = (load - low) / (high - low);
-            return Ok(match (low_fit.at(width), high_fit.at(width)) {
-                (Some(a), Some(b)) => Some(a + share * (b - a)),
-                // an immune end holds the other: the lighter load fails sooner
-                (Some(a), None) => Some(a),
-                (None, _) => None,
-            });
-        }
-    }
-    Ok(sorted[sorted.len() - 1].1.at(width))
+    let mut sorted: Vec<&LoadCurve> = curves.iter().collect();
+    sorted.sort_by(|a, b| a.load.total_cmp(&b.load));
+    let value = if load <= sorted[0].load {
+        sorted[0].at(width, top)
+    } else if let Some(pair) = sorted.windows(2).find(|pair| load <= pair[1].load) {
+        LoadCurve::between(pair[0], pair[1], load).at(width, top)
+    } else {
+        sorted[sorted.len() - 1].at(width, top)
+    };
+    Ok((value < top).then_some(value))
 }
 
 /// The answer for one pin and kind: the arc curves of the asked state, the pin's curve from
@@ -63,10 +99,14 @@ pub fn answer(cell_lib: &Group, cell: &str, curves: &[WrittenCurve], pin: &str, 
 fn source_answer(cell_lib: &Group, cell: &str, curves: &[WrittenCurve], pin: &str, kind: Kind, when: Option<&str>, load: f64, width: f64) -> Result<Answer> {
     let width_ns = width / 1e-9;
     if let Some(when) = when {
-        let matching: Vec<(f64, Fit)> =
-            curves.iter().filter(|c| c.pin == pin && c.kind == kind && c.when == when).map(|c| (c.load, c.fit)).collect();
+        let matching: Vec<LoadCurve> = curves
+            .iter()
+            .filter(|c| c.pin == pin && c.kind == kind && c.when == when)
+            .map(|c| LoadCurve { load: c.load, fit: c.fit, narrowest: c.narrowest / 1e-9 })
+            .collect();
         if !matching.is_empty() {
-            return Ok(Answer { height: between_loads(&matching, load, width_ns)?, source: Source::Arc { when: when.to_string() } });
+            let vdd = cell_lib.simple("nom_voltage").ok_or_else(|| anyhow!("the library lacks nom_voltage"))?.as_f64()?;
+            return Ok(Answer { height: between_loads(&matching, load, width_ns, vdd)?, source: Source::Arc { when: when.to_string() } });
         }
     }
     let cell_group = cell_lib.group("cell", cell).ok_or_else(|| anyhow!("the library holds no cell {cell}"))?;
@@ -106,26 +146,34 @@ mod tests {
     #[test]
     fn loads_interpolate_off_the_grid_and_in_the_last_interval() {
         // three loads whose curves all differ
-        let curves = vec![(1e-15, fit(0.80, 0.020, 0.005)), (4e-15, fit(0.82, 0.030, 0.008)), (10e-15, fit(0.85, 0.050, 0.012))];
+        let curve = |load: f64, fit: Fit, narrowest: f64| LoadCurve { load, fit, narrowest };
+        let curves =
+            vec![curve(1e-15, fit(0.80, 0.020, 0.005), 0.02), curve(4e-15, fit(0.82, 0.030, 0.008), 0.03), curve(10e-15, fit(0.85, 0.050, 0.012), 0.06)];
         let width = 0.1;
-        let at = |i: usize| curves[i].1.at(width).unwrap();
-        // between the first two loads, a quarter of the way, and in either order of the list
+        let at = |i: usize| curves[i].fit.at(width).unwrap();
+        // between the first two loads, a quarter of the way, and in either order of the list:
+        // each coefficient and the narrowest failing width a quarter of the way
         let mut reversed = curves.clone();
         reversed.reverse();
+        let quarter = fit(0.80 + 0.25 * 0.02, 0.020 + 0.25 * 0.010, 0.005 + 0.25 * 0.003).at(width).unwrap();
         for list in [&curves, &reversed] {
-            let value = between_loads(list, 1.75e-15, width).unwrap().unwrap();
-            assert!((value - (at(0) + 0.25 * (at(1) - at(0)))).abs() < 1e-12);
+            let value = between_loads(list, 1.75e-15, width, 1.8).unwrap().unwrap();
+            assert!((value - quarter).abs() < 1e-12, "{value} against {quarter}");
         }
         // in the last interval, and at another width
-        let value = between_loads(&curves, 7e-15, 0.3).unwrap().unwrap();
-        let (a, b) = (curves[1].1.at(0.3).unwrap(), curves[2].1.at(0.3).unwrap());
-        assert!((value - (a + 0.5 * (b - a))).abs() < 1e-12);
+        let value = between_loads(&curves, 7e-15, 0.3, 1.8).unwrap().unwrap();
+        let half = fit(0.835, 0.040, 0.010).at(0.3).unwrap();
+        assert!((value - half).abs() < 1e-12);
         // beyond the ends: the lightest below, the heaviest above, never a heavier neighbour
-        assert_eq!(between_loads(&curves, 0.5e-15, width).unwrap(), Some(at(0)));
-        assert_eq!(between_loads(&curves, 20e-15, width).unwrap(), Some(at(2)));
-        // at or below a width coefficient the lighter load decides
-        assert_eq!(between_loads(&curves, 2e-15, 0.004).unwrap(), None);
-        assert!(between_loads(&[], 1e-15, width).is_err());
+        assert_eq!(between_loads(&curves, 0.5e-15, width, 1.8).unwrap(), Some(at(0)));
+        assert_eq!(between_loads(&curves, 20e-15, width, 1.8).unwrap(), Some(at(2)));
+        // the narrowest failing width moves with the load: 0.045 ns half way from 4 to 10 fF,
+        // so 0.04 ns cannot fail there though it fails at 4 fF
+        assert_eq!(between_loads(&curves, 7e-15, 0.04, 1.8).unwrap(), None);
+        assert!(between_loads(&curves, 4e-15, 0.04, 1.8).unwrap().is_some());
+        // a curve above the top counts as the top
+        assert_eq!(between_loads(&curves, 1e-15, 0.0055, 1.8).unwrap(), None);
+        assert!(between_loads(&[], 1e-15, width, 1.8).is_err());
     }
 
     const LIBRARY: &str = r#"library (l) {

@@ -422,6 +422,10 @@ pub struct CellTiming {
     pub margins: Vec<crate::noise::PinMargin>,
     /// Each input pin's immunity curve per kind, under all its arc curves
     pub pin_curves: BTreeMap<(String, crate::immunity::Kind), crate::immunity::Fit>,
+    /// The arc curves at every load, for the timing groups' immunity tables
+    pub curves: Vec<crate::immunity::Curve>,
+    /// Whether those tables take the compact form (three loads, POINTS widths)
+    pub compact_tables: bool,
 }
 
 impl CellTiming {
@@ -1345,6 +1349,8 @@ impl<'a> Characteriser<'a> {
             clock_energy,
             margins: Vec::new(),
             pin_curves: BTreeMap::new(),
+            curves: Vec::new(),
+            compact_tables: false,
         })
     }
 
@@ -2055,6 +2061,8 @@ mod tests {
             clock_energy: vec![],
             margins: vec![],
             pin_curves: BTreeMap::new(),
+            curves: Vec::new(),
+            compact_tables: false,
         };
         let unit = "hd/ss_n40C_1v44/nokit_8";
         let key = left_out_key(unit, &enable);

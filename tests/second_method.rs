@@ -187,8 +187,13 @@ fn immunity_height_against_a_height_sweep() {
     let characteriser = setup.characteriser();
     let receiver = fogline::noise::receiver(&setup.cell, &setup.models, &setup.corner, &setup.runner).unwrap();
     let transfers = characteriser.transfers(receiver).unwrap();
-    let curves = characteriser.immunity(receiver, &transfers).unwrap();
-    let curve = curves.iter().find(|c| c.kind == fogline::immunity::Kind::Rise).unwrap();
+    // a short load axis, from 0.5 to 2 fF, keeps the search small; the point is at 0.5 fF
+    let immunity = characteriser.immunity(receiver, &transfers, 2e-15).unwrap();
+    let curve = immunity
+        .curves
+        .iter()
+        .find(|c| c.kind == fogline::immunity::Kind::Rise && c.load == fogline::timing::LOAD_MIN)
+        .unwrap();
     let (width, height) = curve.points[3];
 
     // the same trapezoid at that width, heights from 8 mV under to 8 mV over in 2 mV steps,

@@ -1,6 +1,8 @@
 // Liberty size of every first-set cell, computed from its counts before characterisation
-// through the real writer (design review R2). Each cell must fit at the initial grid, and the
-// characteriser refines only up to the axis count that still fits.
+// through the real writer (design review R2), with DC margins, pin curves and immunity tables in
+// their compact form (three loads) standing in for the cell's own at every corner. Each cell
+// must fit at the initial grid, and the characteriser refines only up to the axis count that
+// still fits; whole immunity tables replace the compact ones afterwards only where they fit.
 use fogline::kit::{Header, Kit, Library};
 use fogline::liberty::{self, FILE_LIMIT};
 use fogline::logic;
@@ -23,10 +25,11 @@ fn every_first_set_cell_fits_under_50_kb() {
                 }
                 let logic = logic::analyse(&subckt).unwrap();
                 let name = library.kit_name(cell);
-                let initial = liberty::worst_case_bytes(&name, &logic, &header, GRID_POINTS).unwrap();
-                match liberty::axis_budget(&name, &logic, &header, GRID_POINTS, AXIS_LIMIT) {
+                let noise = liberty::placeholder_noise(&logic, 3);
+                let initial = liberty::worst_case_bytes(&name, &logic, &header, GRID_POINTS, &noise).unwrap();
+                match liberty::axis_budget(&name, &logic, &header, GRID_POINTS, AXIS_LIMIT, &noise) {
                     Ok(axis) => {
-                        let bytes = liberty::worst_case_bytes(&name, &logic, &header, axis).unwrap();
+                        let bytes = liberty::worst_case_bytes(&name, &logic, &header, axis, &noise).unwrap();
                         assert!(bytes < FILE_LIMIT);
                         report.push(format!("{name} {corner}: {initial} bytes at {GRID_POINTS}, {bytes} at {axis} points"));
                     }
@@ -46,9 +49,10 @@ fn budget_is_the_largest_axis_that_fits() {
     let header = Header::read(&kit.liberty(Library::Hd, "tt_025C_1v80")).unwrap();
     let name = Library::Hd.kit_name("o22ai_1");
     let logic = logic::analyse(netlist::find(&cells, &name).unwrap()).unwrap();
-    let axis = liberty::axis_budget(&name, &logic, &header, 2, 14).unwrap();
-    assert!(liberty::worst_case_bytes(&name, &logic, &header, axis).unwrap() < FILE_LIMIT);
-    assert!(liberty::worst_case_bytes(&name, &logic, &header, axis + 1).unwrap() >= FILE_LIMIT);
+    let noise = liberty::placeholder_noise(&logic, 3);
+    let axis = liberty::axis_budget(&name, &logic, &header, 2, 14, &noise).unwrap();
+    assert!(liberty::worst_case_bytes(&name, &logic, &header, axis, &noise).unwrap() < FILE_LIMIT);
+    assert!(liberty::worst_case_bytes(&name, &logic, &header, axis + 1, &noise).unwrap() >= FILE_LIMIT);
     // a cell that cannot fit even its smallest grid is refused
-    assert!(liberty::axis_budget(&name, &logic, &header, 20, 20).is_err());
+    assert!(liberty::axis_budget(&name, &logic, &header, 20, 20, &noise).is_err());
 }

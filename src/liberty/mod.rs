@@ -10,6 +10,10 @@ use syntax::{Group, Item, Value, str, word};
 
 pub const FILE_LIMIT: usize = 50 * 1024;
 
+/// Said in the first comment of a CELL.lib whose immunity tables take the compact form
+pub const COMPACT_TABLES_NOTE: &str =
+    "; the timing groups' immunity tables are compact, at the first, middle and last load and 6 widths, as the whole tables do not fit 50 KB";
+
 /// Four significant digits, plain decimal.
 pub fn number(value: f64) -> String {
     if value == 0.0 || !value.is_finite() {
@@ -125,7 +129,7 @@ impl Units {
 
 /// The cell's templates and its cell group. Every distinct grid of the timing groups gets a
 /// delay template of its own, and internal energy is written on the initial grid.
-pub fn cell_groups(kit_name: &str, area: f64, logic: &CellLogic, timing: &CellTiming, units: &Units) -> Vec<Group> {
+pub fn cell_groups(kit_name: &str, area: f64, logic: &CellLogic, timing: &CellTiming, units: &Units) -> Result<Vec<Group>> {
     let in_time = |values: &[f64]| values.iter().map(|v| v / units.time).collect::<Vec<f64>>();
     let in_capacitance = |values: &[f64]| values.iter().map(|v| v / units.capacitance).collect::<Vec<f64>>();
     let scaled = |table: &[Vec<f64>], scale: f64| -> Vec<Vec<f64>> {
@@ -364,8 +368,92 @@ pub fn cell_groups(kit_name: &str, area: f64, logic: &CellLogic, timing: &CellTi
         }
         cell.push_group(pin);
     }
+    immunity_tables(&mut templates, &mut cell, kit_name, &timing.curves, units, timing.compact_tables)?;
     templates.push(cell);
-    templates
+    Ok(templates)
+}
+
+/// The kind of glitch a combinational timing group pairs with: the one whose input level is
+/// the level its related pin holds before the edge (architecture, section "Noise"). A rising
+/// input causes a positive-unate group's rising edge and a negative-unate group's falling
+/// edge, and sits low before it (rise kind, suffix low).
+pub fn paired_kind(sense: &str, output_rises: bool) -> Option<crate::immunity::Kind> {
+    use crate::immunity::Kind;
+    match (sense, output_rises) {
+        ("positive_unate", true) | ("negative_unate", false) => Some(Kind::Rise),
+        ("positive_unate", false) | ("negative_unate", true) => Some(Kind::Fall),
+        _ => None,
+    }
+}
+
+/// Immunity tables into a cell's combinational timing groups, as written or as read back: one
+/// template per pin and kind, shared by that pin's groups, and in each group the table of the
+/// kind it pairs with, the least over the group's states (from its `when`, or every state of
+/// the pin where it has none). Templates go into `templates`; a group whose states have no
+/// curve fails.
+pub fn immunity_tables(
+    templates: &mut Vec<Group>,
+    cell: &mut Group,
+    kit_name: &str,
+    curves: &[crate::immunity::Curve],
+    units: &Units,
+    compact: bool,
+) -> Result<()> {
+    use crate::immunity::{Kind, table_index, table_values};
+    let mut index: Vec<((String, Kind), Vec<f64>, Vec<f64>, String)> = Vec::new();
+    for curve in curves {
+        let key = (curve.pin.clone(), curve.kind);
+        if index.iter().any(|(k, ..)| *k == key) {
+            continue;
+        }
+        let members: Vec<&crate::immunity::Curve> = curves.iter().filter(|c| c.pin == key.0 && c.kind == key.1).collect();
+        if members.iter().all(|c| c.fit.is_none()) {
+            continue;
+        }
+        let (widths, loads) = table_index(&members, units.vdd, compact)?;
+        let name = format!("{kit_name}_immunity_{}_{}", key.0, key.1.suffix());
+        let in_time: Vec<f64> = widths.iter().map(|w| w / units.time).collect();
+        let in_capacitance: Vec<f64> = loads.iter().map(|l| l / units.capacitance).collect();
+        templates.push(template("lu_table_template", &name, ["input_noise_width", "total_output_net_capacitance"], &in_time, &in_capacitance));
+        index.push((key, widths, loads, name));
+    }
+    if index.is_empty() {
+        return Ok(());
+    }
+    for pin in cell.groups_mut("pin") {
+        let output = pin.name().unwrap_or_default().to_string();
+        for timing in pin.groups_mut("timing") {
+            if timing.simple("timing_type").map(|v| v.text()) != Some("combinational") {
+                continue;
+            }
+            let related = timing.simple("related_pin").map(|v| v.text().to_string()).unwrap_or_default();
+            let sense = timing.simple("timing_sense").map(|v| v.text().to_string()).unwrap_or_default();
+            let rises = match (timing.groups("cell_rise").next().is_some(), timing.groups("cell_fall").next().is_some()) {
+                (true, false) => true,
+                (false, true) => false,
+                _ => bail!("a timing group of {output} from {related} holds not exactly one output edge"),
+            };
+            let Some(kind) = paired_kind(&sense, rises) else { continue };
+            let Some((_, widths, loads, name)) = index.iter().find(|(k, ..)| k.0 == related && k.1 == kind) else { continue };
+            let when = timing.simple("when").map(|v| v.text().to_string());
+            let states: Option<Vec<String>> =
+                when.map(|w| w.split('|').map(|term| term.trim().trim_start_matches('(').trim_end_matches(')').to_string()).collect());
+            let members: Vec<&crate::immunity::Curve> = curves
+                .iter()
+                .filter(|c| c.pin == related && c.output == output && c.kind == kind)
+                .filter(|c| states.as_ref().is_none_or(|list| list.contains(&when_of(&c.state))))
+                .collect();
+            if members.is_empty() {
+                bail!("the timing group of {output} from {related} ({} edge) has no arc curve of the {} kind", if rises { "rise" } else { "fall" }, kind.name());
+            }
+            let values = table_values(&members, widths, loads, units.vdd)
+                .with_context(|| format!("the immunity table of {output} from {related}"))?;
+            let mut table = Group::new(&format!("noise_immunity_{}", kind.suffix()), &[name]);
+            table.push_complex("values", values.iter().map(|row| str(&row.iter().map(|v| volts(*v).text().to_string()).collect::<Vec<_>>().join(","))).collect());
+            timing.push_group(table);
+        }
+    }
+    Ok(())
 }
 
 /// A noise height or area, in volts (or volt times the time unit)
@@ -457,22 +545,50 @@ pub fn noise_file(name: &str, header: &Header, kit_name: &str, curves: &[crate::
     Ok(library)
 }
 
-/// Noise data that CELL.lib will carry, in bytes: an immunity table of the in-rail kinds per arc
-/// (12 widths by 3 loads), and per input pin the four curves' coefficients and the DC margins.
+/// Noise data standing in for a cell's own before it is measured, at the widest digits: a DC
+/// margin and both in-rail pin curves per input, and for every combinational arc state both
+/// kinds at `loads` loads, so that each timing group carries a table of POINTS widths or more.
 /// Propagation tables go to CELL.noise.lib.
-pub fn noise_reserve(logic: &CellLogic) -> usize {
-    const IMMUNITY_VALUES_PER_ARC: usize = 2 * 12 * 3;
-    const PIN_NOISE_VALUES: usize = 4 * 3 + 4;
-    const BYTES_PER_VALUE: usize = 8;
-    const BYTES_PER_TABLE: usize = 200;
-    logic.arcs.len() * (IMMUNITY_VALUES_PER_ARC * BYTES_PER_VALUE + BYTES_PER_TABLE)
-        + logic.inputs.len() * (PIN_NOISE_VALUES * BYTES_PER_VALUE + 4 * BYTES_PER_TABLE)
+pub fn placeholder_noise(logic: &CellLogic, loads: usize) -> NoiseParts {
+    use crate::immunity::{Curve, Fit, Kind, POINTS};
+    let fit = Fit { height: 0.7891, area: 0.01234, width: 0.005678, residual: 0.001234 };
+    let mut parts = NoiseParts::default();
+    for input in &logic.inputs {
+        parts.margins.push(crate::noise::PinMargin { pin: input.clone(), vil: 0.7123, vih: 0.8765, vil_state: vec![], vih_state: vec![] });
+        for kind in [Kind::Rise, Kind::Fall] {
+            parts.pin_curves.insert((input.clone(), kind), fit);
+        }
+    }
+    for arc in logic.arcs.iter().filter(|a| a.kind == crate::logic::ArcKind::Combinational) {
+        for state in &arc.states {
+            for kind in [Kind::Rise, Kind::Fall] {
+                for load in 0..loads {
+                    let narrowest = 25.67e-12 * (1.0 + load as f64);
+                    parts.curves.push(Curve {
+                        pin: arc.related.clone(),
+                        output: arc.output.clone(),
+                        state: state.clone(),
+                        kind,
+                        load: 0.5e-15 * 10f64.powi(load as i32),
+                        dc_height: fit.height,
+                        immune: false,
+                        narrowest,
+                        points: (0..POINTS).map(|i| (narrowest * 1.05 * 2f64.powi(i as i32), 1.234)).collect(),
+                        fit: Some(fit),
+                        transients: 0,
+                        seconds: 0.0,
+                    });
+                }
+            }
+        }
+    }
+    parts
 }
 
 /// Bytes of a cell's file before characterisation, written through this writer: every state
 /// its own timing group on each output edge, each on a grid of its own with `axis` points an
-/// axis, every value at the widest a delay takes (seven characters), and the noise reserve.
-pub fn worst_case_bytes(kit_name: &str, logic: &CellLogic, header: &Header, axis: usize) -> Result<usize> {
+/// axis, every value at the widest a delay takes (seven characters), and the noise data given.
+pub fn worst_case_bytes(kit_name: &str, logic: &CellLogic, header: &Header, axis: usize, noise: &NoiseParts) -> Result<usize> {
     use crate::timing::{GRID_POINTS, Grid, TimingGroup};
     let table = vec![vec![0.01234e-9; axis]; axis];
     let mut groups = Vec::new();
@@ -502,7 +618,7 @@ pub fn worst_case_bytes(kit_name: &str, logic: &CellLogic, header: &Header, axis
         transitions: (0..GRID_POINTS).map(|i| 0.01234e-9 * (i + 1) as f64).collect(),
         loads: (0..GRID_POINTS).map(|i| 0.01234e-12 * (i + 1) as f64).collect(),
     };
-    let bytes = timing_bytes("fogline_size_estimate", header, kit_name, 12.34, logic, &energy_grid, &groups);
+    let bytes = timing_bytes("fogline_size_estimate", header, kit_name, 12.34, logic, &energy_grid, &groups, noise);
     if bytes == usize::MAX {
         anyhow::bail!("the kit header cannot make a library group");
     }
@@ -510,7 +626,7 @@ pub fn worst_case_bytes(kit_name: &str, logic: &CellLogic, header: &Header, axis
     let comment = format!(
         "Generated by fogline lib --library hdll --corner ss_n40C_1v44 --cell {kit_name}; every table is from fogline's own ngspice runs"
     );
-    Ok(comment.len() + 6 + bytes + noise_reserve(logic))
+    Ok(comment.len() + 6 + bytes)
 }
 
 /// Bytes of a cell's file with these timing groups, energy on the given grid, and leakage,
@@ -523,6 +639,7 @@ pub fn timing_bytes(
     logic: &CellLogic,
     energy_grid: &crate::timing::Grid,
     groups: &[crate::timing::TimingGroup],
+    noise: &NoiseParts,
 ) -> usize {
     let placeholder = vec![vec![0.001234e-12; energy_grid.loads.len()]; energy_grid.transitions.len()];
     let energy = logic
@@ -556,28 +673,44 @@ pub fn timing_bytes(
         missing: vec![],
         constraints: crate::constraint::placeholders(logic),
         clock_energy: if logic.ff.is_some() { vec![(0.001234e-12, 0.001234e-12); energy_grid.transitions.len()] } else { vec![] },
-        // the DC margins and pin curves come out of the noise reserve
-        margins: vec![],
-        pin_curves: Default::default(),
+        margins: noise.margins.clone(),
+        pin_curves: noise.pin_curves.clone(),
+        curves: noise.curves.clone(),
+        compact_tables: true,
     };
     let Ok(mut library) = library_group(library_name, header) else { return usize::MAX };
-    for group in cell_groups(kit_name, area, logic, &timing, &Units::of(header)) {
+    let Ok(groups) = cell_groups(kit_name, area, logic, &timing, &Units::of(header)) else { return usize::MAX };
+    for group in groups {
         library.push_group(group);
     }
     syntax::write(&library).len()
 }
 
+/// What a cell's file holds of noise: DC margins, pin curves and the arc curves behind the
+/// timing groups' immunity tables, which the budget counts in their compact form.
+#[derive(Debug, Clone, Default)]
+pub struct NoiseParts {
+    pub margins: Vec<crate::noise::PinMargin>,
+    pub pin_curves: std::collections::BTreeMap<(String, crate::immunity::Kind), crate::immunity::Fit>,
+    pub curves: Vec<crate::immunity::Curve>,
+}
+
 /// The most points per axis, up to `most`, at which the cell's worst case stays under the limit.
-pub fn axis_budget(kit_name: &str, logic: &CellLogic, header: &Header, least: usize, most: usize) -> Result<usize> {
+pub fn axis_budget(kit_name: &str, logic: &CellLogic, header: &Header, least: usize, most: usize, noise: &NoiseParts) -> Result<usize> {
     let mut chosen = None;
     for axis in least..=most {
-        if worst_case_bytes(kit_name, logic, header, axis)? < FILE_LIMIT {
+        if worst_case_bytes(kit_name, logic, header, axis, noise)? < FILE_LIMIT {
             chosen = Some(axis);
         }
     }
     chosen.ok_or_else(|| {
         anyhow::anyhow!("{kit_name} does not fit {FILE_LIMIT} bytes even at {least} points per axis")
     })
+}
+
+/// Bytes of a file as `write_file` writes it
+pub fn file_bytes(first_comment: &str, library: &Group) -> usize {
+    format!("/* {first_comment} */\n{}", syntax::write(library)).len()
 }
 
 pub fn write_file(path: &Path, first_comment: &str, library: &Group) -> Result<usize> {
@@ -701,5 +834,88 @@ mod tests {
         assert!(write_file(&dir.join("at.lib"), comment, &library).is_err());
         assert!(!dir.join("at.lib").exists());
         std::fs::remove_dir_all(&dir).ok();
+    }
+
+    #[test]
+    fn each_group_pairs_with_the_level_its_pin_holds() {
+        use crate::immunity::Kind;
+        assert_eq!(paired_kind("positive_unate", true), Some(Kind::Rise));
+        assert_eq!(paired_kind("positive_unate", false), Some(Kind::Fall));
+        assert_eq!(paired_kind("negative_unate", true), Some(Kind::Fall));
+        assert_eq!(paired_kind("negative_unate", false), Some(Kind::Rise));
+        assert_eq!(paired_kind("non_unate", true), None);
+    }
+
+    fn timing_group(related: &str, sense: &str, edge: &str, when: Option<&str>) -> Group {
+        let mut group = Group::new("timing", &[]);
+        group.push_simple("related_pin", str(related));
+        group.push_simple("timing_sense", word(sense));
+        group.push_simple("timing_type", word("combinational"));
+        if let Some(when) = when {
+            group.push_simple("when", str(when));
+        }
+        group.push_group(Group::new(&format!("cell_{edge}"), &["t"]));
+        group
+    }
+
+    #[test]
+    fn immunity_tables_take_the_least_of_their_states_and_pair_by_edge() {
+        use crate::immunity::{Curve, Fit, Kind};
+        let curve = |b1: bool, kind: Kind, load: f64, height: f64| Curve {
+            pin: "A1".into(),
+            output: "Y".into(),
+            state: vec![("A2".into(), true), ("B1".into(), b1)],
+            kind,
+            load,
+            dc_height: height,
+            immune: false,
+            narrowest: 20e-12,
+            points: vec![(21e-12, 1.7), (1e-9, height + 0.01)],
+            fit: Some(Fit { height, area: 0.01, width: 0.0, residual: 0.0 }),
+            transients: 0,
+            seconds: 0.0,
+        };
+        let mut curves = Vec::new();
+        for load in [0.5e-15, 5e-15] {
+            curves.push(curve(false, Kind::Rise, load, 0.80));
+            curves.push(curve(true, Kind::Rise, load, 0.70));
+            curves.push(curve(false, Kind::Fall, load, 0.95));
+            curves.push(curve(true, Kind::Fall, load, 0.99));
+        }
+        let units = Units { time: 1e-9, capacitance: 1e-12, leakage: 1e-9, vdd: 1.8 };
+        let mut cell = Group::new("cell", &["c"]);
+        let mut pin = Group::new("pin", &["Y"]);
+        // a negative-unate fall edge pairs with the rise kind, the rise edge with the fall kind
+        pin.push_group(timing_group("A1", "negative_unate", "fall", Some("(A2&!B1) | (A2&B1)")));
+        pin.push_group(timing_group("A1", "negative_unate", "rise", Some("A2&!B1")));
+        cell.push_group(pin);
+        let mut templates = Vec::new();
+        immunity_tables(&mut templates, &mut cell, "c", &curves, &units, false).unwrap();
+        assert_eq!(templates.len(), 2);
+        let pin = cell.group("pin", "Y").unwrap();
+        let groups: Vec<&Group> = pin.groups("timing").collect();
+        let low = groups[0].groups("noise_immunity_low").next().expect("the fall edge carries the low table");
+        assert!(groups[0].groups("noise_immunity_high").next().is_none());
+        let high = groups[1].groups("noise_immunity_high").next().expect("the rise edge carries the high table");
+        let first = |table: &Group| table.complex("values").unwrap()[0].list().unwrap();
+        // at the first width (21 ps): the least of 0.80 + 0.01/0.021 and 0.70 + 0.01/0.021
+        assert!((first(low)[0] - (0.70 + 0.01 / 0.021)).abs() < 1e-3, "{:?}", first(low));
+        assert!((first(high)[0] - (0.95 + 0.01 / 0.021)).abs() < 1e-3, "{:?}", first(high));
+        // in the other order of the states the table is the same
+        let mut reversed = curves.clone();
+        reversed.reverse();
+        let mut again = Group::new("cell", &["c"]);
+        let mut pin = Group::new("pin", &["Y"]);
+        pin.push_group(timing_group("A1", "negative_unate", "fall", Some("(A2&!B1) | (A2&B1)")));
+        again.push_group(pin);
+        immunity_tables(&mut Vec::new(), &mut again, "c", &reversed, &units, false).unwrap();
+        let table = again.group("pin", "Y").unwrap().groups("timing").next().unwrap().groups("noise_immunity_low").next().unwrap().clone();
+        assert_eq!(table.complex("values"), low.complex("values"));
+        // a group whose state has no curve fails
+        let mut missing = Group::new("cell", &["c"]);
+        let mut pin = Group::new("pin", &["Y"]);
+        pin.push_group(timing_group("A1", "negative_unate", "fall", Some("!A2&B1")));
+        missing.push_group(pin);
+        assert!(immunity_tables(&mut Vec::new(), &mut missing, "c", &curves, &units, false).is_err());
     }
 }

@@ -1,6 +1,6 @@
 # Fogline
 
-Fogline characterises standard cells of sky130_fd_sc_hd and sky130_fd_sc_hdll from the kit's transistor netlists alone. It finds each cell's logic, arcs and sensitising states at switch level, measures NLDM timing, energy, pin capacitance and leakage in ngspice, and writes Liberty that OpenSTA and Yosys read. Of static noise, the receiver's thresholds, DC margins, DC failing heights and immunity curves at the lightest load are built (doc/noise.md). A glitch fails when the cell's output crosses the receiving inv_1's VIL max while it should be low, or its VIH min while it should be high. Each immunity curve is fitted to height = height_coefficient + area_coefficient / (width - width_coefficient), with the fit from the levenberg-marquardt crate on nalgebra. The load axis, propagation and the noise checks come next, and signoff/pending lists everything not built yet.
+Fogline characterises standard cells of sky130_fd_sc_hd and sky130_fd_sc_hdll from the kit's transistor netlists alone. It finds each cell's logic, arcs and sensitising states at switch level, measures NLDM timing, energy, pin capacitance and leakage in ngspice, and writes Liberty that OpenSTA and Yosys read. Of static noise, the receiver's thresholds, DC margins, DC failing heights, immunity curves along a refined load axis and the timing groups' immunity tables are built at tt_025C_1v80 (doc/noise.md). A glitch fails when the cell's output crosses the receiving inv_1's VIL max while it should be low, or its VIH min while it should be high. Each immunity curve is fitted to height = height_coefficient + area_coefficient / (width - width_coefficient), with the fit from the levenberg-marquardt crate on nalgebra. Propagation, the beyond-rail kinds and the 20 mV playback come next, and signoff/pending lists everything not built yet.
 
 ## Set-up and the two commands
 
@@ -45,7 +45,8 @@ The flow leaves ABC's scorr out of its script, because the flip-flops stay outsi
 | `make signoff` | merge, then both sign-off runs |
 | `make report` | reports/errors.md and reports/histograms/ from the last sign-off runs |
 | `make map` | the mapping check of tests/cases/designs/counter.v on every merged library |
-| `make check-noise` | the noise check of doc/noise.md on a21oi_2 in both libraries and mux2i_1 S in hd at tt_025C_1v80, from the copies that merge writes back |
+| `make check-noise` | the noise check of doc/noise.md on CI's fixed list at tt_025C_1v80 (hd a21oi_2 at every load, hdll a21oi_2 and hd mux2i_1 S at the lightest), from the copies that merge writes back |
+| `make check-noise-all` | the noise check on every curve of every cell with a noise file, at every load; a release job outside CI |
 | `make check-constraint LIB=hd CORNER=tt_025C_1v80` | one setup and one hold value of lib/LIB/CORNER/dfrtp_1.lib against a direct sweep of the data offset in ngspice |
 | `make check-tristate LIB=hd CORNER=tt_025C_1v80` | every three_state_disable table of lib/LIB/CORNER/einvp_8.lib run again in ngspice at a grid point and between points, and Z's capacitance against a small-signal second method |
 

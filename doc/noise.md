@@ -1,6 +1,6 @@
 # Static noise method
 
-A glitch fails when the cell's output crosses the receiving side's VIL max while it should be low, or its VIH min while it should be high (Fogline specification, section 4.3). The receiving side is inv_1 of the same library and corner. This note covers the part built so far: the receiver's thresholds, each input pin's DC margin, each arc's DC failing height, and the immunity curves at the lightest load of the timing grid at tt_025C_1v80. The load axis, the timing groups' noise_immunity tables, propagation and the checks come later, and signoff/pending lists them.
+A glitch fails when the cell's output crosses the receiving side's VIL max while it should be low, or its VIH min while it should be high (Fogline specification, section 4.3). The receiving side is inv_1 of the same library and corner. This note covers the part built so far: the receiver's thresholds, each input pin's DC margin, each arc's DC failing height, the immunity curves along a load axis at tt_025C_1v80, the timing groups' noise_immunity tables, the query and the noise check. Propagation, the beyond-rail kinds, the 20 mV playback and the other corners come later, and signoff/pending lists them.
 
 ## Receiver thresholds
 
@@ -30,6 +30,9 @@ decks/immunity.sp holds one pin in one state and one kind, and its `.control` bl
 | Far end | the width doubles from the narrowest until the failing height is within 15 mV of the DC failing height, at most 12 times; a curve that never gets there fails the unit |
 | Width grid | 8 widths, geometric from 1.05 times the narrowest to the far end |
 | Height | bisected until the bracket is 1 mV wide, from 50 mV under the DC failing height up to the failing height of the narrower neighbour (full height for the first) |
+| Time step | at most 5 ps, or 1 % of the glitch's width where that is more |
+
+The time step follows the glitch: a 20 ns glitch on 140 fF would otherwise take over 4000 steps of 5 ps. On hd inv_1 at tt, 1 % of the width moved no fitted height coefficient by more than 0.2 mV and the narrowest failing width at 142 fF from 809.0 to 810.4 ps, within the 0.2 % of the width bisection, in half the time; the noise check's own deck keeps 5 ps.
 
 Each bisection must have seen a pass and a failure and end within 1 mV, or the unit fails. The curve height = height_coefficient + area_coefficient / (width - width_coefficient) is fitted to the 8 points with the levenberg-marquardt crate on nalgebra. The coefficients are bounded through squares: the height coefficient at most the DC failing height, the width coefficient below the narrowest failing width, the area coefficient non-negative. A width at or below the width coefficient is immune.
 
@@ -41,13 +44,27 @@ In the characterisation of reports/characterisation.md (from an empty cache), th
 
 Immunity is measured at the corners listed as `immunity_corners` in the cell list (tt_025C_1v80), for cells whose pins all have a static state of their own; einvp_8 and dfrtp_1 wait for their held-bus and stored-state benches.
 
+## Load axis
+
+Every pin and kind has one load axis, shared by all its states so that their tables share one index. It starts at three loads of the timing grid, the first (0.5 fF), the geometric middle and the last (the load at which the weakest output edge reaches 1.5 ns), and each interval's geometric midpoint is searched as well, as a load of its own in the same deck. At every measured width of each state's midpoint curve, the direct height is compared with the query's curve at that load, whose three coefficients and narrowest failing width are each linear in load between the interval's ends (below). The limit there is the smaller of half the bound of section 5.1 (2.5 % or 7.5 mV) and 20 mV less the larger fit residual of the two ends, so that the 20 mV playback of section 5.2 stays decisive at loads between the curves (design review C4). An interval that misses keeps its midpoint as a load, worst first, and its two halves' midpoints are searched in the next round, up to 8 loads. A state whose curve does not exist at a midpoint, or a midpoint that was not searched for every state, fails the unit.
+
+The record lists each pin and kind's loads and its worst midpoint, as a share of its limit. The fit's residual grows with the load (on hd inv_1 A at tt, rise kind, from 3.6 mV at 0.5 fF to 11.2 mV at 142 fF), and on several arcs it passes 20 mV at the heavier loads, where the limit is below zero and no split can meet it; those axes, and others still over their limit, stop at 8 loads. They stand in the record and, with the playback they put at risk, on signoff/pending (design review C9).
+
+Between loads the curve is interpolated, not the height at a fixed width. The narrowest failing width moves with the load (on hd inv_1 A, rise kind, from 20 ps at 0.5 fF to 484 ps at 142 fF), and near it the height climbs steeply to the top of the range, so a straight line between two loads' heights at one width misses badly there. Taking each load's curve of the first hd run at tt out in turn and interpolating between its neighbours, heights at fixed widths missed the direct ones by up to 7.0 times the bound of section 5.1 (mux2i_1 S), whether a load at which the width could not fail was taken as the top of the range or its fit extended below its narrowest failing width. With each coefficient and the narrowest failing width linear in load, the same trial missed by at most 1.45 times the bound, at a 21 ps glitch on inv_1 just past the interpolated narrowest failing width (design review C10). The query, the refinement above and the noise check all interpolate so.
+
+## Immunity tables in the timing groups
+
+Each combinational timing group carries the table of the kind it pairs with: the kind whose input level is the one its related pin holds before the edge. A rising input causes a positive-unate group's rising edge and a negative-unate group's falling edge and sits low before it, so those groups carry `noise_immunity_low` (rise kind); the others carry `noise_immunity_high` (fall kind). The table is the least failing height over the group's states (from its `when`, or every state of the pin where it has none) at each width and load. Its template, one per cell, pin and kind (`sky130_fd_sc_hd__a21oi_2_immunity_A1_low`), holds the axis's loads and widths from 1.05 times the narrowest failing width at any load to the widest measured point, 8 of them geometric, with the geometric midpoint of an interval added, worst first and up to 12, while a straight line between its ends misses a curve there by more than half the bound of section 5.1. An entry at or below a load's narrowest failing width, or where the curve lies above VDD, holds VDD, the top of the tested range. OpenSTA 3.1.0 and Yosys read the tables and templates without a word.
+
+Counted whole ahead of the NLDM tables, as the architecture planned, the tables did not fit o22ai_1: with 8 loads and up to 12 widths in each of its 22 groups, hd o22ai_1 at tt did not fit 50 KB even at 6 by 6 points, and a size test with three loads and up to 12 widths found 52,487 bytes at 6 points. So the budget counts them in a compact form: 6 geometric widths over the same span, and three loads, the first, the last and the one nearest their geometric middle, which every load axis starts with. Refinement shares out 50 KB less the header, pins, leakage, energy, DC margins, pin curves and compact tables, and the whole tables then replace the compact ones wherever the file still fits. A file with compact tables says so in its first comment, and `fogline merge` builds the same form again from the curves read back. In the characterisation of reports/characterisation.md only o22ai_1 carries compact tables, in both libraries; every load's arc curves are in CELL.noise.lib all the same (design review C8). tests/size.rs counts compact tables for every first-set cell at every corner.
+
 ## Query
 
-`fogline noise query CELL PIN --library LIB --corner CORNER --kind rise|fall --width PS [--load FF] [--when STATE]` answers a consumer's question from the written files (Fogline specification, section 4.8). With a `when` that names an arc curve in CELL.noise.lib it uses that state's curves, else the pin curve of CELL.lib, else the pin's DC margin (VIL from ground for the rise kind, VDD less VIH for the fall kind), and it says which it used. Between the curves of two loads it interpolates linearly. Below the lightest load it takes the lightest and above the heaviest the heaviest, so it never answers from the nearest heavier load. A height at or above VDD, or a width at or below the curve's width coefficient, is answered as no failing height within the rails. `query::tests` checks the precedence and the interpolation off the grid in both load and width, in the last load interval, on curves that all differ.
+`fogline noise query CELL PIN --library LIB --corner CORNER --kind rise|fall --width PS [--load FF] [--when STATE]` answers a consumer's question from the written files (Fogline specification, section 4.8). With a `when` that names an arc curve in CELL.noise.lib it uses that state's curves, else the pin curve of CELL.lib, else the pin's DC margin (VIL from ground for the rise kind, VDD less VIH for the fall kind), and it says which it used. Between the curves of two loads it takes the curve whose three coefficients and narrowest failing width are each linear in load (design review C10), and a width at or below that narrowest failing width cannot fail. Below the lightest load it takes the lightest and above the heaviest the heaviest, so it never answers from the nearest heavier load. A height at or above VDD, or a width at or below the curve's width coefficient, is answered as no failing height within the rails. `query::tests` checks the precedence and the interpolation off the grid in both load and width, in the last load interval, on curves that all differ.
 
 ## Noise check
 
-`fogline check-noise` reads the copies that `fogline merge` writes back into build/lib/LIB/CORNER/cells/. Merge writes every CELL.noise.lib there again through the writer and fits the pin curves of CELL.lib again from its arc curves, so a fault in the writer reaches what the check reads. For every arc curve the check bisects the failing height directly at the geometric midpoints of the curve's measured widths, with a deck of its own (12 halvings over the rails), and compares the curve there within 5 % or 15 mV, whichever is larger (Fogline specification, section 5.1). For every pin curve it enumerates the states in which the pin moves the output from the output's function string in CELL.lib, independently of `logic`, and for each state requires an arc curve, the pin curve on or under it at 40 widths, and one direct glitch, at the width where the two come closest and the pin curve's height less the bound, that passes (section 6.2). CI runs it on a21oi_2 in both libraries and mux2i_1 S in hd, at tt_025C_1v80 (`make check-noise`).
+`fogline check-noise` reads the copies that `fogline merge` writes back into build/lib/LIB/CORNER/cells/. Merge writes every CELL.noise.lib there again through the writer and fits the pin curves of CELL.lib again from its arc curves, so a fault in the writer reaches what the check reads. For every arc curve the check bisects the failing height directly at the geometric midpoints of the curve's measured widths, with a deck of its own (12 halvings over the rails, 5 ps steps at most), and compares the curve there within 5 % or 15 mV, whichever is larger (Fogline specification, section 5.1). Between each state's neighbouring loads it bisects at the geometric midpoint of the two loads, at the heavier curve's unseen widths, and compares the query's answer there within the same bound. For every pin curve it enumerates the states in which the pin moves the output from the output's function string in CELL.lib, independently of `logic`, and for each state requires an arc curve, the pin curve on or under it at 40 widths, and one direct glitch, at the width where the two come closest and the pin curve's height less the bound, that passes (section 6.2). CI runs it on a fixed list at tt_025C_1v80 (`make check-noise`): hd a21oi_2 at every load, and hdll a21oi_2 and hd mux2i_1 S at the lightest load (`--loads 1`), which the three planted faults reach; the whole list took about 15 CPU minutes at hd a21oi_2's 8 loads alone, so the rest waits for `make check-noise-all`, which runs every curve of every cell at every load outside CI.
 
 Run on all fourteen cells of both libraries at tt_025C_1v80 from the characterisation of reports/characterisation.md, every figure passed. The worst curve errors were 0.42 of the bound (hd a21oi_2 and o22ai_1), 0.47 (hdll o22ai_1), and 0.15 to 0.38 for the rest.
 

@@ -26,7 +26,7 @@ Every run folder's .spiceinit sets one thread and `ngbehavior=hsa`, as the kit's
 
 `logic` finds a three-state output where no path conducts to either rail, and writes `three_state` from those input vectors (`!TE` for einvp_8). The output's function is free where it floats, so einvp_8's Z is written `!A`, as the kit writes it. A data arc on such an output (A to Z) leaves the enable pins out of its `when`, because the enable is implied. Each edge of the enable pin is an arc of its own per output edge: three_state_enable for Z rising (A low) and falling (A high), and three_state_disable for Z leaving its high level (`cell_fall`) and its low level (`cell_rise`), as Liberty names disable tables. These groups take the same grids and refinement as every other group.
 
-An enable transient starts with Z held at the rail it leaves by a switch (1 ohm on, 1 Tohm off) that opens at 10 ps, before TE moves, so the driver pulls Z across the whole swing. The sign-off's arcs check starts an enabled output at the other rail too, but the inner nodes of the disabled driver need not start where ours do. On hd einvp_8 at ss_n40C_1v44 with A low, the node between the pull-up's two PMOS sits at 0.67 V in our DC start, and its start charge alone moves the enable delay at 5 ps and 1.6 fF from 102 ps (node at VDD) to 170 ps (node at 0 V), 158.0 ps from the DC state. The sign-off measured 150.6 ps against our 158.1 ps, 5.0 % apart at a grid point, and that group is left out (below); a deck of its own with the sign-off's way of starting Z (a released pull) and options like those of its decks gave 158.1 ps, so that gap is not explained yet. On hdll einvp_8 at tt_025C_1v80 (A high, 989.7 ps, 0.5 fF) the sign-off measured 12 ps against our 16.63 ps. There the same released-pull start gave 16.57 ps at a 0.2 ps step and 12.4 ps with the sign-off decks' options (gear, reltol 1e-3, up to 106 ps a step), so that gap follows the integration of the slow edge; the group is left out all the same.
+An enable transient starts with Z held at the rail it leaves by a switch (1 ohm on, 1 Tohm off) that opens at 10 ps, before TE moves, so the driver pulls Z across the whole swing. The sign-off's arcs check starts an enabled output at the other rail too, but the inner nodes of the disabled driver need not start where ours do, and two groups are left out for that (below). On hd einvp_8 at ss_n40C_1v44 with A low, the node between the pull-up's two PMOS sits at 0.67 V in our DC start, and its start charge alone moves the enable delay at 5 ps and 1.6 fF from 102 ps (node at VDD) to 170 ps (node at 0 V), 158.0 ps from the DC state. The sign-off measured 150.6 ps against our 158.1 ps, 5.0 % apart at a grid point. Its own deck for that point (from `signoff run --only arcs` on a configuration holding only that cell and corner, with the group written) gave 149.9 ps as it stands and 149.8 ps with a 0.2 ps step; it lets Z float from the start and pulls it to 0 V for 1.5 ns before TE rises, which leaves the node at 0.95 V. On hdll einvp_8 at tt_025C_1v80 (A high, 989.7 ps, 0.5 fF) the sign-off measured 12 ps against our 16.63 ps. Its deck gave 12.2 ps with a 0.2 ps step and 12.1 to 12.2 ps with reltol 1e-4 or 1e-5 or trapezoidal integration, so the gap is not the integration, as first entered, but the start: A rises 2.6 ns before TE and Z is pulled up for 1.5 ns, which leaves the node between Z's two NMOS at 1.15 V against 1.38 V in our DC start. Our start stands for a driver disabled long before the enable; both groups are left out all the same.
 
 A disable has no output edge of its own, so the bench gives it one. Z keeps its load and gets a 20 kohm resistor to the other rail, and the delay runs from TE's 50 % point until Z has moved 10 % of VDD from the level it had before the edge, at its last crossing. The transient is lengthened by the resistor times the load and 50 fF for Z's own capacitance. The bench refuses a driven level more than 20 % of VDD from its rail and an output that has not moved twice its threshold by the end. The written transition of a disable group is a scalar zero, as the kit writes it, because OpenSTA warns on a timing group without one. The Liberty file's first comment states the resistor and the 10 %.
 
