@@ -580,9 +580,9 @@ pub const COMPACT_WIDTHS: usize = 6;
 /// A curve's failing height as a table entry: the top of the range (VDD) where the arc is
 /// immune, at or below its narrowest failing width, or where the curve lies above VDD.
 pub fn table_height(curve: &Curve, width: f64, vdd: f64) -> f64 {
-    match &curve.fit {
-        Some(fit) if width > curve.narrowest => fit.at(width * 1e9).map_or(vdd, |h| h.min(vdd)),
-        _ => vdd,
+    match curve.fit {
+        Some(fit) => crate::query::LoadCurve { load: curve.load, fit, narrowest: curve.narrowest * 1e9 }.at(width * 1e9, vdd),
+        None => vdd,
     }
 }
 
