@@ -64,8 +64,8 @@ Counted whole ahead of the NLDM tables, as the architecture planned, the tables 
 
 ## Noise check
 
-`fogline check-noise` reads the copies that `fogline merge` writes back into build/lib/LIB/CORNER/cells/. Merge writes every CELL.noise.lib there again through the writer and fits the pin curves of CELL.lib again from its arc curves, so a fault in the writer reaches what the check reads. For every arc curve the check bisects the failing height directly at the geometric midpoints of the curve's measured widths, with a deck of its own (12 halvings over the rails, 5 ps steps at most), and compares the curve there within 5 % or 15 mV, whichever is larger (Fogline specification, section 5.1). Between each state's neighbouring loads it bisects at the geometric midpoint of the two loads, at the heavier curve's unseen widths, and compares the query's answer there within the same bound. For every pin curve it enumerates the states in which the pin moves the output from the output's function string in CELL.lib, independently of `logic`, and for each state requires an arc curve, the pin curve on or under it at 40 widths, and one direct glitch, at the width where the two come closest and the pin curve's height less the bound, that passes (section 6.2). CI runs it on a fixed list at tt_025C_1v80 (`make check-noise`): hd a21oi_2 at every load, and hdll a21oi_2 and hd mux2i_1 S at the lightest load (`--loads 1`), which the three planted faults reach; the whole list took about 15 CPU minutes at hd a21oi_2's 8 loads alone, so the rest waits for `make check-noise-all`, which runs every curve of every cell at every load outside CI.
+`fogline check-noise` reads the copies that `fogline merge` writes back into build/lib/LIB/CORNER/cells/. Merge writes every CELL.noise.lib there again through the writer and fits the pin curves of CELL.lib again from its arc curves, so a fault in the writer reaches what the check reads. For every arc curve the check bisects the failing height directly at the geometric midpoints of the curve's measured widths, with a deck of its own (12 halvings over the rails, 5 ps steps at most), and compares the curve there within 5 % or 15 mV, whichever is larger (Fogline specification, section 5.1). Between each state's neighbouring loads it bisects at the geometric midpoint of the two loads, at the heavier curve's unseen widths, and compares the query's answer there within the same bound. For every pin curve it enumerates the states in which the pin moves the output from the output's function string in CELL.lib, independently of `logic`, and for each state requires an arc curve, the pin curve on or under it at 40 widths, and one direct glitch, at the width where the two come closest and the pin curve's height less the bound, that passes (section 6.2). CI runs it on a fixed list at tt_025C_1v80 (`make check-noise`): hd a21oi_2 at every load, and hdll a21oi_2 and hd mux2i_1 S at the lightest load (`--loads 1`), which the three planted faults reach. Every curve of every cell at every load is the release job `make check-noise-all`, outside CI, as a check at every load costs about as much as the cell's characterisation.
 
-Run on all fourteen cells of both libraries at tt_025C_1v80 from the characterisation of reports/characterisation.md, every figure passed. The worst curve errors were 0.42 of the bound (hd a21oi_2 and o22ai_1), 0.47 (hdll o22ai_1), and 0.15 to 0.38 for the rest.
+Run on all fourteen cells of both libraries at tt_025C_1v80 at every load (`fogline check-noise` on each cell, at b6c940e, from the files of that commit), every figure passed: 5,752 figures in hd and 5,808 in hdll. The worst errors, as a share of the bound, were in hd 0.86 (a21oi_2), 0.90 (o22ai_1), 0.87 (mux2i_1), 0.91 (xnor2_1), 0.31 (inv_1), 0.30 (buf_1) and 0.84 (nand2_1), and in hdll 0.81, 0.87, 0.82, 0.87, 0.39, 0.21 and 0.80 in the same order. The check of hd a21oi_2 alone, 1,000 figures, took 14 min 49 s of CPU (5 min 10 s on four workers).
 
-The three noise faults of section 7 are patches under tests/faults/ and [[fault]] entries of signoff/hd.toml, whose build is `make merge` and whose command is `make check-noise`. In a patched copy, heights in millivolts failed 70 of 80 figures of hd a21oi_2, and dropping each pin's lowest state from its pin curve left hd a21oi_2 B1's pin curve 8.8 mV (low) and 191 mV (high) above the arc curve with A1 and A2 low. Swapping mux2i_1 S's kinds failed 30 of 35 figures: there the two kinds differ by far more than the bound, for example 1.369 V written against 1.089 V bisected at 91.7 ps with A0 high and A1 low, against a bound of 54 mV.
+The three noise faults of section 7 are patches under tests/faults/ and [[fault]] entries of signoff/hd.toml, whose build is `make merge` and whose command is `make check-noise`. Before the load axis (at 0fb3e5a, one load), in a patched copy, heights in millivolts failed 70 of 80 figures of hd a21oi_2, and dropping each pin's lowest state from its pin curve left hd a21oi_2 B1's pin curve 8.8 mV (low) and 191 mV (high) above the arc curve with A1 and A2 low. Swapping mux2i_1 S's kinds failed 30 of 35 figures: there the two kinds differ by far more than the bound, for example 1.369 V written against 1.089 V bisected at 91.7 ps with A0 high and A1 low, against a bound of 54 mV. With the load axis, the sign-off's faults check caught all five planted faults, the three noise faults among them, in the two-core CI run at b6c940e of reports/ci_time.md.
