@@ -617,13 +617,11 @@ pub fn table_index(curves: &[&Curve], vdd: f64, compact: bool) -> Result<(Vec<f6
         let mut worst: Option<(f64, f64)> = None;
         for pair in widths.windows(2) {
             let middle = (pair[0] * pair[1]).sqrt();
-            let share = (middle - pair[0]) / (pair[1] - pair[0]);
             for curve in &fitted {
                 if pair[0] <= curve.narrowest {
                     continue;
                 }
-                let [low, high, direct] = [pair[0], pair[1], middle].map(|w| table_height(curve, w, vdd));
-                let miss = (low + share * (high - low) - direct).abs() / (crate::noise_check::bound(direct) / 2.0);
+                let miss = chord_miss(curve, pair[0], pair[1], vdd);
                 if miss > 1.0 && worst.is_none_or(|(w, _)| miss > w) {
                     worst = Some((miss, middle));
                 }
@@ -634,6 +632,15 @@ pub fn table_index(curves: &[&Curve], vdd: f64, compact: bool) -> Result<(Vec<f6
         widths.sort_by(f64::total_cmp);
     }
     Ok((widths, loads))
+}
+
+/// How far a straight line between a curve's table entries at two widths misses the curve at
+/// their geometric midpoint, as a share of half the bound of section 5.1 there.
+pub fn chord_miss(curve: &Curve, low: f64, high: f64, vdd: f64) -> f64 {
+    let middle = (low * high).sqrt();
+    let share = (middle - low) / (high - low);
+    let [a, b, direct] = [low, high, middle].map(|w| table_height(curve, w, vdd));
+    (a + share * (b - a) - direct).abs() / (crate::noise_check::bound(direct) / 2.0)
 }
 
 /// The loads of a compact table: the first, the last, and the one nearest their geometric
@@ -1058,6 +1065,20 @@ mod load_tests {
         assert_eq!((compact.len(), loads.len()), (COMPACT_WIDTHS, 1));
         let immune = [Curve { fit: None, immune: true, ..curves[0].clone() }];
         assert!(table_index(&immune.iter().collect::<Vec<_>>(), 1.8, false).is_err());
+    }
+
+    #[test]
+    fn a_chord_miss_just_past_half_the_bound() {
+        // h = 0.8 + a / w between 0.1 and 0.4 ns: at 0.2 ns the line gives 0.8 + a (1/0.1 + (1/3)(1/0.4 - 1/0.1))
+        // = 0.8 + 7.5 a against 0.8 + 5 a, a miss of 2.5 a; half the bound is 2.5 % of 0.8 + 5 a
+        // (over 15 mV here), so the limit is at a = 0.02 / 2.375 = 0.00842
+        for (area, past) in [(0.0084, false), (0.0085, true)] {
+            let c = curve(true, 1e-15, fit(0.8, area, 0.0), 10e-12, vec![]);
+            let direct = 0.8 + area / 0.2;
+            let miss = chord_miss(&c, 0.1e-9, 0.4e-9, 1.8);
+            assert!((miss - 2.5 * area / (0.05 * direct / 2.0)).abs() < 1e-9);
+            assert_eq!(miss > 1.0, past, "area {area}: {miss}");
+        }
     }
 
     #[test]
