@@ -36,9 +36,9 @@ The time step follows the glitch: a 20 ns glitch on 140 fF would otherwise take 
 
 Each bisection must have seen a pass and a failure and end within 1 mV, or the unit fails. The curve height = height_coefficient + area_coefficient / (width - width_coefficient) is fitted to the 8 points with the levenberg-marquardt crate on nalgebra. The coefficients are bounded through squares: the height coefficient at most the DC failing height, the width coefficient below the narrowest failing width, the area coefficient non-negative. A width at or below the width coefficient is immune.
 
-A pin's curve (`hyperbolic_noise_low` for the rise kind, `hyperbolic_noise_high` for the fall kind, in CELL.lib) is fitted to the pointwise least of the pin's arc curves on 200 geometric widths from the narrowest failing width to the widest measured one, then lowered by its largest excess over them there and by 2 mV more, so it lies under every arc curve as written. The 2 mV covers the four significant digits to which both curves' coefficients are written: without it, the noise check found pin curves up to 0.2 mV above one of their arc curves (hd o22ai_1 A2 and B2, xnor2_1 A, hdll o22ai_1 B2 and mux2i_1 S, at tt). `immunity::tests::the_pin_curve_lies_under_every_arc_curve_in_either_order` checks this on two unequal curves given in both orders, at 200 widths.
+A pin's curve (`hyperbolic_noise_low` for the rise kind, `hyperbolic_noise_high` for the fall kind, in CELL.lib) is fitted to the pointwise least of the pin's arc curves at the lightest load on 200 geometric widths from the narrowest failing width to the widest measured one, then lowered by its largest excess over them there and by 2 mV more, so it lies under every arc curve as written. The 2 mV covers the four significant digits to which both curves' coefficients are written: without it, the noise check found pin curves up to 0.2 mV above one of their arc curves (hd o22ai_1 A2 and B2, xnor2_1 A, hdll o22ai_1 B2 and mux2i_1 S, at tt). `immunity::tests::the_pin_curve_lies_under_every_arc_curve_in_either_order` checks this on two unequal curves given in both orders, at 200 widths.
 
-CELL.noise.lib holds every arc curve in a timing group of its own under the output pin, one per related pin and `when` state. The measured points are a `noise_immunity_low` or `_high` table over their widths at their load, and the coefficients, the DC failing height, the narrowest failing width and the fit's largest residual are defined attributes. A kind that never fails has no table, only the widest width it was tried at. OpenSTA and Yosys are given CELL.lib only.
+CELL.noise.lib holds every arc curve in a timing group of its own under the output pin, one per related pin, `when` state and load. The measured points are a `noise_immunity_low` or `_high` table over their widths at their load, and the coefficients, the DC failing height, the narrowest failing width and the fit's largest residual are defined attributes. A kind that never fails has no table, only the widest width it was tried at. OpenSTA and Yosys are given CELL.lib only.
 
 In the characterisation of reports/characterisation.md (from an empty cache), the 124 searches of the seven cells in both libraries took 120 transients each on average and at most 136, and 3.5 s of ngspice each; a whole unit's noise runs took 2 to 88 s of CPU (hd o22ai_1 the most). Every arc failed somewhere in range, so no kind was immune. The largest fit residual over all curves was 20.4 mV (hd o22ai_1, B2 with A2 high and A1 and B1 low), and three curves, all of fall kinds, had more than 20 mV, and the noise check below compares the curves at widths they were not fitted to.
 
@@ -66,6 +66,6 @@ Counted whole ahead of the NLDM tables, as the architecture planned, the tables 
 
 `fogline check-noise` reads the copies that `fogline merge` writes back into build/lib/LIB/CORNER/cells/. Merge writes every CELL.noise.lib there again through the writer and fits the pin curves of CELL.lib again from its arc curves, so a fault in the writer reaches what the check reads. For every arc curve the check bisects the failing height directly at the geometric midpoints of the curve's measured widths, with a deck of its own (12 halvings over the rails, 5 ps steps at most), and compares the curve there within 5 % or 15 mV, whichever is larger (Fogline specification, section 5.1). Between each state's neighbouring loads it bisects at the geometric midpoint of the two loads, at the heavier curve's unseen widths, and compares the query's answer there within the same bound. For every pin curve it enumerates the states in which the pin moves the output from the output's function string in CELL.lib, independently of `logic`, and for each state requires an arc curve, the pin curve on or under it at 40 widths, and one direct glitch, at the width where the two come closest and the pin curve's height less the bound, that passes (section 6.2). CI runs it on a fixed list at tt_025C_1v80 (`make check-noise`): hd a21oi_2 at every load, and hdll a21oi_2 and hd mux2i_1 S at the lightest load (`--loads 1`), which the three planted faults reach. Every curve of every cell at every load is the release job `make check-noise-all`, outside CI, as a check at every load costs about as much as the cell's characterisation.
 
-Run on all fourteen cells of both libraries at tt_025C_1v80 at every load (`fogline check-noise` on each cell, at b6c940e, from the files of that commit), every figure passed: 5,752 figures in hd and 5,808 in hdll. The worst errors, as a share of the bound, were in hd 0.86 (a21oi_2), 0.90 (o22ai_1), 0.87 (mux2i_1), 0.91 (xnor2_1), 0.31 (inv_1), 0.30 (buf_1) and 0.84 (nand2_1), and in hdll 0.81, 0.87, 0.82, 0.87, 0.39, 0.21 and 0.80 in the same order. The check of hd a21oi_2 alone, 1,000 figures, took 14 min 49 s of CPU (5 min 10 s on four workers).
+Run on all fourteen cells of both libraries at tt_025C_1v80 at every load (`fogline check-noise` on each cell, at b6c940e, from the files of that commit), every figure passed: 5,752 figures in hd and 5,808 in hdll. The worst errors, as a share of the bound, were in hd 0.86 (a21oi_2), 0.90 (o22ai_1), 0.87 (mux2i_1), 0.91 (xnor2_1), 0.31 (inv_1), 0.30 (buf_1) and 0.84 (nand2_1), and in hdll 0.81, 0.87, 0.82, 0.87, 0.39, 0.21 and 0.80 in the same order. An earlier check of hd a21oi_2 alone, 1,042 figures on the files of a first build of the load axis, took 14 min 49 s of CPU (5 min 10 s on four workers).
 
 The three noise faults of section 7 are patches under tests/faults/ and [[fault]] entries of signoff/hd.toml, whose build is `make merge` and whose command is `make check-noise`. Before the load axis (at 0fb3e5a, one load), in a patched copy, heights in millivolts failed 70 of 80 figures of hd a21oi_2, and dropping each pin's lowest state from its pin curve left hd a21oi_2 B1's pin curve 8.8 mV (low) and 191 mV (high) above the arc curve with A1 and A2 low. Swapping mux2i_1 S's kinds failed 30 of 35 figures: there the two kinds differ by far more than the bound, for example 1.369 V written against 1.089 V bisected at 91.7 ps with A0 high and A1 low, against a bound of 54 mV. With the load axis, the sign-off's faults check caught all five planted faults, the three noise faults among them, in the two-core CI run at b6c940e of reports/ci_time.md.
