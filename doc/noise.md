@@ -40,7 +40,7 @@ A pin's curve (`hyperbolic_noise_low` for the rise kind, `hyperbolic_noise_high`
 
 CELL.noise.lib holds every arc curve in a timing group of its own under the output pin, one per related pin, `when` state and load. The measured points are a `noise_immunity_low` or `_high` table over their widths at their load, and the coefficients, the DC failing height, the narrowest failing width and the fit's largest residual are defined attributes. A kind that never fails has no table, only the widest width it was tried at. OpenSTA and Yosys are given CELL.lib only.
 
-In the characterisation of reports/characterisation.md (from an empty cache), the 124 searches of the seven cells in both libraries took 120 transients each on average and at most 136, and 3.5 s of ngspice each; a whole unit's noise runs took 2 to 88 s of CPU (hd o22ai_1 the most). Every arc failed somewhere in range, so no kind was immune. The largest fit residual over all curves was 20.4 mV (hd o22ai_1, B2 with A2 high and A1 and B1 low), and three curves, all of fall kinds, had more than 20 mV, and the noise check below compares the curves at widths they were not fitted to.
+In the characterisation of reports/characterisation.md (from an empty cache at b6c940e, 101 min 50 s on six cores for the whole first set), the immunity searches of the seven cells in both libraries, midpoints included, ran 353 decks and 200,495 transients; a unit's noise runs took from 34 s of CPU (hdll inv_1) to 1,153 s (hd o22ai_1), and its immunity transients from 3,003 (hd inv_1) to 39,490 (hdll o22ai_1). Every arc failed somewhere in range at every load, so no kind was immune. Of the 124 arc states and kinds, 23 have a curve whose largest fit residual passes 20 mV at some load, the largest 30.7 mV (hdll o22ai_1 A2 with B1 high and A1 and B2 low, rise kind, at 52.4 fF); the noise check below compares the curves at widths and loads they were not fitted to.
 
 Immunity is measured at the corners listed as `immunity_corners` in the cell list (tt_025C_1v80), for cells whose pins all have a static state of their own; einvp_8 and dfrtp_1 wait for their held-bus and stored-state benches.
 
@@ -48,7 +48,7 @@ Immunity is measured at the corners listed as `immunity_corners` in the cell lis
 
 Every pin and kind has one load axis, shared by all its states so that their tables share one index. It starts at three loads of the timing grid, the first (0.5 fF), the geometric middle and the last (the load at which the weakest output edge reaches 1.5 ns), and each interval's geometric midpoint is searched as well, as a load of its own in the same deck. At every measured width of each state's midpoint curve, the direct height is compared with the query's curve at that load, whose three coefficients and narrowest failing width are each linear in load between the interval's ends (below). The limit there is the smaller of half the bound of section 5.1 (2.5 % or 7.5 mV) and 20 mV less the larger fit residual of the two ends, so that the 20 mV playback of section 5.2 stays decisive at loads between the curves (design review C4). An interval that misses keeps its midpoint as a load, worst first, and its two halves' midpoints are searched in the next round, up to 8 loads. A state whose curve does not exist at a midpoint, or a midpoint that was not searched for every state, fails the unit.
 
-The record lists each pin and kind's loads and its worst midpoint, as a share of its limit. The fit's residual grows with the load (on hd inv_1 A at tt, rise kind, from 3.6 mV at 0.5 fF to 11.2 mV at 142 fF), and on several arcs it passes 20 mV at the heavier loads, where the limit is below zero and no split can meet it; those axes, and others still over their limit, stop at 8 loads. They stand in the record and, with the playback they put at risk, on signoff/pending (design review C9).
+The record lists each pin and kind's loads and its worst midpoint, as a share of its limit. The fit's residual grows with the load (on hd inv_1 A at tt, rise kind, from 3.6 mV at 0.5 fF to 11.2 mV at 142 fF), and on several arcs it passes 20 mV at the heavier loads, where the limit is below zero and no split can meet it; those axes, and others still over their limit, stop at 8 loads. They stand in the record and, with the playback they put at risk, on signoff/pending (design review C9). In the characterisation of reports/characterisation.md, 45 of the 64 axes reached 8 loads and 43 ended with a midpoint over its limit, 16 of them where the limit had fallen below zero; in volts those worst midpoints missed by at most 20.6 mV (hdll xnor2_1 B, fall kind), 0.42 of the bound of section 5.1.
 
 Between loads the curve is interpolated, not the height at a fixed width. The narrowest failing width moves with the load (on hd inv_1 A, rise kind, from 20 ps at 0.5 fF to 484 ps at 142 fF), and near it the height climbs steeply to the top of the range, so a straight line between two loads' heights at one width misses badly there. Taking each load's curve of the first hd run at tt out in turn and interpolating between its neighbours, heights at fixed widths missed the direct ones by up to 7.0 times the bound of section 5.1 (mux2i_1 S), whether a load at which the width could not fail was taken as the top of the range or its fit extended below its narrowest failing width. With each coefficient and the narrowest failing width linear in load, the same trial missed by at most 1.45 times the bound, at a 21 ps glitch on inv_1 just past the interpolated narrowest failing width (design review C10). The query, the refinement above and the noise check all interpolate so.
 
