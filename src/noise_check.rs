@@ -216,6 +216,20 @@ pub fn pin_fit(library: &Group, cell: &str, pin: &str, kind: Kind) -> Result<Opt
     Ok(Some(Fit { height: number("height_coefficient")?, area: number("area_coefficient")? * scale, width: number("width_coefficient")? * scale, residual: 0.0 }))
 }
 
+/// Whether the output rests high while the pin rests at the level of its kind, in a state
+/// given as `when` text, from the written function; a state in which the pin does not move the
+/// output fails.
+pub fn output_high(cell_lib: &Group, cell: &str, pin: &str, output: &str, when: &str, kind: Kind) -> Result<bool> {
+    let (function, inputs) = function_of(cell_lib, cell, output)?;
+    let low_high = states_from_function(&function, &inputs, pin)?
+        .into_iter()
+        .find(|(w, _)| w == when)
+        .map(|(_, low_high)| low_high)
+        .ok_or_else(|| anyhow!("{pin} when {when} is no sensitising state of {function:?}"))?;
+    // the output rests high for the rise kind where it is high with the pin low
+    Ok(if kind == Kind::Rise { low_high } else { !low_high })
+}
+
 /// Every judgement of one cell: its arc curves at unseen widths, and for each of the pins asked
 /// (all when empty) its pin curves against every state of the function. Also returns the worst
 /// arc curve error as a share of its bound.
@@ -230,13 +244,7 @@ pub fn check(setup: &Setup, runner: &Runner, cell_lib: &Group, curves: &[Written
     let mut jobs = Vec::new();
     let mut plans = Vec::new();
     for curve in &chosen {
-        let (function, inputs) = function_of(cell_lib, setup.cell, &curve.output)?;
-        let states = states_from_function(&function, &inputs, &curve.pin)?;
-        let Some((_, low_high)) = states.iter().find(|(when, _)| *when == curve.when) else {
-            bail!("{} when {} is no sensitising state of {function:?}", curve.pin, curve.when);
-        };
-        // the output rests high for the rise kind where it is high with the pin low
-        let output_high = if curve.kind == Kind::Rise { *low_high } else { !*low_high };
+        let output_high = output_high(cell_lib, setup.cell, &curve.pin, &curve.output, &curve.when, curve.kind)?;
         let widths = unseen_widths(&curve.points);
         jobs.push(setup.bisection_job(curve, output_high, &widths)?);
         plans.push((curve, widths));
@@ -275,13 +283,7 @@ pub fn check(setup: &Setup, runner: &Runner, cell_lib: &Group, curves: &[Written
         loads.sort_by(|a, b| a.load.total_cmp(&b.load));
         let fits: Vec<crate::query::LoadCurve> =
             loads.iter().map(|c| crate::query::LoadCurve { load: c.load, fit: c.fit, narrowest: c.narrowest / 1e-9 }).collect();
-        let (function, inputs) = function_of(cell_lib, setup.cell, output)?;
-        let low_high = states_from_function(&function, &inputs, pin)?
-            .into_iter()
-            .find(|(w, _)| w == when)
-            .map(|(_, low_high)| low_high)
-            .ok_or_else(|| anyhow!("{pin} when {when} is no sensitising state of {function:?}"))?;
-        let output_high = if kind == Kind::Rise { low_high } else { !low_high };
+        let output_high = output_high(cell_lib, setup.cell, pin, output, when, kind)?;
         for pair in loads.windows(2) {
             let middle = (pair[0].load * pair[1].load).sqrt();
             let widths = unseen_widths(&pair[1].points);
