@@ -5,9 +5,10 @@ CORNER ?= tt_025C_1v80
 CELL ?= a21oi_2
 LIST ?= cells/first_cells.toml
 REPORT ?= reports/characterisation.md
+OUT ?= lib
 SOURCES := Cargo.toml Cargo.lock $(wildcard src/*.rs src/*/*.rs decks/*.sp)
 
-.PHONY: lib all merge fresh test signoff report check-tristate check-constraint check-noise check-noise-all map
+.PHONY: lib all units merge fresh test signoff report check-tristate check-constraint check-noise check-noise-all map
 
 $(FOGLINE): $(SOURCES)
 	cargo build --release --locked
@@ -19,6 +20,22 @@ lib: $(FOGLINE)
 all: $(FOGLINE)
 	mkdir -p $(dir $(REPORT))
 	$(FOGLINE) all --list $(LIST) --report $(REPORT)
+
+# Every unit of the cell list as its own file target, for make -j or a site's scheduler. Each
+# unit runs in its own build folder, so units share no run folder and no cache. The list is read
+# while the makefile is, so that no recipe starts another make under the scheduler's shell.
+ifneq ($(filter units,$(MAKECMDGOALS)),)
+UNIT_FILES := $(shell cargo build --release --locked --quiet && $(FOGLINE) units --list $(LIST) --out $(OUT))
+ifeq ($(strip $(UNIT_FILES)),)
+$(error no units read from $(LIST))
+endif
+endif
+units: $(UNIT_FILES)
+
+# OUT/LIB/CORNER/CELL.lib, with its noise and left-out files beside it
+$(OUT)/%.lib: $(FOGLINE)
+	$(FOGLINE) lib --library $(word 1,$(subst /, ,$*)) --corner $(word 2,$(subst /, ,$*)) --cell $(word 3,$(subst /, ,$*)) \
+	  --list $(LIST) --out $(OUT) --build build/units/$* $(if $(WORKERS),--workers $(WORKERS))
 
 # every library and corner folder under lib/
 merge: $(FOGLINE)

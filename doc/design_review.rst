@@ -43,7 +43,7 @@ Findings of the design review
        through the real writer (every state its own group on each edge, each with a grid and
        template of its own, seven characters a value) and fails when the initial grid does not
        fit; the writer refuses a file of 50 KB or more
-       (``liberty::tests::file_limit_just_past_its_value``).
+       (``liberty::budget::tests::file_limit_just_past_its_value``).
    * - R3
      - The plan costed a glitch transient at 70 ms; measured 100 to 290 ms.
      - medium
@@ -160,7 +160,7 @@ Found while building
        tests/measure.rs (ngspice on drawn waveforms: a dip across the upper threshold of a
        falling edge, a bump across the lower threshold of a rising edge, a dip across the delay
        threshold, and dips that stop just short, each timed on the real edge) and
-       ``timing::tests::edge_times_in_order_or_refused``. In the ``make all`` of
+       ``characterise::measure::tests::edge_times_in_order_or_refused``. In the ``make all`` of
        reports/characterisation.md hdll xnor2_1 at ff_100C_1v95 keeps all 8 groups, with
        28.2 ps at 5 ps and 0.5 fF for B to Y falling with A high.
 
@@ -187,7 +187,7 @@ Found while building
        first, and while any group's written table misses a direct run by more than the arcs
        bound, only such groups get points. A first build that took proposals by refinement
        excess alone spent the budget of hd ff o22ai_1 in two rounds and still left 10 groups
-       out. Covered by ``timing::tests::misses_take_the_budget_first`` (misses before a larger
+       out. Covered by ``characterise::grid::tests::misses_take_the_budget_first`` (misses before a larger
        excess in either order, the budget just past the file, a full axis) and by the left-out
        rows of the ``make all`` in reports/characterisation.md.
    * - B6
@@ -223,7 +223,7 @@ Found while building
      - Not fixed: our start, the DC state with the output held at the other rail (the driver
        disabled long before), stays; the sign-off's start is one short history among many. The
        group is left out on the sign-off's word through cells/signoff_misses.toml
-       (``timing::tests::signoff_misses_leave_their_group_out``: a listed group moves, another
+       (``characterise::grid::tests::signoff_misses_leave_their_group_out``: a listed group moves, another
        unit's row is ignored, a stale row fails) and stands on signoff/pending.
    * - B9
      - hdll einvp_8 at tt_025C_1v80, TE to Z three_state_enable with A high (Z falling), 989.7 ps
@@ -271,7 +271,7 @@ Found while building
      - medium
      - An asynchronous input's pulse is bisected at every clock and data level, as its clear
        arc's states, and the table keeps the largest at each point.
-     - ``constraint::tests::cases_of_one_edge_keep_the_largest`` (unequal cases in both
+     - ``characterise::constraint::tests::cases_of_one_edge_keep_the_largest`` (unequal cases in both
        orders); the sign-off's arcs check at every corner.
 
 Cases of the second review of the plan
@@ -299,7 +299,7 @@ Cases of the second review of the plan
        printed by ``fogline lib`` and kept in reports/characterisation.md). Timing groups are now written per
        output edge and per group of states whose delays and slews agree within 2.5 % or 1 ps at
        every grid point; each carries the OR of its states as ``when`` and the slowest of them
-       pointwise. ``timing::tests::states_group_only_within_the_merge_bound`` checks the grouping
+       pointwise. ``characterise::grid::tests::states_group_only_within_the_merge_bound`` checks the grouping
        on unequal states in both orders, and signoff's arcs check judges each group against the
        slowest state its ``when`` allows. The file budget was recomputed (R2).
    * - S3
@@ -358,7 +358,7 @@ Findings of the review of the changed plan
        each interval's geometric midpoint directly and splits where the query's interpolation
        misses it by more than the smaller of half the bound of section 5.1 and 20 mV less the
        larger fit residual of the interval's ends, up to 8 loads
-       (``immunity::load_tests::a_midpoint_miss_just_past_its_limit``: both terms just past
+       (``noise::immunity::load_tests::a_midpoint_miss_just_past_its_limit``: both terms just past
        their limits, two states in either order, a residual over 20 mV, a missing end). The
        axes that stop at 8 loads with a midpoint still over its limit are listed per unit in
        reports/characterisation.md (C9).
@@ -396,7 +396,7 @@ Findings of the review of the changed plan
        tables in both libraries (the file says so in its first comment, and merge rebuilds the
        same form); every load's arc curves stay in CELL.noise.lib. tests/size.rs counts compact
        tables for every first-set cell at every corner, and
-       ``immunity::load_tests::compact_loads_are_the_ends_and_the_nearest_to_their_middle``
+       ``noise::immunity::load_tests::compact_loads_are_the_ends_and_the_nearest_to_their_middle``
        covers the choice of loads.
    * - C9
      - The fit's residual grows with the load (hd inv_1 A, rise kind: 3.6 mV at 0.5 fF, 11.2 mV
@@ -415,7 +415,7 @@ Findings of the review of the changed plan
      - high
      - Fixed in the query, the load refinement and the check: the curve at a load between two
        others has each of its three coefficients and its narrowest failing width linear in load
-       (``query::tests::loads_interpolate_off_the_grid_and_in_the_last_interval``); in the same
+       (``noise::query::tests::loads_interpolate_off_the_grid_and_in_the_last_interval``); in the same
        trial that missed by at most 1.45 times the bound. The timing groups' tables keep
        Liberty's form, heights over width and load, and a consumer interpolating them between
        loads near the narrowest failing width meets the error above.

@@ -70,6 +70,11 @@ impl CellList {
         }
         units
     }
+
+    /// Each unit's CELL.lib under `out`, the file target make builds it as.
+    pub fn targets(&self, out: &Path) -> Vec<std::path::PathBuf> {
+        self.units().iter().map(|unit| out.join(unit.library.name()).join(&unit.corner).join(format!("{}.lib", unit.cell))).collect()
+    }
 }
 
 /// A timing group that the sign-off's arcs check found off its table, by its row key on
@@ -221,6 +226,16 @@ mod tests {
         let units = CellList::read(&path).unwrap().units();
         assert_eq!(units.iter().map(|u| u.immunity).collect::<Vec<_>>(), vec![true, false]);
         std::fs::remove_dir_all(&dir).unwrap();
+    }
+
+    #[test]
+    fn every_unit_has_its_file_target() {
+        let list: CellList = toml::from_str("libraries = [\"hd\", \"hdll\"]\ncorners = [\"tt_025C_1v80\"]\ncells = [\"inv_1\", \"a21oi_2\"]").unwrap();
+        let targets: Vec<String> = list.targets(Path::new("lib")).iter().map(|p| p.display().to_string()).collect();
+        assert_eq!(
+            targets,
+            ["lib/hd/tt_025C_1v80/inv_1.lib", "lib/hd/tt_025C_1v80/a21oi_2.lib", "lib/hdll/tt_025C_1v80/inv_1.lib", "lib/hdll/tt_025C_1v80/a21oi_2.lib"]
+        );
     }
 
     #[test]

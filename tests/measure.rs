@@ -3,7 +3,8 @@
 // directions, and a dip that stops just short of the threshold reads the same.
 use std::process::Command;
 
-use fogline::timing::{Edge, EdgeLevels, disable_measure_lines, edge_measure_lines, edge_times};
+use fogline::characterise::measure::{EdgeLevels, disable_measure_lines, edge_measure_lines, edge_times};
+use fogline::logic::Edge;
 
 const VDD: f64 = 1.8;
 

@@ -9,7 +9,7 @@ use fogline::kit::{self, Header, Kit, Library};
 use fogline::logic;
 use fogline::netlist;
 use fogline::run::Runner;
-use fogline::timing::Characteriser;
+use fogline::run::Bench;
 
 struct Setup {
     cell: netlist::Subckt,
@@ -35,8 +35,8 @@ fn setup(name: &str) -> Setup {
 }
 
 impl Setup {
-    fn characteriser(&self) -> Characteriser<'_> {
-        Characteriser {
+    fn bench(&self) -> Bench<'_> {
+        Bench {
             cell: &self.cell,
             netlist: netlist::to_spice(&self.cell),
             models: self.models.clone(),
@@ -44,9 +44,6 @@ impl Setup {
             header: &self.header,
             logic: &self.logic,
             runner: &self.runner,
-            axis_limit: 6,
-            file_bytes: &|_, _| 0,
-            byte_budget: usize::MAX,
         }
     }
 
@@ -65,7 +62,7 @@ impl Setup {
             vdd = self.corner.vdd,
         );
         std::fs::create_dir_all(&self.folder).unwrap();
-        std::fs::write(self.folder.join(".spiceinit"), fogline::run::SPICEINIT).unwrap();
+        std::fs::write(self.folder.join(".spiceinit"), fogline::run::runner::SPICEINIT).unwrap();
         std::fs::write(self.folder.join("second.sp"), deck).unwrap();
         let output = Command::new("ngspice").arg("-b").arg("second.sp").current_dir(&self.folder).output().unwrap();
         let text = String::from_utf8_lossy(&output.stdout);
@@ -76,7 +73,7 @@ impl Setup {
 #[test]
 fn capacitance_against_an_rc_charge() {
     let setup = setup("capacitance");
-    let ours = setup.characteriser().capacitance().unwrap()["A"];
+    let ours = setup.bench().capacitance().unwrap()["A"];
     let ours = (ours.0 + ours.1) / 2.0;
 
     // the pin charged through 10 kohm from a step: 63.2 % of the swing after one time constant
@@ -97,7 +94,7 @@ fn capacitance_against_an_rc_charge() {
 #[test]
 fn leakage_against_a_quiet_transient() {
     let setup = setup("leakage");
-    let ours = setup.characteriser().leakage().unwrap();
+    let ours = setup.bench().leakage().unwrap();
     let (vector, power) = ours.iter().find(|(vector, _)| vector[0].1).unwrap().clone();
     assert_eq!(vector[0].0, "A");
 
@@ -118,7 +115,7 @@ fn internal_energy_against_the_load_charge() {
     // leaves out, and the cell's own share is a small part of that.
     let setup = setup("energy");
     let load = 50e-15;
-    let points = setup.characteriser().run_points("energy", &[(50e-12, load, 5e-9, 200e-12)]).unwrap();
+    let points = setup.bench().run_points("energy", &[(50e-12, load, 5e-9, 200e-12)]).unwrap();
     std::fs::remove_dir_all(&setup.folder).ok();
     let point = points[0][0];
     let switching = load * setup.corner.vdd * setup.corner.vdd;
@@ -134,7 +131,7 @@ fn internal_energy_against_the_load_charge() {
 fn margins_against_a_slow_ramp() {
     let setup = setup("margin");
     let receiver = fogline::noise::receiver(&setup.cell, &setup.models, &setup.corner, &setup.runner).unwrap();
-    let transfers = setup.characteriser().transfers(receiver).unwrap();
+    let transfers = setup.bench().transfers(receiver).unwrap();
 
     // A ramped over 2 us, so that Y follows it as in DC, and Y read every 5 mV of A
     let vdd = setup.corner.vdd;
@@ -184,21 +181,21 @@ fn margins_against_a_slow_ramp() {
 #[test]
 fn immunity_height_against_a_height_sweep() {
     let setup = setup("immunity");
-    let characteriser = setup.characteriser();
+    let bench = setup.bench();
     let receiver = fogline::noise::receiver(&setup.cell, &setup.models, &setup.corner, &setup.runner).unwrap();
-    let transfers = characteriser.transfers(receiver).unwrap();
+    let transfers = bench.transfers(receiver).unwrap();
     // a short load axis, from 0.5 to 2 fF, keeps the search small; the point is at 0.5 fF
-    let immunity = characteriser.immunity(receiver, &transfers, 2e-15).unwrap();
+    let immunity = bench.immunity(receiver, &transfers, 2e-15).unwrap();
     let curve = immunity
         .curves
         .iter()
-        .find(|c| c.kind == fogline::immunity::Kind::Rise && c.load == fogline::timing::LOAD_MIN)
+        .find(|c| c.kind == fogline::noise::Kind::Rise && c.load == fogline::run::LOAD_MIN)
         .unwrap();
     let (width, height) = curve.points[3];
 
     // the same trapezoid at that width, heights from 8 mV under to 8 mV over in 2 mV steps,
     // each judged by Y's lowest level against the receiver's VIH min
-    let edge = fogline::immunity::EDGE;
+    let edge = fogline::noise::EDGE;
     let start = 50e-12;
     let stop = start + width + edge + 1e-9;
     let heights: Vec<f64> = (0..9).map(|i| height - 8e-3 + 2e-3 * i as f64).collect();

@@ -7,7 +7,8 @@ use fogline::kit::{Header, Kit, Library};
 use fogline::liberty::{self, FILE_LIMIT};
 use fogline::logic;
 use fogline::netlist;
-use fogline::timing::{AXIS_LIMIT, GRID_POINTS};
+use fogline::characterise::grid::AXIS_LIMIT;
+use fogline::run::GRID_POINTS;
 
 #[test]
 fn every_first_set_cell_fits_under_50_kb() {

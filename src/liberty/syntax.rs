@@ -557,6 +557,24 @@ fn write_value(out: &mut String, value: &Value) {
     }
 }
 
+/// A Liberty unit such as 1ns or 1ff, in seconds or farads.
+pub fn unit(text: &str) -> Result<f64> {
+    let text = text.trim().to_ascii_lowercase();
+    let split = text.find(|c: char| c.is_ascii_alphabetic()).ok_or_else(|| anyhow!("no unit in {text:?}"))?;
+    let (scale, name) = text.split_at(split);
+    let scale: f64 = if scale.is_empty() { 1.0 } else { scale.parse()? };
+    let factor = match name {
+        "s" => 1.0,
+        "ns" => 1e-9,
+        "ps" => 1e-12,
+        "pf" => 1e-12,
+        "ff" => 1e-15,
+        "nf" => 1e-9,
+        other => bail!("unknown unit {other:?}"),
+    };
+    Ok(scale * factor)
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;

@@ -1,14 +1,14 @@
-//! Static noise: the receiver's thresholds, each input pin's DC margins and each arc's DC
-//! failing heights, from transfer curves swept in DC.
+//! Receiver thresholds, DC margins and DC failing heights from DC transfer sweeps
+
 use anyhow::{Context, Result, anyhow, bail};
 use std::collections::BTreeMap;
 
-use crate::bench;
+use crate::run::deck;
 use crate::kit::Corner;
 use crate::logic::{ArcKind, Sense, State, when_of};
 use crate::netlist::Subckt;
 use crate::run::{Figures, Job, Runner};
-use crate::timing::LOAD_MIN;
+use crate::run::LOAD_MIN;
 
 /// Step of every DC transfer sweep
 pub const SWEEP_STEP: f64 = 1e-3;
@@ -127,7 +127,7 @@ fn deck(cell: &Subckt, netlist: &str, models: &[String], corner: &Corner, pin: &
         ("loads", loads.join("\n")),
         ("sweep", sweep.join("\n")),
     ]);
-    bench::render(bench::template("transfer")?, &values)
+    deck::render(deck::template("transfer")?, &values)
 }
 
 /// The receiver's thresholds from the unity-gain points of an inverter's transfer curve.
@@ -160,7 +160,7 @@ pub fn receiver(inverter: &Subckt, models: &[String], corner: &Corner, runner: &
     Ok(Receiver { vil_max, vih_min })
 }
 
-impl crate::timing::Characteriser<'_> {
+impl crate::run::Bench<'_> {
     /// Every input pin's transfer curve in each state of its combinational arcs, one deck a pin.
     /// Storage cells and three-state enables have no static state of their own and are left to
     /// later benches.

@@ -1,50 +1,17 @@
+//! Setup, hold, recovery, removal and pulse width, bisected on the offset of two edges
+
 use anyhow::{Context, Result, anyhow, bail};
 
-use crate::bench;
-use crate::logic::{Check, SequentialArc, State, literal};
-use crate::run::{Figures, Job};
-use crate::timing::{Characteriser, LOAD_MIN, PREAMBLE_GAP, PREAMBLE_RAMP, TRANSITION_MAX, TRANSITION_MIN, Wave, geometric};
+use crate::liberty::Constraint;
+use crate::liberty::cell::{POINTS, PUSH_OUT, transitions};
+use crate::logic::{Check, SequentialArc, State, literal, when_of};
+use crate::run::{Bench, Figures, Job, LOAD_MIN, deck};
+use super::measure::{PREAMBLE_GAP, PREAMBLE_RAMP, Wave};
 
-/// Points of each constraint axis, geometric over the delay tables' transition range
-pub const POINTS: usize = 3;
-/// The cell is good when the output reaches its value no more than this share later than with
-/// the data (or the pulse) far from the clock edge
-pub const PUSH_OUT: f64 = 0.1;
 /// Halvings of each bisection after its two end points
 pub const STEPS: usize = 16;
 /// Largest time step of a constraint transient
 pub const TIME_STEP: f64 = 5e-12;
-
-/// One constraint timing group's table: setup, hold, recovery and removal over the related and
-/// the constrained pin's transitions, a pulse width over the pin's own transition alone.
-#[derive(Debug, Clone, PartialEq)]
-pub struct Constraint {
-    pub check: Check,
-    pub pin: String,
-    pub related: String,
-    pub clock_rises: bool,
-    /// the constrained pin's edge, or a pulse's leading edge
-    pub rises: bool,
-    pub related_transitions: Vec<f64>,
-    /// empty for a pulse width
-    pub pin_transitions: Vec<f64>,
-    /// by related transition, then pin transition (one value a row for a pulse width)
-    pub values: Vec<Vec<f64>>,
-}
-
-impl Constraint {
-    /// The middle grid point: related and pin transition, and the value there
-    pub fn middle(&self) -> (f64, f64, f64) {
-        let (i, j) = ((self.related_transitions.len() - 1) / 2, (self.pin_transitions.len().max(1) - 1) / 2);
-        let pin = self.pin_transitions.get(j).copied().unwrap_or(f64::NAN);
-        (self.related_transitions[i], pin, self.values[i][j])
-    }
-
-    pub fn timing_type(&self) -> String {
-        SequentialArc { check: self.check, pin: self.pin.clone(), related: self.related.clone(), clock_rises: self.clock_rises, cases: vec![] }
-            .timing_type()
-    }
-}
 
 /// What decides a pass: the output reaching a level by the push-out limit and ending within
 /// 10 % of its rail, or the output never crossing its delay threshold.
@@ -108,11 +75,6 @@ pub fn read_point(figures: &Figures, point: usize, pulse: bool, narrowest: f64) 
     }
 }
 
-/// The constraint transitions: the delay tables' range in POINTS geometric steps
-pub fn transitions() -> Vec<f64> {
-    geometric(TRANSITION_MIN, TRANSITION_MAX, POINTS)
-}
-
 /// One table per check, pin and edge: cases of the same edge (a clear's pulse at each clock
 /// and data level) keep the largest value at each point.
 pub fn largest(tables: Vec<Constraint>) -> Result<Vec<Constraint>> {
@@ -142,34 +104,8 @@ pub fn largest(tables: Vec<Constraint>) -> Result<Vec<Constraint>> {
     Ok(out)
 }
 
-/// Tables of every check of a storage cell holding placeholder values of the widest form, for
-/// the size of its file before characterisation.
-pub fn placeholders(logic: &crate::logic::CellLogic) -> Vec<Constraint> {
-    let grid = transitions();
-    let mut out = Vec::new();
-    for arc in &logic.sequential {
-        if matches!(arc.check, Check::Edge | Check::Clear | Check::Preset) {
-            continue;
-        }
-        let pulse = arc.check == Check::MinPulseWidth;
-        for (rises, _) in &arc.cases {
-            out.push(Constraint {
-                check: arc.check,
-                pin: arc.pin.clone(),
-                related: arc.related.clone(),
-                clock_rises: arc.clock_rises,
-                rises: *rises,
-                related_transitions: grid.clone(),
-                pin_transitions: if pulse { vec![] } else { grid.clone() },
-                values: vec![vec![-0.01234e-9; if pulse { 1 } else { POINTS }]; POINTS],
-            });
-        }
-    }
-    out
-}
-
 /// Roles of the inputs in one bench.
-struct Bench {
+struct Stimulus {
     check: Check,
     pin: String,
     related: String,
@@ -185,7 +121,7 @@ struct Bench {
     trailing: bool,
 }
 
-impl Characteriser<'_> {
+impl Bench<'_> {
     /// Every setup, hold, recovery, removal and pulse width of a storage cell, bisected in ngspice.
     /// `clock_to_q` sizes the offsets' bracket and the settling time.
     pub fn constraints(&self, clock_to_q: f64) -> Result<Vec<Constraint>> {
@@ -195,7 +131,7 @@ impl Characteriser<'_> {
                 continue;
             }
             for (rises, state) in &arc.cases {
-                benches.push(self.bench(arc, *rises, state)?);
+                benches.push(self.stimulus(arc, *rises, state)?);
             }
         }
         let grid = transitions();
@@ -223,7 +159,7 @@ impl Characteriser<'_> {
                 check: bench.check,
                 pin: bench.pin.clone(),
                 related: bench.related.clone(),
-                clock_rises: crate::logic::literal(&self.logic.ff.as_ref().expect("a storage cell").clocked_on).1,
+                clock_rises: literal(&self.logic.ff.as_ref().expect("a storage cell").clocked_on).1,
                 rises: bench.rises,
                 related_transitions: grid.clone(),
                 pin_transitions: if pulse { vec![] } else { grid.clone() },
@@ -235,7 +171,7 @@ impl Characteriser<'_> {
 
     /// The waves of one check and case. A clock edge stores the state ahead of the timed edges,
     /// except ahead of recovery and removal, whose asserted clear or preset holds it.
-    fn bench(&self, arc: &SequentialArc, rises: bool, state: &State) -> Result<Bench> {
+    fn stimulus(&self, arc: &SequentialArc, rises: bool, state: &State) -> Result<Stimulus> {
         let vdd = self.corner.vdd;
         let ff = self.logic.ff.as_ref().ok_or_else(|| anyhow!("{} stores nothing", self.cell.name))?;
         let (clock, rising) = literal(&ff.clocked_on);
@@ -252,7 +188,7 @@ impl Characteriser<'_> {
         let storing = |stored: bool| stored == data_true;
         let shows = |stored: bool| stored != inverted;
         let given = |pin: &str| state.iter().find(|(name, _)| name == pin).map(|(_, value)| *value);
-        let stored = given("IQ").ok_or_else(|| anyhow!("case {} has no stored state", crate::logic::when_of(state)))?;
+        let stored = given("IQ").ok_or_else(|| anyhow!("case {} has no stored state", when_of(state)))?;
 
         let store_at = 20e-12;
         let data_at = store_at + PREAMBLE_RAMP + PREAMBLE_GAP;
@@ -264,7 +200,7 @@ impl Characteriser<'_> {
         // inputs that hold one level throughout: asynchronous ones inactive unless the case says
         let steady = |pin: &str| -> Result<Wave> {
             let inactive = asynchronous.iter().find(|(name, _, _)| name == pin).map(|(_, active, _)| !active);
-            let value = given(pin).or(inactive).ok_or_else(|| anyhow!("no level for {pin} in {}", crate::logic::when_of(state)))?;
+            let value = given(pin).or(inactive).ok_or_else(|| anyhow!("no level for {pin} in {}", when_of(state)))?;
             Ok(Wave::new(level(value)))
         };
         let mut sides = Vec::new();
@@ -281,7 +217,7 @@ impl Characteriser<'_> {
                 for pin in self.logic.inputs.iter().filter(|p| **p != clock && **p != data) {
                     sides.push((pin.clone(), steady(pin)?));
                 }
-                Bench {
+                Stimulus {
                     check: arc.check,
                     pin: data.clone(),
                     related: clock.clone(),
@@ -302,14 +238,14 @@ impl Characteriser<'_> {
                     .cloned()
                     .ok_or_else(|| anyhow!("{} is neither clear nor preset", arc.pin))?;
                 if stored != forced || rises == active {
-                    bail!("case {} of {} does not release {} from the state it forces", crate::logic::when_of(state), arc.timing_type(), arc.pin);
+                    bail!("case {} of {} does not release {} from the state it forces", when_of(state), arc.timing_type(), arc.pin);
                 }
-                let data_level = given(&data).ok_or_else(|| anyhow!("no data level in {}", crate::logic::when_of(state)))?;
+                let data_level = given(&data).ok_or_else(|| anyhow!("no data level in {}", when_of(state)))?;
                 for pin in self.logic.inputs.iter().filter(|p| **p != clock && **p != arc.pin) {
                     sides.push((pin.clone(), steady(pin)?));
                 }
                 let recovery = arc.check == Check::Recovery;
-                Bench {
+                Stimulus {
                     check: arc.check,
                     pin: arc.pin.clone(),
                     related: clock.clone(),
@@ -324,10 +260,10 @@ impl Characteriser<'_> {
                 }
             }
             Check::MinPulseWidth if arc.pin == clock => {
-                let data_level = given(&data).ok_or_else(|| anyhow!("no data level in {}", crate::logic::when_of(state)))?;
+                let data_level = given(&data).ok_or_else(|| anyhow!("no data level in {}", when_of(state)))?;
                 let stores = data_level == data_true;
                 if stores == stored {
-                    bail!("case {} of the clock pulse stores the state it holds", crate::logic::when_of(state));
+                    bail!("case {} of the clock pulse stores the state it holds", when_of(state));
                 }
                 // a pulse that leaves the clock's idle level ends on the storing edge otherwise
                 let from_idle = rises == rising;
@@ -337,7 +273,7 @@ impl Characteriser<'_> {
                 for pin in self.logic.inputs.iter().filter(|p| **p != clock && **p != data) {
                     sides.push((pin.clone(), steady(pin)?));
                 }
-                Bench {
+                Stimulus {
                     check: arc.check,
                     pin: clock.clone(),
                     related: clock.clone(),
@@ -358,7 +294,7 @@ impl Characteriser<'_> {
                     .cloned()
                     .ok_or_else(|| anyhow!("{} is neither clock, clear nor preset", arc.pin))?;
                 if stored == forced || rises != active {
-                    bail!("case {} of the {} pulse does not change the state", crate::logic::when_of(state), arc.pin);
+                    bail!("case {} of the {} pulse does not change the state", when_of(state), arc.pin);
                 }
                 // the clock and the data move to the case's levels once the state is stored
                 let clock_level = given(&clock).unwrap_or(!rising);
@@ -369,7 +305,7 @@ impl Characteriser<'_> {
                 for pin in self.logic.inputs.iter().filter(|p| **p != clock && **p != data && **p != arc.pin) {
                     sides.push((pin.clone(), steady(pin)?));
                 }
-                Bench {
+                Stimulus {
                     check: arc.check,
                     pin: arc.pin.clone(),
                     related: arc.pin.clone(),
@@ -388,7 +324,7 @@ impl Characteriser<'_> {
         Ok(bench)
     }
 
-    fn constraint_job(&self, bench: &Bench, grid: &[f64], span: f64, settle: f64) -> Result<Job> {
+    fn constraint_job(&self, bench: &Stimulus, grid: &[f64], span: f64, settle: f64) -> Result<Job> {
         let vdd = self.corner.vdd;
         let thresholds = &self.header.thresholds;
         let (output, _) = self.logic.stored_output()?;
@@ -444,7 +380,7 @@ impl Characteriser<'_> {
             values.insert("pin_share", format!("{}", share(bench.rises)));
             ("constraint", related_ramps.len())
         };
-        let deck = bench::render(bench::template(template)?, &values)?;
+        let deck = deck::render(deck::template(template)?, &values)?;
         let mut expected = Vec::new();
         for point in 0..points {
             for name in ["value", "reference", "high_good", "low_good"] {

@@ -1,34 +1,23 @@
-//! The noise check. Each arc curve of a written CELL.noise.lib is compared with direct ngspice
-//! bisections at widths the fit never saw, and each pin curve of CELL.lib with every state in
-//! which its pin moves the output, enumerated from the written function string.
+//! The noise check: arc curves against direct bisections, pin curves against every state
+
 use anyhow::{Result, anyhow, bail};
 use std::collections::{BTreeSet, HashMap};
+use std::path::Path;
 
-use crate::immunity::{EDGE, Fit, Kind, WrittenCurve};
-use crate::kit::Corner;
-use crate::liberty::syntax::Group;
+use crate::kit::{self, Corner, Library};
+use crate::liberty::syntax::{self, Group};
 use crate::logic::parse_expr;
-use crate::noise::Receiver;
-use crate::run::{Job, Runner};
-use crate::tristate::Verdict;
+use crate::netlist;
+use crate::noise::{EDGE, Fit, Kind, Receiver, WrittenCurve, agrees, bound};
+use crate::run::{Job, Prepared, Runner, prepare, workers_or_cores};
+use super::Verdict;
 
-/// Section 5.1: a curve within 5 % or 15 mV of a direct run, whichever is larger
-pub const BOUND_PCT: f64 = 5.0;
-pub const BOUND_ABS: f64 = 0.015;
 /// Widths of the pin curve's comparison with its arc curves
 pub const DENSE: usize = 40;
 /// Halvings of the direct bisection over the rails
 pub const STEPS: usize = 12;
 const START: f64 = 50e-12;
 const SETTLE: f64 = 1e-9;
-
-pub fn bound(direct: f64) -> f64 {
-    (BOUND_PCT / 100.0 * direct.abs()).max(BOUND_ABS)
-}
-
-pub fn agrees(curve: f64, direct: f64) -> bool {
-    (curve - direct).abs() <= bound(direct)
-}
 
 /// Geometric midpoints of neighbouring measured widths
 pub fn unseen_widths(points: &[(f64, f64)]) -> Vec<f64> {
@@ -91,7 +80,7 @@ pub fn states_from_function(function: &str, inputs: &[String], pin: &str) -> Res
 /// The largest amount by which the pin curve lies above an arc curve, on DENSE geometric widths
 /// from the arc curve's narrowest failing width to its widest point (ns).
 pub fn pin_excess(pin: &Fit, arc: &Fit, narrowest: f64, widest: f64) -> (f64, f64) {
-    let first = narrowest * crate::immunity::FIRST_SHARE;
+    let first = narrowest * crate::noise::FIRST_SHARE;
     let ratio = (widest / first).powf(1.0 / (DENSE - 1) as f64);
     let mut worst = (f64::NEG_INFINITY, first);
     for i in 0..DENSE {
@@ -116,7 +105,7 @@ pub struct Setup<'a> {
 
 impl Setup<'_> {
     fn head(&self, title: &str) -> String {
-        crate::tristate::check_head("noise", title, self.cell, self.ports, self.netlist, self.models, self.corner)
+        crate::check::check_head("noise", title, self.cell, self.ports, self.netlist, self.models, self.corner)
     }
 
     /// Glitch lines of one transient: a trapezoid of `height` and `width` on `pin` from its rest
@@ -208,7 +197,7 @@ pub fn function_of(library: &Group, cell: &str, output: &str) -> Result<(String,
 pub fn pin_fit(library: &Group, cell: &str, pin: &str, kind: Kind) -> Result<Option<Fit>> {
     let group = library.group("cell", cell).ok_or_else(|| anyhow!("the library holds no cell {cell}"))?;
     let pin_group = group.group("pin", pin).ok_or_else(|| anyhow!("{cell} has no pin {pin}"))?;
-    let time = crate::tristate::unit(library.simple("time_unit").ok_or_else(|| anyhow!("the library lacks time_unit"))?.text())?;
+    let time = crate::liberty::syntax::unit(library.simple("time_unit").ok_or_else(|| anyhow!("the library lacks time_unit"))?.text())?;
     let scale = time / 1e-9;
     let name = format!("hyperbolic_noise_{}", kind.suffix());
     let Some(curve) = pin_group.groups(&name).next() else { return Ok(None) };
@@ -281,8 +270,8 @@ pub fn check(setup: &Setup, runner: &Runner, cell_lib: &Group, curves: &[Written
         let mut loads: Vec<&WrittenCurve> =
             chosen.iter().copied().filter(|c| c.pin == pin && c.output == output && c.when == when && c.kind == kind).collect();
         loads.sort_by(|a, b| a.load.total_cmp(&b.load));
-        let fits: Vec<crate::query::LoadCurve> =
-            loads.iter().map(|c| crate::query::LoadCurve { load: c.load, fit: c.fit, narrowest: c.narrowest / 1e-9 }).collect();
+        let fits: Vec<crate::noise::query::LoadCurve> =
+            loads.iter().map(|c| crate::noise::query::LoadCurve { load: c.load, fit: c.fit, narrowest: c.narrowest / 1e-9 }).collect();
         let output_high = output_high(cell_lib, setup.cell, pin, output, when, kind)?;
         for pair in loads.windows(2) {
             let middle = (pair[0].load * pair[1].load).sqrt();
@@ -296,7 +285,7 @@ pub fn check(setup: &Setup, runner: &Runner, cell_lib: &Group, curves: &[Written
     for ((curve, widths, fits), figures) in plans.iter().zip(&figures) {
         for (k, width) in widths.iter().enumerate() {
             let direct = figures[&format!("height_{k}")];
-            let written = crate::query::between_loads(fits, curve.load, width / 1e-9, setup.corner.vdd)?.unwrap_or(setup.corner.vdd);
+            let written = crate::noise::query::between_loads(fits, curve.load, width / 1e-9, setup.corner.vdd)?.unwrap_or(setup.corner.vdd);
             worst = worst.max((written - direct).abs() / bound(direct));
             verdicts.push(Verdict {
                 what: format!(
@@ -358,6 +347,51 @@ pub fn check(setup: &Setup, runner: &Runner, cell_lib: &Group, curves: &[Written
         verdicts.push(Verdict { what: format!("{what}: a glitch of {height:.4} V, under the pin curve by the bound, passes"), written: height, direct: fails, passed: fails == 0.0 });
     }
     Ok((verdicts, worst))
+}
+
+/// `fogline check-noise` on one cell's copies that merge wrote back, printing every verdict.
+#[allow(clippy::too_many_arguments)]
+pub fn run(library: &str, corner: &str, cell: &str, pins: &[String], loads: Option<usize>, from: &Path, build: &Path, workers: Option<usize>) -> Result<()> {
+    let library = Library::parse(library)?;
+    let Prepared { kit, corner, header: _, models, loaded, logic: _ } = prepare(library, corner, cell)?;
+    let folder = from.join(library.name()).join(&corner.name).join("cells");
+    let path = folder.join(format!("{cell}.lib"));
+    let cell_lib = syntax::parse(&syntax::read_file(&path)?, &path.display().to_string())?;
+    let noise_path = folder.join(format!("{cell}.noise.lib"));
+    let noise = syntax::parse(&syntax::read_file(&noise_path)?, &noise_path.display().to_string())?;
+    let curves = crate::check::noise::lightest(crate::noise::read_noise_file(&noise, &loaded.subckt.name)?, loads)?;
+    let runner = Runner::new(build, workers_or_cores(workers), &kit::model_files(&models))?;
+    let inverter = crate::netlist::load(&kit, library, "inv_1")?;
+    let receiver = crate::noise::receiver(&inverter.subckt, &models, &corner, &runner)?;
+    let netlist = netlist::to_spice(&loaded.subckt);
+    let setup = crate::check::noise::Setup {
+        cell: &loaded.subckt.name,
+        ports: &loaded.subckt.ports,
+        netlist: &netlist,
+        models: &models,
+        corner: &corner,
+        receiver,
+    };
+    let (verdicts, worst) = crate::check::noise::check(&setup, &runner, &cell_lib, &curves, pins)?;
+    let mut failed = 0;
+    for verdict in &verdicts {
+        println!("{} {}: written {:.4}, direct {:.4}", if verdict.passed { "pass" } else { "FAIL" }, verdict.what, verdict.written, verdict.direct);
+        failed += usize::from(!verdict.passed);
+    }
+    println!(
+        "noise check of {} {} {cell}: {} passed, {failed} failed, worst curve error {:.2} of the bound of 5 % or 15 mV",
+        library.name(),
+        corner.name,
+        verdicts.len() - failed,
+        worst
+    );
+    if verdicts.is_empty() {
+        bail!("no noise figure was checked");
+    }
+    if failed > 0 {
+        bail!("{failed} of {} noise figures miss their bound", verdicts.len());
+    }
+    Ok(())
 }
 
 #[cfg(test)]

@@ -1,4 +1,4 @@
-//! Yosys mapping of a small design onto one written library, judged from the yosys log.
+//! Yosys mapping of a small design onto one written library, judged from its log
 
 use std::collections::{BTreeMap, BTreeSet};
 use std::fs::File;

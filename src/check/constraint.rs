@@ -1,12 +1,16 @@
-//! Setup and hold values of a written cell against a direct sweep of the data edge.
-use anyhow::{Context, Result, anyhow, bail};
+//! Setup and hold values of a written cell against a direct sweep of the data edge
 
-use crate::constraint::{Constraint, PUSH_OUT};
-use crate::liberty::syntax::Group;
+use anyhow::{Context, Result, anyhow, bail};
+use std::path::Path;
+
+use crate::kit::{self, Library};
+use crate::liberty::cell::{Constraint, PUSH_OUT};
+use crate::liberty::syntax::{self, Group};
+use crate::liberty::within;
 use crate::logic::{Check, literal};
-use crate::run::{Figures, Job, Runner};
-use crate::timing::{LOAD_MIN, within};
-use crate::tristate::Verdict;
+use crate::netlist;
+use crate::run::{Figures, Job, LOAD_MIN, Prepared, Runner, prepare, workers_or_cores};
+use super::Verdict;
 
 /// Bound of a written value against the sweep's crossing: 10 % or 5 ps, whichever is larger.
 pub const AGREE_PCT: f64 = 10.0;
@@ -256,7 +260,7 @@ pub fn agrees(written: f64, crossing: f64) -> bool {
 }
 
 /// What the decks need of the cell and the corner, as for the three-state check
-pub use crate::tristate::Setup;
+pub use super::Setup;
 
 impl Setup<'_> {
     /// A deck of its own for one table at its middle point: the data edge at each offset, then
@@ -307,7 +311,7 @@ impl Setup<'_> {
         };
 
         let title = format!("{} {} {} {}", self.cell, table.pin, if table.rises { "rise" } else { "fall" }, table.timing_type());
-        let mut deck = crate::tristate::check_head("constraint", &title, self.cell, self.ports, self.netlist, self.models, self.corner);
+        let mut deck = crate::check::check_head("constraint", &title, self.cell, self.ports, self.netlist, self.models, self.corner);
         deck.push_str(&format!("Vclock {} 0 pwl({clock})\nVdata {} 0 pwl(0 0 1 0)\n", roles.clock, table.pin));
         for (pin, high) in &roles.sides {
             deck.push_str(&format!("Vside_{pin} {pin} 0 {}\n", level(*high)));
@@ -441,6 +445,45 @@ pub fn sweeps(setup: &Setup, runner: &Runner, library: &Group) -> Result<Vec<Swe
 /// Checks one setup and one hold value of the cell against its direct sweep.
 pub fn check(setup: &Setup, runner: &Runner, library: &Group) -> Result<Vec<Verdict>> {
     Ok(sweeps(setup, runner, library)?.iter().map(Sweep::verdict).collect())
+}
+
+/// `fogline check-constraint` on one written storage cell, printing every verdict.
+pub fn run(library: &str, corner: &str, cell: &str, from: &Path, build: &Path, workers: Option<usize>) -> Result<()> {
+    let library = Library::parse(library)?;
+    let Prepared { kit: _, corner, header, models, loaded, logic: _ } = prepare(library, corner, cell)?;
+    let path = from.join(library.name()).join(&corner.name).join(format!("{cell}.lib"));
+    let text = syntax::read_file(&path)?;
+    let written = syntax::parse(&text, &path.display().to_string())?;
+    let runner = Runner::new(build, workers_or_cores(workers), &kit::model_files(&models))?;
+    let netlist = netlist::to_spice(&loaded.subckt);
+    let setup = crate::check::constraint::Setup {
+        cell: &loaded.subckt.name,
+        ports: &loaded.subckt.ports,
+        netlist: &netlist,
+        models: &models,
+        corner: &corner,
+        header: &header,
+    };
+    let verdicts = crate::check::constraint::check(&setup, &runner, &written)?;
+    let mut failed = 0;
+    for verdict in &verdicts {
+        println!(
+            "{} {}: written {:.3} ps, sweep {:.3} ps",
+            if verdict.passed { "pass" } else { "FAIL" },
+            verdict.what,
+            verdict.written * 1e12,
+            verdict.direct * 1e12
+        );
+        failed += usize::from(!verdict.passed);
+    }
+    println!("constraint check of {} {} {cell}: {} passed, {failed} failed", library.name(), corner.name, verdicts.len() - failed);
+    if verdicts.is_empty() {
+        bail!("no constraint was checked");
+    }
+    if failed > 0 {
+        bail!("{failed} of {} constraint values miss their bound", verdicts.len());
+    }
+    Ok(())
 }
 
 #[cfg(test)]

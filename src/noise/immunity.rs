@@ -1,16 +1,12 @@
-//! Immunity curves: the failing glitch height against width for each pin, state and kind,
-//! searched in one ngspice session per case, and fitted to
-//! height = height_coefficient + area_coefficient / (width - width_coefficient).
 use anyhow::{Context, Result, anyhow, bail};
-use levenberg_marquardt::{LeastSquaresProblem, LevenbergMarquardt};
-use nalgebra::{Dyn, OMatrix, OVector, Owned, U3, Vector3};
 use std::collections::BTreeMap;
 
-use crate::bench;
-use crate::logic::{Sense, State, when_of};
-use crate::noise::{Receiver, Transfer};
-use crate::run::{Figures, Job};
-use crate::timing::{Characteriser, LOAD_MIN};
+use crate::logic::{Sense, when_of};
+use crate::run::{Bench, Figures, Job, LOAD_MIN, deck};
+use super::curve::{Curve, Fit, Kind};
+use super::fit::fit;
+use super::margins::{Receiver, Transfer};
+use super::{FIRST_SHARE, bound};
 
 /// Glitch edges, from the rail to full height (Fogline specification, section 4.2)
 pub const EDGE: f64 = 20e-12;
@@ -22,8 +18,6 @@ pub const WIDTH_STEPS: usize = 12;
 pub const DOUBLINGS: usize = 12;
 /// Widths of each curve
 pub const POINTS: usize = 8;
-/// The grid's first width, as a share of the narrowest failing width
-pub const FIRST_SHARE: f64 = 1.05;
 /// The far end of the grid: a failing height within this of the DC failing height
 pub const CLOSE: f64 = 0.015;
 /// Height bisection ends when the bracket is this narrow
@@ -37,176 +31,7 @@ pub const SETTLE: f64 = 1e-9;
 pub const TIME_STEP: f64 = 5e-12;
 pub const STEP_SHARE: f64 = 0.01;
 
-/// A glitch kind of the rails: rise (input low, glitch towards VDD, Liberty suffix low) or fall
-/// (input high, towards ground, suffix high).
-#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord)]
-pub enum Kind {
-    Rise,
-    Fall,
-}
 
-impl Kind {
-    pub fn name(self) -> &'static str {
-        match self {
-            Kind::Rise => "rise",
-            Kind::Fall => "fall",
-        }
-    }
-
-    /// Liberty's suffix: the level the input holds
-    pub fn suffix(self) -> &'static str {
-        match self {
-            Kind::Rise => "low",
-            Kind::Fall => "high",
-        }
-    }
-}
-
-/// Three coefficients of a fitted curve, widths in ns and heights in V, with the largest
-/// residual over the measured points.
-#[derive(Debug, Clone, Copy, PartialEq)]
-pub struct Fit {
-    pub height: f64,
-    pub area: f64,
-    pub width: f64,
-    pub residual: f64,
-}
-
-impl Fit {
-    /// The failing height at a width in ns; at or below the width coefficient the arc is immune.
-    pub fn at(&self, width: f64) -> Option<f64> {
-        (width > self.width).then(|| self.height + self.area / (width - self.width))
-    }
-}
-
-/// One arc curve: a pin in one state towards one output, one kind, one load.
-#[derive(Debug, Clone, PartialEq)]
-pub struct Curve {
-    pub pin: String,
-    pub output: String,
-    pub state: State,
-    pub kind: Kind,
-    pub load: f64,
-    pub dc_height: f64,
-    /// no failure within the range: full height up to the widest glitch passes
-    pub immune: bool,
-    /// seconds
-    pub narrowest: f64,
-    /// (width s, failing height V)
-    pub points: Vec<(f64, f64)>,
-    pub fit: Option<Fit>,
-    /// transients of the search, over all loads of its deck, and its ngspice wall time in
-    /// seconds (near zero when it came from the cache)
-    pub transients: usize,
-    pub seconds: f64,
-}
-
-struct Problem {
-    widths: Vec<f64>,
-    heights: Vec<f64>,
-    dc: f64,
-    narrowest: f64,
-    parameters: Vector3<f64>,
-}
-
-impl Problem {
-    // bounds by squares: the height coefficient at most the DC failing height, the width
-    // coefficient below the narrowest failing width, the area non-negative
-    fn coefficients(&self, p: &Vector3<f64>) -> (f64, f64, f64) {
-        (self.dc - p[0] * p[0], p[1] * p[1], self.narrowest - p[2] * p[2])
-    }
-}
-
-impl LeastSquaresProblem<f64, Dyn, U3> for Problem {
-    type ResidualStorage = Owned<f64, Dyn>;
-    type JacobianStorage = Owned<f64, Dyn, U3>;
-    type ParameterStorage = Owned<f64, U3>;
-
-    fn set_params(&mut self, p: &Vector3<f64>) {
-        self.parameters = *p;
-    }
-
-    fn params(&self) -> Vector3<f64> {
-        self.parameters
-    }
-
-    fn residuals(&self) -> Option<OVector<f64, Dyn>> {
-        let (height, area, width) = self.coefficients(&self.parameters);
-        Some(OVector::<f64, Dyn>::from_iterator(
-            self.widths.len(),
-            self.widths.iter().zip(&self.heights).map(|(w, y)| height + area / (w - width) - y),
-        ))
-    }
-
-    fn jacobian(&self) -> Option<OMatrix<f64, Dyn, U3>> {
-        let (_, area, width) = self.coefficients(&self.parameters);
-        let p = self.parameters;
-        let mut jacobian = OMatrix::<f64, Dyn, U3>::zeros(self.widths.len());
-        for (i, w) in self.widths.iter().enumerate() {
-            let gap = w - width;
-            jacobian[(i, 0)] = -2.0 * p[0];
-            jacobian[(i, 1)] = 2.0 * p[1] / gap;
-            jacobian[(i, 2)] = -area / (gap * gap) * 2.0 * p[2];
-        }
-        Some(jacobian)
-    }
-}
-
-/// Fits the curve through points (width ns, height V) under its bounds.
-pub fn fit(points: &[(f64, f64)], dc: f64, narrowest: f64) -> Result<Fit> {
-    if points.len() < 3 {
-        bail!("{} points cannot fix three coefficients", points.len());
-    }
-    if points.iter().any(|(w, h)| !w.is_finite() || !h.is_finite() || *w <= narrowest) {
-        bail!("a point lies at or below the narrowest failing width {narrowest} ns, or is not a number");
-    }
-    let problem = Problem {
-        widths: points.iter().map(|p| p.0).collect(),
-        heights: points.iter().map(|p| p.1).collect(),
-        dc,
-        narrowest,
-        parameters: Vector3::new(0.01, 0.1, (narrowest / 2.0).sqrt()),
-    };
-    let (fitted, report) = LevenbergMarquardt::new().with_patience(2000).minimize(problem);
-    if !report.termination.was_successful() {
-        bail!("the fit did not converge: {:?}", report.termination);
-    }
-    let (height, area, width) = fitted.coefficients(&fitted.parameters);
-    let residual = points.iter().map(|(w, h)| (height + area / (w - width) - h).abs()).fold(0.0, f64::max);
-    Ok(Fit { height, area, width, residual })
-}
-
-/// Lowering of a pin curve beyond its largest excess, for the four significant digits to which
-/// both it and the arc curves are written (0.05 % of each coefficient, about 1 mV at full height)
-pub const ROUNDING: f64 = 2e-3;
-
-/// The pin curve of one kind: fitted to the pointwise least of the arc curves on a dense width
-/// grid, then lowered by its largest excess over them there and by ROUNDING, so that it lies
-/// under every arc curve as written. Widths in ns.
-pub fn pin_curve(curves: &[&Fit], narrowest: f64, widest: f64, dense: usize) -> Result<Fit> {
-    if curves.is_empty() {
-        bail!("no arc curve to take the least of");
-    }
-    let first = narrowest * FIRST_SHARE;
-    let ratio = (widest / first).powf(1.0 / (dense - 1) as f64);
-    let widths: Vec<f64> = (0..dense).map(|i| first * ratio.powi(i as i32)).collect();
-    let least: Vec<(f64, f64)> = widths
-        .iter()
-        .map(|&w| {
-            let lowest = curves.iter().filter_map(|c| c.at(w)).fold(f64::INFINITY, f64::min);
-            (w, lowest)
-        })
-        .filter(|(_, h)| h.is_finite())
-        .collect();
-    let dc = curves.iter().map(|c| c.height).fold(f64::INFINITY, f64::min);
-    let mut pin = fit(&least, dc, narrowest)?;
-    let excess = least.iter().map(|&(w, h)| pin.at(w).map_or(0.0, |value| value - h)).fold(0.0, f64::max);
-    pin.height -= excess + ROUNDING;
-    pin.residual = excess + ROUNDING;
-    Ok(pin)
-}
-
-/// The glitch run of the immunity deck: a trapezoid of height `h` and width `w` at half height,
 /// then whether the output crossed the receiver's threshold.
 fn run_lines(rest: f64, rises: bool, output: &str, below: bool, threshold: f64) -> String {
     let level = if rises { format!("{rest} + h") } else { format!("{rest} - h") };
@@ -325,9 +150,9 @@ pub fn midpoint_miss<'c>(ends: [&[&'c Curve]; 2], middle: &[&Curve], vdd: f64) -
             continue;
         };
         // an immune end counts as the top of the range at every width
-        let ends: Vec<crate::query::LoadCurve> = [low, high]
+        let ends: Vec<crate::noise::query::LoadCurve> = [low, high]
             .iter()
-            .map(|c| crate::query::LoadCurve {
+            .map(|c| crate::noise::query::LoadCurve {
                 load: c.load,
                 fit: c.fit.unwrap_or(Fit { height: vdd, area: 0.0, width: 0.0, residual: 0.0 }),
                 narrowest: if c.fit.is_some() { c.narrowest * 1e9 } else { f64::INFINITY },
@@ -335,8 +160,8 @@ pub fn midpoint_miss<'c>(ends: [&[&'c Curve]; 2], middle: &[&Curve], vdd: f64) -
             .collect();
         let residual = [low, high].iter().filter_map(|c| c.fit.map(|f| f.residual)).fold(0.0, f64::max);
         for &(width, direct) in &curve.points {
-            let value = crate::query::between_loads(&ends, curve.load, width * 1e9, vdd).ok().flatten().unwrap_or(vdd);
-            let half = crate::noise_check::bound(direct) / 2.0;
+            let value = crate::noise::query::between_loads(&ends, curve.load, width * 1e9, vdd).ok().flatten().unwrap_or(vdd);
+            let half = bound(direct) / 2.0;
             let limit = half.min(FIT_ROOM - residual);
             let miss = (value - direct).abs();
             let share = if limit <= 0.0 { f64::INFINITY } else { miss / limit };
@@ -370,7 +195,7 @@ pub fn starting_loads(max_load: f64) -> [f64; 3] {
     [LOAD_MIN, (LOAD_MIN * max_load).sqrt(), max_load]
 }
 
-impl Characteriser<'_> {
+impl Bench<'_> {
     /// The deck of one case over some loads, with the figures it must print.
     fn immunity_job(&self, receiver: Receiver, case: &Case, loads: &[f64]) -> Result<Job> {
         let vdd = self.corner.vdd;
@@ -419,7 +244,7 @@ impl Characteriser<'_> {
         values.insert("first_share", format!("{FIRST_SHARE}"));
         values.insert("points", POINTS.to_string());
         values.insert("run", run);
-        let deck = bench::render(bench::template("immunity")?, &values)?;
+        let deck = deck::render(deck::template("immunity")?, &values)?;
         let mut expected = vec!["runs".to_string()];
         for load in 0..loads.len() {
             for name in ["immune", "reached", "narrowest", "far"] {
@@ -572,178 +397,10 @@ pub fn midpoints(loads: &[f64]) -> Vec<f64> {
     loads.windows(2).map(|pair| (pair[0] * pair[1]).sqrt()).collect()
 }
 
-/// Widths of a timing group's immunity table at most (architecture, section "Noise")
-pub const TABLE_WIDTHS: usize = 12;
-/// Widths of a compact table, for a cell whose whole tables do not fit its file
-pub const COMPACT_WIDTHS: usize = 6;
-
-/// A curve's failing height as a table entry: the top of the range (VDD) where the arc is
-/// immune, at or below its narrowest failing width, or where the curve lies above VDD.
-pub fn table_height(curve: &Curve, width: f64, vdd: f64) -> f64 {
-    match curve.fit {
-        Some(fit) => crate::query::LoadCurve { load: curve.load, fit, narrowest: curve.narrowest * 1e9 }.at(width * 1e9, vdd),
-        None => vdd,
-    }
-}
-
-/// The shared index of one pin's tables of one kind: the loads of its curves, and widths from
-/// just above the narrowest failing width at any load to the widest measured point, POINTS of
-/// them geometric. A width interval gains its geometric midpoint, worst first, while a straight
-/// line between its ends misses a curve there by more than half the bound of section 5.1 (an
-/// interval with an end in a curve's immune part is left, as that step is the table's rule),
-/// up to TABLE_WIDTHS. A compact index has COMPACT_WIDTHS geometric widths over the same span
-/// and the three loads of `compact_loads`. Widths in seconds, loads in farads.
-pub fn table_index(curves: &[&Curve], vdd: f64, compact: bool) -> Result<(Vec<f64>, Vec<f64>)> {
-    let mut loads: Vec<f64> = curves.iter().map(|c| c.load).collect();
-    loads.sort_by(f64::total_cmp);
-    loads.dedup();
-    if compact && loads.len() > 3 {
-        loads = compact_loads(&loads);
-    }
-    let fitted: Vec<&&Curve> = curves.iter().filter(|c| c.fit.is_some()).collect();
-    if fitted.is_empty() {
-        bail!("no fitted curve to index");
-    }
-    let first = fitted.iter().map(|c| c.narrowest).fold(f64::INFINITY, f64::min) * FIRST_SHARE;
-    let last = fitted.iter().flat_map(|c| c.points.iter().map(|p| p.0)).fold(0.0, f64::max);
-    if !(last > first) {
-        bail!("the widest point {last:e} s does not lie past the narrowest failing width {first:e} s");
-    }
-    let count = if compact { COMPACT_WIDTHS } else { POINTS };
-    let ratio = (last / first).powf(1.0 / (count - 1) as f64);
-    let mut widths: Vec<f64> = (0..count).map(|i| first * ratio.powi(i as i32)).collect();
-    *widths.last_mut().expect("widths") = last;
-    while !compact && widths.len() < TABLE_WIDTHS {
-        let mut worst: Option<(f64, f64)> = None;
-        for pair in widths.windows(2) {
-            let middle = (pair[0] * pair[1]).sqrt();
-            for curve in &fitted {
-                if pair[0] <= curve.narrowest {
-                    continue;
-                }
-                let miss = chord_miss(curve, pair[0], pair[1], vdd);
-                if miss > 1.0 && worst.is_none_or(|(w, _)| miss > w) {
-                    worst = Some((miss, middle));
-                }
-            }
-        }
-        let Some((_, middle)) = worst else { break };
-        widths.push(middle);
-        widths.sort_by(f64::total_cmp);
-    }
-    Ok((widths, loads))
-}
-
-/// How far a straight line between a curve's table entries at two widths misses the curve at
-/// their geometric midpoint, as a share of half the bound of section 5.1 there.
-pub fn chord_miss(curve: &Curve, low: f64, high: f64, vdd: f64) -> f64 {
-    let middle = (low * high).sqrt();
-    let share = (middle - low) / (high - low);
-    let [a, b, direct] = [low, high, middle].map(|w| table_height(curve, w, vdd));
-    (a + share * (b - a) - direct).abs() / (crate::noise_check::bound(direct) / 2.0)
-}
-
-/// The loads of a compact table: the first, the last, and the one nearest their geometric
-/// middle, which are the three loads every load axis starts with.
-pub fn compact_loads(loads: &[f64]) -> Vec<f64> {
-    let (first, last) = (loads[0], loads[loads.len() - 1]);
-    let middle = (first * last).sqrt();
-    let nearest = loads[1..loads.len() - 1]
-        .iter()
-        .copied()
-        .min_by(|a, b| (a.ln() - middle.ln()).abs().total_cmp(&(b.ln() - middle.ln()).abs()))
-        .unwrap_or(first);
-    let mut kept = vec![first, nearest, last];
-    kept.dedup();
-    kept
-}
-
-/// A timing group's table on a shared index: at each width (row) and load (column) the least
-/// failing height over the group's states. Every state needs a curve at every load.
-pub fn table_values(curves: &[&Curve], widths: &[f64], loads: &[f64], vdd: f64) -> Result<Vec<Vec<f64>>> {
-    let mut states: Vec<&State> = curves.iter().map(|c| &c.state).collect();
-    states.sort();
-    states.dedup();
-    if states.is_empty() {
-        bail!("no state to take the least of");
-    }
-    let mut rows = vec![vec![f64::INFINITY; loads.len()]; widths.len()];
-    for state in states {
-        for (column, &load) in loads.iter().enumerate() {
-            let curve = curves
-                .iter()
-                .find(|c| c.state == *state && c.load == load)
-                .ok_or_else(|| anyhow!("the state {} has no curve at {:.3} fF", when_of(state), load * 1e15))?;
-            for (row, &width) in widths.iter().enumerate() {
-                rows[row][column] = rows[row][column].min(table_height(curve, width, vdd));
-            }
-        }
-    }
-    Ok(rows)
-}
-
-/// Pin curves per pin and kind from the fitted arc curves at the lightest load.
-pub fn pin_curves(curves: &[Curve]) -> Result<BTreeMap<(String, Kind), Fit>> {
-    let mut groups: BTreeMap<(String, Kind), Vec<&Curve>> = BTreeMap::new();
-    for curve in curves.iter().filter(|c| c.fit.is_some()) {
-        groups.entry((curve.pin.clone(), curve.kind)).or_default().push(curve);
-    }
-    let mut out = BTreeMap::new();
-    for ((pin, kind), members) in groups {
-        // the lightest load, where glitches fail soonest
-        let lightest = members.iter().map(|c| c.load).fold(f64::INFINITY, f64::min);
-        let members: Vec<&Curve> = members.into_iter().filter(|c| c.load == lightest).collect();
-        let fits: Vec<&Fit> = members.iter().filter_map(|c| c.fit.as_ref()).collect();
-        let narrowest = members.iter().map(|c| c.narrowest * 1e9).fold(f64::INFINITY, f64::min);
-        let widest = members.iter().flat_map(|c| c.points.iter().map(|p| p.0 * 1e9)).fold(0.0, f64::max);
-        let curve = pin_curve(&fits, narrowest, widest, 200).with_context(|| format!("pin curve of {pin}, {} kind", kind.name()))?;
-        out.insert((pin, kind), curve);
-    }
-    Ok(out)
-}
 
 #[cfg(test)]
 mod tests {
     use super::*;
-
-    fn measured() -> Vec<(f64, f64)> {
-        // a21oi_2 A1 (A2 high, B1 low), rise kind, hd tt at 0.5 fF, from a prototype of the deck
-        vec![(0.04, 1.38252), (0.08, 1.06172), (0.16, 0.910547), (0.32, 0.838477), (0.64, 0.805078), (1.28, 0.793652), (2.56, 0.791016)]
-    }
-
-    #[test]
-    fn the_fit_keeps_its_bounds_and_follows_the_points() {
-        let fit = fit(&measured(), 0.7929, 0.03).unwrap();
-        assert!(fit.height <= 0.7929 && fit.width < 0.03 && fit.area >= 0.0);
-        assert!(fit.residual < 0.01, "{fit:?}");
-        // at or below the width coefficient the arc is immune
-        assert!(fit.at(fit.width).is_none());
-        // a DC bound below the points holds the asymptote down
-        let low = super::fit(&measured(), 0.70, 0.03).unwrap();
-        assert!(low.height <= 0.70);
-    }
-
-    #[test]
-    fn too_few_or_bad_points_are_refused() {
-        assert!(fit(&measured()[..2], 0.7929, 0.03).is_err());
-        assert!(fit(&[(0.02, 1.0), (0.08, 0.9), (0.16, 0.85)], 0.7929, 0.03).is_err());
-        assert!(fit(&[(0.04, f64::NAN), (0.08, 0.9), (0.16, 0.85)], 0.7929, 0.03).is_err());
-    }
-
-    #[test]
-    fn the_pin_curve_lies_under_every_arc_curve_in_either_order() {
-        let a = Fit { height: 0.80, area: 0.020, width: 0.005, residual: 0.0 };
-        let b = Fit { height: 0.75, area: 0.030, width: 0.010, residual: 0.0 };
-        for order in [vec![&a, &b], vec![&b, &a]] {
-            let pin = pin_curve(&order, 0.03, 3.0, 40).unwrap();
-            for i in 0..200 {
-                let w = 0.0315 * (3.0f64 / 0.0315).powf(i as f64 / 199.0);
-                let least = a.at(w).unwrap().min(b.at(w).unwrap());
-                assert!(pin.at(w).unwrap() <= least + 1e-4, "at {w} ns: pin {:?}, least {least}", pin.at(w));
-            }
-        }
-        assert!(pin_curve(&[], 0.03, 3.0, 40).is_err());
-    }
 
     fn load_figures(heights: &[f64], passed_offset: f64) -> Figures {
         let mut figures: Figures = [("immune 0", 0.0), ("reached 0", 1.0), ("narrowest 0", 3e-11), ("far 0", 2.56e-9)]
@@ -778,169 +435,10 @@ mod tests {
     }
 }
 
-/// One arc curve as read back from a CELL.noise.lib, widths in seconds.
-#[derive(Debug, Clone, PartialEq)]
-pub struct WrittenCurve {
-    pub pin: String,
-    pub output: String,
-    pub when: String,
-    pub kind: Kind,
-    pub load: f64,
-    pub points: Vec<(f64, f64)>,
-    pub fit: Fit,
-    pub dc_height: f64,
-    pub narrowest: f64,
-}
-
-impl WrittenCurve {
-    /// The curve as the writer takes it, its state from its `when`.
-    pub fn to_curve(&self) -> Result<Curve> {
-        let mut state = Vec::new();
-        for literal in self.when.split('&').filter(|l| !l.is_empty()) {
-            let (name, level) = match literal.strip_prefix('!') {
-                Some(name) => (name, false),
-                None => (literal, true),
-            };
-            if name.is_empty() || !name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') {
-                bail!("the state {:?} is not a conjunction of pins", self.when);
-            }
-            state.push((name.to_string(), level));
-        }
-        Ok(Curve {
-            pin: self.pin.clone(),
-            output: self.output.clone(),
-            state,
-            kind: self.kind,
-            load: self.load,
-            dc_height: self.dc_height,
-            immune: false,
-            narrowest: self.narrowest,
-            points: self.points.clone(),
-            fit: Some(self.fit),
-            transients: 0,
-            seconds: 0.0,
-        })
-    }
-}
-
-/// The arc curves of one cell in a noise file, by the library's units. A table that does not
-/// match its indexes, or a curve missing a coefficient, fails.
-pub fn read_noise_file(library: &crate::liberty::syntax::Group, cell: &str) -> Result<Vec<WrittenCurve>> {
-    let time = crate::tristate::unit(library.simple("time_unit").ok_or_else(|| anyhow!("the noise file lacks time_unit"))?.text())?;
-    let capacitance = match library.complex("capacitive_load_unit") {
-        Some(values) if values.len() == 2 => values[0].as_f64()? * crate::tristate::unit(&format!("1{}", values[1].text()))?,
-        _ => bail!("the noise file lacks capacitive_load_unit"),
-    };
-    let group = library.group("cell", cell).ok_or_else(|| anyhow!("the noise file holds no cell {cell}"))?;
-    let mut out = Vec::new();
-    for pin in group.groups("pin") {
-        let output = pin.name().unwrap_or_default().to_string();
-        for timing in pin.groups("timing") {
-            let related = timing.simple("related_pin").ok_or_else(|| anyhow!("a timing group of {output} lacks related_pin"))?.text().to_string();
-            let when = timing.simple("when").map(|v| v.text().to_string()).unwrap_or_default();
-            for kind in [Kind::Rise, Kind::Fall] {
-                let suffix = kind.suffix();
-                let table_name = format!("noise_immunity_{suffix}");
-                let Some(table) = timing.groups(&table_name).next() else { continue };
-                let what = format!("{related} to {output} when {when:?}, {} kind", kind.name());
-                let axis = |name: &str| -> Result<Vec<f64>> {
-                    table.complex(name).and_then(|v| v.first()).ok_or_else(|| anyhow!("{what}: no {name}"))?.list()
-                };
-                let widths = axis("index_1")?;
-                let loads = axis("index_2")?;
-                let rows = table.complex("values").ok_or_else(|| anyhow!("{what}: no values"))?;
-                if loads.len() != 1 || rows.len() != widths.len() {
-                    bail!("{what}: {} rows for {} widths and {} loads", rows.len(), widths.len(), loads.len());
-                }
-                let mut points = Vec::new();
-                for (width, row) in widths.iter().zip(rows) {
-                    let row = row.list()?;
-                    if row.len() != 1 {
-                        bail!("{what}: a row of {} values for one load", row.len());
-                    }
-                    points.push((width * time, row[0]));
-                }
-                let number = |field: &str| -> Result<f64> {
-                    timing
-                        .simple(&format!("fogline_{suffix}_{field}"))
-                        .ok_or_else(|| anyhow!("{what}: no {field}"))?
-                        .as_f64()
-                };
-                let scale = time / 1e-9;
-                out.push(WrittenCurve {
-                    pin: related.clone(),
-                    output: output.clone(),
-                    when: when.clone(),
-                    kind,
-                    load: loads[0] * capacitance,
-                    points,
-                    fit: Fit {
-                        height: number("height_coefficient")?,
-                        area: number("area_coefficient")? * scale,
-                        width: number("width_coefficient")? * scale,
-                        residual: number("residual")?,
-                    },
-                    dc_height: number("dc_height")?,
-                    narrowest: number("narrowest_width")? * time,
-                });
-            }
-        }
-    }
-    Ok(out)
-}
-
-#[cfg(test)]
-mod file_tests {
-    use super::*;
-    use crate::kit::{Header, Kit, Library};
-
-    fn curve(kind: Kind, fit: Option<Fit>) -> Curve {
-        Curve {
-            pin: "A1".into(),
-            output: "Y".into(),
-            state: vec![("A2".into(), true), ("B1".into(), false)],
-            kind,
-            load: 0.5e-15,
-            dc_height: 0.7929,
-            immune: fit.is_none(),
-            narrowest: 25.2e-12,
-            points: vec![(26.5e-12, 1.7), (60e-12, 1.1), (150e-12, 0.9), (400e-12, 0.82)],
-            fit,
-            transients: 90,
-            seconds: 1.0,
-        }
-    }
-
-    #[test]
-    fn the_noise_file_reads_back() {
-        let header = Header::read(&Kit::from_env().liberty(Library::Hd, "tt_025C_1v80")).unwrap();
-        let fit = Fit { height: 0.7691, area: 0.0223, width: 0.003616, residual: 0.0028 };
-        let curves = vec![curve(Kind::Rise, Some(fit)), curve(Kind::Fall, None)];
-        let library = crate::liberty::noise_file("noise", &header, "sky130_fd_sc_hd__a21oi_2", &curves).unwrap();
-        let text = crate::liberty::syntax::write(&library);
-        let parsed = crate::liberty::syntax::parse(&text, "noise").unwrap();
-        let read = read_noise_file(&parsed, "sky130_fd_sc_hd__a21oi_2").unwrap();
-        // the immune kind has no curve
-        assert_eq!(read.len(), 1);
-        assert_eq!((read[0].pin.as_str(), read[0].when.as_str(), read[0].kind), ("A1", "A2&!B1", Kind::Rise));
-        assert!((read[0].load - 0.5e-15).abs() < 1e-20);
-        assert!((read[0].points[1].0 - 60e-12).abs() < 1e-15 && read[0].points[1].1 == 1.1);
-        assert!((read[0].fit.area - 0.0223).abs() < 1e-6 && (read[0].narrowest - 25.2e-12).abs() < 1e-15);
-
-        // a missing coefficient, a short table and a garbled file fail
-        let cut = text.replacen("fogline_low_width_coefficient : 0.003616 ;", "", 1);
-        assert!(read_noise_file(&crate::liberty::syntax::parse(&cut, "noise").unwrap(), "sky130_fd_sc_hd__a21oi_2").is_err());
-        let short = text.replacen("values (\"1.7\", \\\n  \"1.1\"", "values (\"1.1\"", 1);
-        assert_ne!(short, text);
-        assert!(read_noise_file(&crate::liberty::syntax::parse(&short, "noise").unwrap(), "sky130_fd_sc_hd__a21oi_2").is_err());
-        assert!(crate::liberty::syntax::parse(&text[..text.len() / 2], "noise").is_err());
-        assert!(read_noise_file(&parsed, "sky130_fd_sc_hd__nokit_1").is_err());
-    }
-}
-
 #[cfg(test)]
 mod load_tests {
     use super::*;
+    use crate::noise::table::*;
 
     fn curve(state: bool, load: f64, fit: Fit, narrowest: f64, points: Vec<(f64, f64)>) -> Curve {
         Curve {

@@ -1,14 +1,17 @@
-//! The three-state check. signoff does not simulate disable delays, so every
-//! three_state_disable table of a written cell is run again here at one grid point and at one
-//! point between grid points, from a deck of this module's own, and the output's capacitance with
-//! its driver off is compared with a small-signal AC measurement.
-use anyhow::{Context, Result, anyhow, bail};
+//! Disable delays and the disabled capacitance of a written three-state cell, run again
 
-use crate::kit::{Corner, Header};
-use crate::liberty::syntax::Group;
-use crate::logic::parse_expr;
-use crate::run::{Job, Runner};
-use crate::timing::{ARCS_ABS, ARCS_PCT, DISABLE_PULL_OHMS, DISABLE_SHARE, interpolate, within};
+use anyhow::{Context, Result, anyhow, bail};
+use std::path::Path;
+
+use crate::kit::{self, Library};
+use crate::liberty::cell::{DISABLE_PULL_OHMS, DISABLE_SHARE};
+use crate::liberty::syntax::{self, Group, unit};
+use crate::liberty::table::{ARCS_ABS, ARCS_PCT};
+use crate::liberty::{interpolate, within};
+use crate::logic::{self, parse_expr};
+use crate::netlist;
+use crate::run::{Job, Prepared, Runner, prepare, workers_or_cores};
+use super::{Setup, Verdict, check_head};
 
 /// Bound of the disabled capacitance against the second method, as a factor either way.
 pub const CAPACITANCE_FACTOR: f64 = 1.1;
@@ -187,45 +190,6 @@ pub fn read(library: &Group, cell_name: &str) -> Result<(Vec<FloatingPin>, Vec<D
     Ok((floating, tables))
 }
 
-pub fn unit(text: &str) -> Result<f64> {
-    let text = text.trim().to_ascii_lowercase();
-    let split = text.find(|c: char| c.is_ascii_alphabetic()).ok_or_else(|| anyhow!("no unit in {text:?}"))?;
-    let (scale, name) = text.split_at(split);
-    let scale: f64 = if scale.is_empty() { 1.0 } else { scale.parse()? };
-    let factor = match name {
-        "s" => 1.0,
-        "ns" => 1e-9,
-        "ps" => 1e-12,
-        "pf" => 1e-12,
-        "ff" => 1e-15,
-        "nf" => 1e-9,
-        other => bail!("unknown unit {other:?}"),
-    };
-    Ok(scale * factor)
-}
-
-/// What the decks need of the cell and the corner.
-pub struct Setup<'a> {
-    pub cell: &'a str,
-    pub ports: &'a [String],
-    pub netlist: &'a str,
-    pub models: &'a [String],
-    pub corner: &'a Corner,
-    pub header: &'a Header,
-}
-
-/// The opening of a check's own deck: title, models, the cell, temperature, rails and the
-/// cell's instance.
-pub fn check_head(check: &str, title: &str, cell: &str, ports: &[String], netlist: &str, models: &[String], corner: &Corner) -> String {
-    let vdd = corner.vdd;
-    format!(
-        "* fogline {check} check {title}\n{}\n{netlist}\n.temp {}\n.option seed=1\nVvpwr VPWR 0 {vdd}\nVvpb VPB 0 {vdd}\nVvgnd VGND 0 0\nVvnb VNB 0 0\nXcell {} {cell}\n",
-        models.join("\n"),
-        corner.temp,
-        ports.join(" "),
-    )
-}
-
 impl Setup<'_> {
     fn head(&self, title: &str) -> String {
         check_head("three-state", title, self.cell, self.ports, self.netlist, self.models, self.corner)
@@ -279,15 +243,6 @@ impl Setup<'_> {
         deck.push_str(".endc\n.end\n");
         deck
     }
-}
-
-/// One judged figure.
-#[derive(Debug, Clone)]
-pub struct Verdict {
-    pub what: String,
-    pub written: f64,
-    pub direct: f64,
-    pub passed: bool,
 }
 
 /// Runs every judgement of one cell. Floating vectors are given per output.
@@ -366,6 +321,52 @@ pub fn check(
         verdicts.push(Verdict { passed: capacitance_agrees(written, second), what: text, written, direct: second });
     }
     Ok(verdicts)
+}
+
+/// `fogline check-tristate` on one written cell, printing every verdict.
+pub fn run(library: &str, corner: &str, cell: &str, from: &Path, build: &Path, workers: Option<usize>) -> Result<()> {
+    let library = Library::parse(library)?;
+    let Prepared { kit: _, corner, header, models, loaded, logic } = prepare(library, corner, cell)?;
+    let path = from.join(library.name()).join(&corner.name).join(format!("{cell}.lib"));
+    let text = syntax::read_file(&path)?;
+    let written = syntax::parse(&text, &path.display().to_string())?;
+    let runner = Runner::new(build, workers_or_cores(workers), &kit::model_files(&models))?;
+    let netlist = netlist::to_spice(&loaded.subckt);
+    let setup = crate::check::three_state::Setup {
+        cell: &loaded.subckt.name,
+        ports: &loaded.subckt.ports,
+        netlist: &netlist,
+        models: &models,
+        corner: &corner,
+        header: &header,
+    };
+    // the vectors that float an output, from the netlist's own truth table
+    let floating = |pin: &crate::check::three_state::FloatingPin| -> Result<Vec<Vec<(String, bool)>>> {
+        let table = logic.truth.get(&pin.name).ok_or_else(|| anyhow::anyhow!("{} is not an output of the netlist", pin.name))?;
+        Ok((0..table.len())
+            .filter(|&bits| table[bits] == logic::Level::Z)
+            .map(|bits| logic::vector(&logic.inputs, bits))
+            .collect())
+    };
+    let verdicts = crate::check::three_state::check(&setup, &runner, &written, &floating)?;
+    let mut failed = 0;
+    for verdict in &verdicts {
+        let scale = if verdict.what.contains("capacitance") { 1e15 } else { 1e12 };
+        let unit = if scale == 1e15 { "fF" } else { "ps" };
+        println!(
+            "{} {}: written {:.3} {unit}, direct {:.3} {unit}",
+            if verdict.passed { "pass" } else { "FAIL" },
+            verdict.what,
+            verdict.written * scale,
+            verdict.direct * scale
+        );
+        failed += usize::from(!verdict.passed);
+    }
+    println!("three-state check of {} {} {cell}: {} passed, {failed} failed", library.name(), corner.name, verdicts.len() - failed);
+    if failed > 0 {
+        bail!("{failed} of {} three-state figures miss their bound", verdicts.len());
+    }
+    Ok(())
 }
 
 #[cfg(test)]

@@ -2,13 +2,13 @@ use anyhow::{Result, bail};
 use std::collections::BTreeMap;
 
 const TEMPLATES: [(&str, &str); 7] = [
-    ("nldm", include_str!("../decks/nldm.sp")),
-    ("constraint", include_str!("../decks/constraint.sp")),
-    ("pulse", include_str!("../decks/pulse.sp")),
-    ("transfer", include_str!("../decks/transfer.sp")),
-    ("immunity", include_str!("../decks/immunity.sp")),
-    ("capacitance", include_str!("../decks/capacitance.sp")),
-    ("leakage", include_str!("../decks/leakage.sp")),
+    ("nldm", include_str!("../../decks/nldm.sp")),
+    ("constraint", include_str!("../../decks/constraint.sp")),
+    ("pulse", include_str!("../../decks/pulse.sp")),
+    ("transfer", include_str!("../../decks/transfer.sp")),
+    ("immunity", include_str!("../../decks/immunity.sp")),
+    ("capacitance", include_str!("../../decks/capacitance.sp")),
+    ("leakage", include_str!("../../decks/leakage.sp")),
 ];
 
 pub fn template(name: &str) -> Result<&'static str> {

@@ -1,10 +1,11 @@
-//! A consumer's immunity question: the failing glitch height of a pin at a width and load,
-//! answered from the arc curve of the given state where there is one, else the pin curve, else
-//! the DC margin (Fogline specification, section 4.8).
-use anyhow::{Result, anyhow, bail};
+//! Immunity queries on written files (Fogline specification, section 4.8)
 
-use crate::immunity::{Fit, Kind, WrittenCurve};
-use crate::liberty::syntax::Group;
+use anyhow::{Result, anyhow, bail};
+use std::path::Path;
+
+use crate::kit::Library;
+use crate::liberty::syntax::{self, Group};
+use super::curve::{Fit, Kind, WrittenCurve, read_noise_file};
 
 /// Where an answer came from
 #[derive(Debug, Clone, PartialEq)]
@@ -111,7 +112,7 @@ fn source_answer(cell_lib: &Group, cell: &str, curves: &[WrittenCurve], pin: &st
     }
     let cell_group = cell_lib.group("cell", cell).ok_or_else(|| anyhow!("the library holds no cell {cell}"))?;
     let pin_group = cell_group.group("pin", pin).ok_or_else(|| anyhow!("{cell} has no pin {pin}"))?;
-    let time = crate::tristate::unit(cell_lib.simple("time_unit").ok_or_else(|| anyhow!("the library lacks time_unit"))?.text())?;
+    let time = syntax::unit(cell_lib.simple("time_unit").ok_or_else(|| anyhow!("the library lacks time_unit"))?.text())?;
     let scale = time / 1e-9;
     if let Some(group) = pin_group.groups(&format!("hyperbolic_noise_{}", kind.suffix())).next() {
         let number = |name: &str| -> Result<f64> {
@@ -133,6 +134,49 @@ fn source_answer(cell_lib: &Group, cell: &str, curves: &[WrittenCurve], pin: &st
         Kind::Fall => level("vimax")? - level("vih")?,
     };
     Ok(Answer { height: Some(height), source: Source::Margin })
+}
+
+/// `fogline noise query`: a consumer's question answered and printed with its source.
+#[allow(clippy::too_many_arguments)]
+pub fn print(cell: &str, pin: &str, library: &str, corner: &str, kind: &str, width: f64, load: f64, when: Option<&str>, from: &Path) -> Result<()> {
+    let library = Library::parse(library)?;
+    let kind = match kind {
+        "rise" => crate::noise::Kind::Rise,
+        "fall" => crate::noise::Kind::Fall,
+        other => bail!("kind {other} is neither rise nor fall"),
+    };
+    let folder = from.join(library.name()).join(corner);
+    let path = folder.join(format!("{cell}.lib"));
+    let cell_lib = syntax::parse(&syntax::read_file(&path)?, &path.display().to_string())?;
+    let kit_name = library.kit_name(cell);
+    let noise_path = folder.join(format!("{cell}.noise.lib"));
+    let curves = if noise_path.exists() {
+        let noise = syntax::parse(&syntax::read_file(&noise_path)?, &noise_path.display().to_string())?;
+        read_noise_file(&noise, &kit_name)?
+    } else {
+        Vec::new()
+    };
+    let answer = crate::noise::query::answer(&cell_lib, &kit_name, &curves, pin, kind, when, load, width)?;
+    let source = match &answer.source {
+        crate::noise::query::Source::Arc { when } => format!("arc curve when {when}"),
+        crate::noise::query::Source::Pin => "pin curve".to_string(),
+        crate::noise::query::Source::Margin => "DC margin".to_string(),
+    };
+    match answer.height {
+        Some(height) => println!(
+            "{kit_name} {pin}, {} kind, {:.1} ps at {:.2} fF: fails from {height:.4} V ({source})",
+            kind.name(),
+            width * 1e12,
+            load * 1e15
+        ),
+        None => println!(
+            "{kit_name} {pin}, {} kind, {:.1} ps at {:.2} fF: no height within the rails fails ({source})",
+            kind.name(),
+            width * 1e12,
+            load * 1e15
+        ),
+    }
+    Ok(())
 }
 
 #[cfg(test)]
@@ -207,7 +251,7 @@ mod tests {
 
     #[test]
     fn arc_then_pin_then_margin() {
-        let library = crate::liberty::syntax::parse(LIBRARY, "l").unwrap();
+        let library = syntax::parse(LIBRARY, "l").unwrap();
         let curves = vec![written("B")];
         let width = 0.1e-9;
         let arc = answer(&library, "c", &curves, "A", Kind::Rise, Some("B"), 0.5e-15, width).unwrap();

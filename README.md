@@ -14,6 +14,11 @@ Run the tests:
 
     make test
 
+Every unit (library, corner, cell) is also a file target of its own, lib/LIB/CORNER/CELL.lib, built in its own folder under build/units, so units run in parallel on one machine or through a site's scheduler with make's own job control (`SHELL` running each recipe through the scheduler's launcher, such as Slurm's `srun`):
+
+    make -j8 units WORKERS=1
+    make -j200 units WORKERS=1 SHELL="srun --ntasks=1 bash"
+
 `.ci/run` runs the tests, characterises the CI sample (cells/ci_sample.toml) afresh into build/fresh, merges lib/ into build/lib, maps a small design onto every merged library with Yosys, runs the three-state check on hd einvp_8, the constraint check on hd dfrtp_1 and the noise check on its fixed list at tt_025C_1v80, runs `signoff run` on signoff/hd.toml and signoff/hdll.toml, and writes the error tables and histograms into build/reports. It prints signoff/pending last.
 
 ## Sign-off
@@ -39,7 +44,8 @@ The flow leaves ABC's scorr out of its script, because the flip-flops stay outsi
 | Target | What it does |
 |---|---|
 | `make lib LIB=hd CORNER=tt_025C_1v80 CELL=a21oi_2` | one cell of one library at one corner into lib/LIB/CORNER/CELL.lib |
-| `make all LIST=cells/first_set.toml` | every unit of a cell list |
+| `make all LIST=cells/first_set.toml` | every unit of a cell list, with the characterisation record |
+| `make units LIST=cells/first_set.toml` | every unit of a cell list as its own file target, each in its own build folder |
 | `make merge` | build/lib/LIB/CORNER/fogline_LIB__CORNER.lib from lib/ |
 | `make fresh` | the CI sample into build/fresh/lib |
 | `make signoff` | merge, then both sign-off runs |
@@ -60,7 +66,16 @@ The flow leaves ABC's scorr out of its script, because the flip-flops stay outsi
 
 | Path | Contents |
 |---|---|
-| src/ | the characteriser (kit, netlist, logic, bench, run, timing, constraint, noise, immunity, liberty) and its own checks (tristate, constraint_check, mapping) |
+| src/main.rs | the command line: arguments, then one call into the library |
+| src/cells.rs, src/kit.rs | cell lists and nearest-drive stand-ins; kit paths, corners, the kit's Liberty header, model files |
+| src/netlist/ | the nom grammar of SPICE and CDL, the CDL normaliser, validation against the model bins |
+| src/logic/ | switch-level evaluation, storage recognition, arcs and sensitising states, Liberty expressions |
+| src/run/ | deck rendering from decks/, the ngspice runner with its cache, the bench context of a unit |
+| src/noise/ | receiver and DC margins, the immunity search along the load axis, the fit, immunity tables, the query |
+| src/liberty/ | the Liberty syntax tree with its reader and printer, the characterised cell, the writer, the file budget, merge |
+| src/characterise/ | the unit pipeline, grids and refinement, edge measurement, then one file a bench kind (nldm, three_state, storage, constraint, capacitance, leakage, energy) |
+| src/check/ | what the own checks share, then one file a check (three_state, constraint, noise, mapping) |
+| src/report.rs | error tables and histograms from the sign-off runs |
 | decks/ | ngspice deck templates |
 | tcl/ | the Yosys mapping script |
 | cells/ | cell lists, and signoff_misses.toml: timing groups left out on the sign-off's word |

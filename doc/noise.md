@@ -36,7 +36,7 @@ The time step follows the glitch: a 20 ns glitch on 140 fF would otherwise take 
 
 Each bisection must have seen a pass and a failure and end within 1 mV, or the unit fails. The curve height = height_coefficient + area_coefficient / (width - width_coefficient) is fitted to the 8 points with the levenberg-marquardt crate on nalgebra. The coefficients are bounded through squares: the height coefficient at most the DC failing height, the width coefficient below the narrowest failing width, the area coefficient non-negative. A width at or below the width coefficient is immune.
 
-A pin's curve (`hyperbolic_noise_low` for the rise kind, `hyperbolic_noise_high` for the fall kind, in CELL.lib) is fitted to the pointwise least of the pin's arc curves at the lightest load on 200 geometric widths from the narrowest failing width to the widest measured one, then lowered by its largest excess over them there and by 2 mV more, so it lies under every arc curve as written. The 2 mV covers the four significant digits to which both curves' coefficients are written: without it, the noise check found pin curves up to 0.2 mV above one of their arc curves (hd o22ai_1 A2 and B2, xnor2_1 A, hdll o22ai_1 B2 and mux2i_1 S, at tt). `immunity::tests::the_pin_curve_lies_under_every_arc_curve_in_either_order` checks this on two unequal curves given in both orders, at 200 widths.
+A pin's curve (`hyperbolic_noise_low` for the rise kind, `hyperbolic_noise_high` for the fall kind, in CELL.lib) is fitted to the pointwise least of the pin's arc curves at the lightest load on 200 geometric widths from the narrowest failing width to the widest measured one, then lowered by its largest excess over them there and by 2 mV more, so it lies under every arc curve as written. The 2 mV covers the four significant digits to which both curves' coefficients are written: without it, the noise check found pin curves up to 0.2 mV above one of their arc curves (hd o22ai_1 A2 and B2, xnor2_1 A, hdll o22ai_1 B2 and mux2i_1 S, at tt). `noise::fit::tests::the_pin_curve_lies_under_every_arc_curve_in_either_order` checks this on two unequal curves given in both orders, at 200 widths.
 
 CELL.noise.lib holds every arc curve in a timing group of its own under the output pin, one per related pin, `when` state and load. The measured points are a `noise_immunity_low` or `_high` table over their widths at their load, and the coefficients, the DC failing height, the narrowest failing width and the fit's largest residual are defined attributes. A kind that never fails has no table, only the widest width it was tried at. OpenSTA and Yosys are given CELL.lib only.
 
