@@ -87,20 +87,6 @@ pub fn prepare(library: Library, corner: &str, cell: &str) -> Result<Prepared> {
     Ok(Prepared { kit, corner, header, models, loaded, logic })
 }
 
-impl Prepared {
-    pub fn bench<'a>(&'a self, runner: &'a Runner) -> Bench<'a> {
-        Bench {
-            cell: &self.loaded.subckt,
-            netlist: netlist::to_spice(&self.loaded.subckt),
-            models: self.models.clone(),
-            corner: &self.corner,
-            header: &self.header,
-            logic: &self.logic,
-            runner,
-        }
-    }
-}
-
 #[cfg(test)]
 mod tests {
     use super::*;

@@ -84,3 +84,5 @@ The flow leaves ABC's scorr out of its script, because the flip-flops stay outsi
 | tests/ | integration tests, own inputs in tests/cases (netlists, and designs for the mapping check), cut-down kit netlists in tests/fixtures, planted faults in tests/faults |
 | doc/ | design review table and method notes (timing.md, noise.md) |
 | reports/ | run records: characterisation, CI time, timing errors with histograms |
+
+The src/ folders follow the data flow, and a stage imports only the stages above it in this table (main.rs aside), so the tree has no circle. Two rules sit on top of that order: src/liberty/syntax.rs is the Liberty language itself, imports nothing of ours and may be used by any stage, such as the kit reading its header, and a check never imports from src/characterise/, as it judges written files. tests/layout.rs fails on any other import.
