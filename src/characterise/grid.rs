@@ -259,7 +259,7 @@ pub(crate) type Store = Vec<BTreeMap<Key, Measure>>;
 /// A timing group while it is refined: an arc, an output edge, the members among the arc's
 /// states and the group's own grid.
 #[derive(Debug, Clone)]
-pub(crate) struct Working {
+pub(crate) struct DraftGroup {
     pub(crate) arc: usize,
     pub(crate) edge: Edge,
     pub(crate) members: Vec<usize>,
@@ -323,7 +323,7 @@ pub(crate) fn member_tables(measures: &BTreeMap<Key, Measure>, edge: Edge, grid:
 }
 
 impl Bench<'_> {
-    pub(crate) fn describe(&self, group: &Working, member: usize, figure: usize, probe: &Midpoint, value: f64, reference: f64) -> String {
+    pub(crate) fn describe(&self, group: &DraftGroup, member: usize, figure: usize, probe: &Midpoint, value: f64, reference: f64) -> String {
         let arc = &self.logic.arcs[group.arc];
         format!(
             "{} {} {} {}, {} at transition {:.4} ns, load {:.3} fF: {:.2} against {:.2} ps",
@@ -341,7 +341,7 @@ impl Bench<'_> {
 
     /// A group whose states disagree beyond the merge bound at a grid point or probe splits,
     /// and every part keeps the group's grid.
-    pub(crate) fn split(&self, group: Working, store: &Store, offsets: &[usize]) -> Vec<Working> {
+    pub(crate) fn split(&self, group: DraftGroup, store: &Store, offsets: &[usize]) -> Vec<DraftGroup> {
         if group.members.len() < 2 {
             return vec![group];
         }
@@ -362,12 +362,12 @@ impl Bench<'_> {
             .collect();
         group_states(&values)
             .into_iter()
-            .map(|part| Working { members: part.iter().map(|&i| group.members[i]).collect(), ..group.clone() })
+            .map(|part| DraftGroup { members: part.iter().map(|&i| group.members[i]).collect(), ..group.clone() })
             .collect()
     }
 
     /// A group's written form: the slowest member at each point of its grid.
-    pub(crate) fn timing_group(&self, group: &Working, store: &Store, offsets: &[usize]) -> TimingGroup {
+    pub(crate) fn timing_group(&self, group: &DraftGroup, store: &Store, offsets: &[usize]) -> TimingGroup {
         let arc = &self.logic.arcs[group.arc];
         let members: Vec<[Table; 2]> =
             group.members.iter().map(|&m| member_tables(&store[offsets[group.arc] + m], group.edge, &group.grid)).collect();

@@ -28,7 +28,7 @@ pub struct Probe {
 /// One transient to run: an output edge at a table transition and load, with the time the
 /// output takes to settle and the output slew that sets the time step.
 #[derive(Debug, Clone, Copy)]
-pub struct Item {
+pub struct Transient {
     pub transition: f64,
     pub load: f64,
     pub edge: Edge,
@@ -44,7 +44,7 @@ pub(crate) struct Sweep {
 
 impl Bench<'_> {
     /// One nldm deck for an arc state over a list of transients.
-    fn nldm_sweep(&self, arc: &Arc, state: &State, items: &[Item]) -> Result<Sweep> {
+    fn nldm_sweep(&self, arc: &Arc, state: &State, items: &[Transient]) -> Result<Sweep> {
         let vdd = self.corner.vdd;
         // Each input edge starts from the DC state before it, as a static timing view assumes.
         // A second edge in the same transient would inherit charge on the stack's inner nodes.
@@ -136,7 +136,7 @@ impl Bench<'_> {
         Ok(Sweep { deck, expected, count: items.len() })
     }
 
-    fn read_items(&self, kind: ArcKind, figures: &Figures, items: &[Item]) -> Result<Vec<Measure>> {
+    fn read_transients(&self, kind: ArcKind, figures: &Figures, items: &[Transient]) -> Result<Vec<Measure>> {
         let vdd = self.corner.vdd;
         let mut out = Vec::new();
         for (k, item) in items.iter().enumerate() {
@@ -206,7 +206,7 @@ impl Bench<'_> {
     }
 
     /// Runs the transients of each arc state, given by the state's index in `arc_states`.
-    fn run_items(&self, label: &str, wanted: &[(usize, Vec<Item>)]) -> Result<Vec<Vec<Measure>>> {
+    fn run_transients(&self, label: &str, wanted: &[(usize, Vec<Transient>)]) -> Result<Vec<Vec<Measure>>> {
         let list = self.arc_states();
         let mut jobs = Vec::new();
         let mut slices = Vec::new();
@@ -233,7 +233,7 @@ impl Bench<'_> {
         let mut out: Vec<Vec<Measure>> = vec![Vec::new(); wanted.len()];
         for ((figures, (position, slice)), job) in figures.iter().zip(slices).zip(&jobs) {
             let kind = self.logic.arcs[list[wanted[position].0].0].kind;
-            out[position].extend(self.read_items(kind, figures, slice).with_context(|| job.label.clone())?);
+            out[position].extend(self.read_transients(kind, figures, slice).with_context(|| job.label.clone())?);
         }
         Ok(out)
     }
@@ -241,20 +241,20 @@ impl Bench<'_> {
     /// Runs both output edges of every state of the combinational arcs at each point (table
     /// transition, load, settle time, output slew for the time step).
     pub fn run_points(&self, label: &str, points: &[(f64, f64, f64, f64)]) -> Result<Vec<Vec<Point>>> {
-        let items: Vec<Item> = points
+        let items: Vec<Transient> = points
             .iter()
             .flat_map(|&(transition, load, settle, slew)| {
-                [Edge::Rise, Edge::Fall].map(|edge| Item { transition, load, edge, settle, slew })
+                [Edge::Rise, Edge::Fall].map(|edge| Transient { transition, load, edge, settle, slew })
             })
             .collect();
-        let wanted: Vec<(usize, Vec<Item>)> = self
+        let wanted: Vec<(usize, Vec<Transient>)> = self
             .arc_states()
             .iter()
             .enumerate()
             .filter(|(_, (a, _))| matches!(self.logic.arcs[*a].kind, ArcKind::Combinational | ArcKind::Clock { .. }))
             .map(|(i, _)| (i, items.clone()))
             .collect();
-        let measured = self.run_items(label, &wanted)?;
+        let measured = self.run_transients(label, &wanted)?;
         Ok(measured
             .into_iter()
             .map(|state| {
@@ -318,7 +318,7 @@ impl Bench<'_> {
         let line = |(intercept, slope): (f64, f64), load: f64| (intercept + slope * load).max(2e-12) * derate;
         // A disable edge ends on the pull resistor, which charges the load and the output's own
         // capacitance; one time constant with 50 fF for the output moves it well past its threshold.
-        let item = |kind: ArcKind, edge: Edge, transition: f64, load: f64| Item {
+        let item = |kind: ArcKind, edge: Edge, transition: f64, load: f64| Transient {
             transition,
             load,
             edge,
@@ -343,10 +343,10 @@ impl Bench<'_> {
         let mut store: Store = vec![BTreeMap::new(); list.len()];
 
         // every arc and output edge starts as one group of all its states on the initial grid
-        let mut groups: Vec<Working> = Vec::new();
+        let mut groups: Vec<DraftGroup> = Vec::new();
         for (a, arc) in self.logic.arcs.iter().enumerate() {
             for edge in output_edges(arc.kind) {
-                groups.push(Working { arc: a, edge, members: (0..arc.states.len()).collect(), grid: initial.clone() });
+                groups.push(DraftGroup { arc: a, edge, members: (0..arc.states.len()).collect(), grid: initial.clone() });
             }
         }
 
@@ -366,7 +366,7 @@ impl Bench<'_> {
                     }
                 }
             }
-            let wanted: Vec<(usize, Vec<Item>)> = wanted
+            let wanted: Vec<(usize, Vec<Transient>)> = wanted
                 .into_iter()
                 .map(|(index, keys)| {
                     let items = keys
@@ -378,7 +378,7 @@ impl Bench<'_> {
                 .collect();
             let count: usize = wanted.iter().map(|(_, items)| items.len()).sum();
             if count > 0 {
-                let measured = self.run_items(&format!("round{round}"), &wanted)?;
+                let measured = self.run_transients(&format!("round{round}"), &wanted)?;
                 for ((index, items), values) in wanted.iter().zip(measured) {
                     for (it, value) in items.iter().zip(values) {
                         store[*index].insert(key(it.edge, it.transition, it.load), value);

@@ -6,14 +6,14 @@ use std::collections::HashMap;
 use crate::logic::{Arc, ArcKind, Edge, State, input_edge, literal, vector, when_of};
 use crate::run::{Bench, Job, LOAD_MIN, deck};
 use super::measure::{PREAMBLE_GAP, PREAMBLE_RAMP, Wave};
-use super::nldm::Item;
+use super::nldm::Transient;
 
 impl Bench<'_> {
     /// Every input's waveform for one transient of a storage arc, with the start of the timed
     /// edge and the end of the transient. A clock edge first stores the state that the timed edge
     /// changes, with the data at the level that stores it; the data then moves to its level for
     /// the timed edge, and the clock goes back (or, for a clear or preset, to the state's level).
-    pub(crate) fn storage_waves(&self, arc: &Arc, state: &State, item: &Item) -> Result<(Vec<(String, Wave)>, f64, f64)> {
+    pub(crate) fn storage_waves(&self, arc: &Arc, state: &State, item: &Transient) -> Result<(Vec<(String, Wave)>, f64, f64)> {
         let vdd = self.corner.vdd;
         let Some(ff) = &self.logic.ff else { bail!("arc {} -> {} is sequential, but the cell stores nothing", arc.related, arc.output) };
         let (clock, rising) = literal(&ff.clocked_on);

@@ -5,13 +5,13 @@ use anyhow::{Result, bail};
 use crate::liberty::cell::DISABLE_PULL_OHMS;
 use crate::logic::{Arc, ArcKind, Edge};
 use crate::run::Bench;
-use super::nldm::Item;
+use super::nldm::Transient;
 
 impl Bench<'_> {
     /// Elements that hold a three-state output for its bench. An enable arc starts with the
     /// output held at the rail it leaves, by a switch released before the input edge. A disable
     /// arc gives the output a resistor to the other rail, which moves it once the driver is off.
-    pub(crate) fn holds(&self, arc: &Arc, items: &[Item]) -> Result<String> {
+    pub(crate) fn holds(&self, arc: &Arc, items: &[Transient]) -> Result<String> {
         let vdd = self.corner.vdd;
         let edge = items[0].edge;
         let three_state = matches!(arc.kind, ArcKind::Enable { .. } | ArcKind::Disable { .. });
