@@ -1,5 +1,8 @@
 use anyhow::{Context, Result, anyhow, bail};
+use sha2::{Digest, Sha256};
+use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
+use std::sync::Mutex;
 
 use crate::liberty::syntax::{self, Group};
 
@@ -150,15 +153,70 @@ pub fn model_lines_from(text: &str, path: &Path, section: &str) -> Result<Vec<St
 }
 
 /// The included model files with their sizes, for the run cache key.
-pub fn model_files(lines: &[String]) -> Vec<(String, u64)> {
-    lines
-        .iter()
-        .filter_map(|line| line.strip_prefix(".include "))
-        .map(|file| {
-            let size = std::fs::metadata(file).map(|m| m.len()).unwrap_or(0);
-            (file.to_string(), size)
-        })
-        .collect()
+/// Every model file that the corner's lines include, followed through their own includes to the
+/// end, each with the SHA-256 of its contents, in the order first reached. The cache key holds
+/// them, so an edit to any model file misses the cache, whatever its size. A file's hash is taken
+/// once a process.
+pub fn model_files(lines: &[String]) -> Result<Vec<(String, String)>> {
+    static HASHES: Mutex<BTreeMap<PathBuf, String>> = Mutex::new(BTreeMap::new());
+    let mut files = Vec::new();
+    for path in included_files(lines)? {
+        let mut known = HASHES.lock().map_err(|_| anyhow!("the model hashes are poisoned"))?;
+        let hash = match known.get(&path) {
+            Some(hash) => hash.clone(),
+            None => {
+                let hash = file_hash(&path)?;
+                known.insert(path.clone(), hash.clone());
+                hash
+            }
+        };
+        files.push((path.display().to_string(), hash));
+    }
+    Ok(files)
+}
+
+/// The files that `.include` lines reach from the corner's lines, depth first, each once.
+pub fn included_files(lines: &[String]) -> Result<Vec<PathBuf>> {
+    let mut reached = Vec::new();
+    for line in lines {
+        if let Some(path) = include_of(line, Path::new("/")) {
+            follow(&path, &mut reached, 0)?;
+        }
+    }
+    Ok(reached)
+}
+
+fn include_of(line: &str, base: &Path) -> Option<PathBuf> {
+    let trimmed = line.trim_start();
+    let keyword = trimmed.get(..".include".len())?;
+    if !keyword.eq_ignore_ascii_case(".include") {
+        return None;
+    }
+    let rest = trimmed[".include".len()..].trim().trim_matches(|c| c == '"' || c == '\'');
+    (!rest.is_empty()).then(|| base.join(rest))
+}
+
+fn follow(path: &Path, reached: &mut Vec<PathBuf>, depth: usize) -> Result<()> {
+    if depth > 16 {
+        bail!("model includes nest deeper than 16 at {}", path.display());
+    }
+    if reached.iter().any(|known| known == path) {
+        return Ok(());
+    }
+    let text = std::fs::read(path).with_context(|| format!("reading model file {}", path.display()))?;
+    reached.push(path.to_path_buf());
+    let base = path.parent().unwrap_or(Path::new("/")).to_path_buf();
+    for line in String::from_utf8_lossy(&text).lines() {
+        if let Some(included) = include_of(line, &base) {
+            follow(&included, reached, depth + 1)?;
+        }
+    }
+    Ok(())
+}
+
+pub fn file_hash(path: &Path) -> Result<String> {
+    let bytes = std::fs::read(path).with_context(|| format!("reading model file {}", path.display()))?;
+    Ok(Sha256::digest(&bytes).iter().map(|b| format!("{b:02x}")).collect())
 }
 
 #[derive(Debug, Clone)]

@@ -3,7 +3,7 @@ use std::path::PathBuf;
 
 use fogline::cells::{self, CellList, SignoffMisses};
 use fogline::kit::Library;
-use fogline::{characterise, check, liberty, logic, netlist, noise, report};
+use fogline::{characterise, check, liberty, logic, noise, report};
 
 #[derive(Parser)]
 #[command(name = "fogline", about = "Standard-cell characterisation from the kit's transistor netlists")]
@@ -223,7 +223,7 @@ fn main() {
         Command::Noise { command: NoiseCommand::Query { cell, pin, library, corner, kind, width, load, when, from } } => {
             noise::query::print(&cell, &pin, &library, &corner, &kind, width * 1e-12, load * 1e-15, when.as_deref(), &from)
         }
-        Command::Netlist { library, cell, out } => netlist::write(&library, &cell, &out),
+        Command::Netlist { library, cell, out } => logic::write_netlist(&library, &cell, &out),
         Command::CheckMap { liberty, design, top } => check::mapping::check_map(&liberty, &design, top.as_deref()),
         Command::CheckTristate { library, corner, cell, from, build, workers } => check::three_state::run(&library, &corner, &cell, &from, &build, workers),
         Command::CheckNoise { library, corner, cell, pins, loads, from, build, workers } => {

@@ -8,7 +8,7 @@ use fogline::logic::{self, CellLogic};
 use fogline::netlist::{self, Subckt};
 
 const SEED: u64 = 0x9e37_79b9_7f4a_7c15;
-const PER_FIXTURE: usize = 150;
+const PER_FIXTURE: usize = 200;
 
 // Switch-level steps estimated for one analysis; a run above this counts as a miss and is not started
 const WORK_BOUND: u128 = 1_000_000_000;
@@ -36,9 +36,13 @@ enum Kind {
     RepeatedDevice,
     BulkSwap,
     Spacing,
+    LoneNode,
+    GateTie,
+    CommentMark,
+    UnitSuffix,
 }
 
-const KINDS: [Kind; 14] = [
+const KINDS: [Kind; 18] = [
     Kind::DeleteToken,
     Kind::DuplicateLine,
     Kind::SwapNodes,
@@ -53,6 +57,10 @@ const KINDS: [Kind; 14] = [
     Kind::RepeatedDevice,
     Kind::BulkSwap,
     Kind::Spacing,
+    Kind::LoneNode,
+    Kind::GateTie,
+    Kind::CommentMark,
+    Kind::UnitSuffix,
 ];
 
 impl Kind {
@@ -72,6 +80,10 @@ impl Kind {
             Kind::RepeatedDevice => "repeated device",
             Kind::BulkSwap => "bulk swap",
             Kind::Spacing => "sd/sa/sb",
+            Kind::LoneNode => "lone node",
+            Kind::GateTie => "gate tie",
+            Kind::CommentMark => "comment mark",
+            Kind::UnitSuffix => "unit suffix",
         }
     }
 }
@@ -396,6 +408,44 @@ fn mutate(kind: Kind, fixture: &Fixture, random: &mut Xorshift) -> Mutation {
                 }
                 done(other.first, change, join(&out))
             }
+        }
+        Kind::LoneNode => {
+            // a source or drain moved to a node that nothing else touches
+            let token = device.tokens[*random.pick(&[1usize, 3])];
+            let new = format!("lone_{}", random.below(1000));
+            done(device.first, format!("{name} {} moved to {new}", fixture.text_of(&token)), join(&splice(lines, &token, &new)))
+        }
+        Kind::GateTie => {
+            let tied = device.tokens[*random.pick(&[1usize, 3])];
+            let gate = device.tokens[2];
+            let change = format!("{name} gate {} tied to {}", fixture.text_of(&gate), fixture.text_of(&tied));
+            done(device.first, change, join(&splice(lines, &gate, fixture.text_of(&tied))))
+        }
+        Kind::CommentMark => {
+            // ngspice ends the line at the mark, so the tokens after it are gone
+            let token = device.tokens[1 + random.below(device.tokens.len() - 1)];
+            let mark = *random.pick(&[";", "//"]);
+            let new = format!("{mark}{}", fixture.text_of(&token));
+            done(token.line, format!("`{mark}` put before `{}` on {name}", fixture.text_of(&token)), join(&splice(lines, &token, &new)))
+        }
+        Kind::UnitSuffix => {
+            let sizes: Vec<Token> = device.tokens[6..]
+                .iter()
+                .filter(|token| {
+                    let text = fixture.text_of(token).to_ascii_lowercase();
+                    text.starts_with("w=") || text.starts_with("l=")
+                })
+                .copied()
+                .collect();
+            let token = *random.pick(&sizes);
+            let old = fixture.text_of(&token);
+            // a bare CDL number gains a unit, and the SPICE's u becomes another
+            let suffix = *random.pick(&["k", "m", "n", "meg"]);
+            let new = match old.strip_suffix('u') {
+                Some(stem) => format!("{stem}{suffix}"),
+                None => format!("{old}{suffix}"),
+            };
+            done(token.line, format!("{old} on {name} became {new}"), join(&splice(lines, &token, &new)))
         }
         Kind::Spacing => {
             let value = *random.pick(&["-0.65", "0"]);

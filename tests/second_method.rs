@@ -30,7 +30,7 @@ fn setup(name: &str) -> Setup {
     let cell = netlist::find(&cells, "sky130_fd_sc_hd__inv_1").unwrap().clone();
     let logic = logic::analyse(&cell).unwrap();
     let folder = std::env::temp_dir().join(format!("fogline-{name}-{}", std::process::id()));
-    let runner = Runner::new(&folder, 2, &kit::model_files(&models)).unwrap();
+    let runner = Runner::new(&folder, 2, &kit::model_files(&models).unwrap()).unwrap();
     Setup { cell, models, corner, header, logic, runner, folder }
 }
 

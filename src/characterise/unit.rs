@@ -28,7 +28,7 @@ pub fn characterise(
     misses: &cells::SignoffMisses,
 ) -> Result<Summary> {
     let run::Prepared { kit, corner, header, models, loaded, logic } = run::prepare(unit.library, &unit.corner, &unit.cell)?;
-    let runner = Runner::new(build, workers_or_cores(workers), &kit::model_files(&models))?;
+    let runner = Runner::new(build, workers_or_cores(workers), &kit::model_files(&models)?)?;
     let cpu_before = run::children_cpu_seconds()?;
     let units = Units::of(&header);
     let area = kit::lef_area(&kit.lef(unit.library), &loaded.subckt.name)?;

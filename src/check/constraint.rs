@@ -454,7 +454,7 @@ pub fn run(library: &str, corner: &str, cell: &str, from: &Path, build: &Path, w
     let path = from.join(library.name()).join(&corner.name).join(format!("{cell}.lib"));
     let text = syntax::read_file(&path)?;
     let written = syntax::parse(&text, &path.display().to_string())?;
-    let runner = Runner::new(build, workers_or_cores(workers), &kit::model_files(&models))?;
+    let runner = Runner::new(build, workers_or_cores(workers), &kit::model_files(&models)?)?;
     let netlist = netlist::to_spice(&loaded.subckt);
     let setup = crate::check::constraint::Setup {
         cell: &loaded.subckt.name,

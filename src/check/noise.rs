@@ -360,7 +360,7 @@ pub fn run(library: &str, corner: &str, cell: &str, pins: &[String], loads: Opti
     let noise_path = folder.join(format!("{cell}.noise.lib"));
     let noise = syntax::parse(&syntax::read_file(&noise_path)?, &noise_path.display().to_string())?;
     let curves = crate::check::noise::lightest(crate::noise::read_noise_file(&noise, &loaded.subckt.name)?, loads)?;
-    let runner = Runner::new(build, workers_or_cores(workers), &kit::model_files(&models))?;
+    let runner = Runner::new(build, workers_or_cores(workers), &kit::model_files(&models)?)?;
     let inverter = crate::netlist::load(&kit, library, "inv_1")?;
     let receiver = crate::noise::receiver(&inverter.subckt, &models, &corner, &runner)?;
     let netlist = netlist::to_spice(&loaded.subckt);

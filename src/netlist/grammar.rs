@@ -136,7 +136,11 @@ fn items(input: &str) -> IResult<&str, Vec<Item<'_>>> {
 
 /// Cuts a `$` comment. As in ngspice, `$` opens a comment only at the start
 /// of a word, so a node name may still hold one.
+/// A line as ngspice reads it: cut at `;` and `//` wherever they stand, and at a `$` that starts
+/// the line or follows a blank.
 fn strip_comment(line: &str) -> &str {
+    let line = line.find(';').map_or(line, |at| &line[..at]);
+    let line = line.find("//").map_or(line, |at| &line[..at]);
     let bytes = line.as_bytes();
     let mut from = 0;
     while let Some(found) = line[from..].find('$') {

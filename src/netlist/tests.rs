@@ -1,6 +1,6 @@
 fn ranges() -> SizeRanges {
-    let range = SizeRange { w: (0.36, 100.0), l: (0.15, 20.0) };
-    BTreeMap::from([("sky130_fd_pr__nfet_01v8".to_string(), range), ("sky130_fd_pr__pfet_01v8_hvt".to_string(), range)])
+    let range = SizeRange::single((0.36, 100.0), (0.15, 20.0));
+    BTreeMap::from([("sky130_fd_pr__nfet_01v8".to_string(), range.clone()), ("sky130_fd_pr__pfet_01v8_hvt".to_string(), range)])
 }
 
 const INVERTER: &str = ".subckt inv A VGND VNB VPB VPWR Y\nX0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u\nX1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u\n.ends\n";
@@ -39,6 +39,53 @@ fn rails_bulks_and_sizes_are_validated() {
     other.remove("sky130_fd_pr__nfet_01v8");
     let cell = parse(INVERTER, "inv.spice").unwrap().remove(0);
     assert!(validate(&cell, &other).is_err());
+}
+
+#[test]
+fn nodes_and_gates_must_make_a_circuit() {
+    // a drain moved to a node nothing else touches, and a gate tied to its own source or drain
+    let error = format!("{:#}", checked(&INVERTER.replacen("X0 Y A", "X0 lonely A", 1)).unwrap_err());
+    assert!(error.contains("node lonely") && error.contains("one terminal") && error.contains("inv.spice:2"), "{error}");
+    let error = format!("{:#}", checked(&INVERTER.replacen("X0 Y A VGND", "X0 Y A A", 1)).unwrap_err());
+    assert!(error.contains("X0") && error.contains("gate is tied to its own source"), "{error}");
+    assert!(checked(&INVERTER.replacen("X1 Y A VPWR", "X1 A A VPWR", 1)).is_err());
+    // an inner node that only gates reach, and one that two channels share
+    let gates_only = INVERTER.replacen("X0 Y A VGND", "X0 Y inner VGND", 1).replacen("X1 Y A VPWR", "X1 Y inner VPWR", 1);
+    let error = format!("{:#}", checked(&gates_only).unwrap_err());
+    assert!(error.contains("node inner") && error.contains("gates only"), "{error}");
+    let stacked = INVERTER.replacen("X0 Y A VGND", "X0 Y A mid", 1).replacen(".ends", "X2 mid A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u\n.ends", 1);
+    checked(&stacked).unwrap();
+}
+
+#[test]
+fn comments_end_a_line_as_ngspice_reads_it() {
+    // ngspice cuts a line at ; and //, so what follows is no node
+    for mark in ["; note", "// note", " $ note"] {
+        let text = INVERTER.replacen("l=150000u\n", &format!("l=150000u{mark}\n"), 1);
+        let cell = parse(&text, "inv.spice").unwrap().remove(0);
+        assert_eq!(cell.devices[0].extra, vec![], "{mark}");
+        validate(&cell, &ranges()).unwrap();
+    }
+    let cut = INVERTER.replacen("X0 Y A VGND", "X0 Y A; VGND", 1);
+    assert!(parse(&cut, "inv.spice").is_err());
+    // a $ inside a word stays
+    let text = INVERTER.replacen("X0 Y A", "X0 Y$1 A", 1);
+    assert_eq!(parse(&text, "inv.spice").unwrap()[0].devices[0].drain, "Y$1");
+}
+
+#[test]
+fn width_and_length_lie_in_one_bin() {
+    // a wide bin at long lengths and a narrow one at short: each range alone passes either size
+    let bins = SizeRange { w: (0.36, 100.0), l: (0.15, 20.0), bins: vec![((0.36, 1.0), (0.15, 0.5)), ((1.0, 100.0), (1.0, 20.0))] };
+    let ranges = BTreeMap::from([("sky130_fd_pr__nfet_01v8".to_string(), bins), ("sky130_fd_pr__pfet_01v8_hvt".to_string(), SizeRange::single((0.36, 100.0), (0.15, 20.0)))]);
+    let check = |text: &str| validate(&parse(text, "inv.spice").unwrap().remove(0), &ranges);
+    check(INVERTER).unwrap();
+    check(&INVERTER.replacen("w=650000u l=150000u", "w=5e+06u l=2e+06u", 1)).unwrap();
+    let error = format!("{:#}", check(&INVERTER.replacen("w=650000u l=150000u", "w=5e+06u l=150000u", 1)).unwrap_err());
+    assert!(error.contains("outside every bin") && error.contains("X0"), "{error}");
+    // just past a bin's edge, in either axis
+    assert!(check(&INVERTER.replacen("w=650000u l=150000u", "w=1.002e+06u l=500000u", 1)).is_err());
+    assert!(check(&INVERTER.replacen("w=650000u l=150000u", "w=650000u l=502000u", 1)).is_err());
 }
 
 #[test]
@@ -834,3 +881,5 @@ fn round_trip_whole_files() {
         }
     }
 }
+
+

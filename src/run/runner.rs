@@ -37,15 +37,18 @@ pub struct Runner {
 }
 
 impl Runner {
-    /// `models` are the included model files with their sizes; they and the ngspice version
-    /// enter every cache key.
-    pub fn new(build: &Path, workers: usize, models: &[(String, u64)]) -> Result<Runner> {
+    /// `models` are the model files reached from the corner's includes with the SHA-256 of each;
+    /// they and the ngspice version enter every cache key.
+    pub fn new(build: &Path, workers: usize, models: &[(String, String)]) -> Result<Runner> {
+        if workers == 0 {
+            bail!("no worker to run ngspice: give at least one");
+        }
         let version = ngspice_version()?;
         let mut key = format!("{version}\n{SPICEINIT}");
-        for (file, size) in models {
-            key.push_str(&format!("\n{file} {size}"));
+        for (file, hash) in models {
+            key.push_str(&format!("\n{file} {hash}"));
         }
-        Ok(Runner { build: build.to_path_buf(), workers: workers.max(1), key, tally: Tally::default() })
+        Ok(Runner { build: build.to_path_buf(), workers, key, tally: Tally::default() })
     }
 
     pub fn hash(&self, deck: &str) -> String {
@@ -284,5 +287,33 @@ mod tests {
         assert!(error_line("Error: could not find a valid modelname\n").is_some());
         assert!(error_line("meas tran d1 failed!\n").is_some());
         assert!(error_line("Circuit: fogline\nd1 = 1e-10\n").is_none());
+    }
+
+    #[test]
+    fn a_same_size_edit_to_a_nested_model_misses_the_cache() {
+        use crate::kit::{file_hash, included_files};
+        let dir = std::env::temp_dir().join(format!("fogline-models-{}", std::process::id()));
+        std::fs::create_dir_all(dir.join("corner")).unwrap();
+        std::fs::write(dir.join("top.spice"), ".include \"corner/middle.spice\"\n").unwrap();
+        std::fs::write(dir.join("corner/middle.spice"), "* middle\n.INCLUDE ../leaf.spice\n.include ../leaf.spice\n").unwrap();
+        std::fs::write(dir.join("leaf.spice"), ".param sw_vth0=0.0\n").unwrap();
+        let lines = vec![format!(".include {}", dir.join("top.spice").display())];
+        let reached = included_files(&lines).unwrap();
+        let names: Vec<String> = reached.iter().map(|p| p.strip_prefix(&dir).unwrap().display().to_string()).collect();
+        assert_eq!(names, ["top.spice", "corner/middle.spice", "corner/../leaf.spice"]);
+        let key = || {
+            let models: Vec<(String, String)> = reached.iter().map(|p| (p.display().to_string(), file_hash(p).unwrap())).collect();
+            Runner::new(&dir, 1, &models).unwrap().hash("deck")
+        };
+        let before = key();
+        assert_eq!(key(), before);
+        // the same bytes but one, two includes down
+        std::fs::write(dir.join("leaf.spice"), ".param sw_vth0=0.3\n").unwrap();
+        assert_ne!(key(), before);
+        // an include that reaches nothing fails, and so does a runner without workers
+        std::fs::write(dir.join("leaf.spice"), ".include gone.spice\n").unwrap();
+        assert!(included_files(&lines).is_err());
+        assert!(Runner::new(&dir, 0, &[]).is_err());
+        std::fs::remove_dir_all(&dir).ok();
     }
 }
