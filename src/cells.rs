@@ -46,6 +46,11 @@ impl CellList {
                 bail!("immunity corner {name} is not among the list's corners");
             }
         }
+        for (kind, names) in [("library", &self.libraries), ("corner", &self.corners), ("cell", &self.cells)] {
+            if let Some(twice) = names.iter().enumerate().find(|(at, name)| names[..*at].contains(name)).map(|(_, name)| name) {
+                bail!("{kind} {twice} is listed twice");
+            }
+        }
         for cell in &self.cells {
             if drive_of(cell).is_none() {
                 bail!("cell {cell} has no drive suffix such as _1");

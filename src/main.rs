@@ -26,7 +26,7 @@ enum Command {
         out: PathBuf,
         #[arg(long, default_value = "build")]
         build: PathBuf,
-        #[arg(long)]
+        #[arg(long, value_parser = at_least_one)]
         workers: Option<usize>,
         /// Timing groups left out on the sign-off's word
         #[arg(long, default_value = "cells/signoff_misses.toml")]
@@ -43,7 +43,7 @@ enum Command {
         out: PathBuf,
         #[arg(long, default_value = "build")]
         build: PathBuf,
-        #[arg(long)]
+        #[arg(long, value_parser = at_least_one)]
         workers: Option<usize>,
         /// Markdown record of every unit: groups, grid, size, transients and CPU time
         #[arg(long)]
@@ -90,7 +90,7 @@ enum Command {
         from: PathBuf,
         #[arg(long, default_value = "build")]
         build: PathBuf,
-        #[arg(long)]
+        #[arg(long, value_parser = at_least_one)]
         workers: Option<usize>,
     },
     /// Compare one setup and one hold value of a written storage cell with a direct sweep of the
@@ -106,7 +106,7 @@ enum Command {
         from: PathBuf,
         #[arg(long, default_value = "build")]
         build: PathBuf,
-        #[arg(long)]
+        #[arg(long, value_parser = at_least_one)]
         workers: Option<usize>,
     },
     /// Compare a written cell's arc curves with direct bisections at unseen widths, and its pin
@@ -130,7 +130,7 @@ enum Command {
         from: PathBuf,
         #[arg(long, default_value = "build")]
         build: PathBuf,
-        #[arg(long)]
+        #[arg(long, value_parser = at_least_one)]
         workers: Option<usize>,
     },
     /// Map a design onto a library with Yosys and fail on any warning or cell not of the library
@@ -240,4 +240,13 @@ fn main() {
 fn fail(error: anyhow::Error) -> ! {
     eprintln!("fogline: {error:#}");
     std::process::exit(1);
+}
+
+/// A worker count, refused at zero.
+fn at_least_one(text: &str) -> Result<usize, String> {
+    match text.parse::<usize>() {
+        Ok(0) => Err("at least one worker runs ngspice".to_string()),
+        Ok(count) => Ok(count),
+        Err(e) => Err(e.to_string()),
+    }
 }

@@ -3,7 +3,8 @@ use std::collections::BTreeSet;
 use std::path::{Path, PathBuf};
 
 /// Stages from the lowest, in the order of the data flow. liberty::syntax is the Liberty
-/// language itself and imports nothing of ours, so every stage may read and print with it.
+/// language itself and liberty::reader the checks of a written file; neither imports anything of
+/// ours but the language, so every stage may read, check and print with them.
 const STAGES: [&str; 10] = ["kit", "cells", "netlist", "logic", "run", "noise", "liberty", "characterise", "check", "report"];
 
 fn sources(folder: &Path, into: &mut Vec<PathBuf>) {
@@ -50,7 +51,7 @@ fn wrong_imports(stage: &str, named: &BTreeSet<(String, String)>) -> Vec<String>
             wrong.push(format!("{target} is no stage"));
             continue;
         };
-        let syntax = target == "liberty" && module == "syntax";
+        let syntax = target == "liberty" && (module == "syntax" || module == "reader");
         if theirs > own && !syntax {
             wrong.push(format!("{stage} imports {target}::{module}, a higher stage"));
         }
@@ -81,9 +82,12 @@ fn stages_import_only_lower_stages() {
     }
     assert!(wrong.is_empty(), "imports against the stage order:\n{}", wrong.join("\n"));
 
-    // the Liberty language imports nothing of ours
-    let syntax = std::fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join("src/liberty/syntax.rs")).unwrap();
-    assert!(imports(&syntax).is_empty(), "liberty/syntax.rs imports {:?}", imports(&syntax));
+    // the Liberty language imports nothing of ours, and the reader only the language
+    let source = |path: &str| std::fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join(path)).unwrap();
+    let syntax = imports(&source("src/liberty/syntax.rs"));
+    assert!(syntax.is_empty(), "liberty/syntax.rs imports {syntax:?}");
+    let reader = source("src/liberty/reader.rs");
+    assert!(imports(&reader).is_empty() && reader.contains("use super::syntax::"), "liberty/reader.rs imports more than the language");
 }
 
 #[test]

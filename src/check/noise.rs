@@ -5,7 +5,8 @@ use std::collections::{BTreeSet, HashMap};
 use std::path::Path;
 
 use crate::kit::{self, Corner, Library};
-use crate::liberty::syntax::{self, Group};
+use crate::liberty::reader::read_written;
+use crate::liberty::syntax::Group;
 use crate::logic::parse_expr;
 use crate::netlist;
 use crate::noise::{EDGE, Fit, Kind, Receiver, WrittenCurve, agrees, bound};
@@ -356,9 +357,9 @@ pub fn run(library: &str, corner: &str, cell: &str, pins: &[String], loads: Opti
     let Prepared { kit, corner, header: _, models, loaded, logic: _ } = prepare(library, corner, cell)?;
     let folder = from.join(library.name()).join(&corner.name).join("cells");
     let path = folder.join(format!("{cell}.lib"));
-    let cell_lib = syntax::parse(&syntax::read_file(&path)?, &path.display().to_string())?;
+    let cell_lib = read_written(&path)?;
     let noise_path = folder.join(format!("{cell}.noise.lib"));
-    let noise = syntax::parse(&syntax::read_file(&noise_path)?, &noise_path.display().to_string())?;
+    let noise = read_written(&noise_path)?;
     let curves = crate::check::noise::lightest(crate::noise::read_noise_file(&noise, &loaded.subckt.name)?, loads)?;
     let runner = Runner::new(build, workers_or_cores(workers), &kit::model_files(&models)?)?;
     let inverter = crate::netlist::load(&kit, library, "inv_1")?;

@@ -5,7 +5,8 @@ use std::path::Path;
 
 use crate::kit::{self, Library};
 use crate::liberty::cell::{DISABLE_PULL_OHMS, DISABLE_SHARE};
-use crate::liberty::syntax::{self, Group, unit};
+use crate::liberty::reader::read_written;
+use crate::liberty::syntax::{Group, unit};
 use crate::liberty::table::{ARCS_ABS, ARCS_PCT};
 use crate::liberty::{interpolate, within};
 use crate::logic::{self, parse_expr};
@@ -328,8 +329,7 @@ pub fn run(library: &str, corner: &str, cell: &str, from: &Path, build: &Path, w
     let library = Library::parse(library)?;
     let Prepared { kit: _, corner, header, models, loaded, logic } = prepare(library, corner, cell)?;
     let path = from.join(library.name()).join(&corner.name).join(format!("{cell}.lib"));
-    let text = syntax::read_file(&path)?;
-    let written = syntax::parse(&text, &path.display().to_string())?;
+    let written = read_written(&path)?;
     let runner = Runner::new(build, workers_or_cores(workers), &kit::model_files(&models)?)?;
     let netlist = netlist::to_spice(&loaded.subckt);
     let setup = crate::check::three_state::Setup {

@@ -3,6 +3,7 @@
 pub mod budget;
 pub mod cell;
 pub mod merge;
+pub mod reader;
 pub mod syntax;
 pub mod table;
 pub mod writer;

@@ -26,11 +26,20 @@ pub enum Item {
     Comment(String),
 }
 
-#[derive(Debug, Clone, PartialEq, Default)]
+#[derive(Debug, Clone, Default)]
 pub struct Group {
     pub kind: String,
     pub names: Vec<Value>,
     pub items: Vec<Item>,
+    /// The line its head was read from, 0 for a group made here
+    pub line: usize,
+}
+
+/// Groups are equal wherever they were read from.
+impl PartialEq for Group {
+    fn eq(&self, other: &Group) -> bool {
+        (&self.kind, &self.names, &self.items) == (&other.kind, &other.names, &other.items)
+    }
 }
 
 pub fn str(s: &str) -> Value {
@@ -50,8 +59,10 @@ impl Value {
 
     pub fn as_f64(&self) -> Result<f64> {
         let text = self.text().trim();
-        text.parse()
-            .map_err(|_| anyhow!("`{text}` is not a number"))
+        match text.parse::<f64>() {
+            Ok(value) if value.is_finite() => Ok(value),
+            _ => bail!("`{text}` is not a finite number"),
+        }
     }
 
     pub fn list(&self) -> Result<Vec<f64>> {
@@ -63,9 +74,10 @@ impl Value {
             .map(|field| {
                 // A row may itself be split with a backslash continuation.
                 let field = field.trim_matches(|c: char| c.is_whitespace() || c == '\\');
-                field
-                    .parse()
-                    .map_err(|_| anyhow!("`{field}` in \"{text}\" is not a number"))
+                match field.parse::<f64>() {
+                    Ok(value) if value.is_finite() => Ok(value),
+                    _ => Err(anyhow!("`{field}` in \"{text}\" is not a finite number")),
+                }
             })
             .collect()
     }
@@ -77,6 +89,7 @@ impl Group {
             kind: kind.to_string(),
             names: names.iter().map(|name| str(name)).collect(),
             items: Vec::new(),
+            line: 0,
         }
     }
 
@@ -174,9 +187,24 @@ pub fn parse_header(text: &str, file: &str) -> Result<Group> {
 
 fn run(text: &str, file: &str, header: bool) -> Result<Group> {
     match library(text, header) {
-        Ok((_, group)) => Ok(group),
+        Ok((_, mut group)) => {
+            let ends: Vec<usize> = text.bytes().enumerate().filter(|&(_, b)| b == b'\n').map(|(at, _)| at).collect();
+            number_lines(&mut group, text.len(), &ends);
+            Ok(group)
+        }
         Err(nom::Err::Error(error) | nom::Err::Failure(error)) => Err(error.report(text, file)),
         Err(nom::Err::Incomplete(_)) => bail!("{file}: input ended early"),
+    }
+}
+
+/// A group's head is read with the bytes left after it in `line`; this makes that a line number,
+/// from the offsets of the text's line ends.
+fn number_lines(group: &mut Group, length: usize, ends: &[usize]) {
+    group.line = 1 + ends.partition_point(|&end| end < length.saturating_sub(group.line));
+    for item in &mut group.items {
+        if let Item::Group(inner) = item {
+            number_lines(inner, length, ends);
+        }
     }
 }
 
@@ -433,6 +461,7 @@ fn attribute_or_group(input: &str, stop_at_cell: bool) -> Parsed<'_, Item> {
             kind: name.to_string(),
             names: args,
             items,
+            line: input.len(),
         };
         return Ok((rest, Item::Group(group)));
     }
@@ -654,6 +683,7 @@ mod tests {
             kind: "pin".to_string(),
             names: vec![word("A1")],
             items: Vec::new(),
+            line: 0,
         };
         input.push_simple("direction", str("input"));
         input.push_simple("capacitance", word("0.0046000000"));
@@ -1092,5 +1122,21 @@ mod tests {
             .unwrap_err()
             .to_string();
         assert!(error.contains("/nonexistent/nokit.lib"), "{error}");
+    }
+
+    #[test]
+    fn groups_know_their_line_and_numbers_must_be_finite() {
+        let text = "/* first */\nlibrary (x) {\n  cell (a) {\n    pin (A) { capacitance : 1 ; }\n  }\n\n  cell (b) {\n  }\n}\n";
+        let library = parse(text, "lines.lib").unwrap();
+        assert_eq!(library.line, 2);
+        assert_eq!(library.group("cell", "a").unwrap().line, 3);
+        assert_eq!(library.group("cell", "a").unwrap().group("pin", "A").unwrap().line, 4);
+        assert_eq!(library.group("cell", "b").unwrap().line, 7);
+        for bad in ["NaN", "nan", "inf", "-inf", "abc", ""] {
+            assert!(word(bad).as_f64().is_err(), "{bad}");
+            assert!(str(&format!("1, {bad}, 2")).list().is_err(), "{bad}");
+        }
+        assert_eq!(str("1, -2.5e-3").list().unwrap(), vec![1.0, -2.5e-3]);
+        assert_eq!(word("0.0001").as_f64().unwrap(), 0.0001);
     }
 }

@@ -122,7 +122,7 @@ pub fn read_noise_file(library: &Group, cell: &str) -> Result<Vec<WrittenCurve>>
         _ => bail!("the noise file lacks capacitive_load_unit"),
     };
     let group = library.group("cell", cell).ok_or_else(|| anyhow!("the noise file holds no cell {cell}"))?;
-    let mut out = Vec::new();
+    let mut out: Vec<WrittenCurve> = Vec::new();
     for pin in group.groups("pin") {
         let output = pin.name().unwrap_or_default().to_string();
         for timing in pin.groups("timing") {
@@ -132,7 +132,7 @@ pub fn read_noise_file(library: &Group, cell: &str) -> Result<Vec<WrittenCurve>>
                 let suffix = kind.suffix();
                 let table_name = format!("noise_immunity_{suffix}");
                 let Some(table) = timing.groups(&table_name).next() else { continue };
-                let what = format!("{related} to {output} when {when:?}, {} kind", kind.name());
+                let what = format!("line {}, cell {cell}: {related} to {output} when {when:?}, {} kind", table.line, kind.name());
                 let axis = |name: &str| -> Result<Vec<f64>> {
                     table.complex(name).and_then(|v| v.first()).ok_or_else(|| anyhow!("{what}: no {name}"))?.list()
                 };
@@ -157,7 +157,7 @@ pub fn read_noise_file(library: &Group, cell: &str) -> Result<Vec<WrittenCurve>>
                         .as_f64()
                 };
                 let scale = time / 1e-9;
-                out.push(WrittenCurve {
+                let curve = WrittenCurve {
                     pin: related.clone(),
                     output: output.clone(),
                     when: when.clone(),
@@ -172,7 +172,24 @@ pub fn read_noise_file(library: &Group, cell: &str) -> Result<Vec<WrittenCurve>>
                     },
                     dc_height: number("dc_height")?,
                     narrowest: number("narrowest_width")? * time,
-                });
+                };
+                // the fit's bounds (architecture, Noise); both sides are written to the same digits
+                let fit = curve.fit;
+                if fit.area < 0.0 || fit.height > curve.dc_height || fit.width > curve.narrowest * 1e9 * (1.0 + 1e-9) {
+                    bail!(
+                        "{what}: coefficients {} V, {} V ns, {} ns outside their bounds (area at least 0, height at most the DC failing height {} V, width at most the narrowest failing width {} ns)",
+                        fit.height,
+                        fit.area,
+                        fit.width,
+                        curve.dc_height,
+                        curve.narrowest * 1e9
+                    );
+                }
+                let same = |c: &WrittenCurve| c.pin == curve.pin && c.output == curve.output && c.when == curve.when && c.kind == curve.kind && c.load == curve.load;
+                if out.iter().any(same) {
+                    bail!("{what}: the curve at {} fF is written twice", curve.load * 1e15);
+                }
+                out.push(curve);
             }
         }
     }

@@ -1,9 +1,12 @@
 //! Immunity queries on written files (Fogline specification, section 4.8)
 
 use anyhow::{Result, anyhow, bail};
+use std::collections::HashMap;
 use std::path::Path;
 
 use crate::kit::Library;
+use crate::logic::parse_expr;
+use crate::liberty::reader::read_written;
 use crate::liberty::syntax::{self, Group};
 use super::curve::{Fit, Kind, WrittenCurve, read_noise_file};
 
@@ -90,6 +93,18 @@ pub fn between_loads(curves: &[LoadCurve], load: f64, width: f64, top: f64) -> R
 /// CELL.lib, or its DC margin, in that order. Widths in seconds.
 #[allow(clippy::too_many_arguments)]
 pub fn answer(cell_lib: &Group, cell: &str, curves: &[WrittenCurve], pin: &str, kind: Kind, when: Option<&str>, load: f64, width: f64) -> Result<Answer> {
+    if !(width.is_finite() && width > 0.0) {
+        bail!("a glitch width of {width:e} s: widths must be above zero");
+    }
+    if !(load.is_finite() && load >= 0.0) {
+        bail!("a load of {load:e} F: loads must be zero or more");
+    }
+    if let Some(when) = when {
+        let cell_group = cell_lib.group("cell", cell).ok_or_else(|| anyhow!("the library holds no cell {cell}"))?;
+        if !sensitises(cell_group, pin, when)? {
+            bail!("{cell} has no state {when:?} in which {pin} moves an output");
+        }
+    }
     let answer = source_answer(cell_lib, cell, curves, pin, kind, when, load, width)?;
     // a curve above the rails means no glitch within them fails
     let vdd = cell_lib.simple("nom_voltage").ok_or_else(|| anyhow!("the library lacks nom_voltage"))?.as_f64()?;
@@ -97,6 +112,43 @@ pub fn answer(cell_lib: &Group, cell: &str, curves: &[WrittenCurve], pin: &str, 
 }
 
 #[allow(clippy::too_many_arguments)]
+/// Whether `when`, a term of every input but `pin`, is a state of the written functions in which
+/// `pin` moves an output.
+fn sensitises(cell: &Group, pin: &str, when: &str) -> Result<bool> {
+    let inputs: Vec<&str> = cell
+        .groups("pin")
+        .filter(|p| p.simple("direction").is_some_and(|d| d.text() == "input"))
+        .filter_map(|p| p.name())
+        .collect();
+    if !inputs.contains(&pin) {
+        bail!("{pin} is no input of {}", cell.name().unwrap_or_default());
+    }
+    let mut values: HashMap<String, bool> = HashMap::new();
+    for literal in when.split('&').map(str::trim) {
+        let (name, level) = match literal.strip_prefix('!') {
+            Some(name) => (name.trim(), false),
+            None => (literal, true),
+        };
+        if name == pin || !inputs.contains(&name) || values.insert(name.to_string(), level).is_some() {
+            return Ok(false);
+        }
+    }
+    if values.len() + 1 != inputs.len() {
+        return Ok(false);
+    }
+    for output in cell.groups("pin") {
+        let Some(function) = output.simple("function") else { continue };
+        let expr = parse_expr(function.text())?;
+        values.insert(pin.to_string(), false);
+        let low = expr.eval(&values)?;
+        values.insert(pin.to_string(), true);
+        if expr.eval(&values)? != low {
+            return Ok(true);
+        }
+    }
+    Ok(false)
+}
+
 fn source_answer(cell_lib: &Group, cell: &str, curves: &[WrittenCurve], pin: &str, kind: Kind, when: Option<&str>, load: f64, width: f64) -> Result<Answer> {
     let width_ns = width / 1e-9;
     if let Some(when) = when {
@@ -147,16 +199,29 @@ pub fn print(cell: &str, pin: &str, library: &str, corner: &str, kind: &str, wid
     };
     let folder = from.join(library.name()).join(corner);
     let path = folder.join(format!("{cell}.lib"));
-    let cell_lib = syntax::parse(&syntax::read_file(&path)?, &path.display().to_string())?;
+    let cell_lib = read_written(&path)?;
     let kit_name = library.kit_name(cell);
     let noise_path = folder.join(format!("{cell}.noise.lib"));
     let curves = if noise_path.exists() {
-        let noise = syntax::parse(&syntax::read_file(&noise_path)?, &noise_path.display().to_string())?;
+        let noise = read_written(&noise_path)?;
         read_noise_file(&noise, &kit_name)?
     } else {
         Vec::new()
     };
     let answer = crate::noise::query::answer(&cell_lib, &kit_name, &curves, pin, kind, when, load, width)?;
+    // past the written loads the nearest load answers, and the consumer is told
+    let loads: Vec<f64> = curves.iter().filter(|c| c.pin == pin && c.kind == kind).map(|c| c.load).collect();
+    let (lightest, heaviest) = loads.iter().fold((f64::INFINITY, 0.0f64), |(low, high), &l| (low.min(l), high.max(l)));
+    if !loads.is_empty() && (load < lightest || load > heaviest) {
+        let nearest = if load < lightest { lightest } else { heaviest };
+        eprintln!(
+            "note: {:.3} fF is outside the written loads of {pin}, {:.3} to {:.3} fF; answered at {:.3} fF",
+            load * 1e15,
+            lightest * 1e15,
+            heaviest * 1e15,
+            nearest * 1e15
+        );
+    }
     let source = match &answer.source {
         crate::noise::query::Source::Arc { when } => format!("arc curve when {when}"),
         crate::noise::query::Source::Pin => "pin curve".to_string(),
@@ -227,10 +292,12 @@ mod tests {
   input_voltage (c_B) { vil : 0.65 ; vih : 0.95 ; vimin : 0 ; vimax : 1.8 ; }
   cell (c) {
     pin (A) {
+      direction : input ;
       input_voltage : c_A ;
       hyperbolic_noise_low () { height_coefficient : 0.75 ; area_coefficient : 0.02 ; width_coefficient : 0.005 ; }
     }
-    pin (B) { input_voltage : c_B ; }
+    pin (B) { direction : input ; input_voltage : c_B ; }
+    pin (Y) { direction : output ; function : "A^B" ; }
   }
 }
 "#;
@@ -272,7 +339,14 @@ mod tests {
         // a curve above the rails: no height within them fails
         let narrow = answer(&library, "c", &curves, "A", Kind::Rise, None, 0.5e-15, 0.015e-9).unwrap();
         assert_eq!(narrow.height, None);
-        // an unknown pin or cell fails
+        // a state the cell does not have, a width that is no glitch, an unknown pin or cell fail
+        for when in ["A", "C", "B&!B", ""] {
+            assert!(answer(&library, "c", &curves, "A", Kind::Rise, Some(when), 0.5e-15, width).is_err(), "{when}");
+        }
+        for bad in [0.0, -1e-12, f64::NAN] {
+            assert!(answer(&library, "c", &curves, "A", Kind::Rise, Some("B"), 0.5e-15, bad).is_err());
+        }
+        assert!(answer(&library, "c", &curves, "A", Kind::Rise, Some("B"), f64::NAN, width).is_err());
         assert!(answer(&library, "c", &curves, "Z", Kind::Rise, None, 0.5e-15, width).is_err());
         assert!(answer(&library, "nokit", &curves, "A", Kind::Rise, None, 0.5e-15, width).is_err());
     }

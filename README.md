@@ -27,7 +27,13 @@ The project's sign-off is the machine's `signoff` command, configured in signoff
 
 ## Netlist checks
 
-Every command that loads a cell checks it before anything is simulated. The rails are the subcircuit's ports in the roles the kit's pg_pins give them (VPWR and VGND as supplies, VPB and VNB as the wells), and a cell whose ports lack one of them fails with its file and line. A port listed twice, two devices of one name, and sa, sb or sd that is not positive fail where they are read. Each device's bulk must be the well of its polarity, and its width per finger and length must lie inside its model's bins, which are read from the model files that the corner includes. A device multiplier must be a whole number up to 1000 and sa, sb and sd at most 100 um, limits that no drawn cell comes near. A logic error names the devices that conduct each way, or the nodes and devices of the loop, before it says what is not characterised, and a nearest-drive stand-in is printed on stderr by every command that makes it and listed in the characterisation record. tests/mutation.rs applies 300 single changes, drawn with a fixed seed, to cut-down copies of both kit netlists in tests/fixtures/, and lists by kind every change that neither fails with one clear line nor leaves the function, arcs and devices as they were.
+Every command that loads a cell checks it before anything is simulated, and `fogline netlist` writes a subcircuit only once it has passed these checks and the logic analysis. The rails are the subcircuit's ports in the roles the kit's pg_pins give them (VPWR and VGND as supplies, VPB and VNB as the wells), and a cell whose ports lack one of them fails with its file and line. A port listed twice, two devices of one name, and sa, sb or sd that is not positive fail where they are read. A line ends where ngspice ends it: at `;` or `//` anywhere, and at a `$` that starts the line or follows a blank. Every node that is not a port must touch at least two device terminals, one of them a channel (a drain, a source, or an end of a kit resistor or diode), and no gate may sit on its own device's source or drain. Each device's bulk must be the well of its polarity, and its width per finger and its length must lie together inside one bin of its model, with the bins read from the model files that the corner includes. A device multiplier must be a whole number up to 1000 and sa, sb and sd at most 100 um, limits that no drawn cell comes near. A logic error names the devices that conduct each way, or the nodes and devices of the loop, before it says what is not characterised, and a nearest-drive stand-in is printed on stderr by every command that makes it and listed in the characterisation record. tests/mutation.rs applies 400 single changes, drawn with a fixed seed, to cut-down copies of both kit netlists in tests/fixtures/, and lists by kind every change that neither fails with one clear line nor leaves the function, arcs and devices as they were.
+
+The ngspice cache is keyed by the deck, the ngspice version, the run folder's .spiceinit and the SHA-256 of every model file that the corner's includes reach, followed to the end, so an edit to any model file misses the cache whatever its size.
+
+## Written files
+
+Every written CELL.lib and CELL.noise.lib is read back through the same checks before merge, a check or a query uses it: every number finite, every index strictly increasing, every table and row as long as its index, no timing group twice (in a noise file, no curve twice for one pin, state, kind and load), no capacitance, leakage or transition below zero, and each arc curve's coefficients inside their bounds (area at least zero, height at most the DC failing height, width at most the narrowest failing width). An error names the file, the line and the cell. `fogline merge` reads and checks every file of a library and corner before it writes anything.
 
 ## Mapping check
 
@@ -56,7 +62,7 @@ The flow leaves ABC's scorr out of its script, because the flip-flops stay outsi
 | `make check-constraint LIB=hd CORNER=tt_025C_1v80` | one setup and one hold value of lib/LIB/CORNER/dfrtp_1.lib against a direct sweep of the data offset in ngspice |
 | `make check-tristate LIB=hd CORNER=tt_025C_1v80` | every three_state_disable table of lib/LIB/CORNER/einvp_8.lib run again in ngspice at a grid point and between points, and Z's capacitance against a small-signal second method |
 
-`fogline noise query a21oi_2 A1 --library hd --corner tt_025C_1v80 --kind rise --width 100 --when "A2&!B1"` gives the failing height of a 100 ps glitch on A1 with A2 high and B1 low, from the arc curve of that state, else the pin curve, else the DC margin (doc/noise.md).
+`fogline noise query a21oi_2 A1 --library hd --corner tt_025C_1v80 --kind rise --width 100 --when "A2&!B1"` gives the failing height of a 100 ps glitch on A1 with A2 high and B1 low, from the arc curve of that state, else the pin curve, else the DC margin (doc/noise.md). A state in which the pin moves no output of the written function, and a width that is not above zero, are refused. A load outside the written loads is answered at the nearest of them, and a note on stderr says so.
 
 `fogline netlist --library hdll --cell dfrtp_1 --out signoff/netlists/sky130_fd_sc_hdll__dfrtp_1.sp` writes the subcircuit that the benches simulate, after the CDL normaliser. The hdll sign-off simulates that file for dfrtp_1 through the `netlist` key of its `[[cell]]`, and tests/netlists.rs fails when the committed file differs from what the command writes.
 
