@@ -66,3 +66,31 @@ fn no_workers_and_a_unit_twice_are_refused() {
     }
     std::fs::remove_dir_all(&folder).ok();
 }
+
+#[test]
+fn the_netlist_command_writes_only_what_analyses() {
+    // a kit root whose hd netlist is the cut-down copy, with the kit's own models
+    let root = std::env::temp_dir().join(format!("fogline-kit-{}", std::process::id()));
+    let spice = root.join("sky130A/libs.ref/sky130_fd_sc_hd/spice");
+    std::fs::create_dir_all(&spice).unwrap();
+    let pdk = std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".to_string());
+    std::os::unix::fs::symlink(std::path::Path::new(&pdk).join("sky130A/libs.tech"), root.join("sky130A/libs.tech")).unwrap();
+    let cut = std::fs::read_to_string(std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/fixtures/hd_cut.spice")).unwrap();
+    let write = |text: &str, out: &std::path::Path| {
+        std::fs::write(spice.join("sky130_fd_sc_hd.spice"), text).unwrap();
+        Command::new(env!("CARGO_BIN_EXE_fogline"))
+            .args(["netlist", "--library", "hd", "--cell", "xnor2_1", "--out", out.to_str().unwrap()])
+            .env("PDK_ROOT", &root)
+            .output()
+            .unwrap()
+    };
+    let good = write(&cut, &root.join("good.sp"));
+    assert!(good.status.success() && root.join("good.sp").exists(), "{}", said(&good));
+    // X9's drain and gate swapped: every node still has its terminals, but the logic finds a loop
+    let swapped = cut.replace("X9 a_285_47# a_47_47# Y", "X9 a_47_47# a_285_47# Y");
+    assert_ne!(swapped, cut);
+    let bad = write(&swapped, &root.join("bad.sp"));
+    assert!(!bad.status.success() && said(&bad).contains("loop"), "{}", said(&bad));
+    assert!(!root.join("bad.sp").exists());
+    std::fs::remove_dir_all(&root).ok();
+}

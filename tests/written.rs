@@ -47,6 +47,7 @@ fn damaged_files_fail_with_file_and_cell_and_leave_nothing_behind() {
         ("a cell_rise row one value short", "inv_1.lib", after(&cell_lib, "cell_rise (", "0.01546,", "")),
         ("an index not increasing", "inv_1.lib", after(&cell_lib, "lu_table_template", "0.01565,", "0.004,")),
         ("a timing group written twice", "inv_1.lib", timing_twice(&cell_lib, "cell_rise (")),
+        ("a pin written twice", "inv_1.lib", after(&cell_lib, "pin (\"Y\")", "pin (\"Y\")", "pin (\"A\")")),
         ("a negative capacitance", "inv_1.lib", after(&cell_lib, "pin (\"A\")", "capacitance : 0.002057", "capacitance : -0.002057")),
         ("NaN in a noise table", "inv_1.lib", after(&cell_lib, noise_row, "1.596", "NaN")),
         ("abc in a noise table", "inv_1.lib", after(&cell_lib, noise_row, "1.596", "abc")),

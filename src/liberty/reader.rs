@@ -65,6 +65,12 @@ fn check_group(group: &Group, templates: &BTreeMap<&str, &Group>) -> Result<()> 
             return Err(at(anyhow!("a transition below zero")));
         }
     }
+    let mut pins = BTreeSet::new();
+    for pin in group.groups("pin") {
+        if !pins.insert(pin.name().unwrap_or_default()) {
+            return Err(anyhow!("line {}: pin {} is written twice", pin.line, pin.name().unwrap_or_default()));
+        }
+    }
     let mut timing_keys = BTreeSet::new();
     for inner in group.groups("timing") {
         let key = timing_key(inner);
