@@ -173,7 +173,7 @@ pub fn read_noise_file(library: &Group, cell: &str) -> Result<Vec<WrittenCurve>>
                     dc_height: number("dc_height")?,
                     narrowest: number("narrowest_width")? * time,
                 };
-                // the fit's bounds (architecture, Noise); both sides are written to the same digits
+                // the fit's bounds, with both sides written to the same digits
                 let fit = curve.fit;
                 if fit.area < 0.0 || fit.height > curve.dc_height || fit.width > curve.narrowest * 1e9 * (1.0 + 1e-9) {
                     bail!(
