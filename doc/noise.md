@@ -40,7 +40,7 @@ A pin's curve (`hyperbolic_noise_low` for the rise kind, `hyperbolic_noise_high`
 
 CELL.noise.lib holds every arc curve in a timing group of its own under the output pin, one per related pin, `when` state and load. The measured points are a `noise_immunity_low` or `_high` table over their widths at their load, and the coefficients, the DC failing height, the narrowest failing width and the fit's largest residual are defined attributes. A kind that never fails has no table, only the widest width it was tried at. OpenSTA and Yosys are given CELL.lib only.
 
-In the characterisation of reports/characterisation.md (from an empty cache at b6c940e, 101 min 50 s on six cores for the whole first set), the immunity searches of the seven cells in both libraries, midpoints included, ran 353 decks and 200,495 transients; a unit's noise runs took from 34 s of CPU (hdll inv_1) to 1,153 s (hd o22ai_1), and its immunity transients from 3,003 (hd inv_1) to 39,490 (hdll o22ai_1). Every arc failed somewhere in range at every load, so no kind was immune. Of the 124 arc states and kinds, 23 have a curve whose largest fit residual passes 20 mV at some load, the largest 30.7 mV (hdll o22ai_1 A2 with B1 high and A1 and B2 low, rise kind, at 52.4 fF); the noise check below compares the curves at widths and loads they were not fitted to.
+In the characterisation of reports/characterisation.md (from an empty cache at 026ac22, 103 min 13 s with eight workers on a machine shared with other runs, for the whole first set), the immunity searches of the seven cells in both libraries, midpoints included, ran 353 decks and 200,495 transients; a unit's noise runs took from 23 s of CPU (hd inv_1) to 987 s (hdll o22ai_1), and its immunity transients from 3,003 (hd inv_1) to 39,490 (hdll o22ai_1). Every arc failed somewhere in range at every load, so no kind was immune. Of the 124 arc states and kinds, 23 have a curve whose largest fit residual passes 20 mV at some load, the largest 30.7 mV (hdll o22ai_1 A2 with B1 high and A1 and B2 low, rise kind, at 52.4 fF); the noise check below compares the curves at widths and loads they were not fitted to.
 
 Immunity is measured at the corners listed as `immunity_corners` in the cell list (tt_025C_1v80), for cells whose pins all have a static state of their own; einvp_8 and dfrtp_1 wait for their held-bus and stored-state benches.
 
