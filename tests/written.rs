@@ -1,5 +1,4 @@
-// Damaged copies of a written CELL.lib and CELL.noise.lib: merge must refuse each, naming the file
-// and the cell, and write nothing.
+// Damaged written files: merge refuses each, naming the file and the cell, and writes nothing
 use std::path::{Path, PathBuf};
 
 use fogline::liberty::merge::merge_folder;
