@@ -78,7 +78,7 @@ The flow leaves ABC's scorr out of its script, because the flip-flops stay outsi
 | src/logic/ | switch-level evaluation, storage recognition, arcs and sensitising states, Liberty expressions |
 | src/run/ | deck rendering from decks/, the ngspice runner with its cache, the bench context of a unit |
 | src/noise/ | receiver and DC margins, the immunity search along the load axis, the fit, immunity tables, the query |
-| src/liberty/ | the Liberty syntax tree with its reader and printer, the characterised cell, the writer, the file budget, merge |
+| src/liberty/ | the Liberty syntax tree with its reader and printer, the checks of a written file, the characterised cell, the writer, the file budget, merge |
 | src/characterise/ | the unit pipeline, grids and refinement, edge measurement, then one file a bench kind (nldm, three_state, storage, constraint, capacitance, leakage, energy) |
 | src/check/ | what the own checks share, then one file a check (three_state, constraint, noise, mapping) |
 | src/report.rs | error tables and histograms from the sign-off runs |
@@ -91,4 +91,4 @@ The flow leaves ABC's scorr out of its script, because the flip-flops stay outsi
 | doc/ | design review table and method notes (timing.md, noise.md) |
 | reports/ | run records: characterisation, CI time, timing errors with histograms |
 
-The src/ folders follow the data flow, and a stage imports only the stages above it in this table (main.rs aside), so the tree has no circle. Two rules sit on top of that order: src/liberty/syntax.rs is the Liberty language itself, imports nothing of ours and may be used by any stage, such as the kit reading its header, and a check never imports from src/characterise/, as it judges written files. tests/layout.rs fails on any other import.
+The src/ folders follow the data flow, and a stage imports only the stages above it in this table (main.rs aside), so the tree has no circle. Two rules sit on top of that order: src/liberty/syntax.rs (the Liberty language) and src/liberty/reader.rs (the checks of a written file) import nothing of ours but the language and may be used by any stage, such as the kit reading its header or the query its files, and a check never imports from src/characterise/, as it judges written files. The Liberty writer sits below the characteriser because refinement sizes each file with it, so the characterised cell's types live in src/liberty/cell.rs. tests/layout.rs fails on any other import.
