@@ -3,15 +3,13 @@
 use anyhow::{Context, Result, anyhow, bail};
 use std::path::Path;
 
-use crate::kit::{self, Library};
 use crate::liberty::cell::{Constraint, PUSH_OUT};
 use crate::liberty::reader::read_written;
 use crate::liberty::syntax::Group;
 use crate::liberty::within;
 use crate::logic::{Check, literal};
-use crate::netlist;
-use crate::run::{Figures, Job, LOAD_MIN, Prepared, Runner, prepare, workers_or_cores};
-use super::Verdict;
+use crate::run::{Figures, Job, LOAD_MIN, Runner};
+use super::{Unit, Verdict, conclude};
 
 /// Bound of a written value against the sweep's crossing: 10 % or 5 ps, whichever is larger.
 pub const AGREE_PCT: f64 = 10.0;
@@ -450,40 +448,11 @@ pub fn check(setup: &Setup, runner: &Runner, library: &Group) -> Result<Vec<Verd
 
 /// `fogline check-constraint` on one written storage cell, printing every verdict.
 pub fn run(library: &str, corner: &str, cell: &str, from: &Path, build: &Path, workers: Option<usize>) -> Result<()> {
-    let library = Library::parse(library)?;
-    let Prepared { kit: _, corner, header, models, loaded, logic: _ } = prepare(library, corner, cell)?;
-    let path = from.join(library.name()).join(&corner.name).join(format!("{cell}.lib"));
-    let written = read_written(&path)?;
-    let runner = Runner::new(build, workers_or_cores(workers), &kit::model_files(&models)?)?;
-    let netlist = netlist::to_spice(&loaded.subckt);
-    let setup = crate::check::constraint::Setup {
-        cell: &loaded.subckt.name,
-        ports: &loaded.subckt.ports,
-        netlist: &netlist,
-        models: &models,
-        corner: &corner,
-        header: &header,
-    };
-    let verdicts = crate::check::constraint::check(&setup, &runner, &written)?;
-    let mut failed = 0;
-    for verdict in &verdicts {
-        println!(
-            "{} {}: written {:.3} ps, sweep {:.3} ps",
-            if verdict.passed { "pass" } else { "FAIL" },
-            verdict.what,
-            verdict.written * 1e12,
-            verdict.direct * 1e12
-        );
-        failed += usize::from(!verdict.passed);
-    }
-    println!("constraint check of {} {} {cell}: {} passed, {failed} failed", library.name(), corner.name, verdicts.len() - failed);
-    if verdicts.is_empty() {
-        bail!("no constraint was checked");
-    }
-    if failed > 0 {
-        bail!("{failed} of {} constraint values miss their bound", verdicts.len());
-    }
-    Ok(())
+    let unit = Unit::new(library, corner, cell, build, workers)?;
+    let written = read_written(&unit.file(from, &format!("{cell}.lib")))?;
+    let verdicts = check(&unit.setup(), &unit.runner, &written)?;
+    let show = |verdict: &Verdict| format!("written {:.3} ps, sweep {:.3} ps", verdict.written * 1e12, verdict.direct * 1e12);
+    conclude(&verdicts, show, &unit.heading("constraint", cell), "", "constraint values", Some("no constraint was checked"))
 }
 
 #[cfg(test)]

@@ -4,14 +4,13 @@ use anyhow::{Result, anyhow, bail};
 use std::collections::{BTreeSet, HashMap};
 use std::path::Path;
 
-use crate::kit::{self, Corner, Library};
+use crate::kit::Corner;
 use crate::liberty::reader::read_written;
 use crate::liberty::syntax::Group;
 use crate::logic::parse_expr;
-use crate::netlist;
 use crate::noise::{EDGE, Fit, Kind, Receiver, WrittenCurve, agrees, bound};
-use crate::run::{Job, Prepared, Runner, prepare, workers_or_cores};
-use super::Verdict;
+use crate::run::{Job, Runner};
+use super::{Unit, Verdict, conclude};
 
 /// Widths of the pin curve's comparison with its arc curves
 pub const DENSE: usize = 40;
@@ -353,46 +352,25 @@ pub fn check(setup: &Setup, runner: &Runner, cell_lib: &Group, curves: &[Written
 /// `fogline check-noise` on one cell's copies that merge wrote back, printing every verdict.
 #[allow(clippy::too_many_arguments)]
 pub fn run(library: &str, corner: &str, cell: &str, pins: &[String], loads: Option<usize>, from: &Path, build: &Path, workers: Option<usize>) -> Result<()> {
-    let library = Library::parse(library)?;
-    let Prepared { kit, corner, header: _, models, loaded, logic: _ } = prepare(library, corner, cell)?;
-    let folder = from.join(library.name()).join(&corner.name).join("cells");
-    let path = folder.join(format!("{cell}.lib"));
-    let cell_lib = read_written(&path)?;
-    let noise_path = folder.join(format!("{cell}.noise.lib"));
-    let noise = read_written(&noise_path)?;
-    let curves = crate::check::noise::lightest(crate::noise::read_noise_file(&noise, &loaded.subckt.name)?, loads)?;
-    let runner = Runner::new(build, workers_or_cores(workers), &kit::model_files(&models)?)?;
-    let inverter = crate::netlist::load(&kit, library, "inv_1")?;
-    let receiver = crate::noise::receiver(&inverter.subckt, &models, &corner, &runner)?;
-    let netlist = netlist::to_spice(&loaded.subckt);
-    let setup = crate::check::noise::Setup {
-        cell: &loaded.subckt.name,
-        ports: &loaded.subckt.ports,
-        netlist: &netlist,
-        models: &models,
-        corner: &corner,
+    let unit = Unit::new(library, corner, cell, build, workers)?;
+    let prepared = &unit.prepared;
+    let cell_lib = read_written(&unit.file(from, &format!("cells/{cell}.lib")))?;
+    let noise = read_written(&unit.file(from, &format!("cells/{cell}.noise.lib")))?;
+    let curves = lightest(crate::noise::read_noise_file(&noise, &prepared.loaded.subckt.name)?, loads)?;
+    let inverter = crate::netlist::load(&prepared.kit, unit.library, "inv_1")?;
+    let receiver = crate::noise::receiver(&inverter.subckt, &prepared.models, &prepared.corner, &unit.runner)?;
+    let setup = Setup {
+        cell: &prepared.loaded.subckt.name,
+        ports: &prepared.loaded.subckt.ports,
+        netlist: &unit.netlist,
+        models: &prepared.models,
+        corner: &prepared.corner,
         receiver,
     };
-    let (verdicts, worst) = crate::check::noise::check(&setup, &runner, &cell_lib, &curves, pins)?;
-    let mut failed = 0;
-    for verdict in &verdicts {
-        println!("{} {}: written {:.4}, direct {:.4}", if verdict.passed { "pass" } else { "FAIL" }, verdict.what, verdict.written, verdict.direct);
-        failed += usize::from(!verdict.passed);
-    }
-    println!(
-        "noise check of {} {} {cell}: {} passed, {failed} failed, worst curve error {:.2} of the bound of 5 % or 15 mV",
-        library.name(),
-        corner.name,
-        verdicts.len() - failed,
-        worst
-    );
-    if verdicts.is_empty() {
-        bail!("no noise figure was checked");
-    }
-    if failed > 0 {
-        bail!("{failed} of {} noise figures miss their bound", verdicts.len());
-    }
-    Ok(())
+    let (verdicts, worst) = check(&setup, &unit.runner, &cell_lib, &curves, pins)?;
+    let show = |verdict: &Verdict| format!("written {:.4}, direct {:.4}", verdict.written, verdict.direct);
+    let tail = format!(", worst curve error {worst:.2} of the bound of 5 % or 15 mV");
+    conclude(&verdicts, show, &unit.heading("noise", cell), &tail, "noise figures", Some("no noise figure was checked"))
 }
 
 #[cfg(test)]

@@ -3,16 +3,14 @@
 use anyhow::{Context, Result, anyhow, bail};
 use std::path::Path;
 
-use crate::kit::{self, Library};
 use crate::liberty::cell::{DISABLE_PULL_OHMS, DISABLE_SHARE};
 use crate::liberty::reader::read_written;
 use crate::liberty::syntax::{Group, unit};
 use crate::liberty::table::{ARCS_ABS, ARCS_PCT};
 use crate::liberty::{interpolate, within};
 use crate::logic::{self, parse_expr};
-use crate::netlist;
-use crate::run::{Job, Prepared, Runner, prepare, workers_or_cores};
-use super::{Setup, Verdict, check_head};
+use crate::run::{Job, Runner};
+use super::{Setup, Unit, Verdict, check_head, conclude};
 
 /// Bound of the disabled capacitance against the second method, as a factor either way.
 pub const CAPACITANCE_FACTOR: f64 = 1.1;
@@ -326,47 +324,23 @@ pub fn check(
 
 /// `fogline check-tristate` on one written cell, printing every verdict.
 pub fn run(library: &str, corner: &str, cell: &str, from: &Path, build: &Path, workers: Option<usize>) -> Result<()> {
-    let library = Library::parse(library)?;
-    let Prepared { kit: _, corner, header, models, loaded, logic } = prepare(library, corner, cell)?;
-    let path = from.join(library.name()).join(&corner.name).join(format!("{cell}.lib"));
-    let written = read_written(&path)?;
-    let runner = Runner::new(build, workers_or_cores(workers), &kit::model_files(&models)?)?;
-    let netlist = netlist::to_spice(&loaded.subckt);
-    let setup = crate::check::three_state::Setup {
-        cell: &loaded.subckt.name,
-        ports: &loaded.subckt.ports,
-        netlist: &netlist,
-        models: &models,
-        corner: &corner,
-        header: &header,
-    };
+    let unit = Unit::new(library, corner, cell, build, workers)?;
+    let written = read_written(&unit.file(from, &format!("{cell}.lib")))?;
+    let logic = &unit.prepared.logic;
     // the vectors that float an output, from the netlist's own truth table
-    let floating = |pin: &crate::check::three_state::FloatingPin| -> Result<Vec<Vec<(String, bool)>>> {
+    let floating = |pin: &FloatingPin| -> Result<Vec<Vec<(String, bool)>>> {
         let table = logic.truth.get(&pin.name).ok_or_else(|| anyhow::anyhow!("{} is not an output of the netlist", pin.name))?;
         Ok((0..table.len())
             .filter(|&bits| table[bits] == logic::Level::Z)
             .map(|bits| logic::vector(&logic.inputs, bits))
             .collect())
     };
-    let verdicts = crate::check::three_state::check(&setup, &runner, &written, &floating)?;
-    let mut failed = 0;
-    for verdict in &verdicts {
-        let scale = if verdict.what.contains("capacitance") { 1e15 } else { 1e12 };
-        let unit = if scale == 1e15 { "fF" } else { "ps" };
-        println!(
-            "{} {}: written {:.3} {unit}, direct {:.3} {unit}",
-            if verdict.passed { "pass" } else { "FAIL" },
-            verdict.what,
-            verdict.written * scale,
-            verdict.direct * scale
-        );
-        failed += usize::from(!verdict.passed);
-    }
-    println!("three-state check of {} {} {cell}: {} passed, {failed} failed", library.name(), corner.name, verdicts.len() - failed);
-    if failed > 0 {
-        bail!("{failed} of {} three-state figures miss their bound", verdicts.len());
-    }
-    Ok(())
+    let verdicts = check(&unit.setup(), &unit.runner, &written, &floating)?;
+    let show = |verdict: &Verdict| {
+        let (scale, unit) = if verdict.what.contains("capacitance") { (1e15, "fF") } else { (1e12, "ps") };
+        format!("written {:.3} {unit}, direct {:.3} {unit}", verdict.written * scale, verdict.direct * scale)
+    };
+    conclude(&verdicts, show, &unit.heading("three-state", cell), "", "three-state figures", None)
 }
 
 #[cfg(test)]
