@@ -152,31 +152,24 @@ pub fn model_lines_from(text: &str, path: &Path, section: &str) -> Result<Vec<St
     bail!("no section {section} in {}", path.display())
 }
 
-/// The included model files with their sizes, for the run cache key.
 /// Every model file that the corner's lines include, followed through their own includes to the
 /// end, each with the SHA-256 of its contents, in the order first reached. The cache key holds
-/// them, so an edit to any model file misses the cache, whatever its size. A file's hash is taken
-/// once a process.
+/// them, so an edit to any model file misses the cache, whatever its size. The files of one list
+/// of lines are read and hashed once a process.
 pub fn model_files(lines: &[String]) -> Result<Vec<(String, String)>> {
-    static HASHES: Mutex<BTreeMap<PathBuf, String>> = Mutex::new(BTreeMap::new());
-    let mut files = Vec::new();
-    for path in included_files(lines)? {
-        let mut known = HASHES.lock().map_err(|_| anyhow!("the model hashes are poisoned"))?;
-        let hash = match known.get(&path) {
-            Some(hash) => hash.clone(),
-            None => {
-                let hash = file_hash(&path)?;
-                known.insert(path.clone(), hash.clone());
-                hash
-            }
-        };
-        files.push((path.display().to_string(), hash));
+    static KNOWN: Mutex<BTreeMap<Vec<String>, Vec<(String, String)>>> = Mutex::new(BTreeMap::new());
+    let mut known = KNOWN.lock().map_err(|_| anyhow!("the model hashes are poisoned"))?;
+    if let Some(files) = known.get(lines) {
+        return Ok(files.clone());
     }
+    let files: Vec<(String, String)> = included_files(lines)?.iter().map(|(path, bytes)| (path.display().to_string(), sha256(bytes))).collect();
+    known.insert(lines.to_vec(), files.clone());
     Ok(files)
 }
 
-/// The files that `.include` lines reach from the corner's lines, depth first, each once.
-pub fn included_files(lines: &[String]) -> Result<Vec<PathBuf>> {
+/// The files that `.include` lines reach from the corner's lines, depth first, each once, with
+/// their contents.
+pub fn included_files(lines: &[String]) -> Result<Vec<(PathBuf, Vec<u8>)>> {
     let mut reached = Vec::new();
     for line in lines {
         if let Some(path) = include_of(line, Path::new("/")) {
@@ -196,27 +189,27 @@ fn include_of(line: &str, base: &Path) -> Option<PathBuf> {
     (!rest.is_empty()).then(|| base.join(rest))
 }
 
-fn follow(path: &Path, reached: &mut Vec<PathBuf>, depth: usize) -> Result<()> {
+fn follow(path: &Path, reached: &mut Vec<(PathBuf, Vec<u8>)>, depth: usize) -> Result<()> {
     if depth > 16 {
         bail!("model includes nest deeper than 16 at {}", path.display());
     }
-    if reached.iter().any(|known| known == path) {
+    if reached.iter().any(|(known, _)| known == path) {
         return Ok(());
     }
-    let text = std::fs::read(path).with_context(|| format!("reading model file {}", path.display()))?;
-    reached.push(path.to_path_buf());
-    let base = path.parent().unwrap_or(Path::new("/")).to_path_buf();
-    for line in String::from_utf8_lossy(&text).lines() {
-        if let Some(included) = include_of(line, &base) {
-            follow(&included, reached, depth + 1)?;
-        }
+    let bytes = std::fs::read(path).with_context(|| format!("reading model file {}", path.display()))?;
+    let included: Vec<PathBuf> = {
+        let base = path.parent().unwrap_or(Path::new("/"));
+        String::from_utf8_lossy(&bytes).lines().filter_map(|line| include_of(line, base)).collect()
+    };
+    reached.push((path.to_path_buf(), bytes));
+    for file in included {
+        follow(&file, reached, depth + 1)?;
     }
     Ok(())
 }
 
-pub fn file_hash(path: &Path) -> Result<String> {
-    let bytes = std::fs::read(path).with_context(|| format!("reading model file {}", path.display()))?;
-    Ok(Sha256::digest(&bytes).iter().map(|b| format!("{b:02x}")).collect())
+pub fn sha256(bytes: &[u8]) -> String {
+    Sha256::digest(bytes).iter().map(|b| format!("{b:02x}")).collect()
 }
 
 #[derive(Debug, Clone)]

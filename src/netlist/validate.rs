@@ -1,8 +1,9 @@
-use std::collections::{BTreeMap, HashSet};
-use std::path::{Path, PathBuf};
+use std::collections::BTreeMap;
+use std::path::Path;
 
-use anyhow::{Context, Result, anyhow, bail};
+use anyhow::{Result, anyhow, bail};
 
+use crate::kit::included_files;
 use super::grammar::number;
 use super::{Kind, Subckt};
 
@@ -35,44 +36,27 @@ pub type SizeRanges = BTreeMap<String, SizeRange>;
 /// and `lmax` of the `.model` bins inside each `.subckt`.
 pub fn size_ranges(model_lines: &[String]) -> Result<SizeRanges> {
     let mut ranges = SizeRanges::new();
-    let mut seen = HashSet::new();
-    for line in model_lines {
-        if let Some(path) = include_path(line, Path::new("/")) {
-            read_ranges(&path, &mut ranges, &mut seen, 0)?;
-        }
+    for (path, bytes) in included_files(model_lines)? {
+        read_ranges(&path, &String::from_utf8_lossy(&bytes), &mut ranges)?;
     }
+    // a .model with no bounds is no bin, and a subcircuit with no bin gives no range
+    let unbounded = ((0.0, f64::INFINITY), (0.0, f64::INFINITY));
+    for range in ranges.values_mut() {
+        range.bins.retain(|bin| *bin != unbounded);
+    }
+    ranges.retain(|_, range| !range.bins.is_empty() && range.w.0.is_finite() && range.l.0.is_finite());
     if ranges.is_empty() {
         bail!("the model files give no size range for any device");
     }
     Ok(ranges)
 }
 
-fn include_path(line: &str, base: &Path) -> Option<PathBuf> {
-    let lower = line.trim_start().to_ascii_lowercase();
-    if !lower.starts_with(".include") {
-        return None;
-    }
-    let rest = line.trim_start()[".include".len()..].trim().trim_matches(|c| c == '"' || c == '\'');
-    Some(base.join(rest))
-}
-
-fn read_ranges(path: &Path, ranges: &mut SizeRanges, seen: &mut HashSet<PathBuf>, depth: usize) -> Result<()> {
-    if depth > 8 {
-        bail!("model includes nest deeper than 8 at {}", path.display());
-    }
-    if !seen.insert(path.to_path_buf()) {
-        return Ok(());
-    }
-    let text = std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
-    let base = path.parent().unwrap_or(Path::new("/")).to_path_buf();
+/// The bins of every subcircuit of one model file.
+fn read_ranges(path: &Path, text: &str, ranges: &mut SizeRanges) -> Result<()> {
     let mut open: Option<String> = None;
     for line in text.lines() {
         let trimmed = line.trim_start();
         let lower = trimmed.to_ascii_lowercase();
-        if let Some(included) = include_path(trimmed, &base) {
-            read_ranges(&included, ranges, seen, depth + 1)?;
-            continue;
-        }
         if lower.starts_with(".subckt") {
             open = lower.split_whitespace().nth(1).map(str::to_string);
             continue;
@@ -122,12 +106,6 @@ fn read_ranges(path: &Path, ranges: &mut SizeRanges, seen: &mut HashSet<PathBuf>
             }
         }
     }
-    // a .model with no bounds is no bin, and a subcircuit with no bin gives no range
-    let unbounded = ((0.0, f64::INFINITY), (0.0, f64::INFINITY));
-    for range in ranges.values_mut() {
-        range.bins.retain(|bin| *bin != unbounded);
-    }
-    ranges.retain(|_, range| !range.bins.is_empty() && range.w.0.is_finite() && range.l.0.is_finite());
     Ok(())
 }
 

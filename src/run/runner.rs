@@ -291,7 +291,7 @@ mod tests {
 
     #[test]
     fn a_same_size_edit_to_a_nested_model_misses_the_cache() {
-        use crate::kit::{file_hash, included_files};
+        use crate::kit::{included_files, sha256};
         let dir = std::env::temp_dir().join(format!("fogline-models-{}", std::process::id()));
         std::fs::create_dir_all(dir.join("corner")).unwrap();
         std::fs::write(dir.join("top.spice"), ".include \"corner/middle.spice\"\n").unwrap();
@@ -299,10 +299,11 @@ mod tests {
         std::fs::write(dir.join("leaf.spice"), ".param sw_vth0=0.0\n").unwrap();
         let lines = vec![format!(".include {}", dir.join("top.spice").display())];
         let reached = included_files(&lines).unwrap();
-        let names: Vec<String> = reached.iter().map(|p| p.strip_prefix(&dir).unwrap().display().to_string()).collect();
+        let names: Vec<String> = reached.iter().map(|(p, _)| p.strip_prefix(&dir).unwrap().display().to_string()).collect();
         assert_eq!(names, ["top.spice", "corner/middle.spice", "corner/../leaf.spice"]);
         let key = || {
-            let models: Vec<(String, String)> = reached.iter().map(|p| (p.display().to_string(), file_hash(p).unwrap())).collect();
+            let models: Vec<(String, String)> =
+                included_files(&lines).unwrap().iter().map(|(p, bytes)| (p.display().to_string(), sha256(bytes))).collect();
             Runner::new(&dir, 1, &models).unwrap().hash("deck")
         };
         let before = key();
