@@ -16,8 +16,12 @@ const TRANSITION_TABLES: [&str; 2] = ["rise_transition", "fall_transition"];
 
 /// A written file read and checked, its errors naming the file.
 pub fn read_written(path: &Path) -> Result<Group> {
-    let text = read_file(path)?;
-    let library = parse(&text, &path.display().to_string())?;
+    parse_written(&read_file(path)?, path)
+}
+
+/// A written file's text parsed and checked, its errors naming `path`.
+pub fn parse_written(text: &str, path: &Path) -> Result<Group> {
+    let library = parse(text, &path.display().to_string())?;
     check_written(&library).map_err(|e| anyhow!("{}: {e}", path.display()))?;
     Ok(library)
 }
