@@ -25,6 +25,8 @@ fn a_query_refuses_what_the_cell_does_not_have() {
         ["--width=100", "--when", "A2&B1"],
         ["--width=100", "--when", "A2&!B1&A2"],
         ["--width=100", "--when", "A2&!C9"],
+        // the right state in another order would match no arc curve and fall back unsaid
+        ["--width=100", "--when", "!B1&A2"],
         ["--width=0", "--when", "A2&!B1"],
         ["--width=-5", "--when", "A2&!B1"],
         ["--width=NaN", "--when", "A2&!B1"],

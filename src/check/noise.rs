@@ -1,13 +1,12 @@
 //! The noise check: arc curves against direct bisections, pin curves against every state
 
 use anyhow::{Result, anyhow, bail};
-use std::collections::{BTreeSet, HashMap};
 use std::path::Path;
 
 use crate::kit::Corner;
 use crate::liberty::reader::read_written;
 use crate::liberty::syntax::Group;
-use crate::logic::parse_expr;
+use crate::noise::query::{function_of, pin_fit, states_from_function};
 use crate::noise::{EDGE, Fit, Kind, Receiver, WrittenCurve, agrees, bound};
 use crate::run::{Job, Runner};
 use super::{Unit, Verdict, conclude};
@@ -41,40 +40,6 @@ pub fn lightest(curves: Vec<WrittenCurve>, count: Option<usize>) -> Result<Vec<W
         }
     }
     Ok(kept)
-}
-
-/// The side states in which `pin` moves `output`'s function, from the written function string,
-/// as `when` text in the order of `inputs`, with whether the output rests high while the pin
-/// rests low.
-pub fn states_from_function(function: &str, inputs: &[String], pin: &str) -> Result<Vec<(String, bool)>> {
-    let expr = parse_expr(function)?;
-    let mut used = BTreeSet::new();
-    expr.pins(&mut used);
-    if let Some(unknown) = used.iter().find(|p| !inputs.contains(p)) {
-        bail!("the function {function:?} names {unknown}, which is not an input");
-    }
-    if !inputs.iter().any(|p| p == pin) {
-        bail!("{pin} is not an input");
-    }
-    let sides: Vec<&String> = inputs.iter().filter(|p| *p != pin).collect();
-    let mut states = Vec::new();
-    for bits in 0..1usize << sides.len() {
-        let mut values: HashMap<String, bool> = HashMap::new();
-        let mut literals = Vec::new();
-        for (position, side) in sides.iter().enumerate() {
-            let value = bits >> (sides.len() - 1 - position) & 1 == 1;
-            values.insert(side.to_string(), value);
-            literals.push(if value { side.to_string() } else { format!("!{side}") });
-        }
-        values.insert(pin.to_string(), false);
-        let low = expr.eval(&values)?;
-        values.insert(pin.to_string(), true);
-        let high = expr.eval(&values)?;
-        if low != high {
-            states.push((literals.join("&"), low));
-        }
-    }
-    Ok(states)
 }
 
 /// The largest amount by which the pin curve lies above an arc curve, on DENSE geometric widths
@@ -174,35 +139,6 @@ impl Setup<'_> {
         deck.push_str("echo \"fails = $&fails\"\n.endc\n.end\n");
         Ok(Job { label: format!("{} noise check {pin} when {when} {} at the pin curve", self.cell, kind.name()), deck, expected: vec!["fails".into()], transients: 1 })
     }
-}
-
-/// The output's function and the cell's inputs, in pin order, from a written CELL.lib.
-pub fn function_of(library: &Group, cell: &str, output: &str) -> Result<(String, Vec<String>)> {
-    let group = library.group("cell", cell).ok_or_else(|| anyhow!("the library holds no cell {cell}"))?;
-    let mut inputs = Vec::new();
-    let mut function = None;
-    for pin in group.groups("pin") {
-        let name = pin.name().unwrap_or_default().to_string();
-        match pin.simple("direction").map(|d| d.text()) {
-            Some("input") => inputs.push(name),
-            Some("output") if name == output => function = pin.simple("function").map(|f| f.text().to_string()),
-            _ => {}
-        }
-    }
-    let function = function.ok_or_else(|| anyhow!("{cell} has no function for {output}"))?;
-    Ok((function, inputs))
-}
-
-/// The pin curve of one pin and kind from a written CELL.lib, widths in ns.
-pub fn pin_fit(library: &Group, cell: &str, pin: &str, kind: Kind) -> Result<Option<Fit>> {
-    let group = library.group("cell", cell).ok_or_else(|| anyhow!("the library holds no cell {cell}"))?;
-    let pin_group = group.group("pin", pin).ok_or_else(|| anyhow!("{cell} has no pin {pin}"))?;
-    let time = crate::liberty::syntax::unit(library.simple("time_unit").ok_or_else(|| anyhow!("the library lacks time_unit"))?.text())?;
-    let scale = time / 1e-9;
-    let name = format!("hyperbolic_noise_{}", kind.suffix());
-    let Some(curve) = pin_group.groups(&name).next() else { return Ok(None) };
-    let number = |name: &str| -> Result<f64> { curve.simple(name).ok_or_else(|| anyhow!("{pin}'s pin curve lacks {name}"))?.as_f64() };
-    Ok(Some(Fit { height: number("height_coefficient")?, area: number("area_coefficient")? * scale, width: number("width_coefficient")? * scale, residual: 0.0 }))
 }
 
 /// Whether the output rests high while the pin rests at the level of its kind, in a state
@@ -384,19 +320,6 @@ mod tests {
         assert!(!agrees(0.2151, 0.2));
         assert!(agrees(1.0499, 1.0) && agrees(0.9501, 1.0));
         assert!(!agrees(1.0501, 1.0) && !agrees(0.9499, 1.0));
-    }
-
-    #[test]
-    fn states_come_from_the_function() {
-        let inputs: Vec<String> = ["A1", "A2", "B1"].map(String::from).to_vec();
-        let states = states_from_function("(!A1&!B1) | (!A2&!B1)", &inputs, "A1").unwrap();
-        // A1 moves Y only with A2 high and B1 low, where Y is high while A1 is low
-        assert_eq!(states, vec![("A2&!B1".to_string(), true)]);
-        let b1 = states_from_function("(!A1&!B1) | (!A2&!B1)", &inputs, "B1").unwrap();
-        assert_eq!(b1.len(), 3);
-        assert!(states_from_function("(!A1&!C1)", &inputs, "A1").is_err());
-        assert!(states_from_function("(!A1&", &inputs, "A1").is_err());
-        assert!(states_from_function("!A1", &inputs, "Z").is_err());
     }
 
     #[test]

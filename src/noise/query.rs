@@ -1,7 +1,7 @@
 //! Immunity queries on written files (Fogline specification, section 4.8)
 
 use anyhow::{Result, anyhow, bail};
-use std::collections::HashMap;
+use std::collections::{BTreeSet, HashMap};
 use std::path::Path;
 
 use crate::kit::Library;
@@ -100,8 +100,7 @@ pub fn answer(cell_lib: &Group, cell: &str, curves: &[WrittenCurve], pin: &str, 
         bail!("a load of {load:e} F: loads must be zero or more");
     }
     if let Some(when) = when {
-        let cell_group = cell_lib.group("cell", cell).ok_or_else(|| anyhow!("the library holds no cell {cell}"))?;
-        if !sensitises(cell_group, pin, when)? {
+        if !sensitises(cell_lib, cell, pin, when)? {
             bail!("{cell} has no state {when:?} in which {pin} moves an output");
         }
     }
@@ -112,37 +111,13 @@ pub fn answer(cell_lib: &Group, cell: &str, curves: &[WrittenCurve], pin: &str, 
 }
 
 #[allow(clippy::too_many_arguments)]
-/// Whether `when`, a term of every input but `pin`, is a state of the written functions in which
-/// `pin` moves an output.
-fn sensitises(cell: &Group, pin: &str, when: &str) -> Result<bool> {
-    let inputs: Vec<&str> = cell
-        .groups("pin")
-        .filter(|p| p.simple("direction").is_some_and(|d| d.text() == "input"))
-        .filter_map(|p| p.name())
-        .collect();
-    if !inputs.contains(&pin) {
-        bail!("{pin} is no input of {}", cell.name().unwrap_or_default());
-    }
-    let mut values: HashMap<String, bool> = HashMap::new();
-    for literal in when.split('&').map(str::trim) {
-        let (name, level) = match literal.strip_prefix('!') {
-            Some(name) => (name.trim(), false),
-            None => (literal, true),
-        };
-        if name == pin || !inputs.contains(&name) || values.insert(name.to_string(), level).is_some() {
-            return Ok(false);
-        }
-    }
-    if values.len() + 1 != inputs.len() {
-        return Ok(false);
-    }
-    for output in cell.groups("pin") {
-        let Some(function) = output.simple("function") else { continue };
-        let expr = parse_expr(function.text())?;
-        values.insert(pin.to_string(), false);
-        let low = expr.eval(&values)?;
-        values.insert(pin.to_string(), true);
-        if expr.eval(&values)? != low {
+/// Whether `when` is one of the states in which `pin` moves an output of the written functions,
+/// written as the arc curves write it.
+fn sensitises(cell_lib: &Group, cell: &str, pin: &str, when: &str) -> Result<bool> {
+    let group = cell_lib.group("cell", cell).ok_or_else(|| anyhow!("the library holds no cell {cell}"))?;
+    for output in group.groups("pin").filter(|p| p.simple("direction").is_some_and(|d| d.text() == "output")) {
+        let (function, inputs) = function_of(cell_lib, cell, output.name().unwrap_or_default())?;
+        if states_from_function(&function, &inputs, pin)?.iter().any(|(state, _)| state == when) {
             return Ok(true);
         }
     }
@@ -164,18 +139,7 @@ fn source_answer(cell_lib: &Group, cell: &str, curves: &[WrittenCurve], pin: &st
     }
     let cell_group = cell_lib.group("cell", cell).ok_or_else(|| anyhow!("the library holds no cell {cell}"))?;
     let pin_group = cell_group.group("pin", pin).ok_or_else(|| anyhow!("{cell} has no pin {pin}"))?;
-    let time = syntax::unit(cell_lib.simple("time_unit").ok_or_else(|| anyhow!("the library lacks time_unit"))?.text())?;
-    let scale = time / 1e-9;
-    if let Some(group) = pin_group.groups(&format!("hyperbolic_noise_{}", kind.suffix())).next() {
-        let number = |name: &str| -> Result<f64> {
-            group.simple(name).ok_or_else(|| anyhow!("the pin curve of {pin} lacks {name}"))?.as_f64()
-        };
-        let fit = Fit {
-            height: number("height_coefficient")?,
-            area: number("area_coefficient")? * scale,
-            width: number("width_coefficient")? * scale,
-            residual: 0.0,
-        };
+    if let Some(fit) = pin_fit(cell_lib, cell, pin, kind)? {
         return Ok(Answer { height: fit.at(width_ns), source: Source::Pin });
     }
     let name = pin_group.simple("input_voltage").ok_or_else(|| anyhow!("{pin} has no curve and no DC margin"))?;
@@ -242,6 +206,69 @@ pub fn print(cell: &str, pin: &str, library: &str, corner: &str, kind: &str, wid
         ),
     }
     Ok(())
+}
+
+/// The side states in which `pin` moves `output`'s function, from the written function string,
+/// as `when` text in the order of `inputs`, with whether the output rests high while the pin
+/// rests low.
+pub fn states_from_function(function: &str, inputs: &[String], pin: &str) -> Result<Vec<(String, bool)>> {
+    let expr = parse_expr(function)?;
+    let mut used = BTreeSet::new();
+    expr.pins(&mut used);
+    if let Some(unknown) = used.iter().find(|p| !inputs.contains(p)) {
+        bail!("the function {function:?} names {unknown}, which is not an input");
+    }
+    if !inputs.iter().any(|p| p == pin) {
+        bail!("{pin} is not an input");
+    }
+    let sides: Vec<&String> = inputs.iter().filter(|p| *p != pin).collect();
+    let mut states = Vec::new();
+    for bits in 0..1usize << sides.len() {
+        let mut values: HashMap<String, bool> = HashMap::new();
+        let mut literals = Vec::new();
+        for (position, side) in sides.iter().enumerate() {
+            let value = bits >> (sides.len() - 1 - position) & 1 == 1;
+            values.insert(side.to_string(), value);
+            literals.push(if value { side.to_string() } else { format!("!{side}") });
+        }
+        values.insert(pin.to_string(), false);
+        let low = expr.eval(&values)?;
+        values.insert(pin.to_string(), true);
+        let high = expr.eval(&values)?;
+        if low != high {
+            states.push((literals.join("&"), low));
+        }
+    }
+    Ok(states)
+}
+
+/// The output's function and the cell's inputs, in pin order, from a written CELL.lib.
+pub fn function_of(library: &Group, cell: &str, output: &str) -> Result<(String, Vec<String>)> {
+    let group = library.group("cell", cell).ok_or_else(|| anyhow!("the library holds no cell {cell}"))?;
+    let mut inputs = Vec::new();
+    let mut function = None;
+    for pin in group.groups("pin") {
+        let name = pin.name().unwrap_or_default().to_string();
+        match pin.simple("direction").map(|d| d.text()) {
+            Some("input") => inputs.push(name),
+            Some("output") if name == output => function = pin.simple("function").map(|f| f.text().to_string()),
+            _ => {}
+        }
+    }
+    let function = function.ok_or_else(|| anyhow!("{cell} has no function for {output}"))?;
+    Ok((function, inputs))
+}
+
+/// The pin curve of one pin and kind from a written CELL.lib, widths in ns.
+pub fn pin_fit(library: &Group, cell: &str, pin: &str, kind: Kind) -> Result<Option<Fit>> {
+    let group = library.group("cell", cell).ok_or_else(|| anyhow!("the library holds no cell {cell}"))?;
+    let pin_group = group.group("pin", pin).ok_or_else(|| anyhow!("{cell} has no pin {pin}"))?;
+    let time = syntax::unit(library.simple("time_unit").ok_or_else(|| anyhow!("the library lacks time_unit"))?.text())?;
+    let scale = time / 1e-9;
+    let name = format!("hyperbolic_noise_{}", kind.suffix());
+    let Some(curve) = pin_group.groups(&name).next() else { return Ok(None) };
+    let number = |name: &str| -> Result<f64> { curve.simple(name).ok_or_else(|| anyhow!("{pin}'s pin curve lacks {name}"))?.as_f64() };
+    Ok(Some(Fit { height: number("height_coefficient")?, area: number("area_coefficient")? * scale, width: number("width_coefficient")? * scale, residual: 0.0 }))
 }
 
 #[cfg(test)]
@@ -349,5 +376,18 @@ mod tests {
         assert!(answer(&library, "c", &curves, "A", Kind::Rise, Some("B"), f64::NAN, width).is_err());
         assert!(answer(&library, "c", &curves, "Z", Kind::Rise, None, 0.5e-15, width).is_err());
         assert!(answer(&library, "nokit", &curves, "A", Kind::Rise, None, 0.5e-15, width).is_err());
+    }
+
+    #[test]
+    fn states_come_from_the_function() {
+        let inputs: Vec<String> = ["A1", "A2", "B1"].map(String::from).to_vec();
+        let states = states_from_function("(!A1&!B1) | (!A2&!B1)", &inputs, "A1").unwrap();
+        // A1 moves Y only with A2 high and B1 low, where Y is high while A1 is low
+        assert_eq!(states, vec![("A2&!B1".to_string(), true)]);
+        let b1 = states_from_function("(!A1&!B1) | (!A2&!B1)", &inputs, "B1").unwrap();
+        assert_eq!(b1.len(), 3);
+        assert!(states_from_function("(!A1&!C1)", &inputs, "A1").is_err());
+        assert!(states_from_function("(!A1&", &inputs, "A1").is_err());
+        assert!(states_from_function("!A1", &inputs, "Z").is_err());
     }
 }
