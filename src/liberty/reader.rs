@@ -54,10 +54,10 @@ fn check_group(group: &Group, templates: &BTreeMap<&str, &Group>) -> Result<()> 
     let at = |e: anyhow::Error| anyhow!("line {}, {}: {e}", group.line, group.kind);
     for item in &group.items {
         if let Item::Simple { name, value } = item {
-            if NOT_NEGATIVE.contains(&name.as_str()) || name.ends_with("_coefficient") || name.starts_with("fogline_") {
+            let not_negative = NOT_NEGATIVE.contains(&name.as_str()) || name.ends_with("area_coefficient");
+            if not_negative || name.ends_with("_coefficient") || name.starts_with("fogline_") {
                 let number = value.as_f64().map_err(|e| at(anyhow!("{name}: {e}")))?;
-                let negative_area = name.ends_with("area_coefficient") && number < 0.0;
-                if (NOT_NEGATIVE.contains(&name.as_str()) && number < 0.0) || negative_area {
+                if not_negative && number < 0.0 {
                     return Err(at(anyhow!("{name} is {number}, below zero")));
                 }
             }
