@@ -60,12 +60,13 @@ map: $(FOGLINE)
 	    || { echo "mapping check failed on $$library"; exit 1; }; \
 	done
 
-# arc curves against direct bisections at unseen widths and between loads, and pin curves
-# against every state of the function, from the copies that merge writes back. CI's fixed list:
-# hd a21oi_2 at every load, hdll a21oi_2 and hd mux2i_1 S at the lightest load (doc/noise.md).
+# arc curves against direct bisections at unseen widths and between loads, pin curves against
+# every state of the function, and propagation tables against direct bump runs, from the copies
+# that merge writes back. CI's fixed list: hd a21oi_2 at every load, hdll a21oi_2 and hd mux2i_1
+# S at the lightest load, and the propagation of a21oi_2 A1 and B1 in both (doc/noise.md).
 check-noise: merge
-	$(FOGLINE) check-noise --library hd --corner tt_025C_1v80 --cell a21oi_2
-	$(FOGLINE) check-noise --library hdll --corner tt_025C_1v80 --cell a21oi_2 --loads 1
+	$(FOGLINE) check-noise --library hd --corner tt_025C_1v80 --cell a21oi_2 --propagation A1,B1
+	$(FOGLINE) check-noise --library hdll --corner tt_025C_1v80 --cell a21oi_2 --loads 1 --propagation A1,B1
 	$(FOGLINE) check-noise --library hd --corner tt_025C_1v80 --cell mux2i_1 --pins S --loads 1
 
 # every curve of every cell with a noise file, at every load: a release job, outside CI
@@ -73,7 +74,7 @@ check-noise-all: merge
 	@set -e; for file in build/lib/*/*/cells/*.noise.lib; do \
 	  corner=$$(basename $$(dirname $$(dirname $$file))); library=$$(basename $$(dirname $$(dirname $$(dirname $$file)))); \
 	  cell=$$(basename $$file .noise.lib); \
-	  $(FOGLINE) check-noise --library $$library --corner $$corner --cell $$cell; \
+	  $(FOGLINE) check-noise --library $$library --corner $$corner --cell $$cell --propagation all; \
 	done
 
 # one setup and one hold value of a written storage cell, against a direct sweep of the data offset

@@ -13,6 +13,10 @@ pub struct CellList {
     /// Corners whose units measure immunity curves too
     #[serde(default)]
     pub immunity_corners: Vec<String>,
+    /// The pins whose arcs get propagation tables at the immunity corners; every pin where
+    /// the list gives none
+    #[serde(default)]
+    pub propagation_pins: Option<Vec<String>>,
 }
 
 #[derive(Debug, Clone, PartialEq)]
@@ -21,6 +25,7 @@ pub struct Unit {
     pub corner: String,
     pub cell: String,
     pub immunity: bool,
+    pub propagation_pins: Option<Vec<String>>,
 }
 
 impl CellList {
@@ -69,6 +74,7 @@ impl CellList {
                         corner: corner.clone(),
                         cell: cell.clone(),
                         immunity: self.immunity_corners.contains(corner),
+                        propagation_pins: self.propagation_pins.clone(),
                     });
                 }
             }

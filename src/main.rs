@@ -125,6 +125,9 @@ enum Command {
         /// every load when not given
         #[arg(long)]
         loads: Option<usize>,
+        /// judge the propagation tables of these pins too, or of every pin with `all`
+        #[arg(long, value_delimiter = ',')]
+        propagation: Vec<String>,
         /// merged libraries, whose cells/ folders hold the per-cell files written back by merge
         #[arg(long, default_value = "build/lib")]
         from: PathBuf,
@@ -191,20 +194,44 @@ enum NoiseCommand {
         #[arg(long, default_value = "lib")]
         from: PathBuf,
     },
+    /// The output bump of a glitch that passes: its height and width from the arc's
+    /// propagation table, or that the glitch fails above the arc's least curve
+    Propagate {
+        cell: String,
+        pin: String,
+        #[arg(long)]
+        library: String,
+        #[arg(long)]
+        corner: String,
+        /// rise (the pin rests low) or fall (it rests high)
+        #[arg(long)]
+        kind: String,
+        /// glitch height from the rail the pin rests on, in V
+        #[arg(long)]
+        height: f64,
+        /// glitch width at half height, in ps
+        #[arg(long)]
+        width: f64,
+        /// output load in fF
+        #[arg(long, default_value_t = 0.5)]
+        load: f64,
+        #[arg(long, default_value = "lib")]
+        from: PathBuf,
+    },
 }
 
 fn main() {
     let cli = Cli::parse();
     let outcome = match cli.command {
         Command::Lib { library, corner, cell, out, build, workers, misses, list } => {
-            let immunity = match CellList::read(&list) {
-                Ok(list) => list.immunity_corners.contains(&corner),
+            let (immunity, propagation_pins) = match CellList::read(&list) {
+                Ok(list) => (list.immunity_corners.contains(&corner), list.propagation_pins),
                 Err(e) => fail(e),
             };
             let unit = cells::Unit { library: match Library::parse(&library) {
                 Ok(l) => l,
                 Err(e) => fail(e),
-            }, corner, cell, immunity };
+            }, corner, cell, immunity, propagation_pins };
             let command = format!("fogline lib --library {library} --corner {} --cell {}", unit.corner, unit.cell);
             SignoffMisses::read(&misses)
                 .and_then(|misses| characterise::unit::characterise(&unit, &out, &build, workers, &command, &misses))
@@ -220,14 +247,22 @@ fn main() {
         }),
         Command::Merge { library, corner, from, out } => liberty::merge::merge_folder(&library, &corner, &from, &out),
         Command::Logic { library, cell } => logic::print(&library, &cell),
+        Command::Noise { command: NoiseCommand::Propagate { cell, pin, library, corner, kind, height, width, load, from } } => {
+            noise::propagation::print(&cell, &pin, &library, &corner, &kind, height, width * 1e-12, load * 1e-15, &from)
+        }
         Command::Noise { command: NoiseCommand::Query { cell, pin, library, corner, kind, width, load, when, from } } => {
             noise::query::print(&cell, &pin, &library, &corner, &kind, width * 1e-12, load * 1e-15, when.as_deref(), &from)
         }
         Command::Netlist { library, cell, out } => logic::write_netlist(&library, &cell, &out),
         Command::CheckMap { liberty, design, top } => check::mapping::check_map(&liberty, &design, top.as_deref()),
         Command::CheckTristate { library, corner, cell, from, build, workers } => check::three_state::run(&library, &corner, &cell, &from, &build, workers),
-        Command::CheckNoise { library, corner, cell, pins, loads, from, build, workers } => {
-            check::noise::run(&library, &corner, &cell, &pins, loads, &from, &build, workers)
+        Command::CheckNoise { library, corner, cell, pins, loads, propagation, from, build, workers } => {
+            let propagation: Option<Vec<String>> = match propagation.as_slice() {
+                [] => None,
+                [all] if all == "all" => Some(Vec::new()),
+                pins => Some(pins.to_vec()),
+            };
+            check::noise::run(&library, &corner, &cell, &pins, loads, propagation.as_deref(), &from, &build, workers)
         }
         Command::CheckConstraint { library, corner, cell, from, build, workers } => check::constraint::run(&library, &corner, &cell, &from, &build, workers),
         Command::Report { signoff, out } => report::run(&signoff, &out),

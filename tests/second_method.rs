@@ -1,7 +1,8 @@
 // Figures that signoff compares only roughly (capacitance, leakage, internal energy) or not at all
 // (the receiver's thresholds, DC margins and failing heights), each checked
 // at one point against a second simulation or a hand calculation, tightly enough to catch a
-// factor of two or a swapped edge. hd inv_1 at tt_025C_1v80.
+// factor of two or a swapped edge. hd inv_1 at tt_025C_1v80, and hd a21oi_2 for the plateau of a
+// propagated glitch.
 use std::path::PathBuf;
 use std::process::Command;
 
@@ -22,12 +23,16 @@ struct Setup {
 }
 
 fn setup(name: &str) -> Setup {
+    setup_cell(name, "sky130_fd_sc_hd__inv_1")
+}
+
+fn setup_cell(name: &str, cell: &str) -> Setup {
     let kit = Kit::from_env();
     let corner = kit::corner("tt_025C_1v80").unwrap();
     let header = Header::read(&kit.liberty(Library::Hd, &corner.name)).unwrap();
     let models = kit.model_lines(&corner.section).unwrap();
     let cells = netlist::parse_file(&kit.netlist(Library::Hd)).unwrap();
-    let cell = netlist::find(&cells, "sky130_fd_sc_hd__inv_1").unwrap().clone();
+    let cell = netlist::find(&cells, cell).unwrap().clone();
     let logic = logic::analyse(&cell).unwrap();
     let folder = std::env::temp_dir().join(format!("fogline-{name}-{}", std::process::id()));
     let runner = Runner::new(&folder, 2, &kit::model_files(&models).unwrap()).unwrap();
@@ -55,10 +60,12 @@ impl Setup {
     /// Runs a deck of its own around the cell and returns the values printed as `name = value`.
     fn second_runs(&self, body: &str, names: &[String]) -> fogline::run::Figures {
         let deck = format!(
-            "* second method\n{}\n{}\n.temp {}\nVvpwr VPWR 0 {vdd}\nVvpb VPB 0 {vdd}\nVvgnd VGND 0 0\nVvnb VNB 0 0\nXcell A VGND VNB VPB VPWR Y sky130_fd_sc_hd__inv_1\n{body}\n.end\n",
+            "* second method\n{}\n{}\n.temp {}\nVvpwr VPWR 0 {vdd}\nVvpb VPB 0 {vdd}\nVvgnd VGND 0 0\nVvnb VNB 0 0\nXcell {} {}\n{body}\n.end\n",
             self.models.join("\n"),
             netlist::to_spice(&self.cell),
             self.corner.temp,
+            self.cell.ports.join(" "),
+            self.cell.name,
             vdd = self.corner.vdd,
         );
         std::fs::create_dir_all(&self.folder).unwrap();
@@ -217,4 +224,94 @@ fn immunity_height_against_a_height_sweep() {
     let first_failing = first_failing.expect("a failing height within 8 mV of the curve's point");
     eprintln!("width {:.1} ps: bisection {height:.4} V, sweep fails from {first_failing:.4} V", width * 1e12);
     assert!(first_failing > height - 3e-3 && first_failing < height + 3e-3, "bisection {height} V, sweep {first_failing} V");
+}
+
+/// The product's propagation deck for one column with no grid height: the endpoint run is the
+/// one glitch, of `height` for `width` into `load`.
+fn propagation_column(setup: &Setup, holding: &fogline::noise::propagation::Holding, width: f64, load: f64, height: f64) -> fogline::run::Job {
+    let receiver = fogline::noise::receiver(
+        &netlist::find(&netlist::parse_file(&Kit::from_env().netlist(Library::Hd)).unwrap(), "sky130_fd_sc_hd__inv_1").unwrap().clone(),
+        &setup.models,
+        &setup.corner,
+        &setup.runner,
+    )
+    .unwrap();
+    setup.bench().propagation_job(receiver, holding, &[(width, load, height)], &[]).unwrap()
+}
+
+#[test]
+fn propagation_plateau_against_the_dc_transfer_curve() {
+    use fogline::noise::{Kind, propagation::Holding};
+    // hd inv_1 with A low, and hd a21oi_2 A1 with A2 high and B1 low: Y rests high under a rise
+    // glitch. In the middle of a 5 ns glitch Y sits where the DC transfer curve puts it.
+    let cases: [(&str, &str, Vec<(String, bool)>, &str); 2] = [
+        ("sky130_fd_sc_hd__inv_1", "A", vec![], ""),
+        ("sky130_fd_sc_hd__a21oi_2", "A1", vec![("A2".to_string(), true), ("B1".to_string(), false)], "Vside_A2 A2 0 1.8\nVside_B1 B1 0 0\n"),
+    ];
+    for (cell, pin, state, sides) in cases {
+        let setup = setup_cell("plateau", cell);
+        let height = 0.65;
+        let width = 5e-9;
+        let holding = Holding { pin: pin.into(), output: "Y".into(), state, kind: Kind::Rise, output_high: true };
+        let job = propagation_column(&setup, &holding, width, 1e-15, height);
+        // Y read half way along the glitch's top, inside the product's own transient
+        let middle = fogline::noise::immunity::START + width / 2.0;
+        let deck = job.deck.replacen("destroy all", &format!("meas tran mmiddle find v(Y) at={middle:e}\necho \"middle = $&mmiddle\"\ndestroy all"), 1);
+        assert_ne!(deck, job.deck);
+        let figures = setup.runner.run_all(&[fogline::run::Job { deck, expected: vec!["middle".into()], ..job }]).unwrap();
+        let plateau = figures[0]["middle"];
+
+        // the second method: a DC sweep of the pin with the same side inputs
+        let body = format!("Vin {pin} 0 0\n{sides}Cload Y 0 1f\n.control\ndc Vin 0 1.8 0.001\nmeas dc mlevel find v(Y) at={height}\necho \"transfer = $&mlevel\"\n.endc");
+        let level = setup.second_run(&body, "transfer");
+        std::fs::remove_dir_all(&setup.folder).ok();
+        eprintln!("{cell}: plateau {plateau:.6} V, DC {level:.6} V at {height} V");
+        assert!((plateau - level).abs() < 1e-3, "{cell}: plateau {plateau} V against the DC curve's {level} V");
+    }
+}
+
+#[test]
+fn propagated_bump_against_a_sampled_transient() {
+    use fogline::noise::{Kind, propagation::Holding, propagation::read_columns};
+    // hd inv_1, A low, a rise glitch of 0.6 V for 100 ps into 2 fF
+    let setup = setup("bump");
+    let (height, width, load) = (0.6, 100e-12, 2e-15);
+    let holding = Holding { pin: "A".into(), output: "Y".into(), state: vec![], kind: Kind::Rise, output_high: true };
+    let job = propagation_column(&setup, &holding, width, load, height);
+    let figures = setup.runner.run_all(&[job]).unwrap();
+    let column = &read_columns(&figures[0], 1, 0).unwrap()[0];
+    assert_eq!(column.end_height, height);
+
+    // the second simulation: the same trapezoid as a plain PWL source, Y printed every 0.5 ps,
+    // and the inward excursion and its half-height width found here
+    let edge = fogline::noise::EDGE;
+    let start = 50e-12;
+    let stop = start + width + edge + 0.3e-9;
+    let step = 0.5e-12;
+    let count = (stop / step) as usize;
+    let body = format!(
+        "Vin A 0 pwl(0 0 {start:e} 0 {:e} {height} {:e} {height} {:e} 0)\nCload Y 0 {load:e}\n.control\ntran 0.1p {stop:e} 0 0.5p\nlet k = 0\nwhile k lt {count}\nlet t = k * {step:e}\nmeas tran ysample find v(Y) at=$&t\necho \"sample_$&k = $&ysample\"\nlet k = k + 1\nend\n.endc",
+        start + edge,
+        start + width,
+        start + width + edge
+    );
+    let names: Vec<String> = (0..count).map(|k| format!("sample_{k}")).collect();
+    let samples = setup.second_runs(&body, &names);
+    std::fs::remove_dir_all(&setup.folder).ok();
+    let values: Vec<f64> = (0..count).map(|k| samples[&format!("sample_{k}")]).collect();
+    let first = (start / step) as usize;
+    let rest = values[first];
+    let (peak_at, low) = values.iter().enumerate().skip(first).fold((first, rest), |best, (k, v)| if *v < best.1 { (k, *v) } else { best });
+    let bump = rest - low;
+    let half = rest - bump / 2.0;
+    let crossing = |k: usize| {
+        let (a, b) = (values[k], values[k + 1]);
+        (k as f64 + (a - half) / (a - b)) * step
+    };
+    let before = (first..peak_at).rev().find(|&k| values[k] >= half && values[k + 1] < half).unwrap();
+    let after = (peak_at..count - 1).find(|&k| values[k] < half && values[k + 1] >= half).unwrap();
+    let bump_width = crossing(after) - crossing(before);
+    eprintln!("deck {:.5} V {:.2} ps, samples {bump:.5} V {:.2} ps", column.end_bump, column.end_width * 1e12, bump_width * 1e12);
+    assert!((column.end_bump - bump).abs() <= (0.05 * bump).max(0.015), "bump {} V against {bump} V", column.end_bump);
+    assert!((column.end_width - bump_width).abs() <= (0.05 * bump_width).max(2e-12), "width {} s against {bump_width} s", column.end_width);
 }

@@ -8,7 +8,8 @@ use crate::liberty::reader::read_written;
 use crate::liberty::syntax::Group;
 use crate::noise::query::{function_of, pin_fit, states_from_function};
 use crate::noise::{EDGE, Fit, Kind, Receiver, WrittenCurve, agrees, bound};
-use crate::run::{Job, Runner};
+use crate::noise::propagation::{Bump, Holding, PROBE_BELOW, PROBE_SHARE, Propagation, least_curve, miss_share, probe_points, read_columns, read_propagation, state_curves};
+use crate::run::{Bench, Job, Runner};
 use super::{Unit, Verdict, conclude};
 
 /// Widths of the pin curve's comparison with its arc curves
@@ -285,9 +286,120 @@ pub fn check(setup: &Setup, runner: &Runner, cell_lib: &Group, curves: &[Written
     Ok((verdicts, worst))
 }
 
+/// Propagation tables against direct bump runs at the geometric midpoint of every width
+/// interval at each load and of every load interval at each width, at 0.5 of the arc's DC
+/// failing height and 10 mV under the arc's least curve there (a probe that fails there is
+/// lowered as the characteriser lowers an endpoint, and the table read at the height run).
+/// The probe decks are those the characteriser ran for its last round, so a warm cache
+/// answers them. Tables of the pins asked (all when empty).
+pub fn check_propagation(bench: &Bench, receiver: Receiver, cell_lib: &Group, curves: &[WrittenCurve], tables: &[Propagation], pins: &[String]) -> Result<Vec<Verdict>> {
+    let top = bench.corner.vdd;
+    let chosen: Vec<&Propagation> = tables.iter().filter(|t| pins.is_empty() || pins.contains(&t.pin)).collect();
+    // an arc and kind not written was left out or filtered by the characteriser, which lists it
+    for pin in pins {
+        for kind in [Kind::Rise, Kind::Fall] {
+            if !chosen.iter().any(|t| &t.pin == pin && t.kind == kind) {
+                println!("{pin} {} kind: no propagation table written, not judged; the unit's CELL.left_out file and the noise file's first comment say why", kind.name());
+            }
+        }
+    }
+    if chosen.is_empty() {
+        return Ok(Vec::new());
+    }
+    let mut jobs = Vec::new();
+    let mut plans = Vec::new();
+    for table in &chosen {
+        let (function, inputs) = function_of(cell_lib, &bench.cell.name, &table.output)?;
+        let states = state_curves(curves, &table.pin, &table.output, table.kind);
+        let lists: Vec<Vec<crate::noise::query::LoadCurve>> = states.iter().map(|(_, list)| list.clone()).collect();
+        let mut columns = Vec::new();
+        for (w, l) in probe_points(&table.widths, &table.loads) {
+            columns.push((w, l, least_curve(&lists, w, l, top)?.min(top) - PROBE_BELOW));
+        }
+        let mut holdings = Vec::new();
+        for (when, low_high) in states_from_function(&function, &inputs, &table.pin)? {
+            let state = crate::noise::WrittenCurve { when: when.clone(), ..written_stub(table) }.to_curve()?.state;
+            let output_high = if table.kind == Kind::Rise { low_high } else { !low_high };
+            let holding = Holding { pin: table.pin.clone(), output: table.output.clone(), state, kind: table.kind, output_high };
+            jobs.push(bench.propagation_job(receiver, &holding, &columns, &[PROBE_SHARE * table.dc_height])?);
+            holdings.push(when);
+        }
+        plans.push((table, columns, holdings.len()));
+    }
+    let figures = bench.runner.run_all(&jobs)?;
+    let mut verdicts = Vec::new();
+    let mut at = 0;
+    for (table, columns, count) in plans {
+        let mut measured = Vec::new();
+        for figures in &figures[at..at + count] {
+            measured.push(read_columns(figures, columns.len(), 1)?);
+        }
+        at += count;
+        let lists: Vec<Vec<crate::noise::query::LoadCurve>> =
+            state_curves(curves, &table.pin, &table.output, table.kind).into_iter().map(|(_, list)| list).collect();
+        for (index, &(w, l, _)) in columns.iter().enumerate() {
+            let here = least_curve(&lists, w, l, top)?;
+            let largest = |values: &mut dyn Iterator<Item = (f64, f64)>| values.fold((0.0f64, 0.0), |b, t| if t.0 > b.0 { t } else { b });
+            let near = measured.iter().map(|m| m[index].end_height).fold(f64::INFINITY, f64::min);
+            // just under the curve only where there is one
+            let mut cases = Vec::new();
+            if here < top {
+                cases.push(("just under the curve", near, largest(&mut measured.iter().map(|m| (m[index].end_bump, m[index].end_width)))));
+            }
+            let far = PROBE_SHARE * table.dc_height;
+            if far < near {
+                let direct = largest(&mut measured.iter().filter_map(|m| m[index].rows[0]));
+                cases.push(("at half the DC failing height", far, direct));
+            }
+            for (place, height, direct) in cases {
+                let written = match table.answer(height, w, l, here, top)? {
+                    Bump::Passes { height, width } => (height, width),
+                    Bump::Fails { .. } => (f64::NAN, f64::NAN),
+                };
+                let share = miss_share(written, direct, 1.0);
+                verdicts.push(Verdict {
+                    what: format!(
+                        "{} to {} {} propagation {place}, {:.4} V at {:.1} ps, {:.3} fF: bump {:.4} V {:.1} ps against ngspice {:.4} V {:.1} ps, {:.2} of the bound",
+                        table.pin,
+                        table.output,
+                        table.kind.name(),
+                        height,
+                        w * 1e12,
+                        l * 1e15,
+                        written.0,
+                        written.1 * 1e12,
+                        direct.0,
+                        direct.1 * 1e12,
+                        share
+                    ),
+                    written: written.0,
+                    direct: direct.0,
+                    passed: share <= 1.0,
+                });
+            }
+        }
+    }
+    Ok(verdicts)
+}
+
+/// A curve of no interest but its `when`, to read a state through `WrittenCurve::to_curve`
+fn written_stub(table: &Propagation) -> WrittenCurve {
+    WrittenCurve {
+        pin: table.pin.clone(),
+        output: table.output.clone(),
+        when: String::new(),
+        kind: table.kind,
+        load: 0.0,
+        points: vec![],
+        fit: Fit { height: 0.0, area: 0.0, width: 0.0, residual: 0.0 },
+        dc_height: 0.0,
+        narrowest: 0.0,
+    }
+}
+
 /// `fogline check-noise` on one cell's copies that merge wrote back, printing every verdict.
 #[allow(clippy::too_many_arguments)]
-pub fn run(library: &str, corner: &str, cell: &str, pins: &[String], loads: Option<usize>, from: &Path, build: &Path, workers: Option<usize>) -> Result<()> {
+pub fn run(library: &str, corner: &str, cell: &str, pins: &[String], loads: Option<usize>, propagation_pins: Option<&[String]>, from: &Path, build: &Path, workers: Option<usize>) -> Result<()> {
     let unit = Unit::new(library, corner, cell, build, workers)?;
     let prepared = &unit.prepared;
     let cell_lib = read_written(&unit.file(from, &format!("cells/{cell}.lib")))?;
@@ -303,7 +415,21 @@ pub fn run(library: &str, corner: &str, cell: &str, pins: &[String], loads: Opti
         corner: &prepared.corner,
         receiver,
     };
-    let (verdicts, worst) = check(&setup, &unit.runner, &cell_lib, &curves, pins)?;
+    let (mut verdicts, worst) = check(&setup, &unit.runner, &cell_lib, &curves, pins)?;
+    if let Some(propagation_pins) = propagation_pins {
+        let written = crate::noise::read_noise_file(&noise, &prepared.loaded.subckt.name)?;
+        let tables = read_propagation(&noise, &prepared.loaded.subckt.name)?;
+        let bench = Bench {
+            cell: &prepared.loaded.subckt,
+            netlist: unit.netlist.clone(),
+            models: prepared.models.clone(),
+            corner: &prepared.corner,
+            header: &prepared.header,
+            logic: &prepared.logic,
+            runner: &unit.runner,
+        };
+        verdicts.extend(check_propagation(&bench, receiver, &cell_lib, &written, &tables, propagation_pins)?);
+    }
     let show = |verdict: &Verdict| format!("written {:.4}, direct {:.4}", verdict.written, verdict.direct);
     let tail = format!(", worst curve error {worst:.2} of the bound of 5 % or 15 mV");
     conclude(&verdicts, show, &unit.heading("noise", cell), &tail, "noise figures", Some("no noise figure was checked"))

@@ -7,7 +7,7 @@ use crate::noise::{Curve, pin_curves, read_noise_file};
 use super::syntax::{self, Group, Item};
 use super::budget::COMPACT_TABLES_NOTE;
 use super::reader::{parse_written, read_written};
-use super::writer::{Units, immunity_tables, is_template, noise_file, pin_curve_group};
+use super::writer::{Units, immunity_tables, is_template, noise_file, pin_curve_group, propagation_groups};
 
 /// A per-cell file as read and checked, with its text.
 struct Written {
@@ -135,7 +135,9 @@ fn written_back(library: Library, corner: &str, files: &[Written]) -> Result<Vec
                 .and_then(|curves| curves.iter().map(|c| c.to_curve()).collect::<Result<_>>())
                 .map_err(|e| anyhow!("{}: {e:#}", noise_path.display()))?;
             let name = noise.name().unwrap_or_default().to_string();
-            let rewritten = noise_file(&name, &header, &kit_name, &curves)?;
+            let mut rewritten = noise_file(&name, &header, &kit_name, &curves)?;
+            let tables = crate::noise::propagation::read_propagation(&noise, &kit_name).map_err(|e| anyhow!("{}: {e:#}", noise_path.display()))?;
+            propagation_groups(&mut rewritten, &kit_name, &tables, &units)?;
             copies.push((format!("{stem}.noise.lib"), syntax::write(&rewritten)));
             let pin_curves = pin_curves(&curves).map_err(|e| anyhow!("{}: {e:#}", noise_path.display()))?;
             // the immunity templates and tables are made anew from the curves read back

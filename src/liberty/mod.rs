@@ -11,4 +11,4 @@ pub mod writer;
 pub use budget::{COMPACT_TABLES_NOTE, FILE_LIMIT, NoiseParts, axis_budget, file_bytes, placeholder_noise, timing_bytes, worst_case_bytes, write_file};
 pub use cell::{CellTiming, Constraint, EnergyTable, Grid, LeftOut, Table, TimingGroup};
 pub use table::{interpolate, within};
-pub use writer::{Units, cell_groups, library_group, noise_file, number, paired_kind, pin_curve_group, volts};
+pub use writer::{NOISE_FILE_LIMIT, Units, cell_groups, library_group, noise_file, number, paired_kind, pin_curve_group, propagation_groups, volts};

@@ -538,6 +538,80 @@ pub fn noise_file(name: &str, header: &Header, kit_name: &str, curves: &[crate::
 }
 
 
+/// Propagation into a noise file made by `noise_file`: one timing group a related pin and
+/// output, holding `propagated_noise_height_*` and `propagated_noise_width_*` of each kind over
+/// input_noise_height, input_noise_width and total_output_net_capacitance, with the arc's DC
+/// failing height and each width and load's curve height, endpoint height, endpoint bump and
+/// endpoint width as defined attributes (lists, width major).
+pub fn propagation_groups(library: &mut Group, kit_name: &str, tables: &[crate::noise::propagation::Propagation], units: &Units) -> Result<()> {
+    if tables.is_empty() {
+        return Ok(());
+    }
+    for kind in ["low", "high"] {
+        for field in PROPAGATION_LISTS {
+            library.push_complex("define", vec![word(&format!("fogline_{kind}_{field}")), word("timing"), word("string")]);
+        }
+    }
+    let template_name = format!("{kit_name}_propagation");
+    let mut template = Group::new("lu_table_template", &[&template_name]);
+    template.push_simple("variable_1", word("input_noise_height"));
+    template.push_simple("variable_2", word("input_noise_width"));
+    template.push_simple("variable_3", word("total_output_net_capacitance"));
+    let at = library.items.iter().position(|item| matches!(item, Item::Group(g) if g.kind == "cell")).unwrap_or(library.items.len());
+    library.items.insert(at, Item::Group(template));
+    let cell = library.group_mut("cell", kit_name).ok_or_else(|| anyhow::anyhow!("the noise file holds no cell {kit_name}"))?;
+    let in_time = |values: &[f64]| values.iter().map(|v| v / units.time).collect::<Vec<f64>>();
+    let mut arcs: Vec<(&str, &str)> = Vec::new();
+    for table in tables {
+        if !arcs.contains(&(&table.pin, &table.output)) {
+            arcs.push((&table.pin, &table.output));
+        }
+    }
+    for (related, output) in arcs {
+        let mut arc = Group::new("timing", &[]);
+        arc.push_simple("related_pin", str(related));
+        for table in tables.iter().filter(|t| t.pin == related && t.output == output) {
+            table.check()?;
+            let suffix = table.kind.suffix();
+            for (name, values, scale) in [("height", &table.bump, 1.0), ("width", &table.bump_width, units.time)] {
+                let mut group = Group::new(&format!("propagated_noise_{name}_{suffix}"), &[&template_name]);
+                group.push_complex("index_1", vec![list(&table.heights)]);
+                group.push_complex("index_2", vec![list(&in_time(&table.widths))]);
+                group.push_complex("index_3", vec![list(&table.loads.iter().map(|l| l / units.capacitance).collect::<Vec<_>>())]);
+                let rows: Vec<Value> = values.chunks(table.loads.len()).map(|row| list(&row.iter().map(|v| v / scale).collect::<Vec<_>>())).collect();
+                group.push_complex("values", rows);
+                arc.push_group(group);
+            }
+            arc.push_simple(&format!("fogline_{suffix}_dc_height"), volts(table.dc_height));
+            for (field, values, scale) in [
+                ("curve_height", &table.curve, 1.0),
+                ("endpoint_height", &table.end_height, 1.0),
+                ("endpoint_bump", &table.end_bump, 1.0),
+                ("endpoint_width", &table.end_width, units.time),
+            ] {
+                arc.push_simple(&format!("fogline_{suffix}_{field}"), list(&values.iter().map(|v| v / scale).collect::<Vec<_>>()));
+            }
+        }
+        let pin = match cell.group_mut("pin", output) {
+            Some(pin) => pin,
+            None => {
+                let mut pin = Group::new("pin", &[output]);
+                pin.push_simple("direction", word("output"));
+                cell.push_group(pin);
+                cell.group_mut("pin", output).expect("just pushed")
+            }
+        };
+        pin.push_group(arc);
+    }
+    Ok(())
+}
+
+/// CELL.noise.lib is kept under this at four significant digits
+pub const NOISE_FILE_LIMIT: usize = 256 * 1024;
+
+/// The per-column lists of a propagation group
+pub const PROPAGATION_LISTS: [&str; 4] = ["curve_height", "endpoint_height", "endpoint_bump", "endpoint_width"];
+
 #[cfg(test)]
 mod tests {
     use super::*;

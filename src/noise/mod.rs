@@ -1,9 +1,11 @@
-//! Static noise: receiver and margins, immunity search along the load axis, fit, tables, query
+//! Static noise: receiver and margins, immunity search along the load axis, fit, tables,
+//! propagation, query
 
 pub mod curve;
 pub mod fit;
 pub mod immunity;
 pub mod margins;
+pub mod propagation;
 pub mod query;
 pub mod table;
 

@@ -1,12 +1,13 @@
 use anyhow::{Result, bail};
 use std::collections::BTreeMap;
 
-const TEMPLATES: [(&str, &str); 7] = [
+const TEMPLATES: [(&str, &str); 8] = [
     ("nldm", include_str!("../../decks/nldm.sp")),
     ("constraint", include_str!("../../decks/constraint.sp")),
     ("pulse", include_str!("../../decks/pulse.sp")),
     ("transfer", include_str!("../../decks/transfer.sp")),
     ("immunity", include_str!("../../decks/immunity.sp")),
+    ("propagation", include_str!("../../decks/propagation.sp")),
     ("capacitance", include_str!("../../decks/capacitance.sp")),
     ("leakage", include_str!("../../decks/leakage.sp")),
 ];
