@@ -756,4 +756,50 @@ mod tests {
         assert!(crate::liberty::syntax::parse(&text[..text.len() / 2], "noise").is_err());
         assert!(read_noise_file(&parsed, "sky130_fd_sc_hd__nokit_1").is_err());
     }
+
+    #[test]
+    fn propagation_reads_back_as_written_and_damaged_tables_fail() {
+        use crate::kit::{Header, Kit, Library};
+        let header = Header::read(&Kit::from_env().liberty(Library::Hd, "tt_025C_1v80")).unwrap();
+        let units = Units::of(&header);
+        let sample = crate::noise::propagation::Propagation {
+            pin: "A".into(),
+            output: "Y".into(),
+            kind: Kind::Rise,
+            dc_height: 0.8,
+            heights: vec![0.4, 0.8],
+            widths: vec![100e-12, 300e-12],
+            loads: vec![1e-15, 5e-15],
+            bump: vec![0.10, 0.06, 0.14, 0.09, 0.40, 0.30, 0.50, 0.35],
+            bump_width: vec![50e-12, 60e-12, 120e-12, 130e-12, 55e-12, 65e-12, 125e-12, 140e-12],
+            curve: vec![1.0; 4],
+            end_height: vec![0.998; 4],
+            end_bump: vec![0.90, 0.88, 0.92, 0.91],
+            end_width: vec![70e-12, 80e-12, 150e-12, 160e-12],
+        };
+        let name = "sky130_fd_sc_hd__inv_1";
+        let mut library = noise_file("noise", &header, name, &[]).unwrap();
+        let mut cell = Group::new("cell", &[name]);
+        cell.push_group(Group::new("pin", &["Y"]));
+        library.push_group(cell);
+        propagation_groups(&mut library, name, &[sample.clone()], &units).unwrap();
+        let text = crate::liberty::syntax::write(&library);
+        let read = crate::noise::propagation::read_propagation(&crate::liberty::syntax::parse(&text, "noise").unwrap(), name).unwrap();
+        assert_eq!(read.len(), 1);
+        let (a, b) = (&read[0], sample);
+        assert_eq!((a.pin.as_str(), a.kind, a.heights.clone()), ("A", Kind::Rise, b.heights.clone()));
+        for (x, y) in a.widths.iter().zip(&b.widths).chain(a.bump_width.iter().zip(&b.bump_width)).chain(a.end_width.iter().zip(&b.end_width)) {
+            assert!((x - y).abs() < 1e-15, "{x} against {y}");
+        }
+        assert_eq!((a.bump.clone(), a.end_bump.clone()), (b.bump.clone(), b.end_bump.clone()));
+        // a row short, a list short, and a table without its width twin fail
+        let short = text.replacen("\"0.1,0.06\"", "\"0.1\"", 1);
+        assert_ne!(short, text);
+        assert!(crate::noise::propagation::read_propagation(&crate::liberty::syntax::parse(&short, "noise").unwrap(), name).is_err());
+        let list = text.replacen("fogline_low_endpoint_bump : \"0.9,0.88,0.92,0.91\"", "fogline_low_endpoint_bump : \"0.9,0.88,0.92\"", 1);
+        assert_ne!(list, text);
+        assert!(crate::noise::propagation::read_propagation(&crate::liberty::syntax::parse(&list, "noise").unwrap(), name).is_err());
+        let lone = text.replacen("propagated_noise_width_low", "propagated_noise_other_low", 1);
+        assert!(crate::noise::propagation::read_propagation(&crate::liberty::syntax::parse(&lone, "noise").unwrap(), name).is_err());
+    }
 }

@@ -1053,35 +1053,4 @@ mod tests {
         short.remove("width 0 0");
         assert!(read_columns(&short, 1, 2).is_err());
     }
-
-    #[test]
-    fn tables_read_back_as_written_and_damaged_ones_fail() {
-        use crate::kit::{Header, Kit, Library};
-        let header = Header::read(&Kit::from_env().liberty(Library::Hd, "tt_025C_1v80")).unwrap();
-        let units = crate::liberty::Units::of(&header);
-        let name = "sky130_fd_sc_hd__inv_1";
-        let mut library = crate::liberty::noise_file("noise", &header, name, &[]).unwrap();
-        let mut cell = Group::new("cell", &[name]);
-        cell.push_group(Group::new("pin", &["Y"]));
-        library.push_group(cell);
-        crate::liberty::propagation_groups(&mut library, name, &[table()], &units).unwrap();
-        let text = syntax::write(&library);
-        let read = read_propagation(&syntax::parse(&text, "noise").unwrap(), name).unwrap();
-        assert_eq!(read.len(), 1);
-        let (a, b) = (&read[0], table());
-        assert_eq!((a.pin.as_str(), a.kind, a.heights.clone()), ("A", Kind::Rise, b.heights.clone()));
-        for (x, y) in a.widths.iter().zip(&b.widths).chain(a.bump_width.iter().zip(&b.bump_width)).chain(a.end_width.iter().zip(&b.end_width)) {
-            assert!((x - y).abs() < 1e-15, "{x} against {y}");
-        }
-        assert_eq!((a.bump.clone(), a.end_bump.clone()), (b.bump.clone(), b.end_bump.clone()));
-        // a row short, a list short, and a table without its width twin fail
-        let short = text.replacen("\"0.1,0.06\"", "\"0.1\"", 1);
-        assert_ne!(short, text);
-        assert!(read_propagation(&syntax::parse(&short, "noise").unwrap(), name).is_err());
-        let list = text.replacen("fogline_low_endpoint_bump : \"0.9,0.88,0.92,0.91\"", "fogline_low_endpoint_bump : \"0.9,0.88,0.92\"", 1);
-        assert_ne!(list, text);
-        assert!(read_propagation(&syntax::parse(&list, "noise").unwrap(), name).is_err());
-        let lone = text.replacen("propagated_noise_width_low", "propagated_noise_other_low", 1);
-        assert!(read_propagation(&syntax::parse(&lone, "noise").unwrap(), name).is_err());
-    }
 }
