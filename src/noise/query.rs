@@ -1,7 +1,7 @@
 //! Immunity queries on written files (Fogline specification, section 4.8)
 
 use anyhow::{Result, anyhow, bail};
-use std::collections::{BTreeSet, HashMap};
+use std::collections::{BTreeMap, BTreeSet, HashMap};
 use std::path::Path;
 
 use crate::kit::Library;
@@ -14,6 +14,8 @@ use super::curve::{Fit, Kind, WrittenCurve, read_noise_file};
 #[derive(Debug, Clone, PartialEq)]
 pub enum Source {
     Arc { when: String },
+    /// the least of every state's arc curves, from the state that gave it
+    Least { when: String },
     Pin,
     Margin,
 }
@@ -89,8 +91,9 @@ pub fn between_loads(curves: &[LoadCurve], load: f64, width: f64, top: f64) -> R
     Ok((value < top).then_some(value))
 }
 
-/// The answer for one pin and kind: the arc curves of the asked state, the pin's curve from
-/// CELL.lib, or its DC margin, in that order. Widths in seconds.
+/// The answer for one pin and kind: the arc curves of the asked state (with no state asked, the
+/// least of every state's arc curves), the pin's curve from CELL.lib, or its DC margin, in that
+/// order. Widths in seconds.
 #[allow(clippy::too_many_arguments)]
 pub fn answer(cell_lib: &Group, cell: &str, curves: &[WrittenCurve], pin: &str, kind: Kind, when: Option<&str>, load: f64, width: f64) -> Result<Answer> {
     if !(width.is_finite() && width > 0.0) {
@@ -126,19 +129,36 @@ fn sensitises(cell_lib: &Group, cell: &str, pin: &str, when: &str) -> Result<boo
 
 fn source_answer(cell_lib: &Group, cell: &str, curves: &[WrittenCurve], pin: &str, kind: Kind, when: Option<&str>, load: f64, width: f64) -> Result<Answer> {
     let width_ns = width / 1e-9;
+    let cell_group = cell_lib.group("cell", cell).ok_or_else(|| anyhow!("the library holds no cell {cell}"))?;
+    let pin_group = cell_group.group("pin", pin).ok_or_else(|| anyhow!("{cell} has no pin {pin}"))?;
+    let vdd = cell_lib.simple("nom_voltage").ok_or_else(|| anyhow!("the library lacks nom_voltage"))?.as_f64()?;
+    let load_curve = |c: &WrittenCurve| LoadCurve { load: c.load, fit: c.fit, narrowest: c.narrowest / 1e-9 };
     if let Some(when) = when {
-        let matching: Vec<LoadCurve> = curves
-            .iter()
-            .filter(|c| c.pin == pin && c.kind == kind && c.when == when)
-            .map(|c| LoadCurve { load: c.load, fit: c.fit, narrowest: c.narrowest / 1e-9 })
-            .collect();
+        let matching: Vec<LoadCurve> = curves.iter().filter(|c| c.pin == pin && c.kind == kind && c.when == when).map(load_curve).collect();
         if !matching.is_empty() {
-            let vdd = cell_lib.simple("nom_voltage").ok_or_else(|| anyhow!("the library lacks nom_voltage"))?.as_f64()?;
             return Ok(Answer { height: between_loads(&matching, load, width_ns, vdd)?, source: Source::Arc { when: when.to_string() } });
         }
     }
-    let cell_group = cell_lib.group("cell", cell).ok_or_else(|| anyhow!("the library holds no cell {cell}"))?;
-    let pin_group = cell_group.group("pin", pin).ok_or_else(|| anyhow!("{cell} has no pin {pin}"))?;
+
+    // With no state asked, every state's curves are read at the load and the least is taken. A
+    // state where no glitch within the rails fails counts as VDD. On equal answers the first
+    // state in text order is named, so the order of the file does not matter.
+    let mut states: BTreeMap<(&str, &str), Vec<LoadCurve>> = BTreeMap::new();
+    if when.is_none() {
+        for curve in curves.iter().filter(|c| c.pin == pin && c.kind == kind) {
+            states.entry((curve.when.as_str(), curve.output.as_str())).or_default().push(load_curve(curve));
+        }
+    }
+    let mut least: Option<(f64, &str)> = None;
+    for ((state, _), matching) in &states {
+        let height = between_loads(matching, load, width_ns, vdd)?.unwrap_or(vdd);
+        if least.is_none_or(|(lowest, _)| height < lowest) {
+            least = Some((height, state));
+        }
+    }
+    if let Some((height, state)) = least {
+        return Ok(Answer { height: (height < vdd).then_some(height), source: Source::Least { when: state.to_string() } });
+    }
     if let Some(fit) = pin_fit(cell_lib, cell, pin, kind)? {
         return Ok(Answer { height: fit.at(width_ns), source: Source::Pin });
     }
@@ -188,6 +208,8 @@ pub fn print(cell: &str, pin: &str, library: &str, corner: &str, kind: &str, wid
     }
     let source = match &answer.source {
         crate::noise::query::Source::Arc { when } => format!("arc curve when {when}"),
+        crate::noise::query::Source::Least { when } if when.is_empty() => "least of the arc curves".to_string(),
+        crate::noise::query::Source::Least { when } => format!("least of the arc curves, from the state {when}"),
         crate::noise::query::Source::Pin => "pin curve".to_string(),
         crate::noise::query::Source::Margin => "DC margin".to_string(),
     };
@@ -351,9 +373,12 @@ mod tests {
         let arc = answer(&library, "c", &curves, "A", Kind::Rise, Some("B"), 0.5e-15, width).unwrap();
         assert_eq!(arc.source, Source::Arc { when: "B".into() });
         assert!((arc.height.unwrap() - (0.78 + 0.03 / (0.1 - 0.006))).abs() < 1e-12);
-        // another state, or none, falls back to the pin curve
-        for when in [Some("!B"), None] {
-            let pin = answer(&library, "c", &curves, "A", Kind::Rise, when, 0.5e-15, width).unwrap();
+        // no state asked: the least of the arc curves, here the one state's
+        let least = answer(&library, "c", &curves, "A", Kind::Rise, None, 0.5e-15, width).unwrap();
+        assert_eq!(least, Answer { height: arc.height, source: Source::Least { when: "B".into() } });
+        // a state with no arc curve, or no arc curve at all, falls back to the pin curve
+        for (when, curves) in [(Some("!B"), &curves), (None, &vec![])] {
+            let pin = answer(&library, "c", curves, "A", Kind::Rise, when, 0.5e-15, width).unwrap();
             assert_eq!(pin.source, Source::Pin);
             assert!((pin.height.unwrap() - (0.75 + 0.02 / (0.1 - 0.005))).abs() < 1e-12);
         }
@@ -376,6 +401,40 @@ mod tests {
         assert!(answer(&library, "c", &curves, "A", Kind::Rise, Some("B"), f64::NAN, width).is_err());
         assert!(answer(&library, "c", &curves, "Z", Kind::Rise, None, 0.5e-15, width).is_err());
         assert!(answer(&library, "nokit", &curves, "A", Kind::Rise, None, 0.5e-15, width).is_err());
+    }
+
+    #[test]
+    fn no_state_takes_the_least_of_the_arc_curves_between_loads() {
+        let library = syntax::parse(LIBRARY, "l").unwrap();
+        let at = |when: &str, load: f64, fit: Fit, narrowest: f64| WrittenCurve { load, fit, narrowest, ..written(when) };
+        // B is the lower at wide glitches, !B at narrow ones
+        let curves = vec![
+            at("B", 1e-15, fit(0.70, 0.060, 0.004), 20e-12),
+            at("B", 5e-15, fit(0.72, 0.080, 0.008), 30e-12),
+            at("!B", 1e-15, fit(0.80, 0.020, 0.005), 15e-12),
+            at("!B", 5e-15, fit(0.84, 0.030, 0.009), 25e-12),
+        ];
+        let mut reversed = curves.clone();
+        reversed.reverse();
+        // at 2 fF, a quarter of the way: B is 0.705 + 0.065 / (w - 0.005) from 22.5 ps, !B
+        // 0.81 + 0.0225 / (w - 0.006) from 17.5 ps
+        let b = fit(0.705, 0.065, 0.005);
+        let not_b = fit(0.81, 0.0225, 0.006);
+        for list in [&curves, &reversed] {
+            let wide = answer(&library, "c", list, "A", Kind::Rise, None, 2e-15, 1e-9).unwrap();
+            assert_eq!(wide.source, Source::Least { when: "B".into() });
+            assert!((wide.height.unwrap() - b.at(1.0).unwrap()).abs() < 1e-12, "{wide:?}");
+            // at 50 ps B lies above VDD and !B answers
+            let narrow = answer(&library, "c", list, "A", Kind::Rise, None, 2e-15, 0.05e-9).unwrap();
+            assert_eq!(narrow.source, Source::Least { when: "!B".into() });
+            assert!((narrow.height.unwrap() - not_b.at(0.05).unwrap()).abs() < 1e-12, "{narrow:?}");
+            // at 20 ps neither fails within the rails, and the first state in text order is named
+            let none = answer(&library, "c", list, "A", Kind::Rise, None, 2e-15, 0.02e-9).unwrap();
+            assert_eq!(none, Answer { height: None, source: Source::Least { when: "!B".into() } });
+            // past the heaviest load, its own curves
+            let heavy = answer(&library, "c", list, "A", Kind::Rise, None, 9e-15, 1e-9).unwrap();
+            assert!((heavy.height.unwrap() - fit(0.72, 0.080, 0.008).at(1.0).unwrap()).abs() < 1e-12);
+        }
     }
 
     #[test]

@@ -62,7 +62,7 @@ The flow leaves ABC's scorr out of its script, because the flip-flops stay outsi
 | `make check-constraint LIB=hd CORNER=tt_025C_1v80` | one setup and one hold value of lib/LIB/CORNER/dfrtp_1.lib against a direct sweep of the data offset in ngspice |
 | `make check-tristate LIB=hd CORNER=tt_025C_1v80` | every three_state_disable table of lib/LIB/CORNER/einvp_8.lib run again in ngspice at a grid point and between points, and Z's capacitance against a small-signal second method |
 
-`fogline noise query a21oi_2 A1 --library hd --corner tt_025C_1v80 --kind rise --width 100 --when "A2&!B1"` gives the failing height of a 100 ps glitch on A1 with A2 high and B1 low, from the arc curve of that state, else the pin curve, else the DC margin (doc/noise.md). A state in which the pin moves no output of the written function, and a width that is not above zero, are refused. A load outside the written loads is answered at the nearest of them, and a note on stderr says so.
+`fogline noise query a21oi_2 A1 --library hd --corner tt_025C_1v80 --kind rise --width 100 --when "A2&!B1"` gives the failing height of a 100 ps glitch on A1 with A2 high and B1 low, from the arc curve of that state, else the pin curve, else the DC margin (doc/noise.md). Without `--when` it answers the least of A1's arc curves over every state at that load and names the state that gave it, and takes the pin curve only where CELL.noise.lib holds no arc curve of that pin and kind. A state in which the pin moves no output of the written function, and a width that is not above zero, are refused. A load outside the written loads is answered at the nearest of them, and a note on stderr says so.
 
 `fogline netlist --library hdll --cell dfrtp_1 --out signoff/netlists/sky130_fd_sc_hdll__dfrtp_1.sp` writes the subcircuit that the benches simulate, after the CDL normaliser. The hdll sign-off simulates that file for dfrtp_1 through the `netlist` key of its `[[cell]]`, and tests/netlists.rs fails when the committed file differs from what the command writes.
 

@@ -60,7 +60,7 @@ Counted whole ahead of the NLDM tables, as the architecture planned, the tables 
 
 ## Query
 
-`fogline noise query CELL PIN --library LIB --corner CORNER --kind rise|fall --width PS [--load FF] [--when STATE]` answers a consumer's question from the written files (Fogline specification, section 4.8). With a `when` that names an arc curve in CELL.noise.lib it uses that state's curves, else the pin curve of CELL.lib, else the pin's DC margin (VIL from ground for the rise kind, VDD less VIH for the fall kind), and it says which it used. Between the curves of two loads it takes the curve whose three coefficients and narrowest failing width are each linear in load (design review C10), and a width at or below that narrowest failing width cannot fail. Below the lightest load it takes the lightest and above the heaviest the heaviest, so it never answers from the nearest heavier load. A height at or above VDD, or a width at or below the curve's width coefficient, is answered as no failing height within the rails. `query::tests` checks the precedence and the interpolation off the grid in both load and width, in the last load interval, on curves that all differ.
+`fogline noise query CELL PIN --library LIB --corner CORNER --kind rise|fall --width PS [--load FF] [--when STATE]` answers a consumer's question from the written files (Fogline specification, section 4.8). With a `when` that names an arc curve in CELL.noise.lib it uses that state's curves, else the pin curve of CELL.lib, else the pin's DC margin (VIL from ground for the rise kind, VDD less VIH for the fall kind), and it says which it used. With no `when` it reads every state's curves at the asked load and answers the least, naming the state that gave it. A state where no glitch within the rails fails counts as VDD. The pin curve has no load axis in Liberty and is fitted at the lightest load, so it is used only where the noise file holds no arc curve of that pin and kind. On hd inv_1 at 27 fF, a 204 ps rise glitch is answered at 1.33 V from the arc curves, against 1.32 V from ngspice and 0.80 V from the pin curve. Between the curves of two loads it takes the curve whose three coefficients and narrowest failing width are each linear in load (design review C10), and a width at or below that narrowest failing width cannot fail. Below the lightest load it takes the lightest and above the heaviest the heaviest, so it never answers from the nearest heavier load. A height at or above VDD, or a width at or below the curve's width coefficient, is answered as no failing height within the rails. `query::tests` checks the precedence, the least of two states whose order changes along the width at an unseen load with the curves given in both orders, and the interpolation off the grid in both load and width, in the last load interval, on curves that all differ.
 
 ## Noise check
 
