@@ -76,19 +76,24 @@ impl LoadCurve {
 /// heavier load than asked alone. None where the answer is the top of the range: no glitch
 /// within it fails.
 pub fn between_loads(curves: &[LoadCurve], load: f64, width: f64, top: f64) -> Result<Option<f64>> {
+    let value = curve_at(curves, load)?.at(width, top);
+    Ok((value < top).then_some(value))
+}
+
+/// The curve that `between_loads` reads at a load.
+pub fn curve_at(curves: &[LoadCurve], load: f64) -> Result<LoadCurve> {
     if curves.is_empty() {
         bail!("no curve to interpolate");
     }
     let mut sorted: Vec<&LoadCurve> = curves.iter().collect();
     sorted.sort_by(|a, b| a.load.total_cmp(&b.load));
-    let value = if load <= sorted[0].load {
-        sorted[0].at(width, top)
+    Ok(if load <= sorted[0].load {
+        *sorted[0]
     } else if let Some(pair) = sorted.windows(2).find(|pair| load <= pair[1].load) {
-        LoadCurve::between(pair[0], pair[1], load).at(width, top)
+        LoadCurve::between(pair[0], pair[1], load)
     } else {
-        sorted[sorted.len() - 1].at(width, top)
-    };
-    Ok((value < top).then_some(value))
+        *sorted[sorted.len() - 1]
+    })
 }
 
 /// The answer for one pin and kind: the arc curves of the asked state (with no state asked, the
