@@ -1,8 +1,9 @@
 // Liberty size of every first-set cell, computed from its counts before characterisation
-// through the real writer (design review R2), with DC margins, pin curves and immunity tables in
-// their compact form (three loads) standing in for the cell's own at every corner. Each cell
+// through the real writer (design review R2), with DC margins and pin curves standing in for the
+// cell's own at every corner and room for the note of a cell without immunity tables. Each cell
 // must fit at the initial grid, and the characteriser refines only up to the axis count that
-// still fits; whole immunity tables replace the compact ones afterwards only where they fit.
+// still fits. The immunity tables are not counted: they go in afterwards, whole and accurate,
+// only where the file still fits, and otherwise the cell carries none (design review D3).
 use fogline::kit::{Header, Kit, Library};
 use fogline::liberty::{self, FILE_LIMIT};
 use fogline::logic;
@@ -26,7 +27,7 @@ fn every_first_set_cell_fits_under_50_kb() {
                 }
                 let logic = logic::analyse(&subckt).unwrap();
                 let name = library.kit_name(cell);
-                let noise = liberty::placeholder_noise(&logic, 3);
+                let noise = liberty::placeholder_noise(&logic);
                 let initial = liberty::worst_case_bytes(&name, &logic, &header, GRID_POINTS, &noise).unwrap();
                 match liberty::axis_budget(&name, &logic, &header, GRID_POINTS, AXIS_LIMIT, &noise) {
                     Ok(axis) => {
@@ -50,7 +51,7 @@ fn budget_is_the_largest_axis_that_fits() {
     let header = Header::read(&kit.liberty(Library::Hd, "tt_025C_1v80")).unwrap();
     let name = Library::Hd.kit_name("o22ai_1");
     let logic = logic::analyse(netlist::find(&cells, &name).unwrap()).unwrap();
-    let noise = liberty::placeholder_noise(&logic, 3);
+    let noise = liberty::placeholder_noise(&logic);
     let axis = liberty::axis_budget(&name, &logic, &header, 2, 14, &noise).unwrap();
     assert!(liberty::worst_case_bytes(&name, &logic, &header, axis, &noise).unwrap() < FILE_LIMIT);
     assert!(liberty::worst_case_bytes(&name, &logic, &header, axis + 1, &noise).unwrap() >= FILE_LIMIT);

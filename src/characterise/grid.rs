@@ -588,8 +588,6 @@ mod tests {
             clock_energy: vec![],
             margins: vec![],
             pin_curves: BTreeMap::new(),
-            curves: Vec::new(),
-            compact_tables: false,
         };
         let unit = "hd/ss_n40C_1v44/nokit_8";
         let key = left_out_key(unit, &enable);

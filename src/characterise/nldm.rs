@@ -598,8 +598,6 @@ impl Bench<'_> {
             clock_energy,
             margins: Vec::new(),
             pin_curves: BTreeMap::new(),
-            curves: Vec::new(),
-            compact_tables: false,
         })
     }
 }

@@ -3,7 +3,7 @@
 use std::collections::BTreeMap;
 
 use crate::logic::{ArcKind, Check, CellLogic, Edge, SequentialArc, Sense, State};
-use crate::noise::{Curve, Fit, Kind, PinMargin};
+use crate::noise::{Fit, Kind, PinMargin};
 use crate::run::{TRANSITION_MAX, TRANSITION_MIN, geometric};
 
 /// A disable arc is timed until its output has moved this share of VDD from its driven level,
@@ -92,10 +92,6 @@ pub struct CellTiming {
     pub margins: Vec<PinMargin>,
     /// Each input pin's immunity curve per kind, under all its arc curves
     pub pin_curves: BTreeMap<(String, Kind), Fit>,
-    /// The arc curves at every load, for the timing groups' immunity tables
-    pub curves: Vec<Curve>,
-    /// Whether those tables take the compact form (three loads, POINTS widths)
-    pub compact_tables: bool,
 }
 
 impl CellTiming {

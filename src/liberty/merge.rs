@@ -5,7 +5,7 @@ use crate::kit::{self, Header, Kit, Library};
 use crate::noise::{Curve, pin_curves, read_noise_file};
 
 use super::syntax::{self, Group, Item};
-use super::budget::COMPACT_TABLES_NOTE;
+use super::budget::{FILE_LIMIT, NO_TABLES_NOTE};
 use super::reader::{parse_written, read_written};
 use super::writer::{Units, immunity_tables, is_template, noise_file, pin_curve_group};
 
@@ -115,16 +115,18 @@ pub fn merge_folder(library: &str, corner: &str, from: &Path, out: &Path) -> Res
 }
 
 /// Every per-cell file made again, its noise parts through the writer: the arc curves of
-/// CELL.noise.lib read and written anew, and the pin curves of CELL.lib fitted again from them.
-/// The noise checks read these copies, so a fault in the writer reaches them. Returns each
-/// copy's file name and text.
+/// CELL.noise.lib read and written anew, and the pin curves and immunity tables of CELL.lib made
+/// again from them, unless its first comment says the cell carries no tables. The noise checks
+/// read these copies, so a fault in the writer reaches them. Returns each copy's file name and
+/// text, its first comment kept.
 fn written_back(library: Library, corner: &str, files: &[Written]) -> Result<Vec<(String, String)>> {
     let kit = Kit::from_env();
     let header = Header::read(&kit.liberty(library, corner))?;
     let units = Units::of(&header);
     let mut copies = Vec::new();
     for Written { path: file, text, library: written } in files {
-        let compact = text.lines().next().is_some_and(|line| line.contains(COMPACT_TABLES_NOTE));
+        let first = text.lines().next().filter(|line| line.starts_with("/*") && line.ends_with("*/"));
+        let without_tables = first.is_some_and(|line| line.contains(NO_TABLES_NOTE));
         let mut cell_lib = written.clone();
         let noise_path = file.with_extension("noise.lib");
         let stem = file.file_stem().and_then(|s| s.to_str()).ok_or_else(|| anyhow!("{} has no name", file.display()))?;
@@ -140,8 +142,6 @@ fn written_back(library: Library, corner: &str, files: &[Written]) -> Result<Vec
             let pin_curves = pin_curves(&curves).map_err(|e| anyhow!("{}: {e:#}", noise_path.display()))?;
             // the immunity templates and tables are made anew from the curves read back
             let prefix = format!("{kit_name}_immunity_");
-            // a cell written without them (its file would not fit) stays without them
-            let had_tables = cell_lib.items.iter().any(|item| matches!(item, syntax::Item::Group(g) if g.kind == "lu_table_template" && g.name().is_some_and(|n| n.starts_with(&prefix))));
             cell_lib.items.retain(|item| !matches!(item, syntax::Item::Group(g) if g.kind == "lu_table_template" && g.name().is_some_and(|n| n.starts_with(&prefix))));
             let cell = cell_lib.group_mut("cell", &kit_name).ok_or_else(|| anyhow!("{} holds no cell {kit_name}", file.display()))?;
             for pin in cell.groups_mut("pin") {
@@ -157,8 +157,11 @@ fn written_back(library: Library, corner: &str, files: &[Written]) -> Result<Vec
                 }
             }
             let mut templates = Vec::new();
-            if had_tables {
-                immunity_tables(&mut templates, cell, &kit_name, &curves, &units, compact)?;
+            if !without_tables {
+                let indexes = immunity_tables(&mut templates, cell, &kit_name, &curves, &units).map_err(|e| anyhow!("{}: {e:#}", file.display()))?;
+                for left in indexes.iter().filter(|i| !i.index.holds()) {
+                    eprintln!("{stem}: {} noise_immunity_{} left out, {}", left.pin, left.kind.suffix(), left.index.worst.words());
+                }
             }
             // templates ahead of the cell that uses them
             let at = cell_lib
@@ -170,7 +173,14 @@ fn written_back(library: Library, corner: &str, files: &[Written]) -> Result<Vec
                 cell_lib.items.insert(at + offset, syntax::Item::Group(template));
             }
         }
-        copies.push((format!("{stem}.lib"), syntax::write(&cell_lib)));
+        let copy = match first {
+            Some(line) => format!("{line}\n{}", syntax::write(&cell_lib)),
+            None => syntax::write(&cell_lib),
+        };
+        if copy.len() >= FILE_LIMIT {
+            bail!("{} made again would be {} bytes, at or over the limit of {FILE_LIMIT}", file.display(), copy.len());
+        }
+        copies.push((format!("{stem}.lib"), copy));
     }
     Ok(copies)
 }

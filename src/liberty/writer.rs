@@ -118,8 +118,9 @@ impl Units {
     }
 }
 
-/// The cell's templates and its cell group. Every distinct grid of the timing groups gets a
-/// delay template of its own, and internal energy is written on the initial grid.
+/// The cell's templates and its cell group, last. Every distinct grid of the timing groups gets a
+/// delay template of its own, and internal energy is written on the initial grid. The immunity
+/// tables go in afterwards (`immunity_tables`), from the curves as the noise file reads back.
 pub fn cell_groups(kit_name: &str, area: f64, logic: &CellLogic, timing: &CellTiming, units: &Units) -> Result<Vec<Group>> {
     let in_time = |values: &[f64]| values.iter().map(|v| v / units.time).collect::<Vec<f64>>();
     let in_capacitance = |values: &[f64]| values.iter().map(|v| v / units.capacitance).collect::<Vec<f64>>();
@@ -359,7 +360,6 @@ pub fn cell_groups(kit_name: &str, area: f64, logic: &CellLogic, timing: &CellTi
         }
         cell.push_group(pin);
     }
-    immunity_tables(&mut templates, &mut cell, kit_name, &timing.curves, units, timing.compact_tables)?;
     templates.push(cell);
     Ok(templates)
 }
@@ -377,44 +377,36 @@ pub fn paired_kind(sense: &str, output_rises: bool) -> Option<crate::noise::Kind
     }
 }
 
+/// One pin and kind's immunity tables: their shared index, and whether it was written
+#[derive(Debug, Clone)]
+pub struct ImmunityIndex {
+    pub pin: String,
+    pub kind: crate::noise::Kind,
+    pub index: crate::noise::table::Index,
+}
+
 /// Immunity tables into a cell's combinational timing groups, as written or as read back: one
 /// template per pin and kind, shared by that pin's groups, and in each group the table of the
 /// kind it pairs with, the least over the group's states (from its `when`, or every state of
-/// the pin where it has none). Templates go into `templates`; a group whose states have no
-/// curve fails.
+/// the pin where it has none). A pin and kind whose tables, read bilinearly, still miss the query
+/// on their refined index get no template and no tables. Templates go into `templates`; a group
+/// whose states have no fitted curve fails. Returns every index, written or not.
 pub fn immunity_tables(
     templates: &mut Vec<Group>,
     cell: &mut Group,
     kit_name: &str,
     curves: &[crate::noise::Curve],
     units: &Units,
-    compact: bool,
-) -> Result<()> {
-    use crate::noise::Kind;
-    use crate::noise::table::{table_index, table_values};
-    let mut index: Vec<((String, Kind), Vec<f64>, Vec<f64>, String)> = Vec::new();
-    for curve in curves {
-        let key = (curve.pin.clone(), curve.kind);
-        if index.iter().any(|(k, ..)| *k == key) {
-            continue;
-        }
-        let members: Vec<&crate::noise::Curve> = curves.iter().filter(|c| c.pin == key.0 && c.kind == key.1).collect();
-        if members.iter().all(|c| c.fit.is_none()) {
-            continue;
-        }
-        let (widths, loads) = table_index(&members, units.vdd, compact)?;
-        let name = format!("{kit_name}_immunity_{}_{}", key.0, key.1.suffix());
-        let in_time: Vec<f64> = widths.iter().map(|w| w / units.time).collect();
-        let in_capacitance: Vec<f64> = loads.iter().map(|l| l / units.capacitance).collect();
-        templates.push(template("lu_table_template", &name, ["input_noise_width", "total_output_net_capacitance"], &in_time, &in_capacitance));
-        index.push((key, widths, loads, name));
-    }
-    if index.is_empty() {
-        return Ok(());
-    }
-    for pin in cell.groups_mut("pin") {
+) -> Result<Vec<ImmunityIndex>> {
+    use crate::noise::{Curve, Kind};
+    use crate::noise::table::{table_index, table_states, table_values};
+    let fitted: Vec<&Curve> = curves.iter().filter(|c| c.fit.is_some()).collect();
+
+    // each combinational group's place under the cell, its pin and kind, and its member curves
+    let mut placed: Vec<((usize, usize), (String, Kind), Vec<&Curve>)> = Vec::new();
+    for (at_pin, pin) in cell.groups("pin").enumerate() {
         let output = pin.name().unwrap_or_default().to_string();
-        for timing in pin.groups_mut("timing") {
+        for (at_timing, timing) in pin.groups("timing").enumerate() {
             if timing.simple("timing_type").map(|v| v.text()) != Some("combinational") {
                 continue;
             }
@@ -426,26 +418,54 @@ pub fn immunity_tables(
                 _ => bail!("a timing group of {output} from {related} holds not exactly one output edge"),
             };
             let Some(kind) = paired_kind(&sense, rises) else { continue };
-            let Some((_, widths, loads, name)) = index.iter().find(|(k, ..)| k.0 == related && k.1 == kind) else { continue };
+            if !fitted.iter().any(|c| c.pin == related && c.kind == kind) {
+                continue;
+            }
             let when = timing.simple("when").map(|v| v.text().to_string());
             let states: Option<Vec<String>> =
                 when.map(|w| w.split('|').map(|term| term.trim().trim_start_matches('(').trim_end_matches(')').to_string()).collect());
-            let members: Vec<&crate::noise::Curve> = curves
+            let members: Vec<&Curve> = fitted
                 .iter()
+                .copied()
                 .filter(|c| c.pin == related && c.output == output && c.kind == kind)
                 .filter(|c| states.as_ref().is_none_or(|list| list.contains(&when_of(&c.state))))
                 .collect();
             if members.is_empty() {
                 bail!("the timing group of {output} from {related} ({} edge) has no arc curve of the {} kind", if rises { "rise" } else { "fall" }, kind.name());
             }
-            let values = table_values(&members, widths, loads, units.vdd)
-                .with_context(|| format!("the immunity table of {output} from {related}"))?;
-            let mut table = Group::new(&format!("noise_immunity_{}", kind.suffix()), &[name]);
-            table.push_complex("values", values.iter().map(|row| str(&row.iter().map(|v| volts(*v).text().to_string()).collect::<Vec<_>>().join(","))).collect());
-            timing.push_group(table);
+            placed.push(((at_pin, at_timing), (related, kind), members));
         }
     }
-    Ok(())
+
+    // one index per pin and kind, in the order of the curves
+    let mut indexes: Vec<ImmunityIndex> = Vec::new();
+    for curve in &fitted {
+        let key = (curve.pin.clone(), curve.kind);
+        if indexes.iter().any(|i| (&i.pin, i.kind) == (&key.0, key.1)) || !placed.iter().any(|(_, k, _)| *k == key) {
+            continue;
+        }
+        let tables: Vec<Vec<&Curve>> = placed.iter().filter(|(_, k, _)| *k == key).map(|(.., members)| members.clone()).collect();
+        let index = table_index(&tables, units.vdd).with_context(|| format!("the immunity tables of {}, {} kind", key.0, key.1.name()))?;
+        if index.holds() {
+            let name = format!("{kit_name}_immunity_{}_{}", key.0, key.1.suffix());
+            let in_time: Vec<f64> = index.widths.iter().map(|w| w / units.time).collect();
+            let in_capacitance: Vec<f64> = index.loads.iter().map(|l| l / units.capacitance).collect();
+            templates.push(template("lu_table_template", &name, ["input_noise_width", "total_output_net_capacitance"], &in_time, &in_capacitance));
+        }
+        indexes.push(ImmunityIndex { pin: key.0, kind: key.1, index });
+    }
+
+    for ((at_pin, at_timing), (related, kind), members) in &placed {
+        let Some(written) = indexes.iter().find(|i| &i.pin == related && i.kind == *kind && i.index.holds()) else { continue };
+        let (states, _) = table_states(std::slice::from_ref(members))?;
+        let values = table_values(&states[0], &written.index.widths, &written.index.loads, units.vdd);
+        let name = format!("{kit_name}_immunity_{related}_{}", kind.suffix());
+        let mut table = Group::new(&format!("noise_immunity_{}", kind.suffix()), &[&name]);
+        table.push_complex("values", values.iter().map(|row| str(&row.iter().map(|v| volts(*v).text().to_string()).collect::<Vec<_>>().join(","))).collect());
+        let pin = cell.groups_mut("pin").nth(*at_pin).expect("placed pin");
+        pin.groups_mut("timing").nth(*at_timing).expect("placed group").push_group(table);
+    }
+    Ok(indexes)
 }
 
 /// A noise height or area, in volts (or volt times the time unit)
@@ -610,7 +630,7 @@ mod tests {
         pin.push_group(timing_group("A1", "negative_unate", "rise", Some("A2&!B1")));
         cell.push_group(pin);
         let mut templates = Vec::new();
-        immunity_tables(&mut templates, &mut cell, "c", &curves, &units, false).unwrap();
+        immunity_tables(&mut templates, &mut cell, "c", &curves, &units).unwrap();
         assert_eq!(templates.len(), 2);
         let pin = cell.group("pin", "Y").unwrap();
         let groups: Vec<&Group> = pin.groups("timing").collect();
@@ -628,7 +648,7 @@ mod tests {
         let mut pin = Group::new("pin", &["Y"]);
         pin.push_group(timing_group("A1", "negative_unate", "fall", Some("(A2&!B1) | (A2&B1)")));
         again.push_group(pin);
-        immunity_tables(&mut Vec::new(), &mut again, "c", &reversed, &units, false).unwrap();
+        immunity_tables(&mut Vec::new(), &mut again, "c", &reversed, &units).unwrap();
         let table = again.group("pin", "Y").unwrap().groups("timing").next().unwrap().groups("noise_immunity_low").next().unwrap().clone();
         assert_eq!(table.complex("values"), low.complex("values"));
         // a group whose state has no curve fails
@@ -636,7 +656,32 @@ mod tests {
         let mut pin = Group::new("pin", &["Y"]);
         pin.push_group(timing_group("A1", "negative_unate", "fall", Some("!A2&B1")));
         missing.push_group(pin);
-        assert!(immunity_tables(&mut Vec::new(), &mut missing, "c", &curves, &units, false).is_err());
+        assert!(immunity_tables(&mut Vec::new(), &mut missing, "c", &curves, &units).is_err());
+
+        // A fall kind that steps 1 V under VDD at 100 ps at 0.5 fF and at 300 ps at 5 fF cannot
+        // be read bilinearly, so it gets neither template nor table, and the rise kind keeps both.
+        let stepped: Vec<Curve> = curves
+            .iter()
+            .map(|c| match c.kind {
+                Kind::Fall => {
+                    let narrowest = if c.load < 1e-15 { 100e-12 } else { 300e-12 };
+                    Curve { narrowest, points: vec![(1.05 * narrowest, 1.0), (1e-9, 0.9)], fit: Some(Fit { height: 0.8, area: 0.001, width: 0.0, residual: 0.0 }), ..c.clone() }
+                }
+                Kind::Rise => c.clone(),
+            })
+            .collect();
+        let mut cell = Group::new("cell", &["c"]);
+        let mut pin = Group::new("pin", &["Y"]);
+        pin.push_group(timing_group("A1", "negative_unate", "fall", Some("(A2&!B1) | (A2&B1)")));
+        pin.push_group(timing_group("A1", "negative_unate", "rise", Some("A2&!B1")));
+        cell.push_group(pin);
+        let mut templates = Vec::new();
+        let indexes = immunity_tables(&mut templates, &mut cell, "c", &stepped, &units).unwrap();
+        assert_eq!(indexes.iter().map(|i| (i.kind, i.index.holds())).collect::<Vec<_>>(), vec![(Kind::Rise, true), (Kind::Fall, false)]);
+        assert_eq!(templates.iter().map(|t| t.name().unwrap()).collect::<Vec<_>>(), vec!["c_immunity_A1_low"]);
+        let groups: Vec<&Group> = cell.group("pin", "Y").unwrap().groups("timing").collect();
+        assert!(groups[0].groups("noise_immunity_low").next().is_some());
+        assert!(groups[1].groups("noise_immunity_high").next().is_none());
     }
 
 

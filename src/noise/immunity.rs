@@ -438,7 +438,6 @@ mod tests {
 #[cfg(test)]
 mod load_tests {
     use super::*;
-    use crate::noise::table::*;
 
     fn curve(state: bool, load: f64, fit: Fit, narrowest: f64, points: Vec<(f64, f64)>) -> Curve {
         Curve {
@@ -507,85 +506,5 @@ mod load_tests {
         let middle = curve(true, 2e-15, fit(1.0, 0.0, 0.0), 10e-12, vec![(0.1e-9, interpolated)]);
         assert!(midpoint_miss([&[&rough], &[&high]], &[&middle], 1.8).0.is_infinite());
         assert!(midpoint_miss([&[], &[&high]], &[&middle], 1.8).0.is_infinite());
-    }
-
-    #[test]
-    fn table_entries_hold_the_top_where_immune() {
-        let c = curve(true, 1e-15, fit(0.8, 0.05, 0.0), 30e-12, vec![]);
-        assert_eq!(table_height(&c, 30e-12, 1.8), 1.8);
-        assert!((table_height(&c, 0.1e-9, 1.8) - 1.3).abs() < 1e-12);
-        // a curve above VDD is held at VDD
-        assert_eq!(table_height(&c, 31e-12, 1.8), 1.8);
-        let immune = Curve { fit: None, immune: true, ..c.clone() };
-        assert_eq!(table_height(&immune, 1e-9, 1.8), 1.8);
-    }
-
-    #[test]
-    fn table_values_take_the_least_in_either_order() {
-        let widths = [0.05e-9, 0.2e-9, 1e-9];
-        let loads = [1e-15, 4e-15];
-        let a = [curve(true, 1e-15, fit(0.80, 0.02, 0.0), 10e-12, vec![]), curve(true, 4e-15, fit(0.82, 0.05, 0.0), 20e-12, vec![])];
-        let b = [curve(false, 1e-15, fit(0.78, 0.03, 0.0), 10e-12, vec![]), curve(false, 4e-15, fit(0.85, 0.02, 0.0), 20e-12, vec![])];
-        let forward: Vec<&Curve> = a.iter().chain(b.iter()).collect();
-        let backward: Vec<&Curve> = b.iter().chain(a.iter()).collect();
-        let one = table_values(&forward, &widths, &loads, 1.8).unwrap();
-        let two = table_values(&backward, &widths, &loads, 1.8).unwrap();
-        assert_eq!(one, two);
-        // at 0.2 ns and 1 fF: a 0.90, b 0.93; at 1 ns and 4 fF: a 0.87, b 0.87
-        assert!((one[1][0] - 0.90).abs() < 1e-12);
-        assert!((one[0][1] - (0.82f64 + 0.05 / 0.05).min(0.85 + 0.02 / 0.05)).abs() < 1e-12);
-        assert_eq!(one.len(), 3);
-        assert_eq!(one[0].len(), 2);
-        // a state without a curve at one of the loads fails
-        let short: Vec<&Curve> = vec![&a[0], &a[1], &b[0]];
-        assert!(table_values(&short, &widths, &loads, 1.8).is_err());
-        assert!(table_values(&[], &widths, &loads, 1.8).is_err());
-    }
-
-    #[test]
-    fn the_table_index_spans_every_curve_and_refines_to_its_limit() {
-        let points = |first: f64, last: f64| vec![(first, 1.0), (last, 0.8)];
-        let curves = [
-            curve(true, 1e-15, fit(0.80, 0.02, 0.0), 20e-12, points(21e-12, 2e-9)),
-            curve(true, 8e-15, fit(0.80, 0.08, 0.0), 60e-12, points(63e-12, 9e-9)),
-        ];
-        let list: Vec<&Curve> = curves.iter().collect();
-        let (widths, loads) = table_index(&list, 1.8, false).unwrap();
-        assert_eq!(loads, vec![1e-15, 8e-15]);
-        assert!((widths[0] - 21e-12).abs() < 1e-18 && (widths[widths.len() - 1] - 9e-9).abs() < 1e-18);
-        assert!(widths.len() >= POINTS && widths.len() <= TABLE_WIDTHS);
-        assert!(widths.windows(2).all(|pair| pair[0] < pair[1]));
-        // steep curves refine up to the limit, no further
-        let steep = [curve(true, 1e-15, fit(0.30, 0.5, 0.0), 20e-12, points(21e-12, 50e-9))];
-        let list: Vec<&Curve> = steep.iter().collect();
-        assert_eq!(table_index(&list, 1e3, false).unwrap().0.len(), TABLE_WIDTHS);
-        let (compact, loads) = table_index(&list, 1e3, true).unwrap();
-        assert_eq!((compact.len(), loads.len()), (COMPACT_WIDTHS, 1));
-        let immune = [Curve { fit: None, immune: true, ..curves[0].clone() }];
-        assert!(table_index(&immune.iter().collect::<Vec<_>>(), 1.8, false).is_err());
-    }
-
-    #[test]
-    fn a_chord_miss_just_past_half_the_bound() {
-        // h = 0.8 + a / w between 0.1 and 0.4 ns: at 0.2 ns the line gives 0.8 + a (1/0.1 + (1/3)(1/0.4 - 1/0.1))
-        // = 0.8 + 7.5 a against 0.8 + 5 a, a miss of 2.5 a; half the bound is 2.5 % of 0.8 + 5 a
-        // (over 15 mV here), so the limit is at a = 0.02 / 2.375 = 0.00842
-        for (area, past) in [(0.0084, false), (0.0085, true)] {
-            let c = curve(true, 1e-15, fit(0.8, area, 0.0), 10e-12, vec![]);
-            let direct = 0.8 + area / 0.2;
-            let miss = chord_miss(&c, 0.1e-9, 0.4e-9, 1.8);
-            assert!((miss - 2.5 * area / (0.05 * direct / 2.0)).abs() < 1e-9);
-            assert_eq!(miss > 1.0, past, "area {area}: {miss}");
-        }
-    }
-
-    #[test]
-    fn compact_loads_are_the_ends_and_the_nearest_to_their_middle() {
-        // 1 to 100 fF: the geometric middle is 10 fF, nearer 8 than 16 on a log scale
-        let loads = [1e-15, 2e-15, 4e-15, 8e-15, 16e-15, 32e-15, 100e-15];
-        assert_eq!(compact_loads(&loads), vec![1e-15, 8e-15, 100e-15]);
-        // read back to four digits, the middle still goes to the nearest load
-        assert_eq!(compact_loads(&[0.5e-15, 9.999e-15, 200.1e-15]), vec![0.5e-15, 9.999e-15, 200.1e-15]);
-        assert_eq!(compact_loads(&[1e-15, 5e-15]), vec![1e-15, 5e-15]);
     }
 }

@@ -4,116 +4,13 @@ use crate::logic::{State, when_of};
 use super::immunity::POINTS;
 use super::{FIRST_SHARE, bound};
 use super::curve::Curve;
-use super::query::{LoadCurve, between_loads};
+use super::query::{LoadCurve, between_loads, curve_at};
 
 pub const TABLE_WIDTHS: usize = 12;
-/// Widths of a compact table, for a cell whose whole tables do not fit its file
-pub const COMPACT_WIDTHS: usize = 6;
-
-/// A curve's failing height as a table entry: the top of the range (VDD) where the arc is
-/// immune, at or below its narrowest failing width, or where the curve lies above VDD.
-pub fn table_height(curve: &Curve, width: f64, vdd: f64) -> f64 {
-    match curve.fit {
-        Some(fit) => crate::noise::query::LoadCurve { load: curve.load, fit, narrowest: curve.narrowest * 1e9 }.at(width * 1e9, vdd),
-        None => vdd,
-    }
-}
-
-/// The shared index of one pin's tables of one kind: the loads of its curves, and widths from
-/// just above the narrowest failing width at any load to the widest measured point, POINTS of
-/// them geometric. A width interval gains its geometric midpoint, worst first, while a straight
-/// line between its ends misses a curve there by more than half the bound of section 5.1 (an
-/// interval with an end in a curve's immune part is left, as that step is the table's rule),
-/// up to TABLE_WIDTHS. A compact index has COMPACT_WIDTHS geometric widths over the same span
-/// and the three loads of `compact_loads`. Widths in seconds, loads in farads.
-pub fn table_index(curves: &[&Curve], vdd: f64, compact: bool) -> Result<(Vec<f64>, Vec<f64>)> {
-    let mut loads: Vec<f64> = curves.iter().map(|c| c.load).collect();
-    loads.sort_by(f64::total_cmp);
-    loads.dedup();
-    if compact && loads.len() > 3 {
-        loads = compact_loads(&loads);
-    }
-    let fitted: Vec<&&Curve> = curves.iter().filter(|c| c.fit.is_some()).collect();
-    if fitted.is_empty() {
-        bail!("no fitted curve to index");
-    }
-    let first = fitted.iter().map(|c| c.narrowest).fold(f64::INFINITY, f64::min) * FIRST_SHARE;
-    let last = fitted.iter().flat_map(|c| c.points.iter().map(|p| p.0)).fold(0.0, f64::max);
-    if !(last > first) {
-        bail!("the widest point {last:e} s does not lie past the narrowest failing width {first:e} s");
-    }
-    let count = if compact { COMPACT_WIDTHS } else { POINTS };
-    let ratio = (last / first).powf(1.0 / (count - 1) as f64);
-    let mut widths: Vec<f64> = (0..count).map(|i| first * ratio.powi(i as i32)).collect();
-    *widths.last_mut().expect("widths") = last;
-    while !compact && widths.len() < TABLE_WIDTHS {
-        let mut worst: Option<(f64, f64)> = None;
-        for pair in widths.windows(2) {
-            let middle = (pair[0] * pair[1]).sqrt();
-            for curve in &fitted {
-                if pair[0] <= curve.narrowest {
-                    continue;
-                }
-                let miss = chord_miss(curve, pair[0], pair[1], vdd);
-                if miss > 1.0 && worst.is_none_or(|(w, _)| miss > w) {
-                    worst = Some((miss, middle));
-                }
-            }
-        }
-        let Some((_, middle)) = worst else { break };
-        widths.push(middle);
-        widths.sort_by(f64::total_cmp);
-    }
-    Ok((widths, loads))
-}
-
-/// How far a straight line between a curve's table entries at two widths misses the curve at
-/// their geometric midpoint, as a share of half the bound of section 5.1 there.
-pub fn chord_miss(curve: &Curve, low: f64, high: f64, vdd: f64) -> f64 {
-    let middle = (low * high).sqrt();
-    let share = (middle - low) / (high - low);
-    let [a, b, direct] = [low, high, middle].map(|w| table_height(curve, w, vdd));
-    (a + share * (b - a) - direct).abs() / (bound(direct) / 2.0)
-}
-
-/// The loads of a compact table: the first, the last, and the one nearest their geometric
-/// middle, which are the three loads every load axis starts with.
-pub fn compact_loads(loads: &[f64]) -> Vec<f64> {
-    let (first, last) = (loads[0], loads[loads.len() - 1]);
-    let middle = (first * last).sqrt();
-    let nearest = loads[1..loads.len() - 1]
-        .iter()
-        .copied()
-        .min_by(|a, b| (a.ln() - middle.ln()).abs().total_cmp(&(b.ln() - middle.ln()).abs()))
-        .unwrap_or(first);
-    let mut kept = vec![first, nearest, last];
-    kept.dedup();
-    kept
-}
-
-/// A timing group's table on a shared index: at each width (row) and load (column) the least
-/// failing height over the group's states. Every state needs a curve at every load.
-pub fn table_values(curves: &[&Curve], widths: &[f64], loads: &[f64], vdd: f64) -> Result<Vec<Vec<f64>>> {
-    let mut states: Vec<&State> = curves.iter().map(|c| &c.state).collect();
-    states.sort();
-    states.dedup();
-    if states.is_empty() {
-        bail!("no state to take the least of");
-    }
-    let mut rows = vec![vec![f64::INFINITY; loads.len()]; widths.len()];
-    for state in states {
-        for (column, &load) in loads.iter().enumerate() {
-            let curve = curves
-                .iter()
-                .find(|c| c.state == *state && c.load == load)
-                .ok_or_else(|| anyhow!("the state {} has no curve at {:.3} fF", when_of(state), load * 1e15))?;
-            for (row, &width) in widths.iter().enumerate() {
-                rows[row][column] = rows[row][column].min(table_height(curve, width, vdd));
-            }
-        }
-    }
-    Ok(rows)
-}
+pub const TABLE_LOADS: usize = 12;
+/// A width placed next to a narrowest failing width lies this share above it, which survives
+/// the four significant digits of the written index
+pub const JUST_ABOVE: f64 = 1.001;
 
 /// One state's curves as the query reads them
 pub type StateCurves = Vec<LoadCurve>;
@@ -161,6 +58,11 @@ pub fn least(states: &[StateCurves], width: f64, load: f64, vdd: f64) -> f64 {
         .iter()
         .map(|curves| between_loads(curves, load, width * 1e9, vdd).ok().flatten().unwrap_or(vdd))
         .fold(vdd, f64::min)
+}
+
+/// A table on an index: the query's answer at each width (row) and load (column).
+pub fn table_values(states: &[StateCurves], widths: &[f64], loads: &[f64], vdd: f64) -> Vec<Vec<f64>> {
+    widths.iter().map(|&width| loads.iter().map(|&load| least(states, width, load, vdd)).collect()).collect()
 }
 
 /// Bilinear interpolation inside a table, as a consumer reads it.
@@ -220,7 +122,7 @@ enum Probe {
 /// Every reading of one table: the midpoint of each width interval at each load, of each load
 /// interval at each width, and each cell's centre.
 fn probes(states: &[StateCurves], widths: &[f64], loads: &[f64], vdd: f64) -> Vec<(Probe, Miss)> {
-    let values: Vec<Vec<f64>> = widths.iter().map(|&width| loads.iter().map(|&load| least(states, width, load, vdd)).collect()).collect();
+    let values = table_values(states, widths, loads, vdd);
     let miss = |width: f64, load: f64| {
         let table = reading(widths, loads, &values, width, load);
         let query = least(states, width, load, vdd);
@@ -263,6 +165,101 @@ fn worst(tables: &[Vec<StateCurves>], widths: &[f64], loads: &[f64], vdd: f64) -
 pub fn table_check(tables: &[Vec<&Curve>], widths: &[f64], loads: &[f64], vdd: f64) -> Result<Miss> {
     let (states, _) = table_states(tables)?;
     Ok(worst(&states, widths, loads, vdd).2)
+}
+
+/// The shared index of one pin's tables of one kind, with the worst reading on it. Widths in
+/// seconds, loads in farads.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Index {
+    pub widths: Vec<f64>,
+    pub loads: Vec<f64>,
+    pub worst: Miss,
+}
+
+impl Index {
+    /// Whether every reading of every table lies within half the bound
+    pub fn holds(&self) -> bool {
+        self.worst.share <= 1.0
+    }
+}
+
+/// The index of one pin and kind's tables (each a timing group's member curves). It starts at the
+/// curves' loads and POINTS geometric widths from just above the least narrowest failing width to
+/// the widest measured point. While a table's reading misses the query, a point goes in where it
+/// misses most, up to TABLE_WIDTHS and TABLE_LOADS. An index that still misses is returned as it
+/// stands, and the caller leaves its tables out.
+pub fn table_index(tables: &[Vec<&Curve>], vdd: f64) -> Result<Index> {
+    let (states, mut loads) = table_states(tables)?;
+    let fitted = || tables.iter().flatten().filter(|c| c.fit.is_some());
+    let first = fitted().map(|c| c.narrowest).fold(f64::INFINITY, f64::min) * FIRST_SHARE;
+    let last = fitted().flat_map(|c| c.points.iter().map(|p| p.0)).fold(0.0, f64::max);
+    if !(last > first) {
+        bail!("the widest point {last:e} s does not lie past the narrowest failing width {first:e} s");
+    }
+    let ratio = (last / first).powf(1.0 / (POINTS - 1) as f64);
+    let mut widths: Vec<f64> = (0..POINTS).map(|i| first * ratio.powi(i as i32)).collect();
+    *widths.last_mut().expect("widths") = last;
+
+    loop {
+        let (table, probe, miss, all) = worst(&states, &widths, &loads, vdd);
+        if miss.share <= 1.0 {
+            return Ok(Index { widths, loads, worst: miss });
+        }
+        // At a cell's centre the axis along which that cell's edge readings miss more is split,
+        // or the other where it is full.
+        let (i, j, order) = match probe {
+            Probe::Width(i, j) => (i, j, vec![Axis::Width]),
+            Probe::Load(i, j) => (i, j, vec![Axis::Load]),
+            Probe::Centre(i, j) => {
+                let edge = |wanted: [Probe; 2]| all.iter().filter(|(p, _)| wanted.contains(p)).map(|(_, m)| m.share).fold(0.0, f64::max);
+                let across = edge([Probe::Width(i, j), Probe::Width(i, j + 1)]);
+                let along = edge([Probe::Load(i, j), Probe::Load(i + 1, j)]);
+                (i, j, if across >= along { vec![Axis::Width, Axis::Load] } else { vec![Axis::Load, Axis::Width] })
+            }
+        };
+        let added = order.into_iter().any(|axis| match axis {
+            Axis::Width if widths.len() < TABLE_WIDTHS => {
+                let point = width_split(&states[table], widths[i], widths[i + 1], miss.load);
+                split(&mut widths, i, point)
+            }
+            Axis::Load if loads.len() < TABLE_LOADS => {
+                let point = (loads[j] + loads[j + 1]) / 2.0;
+                split(&mut loads, j, point)
+            }
+            _ => false,
+        });
+        if !added {
+            return Ok(Index { widths, loads, worst: miss });
+        }
+    }
+}
+
+#[derive(Debug, Clone, Copy, PartialEq)]
+enum Axis {
+    Width,
+    Load,
+}
+
+/// A point into the interval that starts at `i`, where it lies strictly inside.
+fn split(axis: &mut Vec<f64>, i: usize, point: f64) -> bool {
+    let inside = point > axis[i] && point < axis[i + 1];
+    if inside {
+        axis.insert(i + 1, point);
+    }
+    inside
+}
+
+/// The width that splits an interval of a table: just above the least narrowest failing width of
+/// its states at that load where one lies in it, as the table steps from VDD there, otherwise the
+/// midpoint.
+fn width_split(states: &[StateCurves], low: f64, high: f64, load: f64) -> f64 {
+    let step = states
+        .iter()
+        .filter_map(|curves| curve_at(curves, load).ok())
+        .map(|curve| curve.narrowest * 1e-9)
+        .filter(|&narrowest| narrowest >= low && narrowest * JUST_ABOVE < high)
+        .fold(f64::INFINITY, f64::min);
+    if step.is_finite() { step * JUST_ABOVE } else { (low + high) / 2.0 }
 }
 
 
@@ -351,15 +348,48 @@ mod tests {
     }
 
     #[test]
+    fn a_step_that_moves_with_the_load_is_refined_alike_in_either_order() {
+        // Each load's table steps from VDD at its narrowest failing width, 55 ps at 1 fF and
+        // 62 ps at 2 fF, where the curve reaches VDD and falls steeply.
+        let curves = vec![curve(true, 1e-15, fit(0.8, 0.02, 0.035), 55e-12), curve(true, 2e-15, fit(0.8, 0.02, 0.042), 62e-12)];
+        let mut reversed = curves.clone();
+        reversed.reverse();
+        let index = table_index(&[curves.iter().collect()], 1.8).unwrap();
+        assert_eq!(index, table_index(&[reversed.iter().collect()], 1.8).unwrap());
+        assert!(index.holds(), "{index:?}");
+        assert!(index.widths.len() <= TABLE_WIDTHS && index.loads.len() <= TABLE_LOADS);
+        assert!(index.widths.windows(2).all(|pair| pair[0] < pair[1]) && index.loads.windows(2).all(|pair| pair[0] < pair[1]));
+        assert!((index.widths[0] - 57.75e-12).abs() < 1e-18 && index.widths[index.widths.len() - 1] == 0.3e-9);
+        // a width just above the heavier load's narrowest failing width
+        assert!(index.widths.iter().any(|w| (w - 62e-12 * JUST_ABOVE).abs() < 1e-18), "{:?}", index.widths);
+        let check = table_check(&[curves.iter().collect()], &index.widths, &index.loads, 1.8).unwrap();
+        assert_eq!(check, index.worst);
+    }
+
+    #[test]
+    fn a_step_far_below_vdd_cannot_be_brought_in() {
+        // at 2 fF nothing fails up to 300 ps, and just past it the curve is 1 V under VDD
+        let curves = vec![curve(true, 1e-15, fit(0.8, 0.001, 0.0), 100e-12), curve(true, 2e-15, fit(0.8, 0.001, 0.0), 300e-12)];
+        let index = table_index(&[curves.iter().collect()], 1.8).unwrap();
+        assert!(!index.holds() && index.worst.share > 1.0, "{index:?}");
+        assert_eq!(index.widths.len(), TABLE_WIDTHS);
+        assert!(index.loads.len() <= TABLE_LOADS);
+    }
+
+    #[test]
     fn missing_or_garbled_curves_fail() {
         let widths = [0.1e-9, 0.3e-9];
         let loads = [1e-15, 3e-15, 5e-15];
         let (a, b) = (falling(true, 0.02), falling(false, 0.03));
-        // a state with no curve at one of the loads, no table, and a table of immune curves only
+        // a state with no curve at one of the loads
         let short: Vec<&Curve> = a.iter().chain(b.iter().take(2)).collect();
+        assert!(table_index(&[short.clone()], 1.8).is_err());
         assert!(table_check(&[short], &widths, &loads, 1.8).is_err());
-        assert!(table_check(&[], &widths, &loads, 1.8).is_err());
+        // no table, a table of immune curves only, and a widest point short of the first width
+        assert!(table_index(&[], 1.8).is_err());
         let immune: Vec<Curve> = a.iter().map(|c| Curve { fit: None, immune: true, ..c.clone() }).collect();
-        assert!(table_check(&[immune.iter().collect()], &widths, &loads, 1.8).is_err());
+        assert!(table_index(&[immune.iter().collect()], 1.8).is_err());
+        let narrow: Vec<Curve> = a.iter().map(|c| Curve { points: vec![(40e-12, 1.7)], ..c.clone() }).collect();
+        assert!(table_index(&[narrow.iter().collect()], 1.8).is_err());
     }
 }
