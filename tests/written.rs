@@ -1,4 +1,4 @@
-// Damaged written files: merge refuses each, naming the file and the cell, and writes nothing
+// Written files through merge: a damaged one is refused, naming the file and the cell, with nothing written, and a copy keeps its first comment under 50 KB
 use std::path::{Path, PathBuf};
 
 use fogline::liberty::merge::merge_folder;
@@ -81,4 +81,22 @@ fn damaged_files_fail_with_file_and_cell_and_leave_nothing_behind() {
         assert!(!out.exists(), "{what} in {file}: merge wrote {}", out.display());
         std::fs::remove_dir_all(&root).ok();
     }
+}
+
+#[test]
+fn a_copy_keeps_its_first_comment_and_may_not_reach_50_kb() {
+    let (cell_lib, noise_lib) = (case("inv_1.lib"), case("inv_1.noise.lib"));
+    let root = folder("copy", &cell_lib, &noise_lib);
+    merge_folder("hd", "tt_025C_1v80", &root, &root.join("out")).unwrap();
+    let copy = std::fs::read_to_string(root.join("out/hd/tt_025C_1v80/cells/inv_1.lib")).unwrap();
+    assert_eq!(copy.lines().next(), cell_lib.lines().next());
+    std::fs::remove_dir_all(&root).ok();
+
+    // a comment inside the library takes the copy past the limit
+    let padded = cell_lib.replacen("  technology (cmos);", &format!("  /* {} */\n  technology (cmos);", "x".repeat(fogline::liberty::FILE_LIMIT)), 1);
+    let root = folder("padded", &padded, &noise_lib);
+    let error = format!("{:#}", merge_folder("hd", "tt_025C_1v80", &root, &root.join("out")).unwrap_err());
+    assert!(error.contains("inv_1.lib") && error.contains("limit"), "{error}");
+    assert!(!root.join("out").exists());
+    std::fs::remove_dir_all(&root).ok();
 }
