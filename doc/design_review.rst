@@ -390,14 +390,13 @@ Findings of the review of the changed plan
        left hd o22ai_1 at tt_025C_1v80 unable to fit 50 KB even at 6 by 6 points, and the size
        test found 52,487 bytes at 6 points with three loads.
      - high
-     - Fixed: the budget counts the tables in a compact form (6 widths, and the first, middle and
-       last load that every load axis starts with), refinement shares out the rest, and the whole
-       tables replace the compact ones wherever the file still fits. o22ai_1 carries compact
-       tables in both libraries (the file says so in its first comment, and merge rebuilds the
-       same form); every load's arc curves stay in CELL.noise.lib. tests/size.rs counts compact
-       tables for every first-set cell at every corner, and
-       ``noise::immunity::load_tests::compact_loads_are_the_ends_and_the_nearest_to_their_middle``
-       covers the choice of loads.
+     - Fixed: the budget counts no immunity tables, refinement shares out the rest, and the
+       whole tables, judged as read, go in only where the file with them still fits. A cell
+       whose tables do not fit carries none and says so in its first comment, which merge
+       follows (design review D3); every load's arc curves stay in CELL.noise.lib. tests/size.rs
+       counts every first-set cell at every corner without tables, and
+       ``liberty::writer::tests::immunity_tables_take_the_least_of_their_states_and_pair_by_edge``
+       covers a template left out.
    * - C9
      - The fit's residual grows with the load (hd inv_1 A, rise kind: 3.6 mV at 0.5 fF, 11.2 mV
        at 142 fF) and passes 20 mV at the heavier loads of several arcs, where the limit of C4
@@ -417,8 +416,8 @@ Findings of the review of the changed plan
        others has each of its three coefficients and its narrowest failing width linear in load
        (``noise::query::tests::loads_interpolate_off_the_grid_and_in_the_last_interval``); in the same
        trial that missed by at most 1.45 times the bound. The timing groups' tables keep
-       Liberty's form, heights over width and load, and a consumer interpolating them between
-       loads near the narrowest failing width meets the error above.
+       Liberty's form, heights over width and load, so they are judged as a consumer reads them
+       and left out where they miss; on the committed curves none holds at 12 by 12.
 
 Timing groups left out
 ----------------------

@@ -54,9 +54,13 @@ Between loads the curve is interpolated, not the height at a fixed width. The na
 
 ## Immunity tables in the timing groups
 
-Each combinational timing group carries the table of the kind it pairs with: the kind whose input level is the one its related pin holds before the edge. A rising input causes a positive-unate group's rising edge and a negative-unate group's falling edge and sits low before it, so those groups carry `noise_immunity_low` (rise kind); the others carry `noise_immunity_high` (fall kind). The table is the least failing height over the group's states (from its `when`, or every state of the pin where it has none) at each width and load. Its template, one per cell, pin and kind (`sky130_fd_sc_hd__a21oi_2_immunity_A1_low`), holds the axis's loads and widths from 1.05 times the narrowest failing width at any load to the widest measured point, 8 of them geometric, with the geometric midpoint of an interval added, worst first and up to 12, while a straight line between its ends misses a curve there by more than half the bound of section 5.1. An entry at or below a load's narrowest failing width, or where the curve lies above VDD, holds VDD, the top of the tested range. OpenSTA 3.1.0 and Yosys read the tables and templates without a word.
+Each combinational timing group carries the table of the kind it pairs with: the kind whose input level is the one its related pin holds before the edge. A rising input causes a positive-unate group's rising edge and a negative-unate group's falling edge and sits low before it, so those groups carry `noise_immunity_low` (rise kind); the others carry `noise_immunity_high` (fall kind). The table is the least failing height over the group's states (from its `when`, or every state of the pin where it has none) at each width and load, each state read between loads as the query reads it. Its template, one per cell, pin and kind (`sky130_fd_sc_hd__a21oi_2_immunity_A1_low`), is shared by that pin's tables of that kind. An entry at or below a load's narrowest failing width, or where the curve lies above VDD, holds VDD, the top of the tested range. OpenSTA 3.1.0 and Yosys read the tables and templates without a word.
 
-Counted whole ahead of the NLDM tables, as the architecture planned, the tables did not fit o22ai_1: with 8 loads and up to 12 widths in each of its 22 groups, hd o22ai_1 at tt did not fit 50 KB even at 6 by 6 points, and a size test with three loads and up to 12 widths found 52,487 bytes at 6 points. So the budget counts them in a compact form: 6 geometric widths over the same span, and three loads, the first, the last and the one nearest their geometric middle, which every load axis starts with. Refinement shares out 50 KB less the header, pins, leakage, energy, DC margins, pin curves and compact tables, and the whole tables then replace the compact ones wherever the file still fits. A file with compact tables says so in its first comment, and `fogline merge` builds the same form again from the curves read back. In the characterisation of reports/characterisation.md only o22ai_1 carries compact tables, in both libraries; every load's arc curves are in CELL.noise.lib all the same (design review C8). tests/size.rs counts compact tables for every first-set cell at every corner.
+A table is judged as a consumer reads it, by bilinear interpolation. Every table of a template is read at the midpoint of each width interval at each load, at the midpoint of each load interval at each width and at each cell centre, and compared there with the query's answer for the group's states (a width at which no glitch within the rails fails counts as VDD). The limit is half the bound of section 5.1. The index starts at the curves' loads and 8 geometric widths from 1.05 times the least narrowest failing width to the widest measured point, and while a table misses, a point goes in where it misses most. A width interval that holds a load's narrowest failing width (linear in load, as in the query) gains a width 0.1 % above it, because the table steps down from VDD there. Any other width interval gains its midpoint, and so does a load interval. At a cell centre, the axis along which that cell's edge readings miss more is split. Each axis stops at 12 points. A template whose tables still miss, or that cannot gain a point where they miss, is left out of CELL.lib with all its tables. It is listed in CELL.left_out with its worst reading, under a key such as `fogline:left-out:hd/tt_025C_1v80/mux2i_1/S/noise_immunity_low`, and must stand on signoff/pending like a timing group left out. `noise::table::tests` cover a reading just past and just under the limit, the worst reading with the tables in either order, a step that moves with the load refined alike in either order, a step far below VDD that cannot be brought in, and missing curves, and `liberty::writer::tests` a template left out with its tables.
+
+On the committed curves at tt_025C_1v80 no template of the fourteen cells holds at 12 by 12 (`fogline merge` prints each one left out). The worst readings lie at 1.9 to 15 times the limit, and 53 of the 64 lie within twice the largest narrowest failing width of the template's states at their load. Nearly every template stops with its 12 widths used. The narrowest failing width moves with the load (on hd inv_1 A, rise kind, from 20 ps at 0.5 fF to 484 ps at 142 fF), so the table's step down from VDD runs diagonally across the width and load grid, and a bilinear reading misses along it in every load interval it crosses (design review C10). With no limit on the axes, a21oi_2's templates in both libraries hold only at 23 to 41 widths and 16 to 28 loads, and the hd file would be 76.6 KB. Until the tables hold, the arc curves of every load in CELL.noise.lib and the pin curves carry the immunity data, and the query answers from them.
+
+The budget of the timing refinement counts the DC margins and the pin curves, but no immunity tables, because the sign-off and every STA run depend on NLDM accuracy first. After refinement the writer adds the tables of every template that holds, made from the curves as the noise file reads them back at four significant digits, and keeps them only where the file with them stays under 50 KB. Otherwise the cell carries no immunity tables, and its first comment says so once. The budget keeps room for that note. `fogline merge` makes the pin curves and tables again from CELL.noise.lib through the same writer code. It follows the note, leaves out the same templates, and fails where a copy would reach 50 KB. The committed o22ai_1 files were written with compact tables under the earlier rule, and their first comment still says so until the next characterisation, so merge builds their tables whole and then leaves every template out. tests/size.rs counts every first-set cell at every corner without tables, with room for the note.
 
 ## Query
 
