@@ -18,6 +18,9 @@ compose widths values {widths} 0
 compose loads values {load_values} 0
 compose ends values {ends} 0
 compose rows values {rows} 0
+* heights just under each column's curve, {near_count} a column, zero where it has none (a
+* negative value would be read as a subtraction from the one before it)
+compose nears values {nears} 0
 * Every variable is made here, ahead of the first transient: one made after it would belong to
 * that transient's plot and be gone once the next transient makes its own.
 let runs = 0
@@ -40,6 +43,7 @@ let half = 0
 let fails = 0
 let settled = 0
 let ran = 0
+let ki = 0
 while ci lt length(widths) - 1
   let w = widths[ci]
   let cl = loads[ci]
@@ -62,6 +66,27 @@ while ci lt length(widths) - 1
   echo "end width $&ci = $&bw"
   echo "end fails $&ci = $&fails"
   echo "end settled $&ci = $&settled"
+
+  * the heights just under the curve, up to the endpoint
+  let ki = 0
+  while ki lt {near_count}
+    let h = nears[ci * {near_count} + ki]
+    let ran = 0
+    let bump = 0
+    let bw = 0
+    let fails = 0
+    let settled = 1
+    if (h gt 0) and (h le top)
+{run}
+      let ran = 1
+    end
+    echo "near ran $&ci $&ki = $&ran"
+    echo "near bump $&ci $&ki = $&bump"
+    echo "near width $&ci $&ki = $&bw"
+    echo "near fails $&ci $&ki = $&fails"
+    echo "near settled $&ci $&ki = $&settled"
+    let ki = ki + 1
+  end
 
   * the grid heights up to the endpoint; those above it are not run
   let ri = 0

@@ -236,7 +236,7 @@ fn propagation_column(setup: &Setup, holding: &fogline::noise::propagation::Hold
         &setup.runner,
     )
     .unwrap();
-    setup.bench().propagation_job(receiver, holding, &[(width, load, height)], &[]).unwrap()
+    setup.bench().propagation_job(receiver, holding, &[(width, load, height, Vec::new())], &[]).unwrap()
 }
 
 #[test]
@@ -279,7 +279,7 @@ fn propagated_bump_against_a_sampled_transient() {
     let holding = Holding { pin: "A".into(), output: "Y".into(), state: vec![], kind: Kind::Rise, output_high: true };
     let job = propagation_column(&setup, &holding, width, load, height);
     let figures = setup.runner.run_all(&[job]).unwrap();
-    let column = &read_columns(&figures[0], 1, 0).unwrap()[0];
+    let column = &read_columns(&figures[0], 1, 0, 0).unwrap()[0];
     assert_eq!(column.end_height, height);
 
     // the second simulation: the same trapezoid as a plain PWL source, Y printed every 0.5 ps,

@@ -314,7 +314,7 @@ pub fn check_propagation(bench: &Bench, receiver: Receiver, cell_lib: &Group, cu
         let lists: Vec<Vec<crate::noise::query::LoadCurve>> = states.iter().map(|(_, list)| list.clone()).collect();
         let mut columns = Vec::new();
         for (w, l) in probe_points(&table.widths, &table.loads) {
-            columns.push((w, l, least_curve(&lists, w, l, top)?.min(top) - PROBE_BELOW));
+            columns.push((w, l, least_curve(&lists, w, l, top)?.min(top) - PROBE_BELOW, Vec::new()));
         }
         let mut holdings = Vec::new();
         for (when, low_high) in states_from_function(&function, &inputs, &table.pin)? {
@@ -332,12 +332,12 @@ pub fn check_propagation(bench: &Bench, receiver: Receiver, cell_lib: &Group, cu
     for (table, columns, count) in plans {
         let mut measured = Vec::new();
         for figures in &figures[at..at + count] {
-            measured.push(read_columns(figures, columns.len(), 1)?);
+            measured.push(read_columns(figures, columns.len(), 1, 0)?);
         }
         at += count;
         let lists: Vec<Vec<crate::noise::query::LoadCurve>> =
             state_curves(curves, &table.pin, &table.output, table.kind).into_iter().map(|(_, list)| list).collect();
-        for (index, &(w, l, _)) in columns.iter().enumerate() {
+        for (index, &(w, l, ..)) in columns.iter().enumerate() {
             let here = least_curve(&lists, w, l, top)?;
             let largest = |values: &mut dyn Iterator<Item = (f64, f64)>| values.fold((0.0f64, 0.0), |b, t| if t.0 > b.0 { t } else { b });
             let near = measured.iter().map(|m| m[index].end_height).fold(f64::INFINITY, f64::min);

@@ -604,6 +604,9 @@ pub fn propagation_groups(library: &mut Group, kit_name: &str, tables: &[crate::
             }
             arc.push_simple(&format!("fogline_{suffix}_dc_height"), volts(table.dc_height));
             for (field, values, scale) in [
+                ("near_depths", &table.near, 1.0),
+                ("near_bump", &table.near_bump, 1.0),
+                ("near_width", &table.near_width, units.time),
                 ("curve_height", &table.curve, 1.0),
                 ("endpoint_height", &table.end_height, 1.0),
                 ("endpoint_bump", &table.end_bump, 1.0),
@@ -630,7 +633,7 @@ pub fn propagation_groups(library: &mut Group, kit_name: &str, tables: &[crate::
 pub const NOISE_FILE_LIMIT: usize = 256 * 1024;
 
 /// The per-column lists of a propagation group
-pub const PROPAGATION_LISTS: [&str; 4] = ["curve_height", "endpoint_height", "endpoint_bump", "endpoint_width"];
+pub const PROPAGATION_LISTS: [&str; 7] = ["near_depths", "near_bump", "near_width", "curve_height", "endpoint_height", "endpoint_bump", "endpoint_width"];
 
 #[cfg(test)]
 mod tests {
@@ -817,6 +820,9 @@ mod tests {
             loads: vec![1e-15, 5e-15],
             bump: vec![0.10, 0.06, 0.14, 0.09, 0.40, 0.30, 0.50, 0.35],
             bump_width: vec![50e-12, 60e-12, 120e-12, 130e-12, 55e-12, 65e-12, 125e-12, 140e-12],
+            near: vec![0.004],
+            near_bump: vec![0.85, 0.84, 0.86, 0.87],
+            near_width: vec![66e-12, 77e-12, 140e-12, 150e-12],
             curve: vec![1.0; 4],
             end_height: vec![0.998; 4],
             end_bump: vec![0.90, 0.88, 0.92, 0.91],

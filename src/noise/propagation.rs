@@ -24,6 +24,9 @@ pub const MERGE_RATIO: f64 = 1.25;
 pub const SHARES: [f64; 5] = [0.2, 0.5, 0.75, 0.9, 0.95];
 /// The endpoint of a column runs this far under the curve, the check's probe further
 pub const END_BELOW: f64 = 0.002;
+/// Heights just under the curve, as distances below it: near the curve the bump climbs too
+/// steeply for the grid heights and the endpoint alone
+pub const NEAR: [f64; 4] = [0.004, 0.008, 0.016, 0.032];
 pub const PROBE_BELOW: f64 = 0.010;
 /// The probe far from the curve, as a share of the DC failing height
 pub const PROBE_SHARE: f64 = 0.5;
@@ -56,6 +59,10 @@ pub struct Propagation {
     pub loads: Vec<f64>,
     pub bump: Vec<f64>,
     pub bump_width: Vec<f64>,
+    /// distances below the curve of the near heights, and their bumps, near major
+    pub near: Vec<f64>,
+    pub near_bump: Vec<f64>,
+    pub near_width: Vec<f64>,
     pub curve: Vec<f64>,
     pub end_height: Vec<f64>,
     pub end_bump: Vec<f64>,
@@ -78,6 +85,12 @@ impl Propagation {
         (height * self.widths.len() + width) * self.loads.len() + load
     }
 
+    /// The height of a near row in a column, None where the column has no curve
+    pub fn near_height(&self, near: usize, width: usize, load: usize, top: f64) -> Option<f64> {
+        let curve = self.curve[self.column(width, load)];
+        (curve < top).then(|| curve - self.near[near])
+    }
+
     /// The grids' sizes agree with the axes, the axes rise, and every value is finite.
     pub fn check(&self) -> Result<()> {
         let what = format!("{} to {} {} kind", self.pin, self.output, self.kind.name());
@@ -88,9 +101,12 @@ impl Propagation {
         }
         let grid = self.heights.len() * self.widths.len() * self.loads.len();
         let columns = self.widths.len() * self.loads.len();
+        let near = self.near.len() * columns;
         for (name, values, size) in [
             ("bump", &self.bump, grid),
             ("bump width", &self.bump_width, grid),
+            ("near bump", &self.near_bump, near),
+            ("near bump width", &self.near_width, near),
             ("curve height", &self.curve, columns),
             ("endpoint height", &self.end_height, columns),
             ("endpoint bump", &self.end_bump, columns),
@@ -113,13 +129,13 @@ impl Propagation {
 
     /// The largest bump anywhere in the tables
     pub fn largest(&self) -> f64 {
-        self.bump.iter().chain(&self.end_bump).copied().fold(0.0, f64::max)
+        self.bump.iter().chain(&self.near_bump).chain(&self.end_bump).copied().fold(0.0, f64::max)
     }
 
     /// One column read at a height: grid rows under the endpoint and the endpoint, linear
     /// between them and from zero under the first row; at and above the endpoint its bump.
     /// The width holds the first row's under it.
-    fn column_at(&self, width: usize, load: usize, height: f64) -> (f64, f64) {
+    fn column_at(&self, width: usize, load: usize, height: f64, top: f64) -> (f64, f64) {
         let column = self.column(width, load);
         let end = self.end_height[column];
         if height >= end {
@@ -132,6 +148,14 @@ impl Propagation {
                 points.push((level, self.bump[at], self.bump_width[at]));
             }
         }
+        for near in 0..self.near.len() {
+            if let Some(level) = self.near_height(near, width, load, top).filter(|l| *l < end && *l > 0.0) {
+                let at = near * self.widths.len() * self.loads.len() + column;
+                points.push((level, self.near_bump[at], self.near_width[at]));
+            }
+        }
+        points.sort_by(|a, b| a.0.total_cmp(&b.0));
+        points.dedup_by(|a, b| a.0 == b.0);
         points.push((end, self.end_bump[column], self.end_width[column]));
         if height <= points[0].0 {
             let share = if points[0].0 > 0.0 { height / points[0].0 } else { 1.0 };
@@ -160,21 +184,23 @@ impl Propagation {
         }
         let (wi, ws) = bracket(&self.widths, width);
         let (li, ls) = bracket(&self.loads, load);
-        let mut bump = 0.0;
-        let mut bump_width = 0.0;
+        let mut corners = Vec::new();
         for (dw, sw) in [(0, 1.0 - ws), (1, ws)] {
             for (dl, sl) in [(0, 1.0 - ls), (1, ls)] {
-                let share = sw * sl;
-                if share == 0.0 {
-                    continue;
-                }
                 let (i, j) = ((wi + dw).min(self.widths.len() - 1), (li + dl).min(self.loads.len() - 1));
-                let here = self.curve[self.column(i, j)];
-                let level = if curve > 0.0 { height * here / curve } else { height };
-                let (b, w) = self.column_at(i, j, level);
-                bump += share * b;
-                bump_width += share * w;
+                corners.push((i, j, sw * sl));
             }
+        }
+        let mut bump = 0.0;
+        let mut bump_width = 0.0;
+        for (i, j, share) in corners {
+            if share == 0.0 {
+                continue;
+            }
+            let level = if curve > 0.0 { height * self.curve[self.column(i, j)] / curve } else { height };
+            let (b, w) = self.column_at(i, j, level, top);
+            bump += share * b;
+            bump_width += share * w;
         }
         Ok(Bump::Passes { height: bump, width: bump_width })
     }
@@ -251,8 +277,9 @@ pub struct Holding {
     pub output_high: bool,
 }
 
-/// A column of a deck: width (s), load (F) and the endpoint height it starts from (V)
-pub type Column = (f64, f64, f64);
+/// A column of a deck: width (s), load (F), the endpoint height it starts from and the
+/// heights just under the curve it runs (V)
+pub type Column = (f64, f64, f64, Vec<f64>);
 
 /// What one column of a deck measured: the endpoint as run, and each row's bump and width,
 /// None above the endpoint
@@ -262,6 +289,7 @@ pub struct Measured {
     pub end_bump: f64,
     pub end_width: f64,
     pub rows: Vec<Option<(f64, f64)>>,
+    pub near: Vec<Option<(f64, f64)>>,
 }
 
 /// The glitch, the transient and the bump measurement of one run: the trapezoid from the rest
@@ -327,14 +355,50 @@ impl Bench<'_> {
     /// The deck of one holding over some columns, with the grid heights it runs under each
     /// column's endpoint.
     pub fn propagation_job(&self, receiver: Receiver, holding: &Holding, columns: &[Column], rows: &[f64]) -> Result<Job> {
+        if columns.is_empty() {
+            bail!("a propagation deck with no column");
+        }
+        let near_count = columns[0].3.len();
+        if columns.iter().any(|c| c.3.len() != near_count) {
+            bail!("columns with different counts of heights under the curve");
+        }
+        let (mut values, case) = self.holding_values(receiver, holding);
+        let list = |values: &mut dyn Iterator<Item = f64>| values.map(|v| format!("{v:e}")).collect::<Vec<_>>().join(" ");
+        values.insert("widths", list(&mut columns.iter().map(|c| c.0)));
+        values.insert("load_values", list(&mut columns.iter().map(|c| c.1)));
+        values.insert("ends", list(&mut columns.iter().map(|c| c.2)));
+        values.insert("rows", list(&mut rows.iter().copied()));
+        values.insert("nears", list(&mut columns.iter().flat_map(|c| c.3.iter().copied())));
+        values.insert("near_count", near_count.to_string());
+        values.insert("first_step", format!("{LOWER_STEP:e}"));
+        values.insert("tries", LOWER_TRIES.to_string());
+        let deck = deck::render(deck::template("propagation")?, &values)?;
+        let mut expected = vec!["runs".to_string()];
+        for column in 0..columns.len() {
+            for name in ["height", "bump", "width", "fails", "settled"] {
+                expected.push(format!("end {name} {column}"));
+            }
+            for row in 0..rows.len() {
+                for name in ["ran", "bump", "width", "fails", "settled"] {
+                    expected.push(format!("{name} {column} {row}"));
+                }
+            }
+            for near in 0..near_count {
+                for name in ["ran", "bump", "width", "fails", "settled"] {
+                    expected.push(format!("near {name} {column} {near}"));
+                }
+            }
+        }
+        Ok(Job { label: format!("{} propagation {case} over {} columns", self.cell.name, columns.len()), deck, expected, transients: 0 })
+    }
+
+    /// What both propagation decks hold of one pin, state and kind, with the run lines
+    fn holding_values(&self, receiver: Receiver, holding: &Holding) -> (BTreeMap<&'static str, String>, String) {
         let vdd = self.corner.vdd;
         let (rest, rises) = match holding.kind {
             Kind::Rise => (0.0, true),
             Kind::Fall => (vdd, false),
         };
-        if columns.is_empty() {
-            bail!("a propagation deck with no column");
-        }
         let threshold = if holding.output_high { receiver.vih_min } else { receiver.vil_max };
         let run = run_lines(rest, rises, &holding.output, holding.output_high, threshold);
         let sides: Vec<String> = self
@@ -347,7 +411,6 @@ impl Bench<'_> {
                 format!("Vside_{p} {p} 0 {}", if value { vdd } else { 0.0 })
             })
             .collect();
-        let list = |values: &mut dyn Iterator<Item = f64>| values.map(|v| format!("{v:e}")).collect::<Vec<_>>().join(" ");
         let mut values = self.base_values();
         let case = format!("{} {} when {} {}", holding.pin, holding.output, when_of(&holding.state), holding.kind.name());
         values.insert("case", case.clone());
@@ -356,32 +419,14 @@ impl Bench<'_> {
         values.insert("sides", sides.join("\n"));
         values.insert("output", holding.output.clone());
         values.insert("loads", self.unused_outputs(&holding.output));
-        values.insert("widths", list(&mut columns.iter().map(|c| c.0)));
-        values.insert("load_values", list(&mut columns.iter().map(|c| c.1)));
-        values.insert("ends", list(&mut columns.iter().map(|c| c.2)));
-        values.insert("rows", list(&mut rows.iter().copied()));
-        values.insert("first_step", format!("{LOWER_STEP:e}"));
-        values.insert("tries", LOWER_TRIES.to_string());
         values.insert("run", run);
-        let deck = deck::render(deck::template("propagation")?, &values)?;
-        let mut expected = vec!["runs".to_string()];
-        for column in 0..columns.len() {
-            for name in ["height", "bump", "width", "fails", "settled"] {
-                expected.push(format!("end {name} {column}"));
-            }
-            for row in 0..rows.len() {
-                for name in ["ran", "bump", "width", "fails", "settled"] {
-                    expected.push(format!("{name} {column} {row}"));
-                }
-            }
-        }
-        Ok(Job { label: format!("{} propagation {case} over {} columns", self.cell.name, columns.len()), deck, expected, transients: 0 })
+        (values, case)
     }
 }
 
 /// The figures of a propagation deck, checked: every endpoint passes, every row under it ran
 /// and passed, and every bump wide enough to measure came back past its half height.
-pub fn read_columns(figures: &Figures, columns: usize, rows: usize) -> Result<Vec<Measured>> {
+pub fn read_columns(figures: &Figures, columns: usize, rows: usize, nears: usize) -> Result<Vec<Measured>> {
     let get = |name: String| figures.get(&name).copied().ok_or_else(|| anyhow!("figure {name} missing"));
     let mut out = Vec::new();
     for column in 0..columns {
@@ -393,24 +438,31 @@ pub fn read_columns(figures: &Figures, columns: usize, rows: usize) -> Result<Ve
         if end_bump > WIDTH_FLOOR && get(format!("end settled {column}"))? != 1.0 {
             bail!("column {column}: the output had not come back past half its bump of {end_bump:.4} V at the endpoint");
         }
-        let mut measured = Measured { end_height, end_bump, end_width: get(format!("end width {column}"))?, rows: Vec::new() };
-        for row in 0..rows {
-            let ran = get(format!("ran {column} {row}"))?;
-            if ran == 0.0 {
-                measured.rows.push(None);
-                continue;
+        let mut measured = Measured { end_height, end_bump, end_width: get(format!("end width {column}"))?, rows: Vec::new(), near: Vec::new() };
+        for (prefix, count) in [("", rows), ("near ", nears)] {
+            for row in 0..count {
+                let ran = get(format!("{prefix}ran {column} {row}"))?;
+                let value = if ran == 0.0 {
+                    None
+                } else {
+                    if ran != 1.0 {
+                        bail!("column {column}, {prefix}row {row}: garbled flag {ran}");
+                    }
+                    let bump = get(format!("{prefix}bump {column} {row}"))?;
+                    if get(format!("{prefix}fails {column} {row}"))? != 0.0 {
+                        bail!("column {column}, {prefix}row {row}: a glitch under the endpoint at {end_height:.4} V fails");
+                    }
+                    if bump > WIDTH_FLOOR && get(format!("{prefix}settled {column} {row}"))? != 1.0 {
+                        bail!("column {column}, {prefix}row {row}: the output had not come back past half its bump of {bump:.4} V");
+                    }
+                    Some((bump, get(format!("{prefix}width {column} {row}"))?))
+                };
+                if prefix.is_empty() {
+                    measured.rows.push(value);
+                } else {
+                    measured.near.push(value);
+                }
             }
-            if ran != 1.0 {
-                bail!("column {column}, row {row}: garbled flag {ran}");
-            }
-            let bump = get(format!("bump {column} {row}"))?;
-            if get(format!("fails {column} {row}"))? != 0.0 {
-                bail!("column {column}, row {row}: a glitch under the endpoint at {end_height:.4} V fails");
-            }
-            if bump > WIDTH_FLOOR && get(format!("settled {column} {row}"))? != 1.0 {
-                bail!("column {column}, row {row}: the output had not come back past half its bump of {bump:.4} V");
-            }
-            measured.rows.push(Some((bump, get(format!("width {column} {row}"))?)));
         }
         out.push(measured);
     }
@@ -431,6 +483,8 @@ pub fn assemble(
     widths: &[f64],
     loads: &[f64],
     curve: &[f64],
+    near: &[f64],
+    top: f64,
     states: &[Vec<Measured>],
 ) -> Result<Propagation> {
     let columns = widths.len() * loads.len();
@@ -448,6 +502,9 @@ pub fn assemble(
         loads: loads.to_vec(),
         bump: vec![0.0; heights.len() * columns],
         bump_width: vec![0.0; heights.len() * columns],
+        near: near.to_vec(),
+        near_bump: vec![0.0; near.len() * columns],
+        near_width: vec![0.0; near.len() * columns],
         curve: curve.to_vec(),
         end_height: vec![0.0; columns],
         end_bump: vec![0.0; columns],
@@ -475,6 +532,28 @@ pub fn assemble(
             let (b, bw) = largest(&mut values.into_iter());
             table.bump[at] = b;
             table.bump_width[at] = bw;
+        }
+        for index in 0..near.len() {
+            let at = index * columns + column;
+            let level = table.near_height(index, w, l, top);
+            let Some(level) = level.filter(|level| *level < end && *level > 0.0) else {
+                table.near_bump[at] = bump;
+                table.near_width[at] = width;
+                continue;
+            };
+            let mut values = Vec::new();
+            for state in states {
+                let value = state[column]
+                    .near
+                    .get(index)
+                    .copied()
+                    .flatten()
+                    .ok_or_else(|| anyhow!("{pin} {} kind: {level:.4} V under the endpoint {end:.4} V was not run", kind.name()))?;
+                values.push(value);
+            }
+            let (b, bw) = largest(&mut values.into_iter());
+            table.near_bump[at] = b;
+            table.near_width[at] = bw;
         }
     }
     table.check()?;
@@ -611,7 +690,8 @@ impl Bench<'_> {
                         for &l in &plan.loads {
                             if !plan.grid[index].contains_key(&key(w, l)) {
                                 let curve = least_curve(&plan.lists, w, l, top)?;
-                                columns.push((w, l, if curve < top { curve - END_BELOW } else { top }));
+                                let nears = NEAR.iter().map(|d| if curve < top { (curve - d).max(0.0) } else { 0.0 }).collect();
+                                columns.push((w, l, if curve < top { curve - END_BELOW } else { top }, nears));
                             }
                         }
                     }
@@ -622,7 +702,7 @@ impl Bench<'_> {
                     let mut columns = Vec::new();
                     for (w, l) in probe_points(&plan.widths, &plan.loads) {
                         if !plan.probes[index].contains_key(&key(w, l)) {
-                            columns.push((w, l, least_curve(&plan.lists, w, l, top)?.min(top) - PROBE_BELOW));
+                            columns.push((w, l, least_curve(&plan.lists, w, l, top)?.min(top) - PROBE_BELOW, Vec::new()));
                         }
                     }
                     if !columns.is_empty() {
@@ -634,8 +714,8 @@ impl Bench<'_> {
             let figures = self.runner.run_all(&jobs)?;
             for ((number, index, probe, columns), (figures, job)) in owners.into_iter().zip(figures.iter().zip(&jobs)) {
                 let plan = &mut plans[number];
-                let rows = if probe { 1 } else { plan.heights.len() };
-                let measured = read_columns(figures, columns.len(), rows).map_err(|e| anyhow!("{}: {e:#}", job.label))?;
+                let (rows, nears) = if probe { (1, 0) } else { (plan.heights.len(), NEAR.len()) };
+                let measured = read_columns(figures, columns.len(), rows, nears).map_err(|e| anyhow!("{}: {e:#}", job.label))?;
                 plan.transients += figures.get("runs").copied().unwrap_or(0.0) as usize;
                 let target = if probe { &mut plan.probes[index] } else { &mut plan.grid[index] };
                 for (column, result) in columns.iter().zip(measured) {
@@ -658,7 +738,7 @@ impl Bench<'_> {
                         }
                     }
                 }
-                let table = assemble(&arc.pin, &arc.output, arc.kind, plan.dc_height, &plan.heights, &plan.widths, &plan.loads, &curve, &per_state)?;
+                let table = assemble(&arc.pin, &arc.output, arc.kind, plan.dc_height, &plan.heights, &plan.widths, &plan.loads, &curve, &NEAR, top, &per_state)?;
 
                 // each probe against the table; a miss splits the interval it lies in
                 let mut worst: Option<ProbeMiss> = None;
@@ -813,13 +893,14 @@ pub fn read_propagation(library: &Group, cell: &str) -> Result<Vec<Propagation>>
                     timing.simple(&format!("fogline_{suffix}_{field}")).ok_or_else(|| anyhow!("{what}: no {field}"))?.as_f64()
                 };
                 let columns = widths.len() * loads.len();
-                let listed = |field: &str, scale: f64| -> Result<Vec<f64>> {
+                let listed = |field: &str, scale: f64, size: usize| -> Result<Vec<f64>> {
                     let values = timing.simple(&format!("fogline_{suffix}_{field}")).ok_or_else(|| anyhow!("{what}: no {field}"))?.list()?;
-                    if values.len() != columns {
-                        bail!("{what}: {} values of {field} for {columns} widths and loads", values.len());
+                    if values.len() != size {
+                        bail!("{what}: {} values of {field} for {size} entries", values.len());
                     }
                     Ok(values.iter().map(|v| v * scale).collect())
                 };
+                let near = timing.simple(&format!("fogline_{suffix}_near_depths")).ok_or_else(|| anyhow!("{what}: no near_depths"))?.list()?;
                 let table = Propagation {
                     pin: related.clone(),
                     output: output.clone(),
@@ -830,10 +911,13 @@ pub fn read_propagation(library: &Group, cell: &str) -> Result<Vec<Propagation>>
                     loads,
                     bump,
                     bump_width,
-                    curve: listed("curve_height", 1.0)?,
-                    end_height: listed("endpoint_height", 1.0)?,
-                    end_bump: listed("endpoint_bump", 1.0)?,
-                    end_width: listed("endpoint_width", time)?,
+                    near_bump: listed("near_bump", 1.0, near.len() * columns)?,
+                    near_width: listed("near_width", time, near.len() * columns)?,
+                    near,
+                    curve: listed("curve_height", 1.0, columns)?,
+                    end_height: listed("endpoint_height", 1.0, columns)?,
+                    end_bump: listed("endpoint_bump", 1.0, columns)?,
+                    end_width: listed("endpoint_width", time, columns)?,
                 };
                 table.check().map_err(|e| anyhow!("{what}: {e:#}"))?;
                 if out.iter().any(|t| t.pin == table.pin && t.output == table.output && t.kind == table.kind) {
@@ -895,6 +979,9 @@ mod tests {
             // height major, then width, then load
             bump: vec![0.10, 0.06, 0.14, 0.09, 0.40, 0.30, 0.50, 0.35],
             bump_width: vec![50e-12, 60e-12, 120e-12, 130e-12, 55e-12, 65e-12, 125e-12, 140e-12],
+            near: vec![],
+            near_bump: vec![],
+            near_width: vec![],
             curve: vec![1.0; 4],
             end_height: vec![0.998; 4],
             end_bump: vec![0.90, 0.88, 0.92, 0.91],
@@ -931,7 +1018,7 @@ mod tests {
         let got = passes(t.answer(0.9, 150e-12, 4e-15, 1.0, 1.8).unwrap()).0;
         assert!((got - expected).abs() < 1e-12, "{got} against {expected}");
         // under the first row, linear from zero; the width holds the first row's
-        let (bump, width) = t.column_at(0, 0, 0.2);
+        let (bump, width) = t.column_at(0, 0, 0.2, 1.8);
         assert!((bump - 0.05).abs() < 1e-12 && width == 50e-12);
         // outside the axes the nearest column answers
         assert_eq!(t.answer(0.4, 1e-9, 10e-15, 1.0, 1.8).unwrap(), t.answer(0.4, 300e-12, 5e-15, 1.0, 1.8).unwrap());
@@ -959,19 +1046,20 @@ mod tests {
             end_bump: 0.9 - bumps[0],
             end_width: 60e-12,
             rows: vec![Some((bumps[0], 40e-12)), if end > 0.8 { Some((bumps[1], 50e-12)) } else { None }],
+            near: vec![],
         };
         let one = vec![measured(0.998, [0.1, 0.3])];
         let two = vec![measured(0.79, [0.2, 0.0])];
         let heights = [0.4, 0.8];
-        let a = assemble("A", "Y", Kind::Rise, 0.8, &heights, &[1e-10], &[1e-15], &[1.0], &[one.clone(), two.clone()]).unwrap();
-        let b = assemble("A", "Y", Kind::Rise, 0.8, &heights, &[1e-10], &[1e-15], &[1.0], &[two, one]).unwrap();
+        let a = assemble("A", "Y", Kind::Rise, 0.8, &heights, &[1e-10], &[1e-15], &[1.0], &[], 1.8, &[one.clone(), two.clone()]).unwrap();
+        let b = assemble("A", "Y", Kind::Rise, 0.8, &heights, &[1e-10], &[1e-15], &[1.0], &[], 1.8, &[two, one]).unwrap();
         assert_eq!(a, b);
         // the endpoint is the lower of the two, and 0.8 V above it holds the larger endpoint bump
         assert_eq!(a.end_height[0], 0.79);
         assert!((a.end_bump[0] - 0.8).abs() < 1e-12);
         assert_eq!((a.bump[0], a.bump[1]), (0.2, a.end_bump[0]));
         // a state short of a column fails
-        assert!(assemble("A", "Y", Kind::Rise, 0.8, &heights, &[1e-10, 2e-10], &[1e-15], &[1.0, 1.0], &[vec![measured(0.998, [0.1, 0.3])]]).is_err());
+        assert!(assemble("A", "Y", Kind::Rise, 0.8, &heights, &[1e-10, 2e-10], &[1e-15], &[1.0, 1.0], &[], 1.8, &[vec![measured(0.998, [0.1, 0.3])]]).is_err());
     }
 
     #[test]
@@ -1041,16 +1129,16 @@ mod tests {
         for (name, value) in [("ran", 0.0), ("bump", 0.0), ("width", 0.0), ("fails", 0.0), ("settled", 1.0)] {
             put(&format!("{name} 0 1"), value);
         }
-        let read = read_columns(&figures, 1, 2).unwrap();
+        let read = read_columns(&figures, 1, 2, 0).unwrap();
         assert_eq!(read[0].rows, vec![Some((0.1, 50e-12)), None]);
         // an endpoint that still fails, a row that fails, an unsettled bump, a missing figure
         for (name, value) in [("end fails 0", 1.0), ("fails 0 0", 1.0), ("settled 0 0", 0.0), ("ran 0 0", 0.5)] {
             let mut bad = figures.clone();
             bad.insert(name.into(), value);
-            assert!(read_columns(&bad, 1, 2).is_err(), "{name}");
+            assert!(read_columns(&bad, 1, 2, 0).is_err(), "{name}");
         }
         let mut short = figures.clone();
         short.remove("width 0 0");
-        assert!(read_columns(&short, 1, 2).is_err());
+        assert!(read_columns(&short, 1, 2, 0).is_err());
     }
 }
