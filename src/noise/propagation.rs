@@ -1025,6 +1025,27 @@ mod tests {
     }
 
     #[test]
+    fn heights_just_under_the_curve_are_read_between_the_grid_and_the_endpoint() {
+        // near rows 4 and 16 mV under the 1.0 V curve, with bumps that differ at every column
+        let mut t = table();
+        t.near = vec![0.004, 0.016];
+        t.near_bump = vec![0.80, 0.78, 0.82, 0.81, 0.60, 0.58, 0.62, 0.61];
+        t.near_width = vec![65e-12, 75e-12, 145e-12, 155e-12, 60e-12, 70e-12, 135e-12, 150e-12];
+        // 10 mV under the curve at a grid column: half way between the two near rows
+        let (bump, width) = passes(t.answer(0.990, 300e-12, 5e-15, 1.0, 1.8).unwrap());
+        assert!((bump - (0.61 + 0.5 * (0.81 - 0.61))).abs() < 1e-12, "{bump}");
+        assert!((width - (150e-12 + 0.5 * (155e-12 - 150e-12))).abs() < 1e-20);
+        // between the top grid row (0.8 V) and the lower near row (0.984 V)
+        let share = (0.9 - 0.8) / (0.984 - 0.8);
+        let (bump, _) = passes(t.answer(0.9, 100e-12, 1e-15, 1.0, 1.8).unwrap());
+        assert!((bump - (0.40 + share * (0.60 - 0.40))).abs() < 1e-12, "{bump}");
+        // a near row at or over a lowered endpoint is not read
+        t.end_height[0] = 0.99;
+        let (bump, _) = passes(t.answer(0.993, 100e-12, 1e-15, 1.0, 1.8).unwrap());
+        assert!((bump - 0.90).abs() < 1e-12);
+    }
+
+    #[test]
     fn above_the_curve_the_glitch_fails_and_is_never_read_across() {
         let t = table();
         assert_eq!(t.answer(1.001, 150e-12, 2e-15, 1.0, 1.8).unwrap(), Bump::Fails { curve: 1.0 });
