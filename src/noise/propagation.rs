@@ -337,10 +337,12 @@ fn run_lines(rest: f64, rises: bool, output: &str, output_high: bool, threshold:
         format!("let settled = mend {back} half"),
         "let bw = 0".to_string(),
         format!("if (bump gt {WIDTH_FLOOR:e}) and settled"),
-        // windows a little past the peak's own time point, which ngspice leaves out of them
+        // Windows reach a little past the peak's own time point, which ngspice leaves out of
+        // them, and the first starts at zero: the output is quiet before the glitch, and a
+        // window from the glitch's start can miss a crossing in the time step across it.
         "  let mbefore = mpeakat + 1e-13".to_string(),
         "  let mafter = mpeakat - 1e-13".to_string(),
-        format!("  meas tran mfirst when v({output})=$&half {before}=last from={START:e} to=$&mbefore"),
+        format!("  meas tran mfirst when v({output})=$&half {before}=last from=0 to=$&mbefore"),
         format!("  meas tran mlast when v({output})=$&half {after}=1 from=$&mafter to=$&tstop"),
         "  let bw = mlast - mfirst".to_string(),
         "end".to_string(),
