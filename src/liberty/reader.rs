@@ -56,8 +56,13 @@ fn check_group(group: &Group, templates: &BTreeMap<&str, &Group>) -> Result<()> 
         if let Item::Simple { name, value } = item {
             let not_negative = NOT_NEGATIVE.contains(&name.as_str()) || name.ends_with("area_coefficient");
             if not_negative || name.ends_with("_coefficient") || name.starts_with("fogline_") {
-                let number = value.as_f64().map_err(|e| at(anyhow!("{name}: {e}")))?;
-                if not_negative && number < 0.0 {
+                // a defined list (propagation's per-column figures) holds numbers too
+                let numbers = if name.starts_with("fogline_") && value.text().contains(',') {
+                    value.list().map_err(|e| at(anyhow!("{name}: {e}")))?
+                } else {
+                    vec![value.as_f64().map_err(|e| at(anyhow!("{name}: {e}")))?]
+                };
+                if let Some(number) = numbers.iter().find(|n| not_negative && **n < 0.0) {
                     return Err(at(anyhow!("{name} is {number}, below zero")));
                 }
             }
@@ -146,6 +151,8 @@ fn table(group: &Group, templates: &BTreeMap<&str, &Group>) -> Result<Vec<Vec<f6
     let (count, length) = match axes.as_slice() {
         [first] => (1, first.len()),
         [first, second] => (first.len(), second.len()),
+        // one row for every pair of the first two indices
+        [first, second, third] => (first.len() * second.len(), third.len()),
         _ => bail!("{} indices", axes.len()),
     };
     if rows.len() != count {

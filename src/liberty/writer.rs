@@ -835,7 +835,14 @@ mod tests {
         library.push_group(cell);
         propagation_groups(&mut library, name, &[sample.clone()], &units).unwrap();
         let text = crate::liberty::syntax::write(&library);
-        let read = crate::noise::propagation::read_propagation(&crate::liberty::syntax::parse(&text, "noise").unwrap(), name).unwrap();
+        // the written file's own checks read the lists and the tables of three indices
+        let path = std::path::Path::new("inv_1.noise.lib");
+        let read = crate::noise::propagation::read_propagation(&crate::liberty::reader::parse_written(&text, path).unwrap(), name).unwrap();
+        let garbled = text.replacen("fogline_low_endpoint_bump : \"0.9,", "fogline_low_endpoint_bump : \"0.9x,", 1);
+        assert_ne!(garbled, text);
+        assert!(crate::liberty::reader::parse_written(&garbled, path).is_err());
+        let row = text.replacen("\"0.1,0.06\"", "\"0.1,0.06,0.07\"", 1);
+        assert!(crate::liberty::reader::parse_written(&row, path).is_err());
         assert_eq!(read.len(), 1);
         let (a, b) = (&read[0], sample);
         assert_eq!((a.pin.as_str(), a.kind, a.heights.clone()), ("A", Kind::Rise, b.heights.clone()));
