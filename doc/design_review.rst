@@ -287,10 +287,14 @@ Cases of the second review of the plan
      - What was done
    * - S1
      - Propagation tables stop below the heights at which narrow glitches pass with large bumps.
-     - not built yet
-     - The rule (height index to the top of the tested range, measured bumps for failing entries,
-       accuracy checked just below the immunity curve) stands in the reason of
-       ``fogline:unbuilt:noise-propagation``.
+     - built; the check just under the curve misses
+     - The height index runs to the top of the tested range (VDD), each width and load has an
+       endpoint run 2 mV under the arc's least curve and four heights 4 to 32 mV under it, and
+       entries above the endpoint hold its bump. ``fogline check-noise --propagation`` and the
+       refinement's probes compare the table with direct runs at unseen widths and loads, at 0.5
+       of the DC failing height and 10 mV under the curve. Every probe at 0.5 of the DC failing
+       height passed and the probes just under the curve missed on every arc and kind that has a
+       curve, so those are left out and listed (doc/noise.md, Propagation).
    * - S2
      - One worst-state table for states whose delays differ far more than 5 %.
      - fixed
@@ -333,9 +337,12 @@ Findings of the review of the changed plan
        at 93 ps next to 0.57 V at 43 ps interpolates to about 1.1 V just below the curve, where
        a passing glitch moves Y by at most 0.92 V.
      - high
-     - Not built yet: an entry above the curve holds the bump at the last passing step and is
-       flagged, and the query answers that such a glitch fails. The rule stands in the reason of
-       ``fogline:unbuilt:noise-propagation``.
+     - Built: each width and load stores the curve's height and the bump of an endpoint run just
+       under it, lowered until it passes; grid heights above the endpoint hold its bump and are
+       never read across the curve, and above the arc's least curve ``fogline noise propagate``
+       answers that the glitch fails
+       (``noise::propagation::tests::above_the_curve_the_glitch_fails_and_is_never_read_across``,
+       ``assembly_takes_the_largest_in_either_order_and_holds_the_endpoint_above_it``).
    * - C2
      - Every search step reloading the circuit: ``alterparam`` needs ``reset``, 21 ms a step on
        inv_1 at tt (5.27 s against 3.16 s for 100 steps).
@@ -418,6 +425,61 @@ Findings of the review of the changed plan
        trial that missed by at most 1.45 times the bound. The timing groups' tables keep
        Liberty's form, heights over width and load, so they are judged as a consumer reads them
        and left out where they miss; on the committed curves none holds at 12 by 12.
+       Propagation reads its four columns around a width and load at the same share of each
+       column's curve height, the curve itself interpolated between loads as the query does
+       (``noise::propagation::tests::interpolation_off_the_grid_in_every_axis_and_in_the_last_interval``).
+
+Findings of the review of the third turn's plan
+-----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 50
+
+   * - ID
+     - Case
+     - Severity
+     - Fix and coverage
+   * - D1
+     - Every propagation table crosses the curve: on a21oi_2 A1 at 0.5 fF the curve crosses a
+       shared height axis at a different height at every width and load.
+     - high
+     - Built: propagation tables are read only through ``fogline noise propagate``, which
+       answers that a glitch above the arc's least curve fails and reads each column up to its
+       own endpoint. The propagation part of ``fogline check-noise`` probes under the curve
+       only, at 0.5 of the DC failing height and 10 mV under it, at the geometric midpoints of
+       the width and load intervals.
+   * - D2
+     - Propagation alone fills the CI time that is left.
+     - high
+     - The fresh sample builds propagation for a21oi_2 A1 and B1 only (``propagation_pins`` in
+       cells/ci_sample.toml) and the check runs on the same list. The two-core run of this
+       landing is in reports/ci_time.md.
+   * - D3
+     - o22ai_1 has no room for whole immunity tables.
+     - high
+     - Built: the table check reads every table bilinearly against the query and leaves out
+       what misses at 12 by 12, and the writer keeps the tables only where the file with them
+       stays under 50 KB (``noise::table::tests``, ``liberty::writer::tests``, tests/size.rs). On
+       the curves of this release no table holds, so no cell carries any.
+   * - D4
+     - Beyond-rail kinds with no failing width have no propagation axes, and the in-rail tables
+       start above the narrowest failing width.
+     - medium
+     - Built for the in-rail kinds: propagation has its own axes, 8 geometric widths from 20 ps
+       to 2 ns merged with the measured immunity widths, and the curve loads or the timing
+       grid's first, middle and last load. Columns at or below a load's narrowest failing width
+       run their endpoint at VDD (``noise::propagation::tests::axes_merge_and_probes_lie_between``
+       and the record's propagation lines). The beyond-rail kinds wait for their own issue.
+   * - D6
+     - A bump taken as the largest excursion either way tabulates the outward feedthrough
+       spike.
+     - high
+     - Built: the bump is the largest excursion towards the other rail from the level just
+       before the glitch (``meas ... min`` for an output resting high, ``max`` for one resting
+       low). tests/second_method.rs compares the plateau of a 5 ns glitch, read in the product's
+       deck, with a DC sweep on hd inv_1 and a21oi_2 within 1 mV, and one bump and its width with
+       a sampled transient of a deck of its own within 5 % or 15 mV and 5 % or 2 ps.
 
 Timing groups left out
 ----------------------

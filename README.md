@@ -1,6 +1,6 @@
 # Fogline
 
-Fogline characterises standard cells of sky130_fd_sc_hd and sky130_fd_sc_hdll from the kit's transistor netlists alone. It finds each cell's logic, arcs and sensitising states at switch level, measures NLDM timing, energy, pin capacitance and leakage in ngspice, and writes Liberty that OpenSTA and Yosys read. Of static noise, the receiver's thresholds, DC margins, DC failing heights, immunity curves along a refined load axis and the timing groups' immunity tables are built at tt_025C_1v80 (doc/noise.md). A glitch fails when the cell's output crosses the receiving inv_1's VIL max while it should be low, or its VIH min while it should be high. Each immunity curve is fitted to height = height_coefficient + area_coefficient / (width - width_coefficient), with the fit from the levenberg-marquardt crate on nalgebra. Propagation, the beyond-rail kinds and the 20 mV playback come next, and signoff/pending lists everything not built yet.
+Fogline characterises standard cells of sky130_fd_sc_hd and sky130_fd_sc_hdll from the kit's transistor netlists alone. It finds each cell's logic, arcs and sensitising states at switch level, measures NLDM timing, energy, pin capacitance and leakage in ngspice, and writes Liberty that OpenSTA and Yosys read. Of static noise, the receiver's thresholds, DC margins, DC failing heights, immunity curves along a refined load axis, the timing groups' immunity tables (judged as a consumer reads them, and left out where they miss) and propagated bumps of the rise and fall kinds are built at tt_025C_1v80 (doc/noise.md). A glitch fails when the cell's output crosses the receiving inv_1's VIL max while it should be low, or its VIH min while it should be high. Each immunity curve is fitted to height = height_coefficient + area_coefficient / (width - width_coefficient), with the fit from the levenberg-marquardt crate on nalgebra. The beyond-rail kinds and the 20 mV playback come next, and signoff/pending lists everything not built yet, and every table left out with its measured error.
 
 ## Set-up and the two commands
 
@@ -57,12 +57,14 @@ The flow leaves ABC's scorr out of its script, because the flip-flops stay outsi
 | `make signoff` | merge, then both sign-off runs |
 | `make report` | reports/errors.md and reports/histograms/ from the last sign-off runs |
 | `make map` | the mapping check of tests/cases/designs/counter.v on every merged library |
-| `make check-noise` | the noise check of doc/noise.md on CI's fixed list at tt_025C_1v80 (hd a21oi_2 at every load, hdll a21oi_2 and hd mux2i_1 S at the lightest), from the copies that merge writes back |
-| `make check-noise-all` | the noise check on every curve of every cell with a noise file, at every load; a release job outside CI |
+| `make check-noise` | the noise check of doc/noise.md on CI's fixed list at tt_025C_1v80 (hd a21oi_2 at every load, hdll a21oi_2 and hd mux2i_1 S at the lightest, and the propagation of a21oi_2 A1 and B1 in both), from the copies that merge writes back |
+| `make check-noise-all` | the noise check on every curve and propagation table of every cell with a noise file, at every load; a release job outside CI |
 | `make check-constraint LIB=hd CORNER=tt_025C_1v80` | one setup and one hold value of lib/LIB/CORNER/dfrtp_1.lib against a direct sweep of the data offset in ngspice |
 | `make check-tristate LIB=hd CORNER=tt_025C_1v80` | every three_state_disable table of lib/LIB/CORNER/einvp_8.lib run again in ngspice at a grid point and between points, and Z's capacitance against a small-signal second method |
 
 `fogline noise query a21oi_2 A1 --library hd --corner tt_025C_1v80 --kind rise --width 100 --when "A2&!B1"` gives the failing height of a 100 ps glitch on A1 with A2 high and B1 low, from the arc curve of that state, else the pin curve, else the DC margin (doc/noise.md). Without `--when` it answers the least of A1's arc curves over every state at that load and names the state that gave it, and takes the pin curve only where CELL.noise.lib holds no arc curve of that pin and kind. A state in which the pin moves no output of the written function, and a width that is not above zero, are refused. A load outside the written loads is answered at the nearest of them, and a note on stderr says so.
+
+`fogline noise propagate a21oi_2 A1 --library hd --corner tt_025C_1v80 --kind rise --height 0.4 --width 100 --load 5` gives the bump that a 0.4 V, 100 ps glitch on A1 leaves on Y into 5 fF, its height and its width at half height, the largest over A1's states, or says that the glitch fails where it lies above the least of A1's arc curves. An arc and kind left out of the noise file is refused, and the file's CELL.left_out or first comment says why.
 
 `fogline netlist --library hdll --cell dfrtp_1 --out signoff/netlists/sky130_fd_sc_hdll__dfrtp_1.sp` writes the subcircuit that the benches simulate, after the CDL normaliser. The hdll sign-off simulates that file for dfrtp_1 through the `netlist` key of its `[[cell]]`, and tests/netlists.rs fails when the committed file differs from what the command writes.
 
@@ -89,6 +91,6 @@ The flow leaves ABC's scorr out of its script, because the flip-flops stay outsi
 | signoff/ | sign-off configurations, locked limits, pending list, and netlists/: subcircuits the sign-off simulates in place of the kit's, written by `fogline netlist` |
 | tests/ | integration tests, own inputs in tests/cases (netlists, and designs for the mapping check), cut-down kit netlists in tests/fixtures, planted faults in tests/faults |
 | doc/ | design review table and method notes (timing.md, noise.md) |
-| reports/ | run records: characterisation, CI time, timing errors with histograms |
+| reports/ | run records: characterisation (reports/characterisation.md for the whole first set; reports/noise_characterisation.md for the last noise run, `make all LIST=cells/noise_cells.toml REPORT=reports/noise_characterisation.md`, which wrote the seven combinational and support cells at tt_025C_1v80), CI time, timing errors with histograms |
 
 The src/ folders follow the data flow, and a stage imports only the stages above it in this table (main.rs aside), so the tree has no circle. Two rules sit on top of that order: src/liberty/syntax.rs (the Liberty language) and src/liberty/reader.rs (the checks of a written file) import nothing of ours but the language and may be used by any stage, such as the kit reading its header or the query its files, and a check never imports from src/characterise/, as it judges written files. The Liberty writer sits below the characteriser because refinement sizes each file with it, so the characterised cell's types live in src/liberty/cell.rs. tests/layout.rs fails on any other import.

@@ -1,6 +1,6 @@
 # Static noise method
 
-A glitch fails when the cell's output crosses the receiving side's VIL max while it should be low, or its VIH min while it should be high (Fogline specification, section 4.3). The receiving side is inv_1 of the same library and corner. This note covers the part built so far: the receiver's thresholds, each input pin's DC margin, each arc's DC failing height, the immunity curves along a load axis at tt_025C_1v80, the timing groups' noise_immunity tables, the query and the noise check. Propagation, the beyond-rail kinds, the 20 mV playback and the other corners come later, and signoff/pending lists them.
+A glitch fails when the cell's output crosses the receiving side's VIL max while it should be low, or its VIH min while it should be high (Fogline specification, section 4.3). The receiving side is inv_1 of the same library and corner. This note covers the part built so far: the receiver's thresholds, each input pin's DC margin, each arc's DC failing height, the immunity curves along a load axis at tt_025C_1v80, the timing groups' noise_immunity tables, propagation of the rise and fall kinds, the query and the noise check. The beyond-rail kinds, the 20 mV playback and the other corners come later, and signoff/pending lists them.
 
 ## Receiver thresholds
 
@@ -66,9 +66,39 @@ The budget of the timing refinement counts the DC margins and the pin curves, bu
 
 `fogline noise query CELL PIN --library LIB --corner CORNER --kind rise|fall --width PS [--load FF] [--when STATE]` answers a consumer's question from the written files (Fogline specification, section 4.8). With a `when` that names an arc curve in CELL.noise.lib it uses that state's curves, else the pin curve of CELL.lib, else the pin's DC margin (VIL from ground for the rise kind, VDD less VIH for the fall kind), and it says which it used. With no `when` it reads every state's curves at the asked load and answers the least, naming the state that gave it. A state where no glitch within the rails fails counts as VDD. The pin curve has no load axis in Liberty and is fitted at the lightest load, so it is used only where the noise file holds no arc curve of that pin and kind. On hd inv_1 at 27 fF, a 204 ps rise glitch is answered at 1.33 V from the arc curves, against 1.32 V from ngspice and 0.80 V from the pin curve. Between the curves of two loads it takes the curve whose three coefficients and narrowest failing width are each linear in load (design review C10), and a width at or below that narrowest failing width cannot fail. Below the lightest load it takes the lightest and above the heaviest the heaviest, so it never answers from the nearest heavier load. A height at or above VDD, or a width at or below the curve's width coefficient, is answered as no failing height within the rails. `query::tests` checks the precedence, the least of two states whose order changes along the width at an unseen load with the curves given in both orders, and the interpolation off the grid in both load and width, in the last load interval, on curves that all differ.
 
+## Propagation
+
+A glitch that passes still moves the output, and the next stage sees that bump (Fogline specification, section 4.6). decks/propagation.sp holds one pin in one state and kind as decks/immunity.sp does, and runs a list of columns in one ngspice session, each column a glitch width and an output load set with `alter`. The bump is the output's largest excursion from its level just before the glitch towards the other rail (down for an output resting high, up for one resting low), and its width is the time between the two crossings of half that excursion around its peak. The outward spike that each 20 ps edge couples through the gate-to-drain capacitance is not written (design review D6). The time step is that of the immunity search, and the output must come back past half its bump within 2 ns of the glitch's end or the unit fails.
+
+Each column first runs its endpoint, 2 mV under the arc's least curve there, and lowers it by 4, 8, 16 mV and so on, at most 6 times, until the glitch passes. The curve is the least over the arc's states of the fitted curves as CELL.noise.lib gives them back, interpolated between loads as the query does. The column then runs four heights just under the curve, 4, 8, 16 and 32 mV below it, and every grid height under the endpoint. Where no glitch within the rails fails (at or below the narrowest failing width at that load, or a kind with no curve) the endpoint is VDD itself.
+
+| Axis | Start | Refinement |
+|---|---|---|
+| Height | 0.2, 0.5, 0.75, 0.9 and 0.95 of the arc's least DC failing height, and VDD | none; near the curve, the four heights under it |
+| Width | 8 geometric widths from 20 ps to 2 ns; a measured immunity width of the state that fails narrowest at the lightest load replaces any of them within a factor 1.25 of it | the geometric midpoint of an interval whose probe misses, worst first, up to 12 |
+| Load | the loads of the arc's immunity curves, or the first, geometric middle and last load of the timing grid for a kind with none | the same, up to 12 |
+
+The table of an arc and kind is the largest bump over its states at every entry, with that bump's width. Its endpoint is the lowest any state ran, and a grid or near height at or over the endpoint holds the endpoint's bump, so no entry holds a flipped output (design review C1). `fogline noise propagate CELL PIN --library LIB --corner CORNER --kind rise|fall --height V --width PS [--load FF]` reads it. Above the arc's least curve it answers that the glitch fails. Under it, each of the four columns around the asked width and load is read at the same share of its own curve height as the glitch has of the curve here, so that a glitch just under the curve here is read just under the curve there too. A column is linear in height between its heights under the endpoint (from no bump at zero height) and holds the endpoint's bump above it. The four are mixed linearly in width and load, and outside the axes the nearest column answers. `noise::propagation::tests` check the reading off the grid in all three axes and in the last height interval, above the curve, between the near heights, and the largest over unequal states in both orders.
+
+Each round of refinement runs the new columns of every arc of the unit together, then probes the geometric midpoint of every width interval at each load and of every load interval at each width, in every state, at 0.5 of the DC failing height and 10 mV under the curve where there is one (lowered like an endpoint where it fails). A probe misses where the table's bump is off the largest direct one by more than half the bound of section 5.1 (5 % or 15 mV), or its width by more than half of 5 % or 2 ps where the direct bump is at least 15 mV high; a width under 15 mV is set by the simulator's noise floor and is judged through its height alone. An arc and kind whose worst probe still misses the whole bound at 12 points an axis is left out of CELL.noise.lib and listed in CELL.left_out and on signoff/pending with that probe. One whose every bump stays under 0.00001 of nominal VDD (18 uV at tt) is left out as section 4.7 asks, and the record and the noise file's first comment say so with its largest bump.
+
+CELL.noise.lib holds each arc's tables in a timing group of its own with only `related_pin`, as `propagated_noise_height_low` and `propagated_noise_width_low` (rise kind) or `_high` (fall kind) over input_noise_height, input_noise_width and total_output_net_capacitance. The arc's DC failing height, the near heights' distances below the curve and their bumps and widths, and each column's curve height, endpoint height, endpoint bump and endpoint width are defined attributes, lists in width-major order. The file must stay under 256 KB.
+
+The noise run of reports/noise_characterisation.md (`fogline all --list cells/noise_cells.toml` with seven workers, 43 min 13 s, the hd units' timing and immunity answered from the cache of an earlier run of the same decks) ran 238,134 propagation transients in 9,454 s of ngspice CPU for the fourteen units, from 3,933 transients and 80 s (hdll inv_1) to 46,500 transients and 1,653 s (hd o22ai_1). No arc and kind came near the filter: every one's largest bump was at least 0.695 V, where a glitch just under the curve pushes the output towards the receiver's threshold. Of the 64 arcs and kinds, 57 reached 12 widths by 12 loads, and only three hold the whole bound at their worst probe: hd mux2i_1 A0 and A1, rise kind (0.41 and 0.50 of the bound), and hdll o22ai_1 A1, rise kind (0.60). The other 61 are left out and listed with their worst probe. Two things make them miss.
+
+Just under the curve the bump climbs by 10 to 30 mV for every millivolt of glitch height, as the output nears the receiver's threshold, and the curve that sets "10 mV under" is a fit that is itself allowed 5 % or 15 mV (section 5.1) and is interpolated between loads. A millivolt or two of the curve's error between a column and the probe moves the bump by tens of millivolts, more than the bound. On hd inv_1, rise kind, the worst probe read 0.831 V where ngspice gave 0.911 V, 10 mV under the curve at 99.6 ps and 24.4 fF. In a development build that printed every probe over its limit, all 92 such probes of hd inv_1 lay just under the curve and none at 0.5 of the DC failing height. Four heights under the curve per column halved those probes against a single endpoint, and a trial that bisected every column's own failing height and read the columns against it did no better, because the probe's own distance from the true failing height is still unknown to the reader. A bound on bumps just under the curve would have to allow for the curve's own error, which the specification does not give.
+
+The bump's width is ill-defined where a wide glitch's plateau and its trailing-edge spike come close in height. The plateau follows the DC transfer curve and does not depend on the load, while the spike shrinks as the load grows, so between two loads the half-height crossings jump from around the spike alone (25 ps) to around the whole plateau (over 1 ns). On hd a21oi_2 A1, fall kind, a 2 ns glitch into 0.85 fF gave 0.1425 V and 25.2 ps in ngspice against 0.1428 V and 1,284 ps read from the table, 1259 times half the width's bound while the heights agree within 0.3 mV. hd buf_1, xnor2_1 and mux2i_1 S miss the same way.
+
+Each propagation line of the record gives the arc's axes, rounds, transients, largest bump and worst probe.
+
+Two figures are checked by second methods in tests/second_method.rs. The output's level half way along a 5 ns rise glitch of 0.65 V, read inside the product's own deck, equals the level that a DC sweep of the pin with the same side inputs gives at 0.65 V within 1 mV, on hd inv_1 (A) and hd a21oi_2 (A1 with A2 high and B1 low). At tt_025C_1v80 the plateaus were 1.784830 V and 1.780370 V against 1.784820 V and 1.780390 V from the sweeps (`cargo test --release --test second_method propagat -- --nocapture`). That checks the holding, the kind and the sense. A wide glitch's bump is not that plateau's drop, because the trailing edge adds its feedthrough. One bump of the product's deck (hd inv_1, a 0.6 V rise glitch for 100 ps into 2 fF) is compared with a deck written by the test, the glitch as a plain PWL source and Y printed every 0.5 ps, whose inward excursion and half-height width the test finds itself. In the same test run the deck gave 90.37 mV and 23.28 ps and the samples 90.21 mV and 23.21 ps, against limits of 15 mV and 2 ps.
+
 ## Noise check
 
 `fogline check-noise` reads the copies that `fogline merge` writes back into build/lib/LIB/CORNER/cells/. Merge writes every CELL.noise.lib there again through the writer and fits the pin curves of CELL.lib again from its arc curves, so a fault in the writer reaches what the check reads. For every arc curve the check bisects the failing height directly at the geometric midpoints of the curve's measured widths, with a deck of its own (12 halvings over the rails, 5 ps steps at most), and compares the curve there within 5 % or 15 mV, whichever is larger (Fogline specification, section 5.1). Between each state's neighbouring loads it bisects at the geometric midpoint of the two loads, at the heavier curve's unseen widths, and compares the query's answer there within the same bound. For every pin curve it enumerates the states in which the pin moves the output from the output's function string in CELL.lib, independently of `logic`, and for each state requires an arc curve, the pin curve on or under it at 40 widths, and one direct glitch, at the width where the two come closest and the pin curve's height less the bound, that passes (section 6.2). CI runs it on a fixed list at tt_025C_1v80 (`make check-noise`): hd a21oi_2 at every load, and hdll a21oi_2 and hd mux2i_1 S at the lightest load (`--loads 1`), which the three planted faults reach. Every curve of every cell at every load is the release job `make check-noise-all`, outside CI, as a check at every load costs about as much as the cell's characterisation.
+
+With `--propagation PINS` (or `all`) the check also reads the propagation tables of those pins from the copy and runs the refinement's probes again: the geometric midpoint of every width interval at each load and of every load interval at each width, at 0.5 of the DC failing height and 10 mV under the curve where there is one, in every state that the written function gives. It uses the characteriser's deck, so where the characteriser's last round probed the same columns a warm cache answers. The answer of `fogline noise propagate` must lie within 5 % or 15 mV of the largest direct bump, and its width within 5 % or 2 ps where that bump is at least 15 mV high (design review S1). An arc and kind with no table written is printed as not judged, with where its reason stands (CELL.left_out, or the noise file's first comment for the filter). CI asks for a21oi_2 A1 and B1 in both libraries, the arcs its fresh sample builds.
 
 Run on all fourteen cells of both libraries at tt_025C_1v80 at every load (`fogline check-noise` on each cell, at b6c940e, from the files of that commit), every figure passed: 5,752 figures in hd and 5,808 in hdll. The worst errors, as a share of the bound, were in hd 0.86 (a21oi_2), 0.90 (o22ai_1), 0.87 (mux2i_1), 0.91 (xnor2_1), 0.31 (inv_1), 0.30 (buf_1) and 0.84 (nand2_1), and in hdll 0.81, 0.87, 0.82, 0.87, 0.39, 0.21 and 0.80 in the same order. An earlier check of hd a21oi_2 alone, 1,042 figures on the files of a first build of the load axis, took 14 min 49 s of CPU (5 min 10 s on four workers).
 
