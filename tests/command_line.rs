@@ -52,6 +52,32 @@ fn a_load_past_the_written_ones_is_answered_at_the_nearest_and_said() {
 }
 
 #[test]
+fn propagate_answers_a_bump_or_a_failure_and_refuses_what_is_not_written() {
+    // hd mux2i_1 A0, rise kind, is written; its fall kind is left out
+    let ask = |extra: &[&str]| {
+        let mut args = vec!["noise", "propagate", "mux2i_1", "A0", "--library", "hd", "--corner", "tt_025C_1v80"];
+        args.extend_from_slice(extra);
+        fogline(&args)
+    };
+    let passes = ask(&["--kind", "rise", "--height", "0.4", "--width", "100", "--load", "5"]);
+    assert!(passes.status.success() && said(&passes).contains("passes with a bump of"), "{}", said(&passes));
+    let fails = ask(&["--kind", "rise", "--height", "1.7", "--width", "100", "--load", "5"]);
+    assert!(fails.status.success() && said(&fails).contains("fails, above the arc's least curve"), "{}", said(&fails));
+    for extra in [
+        vec!["--kind", "fall", "--height", "0.4", "--width", "100"],
+        vec!["--kind", "rise", "--height", "2.5", "--width", "100"],
+        vec!["--kind", "rise", "--height", "0.4", "--width", "0"],
+        vec!["--kind", "sideways", "--height", "0.4", "--width", "100"],
+    ] {
+        let output = ask(&extra);
+        assert!(!output.status.success(), "{extra:?} was answered: {}", said(&output));
+        assert!(said(&output).starts_with("fogline: "), "{extra:?}: {}", said(&output));
+    }
+    let missing = fogline(&["noise", "propagate", "mux2i_1", "A0", "--library", "hd", "--corner", "tt_025C_1v80", "--kind", "rise", "--height", "0.4", "--width", "100", "--from", "tests/cases/nokit"]);
+    assert!(!missing.status.success(), "{}", said(&missing));
+}
+
+#[test]
 fn no_workers_and_a_unit_twice_are_refused() {
     let output = fogline(&["all", "--list", "cells/ci_sample.toml", "--workers", "0", "--out", "build/never"]);
     assert!(!output.status.success() && said(&output).contains("at least one worker"), "{}", said(&output));

@@ -323,12 +323,8 @@ pub fn characterise(
             for line in &filtered {
                 first.push_str(&format!("; propagation left out, {line}"));
             }
-            let text = format!("/* {first} */\n{}", liberty::syntax::write(&noise));
-            if text.len() >= liberty::NOISE_FILE_LIMIT {
-                bail!("{} would be {} bytes, at or over the limit of {}", noise_path.display(), text.len(), liberty::NOISE_FILE_LIMIT);
-            }
-            std::fs::write(&noise_path, &text).with_context(|| format!("writing {}", noise_path.display()))?;
-            eprintln!("  wrote {} ({} bytes)", noise_path.display(), text.len());
+            let bytes = liberty::write_noise_file(&noise_path, &first, &noise)?;
+            eprintln!("  wrote {} ({bytes} bytes)", noise_path.display());
         }
     }
     if !timing.missing.is_empty() {

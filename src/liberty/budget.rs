@@ -157,9 +157,18 @@ pub fn file_bytes(first_comment: &str, library: &Group) -> usize {
 }
 
 pub fn write_file(path: &Path, first_comment: &str, library: &Group) -> Result<usize> {
+    write_limited(path, first_comment, library, FILE_LIMIT)
+}
+
+/// CELL.noise.lib, kept under NOISE_FILE_LIMIT
+pub fn write_noise_file(path: &Path, first_comment: &str, library: &Group) -> Result<usize> {
+    write_limited(path, first_comment, library, super::writer::NOISE_FILE_LIMIT)
+}
+
+fn write_limited(path: &Path, first_comment: &str, library: &Group, limit: usize) -> Result<usize> {
     let text = format!("/* {first_comment} */\n{}", syntax::write(library));
-    if text.len() >= FILE_LIMIT {
-        bail!("{} would be {} bytes, at or over the limit of {FILE_LIMIT}", path.display(), text.len());
+    if text.len() >= limit {
+        bail!("{} would be {} bytes, at or over the limit of {limit}", path.display(), text.len());
     }
     if let Some(parent) = path.parent() {
         std::fs::create_dir_all(parent)?;
@@ -187,6 +196,13 @@ mod tests {
         library.items[0] = Item::Comment("x".repeat(FILE_LIMIT - bare));
         assert!(write_file(&dir.join("at.lib"), comment, &library).is_err());
         assert!(!dir.join("at.lib").exists());
+        // the noise file's own limit, 256 KB
+        let noise = crate::liberty::NOISE_FILE_LIMIT;
+        library.items[0] = Item::Comment("x".repeat(noise - 1 - bare));
+        assert_eq!(write_noise_file(&dir.join("under.noise.lib"), comment, &library).unwrap(), noise - 1);
+        library.items[0] = Item::Comment("x".repeat(noise - bare));
+        assert!(write_noise_file(&dir.join("at.noise.lib"), comment, &library).is_err());
+        assert!(!dir.join("at.noise.lib").exists());
         std::fs::remove_dir_all(&dir).ok();
     }
 }
