@@ -15,7 +15,7 @@ $(FOGLINE): $(SOURCES)
 	touch $@
 
 lib: $(FOGLINE)
-	$(FOGLINE) lib --library $(LIB) --corner $(CORNER) --cell $(CELL)
+	$(FOGLINE) lib --library $(LIB) --corner $(CORNER) --cell $(CELL) --list $(LIST)
 
 all: $(FOGLINE)
 	mkdir -p $(dir $(REPORT))
