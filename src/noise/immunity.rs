@@ -31,17 +31,32 @@ pub const SETTLE: f64 = 1e-9;
 pub const TIME_STEP: f64 = 5e-12;
 pub const STEP_SHARE: f64 = 0.01;
 
-
-/// then whether the output crossed the receiver's threshold.
+/// One transient of a search: the glitch of `glitch_lines`, then whether the output crossed the
+/// receiver's threshold.
 fn run_lines(rest: f64, rises: bool, output: &str, below: bool, threshold: f64) -> String {
-    let level = if rises { format!("{rest} + h") } else { format!("{rest} - h") };
     let (extreme, compare) = if below { ("min", "lt") } else { ("max", "gt") };
-    [
+    let mut lines = glitch_lines(rest, rises, SETTLE);
+    lines.extend([
+        format!("meas tran extreme {extreme} v({output}) from={START:e} to=$&tstop"),
+        format!("let fails = extreme {compare} {threshold}"),
+        "let runs = runs + 1".to_string(),
+        // each transient's plot is dropped once read, so a long search holds no waveforms
+        "destroy all".to_string(),
+    ]);
+    lines.join("\n")
+}
+
+/// The control lines of one glitch transient: the trapezoid of height `h` and width `w` from
+/// the rest level, at START, with `settle` after it, set on Vin by `alter`, and the transient
+/// with its time step. `tstop` holds the transient's end.
+pub fn glitch_lines(rest: f64, rises: bool, settle: f64) -> Vec<String> {
+    let level = if rises { format!("{rest} + h") } else { format!("{rest} - h") };
+    vec![
         format!("let topend = {START:e} + w"),
         format!("if w lt {:e}", EDGE + 1e-13),
         format!("  let topend = {:e}", START + EDGE + 1e-13),
         "end".to_string(),
-        format!("let tstop = topend + {EDGE:e} + {SETTLE:e}"),
+        format!("let tstop = topend + {EDGE:e} + {settle:e}"),
         "let glitch = vector(12)".to_string(),
         format!("let glitch[1] = {rest}"),
         format!("let glitch[2] = {START:e}"),
@@ -60,13 +75,7 @@ fn run_lines(rest: f64, rises: bool, output: &str, below: bool, threshold: f64) 
         format!("  let tmax = w * {STEP_SHARE}"),
         "end".to_string(),
         "tran 1e-12 $&tstop 0 $&tmax".to_string(),
-        format!("meas tran extreme {extreme} v({output}) from={START:e} to=$&tstop"),
-        format!("let fails = extreme {compare} {threshold}"),
-        "let runs = runs + 1".to_string(),
-        // each transient's plot is dropped once read, so a long search holds no waveforms
-        "destroy all".to_string(),
     ]
-    .join("\n")
 }
 
 /// The figures of one load of an immunity deck, checked: every bisection must have seen a pass

@@ -8,7 +8,7 @@ use crate::liberty::syntax::{self, Group};
 use crate::logic::{State, when_of};
 use crate::run::{Bench, Figures, Job, deck, geometric};
 use super::curve::{Kind, WrittenCurve};
-use super::immunity::{EDGE, START, STEP_SHARE, TIME_STEP, starting_loads};
+use super::immunity::{START, glitch_lines, starting_loads};
 use super::margins::Receiver;
 use super::query::LoadCurve;
 use super::bound;
@@ -297,36 +297,15 @@ pub struct Measured {
 /// width around that peak, whether the receiver's threshold was crossed, and whether the output
 /// came back past half the bump before the end.
 fn run_lines(rest: f64, rises: bool, output: &str, output_high: bool, threshold: f64) -> String {
-    let level = if rises { format!("{rest} + h") } else { format!("{rest} - h") };
     // inwards is down for an output resting high
     let (extreme, at, compare, before, after, back) =
         if output_high { ("min", "min_at", "lt", "fall", "rise", "gt") } else { ("max", "max_at", "gt", "rise", "fall", "lt") };
     let sign = if output_high { "" } else { "-" };
-    [
-        format!("let topend = {START:e} + w"),
-        format!("if w lt {:e}", EDGE + 1e-13),
-        format!("  let topend = {:e}", START + EDGE + 1e-13),
-        "end".to_string(),
-        format!("let tstop = topend + {EDGE:e} + {SETTLE:e}"),
-        "let tlast = tstop - 1e-12".to_string(),
-        "let glitch = vector(12)".to_string(),
-        format!("let glitch[1] = {rest}"),
-        format!("let glitch[2] = {START:e}"),
-        format!("let glitch[3] = {rest}"),
-        format!("let glitch[4] = {:e}", START + EDGE),
-        format!("let glitch[5] = {level}"),
-        "let glitch[6] = topend".to_string(),
-        format!("let glitch[7] = {level}"),
-        format!("let glitch[8] = topend + {EDGE:e}"),
-        format!("let glitch[9] = {rest}"),
-        "let glitch[10] = tstop".to_string(),
-        format!("let glitch[11] = {rest}"),
-        "alter @vin[pwl] = glitch".to_string(),
-        format!("let tmax = {TIME_STEP:e}"),
-        format!("if w * {STEP_SHARE} gt tmax"),
-        format!("  let tmax = w * {STEP_SHARE}"),
-        "end".to_string(),
-        "tran 1e-12 $&tstop 0 $&tmax".to_string(),
+    let mut lines = glitch_lines(rest, rises, SETTLE);
+    // the last time point read, next to the transient's end
+    let at_stop = lines.iter().position(|l| l.starts_with("let tstop")).expect("the glitch lines set tstop");
+    lines.insert(at_stop + 1, "let tlast = tstop - 1e-12".to_string());
+    lines.extend([
         format!("meas tran mlevel find v({output}) at={START:e}"),
         format!("meas tran mpeak {extreme} v({output}) from={START:e} to=$&tstop"),
         format!("meas tran mpeakat {at} v({output}) from={START:e} to=$&tstop"),
@@ -349,8 +328,8 @@ fn run_lines(rest: f64, rises: bool, output: &str, output_high: bool, threshold:
         "let runs = runs + 1".to_string(),
         // each transient's plot is dropped once read, so a long deck holds no waveforms
         "destroy all".to_string(),
-    ]
-    .join("\n")
+    ]);
+    lines.join("\n")
 }
 
 impl Bench<'_> {
