@@ -57,7 +57,7 @@ The flow leaves ABC's scorr out of its script, because the flip-flops stay outsi
 | `make signoff` | merge, then both sign-off runs |
 | `make report` | reports/errors.md and reports/histograms/ from the last sign-off runs |
 | `make map` | the mapping check of tests/cases/designs/counter.v on every merged library |
-| `make check-noise` | the noise check of doc/noise.md on CI's fixed list at tt_025C_1v80 (hd a21oi_2 at every load, hdll a21oi_2 and hd mux2i_1 S at the lightest, and the propagation of a21oi_2 A1 and B1 in both), from the copies that merge writes back |
+| `make check-noise` | the noise check of doc/noise.md on CI's fixed list at tt_025C_1v80 (hd a21oi_2 at every load, hdll a21oi_2 and hd mux2i_1 S at the lightest, the propagation of a21oi_2 A1 and B1 in both and of hd mux2i_1 A0), from the copies that merge writes back |
 | `make check-noise-all` | the noise check on every curve and propagation table of every cell with a noise file, at every load; a release job outside CI |
 | `make check-constraint LIB=hd CORNER=tt_025C_1v80` | one setup and one hold value of lib/LIB/CORNER/dfrtp_1.lib against a direct sweep of the data offset in ngspice |
 | `make check-tristate LIB=hd CORNER=tt_025C_1v80` | every three_state_disable table of lib/LIB/CORNER/einvp_8.lib run again in ngspice at a grid point and between points, and Z's capacitance against a small-signal second method |

@@ -98,7 +98,7 @@ Two figures are checked by second methods in tests/second_method.rs. The output'
 
 `fogline check-noise` reads the copies that `fogline merge` writes back into build/lib/LIB/CORNER/cells/. Merge writes every CELL.noise.lib there again through the writer and fits the pin curves of CELL.lib again from its arc curves, so a fault in the writer reaches what the check reads. For every arc curve the check bisects the failing height directly at the geometric midpoints of the curve's measured widths, with a deck of its own (12 halvings over the rails, 5 ps steps at most), and compares the curve there within 5 % or 15 mV, whichever is larger (Fogline specification, section 5.1). Between each state's neighbouring loads it bisects at the geometric midpoint of the two loads, at the heavier curve's unseen widths, and compares the query's answer there within the same bound. For every pin curve it enumerates the states in which the pin moves the output from the output's function string in CELL.lib, independently of `logic`, and for each state requires an arc curve, the pin curve on or under it at 40 widths, and one direct glitch, at the width where the two come closest and the pin curve's height less the bound, that passes (section 6.2). CI runs it on a fixed list at tt_025C_1v80 (`make check-noise`): hd a21oi_2 at every load, and hdll a21oi_2 and hd mux2i_1 S at the lightest load (`--loads 1`), which the three planted faults reach. Every curve of every cell at every load is the release job `make check-noise-all`, outside CI, as a check at every load costs about as much as the cell's characterisation.
 
-With `--propagation PINS` (or `all`) the check also reads the propagation tables of those pins from the copy and runs the refinement's probes again: the geometric midpoint of every width interval at each load and of every load interval at each width, at 0.5 of the DC failing height and 10 mV under the curve where there is one, in every state that the written function gives. It uses the characteriser's deck, so where the characteriser's last round probed the same columns a warm cache answers. The answer of `fogline noise propagate` must lie within 5 % or 15 mV of the largest direct bump, and its width within 5 % or 2 ps where that bump is at least 15 mV high (design review S1). An arc and kind with no table written is printed as not judged, with where its reason stands (CELL.left_out, or the noise file's first comment for the filter). CI asks for a21oi_2 A1 and B1 in both libraries, the arcs its fresh sample builds.
+With `--propagation PINS` (or `all`) the check also reads the propagation tables of those pins from the copy and runs the refinement's probes again: the geometric midpoint of every width interval at each load and of every load interval at each width, at 0.5 of the DC failing height and 10 mV under the curve where there is one, in every state that the written function gives. It uses the characteriser's deck, so where the characteriser's last round probed the same columns a warm cache answers. The answer of `fogline noise propagate` must lie within 5 % or 15 mV of the largest direct bump, and its width within 5 % or 2 ps where that bump is at least 15 mV high (design review S1). An arc and kind with no table written is printed as not judged, with where its reason stands (CELL.left_out, or the noise file's first comment for the filter). CI asks for a21oi_2 A1 and B1 in both libraries, the arcs its fresh sample builds (all four are left out in both, so none is judged), and for hd mux2i_1 A0, whose rise kind is written.
 
 Run on all fourteen cells of both libraries at tt_025C_1v80 at every load (`fogline check-noise` on each cell, at b6c940e, from the files of that commit), every figure passed: 5,752 figures in hd and 5,808 in hdll. The worst errors, as a share of the bound, were in hd 0.86 (a21oi_2), 0.90 (o22ai_1), 0.87 (mux2i_1), 0.91 (xnor2_1), 0.31 (inv_1), 0.30 (buf_1) and 0.84 (nand2_1), and in hdll 0.81, 0.87, 0.82, 0.87, 0.39, 0.21 and 0.80 in the same order. An earlier check of hd a21oi_2 alone, 1,042 figures on the files of a first build of the load axis, took 14 min 49 s of CPU (5 min 10 s on four workers).
 
