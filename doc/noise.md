@@ -84,7 +84,7 @@ Each round of refinement runs the new columns of every arc of the unit together,
 
 CELL.noise.lib holds each arc's tables in a timing group of its own with only `related_pin`, as `propagated_noise_height_low` and `propagated_noise_width_low` (rise kind) or `_high` (fall kind) over input_noise_height, input_noise_width and total_output_net_capacitance. The arc's DC failing height, the near heights' distances below the curve and their bumps and widths, and each column's curve height, endpoint height, endpoint bump and endpoint width are defined attributes, lists in width-major order. The file must stay under 256 KB.
 
-The noise run of reports/noise_characterisation.md (`fogline all --list cells/noise_cells.toml` with seven workers, 43 min 13 s, the hd units' timing and immunity answered from the cache of an earlier run of the same decks) ran 238,134 propagation transients in 9,454 s of ngspice CPU for the fourteen units, from 3,933 transients and 80 s (hdll inv_1) to 46,500 transients and 1,653 s (hd o22ai_1). No arc and kind came near the filter: every one's largest bump was at least 0.695 V, where a glitch just under the curve pushes the output towards the receiver's threshold. Of the 64 arcs and kinds, 57 reached 12 widths by 12 loads, and only three hold the whole bound at their worst probe: hd mux2i_1 A0 and A1, rise kind (0.41 and 0.50 of the bound), and hdll o22ai_1 A1, rise kind (0.60). The other 61 are left out and listed with their worst probe. Two things make them miss.
+The noise run of reports/noise_characterisation.md (`fogline all --list cells/noise_cells.toml` with seven workers, 43 min 13 s, the hd units' timing and immunity answered from the cache of an earlier run of the same decks) ran 238,134 propagation transients in 9,454 s of ngspice CPU for the fourteen units, from 3,933 transients (hdll buf_1) to 46,500 (hd o22ai_1) and from 56 s of CPU (hd inv_1) to 1,976 s (hdll o22ai_1). No arc and kind came near the filter: every one's largest bump was at least 0.695 V, where a glitch just under the curve pushes the output towards the receiver's threshold. Of the 64 arcs and kinds, 57 reached 12 widths by 12 loads, and only three hold the whole bound at their worst probe: hd mux2i_1 A0 and A1, rise kind (0.41 and 0.50 of the bound), and hdll o22ai_1 A1, rise kind (0.60). The other 61 are left out and listed with their worst probe. Two things make them miss.
 
 Just under the curve the bump climbs by 10 to 30 mV for every millivolt of glitch height, as the output nears the receiver's threshold, and the curve that sets "10 mV under" is a fit that is itself allowed 5 % or 15 mV (section 5.1) and is interpolated between loads. A millivolt or two of the curve's error between a column and the probe moves the bump by tens of millivolts, more than the bound. On hd inv_1, rise kind, the worst probe read 0.831 V where ngspice gave 0.911 V, 10 mV under the curve at 99.6 ps and 24.4 fF. In a development build that printed every probe over its limit, all 92 such probes of hd inv_1 lay just under the curve and none at 0.5 of the DC failing height. The four heights under the curve were added for this reason, and in a development trial on hd inv_1 that also bisected every column's own failing height and read the columns against it, more probes missed than without it (732 printed against 131), because the probe's own distance from the true failing height is still unknown to the reader. A bound on bumps just under the curve would have to allow for the curve's own error, which the specification does not give.
 
