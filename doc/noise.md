@@ -88,7 +88,7 @@ The noise run of reports/noise_characterisation.md (`fogline all --list cells/no
 
 Just under the curve the bump climbs by 10 to 30 mV for every millivolt of glitch height, as the output nears the receiver's threshold, and the curve that sets "10 mV under" is a fit that is itself allowed 5 % or 15 mV (section 5.1) and is interpolated between loads. A millivolt or two of the curve's error between a column and the probe moves the bump by tens of millivolts, more than the bound. On hd inv_1, rise kind, the worst probe read 0.831 V where ngspice gave 0.911 V, 10 mV under the curve at 99.6 ps and 24.4 fF. In a development build that printed every probe over its limit, all 92 such probes of hd inv_1 lay just under the curve and none at 0.5 of the DC failing height. The four heights under the curve were added for this reason, and in a development trial on hd inv_1 that also bisected every column's own failing height and read the columns against it, more probes missed than without it (732 printed against 131), because the probe's own distance from the true failing height is still unknown to the reader. A bound on bumps just under the curve would have to allow for the curve's own error, which the specification does not give.
 
-The bump's width is ill-defined where a wide glitch's plateau and its trailing-edge spike come close in height. The plateau follows the DC transfer curve and does not depend on the load, while the spike shrinks as the load grows, so between two loads the half-height crossings jump from around the spike alone (25 ps) to around the whole plateau (over 1 ns). On hd a21oi_2 A1, fall kind, a 2 ns glitch into 0.85 fF gave 0.1425 V and 25.2 ps in ngspice against 0.1428 V and 1,284 ps read from the table, 1259 times half the width's bound while the heights agree within 0.3 mV. The worst probes of hd buf_1, xnor2_1 and mux2i_1 S miss most in width too (xnor2_1 A, fall kind, at 661.5 ps and 2.3 fF: 332.8 ps read against 89.1 ps), with their heights off by 5 to 25 %; their cause was not traced further.
+The bump's width is ill-defined where a wide glitch's plateau and its trailing-edge spike come close in height. The plateau follows the DC transfer curve and does not depend on the load, while the spike shrinks as the load grows, so between two loads the half-height crossings jump from around the spike alone (25 ps) to around the whole plateau (over 1 ns). On hd a21oi_2 A1, fall kind, a 2 ns glitch into 0.85 fF gave 0.1425 V and 25.2 ps in ngspice against 0.1428 V and 1,284 ps read from the table, 1259 times half the width's bound while the heights agree within 0.3 mV. The worst probes of hd buf_1, xnor2_1 and mux2i_1 S miss most in width too (xnor2_1 A, fall kind, at 661.5 ps and 2.3 fF: 332.8 ps read against 89.1 ps), with their heights off by 8 to 22 % (mux2i_1 S and xnor2_1) and by 35 % and a factor of two on buf_1's small bumps of 28 and 17 mV; their cause was not traced further.
 
 Each propagation line of the record gives the arc's axes, rounds, transients, largest bump and worst probe.
 
