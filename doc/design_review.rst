@@ -455,7 +455,7 @@ Findings of the review of the third turn's plan
      - Not met. The fresh sample builds propagation for a21oi_2 A1 and B1 only
        (``propagation_pins`` in cells/ci_sample.toml) and the check runs on the same list, but
        the two-core run of this landing took 55 min 28 s (reports/ci_time.md, 7e4d13a), about
-       17 minutes of it the fresh sample's propagation against the 5 allotted.
+       15 minutes of it the fresh sample's propagation against the 5 allotted.
    * - D3
      - o22ai_1 has no room for whole immunity tables.
      - high
