@@ -292,9 +292,10 @@ Cases of the second review of the plan
        endpoint run 2 mV under the arc's least curve and four heights 4 to 32 mV under it, and
        entries above the endpoint hold its bump. ``fogline check-noise --propagation`` and the
        refinement's probes compare the table with direct runs at unseen widths and loads, at 0.5
-       of the DC failing height and 10 mV under the curve. Every probe at 0.5 of the DC failing
-       height passed and the probes just under the curve missed on every arc and kind that has a
-       curve, so those are left out and listed (doc/noise.md, Propagation).
+       of the DC failing height and 10 mV under the curve. In the noise run of
+       reports/noise_characterisation.md, 61 of the 64 arcs and kinds still missed the bound at
+       12 points an axis and are left out and listed; on hd inv_1, the one cell whose every miss
+       was printed, all lay 10 mV under the curve (doc/noise.md, Propagation).
    * - S2
      - One worst-state table for states whose delays differ far more than 5 %.
      - fixed

@@ -86,7 +86,7 @@ CELL.noise.lib holds each arc's tables in a timing group of its own with only `r
 
 The noise run of reports/noise_characterisation.md (`fogline all --list cells/noise_cells.toml` with seven workers, 43 min 13 s, the hd units' timing and immunity answered from the cache of an earlier run of the same decks) ran 238,134 propagation transients in 9,454 s of ngspice CPU for the fourteen units, from 3,933 transients (hdll buf_1) to 46,500 (hd o22ai_1) and from 56 s of CPU (hd inv_1) to 1,976 s (hdll o22ai_1). No arc and kind came near the filter: every one's largest bump was at least 0.695 V, where a glitch just under the curve pushes the output towards the receiver's threshold. Of the 64 arcs and kinds, 57 reached 12 widths by 12 loads, and only three hold the whole bound at their worst probe: hd mux2i_1 A0 and A1, rise kind (0.41 and 0.50 of the bound), and hdll o22ai_1 A1, rise kind (0.60). The other 61 are left out and listed with their worst probe. Two things make them miss.
 
-Just under the curve the bump climbs steeply with the glitch's height, as the output nears the receiver's threshold. On hd a21oi_2 A1 (A2 high, B1 low) at 0.5 fF and 116 ps, a prototype of the deck run early in this work gave bumps of 0.741, 0.814 and 0.859 V for glitches of 0.945, 0.955 and 0.960 V, 7 to 9 mV of bump for every millivolt of glitch, with 0.924 V still to go at the threshold. The curve that sets "10 mV under" is a fit that is itself allowed 5 % or 15 mV (section 5.1) and is interpolated between loads, so a few millivolts of its error between a column and the probe move the bump by more than the bound. On hd inv_1, rise kind, the worst probe read 0.831 V where ngspice gave 0.911 V, 10 mV under the curve at 99.6 ps and 24.4 fF. In a development build that printed every probe over its limit, all 92 such probes of hd inv_1 lay just under the curve and none at 0.5 of the DC failing height. The four heights under the curve were added for this reason, and in a development trial on hd inv_1 that also bisected every column's own failing height and read the columns against it, more probes missed than without it (732 printed against 131), because the probe's own distance from the true failing height is still unknown to the reader. A bound on bumps just under the curve would have to allow for the curve's own error, which the specification does not give.
+Just under the curve the bump climbs steeply with the glitch's height, as the output nears the receiver's threshold. On hd a21oi_2 A1 (A2 high, B1 low) at 0.5 fF and 116 ps, a prototype of the deck run early in this work gave bumps of 0.741, 0.814 and 0.859 V for glitches of 0.945, 0.955 and 0.960 V, 7 to 9 mV of bump for every millivolt of glitch, where the receiver's threshold lies at a bump of 0.924 V. The curve that sets "10 mV under" is a fit that is itself allowed 5 % or 15 mV (section 5.1) and is interpolated between loads, so a few millivolts of its error between a column and the probe move the bump by more than the bound. On hd inv_1, rise kind, the worst probe read 0.831 V where ngspice gave 0.911 V, 10 mV under the curve at 99.6 ps and 24.4 fF. In a development build that printed every probe over its limit, all 92 such probes of hd inv_1 lay just under the curve and none at 0.5 of the DC failing height. The four heights under the curve were added for this reason, and in a development trial on hd inv_1 that also bisected every column's own failing height and read the columns against it, more probes missed than without it (732 printed against 131), because the probe's own distance from the true failing height is still unknown to the reader. A bound on bumps just under the curve would have to allow for the curve's own error, which the specification does not give.
 
 The bump's width is ill-defined where a wide glitch's plateau and its trailing-edge spike come close in height. The plateau follows the DC transfer curve and does not depend on the load, while the spike shrinks as the load grows, so between two loads the half-height crossings jump from around the spike alone (25 ps) to around the whole plateau (over 1 ns). On hd a21oi_2 A1, fall kind, a 2 ns glitch into 0.85 fF gave 0.1425 V and 25.2 ps in ngspice against 0.1428 V and 1,284 ps read from the table, 1259 times half the width's bound while the heights agree within 0.3 mV. The worst probes of hd buf_1, xnor2_1 and mux2i_1 S miss most in width too (xnor2_1 A, fall kind, at 661.5 ps and 2.3 fF: 332.8 ps read against 89.1 ps), with their heights off by 8 to 22 % (mux2i_1 S and xnor2_1) and by 35 % and a factor of two on buf_1's small bumps of 28 and 17 mV; their cause was not traced further.
 
