@@ -1,12 +1,12 @@
 //! Timing group grids: refinement, state grouping and the file budget's share-out
 
 use anyhow::{Result, bail};
-use std::collections::BTreeMap;
+use std::collections::{BTreeMap, BTreeSet};
 
 use crate::cells::SignoffMiss;
-use crate::liberty::{CellTiming, Grid, LeftOut, Table, TimingGroup, within};
-use crate::logic::{ArcKind, CellLogic, Edge, State, output_edges, when_of, when_of_all};
-use crate::run::Bench;
+use crate::liberty::table::{ARCS_ABS, ARCS_PCT};
+use crate::liberty::{CellTiming, Grid, LeftOut, Table, TimingGroup, interpolate, within};
+use crate::logic::{Arc, ArcKind, CellLogic, Edge, State, output_edges, when_of, when_of_all};
 use super::measure::Measure;
 
 /// Most points per axis of a timing group; the cell's file budget may allow fewer.
@@ -14,6 +14,8 @@ pub const AXIS_LIMIT: usize = 12;
 /// What refinement may spend: points an axis, and the cell file's bytes.
 pub struct Budget<'a> {
     pub axis_limit: usize,
+    /// Points an axis at most for the groups that still miss at `axis_limit`
+    pub extended_limit: usize,
     /// Bytes of the cell's file written with these timing groups, energy on the given grid
     pub file_bytes: &'a dyn Fn(&Grid, &[TimingGroup]) -> usize,
     /// Bytes the timing may take
@@ -22,6 +24,10 @@ pub struct Budget<'a> {
 
 /// Refinement rounds at most. Every group gains at most one point per axis and round.
 pub const ROUND_LIMIT: usize = 2 * AXIS_LIMIT;
+/// Points an axis at most, and rounds, for a group whose table still misses the arcs bound
+/// when refinement up to AXIS_LIMIT has ended
+pub const EXTENDED_LIMIT: usize = 20;
+pub const EXTENDED_ROUNDS: usize = 2 * EXTENDED_LIMIT;
 /// Half the bound of the arcs check: 2.5 % or 1 ps, whichever is larger.
 pub const REFINE_PCT: f64 = 2.5;
 pub const REFINE_ABS: f64 = 1e-12;
@@ -264,6 +270,8 @@ pub(crate) struct DraftGroup {
     pub(crate) edge: Edge,
     pub(crate) members: Vec<usize>,
     pub(crate) grid: Grid,
+    /// still missing the arcs bound when refinement up to the axis limit ended
+    pub(crate) extended: bool,
 }
 
 /// Points given to the groups in one refinement round, as (group, along transition, value),
@@ -322,78 +330,298 @@ pub(crate) fn member_tables(measures: &BTreeMap<Key, Measure>, edge: Edge, grid:
     [delay, slew]
 }
 
-impl Bench<'_> {
-    pub(crate) fn describe(&self, group: &DraftGroup, member: usize, figure: usize, probe: &Midpoint, value: f64, reference: f64) -> String {
-        let arc = &self.logic.arcs[group.arc];
-        format!(
-            "{} {} {} {}, {} at transition {:.4} ns, load {:.3} fF: {:.2} against {:.2} ps",
-            arc.related,
-            when_of(&arc.states[member]),
-            ["delay", "slew"][figure],
-            group.edge.name(),
-            probe.along.name(),
-            probe.transition * 1e9,
-            probe.load * 1e15,
-            value * 1e12,
-            reference * 1e12
-        )
-    }
+fn describe(arcs: &[Arc], group: &DraftGroup, member: usize, figure: usize, probe: &Midpoint, value: f64, reference: f64) -> String {
+    let arc = &arcs[group.arc];
+    format!(
+        "{} {} {} {}, {} at transition {:.4} ns, load {:.3} fF: {:.2} against {:.2} ps",
+        arc.related,
+        when_of(&arc.states[member]),
+        ["delay", "slew"][figure],
+        group.edge.name(),
+        probe.along.name(),
+        probe.transition * 1e9,
+        probe.load * 1e15,
+        value * 1e12,
+        reference * 1e12
+    )
+}
 
-    /// A group whose states disagree beyond the merge bound at a grid point or probe splits,
-    /// and every part keeps the group's grid.
-    pub(crate) fn split(&self, group: DraftGroup, store: &Store, offsets: &[usize]) -> Vec<DraftGroup> {
-        if group.members.len() < 2 {
-            return vec![group];
-        }
-        let mut points = group.grid.points();
-        points.extend(probe_points(&group.grid).iter().map(|p| (p.transition, p.load)));
-        let values: Vec<Vec<[f64; 2]>> = group
-            .members
-            .iter()
-            .map(|&m| {
-                points
-                    .iter()
-                    .map(|&(t, l)| {
-                        let measure = store[offsets[group.arc] + m][&key(group.edge, t, l)];
-                        [measure.delay, measure.slew]
-                    })
-                    .collect()
-            })
-            .collect();
-        group_states(&values)
-            .into_iter()
-            .map(|part| DraftGroup { members: part.iter().map(|&i| group.members[i]).collect(), ..group.clone() })
-            .collect()
+/// A group whose states disagree beyond the merge bound at a grid point or probe splits,
+/// and every part keeps the group's grid.
+fn split(group: DraftGroup, store: &Store, offsets: &[usize]) -> Vec<DraftGroup> {
+    if group.members.len() < 2 {
+        return vec![group];
     }
+    let mut points = group.grid.points();
+    points.extend(probe_points(&group.grid).iter().map(|p| (p.transition, p.load)));
+    let values: Vec<Vec<[f64; 2]>> = group
+        .members
+        .iter()
+        .map(|&m| {
+            points
+                .iter()
+                .map(|&(t, l)| {
+                    let measure = store[offsets[group.arc] + m][&key(group.edge, t, l)];
+                    [measure.delay, measure.slew]
+                })
+                .collect()
+        })
+        .collect();
+    group_states(&values)
+        .into_iter()
+        .map(|part| DraftGroup { members: part.iter().map(|&i| group.members[i]).collect(), ..group.clone() })
+        .collect()
+}
 
-    /// A group's written form: the slowest member at each point of its grid.
-    pub(crate) fn timing_group(&self, group: &DraftGroup, store: &Store, offsets: &[usize]) -> TimingGroup {
-        let arc = &self.logic.arcs[group.arc];
-        let members: Vec<[Table; 2]> =
-            group.members.iter().map(|&m| member_tables(&store[offsets[group.arc] + m], group.edge, &group.grid)).collect();
-        let [delay, slew] = slowest(&members);
-        let mut states: Vec<State> = group.members.iter().map(|&m| arc.states[m].clone()).collect();
-        states.sort();
-        TimingGroup {
-            related: arc.related.clone(),
-            output: arc.output.clone(),
-            sense: arc.sense,
-            kind: arc.kind,
-            edge: group.edge,
-            states,
-            grid: group.grid.clone(),
-            delay,
-            slew,
-        }
+/// A group's written form: the slowest member at each point of its grid.
+pub(crate) fn timing_group(arcs: &[Arc], group: &DraftGroup, store: &Store, offsets: &[usize]) -> TimingGroup {
+    let arc = &arcs[group.arc];
+    let members: Vec<[Table; 2]> =
+        group.members.iter().map(|&m| member_tables(&store[offsets[group.arc] + m], group.edge, &group.grid)).collect();
+    let [delay, slew] = slowest(&members);
+    let mut states: Vec<State> = group.members.iter().map(|&m| arc.states[m].clone()).collect();
+    states.sort();
+    TimingGroup {
+        related: arc.related.clone(),
+        output: arc.output.clone(),
+        sense: arc.sense,
+        kind: arc.kind,
+        edge: group.edge,
+        states,
+        grid: group.grid.clone(),
+        delay,
+        slew,
     }
 }
 
+/// A group's written table against every member's direct runs between its grid points: the
+/// worst share of the arcs bound, and where it is over the bound, what misses.
+pub(crate) fn judge(arcs: &[Arc], group: &DraftGroup, table: &TimingGroup, store: &Store, offsets: &[usize]) -> (f64, Option<String>) {
+    let mut worst_share: f64 = 0.0;
+    let mut worst: Option<(f64, String)> = None;
+    for &member in &group.members {
+        let index = offsets[group.arc] + member;
+        for probe in probe_points(&group.grid) {
+            let simulated = store[index][&key(group.edge, probe.transition, probe.load)];
+            for (figure, (values, reference)) in [(&table.delay, simulated.delay), (&table.slew, simulated.slew)].into_iter().enumerate() {
+                let value = interpolate(&group.grid.transitions, &group.grid.loads, values, probe.transition, probe.load);
+                let share = share_of(value, reference, ARCS_PCT, ARCS_ABS);
+                worst_share = worst_share.max(share);
+                if share > 1.0 && worst.as_ref().is_none_or(|(w, _)| share > *w) {
+                    let what = format!(
+                        "{} {} at transition {:.4} ns, load {:.3} fF in state {}: table {:.2} ps, ngspice {:.2} ps, {:.2} of the bound of 5 % or 2 ps",
+                        ["delay", "slew"][figure],
+                        probe.along.name(),
+                        probe.transition * 1e9,
+                        probe.load * 1e15,
+                        when_of(&arcs[group.arc].states[member]),
+                        value * 1e12,
+                        reference * 1e12,
+                        share
+                    );
+                    worst = Some((share, what));
+                }
+            }
+        }
+    }
+    (worst_share, worst.map(|(_, what)| what))
+}
+
+/// Transients wanted in a round, by arc state (its index over all arcs' states), each as an
+/// output edge, transition and load.
+pub(crate) type Wanted = Vec<(usize, Vec<(Edge, f64, f64)>)>;
+
+/// Refinement's outcome: the groups on their own grids, every measure taken, the first arc
+/// state's index of each arc in the store, and a line a round for the record.
+pub(crate) struct Refined {
+    pub(crate) groups: Vec<DraftGroup>,
+    pub(crate) store: Store,
+    pub(crate) offsets: Vec<usize>,
+    pub(crate) log: Vec<String>,
+}
+
+/// Refines the timing groups of every arc and output edge from the initial grid.
+///
+/// Each round measures every group's grid points and probes, splits the groups whose states
+/// disagree, and gives each group at most one transition and one load where it misses most.
+/// That ends when no point is given or after ROUND_LIMIT rounds. The groups whose tables still
+/// miss the arcs bound then go on alone up to the extended limit an axis: the others are final
+/// by then, so their tables do not move.
+pub(crate) fn refine(
+    arcs: &[Arc],
+    initial: &Grid,
+    budget: &Budget,
+    measure: &mut dyn FnMut(&str, &Wanted) -> Result<Vec<Vec<Measure>>>,
+) -> Result<Refined> {
+    let mut offsets = Vec::new();
+    let mut cursor = 0;
+    for arc in arcs {
+        offsets.push(cursor);
+        cursor += arc.states.len();
+    }
+    let mut store: Store = vec![BTreeMap::new(); cursor];
+
+    // every arc and output edge starts as one group of all its states on the initial grid
+    let mut groups: Vec<DraftGroup> = Vec::new();
+    for (a, arc) in arcs.iter().enumerate() {
+        for edge in output_edges(arc.kind) {
+            groups.push(DraftGroup { arc: a, edge, members: (0..arc.states.len()).collect(), grid: initial.clone(), extended: false });
+        }
+    }
+
+    let mut log = Vec::new();
+    let mut extending = false;
+    let mut rounds = 0;
+    for round in 0.. {
+        let (label, name) =
+            if extending { (format!("extended{rounds}"), format!("extended round {rounds}")) } else { (format!("round{round}"), format!("round {round}")) };
+
+        // grid points and probes of every group, for each of its states
+        let mut wanted: BTreeMap<usize, BTreeSet<Key>> = BTreeMap::new();
+        for group in &groups {
+            let mut points = group.grid.points();
+            points.extend(probe_points(&group.grid).iter().map(|p| (p.transition, p.load)));
+            for &member in &group.members {
+                let index = offsets[group.arc] + member;
+                for &(t, l) in &points {
+                    if !store[index].contains_key(&key(group.edge, t, l)) {
+                        wanted.entry(index).or_default().insert(key(group.edge, t, l));
+                    }
+                }
+            }
+        }
+        let wanted: Wanted = wanted
+            .into_iter()
+            .map(|(index, keys)| (index, keys.into_iter().map(|(edge, t, l)| (edge, f64::from_bits(t), f64::from_bits(l))).collect()))
+            .collect();
+        let count: usize = wanted.iter().map(|(_, items)| items.len()).sum();
+        if count > 0 {
+            let measured = measure(&label, &wanted)?;
+            if measured.len() != wanted.len() {
+                bail!("{} arc states measured for {} asked", measured.len(), wanted.len());
+            }
+            for ((index, items), values) in wanted.iter().zip(measured) {
+                if values.len() != items.len() {
+                    bail!("{} transients measured for {} asked", values.len(), items.len());
+                }
+                for (&(edge, t, l), value) in items.iter().zip(values) {
+                    store[*index].insert(key(edge, t, l), value);
+                }
+            }
+        }
+
+        // states that no longer agree at the new points leave their group, keeping its grid
+        let before = groups.len();
+        groups = groups.into_iter().flat_map(|group| split(group, &store, &offsets)).collect();
+
+        // Each group's candidate points: where a state's own table misses its probe by more
+        // than the refinement bound, or the group's table misses it by more than the arcs bound.
+        let mut proposals: Vec<(Candidate, usize, bool)> = Vec::new();
+        let mut worst: (f64, String) = (0.0, String::new());
+        for (g, group) in groups.iter().enumerate() {
+            if extending && !group.extended {
+                continue;
+            }
+            let written = timing_group(arcs, group, &store, &offsets);
+            let mut add_transitions = Vec::new();
+            let mut add_loads = Vec::new();
+            for &member in &group.members {
+                let index = offsets[group.arc] + member;
+                let own = member_tables(&store[index], group.edge, &group.grid);
+                for probe in probe_points(&group.grid) {
+                    let simulated = store[index][&key(group.edge, probe.transition, probe.load)];
+                    let at = |table: &Table| interpolate(&group.grid.transitions, &group.grid.loads, table, probe.transition, probe.load);
+                    for figure in 0..2 {
+                        let reference = [simulated.delay, simulated.slew][figure];
+                        let value = at(&own[figure]);
+                        let share = share_of(value, reference, ARCS_PCT, ARCS_ABS);
+                        if share > worst.0 {
+                            worst = (share, describe(arcs, group, member, figure, &probe, value, reference));
+                        }
+                        let group_share = share_of(at([&written.delay, &written.slew][figure]), reference, ARCS_PCT, ARCS_ABS);
+                        let excess = share_of(value, reference, REFINE_PCT, REFINE_ABS);
+                        let candidate = if group_share > 1.0 {
+                            Candidate { value: 0.0, misses: true, score: group_share }
+                        } else if excess > 1.0 {
+                            Candidate { value: 0.0, misses: false, score: excess }
+                        } else {
+                            continue;
+                        };
+                        if probe.along != Along::Load {
+                            add_transitions.push(Candidate { value: probe.transition, ..candidate });
+                        }
+                        if probe.along != Along::Transition {
+                            add_loads.push(Candidate { value: probe.load, ..candidate });
+                        }
+                    }
+                }
+            }
+            if let Some(candidate) = worst_candidate(&add_transitions) {
+                proposals.push((candidate, g, true));
+            }
+            if let Some(candidate) = worst_candidate(&add_loads) {
+                proposals.push((candidate, g, false));
+            }
+        }
+        log.push(format!(
+            "{name}: {count} transients, {} groups ({} split), worst midpoint at {:.2} of the arcs bound, {}",
+            groups.len(),
+            groups.len() - before,
+            worst.0,
+            worst.1
+        ));
+
+        let limit = if extending { budget.extended_limit } else { budget.axis_limit };
+        let ended = if extending { rounds == EXTENDED_ROUNDS } else { round == ROUND_LIMIT };
+        let accepted = if ended {
+            Vec::new()
+        } else {
+            let written: Vec<TimingGroup> = groups.iter().map(|g| timing_group(arcs, g, &store, &offsets)).collect();
+            let Allotment { accepted, full, refused } =
+                allot(proposals.clone(), written, limit, budget.byte_budget, &|groups: &[TimingGroup]| (budget.file_bytes)(initial, groups));
+            if full > 0 || refused > 0 {
+                log.push(format!(
+                    "{name}: {full} points refused at {limit} an axis, {refused} by the file budget of {} bytes",
+                    budget.byte_budget
+                ));
+            }
+            accepted
+        };
+
+        if accepted.is_empty() {
+            if extending {
+                break;
+            }
+            // the groups that still miss go on alone
+            let missing: BTreeSet<usize> = proposals.iter().filter(|p| p.0.misses).map(|p| p.1).collect();
+            if missing.is_empty() || budget.extended_limit <= budget.axis_limit {
+                break;
+            }
+            for &g in &missing {
+                groups[g].extended = true;
+            }
+            log.push(format!("{name}: {} groups still miss the arcs bound and go on up to {} points an axis", missing.len(), budget.extended_limit));
+            extending = true;
+            continue;
+        }
+        for &(g, along_transition, value) in &accepted {
+            let axis = if along_transition { &mut groups[g].grid.transitions } else { &mut groups[g].grid.loads };
+            axis.push(value);
+            axis.sort_by(f64::total_cmp);
+        }
+        log.push(format!("{name}: {} points added", accepted.len()));
+        if extending {
+            rounds += 1;
+        }
+    }
+    Ok(Refined { groups, store, offsets, log })
+}
 
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::liberty::table::{ARCS_ABS, ARCS_PCT};
-    use crate::logic::{Arc, Sense};
+    use crate::logic::Sense;
+    use crate::run::geometric;
 
     #[test]
     fn refinement_bound_just_past_its_limit() {
@@ -606,6 +834,86 @@ mod tests {
         // a row of this unit that names no group fails
         let mut stale = timing.clone();
         assert!(leave_out_signoff_misses(unit, &logic, &mut stale, &[miss(&key.replace("!A", "A"))]).is_err());
+    }
+
+    /// A delay shaped like hd einvp_8's enable with Z falling: at a 1.5 ns edge it runs from
+    /// -344 ps at 0.5 fF through zero at 60 fF to +566 ps at 575 fF, its slope falling from 11
+    /// to 0.5 ps/fF. The edge's time moves the zero crossing along the load axis.
+    fn drawn_delay(transition: f64, load: f64) -> f64 {
+        100e-12 + 291.5e-12 * (1.0 + load / 26e-15).ln() - 0.3 * transition
+    }
+
+    fn drawn_arcs() -> Vec<Arc> {
+        vec![Arc {
+            related: "TE".into(),
+            output: "Z".into(),
+            sense: Sense::Positive,
+            kind: ArcKind::Enable { rises: false },
+            states: vec![vec![("A".into(), true)]],
+        }]
+    }
+
+    /// Refines the drawn arc with these limits, and gives its grid, whether its table misses
+    /// the arcs bound, and the transients run.
+    fn refine_drawn(axis_limit: usize, extended_limit: usize, byte_budget: usize) -> (Grid, Option<String>, usize) {
+        let arcs = drawn_arcs();
+        let initial = Grid { transitions: geometric(5e-12, 1.5e-9, 6), loads: geometric(0.5e-15, 575e-15, 6) };
+        let bytes = |_: &Grid, groups: &[TimingGroup]| table_bytes(groups);
+        let budget = Budget { axis_limit, extended_limit, file_bytes: &bytes, byte_budget };
+        let mut count = 0;
+        let mut measure = |_: &str, wanted: &Wanted| -> Result<Vec<Vec<Measure>>> {
+            Ok(wanted
+                .iter()
+                .map(|(_, items)| {
+                    count += items.len();
+                    items
+                        .iter()
+                        .map(|&(_, t, l)| Measure { delay: drawn_delay(t, l), slew: 20e-12 + 0.5 * t + l * 1e3, energy: 0.0, repeated: false })
+                        .collect()
+                })
+                .collect())
+        };
+        let refined = refine(&arcs, &initial, &budget, &mut measure).unwrap();
+        assert_eq!(refined.groups.len(), 1);
+        let group = &refined.groups[0];
+        let table = timing_group(&arcs, group, &refined.store, &refined.offsets);
+        let (_, miss) = judge(&arcs, group, &table, &refined.store, &refined.offsets);
+        (group.grid.clone(), miss, count)
+    }
+
+    #[test]
+    fn a_group_that_misses_at_the_axis_limit_goes_on_to_the_extended_limit() {
+        // at 12 points an axis the table still misses
+        let (at_twelve, miss, _) = refine_drawn(AXIS_LIMIT, AXIS_LIMIT, usize::MAX);
+        assert_eq!((at_twelve.transitions.len(), at_twelve.loads.len()), (12, 12));
+        assert!(miss.unwrap().contains("1.46 of the bound"));
+
+        // it needs 15, so a limit of 14 is just past it
+        let (grid, miss, _) = refine_drawn(AXIS_LIMIT, 14, usize::MAX);
+        assert_eq!(grid.loads.len(), 14);
+        assert!(miss.is_some());
+        let (grid, miss, _) = refine_drawn(AXIS_LIMIT, 15, usize::MAX);
+        assert_eq!(grid.loads.len(), 15);
+        assert!(miss.is_none(), "{miss:?}");
+
+        // allowed 20 it goes on towards half the bound, as every group does below 12
+        let (grid, miss, _) = refine_drawn(AXIS_LIMIT, EXTENDED_LIMIT, usize::MAX);
+        assert!(miss.is_none());
+        assert!(grid.loads.len() <= EXTENDED_LIMIT && grid.transitions.len() <= EXTENDED_LIMIT);
+
+        // the file budget stops it too
+        let start = 2 * 7 * at_twelve.transitions.len() * at_twelve.loads.len();
+        let (grid, miss, _) = refine_drawn(AXIS_LIMIT, EXTENDED_LIMIT, start + 1);
+        assert_eq!(grid, at_twelve);
+        assert!(miss.is_some());
+    }
+
+    #[test]
+    fn a_group_that_passes_at_the_axis_limit_is_untouched() {
+        // the drawn group passes with 16 points an axis, and a higher extended limit moves nothing
+        let (first, miss, count) = refine_drawn(16, 16, usize::MAX);
+        assert!(miss.is_none());
+        assert_eq!(refine_drawn(16, 24, usize::MAX), (first, None, count));
     }
 
     #[test]

@@ -4,8 +4,7 @@ use anyhow::{Context, Result, bail};
 use std::collections::{BTreeMap, BTreeSet};
 
 use crate::liberty::cell::{DISABLE_PULL_OHMS, DISABLE_SHARE};
-use crate::liberty::table::{ARCS_ABS, ARCS_PCT};
-use crate::liberty::{CellTiming, EnergyTable, Grid, LeftOut, Table, TimingGroup, interpolate};
+use crate::liberty::{CellTiming, EnergyTable, Grid, LeftOut};
 use crate::logic::{Arc, ArcKind, Edge, State, input_edge, output_edges, when_of};
 use crate::run::{Bench, Figures, GRID_POINTS, Job, LOAD_MIN, TRANSITION_MAX, TRANSITION_MIN, deck, geometric};
 use super::grid::*;
@@ -334,138 +333,17 @@ impl Bench<'_> {
             slew: line(probe.fastest, load),
         };
         let list = self.arc_states();
-        let mut offsets = Vec::new();
-        let mut cursor = 0;
-        for arc in &self.logic.arcs {
-            offsets.push(cursor);
-            cursor += arc.states.len();
-        }
-        let mut store: Store = vec![BTreeMap::new(); list.len()];
-
-        // every arc and output edge starts as one group of all its states on the initial grid
-        let mut groups: Vec<DraftGroup> = Vec::new();
-        for (a, arc) in self.logic.arcs.iter().enumerate() {
-            for edge in output_edges(arc.kind) {
-                groups.push(DraftGroup { arc: a, edge, members: (0..arc.states.len()).collect(), grid: initial.clone() });
-            }
-        }
-
-        let mut refinement = Vec::new();
-        for round in 0..=ROUND_LIMIT {
-            // grid points and probes of every group, for each of its states
-            let mut wanted: BTreeMap<usize, BTreeSet<(Edge, u64, u64)>> = BTreeMap::new();
-            for group in &groups {
-                let mut points = group.grid.points();
-                points.extend(probe_points(&group.grid).iter().map(|p| (p.transition, p.load)));
-                for &member in &group.members {
-                    let index = offsets[group.arc] + member;
-                    for &(t, l) in &points {
-                        if !store[index].contains_key(&key(group.edge, t, l)) {
-                            wanted.entry(index).or_default().insert(key(group.edge, t, l));
-                        }
-                    }
-                }
-            }
-            let wanted: Vec<(usize, Vec<Transient>)> = wanted
-                .into_iter()
+        let mut measure = |label: &str, wanted: &Wanted| -> Result<Vec<Vec<Measure>>> {
+            let items: Vec<(usize, Vec<Transient>)> = wanted
+                .iter()
                 .map(|(index, keys)| {
-                    let items = keys
-                        .into_iter()
-                        .map(|(edge, t, l)| item(self.logic.arcs[list[index].0].kind, edge, f64::from_bits(t), f64::from_bits(l)))
-                        .collect();
-                    (index, items)
+                    let kind = self.logic.arcs[list[*index].0].kind;
+                    (*index, keys.iter().map(|&(edge, t, l)| item(kind, edge, t, l)).collect())
                 })
                 .collect();
-            let count: usize = wanted.iter().map(|(_, items)| items.len()).sum();
-            if count > 0 {
-                let measured = self.run_transients(&format!("round{round}"), &wanted)?;
-                for ((index, items), values) in wanted.iter().zip(measured) {
-                    for (it, value) in items.iter().zip(values) {
-                        store[*index].insert(key(it.edge, it.transition, it.load), value);
-                    }
-                }
-            }
-
-            // states that no longer agree at the new points leave their group, keeping its grid
-            let before = groups.len();
-            groups = groups.into_iter().flat_map(|group| self.split(group, &store, &offsets)).collect();
-
-            // Each group's candidate points: where a state's own table misses its probe by more
-            // than the refinement bound, or the group's table misses it by more than the arcs bound.
-            let mut proposals: Vec<(Candidate, usize, bool)> = Vec::new();
-            let mut worst: (f64, String) = (0.0, String::new());
-            for (g, group) in groups.iter().enumerate() {
-                let written = self.timing_group(group, &store, &offsets);
-                let mut add_transitions = Vec::new();
-                let mut add_loads = Vec::new();
-                for &member in &group.members {
-                    let index = offsets[group.arc] + member;
-                    let own = member_tables(&store[index], group.edge, &group.grid);
-                    for probe in probe_points(&group.grid) {
-                        let simulated = store[index][&key(group.edge, probe.transition, probe.load)];
-                        let at = |table: &Table| interpolate(&group.grid.transitions, &group.grid.loads, table, probe.transition, probe.load);
-                        for figure in 0..2 {
-                            let reference = [simulated.delay, simulated.slew][figure];
-                            let value = at(&own[figure]);
-                            let share = share_of(value, reference, ARCS_PCT, ARCS_ABS);
-                            if share > worst.0 {
-                                worst = (share, self.describe(group, member, figure, &probe, value, reference));
-                            }
-                            let group_share = share_of(at([&written.delay, &written.slew][figure]), reference, ARCS_PCT, ARCS_ABS);
-                            let excess = share_of(value, reference, REFINE_PCT, REFINE_ABS);
-                            let candidate = if group_share > 1.0 {
-                                Candidate { value: 0.0, misses: true, score: group_share }
-                            } else if excess > 1.0 {
-                                Candidate { value: 0.0, misses: false, score: excess }
-                            } else {
-                                continue;
-                            };
-                            if probe.along != Along::Load {
-                                add_transitions.push(Candidate { value: probe.transition, ..candidate });
-                            }
-                            if probe.along != Along::Transition {
-                                add_loads.push(Candidate { value: probe.load, ..candidate });
-                            }
-                        }
-                    }
-                }
-                if let Some(candidate) = worst_candidate(&add_transitions) {
-                    proposals.push((candidate, g, true));
-                }
-                if let Some(candidate) = worst_candidate(&add_loads) {
-                    proposals.push((candidate, g, false));
-                }
-            }
-            refinement.push(format!(
-                "round {round}: {count} transients, {} groups ({} split), worst midpoint at {:.2} of the arcs bound, {}",
-                groups.len(),
-                groups.len() - before,
-                worst.0,
-                worst.1
-            ));
-            if round == ROUND_LIMIT {
-                break;
-            }
-
-            let written: Vec<TimingGroup> = groups.iter().map(|g| self.timing_group(g, &store, &offsets)).collect();
-            let Allotment { accepted, full, refused } =
-                allot(proposals, written, budget.axis_limit, budget.byte_budget, &|groups: &[TimingGroup]| (budget.file_bytes)(&initial, groups));
-            if full > 0 || refused > 0 {
-                refinement.push(format!(
-                    "round {round}: {full} points refused at {} an axis, {refused} by the file budget of {} bytes",
-                    budget.axis_limit, budget.byte_budget
-                ));
-            }
-            if accepted.is_empty() {
-                break;
-            }
-            for &(g, along_transition, value) in &accepted {
-                let axis = if along_transition { &mut groups[g].grid.transitions } else { &mut groups[g].grid.loads };
-                axis.push(value);
-                axis.sort_by(f64::total_cmp);
-            }
-            refinement.push(format!("round {round}: {} points added", accepted.len()));
-        }
+            self.run_transients(label, &items)
+        };
+        let Refined { groups, store, offsets, log: refinement } = refine(&self.logic.arcs, &initial, budget, &mut measure)?;
 
         // spread of the states of each arc and edge on the initial grid
         let mut spreads = Vec::new();
@@ -485,37 +363,11 @@ impl Bench<'_> {
         let mut left_out = Vec::new();
         let mut worst_share: f64 = 0.0;
         for group in &groups {
-            let table = self.timing_group(group, &store, &offsets);
-            let mut worst: Option<(f64, String)> = None;
-            for &member in &group.members {
-                let index = offsets[group.arc] + member;
-                for probe in probe_points(&group.grid) {
-                    let simulated = store[index][&key(group.edge, probe.transition, probe.load)];
-                    for (figure, (values, reference)) in
-                        [(&table.delay, simulated.delay), (&table.slew, simulated.slew)].into_iter().enumerate()
-                    {
-                        let value = interpolate(&group.grid.transitions, &group.grid.loads, values, probe.transition, probe.load);
-                        let share = share_of(value, reference, ARCS_PCT, ARCS_ABS);
-                        worst_share = worst_share.max(share);
-                        if share > 1.0 && worst.as_ref().is_none_or(|(w, _)| share > *w) {
-                            let what = format!(
-                                "{} {} at transition {:.4} ns, load {:.3} fF in state {}: table {:.2} ps, ngspice {:.2} ps, {:.2} of the bound of 5 % or 2 ps",
-                                ["delay", "slew"][figure],
-                                probe.along.name(),
-                                probe.transition * 1e9,
-                                probe.load * 1e15,
-                                when_of(&self.logic.arcs[group.arc].states[member]),
-                                value * 1e12,
-                                reference * 1e12,
-                                share
-                            );
-                            worst = Some((share, what));
-                        }
-                    }
-                }
-            }
-            match worst {
-                Some((share, what)) => left_out.push(LeftOut { group: table, share, what }),
+            let table = timing_group(&self.logic.arcs, group, &store, &offsets);
+            let (share, miss) = judge(&self.logic.arcs, group, &table, &store, &offsets);
+            worst_share = worst_share.max(share);
+            match miss {
+                Some(what) => left_out.push(LeftOut { group: table, share, what }),
                 None => written.push(table),
             }
         }

@@ -10,7 +10,7 @@ use crate::logic;
 use crate::netlist;
 use crate::noise;
 use crate::run::{self, Bench, GRID_POINTS, Runner, commit, workers_or_cores};
-use super::grid::{AXIS_LIMIT, Budget, leave_out_signoff_misses, left_out_key};
+use super::grid::{AXIS_LIMIT, Budget, EXTENDED_LIMIT, leave_out_signoff_misses, left_out_key};
 
 pub struct Summary {
     row: String,
@@ -63,7 +63,7 @@ pub fn characterise(
         logic: &logic,
         runner: &runner,
     };
-    let budget = Budget { axis_limit: AXIS_LIMIT, file_bytes: &file_bytes, byte_budget: liberty::FILE_LIMIT };
+    let budget = Budget { axis_limit: AXIS_LIMIT, extended_limit: EXTENDED_LIMIT, file_bytes: &file_bytes, byte_budget: liberty::FILE_LIMIT };
 
     // Noise first: DC margins against inv_1 of the same library and corner as the receiver,
     // and immunity at the list's immunity corners for cells whose pins all have a static state
@@ -276,12 +276,13 @@ pub fn characterise(
     let tally = &runner.tally;
     let (least, largest) = timing.grid_range();
     eprintln!(
-        "{} {} {}: {} groups, grids from {least} to {largest} of at most {}, {} transients in {} ngspice runs ({} more from cache), ngspice CPU {:.1} s",
+        "{} {} {}: {} groups, grids from {least} to {largest} of at most {} ({} for a group that missed at that), {} transients in {} ngspice runs ({} more from cache), ngspice CPU {:.1} s",
         unit.library.name(),
         unit.corner,
         unit.cell,
         timing.groups.len(),
         budget.axis_limit,
+        budget.extended_limit,
         tally.transients.load(Relaxed),
         tally.runs.load(Relaxed),
         tally.cached_transients.load(Relaxed),
