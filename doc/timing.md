@@ -65,11 +65,13 @@ Every group starts on the same 6 by 6 geometric grid: transitions from 5 ps to 1
 
 Each refinement round simulates, for every state of every group, the centre of every cell of the group's grid and the midpoints of each axis along the diagonal and the last row and column. A probe is a candidate when the state's own table misses it by more than 2.5 % or 1 ps, or when the group's written table (the slowest state at each point) misses it by more than the arcs bound of 5 % or 2 ps. Each group proposes the transition and the load of its worst candidate, and a miss of the written table ranks before any excess over the half bound. While any group's written table misses, a round adds points only to such groups. The proposals are then taken worst first, each only while the cell's file stays within its budget and the axis below 12 points. Refinement stops when no group proposes a point, or when the budget or the axis limit refuses every proposal.
 
+A group whose written table still misses the arcs bound at that point goes on alone, with the same rounds and ranking, up to 20 points an axis and within the file budget. Every other group is final by then, so its table does not move. hd einvp_8's enable with Z falling needs this. At a 1.5 ns TE edge Z starts to fall before TE reaches its threshold, and the written tables of `fogline lib --library hd --cell einvp_8` at c4524a5 give a delay from -102.9 ps at 0.5 fF through zero at 13.2 fF to +807.3 ps at 574.7 fF at tt_025C_1v80, and from -300.1 ps through zero at 70.9 fF to +787.9 ps at 842.2 fF at ff_100C_1v95, with the slope falling from about 11 to under 1 ps/fF. Near the zero crossing the bound is the 2 ps floor, and refinement spends its load points there. At 12 points the group still missed along the load axis at the 1.5 ns edge, by 1.04 of the bound at tt (60.8 fF, 169.12 against 178.36 ps) and 1.72 at ff (516.4 fF, 499.05 against 546.06 ps). Going on, it met the bound at 13 by 13 at tt and 15 by 15 at ff, and then refined towards half the bound as every group does, settling at 17 by 17 (0.47 of the bound) and stopping at 20 by 20 (0.51). That took 1,579 and 1,804 transients for the two units. Every other group of both files came out byte for byte as before. Points beyond 12 still go at interval midpoints. The architecture allows them where the chord misses most, but nothing between a grid point and its probe is measured to say where that is, and midpoints were enough here.
+
 The order matters for o22ai_1, whose 22 to 24 groups fill the budget. At hd ff_100C_1v95 a development build of this method that took proposals by refinement excess alone (`fogline lib` on that unit) spent the budget in its first two rounds on groups that already met the arcs bound, stopped at 7 by 7 and 8 by 8, and left 10 of its 24 groups out, among them every group of A2 and of B2 to Y falling. Taking misses first, the `make all` of reports/characterisation.md kept all 24 groups at 0.99 of the bound, with grids from 6 by 6 to 12 by 12 and a 43,968-byte file.
 
 ## File budget
 
-A cell's Liberty file must stay under 50 KB. The budget for timing is that limit less a reserve for the noise data that CELL.lib will carry: an immunity table of the two in-rail kinds (12 widths by 3 loads) per arc, and per input pin the four curves' coefficients and the DC margins. Every distinct grid is written as a `lu_table_template` of its own, named after the cell and numbered (sky130_fd_sc_hd__o22ai_1_delay_3), and energy uses one `power_lut_template` on the initial grid. Before characterisation the worst case (every state its own group on each edge, each with a grid and template of its own, every value seven characters) must fit at the initial 6 by 6 grid, which tests/size.rs checks for every first-set cell at every corner. During refinement the file is written in memory with each proposed row or column copied from its neighbour, and a proposal that would take it past the budget is refused.
+A cell's Liberty file must stay under 50 KB. The budget for timing is that limit less the noise data that CELL.lib always carries: per input pin the four curves' coefficients and the DC margins, and room for the note that a cell carries no immunity tables (doc/noise.md). Every distinct grid is written as a `lu_table_template` of its own, named after the cell and numbered (sky130_fd_sc_hd__o22ai_1_delay_3), and energy uses one `power_lut_template` on the initial grid. Before characterisation the worst case (every state its own group on each edge, each with a grid and template of its own, every value seven characters) must fit at the initial 6 by 6 grid, which tests/size.rs checks for every first-set cell at every corner. During refinement the file is written in memory with each proposed row or column copied from its neighbour, and a proposal that would take it past the budget is refused.
 
 ## Check between grid points
 
