@@ -100,7 +100,7 @@ fill() {
         }' "$1" "$template"
 }
 
-# The two points. TE's ramp (0 to 100 %), the load, the time step and the time from the ramp's
+# The points. TE's ramp (0 to 100 %), the load, the time step and the time from the ramp's
 # start to the end of the transient are copied from the bench's own deck at each point, as the
 # step and the end follow the characteriser's probe runs.
 point() {
@@ -116,6 +116,12 @@ point() {
             ramp=1.2371035985981818e-9 load=5e-16
             step=4.948414394392728e-12 tail=3.3037830164954546e-9
             inner=xcell.snda inverse=xcell.teb
+            ;;
+        3)
+            library=hd corner=tt_025C_1v80 section=tt vdd=1.8 temp=25 edge=fall
+            ramp=1.8621035985981822e-9 load=2.1338152360298914e-14
+            step=7.44841439439273e-12 tail=5.154435658362061e-9
+            inner=xcell.a_193_47# inverse=xcell.a_27_47#
             ;;
     esac
     # the kit's thresholds, and the arc's levels of A and of the rail Z leaves
@@ -253,7 +259,7 @@ EOF
 
 echo "| Point | Start | Hold time | Inner node at TE's edge (V) | Z at TE's edge (V) | Delay (ps) | Slew (ps) | Inverted TE at TE's edge (V) |"
 echo "|---|---|---|---|---|---|---|---|"
-for number in 1 2; do
+for number in 1 2 3; do
     point $number
     run dc 0 "DC state (bench)" "bench"
     run vdd 0 ".ic inner node at VDD" "bench"
