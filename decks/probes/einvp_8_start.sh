@@ -119,8 +119,8 @@ point() {
             ;;
         3)
             library=hd corner=tt_025C_1v80 section=tt vdd=1.8 temp=25 edge=fall
-            ramp=1.8621035985981822e-9 load=2.1338152360298914e-14
-            step=7.44841439439273e-12 tail=5.154435658362061e-9
+            ramp=2.4468419665498483e-9 load=2.1338152360298914e-14
+            step=9.787367866199392e-12 tail=6.616281578241226e-9
             inner=xcell.a_193_47# inverse=xcell.a_27_47#
             ;;
     esac
