@@ -202,41 +202,58 @@ Found while building
        check in CI, which re-runs every disable table of hd einvp_8 at tt from a deck of its own.
    * - B7
      - hd einvp_8, TE to Z three_state_enable with A high (Z falling). At a slow TE the output
-       falls before TE reaches its threshold, so the delay runs from about -300 ps at 0.5 fF to
-       +546 ps at 516 fF (ff_100C_1v95, 1.5 ns), crossing zero where the 2 ps floor of the bound
-       binds. A 12-point axis cannot follow it: refinement spends the load axis around the zero
-       crossing and leaves 190.6 to 842.2 fF unsplit. Run with a limit of 20, the group settled at
-       17 by 17 (tt) and 20 by 20 (ff).
+       falls before TE reaches its threshold, so the delay runs from -102.9 ps at 0.5 fF through
+       zero at 13.2 fF to +807.3 ps at 574.7 fF (tt_025C_1v80, 1.5 ns) and from -300.1 ps
+       through zero at 70.9 fF to +787.9 ps at 842.2 fF (ff_100C_1v95), crossing zero where the
+       2 ps floor of the bound binds. A 12-point axis could not follow it: refinement spent the
+       load axis around the zero crossing and left 34.3 to 87.35 fF (tt) and 190.6 to 842.2 fF
+       (ff) unsplit, missing by 1.04 and 1.72 of the bound.
      - medium
-     - Not fixed: the group is left out at hd tt_025C_1v80 and ff_100C_1v95 and stands on
-       signoff/pending with its measured error. hdll einvp_8 keeps it at every corner.
+     - Fixed at c4524a5: a group that still misses the arcs bound when refinement up to 12
+       points ends goes on alone up to 20 points an axis within the file budget, and every other
+       group stays as it was (both einvp_8 files came out byte for byte but for the new group).
+       `fogline lib` gave 17 by 17 at tt and 20 by 20 at ff, both within the bound. The ff group
+       is back in lib/ and passed the sign-off's arcs check. The tt group is left out on the
+       sign-off's word, for the start state of B9 (45.49 against 41.65 ps at a grid point, see
+       B9). Covered by
+       ``characterise::grid::tests::a_group_that_misses_at_the_axis_limit_goes_on_to_the_extended_limit``
+       (a drawn delay of this shape misses at 12, fails at a limit of 14 and passes at 15, and the
+       file budget stops it) and ``a_group_that_passes_at_the_axis_limit_is_untouched``.
    * - B8
      - hd einvp_8 at ss_n40C_1v44, TE to Z three_state_enable with A low (Z rising), 5 ps and
        1.6 fF, a grid point: the sign-off's arcs check measured 150.6 ps against our 158.1 ps
-       (+5.0 %). The start charge of the node between the pull-up's two PMOS decides it: 102 ps
-       from VDD, 170 ps from 0 V, 158.0 ps from our DC start with Z held at 0 V (0.67 V there).
-       The sign-off's own deck for this point, run again on its own with a 0.2 ps step, gave
+       (+5.0 %). The start charge of the node between the pull-up's two PMOS decides it. The
+       sign-off's own deck for this point, run again on its own with a 0.2 ps step, gave
        149.8 ps (149.9 ps as it stands), so the gap is not its integration: its Z floats from
        the start and is pulled to 0 V for 1.5 ns before TE rises, which leaves that node at
        0.95 V.
      - medium
      - Not fixed: our start, the DC state with the output held at the other rail (the driver
-       disabled long before), stays; the sign-off's start is one short history among many. The
-       group is left out on the sign-off's word through cells/signoff_misses.toml
+       disabled long before), stays. decks/probes/einvp_8_start.sh at e8b33ea
+       (reports/einvp_8_start.md) gives 158.09 ps from it (node at 0.67 V), 125.13 ps with the
+       node set to VDD (it drains to 1.20 V and lifts Z to 0.11 V before TE moves; 102 ps was
+       entered here before), 170.15 ps from 0 V, and 145.82, 149.50, 153.05 and 155.40 ps after
+       Z is held at 0 V for 0.1, 1, 10 and 100 ns. Every history approaches the DC start from
+       the fast side, so it is the slowest start any history reaches. The group is left out on
+       the sign-off's word through cells/signoff_misses.toml
        (``characterise::grid::tests::signoff_misses_leave_their_group_out``: a listed group moves, another
        unit's row is ignored, a stale row fails) and stands on signoff/pending.
    * - B9
      - hdll einvp_8 at tt_025C_1v80, TE to Z three_state_enable with A high (Z falling), 989.7 ps
        and 0.5 fF, a grid point: the sign-off's arcs check measured 12 ps delay and 99.74 ps slew
-       against our 16.63 ps and 93.34 ps. Entered first as an integration gap (a deck of our own
-       with gear, reltol 1e-3 and up to 106 ps a step gave 12.4 ps), which was wrong: the
-       sign-off's own deck for this point, run again on its own, gave 12.2 ps with a 0.2 ps step
-       and 12.1 to 12.2 ps with reltol 1e-4 or 1e-5 or trapezoidal integration. It raises A
+       against our 16.63 ps and 93.34 ps. Entered first as an integration gap, which was wrong:
+       the sign-off's own deck for this point, run again on its own, gave 12.2 ps with a 0.2 ps
+       step and 12.1 to 12.2 ps with reltol 1e-4 or 1e-5 or trapezoidal integration. It raises A
        2.6 ns before TE rises and pulls Z up for 1.5 ns, which leaves the node between Z's two
-       NMOS at 1.15 V; our DC start with Z held at 1.8 V leaves it at 1.38 V.
+       NMOS at 1.15 V; our DC start with Z held at 1.8 V leaves it at 1.38 V. hd einvp_8 at
+       tt_025C_1v80 shows the same once B7 is fixed: 45.49 against 41.65 ps at 1.468 ns and
+       21.34 fF.
      - medium
-     - Not fixed, as for B8: the group is left out through cells/signoff_misses.toml with these
-       figures and stands on signoff/pending. Our own check between grid points passed it.
+     - Not fixed, as for B8. The probe at e8b33ea gives 16.63 ps from our start and 7.01, 10.65,
+       12.71 and 14.40 ps after Z is held for 0.1, 1, 10 and 100 ns (hd tt: 45.49, 39.28, 41.55,
+       42.94 and 44.00 ps). Both groups are left out through cells/signoff_misses.toml with these
+       figures and stand on signoff/pending. A library for hold checks on three-state buses
+       would need the fast start, which one NLDM table cannot carry (doc/timing.md).
    * - B10
      - Storage at switch level. Evaluating every node from the same old levels let a clock and
        its complement differ for one step, a skew the cell does not have, and dfrtp_1's master

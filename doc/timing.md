@@ -26,7 +26,17 @@ Every run folder's .spiceinit sets one thread and `ngbehavior=hsa`, as the kit's
 
 `logic` finds a three-state output where no path conducts to either rail, and writes `three_state` from those input vectors (`!TE` for einvp_8). The output's function is free where it floats, so einvp_8's Z is written `!A`, as the kit writes it. A data arc on such an output (A to Z) leaves the enable pins out of its `when`, because the enable is implied. Each edge of the enable pin is an arc of its own per output edge: three_state_enable for Z rising (A low) and falling (A high), and three_state_disable for Z leaving its high level (`cell_fall`) and its low level (`cell_rise`), as Liberty names disable tables. These groups take the same grids and refinement as every other group.
 
-An enable transient starts with Z held at the rail it leaves by a switch (1 ohm on, 1 Tohm off) that opens at 10 ps, before TE moves, so the driver pulls Z across the whole swing. The sign-off's arcs check starts an enabled output at the other rail too, but the inner nodes of the disabled driver need not start where ours do, and two groups are left out for that (below). On hd einvp_8 at ss_n40C_1v44 with A low, the node between the pull-up's two PMOS sits at 0.67 V in our DC start, and its start charge alone moves the enable delay at 5 ps and 1.6 fF from 102 ps (node at VDD) to 170 ps (node at 0 V), 158.0 ps from the DC state. The sign-off measured 150.6 ps against our 158.1 ps, 5.0 % apart at a grid point. Its own deck for that point (from `signoff run --only arcs` on a configuration holding only that cell and corner, with the group written) gave 149.9 ps as it stands and 149.8 ps with a 0.2 ps step; it lets Z float from the start and pulls it to 0 V for 1.5 ns before TE rises, which leaves the node at 0.95 V. On hdll einvp_8 at tt_025C_1v80 (A high, 989.7 ps, 0.5 fF) the sign-off measured 12 ps against our 16.63 ps. Its deck gave 12.2 ps with a 0.2 ps step and 12.1 to 12.2 ps with reltol 1e-4 or 1e-5 or trapezoidal integration, so the gap is not the integration, as first entered, but the start: A rises 2.6 ns before TE and Z is pulled up for 1.5 ns, which leaves the node between Z's two NMOS at 1.15 V against 1.38 V in our DC start. Our start stands for a driver disabled long before the enable; both groups are left out all the same.
+An enable transient starts with Z held at the rail it leaves by a switch (1 ohm on, 1 Tohm off) that opens at 10 ps, before TE moves, so the driver pulls Z across the whole swing. The inner node of the disabled stack (between the pull-up's two PMOS for Z rising, between Z's two NMOS for Z falling) then starts at its DC value. The sign-off's arcs check starts an enabled output at the other rail too, but it lets Z float first and then pulls it to that rail for about 1.5 ns, which leaves the inner node elsewhere, and three groups are left out on its word for that.
+
+decks/probes/einvp_8_start.sh runs our bench at those three grid points from other starts, keeping everything else of the bench's own deck, and reports/einvp_8_start.md holds its run at e8b33ea. Every history it builds (Z held at the rail for 0.1 to 100 ns after a floating start, after the driver itself pulled Z there, or after A moved) leaves the inner node on the fast side of its DC value, and the node creeps back by about 0.07 to 0.1 V a decade of hold time. Our DC start is therefore the slowest start that any history reaches.
+
+| Point | Bench (DC start) | Held 0.1 ns | 1 ns | 10 ns | 100 ns | Sign-off |
+|---|---|---|---|---|---|---|
+| hd ss_n40C_1v44, Z rising, 5 ps, 1.599 fF | 158.09 ps | 145.82 ps | 149.50 ps | 153.05 ps | 155.40 ps | 150.6 ps |
+| hdll tt_025C_1v80, Z falling, 989.7 ps, 0.5 fF | 16.63 ps | 7.01 ps | 10.65 ps | 12.71 ps | 14.40 ps | 12 ps |
+| hd tt_025C_1v80, Z falling, 1.468 ns, 21.34 fF | 45.49 ps | 39.28 ps | 41.55 ps | 42.94 ps | 44.00 ps | 41.65 ps |
+
+The held columns start from a floating Z. With the inner node set by `.ic`, the hd ss point gives 125.13 ps from VDD (the node drains to 1.20 V and lifts Z to 0.11 V before TE moves) and 170.15 ps from 0 V. The sign-off's figures sit near our 1 ns history, as its deck suggests. We keep the DC start, because a setup check wants the slowest enable, and leave the three groups out with these figures. A library for hold checks on three-state buses would need the fast start instead, and one NLDM table cannot carry both.
 
 A disable has no output edge of its own, so the bench gives it one. Z keeps its load and gets a 20 kohm resistor to the other rail, and the delay runs from TE's 50 % point until Z has moved 10 % of VDD from the level it had before the edge, at its last crossing. The transient is lengthened by the resistor times the load and 50 fF for Z's own capacitance. The bench refuses a driven level more than 20 % of VDD from its rail and an output that has not moved twice its threshold by the end. The written transition of a disable group is a scalar zero, as the kit writes it, because OpenSTA warns on a timing group without one. The Liberty file's first comment states the resistor and the 10 %.
 
@@ -65,7 +75,7 @@ Every group starts on the same 6 by 6 geometric grid: transitions from 5 ps to 1
 
 Each refinement round simulates, for every state of every group, the centre of every cell of the group's grid and the midpoints of each axis along the diagonal and the last row and column. A probe is a candidate when the state's own table misses it by more than 2.5 % or 1 ps, or when the group's written table (the slowest state at each point) misses it by more than the arcs bound of 5 % or 2 ps. Each group proposes the transition and the load of its worst candidate, and a miss of the written table ranks before any excess over the half bound. While any group's written table misses, a round adds points only to such groups. The proposals are then taken worst first, each only while the cell's file stays within its budget and the axis below 12 points. Refinement stops when no group proposes a point, or when the budget or the axis limit refuses every proposal.
 
-A group whose written table still misses the arcs bound at that point goes on alone, with the same rounds and ranking, up to 20 points an axis and within the file budget. Every other group is final by then, so its table does not move. hd einvp_8's enable with Z falling needs this. At a 1.5 ns TE edge Z starts to fall before TE reaches its threshold, and the written tables of `fogline lib --library hd --cell einvp_8` at c4524a5 give a delay from -102.9 ps at 0.5 fF through zero at 13.2 fF to +807.3 ps at 574.7 fF at tt_025C_1v80, and from -300.1 ps through zero at 70.9 fF to +787.9 ps at 842.2 fF at ff_100C_1v95, with the slope falling from about 11 to under 1 ps/fF. Near the zero crossing the bound is the 2 ps floor, and refinement spends its load points there. At 12 points the group still missed along the load axis at the 1.5 ns edge, by 1.04 of the bound at tt (60.8 fF, 169.12 against 178.36 ps) and 1.72 at ff (516.4 fF, 499.05 against 546.06 ps). Going on, it met the bound at 13 by 13 at tt and 15 by 15 at ff, and then refined towards half the bound as every group does, settling at 17 by 17 (0.47 of the bound) and stopping at 20 by 20 (0.51). That took 1,579 and 1,804 transients for the two units. Every other group of both files came out byte for byte as before. Points beyond 12 still go at interval midpoints. The architecture allows them where the chord misses most, but nothing between a grid point and its probe is measured to say where that is, and midpoints were enough here.
+A group whose written table still misses the arcs bound at that point goes on alone, with the same rounds and ranking, up to 20 points an axis and within the file budget. Every other group is final by then, so its table does not move. hd einvp_8's enable with Z falling needs this. At a 1.5 ns TE edge Z starts to fall before TE reaches its threshold, and the written tables of `fogline lib --library hd --cell einvp_8` at c4524a5 give a delay from -102.9 ps at 0.5 fF through zero at 13.2 fF to +807.3 ps at 574.7 fF at tt_025C_1v80, and from -300.1 ps through zero at 70.9 fF to +787.9 ps at 842.2 fF at ff_100C_1v95, with the slope falling from about 11 to under 1 ps/fF. Near the zero crossing the bound is the 2 ps floor, and refinement spends its load points there. At 12 points the group still missed along the load axis at the 1.5 ns edge, by 1.04 of the bound at tt (60.8 fF, 169.12 against 178.36 ps) and 1.72 at ff (516.4 fF, 499.05 against 546.06 ps). Going on, it met the bound at 13 by 13 at tt and 15 by 15 at ff, and then refined towards half the bound as every group does, settling at 17 by 17 (0.47 of the bound) and stopping at 20 by 20 (0.51). That took 1,579 and 1,804 transients for the two units. Every other group of both files came out byte for byte as before. `signoff run --only arcs` on a configuration holding hd einvp_8 at those two corners passed the ff group, which is back in lib/, and found the tt group off at a grid point (45.49 against 41.65 ps at 1.468 ns and 21.34 fF), which is the start state above, and between points (4.45 against 0.15 ps at 670.7 ps and 1.66 fF), which our probe did not run. The tt group stays out on the sign-off's word. Points beyond 12 still go at interval midpoints. The architecture allows them where the chord misses most, but nothing between a grid point and its probe is measured to say where that is, and midpoints were enough here.
 
 The order matters for o22ai_1, whose 22 to 24 groups fill the budget. At hd ff_100C_1v95 a development build of this method that took proposals by refinement excess alone (`fogline lib` on that unit) spent the budget in its first two rounds on groups that already met the arcs bound, stopped at 7 by 7 and 8 by 8, and left 10 of its 24 groups out, among them every group of A2 and of B2 to Y falling. Taking misses first, the `make all` of reports/characterisation.md kept all 24 groups at 0.99 of the bound, with grids from 6 by 6 to 12 by 12 and a 43,968-byte file.
 
