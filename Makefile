@@ -8,7 +8,7 @@ REPORT ?= reports/characterisation.md
 OUT ?= lib
 SOURCES := Cargo.toml Cargo.lock $(wildcard src/*.rs src/*/*.rs decks/*.sp)
 
-.PHONY: lib all units merge fresh test signoff report check-tristate check-constraint check-noise check-noise-all map
+.PHONY: lib all units merge fresh test signoff report twins check-twins check-tristate check-constraint check-noise check-noise-all map
 
 $(FOGLINE): $(SOURCES)
 	cargo build --release --locked
@@ -92,3 +92,11 @@ signoff: merge
 # error tables and histograms from the last sign-off runs
 report: $(FOGLINE)
 	$(FOGLINE) report --signoff build/signoff --out $(or $(REPORTS),reports)
+
+# hd against hdll from the committed files of lib/, with a plot of each arc state beside it
+twins: $(FOGLINE)
+	$(FOGLINE) twins --list cells/twin_cells.toml --lib lib --out $(or $(TWINS),reports/twins.md)
+
+# one comparison of the twin report against direct bisections in both libraries
+check-twins: $(FOGLINE)
+	$(FOGLINE) check-twins --corner tt_025C_1v80 --cell a21oi_2 --pin A1 --when 'A2&!B1' --kind rise --width 100 --load 0.5

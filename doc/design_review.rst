@@ -499,6 +499,16 @@ Findings of the review of the third turn's plan
        low). tests/second_method.rs compares the plateau of a 5 ns glitch, read in the product's
        deck, with a DC sweep on hd inv_1 and a21oi_2 within 1 mV, and one bump and its width with
        a sampled transient of a deck of its own within 5 % or 15 mV and 5 % or 2 ps.
+   * - D7
+     - The twin report's check. A bound on the difference of the two libraries' heights would
+       let each height be off by the whole bound in opposite directions.
+     - medium
+     - Built: ``fogline check-twins`` bounds each of the two heights by 5 % or 15 mV of its
+       direct bisection, and judges the difference's sign only where the direct difference
+       exceeds both bounds together (``check::twins::tests``: just past each bound, the sign in
+       either order, a swapped sign). DC margins are compared at every corner, since the ss and
+       ff files carry them. The report itself is written again in CI and compared with the
+       committed one.
 
 Timing groups left out
 ----------------------

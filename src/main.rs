@@ -77,6 +77,16 @@ enum Command {
         #[arg(long, default_value = "reports")]
         out: PathBuf,
     },
+    /// hd against hdll from the committed per-cell files: DC margins, immunity at reference
+    /// glitches and propagation, with a plot of each arc state
+    Twins {
+        #[arg(long, default_value = "cells/twin_cells.toml")]
+        list: PathBuf,
+        #[arg(long, default_value = "lib")]
+        lib: PathBuf,
+        #[arg(long, default_value = "reports/twins.md")]
+        out: PathBuf,
+    },
     /// Run every three_state_disable table of a written cell again in ngspice, at one grid point
     /// and one point between, and compare the disabled capacitance with a second method
     CheckTristate {
@@ -132,6 +142,34 @@ enum Command {
         #[arg(long, default_value = "build/lib")]
         from: PathBuf,
         #[arg(long, default_value = "build")]
+        build: PathBuf,
+        #[arg(long, value_parser = at_least_one)]
+        workers: Option<usize>,
+    },
+    /// The twin report's failing heights of one arc state, kind, width and load in both
+    /// libraries against direct bisections
+    CheckTwins {
+        #[arg(long)]
+        corner: String,
+        #[arg(long)]
+        cell: String,
+        #[arg(long)]
+        pin: String,
+        /// the state as the noise file writes it, such as A2&!B1
+        #[arg(long)]
+        when: String,
+        #[arg(long)]
+        kind: String,
+        /// glitch width in ps
+        #[arg(long)]
+        width: f64,
+        /// output load in fF
+        #[arg(long)]
+        load: f64,
+        /// per-cell files, LIB/CORNER/CELL.lib and CELL.noise.lib, as the report reads them
+        #[arg(long, default_value = "lib")]
+        from: PathBuf,
+        #[arg(long, default_value = "build/twins")]
         build: PathBuf,
         #[arg(long, value_parser = at_least_one)]
         workers: Option<usize>,
@@ -266,6 +304,10 @@ fn main() {
         }
         Command::CheckConstraint { library, corner, cell, from, build, workers } => check::constraint::run(&library, &corner, &cell, &from, &build, workers),
         Command::Report { signoff, out } => report::run(&signoff, &out),
+        Command::Twins { list, lib, out } => report::twins::run(&list, &lib, &out),
+        Command::CheckTwins { corner, cell, pin, when, kind, width, load, from, build, workers } => {
+            check::twins::run(&corner, &cell, &pin, &when, &kind, width * 1e-12, load * 1e-15, &from, &build, workers)
+        }
     };
     if let Err(error) = outcome {
         fail(error);

@@ -4,6 +4,7 @@ pub mod constraint;
 pub mod mapping;
 pub mod noise;
 pub mod three_state;
+pub mod twins;
 
 use anyhow::{Result, bail};
 use std::path::Path;

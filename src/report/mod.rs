@@ -2,6 +2,9 @@ use anyhow::{Context, Result, anyhow, bail};
 use std::collections::BTreeMap;
 use std::path::Path;
 
+pub mod plot;
+pub mod twins;
+
 /// One compared figure: a Liberty value against ngspice or against the kit's table, in ps.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Sample {
@@ -115,43 +118,6 @@ pub fn histogram(errors: &[f64], width: f64, limit: f64) -> Vec<(f64, usize)> {
     counts.into_iter().enumerate().map(|(i, c)| (-limit + i as f64 * width, c)).collect()
 }
 
-pub fn svg(title: &str, bins: &[(f64, usize)], width: f64) -> String {
-    let (plot_w, plot_h, left, top) = (560.0, 220.0, 50.0, 30.0);
-    let most = bins.iter().map(|b| b.1).max().unwrap_or(0).max(1) as f64;
-    let bar = plot_w / bins.len() as f64;
-    let mut out = format!(
-        "<svg xmlns=\"http://www.w3.org/2000/svg\" width=\"640\" height=\"300\" font-family=\"sans-serif\" font-size=\"11\">\n<text x=\"{left}\" y=\"18\" font-size=\"13\">{}</text>\n",
-        escape(title)
-    );
-    for (i, (start, count)) in bins.iter().enumerate() {
-        let height = *count as f64 / most * plot_h;
-        let x = left + i as f64 * bar;
-        out.push_str(&format!(
-            "<rect x=\"{x:.1}\" y=\"{:.1}\" width=\"{:.1}\" height=\"{height:.1}\" fill=\"#4a7ab5\"><title>{start:.1} to {:.1} %: {count}</title></rect>\n",
-            top + plot_h - height,
-            bar - 1.0,
-            start + width
-        ));
-    }
-    let axis_y = top + plot_h;
-    out.push_str(&format!(
-        "<line x1=\"{left}\" y1=\"{axis_y}\" x2=\"{}\" y2=\"{axis_y}\" stroke=\"black\"/>\n",
-        left + plot_w
-    ));
-    let first = bins.first().map(|b| b.0).unwrap_or(0.0);
-    let last = bins.last().map(|b| b.0 + width).unwrap_or(0.0);
-    for (value, x) in [(first, left), ((first + last) / 2.0, left + plot_w / 2.0), (last, left + plot_w)] {
-        out.push_str(&format!("<text x=\"{x}\" y=\"{}\" text-anchor=\"middle\">{value:.0} %</text>\n", axis_y + 16.0));
-    }
-    out.push_str(&format!("<text x=\"10\" y=\"{}\">{}</text>\n", top + 10.0, most as usize));
-    out.push_str("</svg>\n");
-    out
-}
-
-fn escape(text: &str) -> String {
-    text.replace('&', "&amp;").replace('<', "&lt;").replace('>', "&gt;")
-}
-
 /// Writes reports/errors.md and the SVG histograms from signoff's outputs for each library.
 pub fn write(signoff: &Path, libraries: &[&str], out: &Path, heading: &str) -> Result<()> {
     let figures = out.join("histograms");
@@ -189,11 +155,11 @@ pub fn write(signoff: &Path, libraries: &[&str], out: &Path, heading: &str) -> R
             let errors: Vec<f64> = samples.iter().map(|s| s.error_pct()).collect();
             std::fs::write(
                 figures.join(format!("{library}_{corner}_arcs.svg")),
-                svg(&format!("{library} {corner}: Liberty against ngspice, error in %"), &histogram(&errors, 0.5, 6.0), 0.5),
+                plot::histogram(&format!("{library} {corner}: Liberty against ngspice"), &histogram(&errors, 0.5, 6.0), 0.5)?,
             )?;
             std::fs::write(
                 figures.join(format!("{library}_{corner}_reference.svg")),
-                svg(&format!("{library} {corner}: Liberty against the kit's tables, error in %"), &histogram(&kit_signed, 5.0, 60.0), 5.0),
+                plot::histogram(&format!("{library} {corner}: Liberty against the kit's tables"), &histogram(&kit_signed, 5.0, 60.0), 5.0)?,
             )?;
         }
     }

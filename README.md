@@ -19,7 +19,7 @@ Every unit (library, corner, cell) is also a file target of its own, lib/LIB/COR
     make -j8 units WORKERS=1
     make -j200 units WORKERS=1 SHELL="srun --ntasks=1 bash"
 
-`.ci/run` runs the tests, characterises the CI sample (cells/ci_sample.toml) afresh into build/fresh, merges lib/ into build/lib, maps a small design onto every merged library with Yosys, runs the three-state check on hd einvp_8, the constraint check on hd dfrtp_1 and the noise check on its fixed list at tt_025C_1v80, runs `signoff run` on signoff/hd.toml and signoff/hdll.toml, and writes the error tables and histograms into build/reports. It prints signoff/pending last.
+`.ci/run` runs the tests, characterises the CI sample (cells/ci_sample.toml) afresh into build/fresh, merges lib/ into build/lib, maps a small design onto every merged library with Yosys, runs the three-state check on hd einvp_8, the constraint check on hd dfrtp_1 and the noise check on its fixed list at tt_025C_1v80, compares reports/twins.md with what `make twins` writes and runs the twin check, runs `signoff run` on signoff/hd.toml and signoff/hdll.toml, and writes the error tables and histograms into build/reports. It prints signoff/pending last.
 
 ## Sign-off
 
@@ -57,6 +57,8 @@ The flow leaves ABC's scorr out of its script, because the flip-flops stay outsi
 | `make signoff` | merge, then both sign-off runs |
 | `make report` | reports/errors.md and reports/histograms/ from the last sign-off runs |
 | `make map` | the mapping check of tests/cases/designs/counter.v on every merged library |
+| `make twins` | reports/twins.md and its plots in reports/twins/, hd against hdll from the committed files of lib/ |
+| `make check-twins` | one comparison of the twin report (hd and hdll a21oi_2 A1, rise kind, 100 ps, 0.5 fF) against direct bisections in both libraries |
 | `make check-noise` | the noise check of doc/noise.md on CI's fixed list at tt_025C_1v80 (hd a21oi_2 at every load, hdll a21oi_2 and hd mux2i_1 S at the lightest, the propagation of a21oi_2 A1 and B1 in both and of hd mux2i_1 A0), from the copies that merge writes back |
 | `make check-noise-all` | the noise check on every curve and propagation table of every cell with a noise file, at every load; a release job outside CI |
 | `make check-constraint LIB=hd CORNER=tt_025C_1v80` | one setup and one hold value of lib/LIB/CORNER/dfrtp_1.lib against a direct sweep of the data offset in ngspice |
@@ -70,6 +72,14 @@ The flow leaves ABC's scorr out of its script, because the flip-flops stay outsi
 
 `fogline logic --library hd --cell o22ai_1` prints a cell's discovered function and its arcs with their `when` states; for a storage cell such as dfrtp_1 it prints the ff group found from the netlist and the sequential timing groups with their states over the stored state IQ.
 
+## Twin report
+
+`make twins` writes reports/twins.md, the reliability group's comparison of each sky130_fd_sc_hdll cell with its sky130_fd_sc_hd twin, from the committed files of lib/ (doc/noise.md, Twin report). It simulates nothing, and CI fails when the committed report differs from what the command writes. The report lists first the glitches where hdll fails lower than hd by more than the noise bound, then a summary per cell, the DC margins at every corner, the failing heights of every arc state at 50 ps to 2 ns and at 0.5 and 10 fF, and the propagated bump of one reference glitch. A row of the immunity tables reads like this:
+
+    | A1-Y | A2&!B1 | rise | 0.5 fF | 1.250 / 1.345 (+95) | 1.000 / 1.064 (+64) | ... | [plot](twins/a21oi_2_A1_Y_A2_nB1.svg) |
+
+A rise glitch on A1 of a21oi_2, with A2 high and B1 low and 0.5 fF on Y, fails from 1.250 V in hd and 1.345 V in hdll when it is 50 ps wide, so hdll needs 95 mV more; at 100 ps the two are 1.000 and 1.064 V. A positive difference means hdll is the more immune. "none fails" stands where no glitch within the rails fails that library's cell. The plot beside it draws both libraries' curves of both kinds for that state against width.
+
 ## Layout
 
 | Path | Contents |
@@ -82,8 +92,8 @@ The flow leaves ABC's scorr out of its script, because the flip-flops stay outsi
 | src/noise/ | receiver and DC margins, the immunity search along the load axis, the fit, immunity tables, the query |
 | src/liberty/ | the Liberty syntax tree with its reader and printer, the checks of a written file, the characterised cell, the writer, the file budget, merge |
 | src/characterise/ | the unit pipeline, grids and refinement, edge measurement, then one file a bench kind (nldm, three_state, storage, constraint, capacitance, leakage, energy) |
-| src/check/ | what the own checks share, then one file a check (three_state, constraint, noise, mapping) |
-| src/report.rs | error tables and histograms from the sign-off runs |
+| src/check/ | what the own checks share, then one file a check (three_state, constraint, noise, mapping, twins) |
+| src/report/ | error tables and histograms from the sign-off runs, the twin report, and the plots of both (plotters, SVG) |
 | decks/ | ngspice deck templates |
 | tcl/ | the Yosys mapping script |
 | cells/ | cell lists, and signoff_misses.toml: timing groups left out on the sign-off's word |
@@ -91,6 +101,6 @@ The flow leaves ABC's scorr out of its script, because the flip-flops stay outsi
 | signoff/ | sign-off configurations, locked limits, pending list, and netlists/: subcircuits the sign-off simulates in place of the kit's, written by `fogline netlist` |
 | tests/ | integration tests, own inputs in tests/cases (netlists, and designs for the mapping check), cut-down kit netlists in tests/fixtures, planted faults in tests/faults |
 | doc/ | design review table and method notes (timing.md, noise.md) |
-| reports/ | run records: characterisation (reports/characterisation.md for the whole first set; reports/noise_characterisation.md for the last noise run, `make all LIST=cells/noise_cells.toml REPORT=reports/noise_characterisation.md`, which wrote the seven combinational and support cells at tt_025C_1v80), CI time, timing errors with histograms |
+| reports/ | run records: characterisation (reports/characterisation.md for the whole first set; reports/noise_characterisation.md for the last noise run, `make all LIST=cells/noise_cells.toml REPORT=reports/noise_characterisation.md`, which wrote the seven combinational and support cells at tt_025C_1v80), CI time, timing errors with histograms, the twin report with its plots (reports/twins.md, reports/twins/) |
 
 The src/ folders follow the data flow, and a stage imports only the stages above it in this table (main.rs aside), so the tree has no circle. Two rules sit on top of that order: src/liberty/syntax.rs (the Liberty language) and src/liberty/reader.rs (the checks of a written file) import nothing of ours but the language and may be used by any stage, such as the kit reading its header or the query its files, and a check never imports from src/characterise/, as it judges written files. The Liberty writer sits below the characteriser because refinement sizes each file with it, so the characterised cell's types live in src/liberty/cell.rs. tests/layout.rs fails on any other import.

@@ -103,3 +103,12 @@ With `--propagation PINS` (or `all`) the check also reads the propagation tables
 Run on all fourteen cells of both libraries at tt_025C_1v80 at every load (`fogline check-noise` on each cell, at b6c940e, from the files of that commit), every figure passed: 5,752 figures in hd and 5,808 in hdll. The worst errors, as a share of the bound, were in hd 0.86 (a21oi_2), 0.90 (o22ai_1), 0.87 (mux2i_1), 0.91 (xnor2_1), 0.31 (inv_1), 0.30 (buf_1) and 0.84 (nand2_1), and in hdll 0.81, 0.87, 0.82, 0.87, 0.39, 0.21 and 0.80 in the same order. An earlier check of hd a21oi_2 alone, 1,042 figures on the files of a first build of the load axis, took 14 min 49 s of CPU (5 min 10 s on four workers).
 
 The three noise faults of section 7 are patches under tests/faults/ and [[fault]] entries of signoff/hd.toml, whose build is `make merge` and whose command is `make check-noise`. Before the load axis (at 0fb3e5a, one load), in a patched copy, heights in millivolts failed 70 of 80 figures of hd a21oi_2, and dropping each pin's lowest state from its pin curve left hd a21oi_2 B1's pin curve 8.8 mV (low) and 191 mV (high) above the arc curve with A1 and A2 low. Swapping mux2i_1 S's kinds failed 30 of 35 figures: there the two kinds differ by far more than the bound, for example 1.369 V written against 1.089 V bisected at 91.7 ps with A0 high and A1 low, against a bound of 54 mV. With the load axis, the sign-off's faults check caught all five planted faults, the three noise faults among them, in the two-core CI run at b6c940e of reports/ci_time.md.
+
+## Twin report
+
+`fogline twins` (`make twins`) writes reports/twins.md from the committed files of lib/. For every cell of cells/twin_cells.toml it puts the hd file beside the hdll file at the same corner. A file holding a nearer drive than the listed cell is named as a stand-in, and a cell or pin that one library lacks is said in its row. DC margins come from the `input_voltage` groups at every corner. Failing heights come from the arc curves of CELL.noise.lib at 50, 100, 200, 500 and 2000 ps and at 0.5 and 10 fF, each read as the query reads it (the curve's coefficients linear between written loads, design review C10), for every state and kind. A difference is hdll less hd, so a positive one means hdll is the more immune. hdll counts as weaker at a glitch where its height lies under hd's by more than 5 % or 15 mV of hd's height. Where propagation is written, the report gives the bump of a glitch of 0.9 of each library's own DC failing height, 100 ps wide, into 5 fF. Every arc state has a plot of both libraries' curves of both kinds at 0.5 fF in reports/twins/, drawn with the plotters crate, as are the error histograms of `fogline report`.
+
+A missing or garbled noise file at a corner with noise data fails with its path, and so does a pin that neither file gives margins for. CI writes the report again into build/ and fails where it differs from the committed one anywhere but in the commit it names, so the committed report follows lib/.
+
+`fogline check-twins` (`make check-twins`, run in CI) judges one comparison against ngspice. It bisects the failing height of one arc state, kind, width and load directly in both libraries, with the noise check's deck, and requires each of the report's two heights within 5 % or 15 mV of its direct run, because the two errors add and a bound on their difference would be twice as loose. The report's difference must also have the direct difference's sign wherever that difference is larger than the two bounds together. On hd and hdll a21oi_2 A1 with A2 high and B1 low, a 100 ps rise glitch into 0.5 fF, the report gives 1.0005 and 1.0643 V against 1.0002 and 1.0644 V from the bisections (a development run at 981b16f with the twins code uncommitted). The direct difference of 64.2 mV lies within the two bounds together (103.2 mV), so its sign was not judged there. No reference glitch of the current report is that far apart in the two libraries (the largest difference is 138 mV on o22ai_1, against bounds of about 140 mV), so the sign rule is covered by its unit tests alone.
+
