@@ -110,5 +110,5 @@ The three noise faults of section 7 are patches under tests/faults/ and [[fault]
 
 A missing or garbled noise file at a corner with noise data fails with its path, and so does a pin that neither file gives margins for. CI writes the report again into build/ and fails where it differs from the committed one anywhere but in the commit it names, so the committed report follows lib/.
 
-`fogline check-twins` (`make check-twins`, run in CI) judges one comparison against ngspice. It bisects the failing height of one arc state, kind, width and load directly in both libraries, with the noise check's deck, and requires each of the report's two heights within 5 % or 15 mV of its direct run, because the two errors add and a bound on their difference would be twice as loose. The report's difference must also have the direct difference's sign wherever that difference is larger than the two bounds together. On hd and hdll a21oi_2 A1 with A2 high and B1 low, a 100 ps rise glitch into 0.5 fF, `make check-twins` at ce3a4c3 gave 1.0005 and 1.0643 V from the report against 1.0002 and 1.0644 V from the bisections. The direct difference of 64.2 mV lies within the two bounds together (103.2 mV), so its sign was not judged there. No reference glitch of the report at ce3a4c3 is that far apart in the two libraries: the largest difference, +137 mV on o22ai_1 B1 with A1 high and A2 and B2 low (rise kind, 0.5 fF, 1.495 against 1.632 V), lies within its bounds of 156 mV. The sign rule is therefore covered by its unit tests alone.
+`fogline check-twins` (`make check-twins`, run in CI) judges one comparison against ngspice. It bisects the failing height of one arc state, kind, width and load directly in both libraries, with the noise check's deck, and requires each of the report's two heights within 5 % or 15 mV of its direct run, because the two errors add and a bound on their difference would be twice as loose. The report's difference must also have the direct difference's sign wherever that difference is larger than the two bounds together. On hd and hdll a21oi_2 A1 with A2 high and B1 low, a 100 ps rise glitch into 0.5 fF, `make check-twins` at ce3a4c3 gave 1.0005 and 1.0643 V from the report against 1.0002 and 1.0644 V from the bisections. The direct difference of 64.2 mV lies within the two bounds together (103.2 mV), so its sign was not judged there. No reference glitch of the report at ce3a4c3 is that far apart in the two libraries: the largest difference, +138 mV on o22ai_1 B1 with A1 high and A2 and B2 low (rise kind, 0.5 fF, 1.495 against 1.632 V), lies within its bounds of 156 mV. The sign rule is therefore covered by its unit tests alone.
 
