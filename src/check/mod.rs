@@ -2,6 +2,7 @@
 
 pub mod constraint;
 pub mod mapping;
+pub mod paths;
 pub mod noise;
 pub mod three_state;
 pub mod twins;

@@ -1,0 +1,2 @@
+//! OpenSTA's side of the path check: the mapped netlist, its SPEF, the timed paths and the SDF
+//! read back
