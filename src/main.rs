@@ -174,6 +174,30 @@ enum Command {
         #[arg(long, value_parser = at_least_one)]
         workers: Option<usize>,
     },
+    /// Map a design onto a merged library, time its longest and shortest flop-to-flop paths in
+    /// OpenSTA with a SPEF of its wires and the SDF read back, and run each path in ngspice
+    CheckPaths {
+        #[arg(long)]
+        liberty: PathBuf,
+        #[arg(long)]
+        design: PathBuf,
+        /// the top module, the design file's name when not given
+        #[arg(long)]
+        top: Option<String>,
+        #[arg(long, default_value = "clk")]
+        clock: String,
+        #[arg(long, default_value_t = 3)]
+        longest: usize,
+        #[arg(long, default_value_t = 2)]
+        shortest: usize,
+        /// a Markdown file to append one row a path to
+        #[arg(long)]
+        record: Option<PathBuf>,
+        #[arg(long, default_value = "build")]
+        build: PathBuf,
+        #[arg(long, value_parser = at_least_one)]
+        workers: Option<usize>,
+    },
     /// Map a design onto a library with Yosys and fail on any warning or cell not of the library
     CheckMap {
         #[arg(long)]
@@ -305,6 +329,9 @@ fn main() {
         Command::CheckConstraint { library, corner, cell, from, build, workers } => check::constraint::run(&library, &corner, &cell, &from, &build, workers),
         Command::Report { signoff, out } => report::run(&signoff, &out),
         Command::Twins { list, lib, out } => report::twins::run(&list, &lib, &out),
+        Command::CheckPaths { liberty, design, top, clock, longest, shortest, record, build, workers } => {
+            check::paths::run(&liberty, &design, top.as_deref(), &clock, longest, shortest, &build, workers, record.as_deref())
+        }
         Command::CheckTwins { corner, cell, pin, when, kind, width, load, from, build, workers } => {
             check::twins::run(&corner, &cell, &pin, &when, &kind, width * 1e-12, load * 1e-15, &from, &build, workers)
         }
