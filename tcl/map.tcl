@@ -24,3 +24,8 @@ opt_clean
 
 # every cell left, by type
 stat -liberty $liberty
+
+# mapped netlist, when asked for
+if {[info exists ::env(FOGLINE_MAPPED)]} {
+    write_verilog -noattr -noexpr $::env(FOGLINE_MAPPED)
+}

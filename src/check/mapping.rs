@@ -56,13 +56,60 @@ pub struct Mapped {
 }
 
 pub fn check_map(liberty: &Path, design: &Path, top: Option<&str>) -> Result<()> {
-    let top = match top {
-        Some(top) => top.to_string(),
+    let run = map(liberty, design, top, None)?;
+    let mapped = &run.mapped;
+    println!("{} on {}:", run.top, run.library);
+    for (cell, count) in &mapped.cells {
+        println!("  {count:>5}  {cell}");
+    }
+    println!(
+        "{} on {}: {} cells, all of the library, {} of them storage cells for {} register bits",
+        run.top,
+        run.library,
+        mapped.cells.values().sum::<u64>(),
+        mapped.storage_cells,
+        mapped.register_bits
+    );
+    Ok(())
+}
+
+/// Maps a design as check-map does, judged the same way, and returns the mapped netlist that
+/// Yosys wrote beside its log: build/map/LIBRARY/TOP.v.
+pub fn map_netlist(liberty: &Path, design: &Path, top: Option<&str>) -> Result<PathBuf> {
+    let name = library_name(liberty);
+    let top = top_of(design, top)?;
+    let netlist = PathBuf::from(LOGS).join(&name).join(format!("{top}.v"));
+    map(liberty, design, Some(&top), Some(&netlist))?;
+    Ok(netlist)
+}
+
+/// One Yosys run of tcl/map.tcl and its judged log.
+struct Run {
+    top: String,
+    library: String,
+    mapped: Mapped,
+}
+
+fn top_of(design: &Path, top: Option<&str>) -> Result<String> {
+    match top {
+        Some(top) => Ok(top.to_string()),
         None => design
             .file_stem()
             .map(|stem| stem.to_string_lossy().into_owned())
-            .ok_or_else(|| anyhow!("no top module given and none found from {}", design.display()))?,
-    };
+            .ok_or_else(|| anyhow!("no top module given and none found from {}", design.display())),
+    }
+}
+
+fn library_name(liberty: &Path) -> String {
+    liberty
+        .file_name()
+        .map(|name| name.to_string_lossy().trim_end_matches(".gz").trim_end_matches(".lib").to_string())
+        .unwrap_or_else(|| "library".to_string())
+}
+
+/// Maps `design` onto `liberty`, writing the mapped netlist to `netlist` when one is given.
+fn map(liberty: &Path, design: &Path, top: Option<&str>, netlist: Option<&Path>) -> Result<Run> {
+    let top = top_of(design, top)?;
     let text = syntax::read_file(liberty)?;
     let library = syntax::parse(&text, &liberty.display().to_string())?;
     let cells = LibraryCells::of(&library);
@@ -76,28 +123,33 @@ pub fn check_map(liberty: &Path, design: &Path, top: Option<&str>) -> Result<()>
         bail!("{SCRIPT} not found; check-map runs from the top of the repository");
     }
 
-    let name = liberty
-        .file_name()
-        .map(|name| name.to_string_lossy().trim_end_matches(".gz").trim_end_matches(".lib").to_string())
-        .unwrap_or_else(|| "library".to_string());
+    let name = library_name(liberty);
     let folder = PathBuf::from(LOGS).join(&name);
     std::fs::create_dir_all(&folder).with_context(|| format!("creating {}", folder.display()))?;
     let log_path = folder.join(format!("{top}.log"));
     let log_file = File::create(&log_path).with_context(|| format!("creating {}", log_path.display()))?;
 
     // ABC hangs with a long TMPDIR, so yosys gets /tmp whatever ours is
-    let status = Command::new("yosys")
+    let mut yosys = Command::new("yosys");
+    yosys
         .arg("-c")
         .arg(SCRIPT)
         .env("FOGLINE_LIBERTY", liberty)
         .env("FOGLINE_DESIGN", design)
         .env("FOGLINE_TOP", &top)
         .env("TMPDIR", "/tmp")
+        .env_remove("FOGLINE_MAPPED")
         .stdin(Stdio::null())
         .stdout(log_file.try_clone()?)
-        .stderr(log_file)
-        .status()
-        .context("running yosys")?;
+        .stderr(log_file);
+    if let Some(netlist) = netlist {
+        // a netlist left from an earlier run is never taken for this one
+        if netlist.exists() {
+            std::fs::remove_file(netlist).with_context(|| format!("removing {}", netlist.display()))?;
+        }
+        yosys.env("FOGLINE_MAPPED", netlist);
+    }
+    let status = yosys.status().context("running yosys")?;
     let log = std::fs::read_to_string(&log_path).with_context(|| format!("reading {}", log_path.display()))?;
     if !status.success() {
         let first = log
@@ -108,17 +160,12 @@ pub fn check_map(liberty: &Path, design: &Path, top: Option<&str>) -> Result<()>
     }
 
     let mapped = judge(&log, &top, &cells).with_context(|| format!("mapping {top} onto {name}, log {}", log_path.display()))?;
-    println!("{top} on {name}:");
-    for (cell, count) in &mapped.cells {
-        println!("  {count:>5}  {cell}");
+    if let Some(netlist) = netlist
+        && !netlist.is_file()
+    {
+        bail!("yosys wrote no mapped netlist {} for {top} on {name}, log {}", netlist.display(), log_path.display());
     }
-    println!(
-        "{top} on {name}: {} cells, all of the library, {} of them storage cells for {} register bits",
-        mapped.cells.values().sum::<u64>(),
-        mapped.storage_cells,
-        mapped.register_bits
-    );
-    Ok(())
+    Ok(Run { top, library: name, mapped })
 }
 
 /// Judges a yosys log of tcl/map.tcl: no warning or error, and only library cells left.
