@@ -490,6 +490,19 @@ Findings of the review of the third turn's plan
        grid's first, middle and last load. Columns at or below a load's narrowest failing width
        run their endpoint at VDD (``noise::propagation::tests::axes_merge_and_probes_lie_between``
        and the record's propagation lines). The beyond-rail kinds wait for their own issue.
+   * - D5
+     - The SDF round trip cannot hold 0.1 ps with ``write_sdf``'s three digits in the library's
+       1 ns unit: each delay rounds to 1 ps, up to 7.5 ps on a 15-stage path.
+     - medium
+     - Built: tcl/paths.tcl writes ``write_sdf -digits 6`` and a second OpenSTA session times the
+       longest path again with the SDF read back, within 0.1 ps
+       (``check::paths::sta::tests::sdf_arrivals_at_their_limit``, and
+       ``sdf_that_disagrees_fails`` with one delay of the SDF made 1 ps slower). On our own
+       libraries the round trip misses by 38 to 86 ps, for another cause: OpenSTA writes a
+       rise-only or fall-only timing group as one IOPATH value for both edges, and our per-state
+       groups carry no ``sdf_cond`` (doc/timing.md, Timed paths). It stands on signoff/pending
+       under fogline:unbuilt:timed-paths, and ``check::paths::tests`` covers the listed miss and
+       the stale row.
    * - D6
      - A bump taken as the largest excursion either way tabulates the outward feedthrough
        spike.

@@ -193,6 +193,9 @@ enum Command {
         /// a Markdown file to append one row a path to
         #[arg(long)]
         record: Option<PathBuf>,
+        /// the open items, where an SDF round trip that misses must be listed
+        #[arg(long, default_value = "signoff/pending")]
+        pending: PathBuf,
         #[arg(long, default_value = "build")]
         build: PathBuf,
         #[arg(long, value_parser = at_least_one)]
@@ -329,8 +332,8 @@ fn main() {
         Command::CheckConstraint { library, corner, cell, from, build, workers } => check::constraint::run(&library, &corner, &cell, &from, &build, workers),
         Command::Report { signoff, out } => report::run(&signoff, &out),
         Command::Twins { list, lib, out } => report::twins::run(&list, &lib, &out),
-        Command::CheckPaths { liberty, design, top, clock, longest, shortest, record, build, workers } => {
-            check::paths::run(&liberty, &design, top.as_deref(), &clock, longest, shortest, &build, workers, record.as_deref())
+        Command::CheckPaths { liberty, design, top, clock, longest, shortest, record, pending, build, workers } => {
+            check::paths::run(&liberty, &design, top.as_deref(), &clock, longest, shortest, &build, workers, record.as_deref(), &pending)
         }
         Command::CheckTwins { corner, cell, pin, when, kind, width, load, from, build, workers } => {
             check::twins::run(&corner, &cell, &pin, &when, &kind, width * 1e-12, load * 1e-15, &from, &build, workers)

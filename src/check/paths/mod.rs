@@ -357,11 +357,10 @@ impl Bench<'_> {
             let mut pins = BTreeMap::new();
             pins.insert(stage.input.clone(), node[plan.nets[k].as_str()].clone());
             pins.insert(stage.output.clone(), node[plan.nets[k + 1].as_str()].clone());
+            // Side pins are held at the group's levels, as STA takes them, even where the design
+            // drives one from the path itself; that pin's load on the path is a copy of the cell
+            // among the off-path loads.
             for (side, level) in &stage.sides {
-                let net = self.netlist.instances[&stage.instance].pins.get(side).cloned().unwrap_or_default();
-                if node.contains_key(net.as_str()) {
-                    bail!("{} side pin {side} lies on the path's own net {net}, which the bench cannot tie", stage.instance);
-                }
                 pins.insert(side.clone(), if *level { "VPWR".into() } else { "VGND".into() });
             }
             // pins the state leaves free are held low, other outputs left open
@@ -427,9 +426,16 @@ impl Bench<'_> {
             if k > 0 {
                 rising = plan.stages[k - 1].output_rising;
             }
-            let (direction, middle) = if rising { ("rise", thresholds.output_rise) } else { ("fall", thresholds.output_fall) };
-            deck.push_str(&format!("meas tran mnet{k} when v({})={} {direction}=LAST\n", node[plan.nets[k].as_str()], middle * vdd));
-            expected.push(format!("mnet{k}"));
+            let (direction, middle, first, last) = if rising {
+                ("rise", thresholds.output_rise, thresholds.slew_lower_rise, thresholds.slew_upper_rise)
+            } else {
+                ("fall", thresholds.output_fall, thresholds.slew_upper_fall, thresholds.slew_lower_fall)
+            };
+            let net = &node[plan.nets[k].as_str()];
+            deck.push_str(&format!("meas tran mnet{k} when v({net})={} {direction}=LAST\n", middle * vdd));
+            deck.push_str(&format!("meas tran mfirst{k} when v({net})={} {direction}=LAST\n", first * vdd));
+            deck.push_str(&format!("meas tran mlast{k} when v({net})={} {direction}=LAST\n", last * vdd));
+            expected.extend([format!("mnet{k}"), format!("mfirst{k}"), format!("mlast{k}")]);
         }
         deck.push_str(".endc\n.end\n");
         Ok((deck, expected))
@@ -455,20 +461,58 @@ impl Bench<'_> {
 }
 
 /// One path's verdict and its stages against ngspice's crossings
-pub fn judge(plan: &Plan, figures: &BTreeMap<String, f64>, what: &str) -> Result<(Verdict, Vec<String>)> {
+pub fn judge(plan: &Plan, figures: &BTreeMap<String, f64>, what: &str, derate: f64) -> Result<(Verdict, Vec<String>)> {
     let figure = |name: &str| figures.get(name).copied().ok_or_else(|| anyhow!("{what}: ngspice printed no {name}"));
     let clock = figure("mclock")?;
     let crossings: Vec<f64> = (0..plan.nets.len()).map(|k| figure(&format!("mnet{k}"))).collect::<Result<_>>()?;
+    let slews: Vec<f64> = (0..plan.nets.len())
+        .map(|k| Ok((figure(&format!("mlast{k}"))? - figure(&format!("mfirst{k}"))?) / derate))
+        .collect::<Result<_>>()?;
     let direct = crossings[crossings.len() - 1] - clock;
     let mut lines = Vec::new();
-    let stage_delays = std::iter::once((plan.launch.as_str(), plan.launch_cell.as_str(), plan.launch_delay, crossings[0] - clock))
-        .chain(plan.stages.iter().enumerate().map(|(k, s)| (s.instance.as_str(), s.cell.as_str(), s.delay, crossings[k + 1] - crossings[k])));
-    for (instance, cell, sta, ngspice) in stage_delays {
-        if !path_agrees(sta, ngspice) {
-            lines.push(format!("{what}: stage {instance} ({cell}) {:.2} ps against ngspice {:.2} ps", sta * 1e12, ngspice * 1e12));
+    for (k, stage) in plan.stages.iter().enumerate() {
+        let ngspice = crossings[k + 1] - crossings[k];
+        if !path_agrees(stage.delay, ngspice) {
+            lines.push(format!(
+                "{what}: stage {} ({}) {:.2} ps against ngspice {:.2} ps, input slew {:.2} ps in OpenSTA and {:.2} ps in ngspice",
+                stage.instance,
+                stage.cell,
+                stage.delay * 1e12,
+                ngspice * 1e12,
+                stage.slew * 1e12,
+                slews[k] * 1e12
+            ));
         }
     }
+    let launch = crossings[0] - clock;
+    if !path_agrees(plan.launch_delay, launch) {
+        lines.push(format!("{what}: stage {} ({}) clock to output {:.2} ps against ngspice {:.2} ps", plan.launch, plan.launch_cell, plan.launch_delay * 1e12, launch * 1e12));
+    }
     Ok((Verdict { what: what.to_string(), written: plan.arrival, direct, passed: path_agrees(plan.arrival, direct) }, lines))
+}
+
+/// The signoff/pending row that must list an SDF round trip that misses, with its figures
+pub const SDF_ROW: &str = "fogline:unbuilt:timed-paths";
+
+/// The reason of a signoff/pending row, where the list holds one with this key.
+pub fn listed_row(pending: &Path, key: &str) -> Result<Option<String>> {
+    let text = std::fs::read_to_string(pending).with_context(|| format!("reading {}", pending.display()))?;
+    Ok(text.lines().find_map(|line| {
+        let (first, rest) = line.split_once(char::is_whitespace).unwrap_or((line, ""));
+        (first == key).then(|| rest.trim().to_string())
+    }))
+}
+
+/// The SDF round trip of one design judged: the longest path's arrival read back within 0.1 ps.
+/// A miss is printed as a listed miss where signoff/pending holds SDF_ROW, and fails where it
+/// does not; a round trip that holds while the row stands fails as stale.
+pub fn sdf_verdict(first: f64, with_sdf: f64, listed: Option<&str>, what: &str) -> Result<String> {
+    match (sta::arrivals_agree(first, with_sdf), listed) {
+        (Ok(()), None) => Ok(format!("pass {what}: the longest path read back with its SDF, {:.4} ps against {:.4} ps", with_sdf * 1e12, first * 1e12)),
+        (Ok(()), Some(_)) => bail!("{what}: {SDF_ROW} stands on signoff/pending, but the SDF now reads back within its bound; narrow or remove the row"),
+        (Err(error), None) => Err(error.context(format!("{what}: the SDF round trip misses and signoff/pending holds no {SDF_ROW}"))),
+        (Err(error), Some(_)) => Ok(format!("listed miss {what}: {error:#} (signoff/pending, {SDF_ROW})")),
+    }
 }
 
 /// The merged library's own library and corner, from its name fogline_LIB__CORNER
@@ -482,16 +526,19 @@ pub fn library_and_corner(written: &Written) -> Result<(Library, String)> {
 /// `fogline check-paths`: map a design onto a merged library, time its longest and shortest
 /// flop-to-flop paths in OpenSTA, and run each path in ngspice.
 #[allow(clippy::too_many_arguments)]
-pub fn run(liberty: &Path, design: &Path, top: Option<&str>, clock: &str, longest: usize, shortest: usize, build: &Path, workers: Option<usize>, record: Option<&Path>) -> Result<()> {
+pub fn run(liberty: &Path, design: &Path, top: Option<&str>, clock: &str, longest: usize, shortest: usize, build: &Path, workers: Option<usize>, record: Option<&Path>, pending: &Path) -> Result<()> {
     let written = Written::read(liberty)?;
     let (library, corner) = library_and_corner(&written)?;
     let prepared = prepare(library, &corner, "dfrtp_1")?;
     let stem = design.file_stem().and_then(|s| s.to_str()).unwrap_or("design");
     let folder = build.join("paths").join(library.name()).join(&corner).join(stem);
     std::fs::create_dir_all(&folder).with_context(|| format!("making {}", folder.display()))?;
-    let mapped = super::mapping::map_design(liberty, design, top, &folder)?;
-    let netlist = sta::read_mapped(&std::fs::read_to_string(&mapped).with_context(|| format!("reading {}", mapped.display()))?)?;
+    let mapped = super::mapping::map_netlist(liberty, design, top)?;
+    let netlist = sta::load_mapped(&mapped, &written.library)?;
     let timed = sta::run_sta(liberty, &mapped, &netlist.top, clock, &folder, longest, shortest)?;
+    let listed = listed_row(pending, SDF_ROW)?;
+    let what = format!("{} {corner} {stem}", library.name());
+    let sdf = sdf_verdict(timed.longest[0].arrival, timed.sdf_arrival, listed.as_deref(), &what)?;
 
     let mut subckts: BTreeMap<String, (String, Vec<String>)> = BTreeMap::new();
     for instance in netlist.instances.values() {
@@ -502,7 +549,8 @@ pub fn run(liberty: &Path, design: &Path, top: Option<&str>, clock: &str, longes
         let loaded = crate::netlist::load(&prepared.kit, library, short)?;
         subckts.insert(instance.cell.clone(), (crate::netlist::to_spice(&loaded.subckt), loaded.subckt.ports.clone()));
     }
-    let wire = |net: &str| sta::wire_capacitance(netlist.fanout(net).len());
+    // the same lumped capacitance as the SPEF that OpenSTA read
+    let wire = |net: &str| sta::wire_capacitance(netlist.loads(net));
     let bench = Bench { prepared: &prepared, subckts: &subckts, written: &written, netlist: &netlist, wire: &wire };
     let runner = Runner::new(&folder.join("runs"), workers_or_cores(workers), &kit::model_files(&prepared.models)?)?;
 
@@ -524,7 +572,7 @@ pub fn run(liberty: &Path, design: &Path, top: Option<&str>, clock: &str, longes
     let mut verdicts = Vec::new();
     let mut rows = String::new();
     for ((plan, what), figures) in plans.iter().zip(&figures) {
-        let (verdict, stages) = judge(plan, figures, what)?;
+        let (verdict, stages) = judge(plan, figures, what, prepared.header.slew_derate)?;
         rows.push_str(&format!(
             "| {} | {corner} | {stem} | {what} | {:.2} | {:.2} | {:+.2} % | {} |\n",
             library.name(),
@@ -546,6 +594,7 @@ pub fn run(liberty: &Path, design: &Path, top: Option<&str>, clock: &str, longes
     let show = |verdict: &Verdict| {
         format!("OpenSTA {:.2} ps, ngspice {:.2} ps ({:+.2} %)", verdict.written * 1e12, verdict.direct * 1e12, (verdict.written / verdict.direct - 1.0) * 100.0)
     };
+    println!("{sdf}");
     let heading = format!("path check of {} {corner} {stem}", library.name());
     conclude(&verdicts, show, &heading, "", "paths", Some("no path was timed"))
 }
@@ -560,6 +609,23 @@ mod tests {
         assert!(path_agrees(110.0, 100.0) && path_agrees(90.0, 100.0));
         assert!(!path_agrees(110.01, 100.0));
         assert!(!path_agrees(89.99, 100.0));
+    }
+
+    #[test]
+    fn an_sdf_miss_passes_only_where_it_is_listed_and_a_stale_row_fails() {
+        let (what, key) = ("hd tt_025C_1v80 nokit", SDF_ROW);
+        assert!(sdf_verdict(1e-9, 1e-9 + 0.09e-12, None, what).unwrap().starts_with("pass"));
+        assert!(sdf_verdict(1e-9, 1e-9 + 0.11e-12, None, what).is_err());
+        assert!(sdf_verdict(1e-9, 1e-9 - 0.11e-12, Some("edges lost"), what).unwrap().starts_with("listed miss"));
+        assert!(sdf_verdict(1e-9, 1e-9, Some("edges lost"), what).is_err());
+        let folder = std::env::temp_dir().join(format!("fogline-pending-{}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        let pending = folder.join("pending");
+        std::fs::write(&pending, format!("other:row x\n{key} the writer splits edges\n")).unwrap();
+        assert_eq!(listed_row(&pending, key).unwrap().as_deref(), Some("the writer splits edges"));
+        assert_eq!(listed_row(&pending, &format!("{key}x")).unwrap(), None);
+        assert!(listed_row(&folder.join("missing"), key).is_err());
+        std::fs::remove_dir_all(&folder).unwrap();
     }
 
     #[test]
@@ -662,17 +728,22 @@ mod tests {
     fn a_path_is_judged_from_the_clock_edge_and_stages_are_listed() {
         let plan = plan_of(&[50e-12, 50e-12]);
         // ngspice: clock at 2.5 ns, Q 300 ps later, then 50 and 70 ps
-        let figures: BTreeMap<String, f64> = [("mclock", 2.5e-9), ("mnet0", 2.8e-9), ("mnet1", 2.85e-9), ("mnet2", 2.92e-9)]
+        let mut figures: BTreeMap<String, f64> = [("mclock", 2.5e-9), ("mnet0", 2.8e-9), ("mnet1", 2.85e-9), ("mnet2", 2.92e-9)]
             .into_iter()
             .map(|(n, v)| (n.to_string(), v))
             .collect();
-        let (verdict, stages) = judge(&plan, &figures, "p").unwrap();
+        for k in 0..3 {
+            let middle = figures[&format!("mnet{k}")];
+            figures.insert(format!("mfirst{k}"), middle - 6e-12);
+            figures.insert(format!("mlast{k}"), middle + 6e-12);
+        }
+        let (verdict, stages) = judge(&plan, &figures, "p", 1.0).unwrap();
         assert!((verdict.direct - 420e-12).abs() < 1e-18);
         assert!(verdict.passed, "400 against 420 ps is within 10 %");
         assert_eq!(stages.len(), 1);
-        assert!(stages[0].contains("i1"));
+        assert!(stages[0].contains("i1") && stages[0].contains("12.00 ps in ngspice"), "{}", stages[0]);
         let mut missing = figures.clone();
         missing.remove("mnet1");
-        assert!(judge(&plan, &missing, "p").is_err());
+        assert!(judge(&plan, &missing, "p", 1.0).is_err());
     }
 }

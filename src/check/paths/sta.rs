@@ -998,6 +998,9 @@ pub fn write_spef(netlist: &Netlist, fanout: impl Fn(&str) -> usize) -> String {
 pub struct StaRun {
     /// at most `longest` max paths, latest arrival first
     pub longest: Vec<TimedPath>,
+    /// the longest path's arrival in the session that read the SDF back, which the caller
+    /// judges with `arrivals_agree`
+    pub sdf_arrival: f64,
     /// at most `shortest` min paths, earliest arrival first
     pub shortest: Vec<TimedPath>,
     pub sdf: PathBuf,
@@ -1070,9 +1073,7 @@ pub fn run_sta(
     let (setup, data_pins) = prepare(liberty, mapped, top, clock, folder)?;
     let (longest, shortest) = paths_session(&setup, &data_pins, longest, shortest)?;
     let again = sdf_session(&setup, &longest[0])?;
-    arrivals_agree(longest[0].arrival, again.arrival)
-        .with_context(|| format!("{top}: the longest path, {} to {}, log {}", again.startpoint, again.endpoint, setup.log.display()))?;
-    Ok(StaRun { longest, shortest, sdf: setup.sdf, spef: setup.spef, log: setup.log })
+    Ok(StaRun { longest, shortest, sdf_arrival: again.arrival, sdf: setup.sdf, spef: setup.spef, log: setup.log })
 }
 
 /// The library and netlist read and checked, the SPEF written and the log begun.

@@ -92,3 +92,23 @@ A group that passes this check but that the sign-off's arcs check finds off its 
 ## Three-state check
 
 signoff does not simulate disable delays, so `fogline check-tristate` does, on the written CELL.lib read through Fogline's Liberty reader. For every three_state_disable table it runs a deck of its own at the middle grid point and at the centre of the grid cell beside it, with the same resistor and 10 % rule, and compares within 5 % or 2 ps. Z's written capacitance is compared with the average of small-signal capacitances at 11 DC biases from ground to VDD, taken from a 1 MHz AC source on Z with TE low, the largest over A, within a factor of 1.1. CI runs it on hd einvp_8 at tt_025C_1v80 before sign-off, and it fails on any miss, a missing table or template, or an unreadable file. Run with `fogline check-tristate` on every library and corner of the characterisation in reports/characterisation.md, all 24 disable delays passed, the farthest 1.1 % (311.6 against 315.1 ps, hdll tt_025C_1v80 between grid points), and the six capacitances agreed within 1.6 % (hd tt_025C_1v80: 12.40 fF written, 12.21 fF small-signal).
+
+## Timed paths
+
+`fogline check-paths` (`make check-paths` in CI, on hd and hdll at tt_025C_1v80) judges the written library the way a user meets it: Yosys maps one of our designs (tests/cases/designs/counter.v, and adder.v, an 8-bit adder between registers whose longest path has 18 cells) onto the merged library, and OpenSTA times it. tcl/paths.tcl reads the library, the mapped netlist and a SPEF of its wires, puts a 10 ns clock with a 50 ps transition on `clk`, 50 ps on the other inputs and 2 fF on the outputs, and reports the 3 longest and 2 shortest flop-to-flop paths pin by pin with slews and loads at six digits. OpenSTA must print no warning or error, and must find every driver annotated by the SPEF.
+
+The SPEF lumps one capacitance per net at its driver, from the kit's own wire-load model ("Small", the same in the hd and hdll tt files): the wire length for the net's fanout (cell input pins and output ports) times the kit's capacitance per length, 0.33 fF for one pin and 1.2 fF for six. A 0 ohm resistor joins the driver to every other pin, since OpenSTA otherwise leaves the loads unannotated. We took the kit's model rather than a rule of our own because it is the figure a user of these libraries gets from OpenSTA when there is no SPEF.
+
+Each path then becomes one ngspice deck. The launching dfrtp_1 stores the other state at a first clock edge, its D moves, and the timed edge follows with the clock ramped as the library's 50 ps transition. Every cell on the path comes from the kit netlist (hdll through the CDL normaliser, as `fogline netlist` writes it). Its side pins are held at the levels of the timing group that OpenSTA used: of the groups of that arc and output edge, the one whose table gives the delay STA reported at its slew and load, and of that group's states the first that moves the output the way the path does. A side pin that the design drives from the path itself is held all the same, as STA assumes, and its load on the path is a copy of the cell among the off-path loads. Every other cell pin that a path net drives is instantiated too, its other inputs low and its output loaded with its own net's wire, and the capturing flop sits on the last net with its clock held low. Each path net carries the same lumped capacitance as the SPEF. The arrival is the last 50 % crossing at the capturing D from the timed clock edge's 50 % point, and it must lie within 10 % of OpenSTA's data arrival (Fogline specification, section 3.3). A stage more than 10 % off ngspice on a passing path is printed with the input slew OpenSTA used and the one ngspice saw.
+
+| Library | Design | Longest path, OpenSTA | ngspice | Error | Shortest path, OpenSTA | ngspice | Error |
+|---|---|---|---|---|---|---|---|
+| hd | counter (7 cells) | 622.57 ps | 582.79 ps | +6.83 % | 246.69 ps | 235.04 ps | +4.95 % |
+| hd | adder (18 cells) | 1590.67 ps | 1568.32 ps | +1.43 % | 303.46 ps | 301.49 ps | +0.65 % |
+| hdll | counter (7 cells) | 669.87 ps | 632.04 ps | +5.99 % | | | |
+| hdll | adder (18 cells) | 1685.87 ps | 1677.38 ps | +0.51 % | 323.73 ps | 322.87 ps | +0.27 % |
+
+These are from `make check-paths` on the development tree before its commit (the same code as committed); reports/paths.md has every path of every merged library from `make check-paths-all`. OpenSTA is pessimistic on every path. Some stages are more than 10 % off on paths that pass, for two causes. An inverter after a nand2 (counter _67_) sees 55 ps in OpenSTA against 24 ps in ngspice, because OpenSTA carries the worst slew over all arcs into a net, here from the nand2's other input. Some nand2 stages of the adder (_085_, _103_) are 12 to 19 % slow at the same input slew as ngspice's; their cause is not traced yet.
+
+The SDF is written with `write_sdf -digits 6` (three digits in the library's 1 ns unit would round each delay to 1 ps, up to 7.5 ps on a 15-stage path) and read back with `read_sdf` into a fresh session, which times the longest path again, pin by pin; the two arrivals must agree within 0.1 ps. They do not on our libraries yet. OpenSTA writes a timing group that holds only `cell_rise` or only `cell_fall` as one IOPATH value, which applies to both edges when read, and our groups per state carry a `when` but no `sdf_cond`, so their IOPATHs carry no COND and the last one read wins. The longest path comes back later by 86.26 ps (counter) and 62.09 ps (adder) on hd, and by 62.76 ps and 38.44 ps on hdll. The kit's own hd library, with one group per arc holding both edges, reads back exactly (0.833474 ns on the counter in both sessions). The writer will have to put both edges of a state in one group with its `sdf_cond`; until then the row fogline:unbuilt:timed-paths of signoff/pending says so, and the check prints the round trip as a listed miss where that row stands and fails where it does not (or where the row stands and the round trip holds).
+
