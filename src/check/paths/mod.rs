@@ -19,7 +19,7 @@ use sta::{Netlist, TimedPath};
 /// Section 3.3: a whole path within 10 % of ngspice
 pub const PATH_PCT: f64 = 10.0;
 /// OpenSTA's clock transition, which the bench's clock ramp follows
-pub const CLOCK_TRANSITION: f64 = 50e-12;
+pub const CLOCK_TRANSITION: f64 = sta::TRANSITION;
 /// The launching flop stores the other state at a first clock edge, then the timed edge follows
 const FIRST_EDGE: f64 = 0.2e-9;
 const DATA_MOVES: f64 = 1.5e-9;
@@ -270,6 +270,12 @@ pub struct Bench<'a> {
 }
 
 impl Bench<'_> {
+    /// A net's lumped capacitance as OpenSTA sees it: its wire, and set_load on each output port
+    /// it reaches
+    pub fn lumped(&self, net: &str) -> f64 {
+        (self.wire)(net) + self.netlist.output_ports(net).len() as f64 * sta::OUTPUT_LOAD
+    }
+
     /// The deck of one path: the launching flop clocked twice, the path's cells with their
     /// sides tied, every other cell pin its nets drive with its own output's wire capacitance,
     /// and the capturing flop. Measures the arrival at the capturing D from the timed clock
@@ -388,7 +394,7 @@ impl Bench<'_> {
             for output in &outputs {
                 let own = self.netlist.instances[&name].pins.get(output).cloned().unwrap_or_default();
                 let local = format!("o{index}_{output}");
-                deck.push_str(&format!("C{local} {local} 0 {:e}\n", (self.wire)(&own)));
+                deck.push_str(&format!("C{local} {local} 0 {:e}\n", self.lumped(&own)));
                 pins.insert(output.clone(), local);
             }
             instance(&mut deck, &cell, &pins)?;
@@ -406,12 +412,12 @@ impl Bench<'_> {
             pins.insert(pin.clone(), net);
         }
         let capture_q = self.netlist.instances[&plan.capture].pins.get("Q").cloned().unwrap_or_default();
-        deck.push_str(&format!("Ccapture capture_Q 0 {:e}\n", (self.wire)(&capture_q)));
+        deck.push_str(&format!("Ccapture capture_Q 0 {:e}\n", self.lumped(&capture_q)));
         instance(&mut deck, &plan.capture_cell, &pins)?;
 
-        // wires of the path's nets
+        // wires of the path's nets, and STA's load on any output port among them
         for net in &plan.nets {
-            deck.push_str(&format!("C{} {} 0 {:e}\n", node[net.as_str()], node[net.as_str()], (self.wire)(net)));
+            deck.push_str(&format!("C{} {} 0 {:e}\n", node[net.as_str()], node[net.as_str()], self.lumped(net)));
         }
         for tie in &ties {
             deck.push_str(&format!("R{tie} {tie} 0 1e12\n"));
@@ -626,6 +632,19 @@ mod tests {
         assert_eq!(listed_row(&pending, &format!("{key}x")).unwrap(), None);
         assert!(listed_row(&folder.join("missing"), key).is_err());
         std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+    #[test]
+    fn a_net_on_an_output_port_carries_its_load() {
+        let text = "module top(a, y);\n  input a; wire a;\n  output y; wire y;\n  wire n;\n  inv u1 (.A(a), .Y(n));\n  inv u2 (.A(n), .Y(y));\nendmodule\n";
+        let netlist = sta::read_mapped(text).unwrap();
+        let prepared = prepare(Library::Hd, "tt_025C_1v80", "inv_1").unwrap();
+        let subckts = BTreeMap::new();
+        let written = written();
+        let wire = |_: &str| 1e-15;
+        let bench = Bench { prepared: &prepared, subckts: &subckts, written: &written, netlist: &netlist, wire: &wire };
+        assert!((bench.lumped("n") - 1e-15).abs() < 1e-21);
+        assert!((bench.lumped("y") - 1e-15 - sta::OUTPUT_LOAD).abs() < 1e-21);
     }
 
     #[test]

@@ -16,8 +16,9 @@ pub const SCRIPT: &str = "tcl/paths.tcl";
 
 // constraints of both sessions, in seconds and farads
 const CLOCK_PERIOD: f64 = 10e-9;
-const TRANSITION: f64 = 50e-12;
-const OUTPUT_LOAD: f64 = 2e-15;
+pub const TRANSITION: f64 = 50e-12;
+/// set_load on every output port
+pub const OUTPUT_LOAD: f64 = 2e-15;
 
 /// Largest difference in the longest path's arrival between the first session and the second,
 /// which reads the first one's SDF.
