@@ -108,7 +108,7 @@ Each path then becomes one ngspice deck. The launching dfrtp_1 stores the other 
 | hdll | counter (7 cells) | 669.87 ps | 651.30 ps | +2.85 % | 264.10 ps | 259.63 ps | +1.72 % |
 | hdll | adder (18 cells) | 1685.87 ps | 1677.38 ps | +0.51 % | 323.73 ps | 322.87 ps | +0.27 % |
 
-These are the tt_025C_1v80 rows of reports/paths.md, which has every path of both designs on all six merged libraries from `make check-paths-all` at 5460ef4: all 60 pass, from -0.13 % (hdll ss_n40C_1v44 adder, a shortest path) to +5.24 % (hd ss_n40C_1v44 adder, a longest path). Before 5460ef4 the bench left out the 2 fF that STA puts on each output port, and the counter, whose flop outputs are ports, came out 6 to 8 % pessimistic. OpenSTA is pessimistic on every path. Some stages are more than 10 % off on paths that pass, for two causes. An inverter after a nand2 (counter _67_) sees 55 ps in OpenSTA against 24 ps in ngspice, because OpenSTA carries the worst slew over all arcs into a net, here from the nand2's other input. Some nand2 stages of the adder (_085_, _103_) are 12 to 19 % slow at the same input slew as ngspice's; their cause is not traced yet.
+These are the tt_025C_1v80 rows of reports/paths.md, which has every path of both designs on all six merged libraries from `make check-paths-all` at d6b304f (the bench as at 5460ef4): all 60 pass, from -0.13 % (hdll ss_n40C_1v44 adder, a shortest path) to +5.24 % (hd ss_n40C_1v44 adder, a longest path). Before 5460ef4 the bench left out the 2 fF that STA puts on each output port, and the counter, whose flop outputs are ports, came out 6 to 8 % pessimistic. OpenSTA is pessimistic on every path. Some stages are more than 10 % off on paths that pass, for two causes. An inverter after a nand2 (counter _67_) sees 55 ps in OpenSTA against 24 ps in ngspice, because OpenSTA carries the worst slew over all arcs into a net, here from the nand2's other input. Some nand2 stages of the adder (_085_, _103_) are 12 to 19 % slow at the same input slew as ngspice's; their cause is not traced yet.
 
 The SDF is written with `write_sdf -digits 6` (three digits in the library's 1 ns unit would round each delay to 1 ps, up to 7.5 ps on a 15-stage path) and read back with `read_sdf` into a fresh session, which times the longest path again, pin by pin; the two arrivals must agree within 0.1 ps. They do not on our libraries yet. OpenSTA writes a timing group that holds only `cell_rise` or only `cell_fall` as one IOPATH value, which applies to both edges when read, and our groups per state carry a `when` but no `sdf_cond`, so their IOPATHs carry no COND and the last one read wins. The longest path comes back later by 86.26 ps (counter) and 62.09 ps (adder) on hd at tt, and by 62.76 ps and 38.44 ps on hdll; over every corner of the run behind reports/paths.md the misses run from -67.09 ps (hdll ss adder) to +201.39 ps (hd ss counter), and the listed-miss lines of that run give each. The kit's own hd library, with one group per arc holding both edges, reads back exactly (0.833474 ns on the counter in both sessions). The writer will have to put both edges of a state in one group with its `sdf_cond`; until then the row fogline:unbuilt:timed-paths of signoff/pending says so, and the check prints the round trip as a listed miss where that row stands and fails where it does not (or where the row stands and the round trip holds).
 
