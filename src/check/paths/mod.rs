@@ -11,7 +11,7 @@ use crate::liberty::interpolate;
 use crate::liberty::reader::read_written;
 use crate::liberty::syntax::{Group, unit};
 use crate::logic::parse_expr;
-use crate::noise::query::function_of;
+use crate::noise::query::{function_of, states_from_function};
 use crate::run::{Job, Prepared, Runner, prepare, workers_or_cores};
 use super::{Verdict, conclude};
 use sta::{Netlist, TimedPath};
@@ -120,6 +120,19 @@ impl Written {
         }
         best.map(|(_, state)| state)
             .ok_or_else(|| anyhow!("{cell} has no timing group from {input} to {output} {} that moves the output so", table_name))
+    }
+
+    /// The first state of the other inputs in which `pin` moves an output of the cell's
+    /// functions, or none where no output has a function of it (a flop's data pin)
+    pub fn sensitising(&self, cell: &str, pin: &str) -> Result<Vec<(String, bool)>> {
+        let (_, outputs) = self.pins(cell)?;
+        for output in outputs {
+            let Ok((function, inputs)) = function_of(&self.library, cell, &output) else { continue };
+            if let Some((when, _)) = states_from_function(&function, &inputs, pin)?.into_iter().next() {
+                return Ok(conjunctions(&when)?.into_iter().next().unwrap_or_default());
+            }
+        }
+        Ok(Vec::new())
     }
 
     fn table_value(&self, table: &Group, transition: f64, load: f64) -> Result<f64> {
@@ -383,13 +396,19 @@ impl Bench<'_> {
             instance(&mut deck, &stage.cell, &pins)?;
         }
 
-        // every other cell pin on the path's nets, its other inputs low and its output loaded
+        // Every other cell pin on the path's nets, its output loaded. Its other inputs hold a
+        // state in which the pin moves the output, as the library's pin capacitance includes
+        // that Miller charge: with them all low, an off-path a21oi_2 A1 loaded the adder's
+        // nand2 _085_ so much less than STA's 6.5 fF that the stage ran 16 % fast.
         for (index, (name, cell, pin, net)) in loads.iter().cloned().enumerate() {
             let (inputs, outputs) = self.written.pins(&cell)?;
             let mut pins = BTreeMap::new();
             pins.insert(pin.clone(), node[net.as_str()].clone());
+            for (other, level) in self.written.sensitising(&cell, &pin)? {
+                pins.insert(other, if level { "VPWR".into() } else { "VGND".into() });
+            }
             for other in inputs.iter().filter(|p| **p != pin) {
-                pins.insert(other.clone(), if other == "RESET_B" { "VPWR".into() } else { "VGND".into() });
+                pins.entry(other.clone()).or_insert_with(|| if other == "RESET_B" { "VPWR".into() } else { "VGND".into() });
             }
             for output in &outputs {
                 let own = self.netlist.instances[&name].pins.get(output).cloned().unwrap_or_default();
@@ -707,6 +726,15 @@ mod tests {
         // no group moves the nand's output up from a rising A
         assert!(written.side_levels("n", "A", "Y", true, true, 0.01e-9, 1e-15, 20e-12).is_err());
         assert!(written.side_levels("missing", "A", "Y", true, true, 0.01e-9, 1e-15, 20e-12).is_err());
+    }
+
+    #[test]
+    fn off_path_loads_hold_a_sensitising_state() {
+        let written = written();
+        // a nand's A moves Y with B high; an xnor's with either, the first in order
+        assert_eq!(written.sensitising("n", "A").unwrap(), vec![("B".to_string(), true)]);
+        assert_eq!(written.sensitising("x", "B").unwrap().len(), 1);
+        assert!(written.sensitising("missing", "A").is_err());
     }
 
     #[test]
