@@ -103,12 +103,14 @@ Each path then becomes one ngspice deck. The launching dfrtp_1 stores the other 
 
 | Library | Design | Longest path, OpenSTA | ngspice | Error | Shortest path, OpenSTA | ngspice | Error |
 |---|---|---|---|---|---|---|---|
-| hd | counter (7 cells) | 622.57 ps | 602.71 ps | +3.29 % | 246.69 ps | 243.71 ps | +1.22 % |
-| hd | adder (18 cells) | 1590.67 ps | 1568.32 ps | +1.43 % | 303.46 ps | 301.49 ps | +0.65 % |
-| hdll | counter (7 cells) | 669.87 ps | 651.30 ps | +2.85 % | 264.10 ps | 259.63 ps | +1.72 % |
-| hdll | adder (18 cells) | 1685.87 ps | 1677.38 ps | +0.51 % | 323.73 ps | 322.87 ps | +0.27 % |
+| hd | counter (7 cells) | 622.57 ps | 605.63 ps | +2.80 % | 246.69 ps | 243.71 ps | +1.22 % |
+| hd | adder (18 cells) | 1590.67 ps | 1597.09 ps | -0.40 % | 303.46 ps | 305.12 ps | -0.54 % |
+| hdll | counter (7 cells) | 669.87 ps | 653.97 ps | +2.43 % | 264.10 ps | 259.63 ps | +1.72 % |
+| hdll | adder (18 cells) | 1685.87 ps | 1706.23 ps | -1.19 % | 323.73 ps | 326.36 ps | -0.81 % |
 
-These are the tt_025C_1v80 rows of reports/paths.md, which has every path of both designs on all six merged libraries from `make check-paths-all` at d6b304f (the bench as at 5460ef4): all 60 pass, from -0.13 % (hdll ss_n40C_1v44 adder, a shortest path) to +5.24 % (hd ss_n40C_1v44 adder, a longest path). Before 5460ef4 the bench left out the 2 fF that STA puts on each output port, and the counter, whose flop outputs are ports, came out 6 to 8 % pessimistic. OpenSTA is pessimistic on every path. Some stages are more than 10 % off on paths that pass, for two causes. An inverter after a nand2 (counter _67_) sees 55 ps in OpenSTA against 24 ps in ngspice, because OpenSTA carries the worst slew over all arcs into a net, here from the nand2's other input. Some nand2 stages of the adder (_085_, _103_) are 12 to 19 % slow at the same input slew as ngspice's; their cause is not traced yet.
+These are the tt_025C_1v80 rows of reports/paths.md, which has every path of both designs on all six merged libraries from `make check-paths-all` at c10f490: all 60 pass, from -1.19 % (hdll tt adder, its longest path) to +4.44 % (hdll ff_100C_1v95 counter). Two fixes to the bench came out of the first runs. It left out the 2 fF that STA puts on each output port, so the counter, whose flop outputs are ports, came out 6 to 8 % pessimistic. And it held every other input of an off-path load low, which leaves out the Miller charge that the library's pin capacitance includes: an a21oi_2 A1 on the net of the adder's nand2 _085_ then loaded it so much less than STA's 6.5 fF that the stage ran 16 % fast. Off-path loads now hold a state in which their pin moves the output.
+
+The record lists 36 stages more than 10 % off ngspice on paths that pass. 24 of them see an input slew in OpenSTA at least 30 % above ngspice's, because OpenSTA carries the worst slew over all arcs into a net: the counter's inverter _67_ after a nand2 sees 55 ps in OpenSTA against 24 ps in ngspice, the slew of the nand2's other input. The other 12 are nand2 stages with slews within 12 % of each other, the adder's _109_ 13 to 15 % slower in ngspice and the counter's _64_ on hdll 10 to 11 % faster. Their cause is not traced; both drive nets whose off-path loads hold the first state that sensitises them, which need not be the state of the library's pin capacitance.
 
 The SDF is written with `write_sdf -digits 6` (three digits in the library's 1 ns unit would round each delay to 1 ps, up to 7.5 ps on a 15-stage path) and read back with `read_sdf` into a fresh session, which times the longest path again, pin by pin; the two arrivals must agree within 0.1 ps. They do not on our libraries yet. OpenSTA writes a timing group that holds only `cell_rise` or only `cell_fall` as one IOPATH value, which applies to both edges when read, and our groups per state carry a `when` but no `sdf_cond`, so their IOPATHs carry no COND and the last one read wins. The longest path comes back later by 86.26 ps (counter) and 62.09 ps (adder) on hd at tt, and by 62.76 ps and 38.44 ps on hdll; over every corner of the run behind reports/paths.md the misses run from -67.09 ps (hdll ss adder) to +201.39 ps (hd ss counter), and the listed-miss lines of that run give each. The kit's own hd library, with one group per arc holding both edges, reads back exactly (0.833474 ns on the counter in both sessions). The writer will have to put both edges of a state in one group with its `sdf_cond`; until then the row fogline:unbuilt:timed-paths of signoff/pending says so, and the check prints the round trip as a listed miss where that row stands and fails where it does not (or where the row stands and the round trip holds).
 
