@@ -498,7 +498,7 @@ Findings of the review of the third turn's plan
        longest path again with the SDF read back, within 0.1 ps
        (``check::paths::sta::tests::sdf_arrivals_at_their_limit``, and
        ``sdf_that_disagrees_fails`` with one delay of the SDF made 1 ps slower). On our own
-       libraries the round trip misses by 38 to 86 ps, for another cause: OpenSTA writes a
+       libraries at tt_025C_1v80 the round trip misses by 38 to 86 ps, for another cause: OpenSTA writes a
        rise-only or fall-only timing group as one IOPATH value for both edges, and our per-state
        groups carry no ``sdf_cond`` (doc/timing.md, Timed paths). It stands on signoff/pending
        under fogline:unbuilt:timed-paths, and ``check::paths::tests`` covers the listed miss and
