@@ -470,10 +470,12 @@ Findings of the review of the third turn's plan
    * - D2
      - Propagation alone fills the CI time that is left.
      - high
-     - Not met. The fresh sample builds propagation for a21oi_2 A1 and B1 only
+     - Not met for propagation. The fresh sample builds propagation for a21oi_2 A1 and B1 only
        (``propagation_pins`` in cells/ci_sample.toml) and the check runs on the same list, but
-       the two-core run of this landing took 55 min 28 s (reports/ci_time.md, 7e4d13a), about
-       15 minutes of it the fresh sample's propagation against the 5 allotted.
+       the two-core run of that landing took 55 min 28 s (reports/ci_time.md, 7e4d13a), about
+       15 minutes of it the fresh sample's propagation against the 5 allotted. Timed paths,
+       reserved first, took 1 min 40 s of the two-core run at baf9f19 against their 6 minutes,
+       and that run took 49 min 25 s in all, with the twin report and check a few seconds of it.
    * - D3
      - o22ai_1 has no room for whole immunity tables.
      - high
