@@ -9,7 +9,7 @@ use std::path::Path;
 use crate::kit::{self, Library};
 use crate::liberty::interpolate;
 use crate::liberty::reader::read_written;
-use crate::liberty::syntax::{Group, unit};
+use crate::liberty::syntax::Group;
 use crate::logic::parse_expr;
 use crate::noise::query::{function_of, states_from_function};
 use crate::run::{Job, Prepared, Runner, prepare, workers_or_cores};
@@ -40,11 +40,7 @@ pub struct Written {
 impl Written {
     pub fn read(path: &Path) -> Result<Written> {
         let library = read_written(path)?;
-        let time = unit(library.simple("time_unit").ok_or_else(|| anyhow!("{}: no time_unit", path.display()))?.text())?;
-        let capacitance = match library.complex("capacitive_load_unit") {
-            Some(values) if values.len() == 2 => values[0].as_f64()? * unit(&format!("1{}", values[1].text()))?,
-            _ => bail!("{}: no capacitive_load_unit", path.display()),
-        };
+        let (time, capacitance) = sta::units(&library).with_context(|| format!("{}", path.display()))?;
         Ok(Written { library, time, capacitance })
     }
 

@@ -1113,7 +1113,7 @@ fn prepare(liberty: &Path, mapped: &Path, top: &str, clock: &str, folder: &Path)
 }
 
 /// The library's time and capacitance units, in seconds and farads.
-fn units(library: &Group) -> Result<(f64, f64)> {
+pub fn units(library: &Group) -> Result<(f64, f64)> {
     let time = library.simple("time_unit").ok_or_else(|| anyhow!("no time_unit"))?;
     let time_unit = syntax::unit(time.text()).map_err(|e| anyhow!("time_unit: {e}"))?;
     let cap = library.complex("capacitive_load_unit").ok_or_else(|| anyhow!("no capacitive_load_unit"))?;
