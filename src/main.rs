@@ -104,7 +104,8 @@ enum Command {
         workers: Option<usize>,
     },
     /// Compare one setup and one hold value of a written storage cell with a direct sweep of the
-    /// data offset in ngspice
+    /// data offset in ngspice, and each recovery and removal value with direct bisections after
+    /// a clock idle from the DC point and after a clock pulse during the clear
     CheckConstraint {
         #[arg(long)]
         library: String,

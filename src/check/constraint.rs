@@ -1,4 +1,7 @@
-//! Setup and hold values of a written cell against a direct sweep of the data edge
+//! Setup and hold values of a written cell against a direct sweep of the data edge, and
+//! recovery and removal against direct bisections
+
+pub mod release;
 
 use anyhow::{Context, Result, anyhow, bail};
 use std::path::Path;
@@ -59,8 +62,8 @@ fn axis(template: &Group, name: &str, time: f64) -> Result<Vec<f64>> {
     Ok(values.into_iter().map(|v| v * time).collect())
 }
 
-/// Every setup and hold table of one cell of a written library. A cell without both a setup
-/// and a hold group fails, and so does a group without a table.
+/// Every setup, hold, recovery and removal table of one cell of a written library. A cell
+/// without both a setup and a hold group fails, and so does a group without a table.
 pub fn read(library: &Group, cell: &str) -> Result<Vec<Constraint>> {
     let time = time_unit(library)?;
     let group = library.group("cell", cell).ok_or_else(|| anyhow!("the library holds no cell {cell}"))?;
@@ -75,6 +78,10 @@ pub fn read(library: &Group, cell: &str) -> Result<Vec<Constraint>> {
                 "setup_falling" => (Check::Setup, false),
                 "hold_rising" => (Check::Hold, true),
                 "hold_falling" => (Check::Hold, false),
+                "recovery_rising" => (Check::Recovery, true),
+                "recovery_falling" => (Check::Recovery, false),
+                "removal_rising" => (Check::Removal, true),
+                "removal_falling" => (Check::Removal, false),
                 _ => continue,
             };
             let related = timing.simple("related_pin").ok_or_else(|| anyhow!("a constraint group of {name} lacks related_pin"))?.text().to_string();
@@ -117,7 +124,11 @@ pub fn read(library: &Group, cell: &str) -> Result<Vec<Constraint>> {
             if !found {
                 bail!("the {kind} group of {name} to {related} holds no rise_constraint or fall_constraint");
             }
-            if check == Check::Setup { setups += 1 } else { holds += 1 }
+            match check {
+                Check::Setup => setups += 1,
+                Check::Hold => holds += 1,
+                _ => {}
+            }
         }
     }
     if setups == 0 {
@@ -142,6 +153,8 @@ pub struct Roles {
     pub inverted: bool,
     /// clear and preset at their inactive levels
     pub sides: Vec<(String, bool)>,
+    /// clear and preset with the state each forces
+    pub forcing: Vec<(String, bool)>,
 }
 
 pub fn roles(library: &Group, cell: &str) -> Result<Roles> {
@@ -159,7 +172,10 @@ pub fn roles(library: &Group, cell: &str) -> Result<Roles> {
     };
     let (clock, clock_rises) = single("clocked_on")?.ok_or_else(|| anyhow!("the ff group of {cell} lacks clocked_on"))?;
     let (data, data_true) = single("next_state")?.ok_or_else(|| anyhow!("the ff group of {cell} lacks next_state"))?;
-    let sides: Vec<(String, bool)> = [single("clear")?, single("preset")?].into_iter().flatten().map(|(pin, active)| (pin, !active)).collect();
+    let (clear, preset) = (single("clear")?, single("preset")?);
+    let sides: Vec<(String, bool)> = [clear.clone(), preset.clone()].into_iter().flatten().map(|(pin, active)| (pin, !active)).collect();
+    let forcing: Vec<(String, bool)> =
+        clear.map(|(pin, _)| (pin, false)).into_iter().chain(preset.map(|(pin, _)| (pin, true))).collect();
 
     let (output, inverted) = group
         .groups("pin")
@@ -182,7 +198,7 @@ pub fn roles(library: &Group, cell: &str) -> Result<Roles> {
             bail!("the check has no level for input {name} of {cell}");
         }
     }
-    Ok(Roles { clock, clock_rises, data, data_true, output, inverted, sides })
+    Ok(Roles { clock, clock_rises, data, data_true, output, inverted, sides, forcing })
 }
 
 /// One run of a sweep: the measured offset and the output's push-out, infinite where the output
@@ -441,9 +457,12 @@ pub fn sweeps(setup: &Setup, runner: &Runner, library: &Group) -> Result<Vec<Swe
         .collect()
 }
 
-/// Checks one setup and one hold value of the cell against its direct sweep.
+/// Checks one setup and one hold value of the cell against its direct sweep, and each recovery
+/// and removal value against the more restrictive of its bisections.
 pub fn check(setup: &Setup, runner: &Runner, library: &Group) -> Result<Vec<Verdict>> {
-    Ok(sweeps(setup, runner, library)?.iter().map(Sweep::verdict).collect())
+    let mut verdicts: Vec<Verdict> = sweeps(setup, runner, library)?.iter().map(Sweep::verdict).collect();
+    verdicts.extend(release::releases(setup, runner, library)?.iter().map(release::Release::verdict));
+    Ok(verdicts)
 }
 
 /// `fogline check-constraint` on one written storage cell, printing every verdict.
@@ -451,7 +470,7 @@ pub fn run(library: &str, corner: &str, cell: &str, from: &Path, build: &Path, w
     let unit = Unit::new(library, corner, cell, build, workers)?;
     let written = read_written(&unit.file(from, &format!("{cell}.lib")))?;
     let verdicts = check(&unit.setup(), &unit.runner, &written)?;
-    let show = |verdict: &Verdict| format!("written {:.3} ps, sweep {:.3} ps", verdict.written * 1e12, verdict.direct * 1e12);
+    let show = |verdict: &Verdict| format!("written {:.3} ps, direct {:.3} ps", verdict.written * 1e12, verdict.direct * 1e12);
     conclude(&verdicts, show, &unit.heading("constraint", cell), "", "constraint values", Some("no constraint was checked"))
 }
 
