@@ -105,6 +105,7 @@ pub fn largest(tables: Vec<Constraint>) -> Result<Vec<Constraint>> {
 }
 
 /// Roles of the inputs in one bench.
+#[derive(Clone)]
 struct Stimulus {
     check: Check,
     pin: String,
@@ -119,6 +120,8 @@ struct Stimulus {
     sign: i32,
     /// a pulse timed from its trailing edge
     trailing: bool,
+    /// the clock pulsed while a clear or preset held the state
+    pulsed: bool,
 }
 
 impl Bench<'_> {
@@ -131,7 +134,7 @@ impl Bench<'_> {
                 continue;
             }
             for (rises, state) in &arc.cases {
-                benches.push(self.stimulus(arc, *rises, state)?);
+                benches.extend(self.stimulus(arc, *rises, state)?);
             }
         }
         let grid = transitions();
@@ -170,8 +173,11 @@ impl Bench<'_> {
     }
 
     /// The waves of one check and case. A clock edge stores the state ahead of the timed edges,
-    /// except ahead of recovery and removal, whose asserted clear or preset holds it.
-    fn stimulus(&self, arc: &SequentialArc, rises: bool, state: &State) -> Result<Stimulus> {
+    /// except ahead of recovery and removal, whose asserted clear or preset holds it. Those two
+    /// get two benches, one with the clock idle from the DC point and one with a clock pulse
+    /// while the pin is asserted, because the pulse leaves charge on a floating node of the
+    /// master latch that slows the capture after a release close to the clock edge.
+    fn stimulus(&self, arc: &SequentialArc, rises: bool, state: &State) -> Result<Vec<Stimulus>> {
         let vdd = self.corner.vdd;
         let ff = self.logic.ff.as_ref().ok_or_else(|| anyhow!("{} stores nothing", self.cell.name))?;
         let (clock, rising) = literal(&ff.clocked_on);
@@ -196,6 +202,8 @@ impl Bench<'_> {
         let stored_end = back_at + PREAMBLE_RAMP + PREAMBLE_GAP;
         let storing_clock = Wave::new(level(!rising)).to(store_at, PREAMBLE_RAMP, level(rising));
         let clock_back = storing_clock.clone().to(back_at, PREAMBLE_RAMP, level(!rising));
+        let pulse_back = store_at + PREAMBLE_RAMP + PREAMBLE_GAP;
+        let clock_pulse = storing_clock.clone().to(pulse_back, PREAMBLE_RAMP, level(!rising));
 
         // inputs that hold one level throughout: asynchronous ones inactive unless the case says
         let steady = |pin: &str| -> Result<Wave> {
@@ -229,6 +237,7 @@ impl Bench<'_> {
                     judge: Judge::Moves { rises: shows(captured) },
                     sign: if setup { 1 } else { -1 },
                     trailing: false,
+                    pulsed: false,
                 }
             }
             Check::Recovery | Check::Removal => {
@@ -245,7 +254,7 @@ impl Bench<'_> {
                     sides.push((pin.clone(), steady(pin)?));
                 }
                 let recovery = arc.check == Check::Recovery;
-                Stimulus {
+                let idle = Stimulus {
                     check: arc.check,
                     pin: arc.pin.clone(),
                     related: clock.clone(),
@@ -257,7 +266,15 @@ impl Bench<'_> {
                     judge: if recovery { Judge::Moves { rises: shows(storing(data_level)) } } else { Judge::Stays { high: shows(forced) } },
                     sign: if recovery { 1 } else { -1 },
                     trailing: false,
-                }
+                    pulsed: false,
+                };
+                let pulsed = Stimulus {
+                    related_first: clock_pulse,
+                    first_end: pulse_back + PREAMBLE_RAMP,
+                    pulsed: true,
+                    ..idle.clone()
+                };
+                return Ok(vec![idle, pulsed]);
             }
             Check::MinPulseWidth if arc.pin == clock => {
                 let data_level = given(&data).ok_or_else(|| anyhow!("no data level in {}", when_of(state)))?;
@@ -285,6 +302,7 @@ impl Bench<'_> {
                     judge: Judge::Moves { rises: shows(data_level == data_true) },
                     sign: 1,
                     trailing: !from_idle,
+                    pulsed: false,
                 }
             }
             Check::MinPulseWidth => {
@@ -317,11 +335,12 @@ impl Bench<'_> {
                     judge: Judge::Moves { rises: shows(forced) },
                     sign: 1,
                     trailing: false,
+                    pulsed: false,
                 }
             }
             _ => bail!("{} is no constraint", arc.timing_type()),
         };
-        Ok(bench)
+        Ok(vec![bench])
     }
 
     fn constraint_job(&self, bench: &Stimulus, grid: &[f64], span: f64, settle: f64) -> Result<Job> {
@@ -335,7 +354,8 @@ impl Bench<'_> {
         let pulse = bench.check == Check::MinPulseWidth;
 
         let mut values = self.base_values();
-        values.insert("check", format!("{} {} {}", bench.pin, if bench.rises { "rise" } else { "fall" }, check_name(bench.check)));
+        let history = if bench.pulsed { " after a clock pulse" } else { "" };
+        values.insert("check", format!("{} {} {}{history}", bench.pin, if bench.rises { "rise" } else { "fall" }, check_name(bench.check)));
         values.insert("pin", bench.pin.clone());
         values.insert("output", output.clone());
         values.insert("load", format!("{LOAD_MIN:e}"));
@@ -462,6 +482,38 @@ mod tests {
         wider.related_transitions.push(3e-9);
         wider.values.push(vec![1e-10]);
         assert!(largest(vec![pulse([1e-10, 3e-10]), wider]).is_err());
+    }
+
+    fn release(check: Check, values: [[f64; 2]; 2]) -> Constraint {
+        Constraint {
+            check,
+            pin: "RESET_B".into(),
+            related: "CLK".into(),
+            clock_rises: true,
+            rises: true,
+            related_transitions: vec![5e-12, 1.5e-9],
+            pin_transitions: vec![5e-12, 1.5e-9],
+            values: values.iter().map(|row| row.to_vec()).collect(),
+        }
+    }
+
+    #[test]
+    fn both_histories_keep_the_later_release_in_either_order() {
+        // recovery after a clock pulse is later at short ramps, from the DC point at one long one
+        let idle = release(Check::Recovery, [[-95.0e-12, -106.2e-12], [-226.9e-12, 430.6e-12]]);
+        let pulsed = release(Check::Recovery, [[-72.9e-12, -95.4e-12], [-203.1e-12, 430.0e-12]]);
+        for tables in [vec![idle.clone(), pulsed.clone()], vec![pulsed.clone(), idle.clone()]] {
+            let merged = largest(tables).unwrap();
+            assert_eq!(merged.len(), 1);
+            assert_eq!(merged[0].values, vec![vec![-72.9e-12, -95.4e-12], vec![-203.1e-12, 430.6e-12]]);
+        }
+        // removal keeps the longer time, which the DC point gives, and stays apart from recovery
+        let removal = release(Check::Removal, [[169.9e-12, 186.0e-12], [292.5e-12, 673.6e-12]]);
+        let removal_pulsed = release(Check::Removal, [[117.7e-12, 130.0e-12], [250.0e-12, 600.0e-12]]);
+        let merged = largest(vec![removal_pulsed, idle, removal.clone()]).unwrap();
+        assert_eq!(merged.len(), 2);
+        let kept = merged.iter().find(|t| t.check == Check::Removal).unwrap();
+        assert_eq!(kept.values, removal.values);
     }
 
     #[test]
