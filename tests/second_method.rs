@@ -315,3 +315,62 @@ fn propagated_bump_against_a_sampled_transient() {
     assert!((column.end_bump - bump).abs() <= (0.05 * bump).max(0.015), "bump {} V against {bump} V", column.end_bump);
     assert!((column.end_width - bump_width).abs() <= (0.05 * bump_width).max(2e-12), "width {} s against {bump_width} s", column.end_width);
 }
+
+/// A written table's value at index point (i, j) of its template, with both index values.
+fn written_point(library: &fogline::liberty::syntax::Group, table: &fogline::liberty::syntax::Group, i: usize, j: usize) -> (f64, f64, f64) {
+    let template = library.group("power_lut_template", table.name().unwrap()).unwrap();
+    let index = |name: &str| template.complex(name).unwrap()[0].list().unwrap();
+    let values = table.complex("values").unwrap()[i].list().unwrap();
+    (index("index_1")[i], index("index_2")[j], values[j])
+}
+
+#[test]
+fn internal_power_of_a_non_unate_pin_is_its_larger_state() {
+    // xnor2_1 A raises Y from two states: A falling with B low and A rising with B high. The
+    // written rise_power of A must be the larger of the two, each run here from a deck of its
+    // own at one grid point of the committed library.
+    let setup = setup_cell("xnor2-power", "sky130_fd_sc_hd__xnor2_1");
+    let path = std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("lib/hd/tt_025C_1v80/xnor2_1.lib");
+    let library = fogline::liberty::reader::read_written(&path).unwrap();
+    let cell = library.group("cell", "sky130_fd_sc_hd__xnor2_1").unwrap();
+    let output = cell.group("pin", "Y").unwrap();
+    let power = output
+        .groups("internal_power")
+        .filter(|group| group.simple("related_pin").map(|v| v.text()) == Some("A"))
+        .find_map(|group| group.groups("rise_power").next().cloned())
+        .expect("a rise_power table of A");
+    // time in ns, capacitance in pF and energy in pJ, as the library's units say
+    let (transition, load, written) = written_point(&library, &power, 1, 1);
+    let (transition, load, written) = (transition * 1e-9, load * 1e-12, written * 1e-12);
+
+    let vdd = setup.corner.vdd;
+    let ramp = setup.header.ramp_time(transition);
+    let (start, stop) = (100e-12, 2.5e-9);
+    let window = stop - 50e-12;
+    let mut energies = Vec::new();
+    for (b, a_rises) in [(0.0, false), (vdd, true)] {
+        let (from, to) = if a_rises { (0.0, vdd) } else { (vdd, 0.0) };
+        let body = format!(
+            "Vb B 0 {b}\nVa A 0 pwl(0 {from} {start:e} {from} {:e} {to})\nCload Y 0 {load:e}\n.control\ntran 0.2p {stop:e} 0 0.2p\n\
+             meas tran q integ i(vvpwr) from=50p to={stop:e}\nmeas tran qb integ i(vvpb) from=50p to={stop:e}\n\
+             meas tran l find i(vvpwr) at={last:e}\nmeas tran lb find i(vvpb) at={last:e}\nmeas tran yend find v(Y) at={last:e}\n\
+             let e = -(q + qb - (l + lb) * {window:e}) * {vdd} - {load:e} * {vdd} * {vdd}\necho \"energy = $&e\"\necho \"settled = $&yend\"\n.endc",
+            start + ramp,
+            last = stop - 1e-12,
+        );
+        let figures = setup.second_runs(&body, &["energy".to_string(), "settled".to_string()]);
+        assert!(figures["settled"] > 0.98 * vdd, "Y did not rise with B at {b} V: {} V", figures["settled"]);
+        energies.push(figures["energy"]);
+    }
+    std::fs::remove_dir_all(&setup.folder).ok();
+    let larger = energies.iter().copied().fold(f64::MIN, f64::max);
+    assert!(
+        (written - larger).abs() <= 0.05 * larger.abs(),
+        "rise_power of A at {:.2} ps and {:.3} fF: written {:.3} fJ, ngspice {:.3} fJ (B low) and {:.3} fJ (B high)",
+        transition * 1e12,
+        load * 1e15,
+        written * 1e15,
+        energies[0] * 1e15,
+        energies[1] * 1e15
+    );
+}
