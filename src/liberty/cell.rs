@@ -1,5 +1,6 @@
 //! The characterised cell as the writer takes it: grids, tables, groups and constraints
 
+use anyhow::{Result, bail};
 use std::collections::BTreeMap;
 
 use crate::logic::{ArcKind, Check, CellLogic, Edge, SequentialArc, Sense, State};
@@ -51,6 +52,29 @@ pub struct EnergyTable {
     pub output: String,
     pub edge: Edge,
     pub values: Table,
+}
+
+/// The internal energy of one related pin, output and edge: the pointwise largest over every
+/// arc of that pin and output, because a non-unate pin has two arcs, one for each sense, and the
+/// larger state of an edge may lie in either. None where no arc has that edge.
+pub fn pin_energy(energy: &[EnergyTable], related: &str, output: &str, edge: Edge) -> Result<Option<Table>> {
+    let mut largest: Option<Table> = None;
+    for table in energy.iter().filter(|e| e.related == related && e.output == output && e.edge == edge) {
+        match &mut largest {
+            None => largest = Some(table.values.clone()),
+            Some(known) => {
+                if known.len() != table.values.len() || known.iter().zip(&table.values).any(|(a, b)| a.len() != b.len()) {
+                    bail!("the {} energy tables of {related} to {output} have different shapes", edge.name());
+                }
+                for (row, other) in known.iter_mut().zip(&table.values) {
+                    for (value, candidate) in row.iter_mut().zip(other) {
+                        *value = value.max(*candidate);
+                    }
+                }
+            }
+        }
+    }
+    Ok(largest)
 }
 
 /// A timing group left out of the library because its table misses a direct run between grid
@@ -171,4 +195,33 @@ pub fn placeholders(logic: &CellLogic) -> Vec<Constraint> {
         }
     }
     out
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn energy(related: &str, edge: Edge, values: Table) -> EnergyTable {
+        EnergyTable { related: related.into(), output: "Y".into(), edge, values }
+    }
+
+    #[test]
+    fn a_pins_energy_is_the_largest_over_its_arcs_in_either_order() {
+        // the two arcs of a non-unate pin, each the larger at one point
+        let positive = energy("A", Edge::Rise, vec![vec![1.1e-15, 16.0e-15], vec![0.9e-15, 2.0e-15]]);
+        let negative = energy("A", Edge::Rise, vec![vec![11.6e-15, 1.0e-15], vec![11.4e-15, 1.5e-15]]);
+        let expected = vec![vec![11.6e-15, 16.0e-15], vec![11.4e-15, 2.0e-15]];
+        for tables in [vec![positive.clone(), negative.clone()], vec![negative.clone(), positive.clone()]] {
+            assert_eq!(pin_energy(&tables, "A", "Y", Edge::Rise).unwrap(), Some(expected.clone()));
+        }
+        // another pin or edge stays apart, and a pin without that edge has none
+        let other = energy("B", Edge::Rise, vec![vec![50e-15, 50e-15], vec![50e-15, 50e-15]]);
+        let fall = energy("A", Edge::Fall, vec![vec![60e-15, 60e-15], vec![60e-15, 60e-15]]);
+        let tables = vec![positive.clone(), other, fall, negative.clone()];
+        assert_eq!(pin_energy(&tables, "A", "Y", Edge::Rise).unwrap(), Some(expected));
+        assert_eq!(pin_energy(&tables, "C", "Y", Edge::Rise).unwrap(), None);
+        // tables of different shapes are refused
+        let short = energy("A", Edge::Rise, vec![vec![1e-15, 1e-15]]);
+        assert!(pin_energy(&[positive, short], "A", "Y", Edge::Rise).is_err());
+    }
 }

@@ -343,18 +343,17 @@ pub fn cell_groups(kit_name: &str, area: f64, logic: &CellLogic, timing: &CellTi
             pin.push_group(arc);
         }
 
-        // Internal energy per related pin and output edge, the largest over the pin's states.
-        // Signoff judges energy per pin, and a table per state would not fit the file budget.
+        // Internal energy per related pin and output edge, the largest over the pin's states in
+        // every arc. Signoff judges energy per pin, and a table per state would not fit the file
+        // budget.
         for related in &logic.inputs {
             for edge in [Edge::Rise, Edge::Fall] {
-                let Some(energy) =
-                    timing.energy.iter().find(|e| &e.output == output && &e.related == related && e.edge == edge)
-                else {
+                let Some(values) = super::cell::pin_energy(&timing.energy, related, output, edge)? else {
                     continue;
                 };
                 let mut power = Group::new("internal_power", &[]);
                 power.push_simple("related_pin", str(related));
-                power.push_group(table(&format!("{}_power", edge.name()), &energy_name, &scaled(&energy.values, units.energy())));
+                power.push_group(table(&format!("{}_power", edge.name()), &energy_name, &scaled(&values, units.energy())));
                 pin.push_group(power);
             }
         }
