@@ -8,7 +8,7 @@ use crate::liberty::reader::read_written;
 use crate::liberty::syntax::Group;
 use crate::noise::query::{function_of, pin_fit, states_from_function};
 use crate::noise::{EDGE, Fit, Kind, Receiver, WrittenCurve, agrees, bound};
-use crate::noise::propagation::{Bump, Holding, PROBE_BELOW, PROBE_SHARE, Propagation, least_curve, miss_share, probe_points, read_columns, read_propagation, state_curves};
+use crate::noise::propagation::{Bump, Holding, JUDGE_COLUMNS, JUDGE_HEIGHTS, PROBE_BELOW, Propagation, judge_heights, judge_points, judged_cases, least_curve, miss_share, read_columns, read_propagation, state_curves};
 use crate::run::{Bench, Job, Runner};
 use super::{Unit, Verdict, conclude};
 
@@ -286,12 +286,13 @@ pub fn check(setup: &Setup, runner: &Runner, cell_lib: &Group, curves: &[Written
     Ok((verdicts, worst))
 }
 
-/// Propagation tables against direct bump runs at the geometric midpoint of every width
-/// interval at each load and of every load interval at each width, at 0.5 of the arc's DC
-/// failing height and 10 mV under the arc's least curve there (a probe that fails there is
-/// lowered as the characteriser lowers an endpoint, and the table read at the height run).
-/// The probe decks are those the characteriser ran for its last round, so a warm cache
-/// answers them. Tables of the pins asked (all when empty).
+/// Propagation tables against direct bump runs where refinement judges them: at the geometric
+/// midpoint of every width interval at each load, of every load interval at each width, and at
+/// the centre of every grid cell, 10 mV under the arc's least curve there (a probe that fails
+/// there is lowered as the characteriser lowers an endpoint, and the table read at the height
+/// run), at 0.5, 0.75, 0.825 and 0.9 of the arc's DC failing height, and in the middle of the
+/// gap between the highest grid row and the rows under the curve. Tables of the pins asked (all
+/// when empty).
 pub fn check_propagation(bench: &Bench, receiver: Receiver, cell_lib: &Group, curves: &[WrittenCurve], tables: &[Propagation], pins: &[String]) -> Result<Vec<Verdict>> {
     let top = bench.corner.vdd;
     let chosen: Vec<&Propagation> = tables.iter().filter(|t| pins.is_empty() || pins.contains(&t.pin)).collect();
@@ -313,56 +314,59 @@ pub fn check_propagation(bench: &Bench, receiver: Receiver, cell_lib: &Group, cu
         let states = state_curves(curves, &table.pin, &table.output, table.kind);
         let lists: Vec<Vec<crate::noise::query::LoadCurve>> = states.iter().map(|(_, list)| list.clone()).collect();
         let mut columns = Vec::new();
-        for (w, l) in probe_points(&table.widths, &table.loads) {
-            columns.push((w, l, least_curve(&lists, w, l, top)?.min(top) - PROBE_BELOW, Vec::new()));
+        for (w, l) in judge_points(&table.widths, &table.loads) {
+            let here = least_curve(&lists, w, l, top)?;
+            columns.push((w, l, here.min(top) - PROBE_BELOW, judge_heights(table.dc_height, here, top)));
         }
         let mut holdings = Vec::new();
         for (when, low_high) in states_from_function(&function, &inputs, &table.pin)? {
             let state = crate::noise::WrittenCurve { when: when.clone(), ..written_stub(table) }.to_curve()?.state;
             let output_high = if table.kind == Kind::Rise { low_high } else { !low_high };
             let holding = Holding { pin: table.pin.clone(), output: table.output.clone(), state, kind: table.kind, output_high };
-            jobs.push(bench.propagation_job(receiver, &holding, &columns, &[PROBE_SHARE * table.dc_height])?);
+            for chunk in columns.chunks(JUDGE_COLUMNS) {
+                jobs.push(bench.propagation_job(receiver, &holding, chunk, &[])?);
+            }
             holdings.push(when);
         }
-        plans.push((table, columns, holdings.len()));
+        plans.push((table, lists, columns, holdings.len()));
     }
     let figures = bench.runner.run_all(&jobs)?;
     let mut verdicts = Vec::new();
     let mut at = 0;
-    for (table, columns, count) in plans {
+    for (table, lists, columns, count) in plans {
+        // each state's chunks in order
         let mut measured = Vec::new();
-        for figures in &figures[at..at + count] {
-            measured.push(read_columns(figures, columns.len(), 1, 0)?);
+        for _ in 0..count {
+            let mut state = Vec::new();
+            for chunk in columns.chunks(JUDGE_COLUMNS) {
+                state.extend(read_columns(&figures[at], chunk.len(), 0, JUDGE_HEIGHTS)?);
+                at += 1;
+            }
+            measured.push(state);
         }
-        at += count;
-        let lists: Vec<Vec<crate::noise::query::LoadCurve>> =
-            state_curves(curves, &table.pin, &table.output, table.kind).into_iter().map(|(_, list)| list).collect();
-        for (index, &(w, l, ..)) in columns.iter().enumerate() {
+        for (index, (w, l, _, heights)) in columns.iter().enumerate() {
+            let (w, l) = (*w, *l);
             let here = least_curve(&lists, w, l, top)?;
-            let largest = |values: &mut dyn Iterator<Item = (f64, f64)>| values.fold((0.0f64, 0.0), |b, t| if t.0 > b.0 { t } else { b });
-            let near = measured.iter().map(|m| m[index].end_height).fold(f64::INFINITY, f64::min);
-            // just under the curve only where there is one
-            let mut cases = Vec::new();
-            if here < top {
-                cases.push(("just under the curve", near, largest(&mut measured.iter().map(|m| (m[index].end_bump, m[index].end_width)))));
-            }
-            let far = PROBE_SHARE * table.dc_height;
-            if far < near {
-                let direct = largest(&mut measured.iter().filter_map(|m| m[index].rows[0]));
-                cases.push(("at half the DC failing height", far, direct));
-            }
-            for (place, height, direct) in cases {
+            let results: Vec<&crate::noise::propagation::Measured> = measured.iter().map(|m| &m[index]).collect();
+            let centre = !table.widths.contains(&w) && !table.loads.contains(&l);
+            for (under_curve, height, direct) in judged_cases(&results, here, top, &[], heights) {
                 let written = match table.answer(height, w, l, here, top)? {
                     Bump::Passes { height, width } => (height, width),
                     Bump::Fails { .. } => (f64::NAN, f64::NAN),
                 };
                 let share = miss_share(written, direct, 1.0);
+                let place = if under_curve {
+                    "just under the curve".to_string()
+                } else {
+                    format!("at {:.3} of the DC failing height", height / table.dc_height)
+                };
                 verdicts.push(Verdict {
                     what: format!(
-                        "{} to {} {} propagation {place}, {:.4} V at {:.1} ps, {:.3} fF: bump {:.4} V {:.1} ps against ngspice {:.4} V {:.1} ps, {:.2} of the bound",
+                        "{} to {} {} propagation {place}{}, {:.4} V at {:.1} ps, {:.3} fF: bump {:.4} V {:.1} ps against ngspice {:.4} V {:.1} ps, {:.2} of the bound",
                         table.pin,
                         table.output,
                         table.kind.name(),
+                        if centre { " at a cell's centre" } else { "" },
                         height,
                         w * 1e12,
                         l * 1e15,

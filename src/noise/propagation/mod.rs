@@ -6,7 +6,7 @@ mod deck;
 mod refine;
 
 pub use deck::{Column, Holding, Measured, read_columns};
-pub use refine::{Arc, ProbeMiss, PropagationRun, assemble, miss_share, probe_points};
+pub use refine::{Arc, JUDGE_COLUMNS, JUDGE_HEIGHTS, JUDGE_SHARES, ProbeMiss, PropagationRun, assemble, centre_points, judge_heights, judge_points, judged_cases, miss_share, probe_points};
 
 use anyhow::{Result, anyhow, bail};
 

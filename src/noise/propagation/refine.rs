@@ -11,7 +11,15 @@ use super::super::margins::Receiver;
 use super::super::query::LoadCurve;
 use super::super::bound;
 use super::deck::{Holding, Measured, read_columns};
-use super::{END_BELOW, FILTER_SHARE, MAX_POINTS, NEAR, PROBE_BELOW, PROBE_SHARE, Propagation, WIDTH_JUDGED, grid_heights, least_curve, starting_widths, state_curves, Bump};
+
+/// The decks of a round: grid columns, edge probes, and judge columns
+#[derive(Debug, Clone, Copy, PartialEq)]
+enum Deck {
+    Grid,
+    Probe,
+    Judge,
+}
+use super::{Bump, END_BELOW, FILTER_SHARE, MAX_POINTS, NEAR, PROBE_BELOW, PROBE_SHARE, Propagation, SHARES, WIDTH_JUDGED, grid_heights, least_curve, starting_widths, state_curves};
 
 /// The table of one arc and kind from every state's columns (one list a state, each in the
 /// order of `widths` then `loads`): the endpoint is the lowest any state ran, and each entry
@@ -142,6 +150,70 @@ pub fn probe_points(widths: &[f64], loads: &[f64]) -> Vec<(f64, f64)> {
     points
 }
 
+/// The geometric centre of every cell of the width and load grid
+pub fn centre_points(widths: &[f64], loads: &[f64]) -> Vec<(f64, f64)> {
+    let mut points = Vec::new();
+    for w in widths.windows(2) {
+        for l in loads.windows(2) {
+            points.push(((w[0] * w[1]).sqrt(), (l[0] * l[1]).sqrt()));
+        }
+    }
+    points
+}
+
+/// Where a table is judged once its edge probes pass: the edge probes and the cell centres
+pub fn judge_points(widths: &[f64], loads: &[f64]) -> Vec<(f64, f64)> {
+    let mut points = probe_points(widths, loads);
+    points.extend(centre_points(widths, loads));
+    points
+}
+
+/// Heights a judge column runs besides its endpoint, JUDGE_HEIGHTS of them, zero where there is
+/// none: PROBE_SHARE and JUDGE_SHARES of the DC failing height, and the middle of the gap between
+/// the highest grid row (the last share) and the lowest row above it, the deepest near row under
+/// the curve or the top of the range where nothing fails. That gap is the widest stretch a
+/// column is read across, up to 1 V at narrow widths.
+pub fn judge_heights(dc_height: f64, here: f64, top: f64) -> Vec<f64> {
+    let mut heights = vec![PROBE_SHARE * dc_height];
+    heights.extend(JUDGE_SHARES.iter().map(|s| s * dc_height));
+    let highest = SHARES[SHARES.len() - 1] * dc_height;
+    let above = if here < top { here - NEAR[NEAR.len() - 1] } else { top };
+    heights.push(if above - highest > 2.0 * NEAR[NEAR.len() - 1] { (highest + above) / 2.0 } else { 0.0 });
+    heights
+}
+
+/// Shares of the DC failing height judged between the grid rows, and the count of judge heights
+pub const JUDGE_SHARES: [f64; 3] = [0.75, 0.825, 0.9];
+pub const JUDGE_HEIGHTS: usize = 5;
+/// Columns of one judge deck at most: ngspice's compose refused 1,135 values in one list and
+/// took 576
+pub const JUDGE_COLUMNS: usize = 96;
+
+/// The heights judged at one probe from every state's direct runs, each with the largest bump over
+/// the states and whether it is the run just under the curve (the endpoint, where there is a
+/// curve), then each further height that every state ran under its endpoint. `rows` are the
+/// heights of the rows the columns ran (a probe's) and `nears` those of their near runs (a judge
+/// column's).
+pub fn judged_cases(results: &[&Measured], here: f64, top: f64, rows: &[f64], nears: &[f64]) -> Vec<(bool, f64, (f64, f64))> {
+    let largest = |values: &mut dyn Iterator<Item = (f64, f64)>| values.fold((0.0f64, 0.0), |b, t| if t.0 > b.0 { t } else { b });
+    let end = results.iter().map(|m| m.end_height).fold(f64::INFINITY, f64::min);
+    let mut cases = Vec::new();
+    if here < top {
+        cases.push((true, end, largest(&mut results.iter().map(|m| (m.end_bump, m.end_width)))));
+    }
+    for (index, &height) in rows.iter().enumerate() {
+        if height > 0.0 && height < end && results.iter().all(|m| m.rows.get(index).copied().flatten().is_some()) {
+            cases.push((false, height, largest(&mut results.iter().filter_map(|m| m.rows[index]))));
+        }
+    }
+    for (index, &height) in nears.iter().enumerate() {
+        if height > 0.0 && height < end && results.iter().all(|m| m.near.get(index).copied().flatten().is_some()) {
+            cases.push((false, height, largest(&mut results.iter().filter_map(|m| m.near[index]))));
+        }
+    }
+    cases
+}
+
 /// Everything the unit builds for propagation
 #[derive(Debug, Clone, Default)]
 pub struct PropagationRun {
@@ -169,7 +241,9 @@ impl Bench<'_> {
     /// the arc's curve loads (or the three starting loads of the timing grid where the kind has
     /// no curve); each round runs the new columns and probes every new interval's midpoint, for
     /// every arc at once, and an interval whose probe misses the table by more than half the
-    /// bound is split, worst first, up to MAX_POINTS an axis.
+    /// bound is split, worst first, up to MAX_POINTS an axis. Once the edge probes stop splitting
+    /// and pass the whole bound, the table is judged at `judge_points` and `judge_heights` in the
+    /// same way, and a miss at a cell's centre splits both of its intervals.
     pub fn propagation(&self, receiver: Receiver, arcs: &[Arc], max_load: f64) -> Result<PropagationRun> {
         let top = self.corner.vdd;
         let key = |w: f64, l: f64| (w.to_bits(), l.to_bits());
@@ -181,6 +255,9 @@ impl Bench<'_> {
             loads: Vec<f64>,
             grid: Vec<BTreeMap<(u64, u64), Measured>>,
             probes: Vec<BTreeMap<(u64, u64), Measured>>,
+            judged: Vec<BTreeMap<(u64, u64), Measured>>,
+            /// the edge probes pass, and the table is judged at judge_points from now on
+            judging: bool,
             transients: usize,
             rounds: usize,
             done: Option<(Propagation, Option<ProbeMiss>)>,
@@ -213,6 +290,8 @@ impl Bench<'_> {
                 loads,
                 grid: vec![BTreeMap::new(); arc.holdings.len()],
                 probes: vec![BTreeMap::new(); arc.holdings.len()],
+                judged: vec![BTreeMap::new(); arc.holdings.len()],
+                judging: false,
                 transients: 0,
                 rounds: 0,
                 done: None,
@@ -241,9 +320,22 @@ impl Bench<'_> {
                     }
                     if !columns.is_empty() {
                         jobs.push(self.propagation_job(receiver, holding, &columns, &plan.heights)?);
-                        owners.push((number, index, false, columns));
+                        owners.push((number, index, Deck::Grid, columns));
                     }
                     let mut columns = Vec::new();
+                    if plan.judging {
+                        for (w, l) in judge_points(&plan.widths, &plan.loads) {
+                            if !plan.judged[index].contains_key(&key(w, l)) {
+                                let here = least_curve(&plan.lists, w, l, top)?;
+                                columns.push((w, l, here.min(top) - PROBE_BELOW, judge_heights(plan.dc_height, here, top)));
+                            }
+                        }
+                        for chunk in columns.chunks(JUDGE_COLUMNS) {
+                            jobs.push(self.propagation_job(receiver, holding, chunk, &[])?);
+                            owners.push((number, index, Deck::Judge, chunk.to_vec()));
+                        }
+                        continue;
+                    }
                     for (w, l) in probe_points(&plan.widths, &plan.loads) {
                         if !plan.probes[index].contains_key(&key(w, l)) {
                             columns.push((w, l, least_curve(&plan.lists, w, l, top)?.min(top) - PROBE_BELOW, Vec::new()));
@@ -251,17 +343,25 @@ impl Bench<'_> {
                     }
                     if !columns.is_empty() {
                         jobs.push(self.propagation_job(receiver, holding, &columns, &probe_rows)?);
-                        owners.push((number, index, true, columns));
+                        owners.push((number, index, Deck::Probe, columns));
                     }
                 }
             }
             let figures = self.runner.run_all(&jobs)?;
-            for ((number, index, probe, columns), (figures, job)) in owners.into_iter().zip(figures.iter().zip(&jobs)) {
+            for ((number, index, deck, columns), (figures, job)) in owners.into_iter().zip(figures.iter().zip(&jobs)) {
                 let plan = &mut plans[number];
-                let (rows, nears) = if probe { (1, 0) } else { (plan.heights.len(), NEAR.len()) };
+                let (rows, nears) = match deck {
+                    Deck::Grid => (plan.heights.len(), NEAR.len()),
+                    Deck::Probe => (1, 0),
+                    Deck::Judge => (0, JUDGE_HEIGHTS),
+                };
                 let measured = read_columns(figures, columns.len(), rows, nears).map_err(|e| anyhow!("{}: {e:#}", job.label))?;
                 plan.transients += figures.get("runs").copied().unwrap_or(0.0) as usize;
-                let target = if probe { &mut plan.probes[index] } else { &mut plan.grid[index] };
+                let target = match deck {
+                    Deck::Grid => &mut plan.grid[index],
+                    Deck::Probe => &mut plan.probes[index],
+                    Deck::Judge => &mut plan.judged[index],
+                };
                 for (column, result) in columns.iter().zip(measured) {
                     target.insert(key(column.0, column.1), result);
                 }
@@ -284,34 +384,32 @@ impl Bench<'_> {
                 }
                 let table = assemble(&arc.pin, &arc.output, arc.kind, plan.dc_height, &plan.heights, &plan.widths, &plan.loads, &curve, &NEAR, top, &per_state)?;
 
-                // each probe against the table; a miss splits the interval it lies in
+                // each probe against the table; a miss splits the interval it lies in, and a miss
+                // at a cell's centre splits both
                 let mut worst: Option<ProbeMiss> = None;
                 let mut split_widths: Vec<(f64, f64)> = Vec::new();
                 let mut split_loads: Vec<(f64, f64)> = Vec::new();
-                for (w, l) in probe_points(&plan.widths, &plan.loads) {
+                let points = if plan.judging { judge_points(&plan.widths, &plan.loads) } else { probe_points(&plan.widths, &plan.loads) };
+                for (w, l) in points {
                     let here = least_curve(&plan.lists, w, l, top)?;
-                    let results: Vec<&Measured> = plan.probes.iter().map(|p| &p[&key(w, l)]).collect();
-                    let largest = |values: &mut dyn Iterator<Item = (f64, f64)>| values.fold((0.0f64, 0.0), |b, t| if t.0 > b.0 { t } else { b });
-                    let near = results.iter().map(|m| m.end_height).fold(f64::INFINITY, f64::min);
-                    // just under the curve only where there is one
-                    let mut cases = Vec::new();
-                    if here < top {
-                        cases.push((near, largest(&mut results.iter().map(|m| (m.end_bump, m.end_width)))));
-                    }
-                    let far = PROBE_SHARE * plan.dc_height;
-                    if far < near {
-                        cases.push((far, largest(&mut results.iter().filter_map(|m| m.rows[0]))));
-                    }
-                    for (height, direct) in cases {
+                    let cases = if plan.judging {
+                        let results: Vec<&Measured> = plan.judged.iter().map(|p| &p[&key(w, l)]).collect();
+                        judged_cases(&results, here, top, &[], &judge_heights(plan.dc_height, here, top))
+                    } else {
+                        let results: Vec<&Measured> = plan.probes.iter().map(|p| &p[&key(w, l)]).collect();
+                        judged_cases(&results, here, top, &[PROBE_SHARE * plan.dc_height], &[])
+                    };
+                    for (_, height, direct) in cases {
                         let written = match table.answer(height, w, l, here, top)? {
                             Bump::Passes { height, width } => (height, width),
                             Bump::Fails { .. } => (f64::INFINITY, 0.0),
                         };
                         let share = miss_share(written, direct, 2.0);
                         if share > 1.0 {
-                            if plan.widths.contains(&w) {
+                            if !plan.loads.contains(&l) {
                                 split_loads.push((share, l));
-                            } else {
+                            }
+                            if !plan.widths.contains(&w) {
                                 split_widths.push((share, w));
                             }
                         }
@@ -339,7 +437,14 @@ impl Bench<'_> {
                     }
                 }
                 if !grew {
-                    plan.done = Some((table, worst));
+                    // a table the edge probes pass goes on to be judged at the cell centres and
+                    // between the rows, and is refined further where it misses there
+                    let passes = worst.as_ref().is_none_or(|m| m.share <= 2.0);
+                    if !plan.judging && passes && table.largest() >= FILTER_SHARE * self.header.nom_voltage {
+                        plan.judging = true;
+                    } else {
+                        plan.done = Some((table, worst));
+                    }
                 }
             }
         }
@@ -411,6 +516,44 @@ mod tests {
         assert_eq!((a.bump[0], a.bump[1]), (0.2, a.end_bump[0]));
         // a state short of a column fails
         assert!(assemble("A", "Y", Kind::Rise, 0.8, &heights, &[1e-10, 2e-10], &[1e-15], &[1.0, 1.0], &[], 1.8, &[vec![measured(0.998, [0.1, 0.3])]]).is_err());
+    }
+
+    #[test]
+    fn judge_points_and_heights_lie_off_the_grid_and_between_the_rows() {
+        let centres = centre_points(&[1e-11, 4e-11, 1.6e-10], &[1e-15, 4e-15]);
+        assert_eq!(centres.len(), 2);
+        assert!((centres[1].0 - 8e-11).abs() < 1e-20 && (centres[1].1 - 2e-15).abs() < 1e-25);
+        assert_eq!(judge_points(&[1e-11, 4e-11, 1.6e-10], &[1e-15, 4e-15]).len(), 4 + 3 + 2);
+        // the shares of a 0.8 V DC failing height, then the middle of the gap above 0.76 V
+        let heights = judge_heights(0.8, 1.7, 1.8);
+        assert_eq!(heights.len(), JUDGE_HEIGHTS);
+        assert!((heights[0] - 0.4).abs() < 1e-12 && (heights[3] - 0.72).abs() < 1e-12);
+        assert!((heights[4] - (0.76 + 1.668) / 2.0).abs() < 1e-12);
+        // where nothing fails the gap reaches the top of the range
+        assert!((judge_heights(0.8, 1.8, 1.8)[4] - (0.76 + 1.8) / 2.0).abs() < 1e-12);
+        // a gap just over and just under twice the deepest near row
+        assert!(judge_heights(0.8, 0.76 + 0.032 + 0.0641, 1.8)[4] > 0.0);
+        assert_eq!(judge_heights(0.8, 0.76 + 0.032 + 0.0639, 1.8)[4], 0.0);
+    }
+
+    #[test]
+    fn judged_cases_take_the_largest_state_in_either_order_and_only_heights_every_state_ran() {
+        let measured = |end: f64, near: Vec<Option<(f64, f64)>>| Measured { end_height: end, end_bump: end / 2.0, end_width: 50e-12, rows: vec![], near };
+        let one = measured(0.99, vec![Some((0.10, 40e-12)), Some((0.30, 45e-12)), None]);
+        let two = measured(0.97, vec![Some((0.15, 42e-12)), Some((0.20, 47e-12)), None]);
+        let heights = [0.4, 0.8, 0.98];
+        for results in [vec![&one, &two], vec![&two, &one]] {
+            let cases = judged_cases(&results, 1.0, 1.8, &[], &heights);
+            // the endpoint is the lower one, with the larger endpoint bump; 0.98 V lies above it
+            assert_eq!(cases.len(), 3);
+            assert_eq!(cases[0], (true, 0.97, (0.495, 50e-12)));
+            assert_eq!(cases[1], (false, 0.4, (0.15, 42e-12)));
+            assert_eq!(cases[2], (false, 0.8, (0.30, 45e-12)));
+        }
+        // a height one state did not run is not judged, and with no curve the endpoint is not
+        let short = measured(0.99, vec![Some((0.10, 40e-12)), None, None]);
+        let cases = judged_cases(&[&one, &short], 1.8, 1.8, &[], &heights);
+        assert_eq!(cases, vec![(false, 0.4, (0.10, 40e-12))]);
     }
 
     #[test]
