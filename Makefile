@@ -62,13 +62,15 @@ map: $(FOGLINE)
 
 # arc curves against direct bisections at unseen widths and between loads, pin curves against
 # every state of the function, and propagation tables against direct bump runs, from the copies
-# that merge writes back. CI's fixed list: hd a21oi_2 at every load, hdll a21oi_2 and hd mux2i_1
-# S at the lightest load, the propagation of a21oi_2 A1 and B1 in both libraries (the arcs the
-# fresh sample builds) and of hd mux2i_1 A0, which has a table written (doc/noise.md).
+# that merge writes back. CI's fixed list: hd a21oi_2 at every load, hdll a21oi_2 and mux2i_1 S
+# in both libraries at the lightest load, the propagation of a21oi_2 A1 and B1 in both libraries
+# (the arcs the fresh sample builds) and of hd mux2i_1 A0 (doc/noise.md). hdll mux2i_1 S holds
+# the pin curve whose arc curve is steepest next to its narrowest failing width.
 check-noise: merge
 	$(FOGLINE) check-noise --library hd --corner tt_025C_1v80 --cell a21oi_2 --propagation A1,B1
 	$(FOGLINE) check-noise --library hdll --corner tt_025C_1v80 --cell a21oi_2 --loads 1 --propagation A1,B1
 	$(FOGLINE) check-noise --library hd --corner tt_025C_1v80 --cell mux2i_1 --pins S --loads 1 --propagation A0
+	$(FOGLINE) check-noise --library hdll --corner tt_025C_1v80 --cell mux2i_1 --pins S --loads 1
 
 # every curve of every cell with a noise file, at every load: a release job, outside CI
 check-noise-all: merge

@@ -12,8 +12,12 @@ use crate::noise::propagation::{Bump, Holding, JUDGE_COLUMNS, JUDGE_HEIGHTS, PRO
 use crate::run::{Bench, Job, Runner};
 use super::{Unit, Verdict, conclude};
 
-/// Widths of the pin curve's comparison with its arc curves
+/// Widths of the pin curve's comparison with its arc curves: DENSE geometric over the arc curve's
+/// whole range, and STEEP more from its narrowest failing width to STEEP_SPAN times that, where
+/// it falls fastest
 pub const DENSE: usize = 40;
+pub const STEEP: usize = 400;
+pub const STEEP_SPAN: f64 = 2.0;
 /// Halvings of the direct bisection over the rails
 pub const STEPS: usize = 12;
 const START: f64 = 50e-12;
@@ -43,14 +47,16 @@ pub fn lightest(curves: Vec<WrittenCurve>, count: Option<usize>) -> Result<Vec<W
     Ok(kept)
 }
 
-/// The largest amount by which the pin curve lies above an arc curve, on DENSE geometric widths
-/// from the arc curve's narrowest failing width to its widest point (ns).
+/// The largest amount by which the pin curve lies above an arc curve, and the width (ns) where
+/// it does: on DENSE geometric widths from the arc curve's narrowest failing width to its widest
+/// point, and on STEEP geometric widths from that narrowest width to STEEP_SPAN times it.
 pub fn pin_excess(pin: &Fit, arc: &Fit, narrowest: f64, widest: f64) -> (f64, f64) {
-    let first = narrowest * crate::noise::FIRST_SHARE;
-    let ratio = (widest / first).powf(1.0 / (DENSE - 1) as f64);
-    let mut worst = (f64::NEG_INFINITY, first);
-    for i in 0..DENSE {
-        let width = first * ratio.powi(i as i32);
+    let geometric = |from: f64, to: f64, count: usize| {
+        let ratio = (to / from).powf(1.0 / (count - 1) as f64);
+        (0..count).map(move |i| from * ratio.powi(i as i32))
+    };
+    let mut worst = (f64::NEG_INFINITY, narrowest);
+    for width in geometric(narrowest, widest, DENSE).chain(geometric(narrowest, STEEP_SPAN * narrowest, STEEP)) {
         if let (Some(p), Some(a)) = (pin.at(width), arc.at(width)) {
             if p - a > worst.0 {
                 worst = (p - a, width);
@@ -460,6 +466,21 @@ mod tests {
         assert!((above - 0.05).abs() < 1e-9);
         let (below, _) = pin_excess(&low, &high, 0.02, 2.0);
         assert!((below + 0.05).abs() < 1e-9);
+    }
+
+    #[test]
+    fn excess_next_to_the_narrowest_failing_width_is_found() {
+        // hdll mux2i_1 S, fall kind, 0.5 fF, A0&!A1, as written at 9d7e05e: the pin curve lies
+        // 7.3 mV over the arc curve at its narrowest failing width of 51.86 ps and under it from
+        // 54.5 ps on
+        let pin = Fit { height: 0.9254, area: 0.03456, width: 0.01261, residual: 0.0 };
+        let arc = Fit { height: 0.9422, area: 0.0399, width: 0.00527, residual: 0.0 };
+        let (excess, width) = pin_excess(&pin, &arc, 0.05186, 2.0);
+        assert!(excess > 7e-3 && width < 0.0521, "{excess} at {width} ns");
+        assert!(pin.at(0.0545).unwrap() < arc.at(0.0545).unwrap());
+        // a pin curve lowered by 8 mV lies under it everywhere
+        let lowered = Fit { height: pin.height - 8e-3, ..pin };
+        assert!(pin_excess(&lowered, &arc, 0.05186, 2.0).0 < 0.0);
     }
 
     #[test]

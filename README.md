@@ -61,7 +61,7 @@ The flow leaves ABC's scorr out of its script, because the flip-flops stay outsi
 | `make check-paths-all` | the same on every merged library, recorded in reports/paths.md; a release job outside CI |
 | `make twins` | reports/twins.md and its plots in reports/twins/, hd against hdll from the committed files of lib/ |
 | `make check-twins` | one comparison of the twin report (hd and hdll a21oi_2 A1, rise kind, 100 ps, 0.5 fF) against direct bisections in both libraries |
-| `make check-noise` | the noise check of doc/noise.md on CI's fixed list at tt_025C_1v80 (hd a21oi_2 at every load, hdll a21oi_2 and hd mux2i_1 S at the lightest, the propagation of a21oi_2 A1 and B1 in both and of hd mux2i_1 A0), from the copies that merge writes back |
+| `make check-noise` | the noise check of doc/noise.md on CI's fixed list at tt_025C_1v80 (hd a21oi_2 at every load, hdll a21oi_2 and mux2i_1 S in both libraries at the lightest, the propagation of a21oi_2 A1 and B1 in both and of hd mux2i_1 A0), from the copies that merge writes back |
 | `make check-noise-all` | the noise check on every curve and propagation table of every cell with a noise file, at every load; a release job outside CI |
 | `make check-constraint LIB=hd CORNER=tt_025C_1v80` | one setup and one hold value of lib/LIB/CORNER/dfrtp_1.lib against a direct sweep of the data offset in ngspice |
 | `make check-tristate LIB=hd CORNER=tt_025C_1v80` | every three_state_disable table of lib/LIB/CORNER/einvp_8.lib run again in ngspice at a grid point and between points, and Z's capacitance against a small-signal second method |
