@@ -85,27 +85,57 @@ pub fn fit(points: &[(f64, f64)], dc: f64, narrowest: f64) -> Result<Fit> {
 /// both it and the arc curves are written (0.05 % of each coefficient, about 1 mV at full height)
 pub const ROUNDING: f64 = 2e-3;
 
+/// The largest amount by which curve `pin` lies above curve `arc` at widths from `from` on (ns).
+/// The difference of two such hyperbolas has at most one turning point where both are finite, so
+/// the largest lies at `from`, at that point or at the widest glitches, and is found exactly
+/// however steep the arc curve is next to its narrowest failing width. Infinite where the pin
+/// curve has no failing height at `from`.
+pub fn largest_excess(pin: &Fit, arc: &Fit, from: f64) -> f64 {
+    if from <= pin.width {
+        return f64::INFINITY;
+    }
+    let excess = |w: f64| match (pin.at(w), arc.at(w)) {
+        (Some(p), Some(a)) => p - a,
+        _ => f64::NEG_INFINITY,
+    };
+    let mut largest = excess(from).max(pin.height - arc.height);
+    // pin.area / (w - pin.width)^2 = arc.area / (w - arc.width)^2
+    let (root_pin, root_arc) = (pin.area.sqrt(), arc.area.sqrt());
+    if root_pin != root_arc {
+        let turning = (arc.width * root_pin - pin.width * root_arc) / (root_pin - root_arc);
+        if turning.is_finite() && turning > from {
+            largest = largest.max(excess(turning));
+        }
+    }
+    largest
+}
+
 /// The pin curve of one kind: fitted to the pointwise least of the arc curves on a dense width
-/// grid, then lowered by its largest excess over them there and by ROUNDING, so that it lies
-/// under every arc curve as written. Widths in ns.
-pub fn pin_curve(curves: &[&Fit], narrowest: f64, widest: f64, dense: usize) -> Result<Fit> {
+/// grid, then lowered by its largest excess over each arc curve from that curve's own narrowest
+/// failing width on, and by ROUNDING, so that it lies under every arc curve as written. Each arc
+/// comes with its narrowest failing width; widths in ns.
+pub fn pin_curve(curves: &[(&Fit, f64)], widest: f64, dense: usize) -> Result<Fit> {
     if curves.is_empty() {
         bail!("no arc curve to take the least of");
     }
+    let narrowest = curves.iter().map(|c| c.1).fold(f64::INFINITY, f64::min);
     let first = narrowest * FIRST_SHARE;
     let ratio = (widest / first).powf(1.0 / (dense - 1) as f64);
     let widths: Vec<f64> = (0..dense).map(|i| first * ratio.powi(i as i32)).collect();
     let least: Vec<(f64, f64)> = widths
         .iter()
         .map(|&w| {
-            let lowest = curves.iter().filter_map(|c| c.at(w)).fold(f64::INFINITY, f64::min);
+            let lowest = curves.iter().filter_map(|c| c.0.at(w)).fold(f64::INFINITY, f64::min);
             (w, lowest)
         })
         .filter(|(_, h)| h.is_finite())
         .collect();
-    let dc = curves.iter().map(|c| c.height).fold(f64::INFINITY, f64::min);
+    let dc = curves.iter().map(|c| c.0.height).fold(f64::INFINITY, f64::min);
     let mut pin = fit(&least, dc, narrowest)?;
-    let excess = least.iter().map(|&(w, h)| pin.at(w).map_or(0.0, |value| value - h)).fold(0.0, f64::max);
+    let excess = curves.iter().map(|(arc, from)| largest_excess(&pin, arc, *from)).fold(0.0, f64::max);
+    if !excess.is_finite() {
+        bail!("the fitted pin curve has no failing height at the narrowest failing width {narrowest} ns");
+    }
     pin.height -= excess + ROUNDING;
     pin.residual = excess + ROUNDING;
     Ok(pin)
@@ -124,10 +154,9 @@ pub fn pin_curves(curves: &[Curve]) -> Result<BTreeMap<(String, Kind), Fit>> {
         // the lightest load, where glitches fail soonest
         let lightest = members.iter().map(|c| c.load).fold(f64::INFINITY, f64::min);
         let members: Vec<&Curve> = members.into_iter().filter(|c| c.load == lightest).collect();
-        let fits: Vec<&Fit> = members.iter().filter_map(|c| c.fit.as_ref()).collect();
-        let narrowest = members.iter().map(|c| c.narrowest * 1e9).fold(f64::INFINITY, f64::min);
+        let fits: Vec<(&Fit, f64)> = members.iter().filter_map(|c| c.fit.as_ref().map(|fit| (fit, c.narrowest * 1e9))).collect();
         let widest = members.iter().flat_map(|c| c.points.iter().map(|p| p.0 * 1e9)).fold(0.0, f64::max);
-        let curve = pin_curve(&fits, narrowest, widest, 200).with_context(|| format!("pin curve of {pin}, {} kind", kind.name()))?;
+        let curve = pin_curve(&fits, widest, 200).with_context(|| format!("pin curve of {pin}, {} kind", kind.name()))?;
         out.insert((pin, kind), curve);
     }
     Ok(out)
@@ -166,14 +195,54 @@ mod tests {
     fn the_pin_curve_lies_under_every_arc_curve_in_either_order() {
         let a = Fit { height: 0.80, area: 0.020, width: 0.005, residual: 0.0 };
         let b = Fit { height: 0.75, area: 0.030, width: 0.010, residual: 0.0 };
-        for order in [vec![&a, &b], vec![&b, &a]] {
-            let pin = pin_curve(&order, 0.03, 3.0, 40).unwrap();
+        for order in [vec![(&a, 0.03), (&b, 0.03)], vec![(&b, 0.03), (&a, 0.03)]] {
+            let pin = pin_curve(&order, 3.0, 40).unwrap();
             for i in 0..200 {
-                let w = 0.0315 * (3.0f64 / 0.0315).powf(i as f64 / 199.0);
+                let w = 0.03 * (3.0f64 / 0.03).powf(i as f64 / 199.0);
                 let least = a.at(w).unwrap().min(b.at(w).unwrap());
                 assert!(pin.at(w).unwrap() <= least + 1e-4, "at {w} ns: pin {:?}, least {least}", pin.at(w));
             }
         }
-        assert!(pin_curve(&[], 0.03, 3.0, 40).is_err());
+        assert!(pin_curve(&[], 3.0, 40).is_err());
+    }
+
+    /// The largest of p - a on a fine sampling from `from` out to 100 ns
+    fn sampled_excess(p: &Fit, a: &Fit, from: f64) -> f64 {
+        (0..200_000).map(|i| from * (100.0 / from).powf(i as f64 / 199_999.0)).map(|w| p.at(w).unwrap() - a.at(w).unwrap()).fold(f64::NEG_INFINITY, f64::max)
+    }
+
+    #[test]
+    fn the_largest_excess_is_found_at_its_turning_point_at_its_start_and_far_out() {
+        // a steep arc curve: its excess peaks just past its narrowest failing width
+        let pin = Fit { height: 0.90, area: 0.040, width: 0.012, residual: 0.0 };
+        let steep = Fit { height: 0.93, area: 0.010, width: 0.045, residual: 0.0 };
+        let exact = largest_excess(&pin, &steep, 0.0519);
+        assert!((exact - sampled_excess(&pin, &steep, 0.0519)).abs() < 1e-6, "{exact}");
+        assert!(exact > pin.at(0.0519).unwrap() - steep.at(0.0519).unwrap() + 1e-3);
+        // largest at the start, and at the widest glitches
+        let shallow = Fit { height: 0.70, area: 0.010, width: 0.005, residual: 0.0 };
+        let start = largest_excess(&pin, &shallow, 0.03);
+        assert!((start - (pin.at(0.03).unwrap() - shallow.at(0.03).unwrap())).abs() < 1e-12);
+        assert!((start - sampled_excess(&pin, &shallow, 0.03)).abs() < 1e-6);
+        let low = Fit { height: 0.85, area: 0.040, width: 0.012, residual: 0.0 };
+        assert!((largest_excess(&pin, &low, 0.03) - 0.05).abs() < 1e-12);
+        // equal areas have no turning point; a pin curve with no height at the start is infinite
+        let same = Fit { height: 0.88, area: 0.040, width: 0.020, residual: 0.0 };
+        assert!((largest_excess(&pin, &same, 0.03) - sampled_excess(&pin, &same, 0.03)).abs() < 1e-6);
+        assert!(largest_excess(&pin, &steep, 0.012).is_infinite());
+    }
+
+    #[test]
+    fn the_lowering_reaches_the_steep_end_of_either_arc_curve_in_either_order() {
+        // the steep curve starts failing at 51.9 ps, the other at 30 ps
+        let steep = Fit { height: 0.93, area: 0.010, width: 0.045, residual: 0.0 };
+        let other = Fit { height: 0.95, area: 0.030, width: 0.015, residual: 0.0 };
+        for order in [vec![(&steep, 0.0519), (&other, 0.03)], vec![(&other, 0.03), (&steep, 0.0519)]] {
+            let pin = pin_curve(&order, 2.0, 200).unwrap();
+            for (arc, from) in &order {
+                let worst = sampled_excess(&pin, arc, *from);
+                assert!(worst <= -ROUNDING + 1e-6, "{worst} over the arc curve from {from} ns");
+            }
+        }
     }
 }
