@@ -8,7 +8,7 @@ Fogline measures every sensitising state of every arc on its own and writes one 
 
 Grouping starts with all states of an arc and edge in one group on the initial grid. After every refinement round the states of each group are compared again at the new points, and a state that no longer agrees leaves with its own group, which keeps the grid it had.
 
-Internal energy is written per related pin and output edge, the largest over the pin's states, on the initial 6 by 6 grid, which every state has on both edges. Leakage is measured for every input vector from an operating point (for a storage cell, see the section on storage cells). Pin capacitance is the charge drawn from an ideal ramp source over the swing, the largest over the pin's sensitising states, with the output at the lightest grid load.
+Internal energy is written per related pin and output edge, the largest over the pin's states in every arc of the pin, on the initial 6 by 6 grid, which every state has on both edges. A non-unate pin has two arcs, one for each sense, and its larger state can lie in either: on hd xnor2_1 at tt_025C_1v80 Y rises with A falling while B is low and with A rising while B is high, and at 15.65 ps and 1.344 fF the first draws 11.53 fJ and the second 1.09 fJ in a deck of tests/second_method.rs, against 11.40 fJ written. Leakage is measured for every input vector from an operating point (for a storage cell, see the section on storage cells). Pin capacitance is the charge drawn from an ideal ramp source over the swing, the largest over the pin's sensitising states, with the output at the lightest grid load.
 
 ## Benches
 
