@@ -290,6 +290,11 @@ Found while building
        arc's states, and the table keeps the largest at each point.
      - ``characterise::constraint::tests::cases_of_one_edge_keep_the_largest`` (unequal cases in both
        orders); the sign-off's arcs check at every corner.
+   * - B13
+     - Recovery bisected from the DC point only. A clock pulse during reset slows the capture:
+       hd dfrtp_1 at ss was 105 ps optimistic.
+     - high
+     - Both histories bisected, the later kept; ``fogline check-constraint`` bisects both.
 
 Cases of the second review of the plan
 --------------------------------------

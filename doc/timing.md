@@ -60,12 +60,14 @@ decks/constraint.sp bisects setup, hold, recovery and removal, and decks/pulse.s
 |---|---|---|---|
 | setup_rising | D, then CLK | the other level | Q takes D's new level |
 | hold_rising | CLK, then D | D's new level | Q takes D's level before its edge |
-| recovery_rising | RESET_B released, then CLK | 0, held by RESET_B | Q takes D (1) |
-| removal_rising | CLK, then RESET_B released | 0, held by RESET_B | Q stays low |
+| recovery_rising | RESET_B released, then CLK | 0, held by RESET_B, clock idle or pulsed | Q takes D (1) |
+| removal_rising | CLK, then RESET_B released | 0, held by RESET_B, clock idle or pulsed | Q stays low |
 | min_pulse_width, CLK high and low | both clock edges | 0, with D at 1 | Q rises |
 | min_pulse_width, RESET_B low | both RESET_B edges | 1 | Q falls |
 
-signoff checks that the cell works at each written constraint and is disturbed 30 % short of it, but does not find the values itself. `fogline check-constraint` therefore compares one setup and one hold value, at the middle grid point, with a direct sweep of the data offset: 25 transients from 60 ps below to 60 ps above the written value, each timing Q from the clock, and the offset where the push-out crosses 10 % found by linear interpolation, within 10 % or 5 ps. A sweep that never crosses, or crosses more than once, fails. On hd dfrtp_1 at tt_025C_1v80 it gave 47.19 ps against the written setup of 47.23 ps (D rising, both transitions 86.6 ps) and -32.90 ps against the written hold of -33.15 ps; CI runs it there before sign-off.
+Recovery and removal are bisected from two histories, and each point keeps the later value, the later release for recovery and the longer time for removal. In the first the clock stays idle from the DC point, where the asserted RESET_B holds Q. In the second the clock pulses once while RESET_B is still low (up at 20 ps and down 1 ns later, 20 ps ramps), which ends at least the bracket below, and so at least 1 ns, before the release at the widest offset. Clocks commonly run during reset, and the pulse changes the cell's state where Q does not show it. In hd dfrtp_1 the node pair between the master latch's clock NMOS and its reset NMOS (a_639_47 and a_805_47) floats while CLK and RESET_B are both low. The pulse charges it from the master node (a probe transient at tt_025C_1v80 left it at 1.01 V 1.8 ns after a pulse from 0.3 to 1.3 ns, against 0 V with the clock idle), and a release close to the clock edge shares that charge back onto the master node as CLK rises, which slows the capture. Recovery at 5 ps for both transitions was -95.0 ps at tt_025C_1v80 and -229.3 ps at ss_n40C_1v44 from the DC point alone (the files of 9d7e05e), and is -73.0 ps and -123.6 ps with the pulse (`fogline all` on dfrtp_1 in both libraries at every corner, at 9f0f2b3). Removal goes the other way, so its table keeps the values from the DC point.
+
+signoff checks that the cell works at each written constraint and is disturbed 30 % short of it, but does not find the values itself. `fogline check-constraint` therefore compares one setup and one hold value, at the middle grid point, with a direct sweep of the data offset: 25 transients from 60 ps below to 60 ps above the written value, each timing Q from the clock, and the offset where the push-out crosses 10 % found by linear interpolation, within 10 % or 5 ps. A sweep that never crosses, or crosses more than once, fails. It also bisects recovery and removal at the middle point from both histories with a deck of its own (the clock pulse from 0.3 to 1.3 ns, the widest release 0.7 ns after it, 14 halvings, 1 ps steps) and requires the written value within 5 % or 2 ps of the later of the two. On hd dfrtp_1 at tt_025C_1v80 it gave 47.19 ps against the written setup of 47.23 ps (D rising, both transitions 86.6 ps), -32.90 ps against the written hold of -33.15 ps, -95.33 ps after the pulse (-106.18 ps from the DC point) against the written recovery of -95.53 ps, and 212.68 ps from the DC point (163.76 ps after the pulse) against the written removal of 212.60 ps. CI runs it there before sign-off.
 
 Offsets run between the two edges' input thresholds. The bracket at each point is the sum of both full ramps and a margin of four times the cell's fastest clock-to-Q delay (at least 1 ns) either way, so 16 halvings resolve well under a picosecond. The grid is 3 by 3 over the related pin's transition and the constrained pin's, at 5 ps, 86.6 ps and 1.5 ns. These are the delay tables' range in geometric steps, like the kit's three points from 10 ps to 1.5 ns, because a constraint moves smoothly with both ramps and signoff judges it at grid points. Q carries the lightest grid load.
 
