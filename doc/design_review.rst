@@ -295,6 +295,11 @@ Found while building
        hd dfrtp_1 at ss was 105 ps optimistic.
      - high
      - Both histories bisected, the later kept; ``fogline check-constraint`` bisects both.
+   * - B14
+     - A non-unate pin's internal power came from its first arc only: hd xnor2_1 A, output rise,
+       1.16 fJ written against 11.53 fJ.
+     - high
+     - The largest over the pin's arcs; tests/second_method.rs runs both states.
 
 Cases of the second review of the plan
 --------------------------------------
