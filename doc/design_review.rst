@@ -300,6 +300,11 @@ Found while building
        1.16 fJ written against 11.53 fJ.
      - high
      - The largest over the pin's arcs; tests/second_method.rs runs both states.
+   * - B15
+     - Propagation tables judged only at edge midpoints and two heights. Three passed there and
+       missed at cell centres and between rows by up to 156 times the bound.
+     - high
+     - Judged there before writing; the three are left out.
 
 Cases of the second review of the plan
 --------------------------------------

@@ -1,6 +1,6 @@
 # Fogline
 
-Fogline characterises standard cells of sky130_fd_sc_hd and sky130_fd_sc_hdll from the kit's transistor netlists alone. It finds each cell's logic, arcs and sensitising states at switch level, measures NLDM timing, energy, pin capacitance and leakage in ngspice, and writes Liberty that OpenSTA and Yosys read. Of static noise, the receiver's thresholds, DC margins, DC failing heights, immunity curves along a refined load axis, the timing groups' immunity tables (judged as a consumer reads them, and left out where they miss) and propagated bumps of the rise and fall kinds are built at tt_025C_1v80 (doc/noise.md). A glitch fails when the cell's output crosses the receiving inv_1's VIL max while it should be low, or its VIH min while it should be high. Each immunity curve is fitted to height = height_coefficient + area_coefficient / (width - width_coefficient), with the fit from the levenberg-marquardt crate on nalgebra. The beyond-rail kinds and the 20 mV playback come next, and signoff/pending lists everything not built yet, and every table left out with its measured error.
+Fogline characterises standard cells of sky130_fd_sc_hd and sky130_fd_sc_hdll from the kit's transistor netlists alone. It finds each cell's logic, arcs and sensitising states at switch level, measures NLDM timing, energy, pin capacitance and leakage in ngspice, and writes Liberty that OpenSTA and Yosys read. Of static noise, the receiver's thresholds, DC margins, DC failing heights, immunity curves along a refined load axis, the timing groups' immunity tables (judged as a consumer reads them, and left out where they miss) and propagated bumps of the rise and fall kinds are built at tt_025C_1v80 (doc/noise.md). No propagation table holds its bound yet at the centres of its grid cells and between its rows, so none is written. A glitch fails when the cell's output crosses the receiving inv_1's VIL max while it should be low, or its VIH min while it should be high. Each immunity curve is fitted to height = height_coefficient + area_coefficient / (width - width_coefficient), with the fit from the levenberg-marquardt crate on nalgebra. The beyond-rail kinds and the 20 mV playback come next, and signoff/pending lists everything not built yet, and every table left out with its measured error.
 
 ## Set-up and the two commands
 

@@ -80,11 +80,13 @@ Each column first runs its endpoint, 2 mV under the arc's least curve there, and
 
 The table of an arc and kind is the largest bump over its states at every entry, with that bump's width. Its endpoint is the lowest any state ran, and a grid or near height at or over the endpoint holds the endpoint's bump, so no entry holds a flipped output (design review C1). `fogline noise propagate CELL PIN --library LIB --corner CORNER --kind rise|fall --height V --width PS [--load FF]` reads it. Above the arc's least curve it answers that the glitch fails. Under it, each of the four columns around the asked width and load is read at the same share of its own curve height as the glitch has of the curve here, so that a glitch just under the curve here is read just under the curve there too. A column is linear in height between its heights under the endpoint (from no bump at zero height) and holds the endpoint's bump above it. The four are mixed linearly in width and load, and outside the axes the nearest column answers. `noise::propagation::tests` check the reading off the grid in all three axes and in the last height interval, above the curve, between the near heights, and the largest over unequal states in both orders.
 
-Each round of refinement runs the new columns of every arc of the unit together, then probes the geometric midpoint of every width interval at each load and of every load interval at each width, in every state, at 0.5 of the DC failing height and 10 mV under the curve where there is one (lowered like an endpoint where it fails). A probe misses where the table's bump is off the largest direct one by more than half the bound of section 5.1 (5 % or 15 mV), or its width by more than half of 5 % or 2 ps where the direct bump is at least 15 mV high; a width under 15 mV is set by the simulator's noise floor and is judged through its height alone. An arc and kind whose worst probe still misses the whole bound at 12 points an axis is left out of CELL.noise.lib and listed in CELL.left_out and on signoff/pending with that probe. One whose every bump stays under 0.00001 of nominal VDD (18 uV at tt) is left out as section 4.7 asks, and the record and the noise file's first comment say so with its largest bump.
+Each round of refinement runs the new columns of every arc of the unit together, then probes the geometric midpoint of every width interval at each load and of every load interval at each width, in every state, at 0.5 of the DC failing height and 10 mV under the curve where there is one (lowered like an endpoint where it fails). A probe misses where the table's bump is off the largest direct one by more than half the bound of section 5.1 (5 % or 15 mV), or its width by more than half of 5 % or 2 ps where the direct bump is at least 15 mV high; a width under 15 mV is set by the simulator's noise floor and is judged through its height alone.
+
+Those probes lie on the grid in one axis and at two heights, so a table can pass them and still miss wherever else it is read. Once an arc's probes stop splitting and its worst one holds the whole bound, the table is judged more widely before it is written: at the same midpoints and at the centre of every grid cell, 10 mV under the curve, at 0.5, 0.75, 0.825 and 0.9 of the DC failing height, and in the middle of the gap between the highest grid row (0.95 of the DC failing height) and the deepest row under the curve (32 mV below it, or the top of the range where nothing fails), where that gap is over 64 mV. The gap is the widest stretch a column is read across, up to 1 V at narrow widths where the curve lies far above the DC failing height. A miss at a midpoint splits its interval as before, and a miss at a cell's centre splits both of its intervals, up to 12 points an axis. An arc whose first probes miss is left out without this round, so none of its decks changes. An arc and kind whose worst probe still misses the whole bound at 12 points an axis is left out of CELL.noise.lib and listed in CELL.left_out and on signoff/pending with that probe. One whose every bump stays under 0.00001 of nominal VDD (18 uV at tt) is left out as section 4.7 asks, and the record and the noise file's first comment say so with its largest bump.
 
 CELL.noise.lib holds each arc's tables in a timing group of its own with only `related_pin`, as `propagated_noise_height_low` and `propagated_noise_width_low` (rise kind) or `_high` (fall kind) over input_noise_height, input_noise_width and total_output_net_capacitance. The arc's DC failing height, the near heights' distances below the curve and their bumps and widths, and each column's curve height, endpoint height, endpoint bump and endpoint width are defined attributes, lists in width-major order. The file must stay under 256 KB.
 
-The noise run of reports/noise_characterisation.md (`fogline all --list cells/noise_cells.toml` with seven workers, 43 min 13 s, the hd units' timing and immunity answered from the cache of an earlier run of the same decks) ran 238,134 propagation transients in 9,454 s of ngspice CPU for the fourteen units, from 3,933 transients (hdll buf_1) to 46,500 (hd o22ai_1) and from 56 s of CPU (hd inv_1) to 1,976 s (hdll o22ai_1). No arc and kind came near the filter: every one's largest bump was at least 0.695 V, where a glitch just under the curve pushes the output towards the receiver's threshold. Of the 64 arcs and kinds, 57 reached 12 widths by 12 loads, and only three hold the whole bound at their worst probe: hd mux2i_1 A0 and A1, rise kind (0.41 and 0.50 of the bound), and hdll o22ai_1 A1, rise kind (0.60). The other 61 are left out and listed with their worst probe. Two things make them miss.
+The noise run of reports/noise_characterisation.md (`fogline all --list cells/noise_cells.toml` with seven workers, 43 min 13 s, the hd units' timing and immunity answered from the cache of an earlier run of the same decks) ran 238,134 propagation transients in 9,454 s of ngspice CPU for the fourteen units, from 3,933 transients (hdll buf_1) to 46,500 (hd o22ai_1) and from 56 s of CPU (hd inv_1) to 1,976 s (hdll o22ai_1). No arc and kind came near the filter: every one's largest bump was at least 0.695 V, where a glitch just under the curve pushes the output towards the receiver's threshold. Of the 64 arcs and kinds, 57 reached 12 widths by 12 loads, and only three held the whole bound at the edge probes: hd mux2i_1 A0 and A1, rise kind (0.41 and 0.50 of the bound), and hdll o22ai_1 A1, rise kind (0.60). Judged at the cell centres and between the rows (`fogline all` on hd mux2i_1 and hdll o22ai_1 at tt_025C_1v80 at 28f30f8), all three miss at 12 by 12 as well. The worst are bump widths on wide glitches between loads: hd mux2i_1 A0 reads 641.3 ps where ngspice gives 72.7 ps at 0.825 of the DC failing height, 2 ns and 6.887 fF (156 times the bound), A1 alike, and hdll o22ai_1 A1 reads 611.6 ps against 91.0 ps at 1803 ps and 5.92 fF (114 times). Heights miss too, such as hd mux2i_1 A0 at 0.9 of the DC failing height, 43.7 ps and 1.718 fF, 0.1336 V read against 0.1059 V. So no propagation table is written now, and all 64 arcs and kinds stand on signoff/pending with their worst probe. Two things make them miss.
 
 Just under the curve the bump climbs steeply with the glitch's height, as the output nears the receiver's threshold. On hd a21oi_2 A1 (A2 high, B1 low) at 0.5 fF and 116 ps, a prototype of the deck run early in this work gave bumps of 0.741, 0.814 and 0.859 V for glitches of 0.945, 0.955 and 0.960 V, 7 to 9 mV of bump for every millivolt of glitch, where the receiver's threshold lies at a bump of 0.924 V. The curve that sets "10 mV under" is a fit that is itself allowed 5 % or 15 mV (section 5.1) and is interpolated between loads, so a few millivolts of its error between a column and the probe move the bump by more than the bound. On hd inv_1, rise kind, the worst probe read 0.831 V where ngspice gave 0.911 V, 10 mV under the curve at 99.6 ps and 24.4 fF. In a development build that printed every probe over its limit, all 92 such probes of hd inv_1 lay just under the curve and none at 0.5 of the DC failing height. The four heights under the curve were added for this reason, and in a development trial on hd inv_1 that also bisected every column's own failing height and read the columns against it, more probes missed than without it (732 printed against 131), because the probe's own distance from the true failing height is still unknown to the reader. A bound on bumps just under the curve would have to allow for the curve's own error, which the specification does not give.
 
@@ -98,7 +100,7 @@ Two figures are checked by second methods in tests/second_method.rs. The output'
 
 `fogline check-noise` reads the copies that `fogline merge` writes back into build/lib/LIB/CORNER/cells/. Merge writes every CELL.noise.lib there again through the writer and fits the pin curves of CELL.lib again from its arc curves, so a fault in the writer reaches what the check reads. For every arc curve the check bisects the failing height directly at the geometric midpoints of the curve's measured widths, with a deck of its own (12 halvings over the rails, 5 ps steps at most), and compares the curve there within 5 % or 15 mV, whichever is larger (Fogline specification, section 5.1). Between each state's neighbouring loads it bisects at the geometric midpoint of the two loads, at the heavier curve's unseen widths, and compares the query's answer there within the same bound. For every pin curve it enumerates the states in which the pin moves the output from the output's function string in CELL.lib, independently of `logic`, and for each state requires an arc curve, the pin curve on or under it at 40 widths, and one direct glitch, at the width where the two come closest and the pin curve's height less the bound, that passes (section 6.2). CI runs it on a fixed list at tt_025C_1v80 (`make check-noise`): hd a21oi_2 at every load, and hdll a21oi_2 and hd mux2i_1 S at the lightest load (`--loads 1`), which the three planted faults reach. Every curve of every cell at every load is the release job `make check-noise-all`, outside CI, as a check at every load costs about as much as the cell's characterisation.
 
-With `--propagation PINS` (or `all`) the check also reads the propagation tables of those pins from the copy and runs the refinement's probes again: the geometric midpoint of every width interval at each load and of every load interval at each width, at 0.5 of the DC failing height and 10 mV under the curve where there is one, in every state that the written function gives. It uses the characteriser's deck, so where the characteriser's last round probed the same columns a warm cache answers. The answer of `fogline noise propagate` must lie within 5 % or 15 mV of the largest direct bump, and its width within 5 % or 2 ps where that bump is at least 15 mV high (design review S1). An arc and kind with no table written is printed as not judged, with where its reason stands (CELL.left_out, or the noise file's first comment for the filter). CI asks for a21oi_2 A1 and B1 in both libraries, the arcs its fresh sample builds (all four are left out in both, so none is judged), and for hd mux2i_1 A0, whose rise kind is written.
+With `--propagation PINS` (or `all`) the check also reads the propagation tables of those pins from the copy and judges them where the characteriser judges a table before writing it: the geometric midpoint of every width interval at each load, of every load interval at each width and the centre of every grid cell, 10 mV under the curve where there is one, at 0.5, 0.75, 0.825 and 0.9 of the DC failing height and in the middle of the gap above the highest grid row, in every state that the written function gives. It uses the characteriser's deck, so where the characteriser's last round judged the same columns a warm cache answers. On the tables committed before that judgement (9d7e05e) it failed 853 of 2,847 figures of hd mux2i_1 and 382 of 1,426 of hdll o22ai_1, every one of them a propagation figure. The answer of `fogline noise propagate` must lie within 5 % or 15 mV of the largest direct bump, and its width within 5 % or 2 ps where that bump is at least 15 mV high (design review S1). An arc and kind with no table written is printed as not judged, with where its reason stands (CELL.left_out, or the noise file's first comment for the filter). CI asks for a21oi_2 A1 and B1 in both libraries, the arcs its fresh sample builds, and for hd mux2i_1 A0. All of them are left out, so CI judges no propagation table until one is written again.
 
 Run on all fourteen cells of both libraries at tt_025C_1v80 at every load (`fogline check-noise` on each cell, at b6c940e, from the files of that commit), every figure passed: 5,752 figures in hd and 5,808 in hdll. The worst errors, as a share of the bound, were in hd 0.86 (a21oi_2), 0.90 (o22ai_1), 0.87 (mux2i_1), 0.91 (xnor2_1), 0.31 (inv_1), 0.30 (buf_1) and 0.84 (nand2_1), and in hdll 0.81, 0.87, 0.82, 0.87, 0.39, 0.21 and 0.80 in the same order. An earlier check of hd a21oi_2 alone, 1,042 figures on the files of a first build of the load axis, took 14 min 49 s of CPU (5 min 10 s on four workers).
 
