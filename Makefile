@@ -80,7 +80,8 @@ check-noise-all: merge
 	  $(FOGLINE) check-noise --library $$library --corner $$corner --cell $$cell --propagation all; \
 	done
 
-# one setup and one hold value of a written storage cell, against a direct sweep of the data offset
+# one setup and one hold value of a written storage cell, against a direct sweep of the data
+# offset, and its recovery and removal against bisections from both clock histories
 check-constraint: $(FOGLINE)
 	$(FOGLINE) check-constraint --library $(LIB) --corner $(CORNER) --cell $(or $(STORAGE),dfrtp_1)
 

@@ -63,7 +63,7 @@ The flow leaves ABC's scorr out of its script, because the flip-flops stay outsi
 | `make check-twins` | one comparison of the twin report (hd and hdll a21oi_2 A1, rise kind, 100 ps, 0.5 fF) against direct bisections in both libraries |
 | `make check-noise` | the noise check of doc/noise.md on CI's fixed list at tt_025C_1v80 (hd a21oi_2 at every load, hdll a21oi_2 and mux2i_1 S in both libraries at the lightest, the propagation of a21oi_2 A1 and B1 in both and of hd mux2i_1 A0), from the copies that merge writes back |
 | `make check-noise-all` | the noise check on every curve and propagation table of every cell with a noise file, at every load; a release job outside CI |
-| `make check-constraint LIB=hd CORNER=tt_025C_1v80` | one setup and one hold value of lib/LIB/CORNER/dfrtp_1.lib against a direct sweep of the data offset in ngspice |
+| `make check-constraint LIB=hd CORNER=tt_025C_1v80` | one setup and one hold value of lib/LIB/CORNER/dfrtp_1.lib against a direct sweep of the data offset in ngspice, and the recovery and removal values against direct bisections after a clock idle from the DC point and after a clock pulse during reset |
 | `make check-tristate LIB=hd CORNER=tt_025C_1v80` | every three_state_disable table of lib/LIB/CORNER/einvp_8.lib run again in ngspice at a grid point and between points, and Z's capacitance against a small-signal second method |
 
 `fogline noise query a21oi_2 A1 --library hd --corner tt_025C_1v80 --kind rise --width 100 --when "A2&!B1"` gives the failing height of a 100 ps glitch on A1 with A2 high and B1 low, from the arc curve of that state, else the pin curve, else the DC margin (doc/noise.md). Without `--when` it answers the least of A1's arc curves over every state at that load and names the state that gave it, and takes the pin curve only where CELL.noise.lib holds no arc curve of that pin and kind. A state in which the pin moves no output of the written function, and a width that is not above zero, are refused. A load outside the written loads is answered at the nearest of them, and a note on stderr says so.
