@@ -305,6 +305,11 @@ Found while building
        missed at cell centres and between rows by up to 156 times the bound.
      - high
      - Judged there before writing; the three are left out.
+   * - B16
+     - A pin curve lowered on sampled widths: hdll mux2i_1 S (fall kind) lay 7.3 mV above an arc
+       curve at its narrowest failing width.
+     - low
+     - The exact largest excess; the check samples densely there.
 
 Cases of the second review of the plan
 --------------------------------------

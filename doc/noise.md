@@ -36,7 +36,7 @@ The time step follows the glitch: a 20 ns glitch on 140 fF would otherwise take 
 
 Each bisection must have seen a pass and a failure and end within 1 mV, or the unit fails. The curve height = height_coefficient + area_coefficient / (width - width_coefficient) is fitted to the 8 points with the levenberg-marquardt crate on nalgebra. The coefficients are bounded through squares: the height coefficient at most the DC failing height, the width coefficient below the narrowest failing width, the area coefficient non-negative. A width at or below the width coefficient is immune.
 
-A pin's curve (`hyperbolic_noise_low` for the rise kind, `hyperbolic_noise_high` for the fall kind, in CELL.lib) is fitted to the pointwise least of the pin's arc curves at the lightest load on 200 geometric widths from the narrowest failing width to the widest measured one, then lowered by its largest excess over them there and by 2 mV more, so it lies under every arc curve as written. The 2 mV covers the four significant digits to which both curves' coefficients are written: without it, the noise check found pin curves up to 0.2 mV above one of their arc curves (hd o22ai_1 A2 and B2, xnor2_1 A, hdll o22ai_1 B2 and mux2i_1 S, at tt). `noise::fit::tests::the_pin_curve_lies_under_every_arc_curve_in_either_order` checks this on two unequal curves given in both orders, at 200 widths.
+A pin's curve (`hyperbolic_noise_low` for the rise kind, `hyperbolic_noise_high` for the fall kind, in CELL.lib) is fitted to the pointwise least of the pin's arc curves at the lightest load on 200 geometric widths from 1.05 times the least narrowest failing width to the widest measured one. It is then lowered by its largest excess over each arc curve from that arc curve's own narrowest failing width on, and by 2 mV more, so it lies under every arc curve as written. The excess is found exactly, not on samples: the difference of two such hyperbolas has at most one turning point where both are finite, so its largest value lies at the narrowest failing width, at that point or at the widest glitches. Sampling missed it where an arc curve is steep next to its narrowest failing width. On hdll mux2i_1 S, fall kind, the pin curve fitted and lowered on the 200 widths lay 7.3 mV above the arc curve with A0 high and A1 low at that curve's narrowest failing width of 51.86 ps, and 2 mV under it from 54.5 ps on. The 2 mV covers the four significant digits to which both curves' coefficients are written: without it, the noise check found pin curves up to 0.2 mV above one of their arc curves (hd o22ai_1 A2 and B2, xnor2_1 A, hdll o22ai_1 B2 and mux2i_1 S, at tt). `noise::fit::tests` compare the exact excess with 200,000 samples where it lies at the turning point, at the start and far out, and lower a pin curve under a steep and a shallow arc curve given in both orders.
 
 CELL.noise.lib holds every arc curve in a timing group of its own under the output pin, one per related pin, `when` state and load. The measured points are a `noise_immunity_low` or `_high` table over their widths at their load, and the coefficients, the DC failing height, the narrowest failing width and the fit's largest residual are defined attributes. A kind that never fails has no table, only the widest width it was tried at. OpenSTA and Yosys are given CELL.lib only.
 
@@ -98,7 +98,7 @@ Two figures are checked by second methods in tests/second_method.rs. The output'
 
 ## Noise check
 
-`fogline check-noise` reads the copies that `fogline merge` writes back into build/lib/LIB/CORNER/cells/. Merge writes every CELL.noise.lib there again through the writer and fits the pin curves of CELL.lib again from its arc curves, so a fault in the writer reaches what the check reads. For every arc curve the check bisects the failing height directly at the geometric midpoints of the curve's measured widths, with a deck of its own (12 halvings over the rails, 5 ps steps at most), and compares the curve there within 5 % or 15 mV, whichever is larger (Fogline specification, section 5.1). Between each state's neighbouring loads it bisects at the geometric midpoint of the two loads, at the heavier curve's unseen widths, and compares the query's answer there within the same bound. For every pin curve it enumerates the states in which the pin moves the output from the output's function string in CELL.lib, independently of `logic`, and for each state requires an arc curve, the pin curve on or under it at 40 widths, and one direct glitch, at the width where the two come closest and the pin curve's height less the bound, that passes (section 6.2). CI runs it on a fixed list at tt_025C_1v80 (`make check-noise`): hd a21oi_2 at every load, and hdll a21oi_2 and hd mux2i_1 S at the lightest load (`--loads 1`), which the three planted faults reach. Every curve of every cell at every load is the release job `make check-noise-all`, outside CI, as a check at every load costs about as much as the cell's characterisation.
+`fogline check-noise` reads the copies that `fogline merge` writes back into build/lib/LIB/CORNER/cells/. Merge writes every CELL.noise.lib there again through the writer and fits the pin curves of CELL.lib again from its arc curves, so a fault in the writer reaches what the check reads. For every arc curve the check bisects the failing height directly at the geometric midpoints of the curve's measured widths, with a deck of its own (12 halvings over the rails, 5 ps steps at most), and compares the curve there within 5 % or 15 mV, whichever is larger (Fogline specification, section 5.1). Between each state's neighbouring loads it bisects at the geometric midpoint of the two loads, at the heavier curve's unseen widths, and compares the query's answer there within the same bound. For every pin curve it enumerates the states in which the pin moves the output from the output's function string in CELL.lib, independently of `logic`, and for each state requires an arc curve, the pin curve on or under it at 40 geometric widths from that curve's narrowest failing width to its widest point and at 400 more up to twice the narrowest failing width, where it is steepest, and one direct glitch, at the width where the two come closest and the pin curve's height less the bound, that passes (section 6.2). CI runs it on a fixed list at tt_025C_1v80 (`make check-noise`): hd a21oi_2 at every load, and hdll a21oi_2 and mux2i_1 S in both libraries at the lightest load (`--loads 1`), which the three planted faults reach. Every curve of every cell at every load is the release job `make check-noise-all`, outside CI, as a check at every load costs about as much as the cell's characterisation.
 
 With `--propagation PINS` (or `all`) the check also reads the propagation tables of those pins from the copy and judges them where the characteriser judges a table before writing it: the geometric midpoint of every width interval at each load, of every load interval at each width and the centre of every grid cell, 10 mV under the curve where there is one, at 0.5, 0.75, 0.825 and 0.9 of the DC failing height and in the middle of the gap above the highest grid row, in every state that the written function gives. It uses the characteriser's deck, so where the characteriser's last round judged the same columns a warm cache answers. On the tables committed before that judgement (9d7e05e) it failed 853 of 2,847 figures of hd mux2i_1 and 382 of 1,426 of hdll o22ai_1, every one of them a propagation figure. The answer of `fogline noise propagate` must lie within 5 % or 15 mV of the largest direct bump, and its width within 5 % or 2 ps where that bump is at least 15 mV high (design review S1). An arc and kind with no table written is printed as not judged, with where its reason stands (CELL.left_out, or the noise file's first comment for the filter). CI asks for a21oi_2 A1 and B1 in both libraries, the arcs its fresh sample builds, and for hd mux2i_1 A0. All of them are left out, so CI judges no propagation table until one is written again.
 
