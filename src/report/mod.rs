@@ -123,7 +123,7 @@ pub fn write(signoff: &Path, libraries: &[&str], out: &Path, heading: &str) -> R
     let figures = out.join("histograms");
     std::fs::create_dir_all(&figures)?;
     let mut text = format!("# Timing errors\n\n{heading}\n\n");
-    text.push_str("Arcs: every delay and slew that signoff's arcs check simulated again, at grid points and between them, against its own ngspice runs. Reference: every table value of the kit at the kit's index points against our table interpolated there, from signoff's reference CSV.\n\n");
+    text.push_str("Arcs: every delay and slew that signoff's arcs check simulated again, at grid points and between them, against its own ngspice runs. Reference: every entry of our delay and transition tables that lies inside the kit's table of the same arc, against the kit's table interpolated there (the largest over the kit's groups of that arc whose sense and when agree), from signoff's reference CSV.\n\n");
     text.push_str("| Library | Corner | Arcs items | Median error | Worst, share of 5 % or 2 ps | Worst item | Reference points | Median error against the kit | Median signed error |\n|---|---|---|---|---|---|---|---|---|\n");
     for library in libraries {
         let report = signoff.join(library).join("report.json");

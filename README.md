@@ -1,6 +1,6 @@
 # Fogline
 
-Fogline characterises standard cells of sky130_fd_sc_hd and sky130_fd_sc_hdll from the kit's transistor netlists alone. It finds each cell's logic, arcs and sensitising states at switch level, measures NLDM timing, energy, pin capacitance and leakage in ngspice, and writes Liberty that OpenSTA and Yosys read. Of static noise, the receiver's thresholds, DC margins, DC failing heights, immunity curves along a refined load axis, the timing groups' immunity tables (judged as a consumer reads them, and left out where they miss) and propagated bumps of the rise and fall kinds are built at tt_025C_1v80 (doc/noise.md). No propagation table holds its bound yet at the centres of its grid cells and between its rows, so none is written. A glitch fails when the cell's output crosses the receiving inv_1's VIL max while it should be low, or its VIH min while it should be high. Each immunity curve is fitted to height = height_coefficient + area_coefficient / (width - width_coefficient), with the fit from the levenberg-marquardt crate on nalgebra. The beyond-rail kinds and the 20 mV playback come next, and signoff/pending lists everything not built yet, and every table left out with its measured error.
+Fogline characterises standard cells of sky130_fd_sc_hd and sky130_fd_sc_hdll from the kit's transistor netlists alone. It finds each cell's logic, arcs and sensitising states at switch level, measures NLDM timing, energy, pin capacitance and leakage in ngspice, and writes Liberty that OpenSTA and Yosys read. Of static noise, the receiver's thresholds, DC margins, DC failing heights, immunity curves along a refined load axis, the timing groups' immunity tables (judged as a consumer reads them, and left out where they miss) and propagated bumps of the rise and fall kinds are built at tt_025C_1v80 (doc/noise.md). No propagation table holds its bound yet at the centres of its grid cells and between its rows, so none is written. A glitch fails when the cell's output crosses the receiving inv_1's VIL max while it should be low, or its VIH min while it should be high. Each immunity curve is fitted to height = height_coefficient + area_coefficient / (width - width_coefficient), with the fit from the levenberg-marquardt crate on nalgebra. The beyond-rail kinds and the 20 mV playback of Fogline specification section 5.2 come next. The built curves already miss that playback wherever their error against direct runs passes 20 mV, which the bound of section 5.1 allows. In the noise check of hd a21oi_2 at every load (`fogline check-noise` at ac66332 on the committed files), 28 of 980 arc-curve heights lay more than 20 mV from the direct bisection, up to 59.0 mV (A2 with A1 high and B1 low, rise kind, at 581.3 ps and 140.7 fF: 1.4341 V on the curve, 1.3751 V in ngspice), so a glitch 20 mV under the curve fails there. signoff/pending lists everything not built yet, and every table left out with its measured error.
 
 ## Set-up and the two commands
 
@@ -66,7 +66,7 @@ The flow leaves ABC's scorr out of its script, because the flip-flops stay outsi
 | `make check-constraint LIB=hd CORNER=tt_025C_1v80` | one setup and one hold value of lib/LIB/CORNER/dfrtp_1.lib against a direct sweep of the data offset in ngspice, and the recovery and removal values against direct bisections after a clock idle from the DC point and after a clock pulse during reset |
 | `make check-tristate LIB=hd CORNER=tt_025C_1v80` | every three_state_disable table of lib/LIB/CORNER/einvp_8.lib run again in ngspice at a grid point and between points, and Z's capacitance against a small-signal second method |
 
-`fogline noise query a21oi_2 A1 --library hd --corner tt_025C_1v80 --kind rise --width 100 --when "A2&!B1"` gives the failing height of a 100 ps glitch on A1 with A2 high and B1 low, from the arc curve of that state, else the pin curve, else the DC margin (doc/noise.md). Without `--when` it answers the least of A1's arc curves over every state at that load and names the state that gave it, and takes the pin curve only where CELL.noise.lib holds no arc curve of that pin and kind. A state in which the pin moves no output of the written function, and a width that is not above zero, are refused. A load outside the written loads is answered at the nearest of them, and a note on stderr says so.
+`fogline noise query a21oi_2 A1 --library hd --corner tt_025C_1v80 --kind rise --width 100 --when "A2&!B1"` gives the failing height of a 100 ps glitch on A1 with A2 high and B1 low, from the arc curve of that state, else the pin curve, else the DC margin (doc/noise.md). Without `--when` it answers the least of A1's arc curves over every state at that load and names the state that gave it, and takes the pin curve only where CELL.noise.lib holds no arc curve of that pin and kind. A state in which the pin moves no output of the written function, and a width that is not above zero, are refused. A load outside the written loads is answered at the nearest of them, and a note on stderr says so. The curves were measured with the method's glitch, a trapezoid with 20 ps edges whose narrowest form is the 20 ps triangle, and the answers hold for such glitches. A glitch narrower than that triangle, with faster edges, lies outside the characterised range and is not known to be immune, whatever the answer.
 
 `fogline noise propagate a21oi_2 A1 --library hd --corner tt_025C_1v80 --kind rise --height 0.4 --width 100 --load 5` gives the bump that a 0.4 V, 100 ps glitch on A1 leaves on Y into 5 fF, its height and its width at half height, the largest over A1's states, or says that the glitch fails where it lies above the least of A1's arc curves. An arc and kind left out of the noise file is refused, and the file's CELL.left_out or first comment says why.
 

@@ -1,6 +1,6 @@
 # Static noise method
 
-A glitch fails when the cell's output crosses the receiving side's VIL max while it should be low, or its VIH min while it should be high (Fogline specification, section 4.3). The receiving side is inv_1 of the same library and corner. This note covers the part built so far: the receiver's thresholds, each input pin's DC margin, each arc's DC failing height, the immunity curves along a load axis at tt_025C_1v80, the timing groups' noise_immunity tables, propagation of the rise and fall kinds, the query and the noise check. The beyond-rail kinds, the 20 mV playback and the other corners come later, and signoff/pending lists them.
+A glitch fails when the cell's output crosses the receiving side's VIL max while it should be low, or its VIH min while it should be high (Fogline specification, section 4.3). The receiving side is inv_1 of the same library and corner. This note covers the part built so far: the receiver's thresholds, each input pin's DC margin, each arc's DC failing height, the immunity curves along a load axis at tt_025C_1v80, the timing groups' noise_immunity tables, propagation of the rise and fall kinds, the query and the noise check. The beyond-rail kinds, the 20 mV playback of section 5.2 and the other corners come later, and signoff/pending lists them. The built curves already miss that playback wherever their error against direct runs passes 20 mV, which the bound of section 5.1 allows. In the noise check of hd a21oi_2 at every load (`fogline check-noise` at ac66332 on the committed files), 28 of 980 arc-curve heights lay more than 20 mV from the direct bisection, up to 59.0 mV (A2 with A1 high and B1 low, rise kind, at 581.3 ps and 140.7 fF: 1.4341 V on the curve, 1.3751 V in ngspice), so a glitch 20 mV under the curve fails there.
 
 ## Receiver thresholds
 
@@ -64,7 +64,9 @@ The budget of the timing refinement counts the DC margins and the pin curves, bu
 
 ## Query
 
-`fogline noise query CELL PIN --library LIB --corner CORNER --kind rise|fall --width PS [--load FF] [--when STATE]` answers a consumer's question from the written files (Fogline specification, section 4.8). With a `when` that names an arc curve in CELL.noise.lib it uses that state's curves, else the pin curve of CELL.lib, else the pin's DC margin (VIL from ground for the rise kind, VDD less VIH for the fall kind), and it says which it used. With no `when` it reads every state's curves at the asked load and answers the least, naming the state that gave it. A state where no glitch within the rails fails counts as VDD. The pin curve has no load axis in Liberty and is fitted at the lightest load, so it is used only where the noise file holds no arc curve of that pin and kind. On hd inv_1 at 27 fF, a 204 ps rise glitch is answered at 1.33 V from the arc curves, against 1.32 V from ngspice and 0.80 V from the pin curve. Between the curves of two loads it takes the curve whose three coefficients and narrowest failing width are each linear in load (design review C10), and a width at or below that narrowest failing width cannot fail. Below the lightest load it takes the lightest and above the heaviest the heaviest, so it never answers from the nearest heavier load. A height at or above VDD, or a width at or below the curve's width coefficient, is answered as no failing height within the rails. `query::tests` checks the precedence, the least of two states whose order changes along the width at an unseen load with the curves given in both orders, and the interpolation off the grid in both load and width, in the last load interval, on curves that all differ.
+`fogline noise query CELL PIN --library LIB --corner CORNER --kind rise|fall --width PS [--load FF] [--when STATE]` answers a consumer's question from the written files (Fogline specification, section 4.8). With a `when` that names an arc curve in CELL.noise.lib it uses that state's curves, else the pin curve of CELL.lib, else the pin's DC margin (VIL from ground for the rise kind, VDD less VIH for the fall kind), and it says which it used. With no `when` it reads every state's curves at the asked load and answers the least, naming the state that gave it. A state where no glitch within the rails fails counts as VDD. The pin curve has no load axis in Liberty and is fitted at the lightest load, so it is used only where the noise file holds no arc curve of that pin and kind. On hd inv_1 at 27 fF, a 204 ps rise glitch is answered at 1.33 V from the arc curves, against 1.32 V from ngspice and 0.80 V from the pin curve. Between the curves of two loads it takes the curve whose three coefficients and narrowest failing width are each linear in load (design review C10), and at a width at or below that narrowest failing width a glitch with 20 ps edges cannot fail. Below the lightest load it takes the lightest and above the heaviest the heaviest, so it never answers from the nearest heavier load. A height at or above VDD, or a width at or below the curve's width coefficient, is answered as no failing height within the rails.
+
+These answers hold for the method's glitch, a trapezoid with 20 ps edges, whose narrowest form is the 20 ps triangle. On many arc states the narrowest failing width is that 20 ps floor itself, mostly of the rise kind at 0.5 fF, because the triangle already fails there. A glitch narrower than the triangle, with faster edges, was never characterised. It lies outside the range of the curves, and an answer of no failing height within the rails does not make it immune. `query::tests` checks the precedence, the least of two states whose order changes along the width at an unseen load with the curves given in both orders, and the interpolation off the grid in both load and width, in the last load interval, on curves that all differ.
 
 ## Propagation
 

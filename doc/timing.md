@@ -83,7 +83,7 @@ The order matters for o22ai_1, whose 22 to 24 groups fill the budget. At hd ff_1
 
 ## File budget
 
-A cell's Liberty file must stay under 50 KB. The budget for timing is that limit less the noise data that CELL.lib always carries: per input pin the four curves' coefficients and the DC margins, and room for the note that a cell carries no immunity tables (doc/noise.md). Every distinct grid is written as a `lu_table_template` of its own, named after the cell and numbered (sky130_fd_sc_hd__o22ai_1_delay_3), and energy uses one `power_lut_template` on the initial grid. Before characterisation the worst case (every state its own group on each edge, each with a grid and template of its own, every value seven characters) must fit at the initial 6 by 6 grid, which tests/size.rs checks for every first-set cell at every corner. During refinement the file is written in memory with each proposed row or column copied from its neighbour, and a proposal that would take it past the budget is refused.
+A cell's Liberty file must stay under 50 KB, which src/liberty/budget.rs counts as 51,200 bytes (50 × 1,024). The o22ai_1 files of hd and hdll at tt_025C_1v80 and ff_100C_1v95 hold 50,880 to 51,085 bytes, under that count but over 50,000. The budget for timing is that limit less the noise data that CELL.lib always carries: per input pin the four curves' coefficients and the DC margins, and room for the note that a cell carries no immunity tables (doc/noise.md). Every distinct grid is written as a `lu_table_template` of its own, named after the cell and numbered (sky130_fd_sc_hd__o22ai_1_delay_3), and energy uses one `power_lut_template` on the initial grid. Before characterisation the worst case (every state its own group on each edge, each with a grid and template of its own, every value seven characters) must fit at the initial 6 by 6 grid, which tests/size.rs checks for every first-set cell at every corner. During refinement the file is written in memory with each proposed row or column copied from its neighbour, and a proposal that would take it past the budget is refused.
 
 ## Check between grid points
 
