@@ -53,9 +53,9 @@ fn a_load_past_the_written_ones_is_answered_at_the_nearest_and_said() {
 
 #[test]
 fn propagate_answers_a_bump_or_a_failure_and_refuses_what_is_not_written() {
-    // hd mux2i_1 A0, rise kind, is written; its fall kind is left out
+    // hd mux2i_1 A0 in a case file: its rise kind is written, its fall kind left out
     let ask = |extra: &[&str]| {
-        let mut args = vec!["noise", "propagate", "mux2i_1", "A0", "--library", "hd", "--corner", "tt_025C_1v80"];
+        let mut args = vec!["noise", "propagate", "mux2i_1", "A0", "--library", "hd", "--corner", "tt_025C_1v80", "--from", "tests/cases/propagation"];
         args.extend_from_slice(extra);
         fogline(&args)
     };
