@@ -91,10 +91,10 @@ A rise glitch on A1 of a21oi_2, with A2 high and B1 low and 0.5 fF on Y, fails f
 | src/netlist/ | the nom grammar of SPICE and CDL, the CDL normaliser, validation against the model bins |
 | src/logic/ | switch-level evaluation, storage recognition, arcs and sensitising states, Liberty expressions |
 | src/run/ | deck rendering from decks/, the ngspice runner with its cache, the bench context of a unit |
-| src/noise/ | receiver and DC margins, the immunity search along the load axis, the fit, immunity tables, the query |
+| src/noise/ | receiver and DC margins, the immunity search along the load axis, the fit, immunity tables, the query, and propagation/ (the table and its reading, its decks, its refinement) |
 | src/liberty/ | the Liberty syntax tree with its reader and printer, the checks of a written file, the characterised cell, the writer, the file budget, merge |
 | src/characterise/ | the unit pipeline, grids and refinement, edge measurement, then one file a bench kind (nldm, three_state, storage, constraint, capacitance, leakage, energy) |
-| src/check/ | what the own checks share, then one file a check (three_state, constraint, noise, mapping, twins), and paths/ (the ngspice benches of the path check, and OpenSTA's side in sta.rs) |
+| src/check/ | what the own checks share, then one file a check (three_state, constraint, noise, mapping, twins), constraint/release.rs (the recovery and removal bisections of the constraint check), and paths/ (the ngspice benches of the path check, and OpenSTA's side in sta.rs) |
 | src/report/ | error tables and histograms from the sign-off runs, the twin report, and the plots of both (plotters, SVG) |
 | decks/ | ngspice deck templates |
 | tcl/ | the Yosys mapping script and the OpenSTA script of the path check |
