@@ -386,7 +386,7 @@ mod tests {
         // 2 ps near zero and for small negative values
         assert!(agrees(-30.9e-12, -29e-12));
         assert!(!agrees(-31.1e-12, -29e-12));
-        // the hd tt figures: written -95.0 ps against -72.9 ps after a pulse
+        // hd dfrtp_1 at tt with the DC point alone: -95.0 ps written, -72.9 ps after a pulse
         assert!(!agrees(-95.0e-12, -72.9e-12));
     }
 
