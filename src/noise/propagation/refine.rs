@@ -11,6 +11,14 @@ use super::super::margins::Receiver;
 use super::super::query::LoadCurve;
 use super::super::bound;
 use super::deck::{Holding, Measured, read_columns};
+use super::{Bump, END_BELOW, FILTER_SHARE, MAX_POINTS, NEAR, PROBE_BELOW, PROBE_SHARE, Propagation, SHARES, WIDTH_JUDGED, grid_heights, least_curve, starting_widths, state_curves};
+
+/// Shares of the DC failing height judged between the grid rows, and the count of judge heights
+pub const JUDGE_SHARES: [f64; 3] = [0.75, 0.825, 0.9];
+pub const JUDGE_HEIGHTS: usize = 5;
+/// Columns of one judge deck at most: ngspice's compose refused 1,135 values in one list and
+/// took 576
+pub const JUDGE_COLUMNS: usize = 96;
 
 /// The decks of a round: grid columns, edge probes, and judge columns
 #[derive(Debug, Clone, Copy, PartialEq)]
@@ -19,7 +27,6 @@ enum Deck {
     Probe,
     Judge,
 }
-use super::{Bump, END_BELOW, FILTER_SHARE, MAX_POINTS, NEAR, PROBE_BELOW, PROBE_SHARE, Propagation, SHARES, WIDTH_JUDGED, grid_heights, least_curve, starting_widths, state_curves};
 
 /// The table of one arc and kind from every state's columns (one list a state, each in the
 /// order of `widths` then `loads`): the endpoint is the lowest any state ran, and each entry
@@ -181,13 +188,6 @@ pub fn judge_heights(dc_height: f64, here: f64, top: f64) -> Vec<f64> {
     heights.push(if above - highest > 2.0 * NEAR[NEAR.len() - 1] { (highest + above) / 2.0 } else { 0.0 });
     heights
 }
-
-/// Shares of the DC failing height judged between the grid rows, and the count of judge heights
-pub const JUDGE_SHARES: [f64; 3] = [0.75, 0.825, 0.9];
-pub const JUDGE_HEIGHTS: usize = 5;
-/// Columns of one judge deck at most: ngspice's compose refused 1,135 values in one list and
-/// took 576
-pub const JUDGE_COLUMNS: usize = 96;
 
 /// The heights judged at one probe from every state's direct runs, each with the largest bump over
 /// the states and whether it is the run just under the curve (the endpoint, where there is a
