@@ -215,16 +215,24 @@ pub fn offsets(written: f64) -> Vec<f64> {
     (-steps..=steps).map(|k| written + k as f64 * SWEEP_STEP).collect()
 }
 
+/// A figure of a check's deck, which must be there
+pub fn figure(figures: &Figures, name: &str) -> Result<f64> {
+    figures.get(name).copied().ok_or_else(|| anyhow!("figure {name} missing"))
+}
+
+/// A figure of a check's deck that is a flag, 0 or 1
+pub fn flag(figures: &Figures, name: &str) -> Result<bool> {
+    let value = figure(figures, name)?;
+    if value != 0.0 && value != 1.0 {
+        bail!("figure {name} is {value}, neither 0 nor 1");
+    }
+    Ok(value == 1.0)
+}
+
 /// The push-outs of `runs` sweep runs against the reference run.
 pub fn sweep_points(figures: &Figures, runs: usize) -> Result<Vec<SweepPoint>> {
-    let get = |name: &str| figures.get(name).copied().ok_or_else(|| anyhow!("figure {name} missing"));
-    let flag = |name: &str| -> Result<bool> {
-        let value = get(name)?;
-        if value != 0.0 && value != 1.0 {
-            bail!("figure {name} is {value}, neither 0 nor 1");
-        }
-        Ok(value == 1.0)
-    };
+    let get = |name: &str| figure(figures, name);
+    let flag = |name: &str| flag(figures, name);
     if !flag("reached_reference")? {
         bail!("the output never reaches its value even with the data edge {:.1} ns from the clock", REFERENCE_OFFSET * 1e9);
     }

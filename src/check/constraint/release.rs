@@ -8,7 +8,7 @@ use crate::liberty::within;
 use crate::logic::Check;
 use crate::run::{Figures, Job, LOAD_MIN, Runner};
 use super::super::Verdict;
-use super::{Roles, Setup, read, roles};
+use super::{Roles, Setup, figure, flag, read, roles};
 
 /// Bound of a written value against the more restrictive bisection: the arcs bound
 pub const AGREE_PCT: f64 = 5.0;
@@ -63,14 +63,8 @@ pub fn agrees(written: f64, direct: f64) -> bool {
 /// The narrowest passing offset of a bisection, checked: the widest offset must pass and the
 /// narrowest fail.
 pub fn read_value(figures: &Figures) -> Result<f64> {
-    let get = |name: &str| figures.get(name).copied().ok_or_else(|| anyhow!("figure {name} missing"));
-    let flag = |name: &str| -> Result<bool> {
-        let value = get(name)?;
-        if value != 0.0 && value != 1.0 {
-            bail!("figure {name} is {value}, neither 0 nor 1");
-        }
-        Ok(value == 1.0)
-    };
+    let get = |name: &str| figure(figures, name);
+    let flag = |name: &str| flag(figures, name);
     if !flag("high_good")? {
         bail!("the cell fails even at the widest offset");
     }
